@@ -1,0 +1,30 @@
+# Alkeep: `make build` installs and builds everything; `make test` runs the tests.
+PYTHON  ?= python3.11
+VENV    := .venv
+BIN     := $(VENV)/bin
+ALKEEP  := $(BIN)/alkeep
+JOBS    ?= $(shell nproc)
+
+.PHONY: build venv cells test corners clean
+
+build: venv cells
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q --upgrade pip
+	$(BIN)/pip install -q -e .
+	touch $@
+
+cells: venv
+	$(ALKEEP) cells build --jobs $(JOBS)
+
+test: venv
+	$(BIN)/python -m pytest -q -x tests
+
+corners: venv
+	$(ALKEEP) sim --corners ff --temps -40,125 --iss 100p,1n,10n,100n,1u
+
+clean:
+	rm -rf build

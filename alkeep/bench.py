@@ -1,0 +1,366 @@
+"""Test benches for Alkeep cells in ngspice: truth table + delays, and DC benches.
+
+Every bench is one ngspice session (one model load). Cell ports follow the
+contract: inputs, outputs, VPWR VGND KAPWR VBN VPB VNB. VPWR, KAPWR and VPB
+are held at VDD and VGND, VNB at 0 by separate sources so each current is
+measured; VBN is 0 V unless a bias is given.
+"""
+from __future__ import annotations
+
+import itertools
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable, Mapping
+
+from . import BUILD, spice
+from .errors import AlkeepError
+
+SUPPLY_PORTS = ("VPWR", "VGND", "KAPWR", "VBN", "VPB", "VNB")
+LOW, HIGH = 0.2, 0.8  # logic thresholds as fractions of VDD; between them is X
+
+
+# ---------------------------------------------------------------- netlist ports
+
+def subckt_ports(netlist_path: Path, subckt: str) -> tuple[list[str], int]:
+    """Port names of `.subckt subckt` in a netlist file (continuations joined), and its line."""
+    path = Path(netlist_path)
+    if not path.is_file():
+        raise AlkeepError(f"netlist not found: {path}")
+    lines = path.read_text().splitlines()
+    for num, line in enumerate(lines, 1):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == subckt.lower():
+            tokens = words[2:]
+            for more in lines[num:]:
+                if not more.startswith("+"):
+                    break
+                tokens += more[1:].split()
+            return [t for t in tokens if "=" not in t], num
+    raise AlkeepError(f"{path}: no .subckt {subckt}")
+
+
+def check_ports(netlist_path: Path, subckt: str, signals: list[str]) -> None:
+    """The subckt's ports must be signals then SUPPLY_PORTS, in that order."""
+    ports, line = subckt_ports(netlist_path, subckt)
+    want = list(signals) + list(SUPPLY_PORTS)
+    if [p.upper() for p in ports] != [p.upper() for p in want]:
+        raise AlkeepError(f"{netlist_path}:{line}: .subckt {subckt} ports are {' '.join(ports)}; "
+                          f"expected {' '.join(want)}")
+
+
+def _node(port: str) -> str:
+    return "n_" + re.sub(r"\W", "_", port.lower())
+
+
+def _supply_sources(vdd: float, vbn: float) -> str:
+    return (f"VVPWR n_vpwr 0 dc {vdd:g}\nVKAPWR n_kapwr 0 dc {vdd:g}\nVVPB n_vpb 0 dc {vdd:g}\n"
+            f"VVGND n_vgnd 0 dc 0\nVVNB n_vnb 0 dc 0\nVVBN n_vbn 0 dc {vbn:g}\n")
+
+
+def _instance(subckt: str, signals: list[str]) -> str:
+    nodes = [_node(s) for s in signals] + [_node(p) for p in SUPPLY_PORTS]
+    return f"XDUT {' '.join(nodes)} {subckt}\n"
+
+
+def _header(title: str, netlist_path: Path, corner: str, temp: float) -> str:
+    return (f"* alkeep bench: {title} ({corner}, {temp:g} C)\n" + spice.model_lines(corner)
+            + spice.options_line(temp=temp) + f".include {Path(netlist_path).resolve()}\n")
+
+
+def _workdir(workdir, subckt: str, corner: str, kind: str) -> Path:
+    return Path(workdir) if workdir else BUILD / "bench" / f"{subckt}_{corner}_{kind}"
+
+
+def _level(volts: float, vdd: float):
+    """Logic value of a voltage: 0, 1, or None (X) between the thresholds."""
+    if volts <= LOW * vdd:
+        return 0
+    if volts >= HIGH * vdd:
+        return 1
+    return None
+
+
+# ---------------------------------------------------------------- truth table
+
+Function = Mapping[str, "str | Callable[..., bool]"] | Callable[..., Mapping[str, bool]]
+
+
+def expected_outputs(function: Function, inputs: list[str], outputs: list[str], state: dict) -> dict:
+    """Evaluate `function` (output -> expression or callable, or one callable) on an input state."""
+    env = {name: bool(state[name]) for name in inputs}
+    if callable(function):
+        got = function(**env)
+        return {o: int(bool(got[o])) for o in outputs}
+    result = {}
+    for out in outputs:
+        if out not in function:
+            raise AlkeepError(f"function has no expression for output {out}")
+        rule = function[out]
+        if callable(rule):
+            result[out] = int(bool(rule(**env)))
+            continue
+        try:
+            result[out] = int(bool(eval(compile(rule, f"<{out}>", "eval"), {"__builtins__": {}}, dict(env))))
+        except Exception as exc:  # a bad expression is a user error
+            raise AlkeepError(f"cannot evaluate {out} = {rule!r}: {exc}") from None
+    return result
+
+
+def arc_sequence(inputs: list[str]) -> list[dict]:
+    """Input states: for each input and each setting of the others, that input 0, 1, 0.
+
+    Every combination appears, and every input rises and falls under every side condition.
+    """
+    states = []
+    for pin in inputs:
+        others = [i for i in inputs if i != pin]
+        for values in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, values))
+            for v in (0, 1, 0):
+                states.append({**side, pin: v} if others else {pin: v})
+    return [{i: s[i] for i in inputs} for s in states]
+
+
+@dataclass
+class Delay:
+    output: str
+    step: int
+    edge: str  # "rise" or "fall" of the output
+    cause: str  # input(s) that changed, e.g. "A+" or "A+,B-"
+    seconds: float | None  # None: no transition within the step
+
+
+@dataclass
+class BenchResult:
+    cell: str
+    corner: str
+    vdd: float
+    load: float
+    passed: bool
+    failures: list[str]
+    steps: list[dict]  # inputs, expected, volts, logic per step
+    delays: list[Delay]
+    supply: dict  # average currents (A) per source, VPWR current at each step's end
+    runtime: float
+    workdir: Path
+
+    def worst(self, edge: str | None = None) -> float | None:
+        vals = [d.seconds for d in self.delays if d.seconds is not None and (edge is None or d.edge == edge)]
+        return max(vals) if vals else None
+
+    def summary(self) -> str:
+        tr, tf = self.worst("rise"), self.worst("fall")
+        fmt = lambda t: "-" if t is None else f"{t * 1e12:.1f} ps"
+        verdict = "PASS" if self.passed else f"FAIL ({len(self.failures)}: {self.failures[0]})"
+        return (f"{self.cell} {self.corner}: {verdict}; worst tplh {fmt(tr)}, tphl {fmt(tf)}; "
+                f"avg I(VPWR) {self.supply['avg']['VPWR'] * 1e6:.3g} uA; {self.runtime:.2f} s")
+
+
+def truth_table_bench(netlist_path, subckt: str, inputs: list[str], outputs: list[str],
+                      function: Function, corner: str, vdd: float = 1.8, *, load: float = 2e-15,
+                      step: float = 2e-9, slew: float = 50e-12, max_step: float | None = None,
+                      vbn: float = 0.0, temp: float = 27.0, workdir=None) -> BenchResult:
+    """Every input combination in one transient; sample outputs at each step's end; 50% delays.
+
+    `step` is each state's duration, `slew` the inputs' 0-100% ramp, `load` the capacitance
+    on each output, `max_step` the transient's largest time step (default slew/50: delays
+    within ~0.1% of a 1 ps run; a 10x larger step shifted a 22 ps delay by 1%). A sample between 0.2 and 0.8 VDD is an X (a failure); a delay is
+    measured wherever the expected output changes and must complete within its step.
+    """
+    inputs, outputs = list(inputs), list(outputs)
+    if not inputs:
+        raise AlkeepError(f"{subckt}: no inputs; use the dc_bench helpers for cells without logic")
+    check_ports(netlist_path, subckt, inputs + outputs)
+    states = arc_sequence(inputs)
+    expected = [expected_outputs(function, inputs, outputs, s) for s in states]
+    n = len(states)
+    t_end = n * step
+    half = vdd / 2
+
+    deck = [_header(f"truth table of {subckt}", netlist_path, corner, temp), _supply_sources(vdd, vbn)]
+    for pin in inputs:
+        pts = [(0.0, states[0][pin] * vdd)]
+        for k in range(1, n):
+            if states[k][pin] != states[k - 1][pin]:
+                pts += [(k * step, states[k - 1][pin] * vdd), (k * step + slew, states[k][pin] * vdd)]
+        pwl = " ".join(f"{t:.6g} {v:g}" for t, v in pts)
+        deck.append(f"VIN_{pin} {_node(pin)} 0 PWL({pwl})\n")
+    for out in outputs:
+        deck.append(f"CL_{out} {_node(out)} 0 {load:g}\n")
+    deck.append(_instance(subckt, inputs + outputs))
+
+    max_step = max_step or slew / 50
+    ctl = [".control", f"tran {max_step:.4g} {t_end:.6g} 0 {max_step:.4g}"]
+    delays: list[Delay] = []
+    for k in range(n):
+        t_sample = k * step + 0.95 * step
+        for out in outputs:
+            ctl.append(f"meas tran s_{out}_{k} find v({_node(out)}) at={t_sample:.6g}")
+        ctl.append(f"meas tran is_{k} find i(VVPWR) at={t_sample:.6g}")
+        if k == 0:
+            continue
+        cause = ",".join(f"{p}{'+' if states[k][p] else '-'}" for p in inputs if states[k][p] != states[k - 1][p])
+        for out in outputs:
+            if expected[k][out] != expected[k - 1][out]:
+                edge = "rise" if expected[k][out] else "fall"
+                ctl.append(f"meas tran d_{out}_{k} trig at={k * step + slew / 2:.6g} "
+                           f"targ v({_node(out)}) val={half:g} {edge}=1 td={k * step:.6g}")
+                delays.append(Delay(out, k, edge, cause, None))
+    for src in ("VVPWR", "VKAPWR", "VVPB", "VVGND"):
+        ctl.append(f"meas tran q_{src} integ i({src}) from=0 to={t_end:.6g}")
+    ctl += [".endc", ".end", ""]
+    wd = _workdir(workdir, subckt, corner, "truth")
+    values = spice.run_deck("".join(deck) + "\n".join(ctl), wd, "truth_table")
+
+    failures: list[str] = []
+    rows = []
+    for k, state in enumerate(states):
+        volts, logic = {}, {}
+        for out in outputs:
+            v = values.get(f"s_{out}_{k}".lower())
+            if v is None:
+                raise AlkeepError(f"{wd}: no sample of {out} at step {k}")
+            volts[out], logic[out] = v, _level(v, vdd)
+            label = " ".join(f"{p}={state[p]}" for p in inputs)
+            if logic[out] is None:
+                failures.append(f"step {k} ({label}): {out} = {v:.3f} V is X")
+            elif logic[out] != expected[k][out]:
+                failures.append(f"step {k} ({label}): {out} = {logic[out]} ({v:.3f} V), expected {expected[k][out]}")
+        rows.append({"inputs": state, "expected": expected[k], "volts": volts, "logic": logic})
+    for d in delays:
+        t = values.get(f"d_{d.output}_{d.step}".lower())
+        if t is None or t <= 0 or t > step - slew / 2:
+            failures.append(f"step {d.step} ({d.cause}): no {d.output} {d.edge} within the step")
+        else:
+            d.seconds = t
+    supply = {"avg": {}, "step_end_vpwr": [-(values.get(f"is_{k}") or 0.0) for k in range(n)]}
+    for src, port in (("VVPWR", "VPWR"), ("VKAPWR", "KAPWR"), ("VVPB", "VPB"), ("VVGND", "VGND")):
+        q = values.get(f"q_{src.lower()}")
+        sign = 1 if src == "VVGND" else -1  # positive: current delivered (VDD) / sunk (VGND)
+        supply["avg"][port] = sign * q / t_end if q is not None else math.nan
+    return BenchResult(subckt, corner, vdd, load, not failures, failures, rows, delays, supply,
+                       values["_runtime"], wd)
+
+
+def run_corners(netlist_path, subckt: str, inputs, outputs, function, corners=("tt", "ss"),
+                vdd: float = 1.8, workdir=None, **kwargs) -> dict[str, BenchResult]:
+    """truth_table_bench at each corner: one ngspice session, so one model load, per corner."""
+    results = {}
+    for corner in corners:
+        wd = Path(workdir) / corner if workdir else None
+        results[corner] = truth_table_bench(netlist_path, subckt, inputs, outputs, function, corner,
+                                            vdd, workdir=wd, **kwargs)
+    return results
+
+
+# ---------------------------------------------------------------- dc_bench helpers
+
+@dataclass
+class DcResult:
+    cell: str
+    corner: str
+    kind: str
+    passed: bool
+    failures: list[str]
+    values: dict = field(default_factory=dict)
+    runtime: float = 0.0
+    workdir: Path | None = None
+
+
+def dc_bench_tie(netlist_path, subckt: str, levels: Mapping[str, int], corner: str, vdd: float = 1.8,
+                 *, load_ohms: float = 100e3, vbn: float = 0.0, temp: float = 27.0, workdir=None) -> DcResult:
+    """Tie cell: each output (levels: name -> 1 for HI, 0 for LO) loaded by load_ohms to the
+    opposite rail must stay beyond the 0.8/0.2 VDD thresholds. Values: volts per output."""
+    outputs = list(levels)
+    check_ports(netlist_path, subckt, outputs)
+    deck = [_header(f"tie levels of {subckt}", netlist_path, corner, temp), _supply_sources(vdd, vbn)]
+    for out, lvl in levels.items():
+        deck.append(f"RL_{out} {_node(out)} {'0' if lvl else 'n_rail_hi'} {load_ohms:g}\n")
+    deck.append(f"VRAIL n_rail_hi 0 dc {vdd:g}\n")
+    deck.append(_instance(subckt, outputs))
+    ctl = [".control", "op"] + [f"print v({_node(o)})" for o in outputs] + [
+        "let ivpwr = -i(VVPWR)", "print ivpwr", ".endc", ".end", ""]
+    wd = _workdir(workdir, subckt, corner, "tie")
+    values = spice.run_deck("".join(deck) + "\n".join(ctl), wd, "tie")
+    result = DcResult(subckt, corner, "tie", True, [], {}, values["_runtime"], wd)
+    for out, lvl in levels.items():
+        v = values.get(f"v({_node(out)})")
+        result.values[out] = v
+        if v is None or _level(v, vdd) != (1 if lvl else 0):
+            result.failures.append(f"{out} = {v} V with {load_ohms:g} ohm load; expected {'HI' if lvl else 'LO'}")
+    result.values["I(VPWR)"] = values.get("ivpwr")
+    result.passed = not result.failures
+    return result
+
+
+def dc_bench_leakage(netlist_path, subckt: str, inputs: list[str], outputs: list[str], corner: str,
+                     vdd: float = 1.8, *, max_leak: float | None = None, states: list[dict] | None = None,
+                     vbn: float = 0.0, temp: float = 27.0, workdir=None) -> DcResult:
+    """Static current from VPWR (and KAPWR, VPB) for each input state (default: all).
+
+    Each state is its own operating point after `reset`, so no state starts from the
+    previous one's solution. Values: {"states": [{inputs, VPWR, KAPWR, VPB, VGND}], "max": A}.
+    """
+    inputs, outputs = list(inputs), list(outputs)
+    check_ports(netlist_path, subckt, inputs + outputs)
+    if states is None:
+        states = [dict(zip(inputs, v)) for v in itertools.product((0, 1), repeat=len(inputs))]
+    deck = [_header(f"leakage of {subckt}", netlist_path, corner, temp), _supply_sources(vdd, vbn)]
+    for pin in inputs:
+        deck.append(f"VIN_{pin} {_node(pin)} 0 dc 0\n")
+    deck.append(_instance(subckt, inputs + outputs))
+    ctl = [".control"]
+    for k, state in enumerate(states):
+        ctl.append("reset")
+        ctl += [f"alter VIN_{p} dc={vdd * state[p]:g}" for p in inputs]
+        ctl += ["op", f"let lk_vpwr_{k} = -i(VVPWR)", f"let lk_kapwr_{k} = -i(VKAPWR)",
+                f"let lk_vpb_{k} = -i(VVPB)", f"let lk_vgnd_{k} = i(VVGND)",
+                f"print lk_vpwr_{k} lk_kapwr_{k} lk_vpb_{k} lk_vgnd_{k}"]
+    ctl += [".endc", ".end", ""]
+    wd = _workdir(workdir, subckt, corner, "leak")
+    values = spice.run_deck("".join(deck) + "\n".join(ctl), wd, "leakage")
+    rows = []
+    for k, state in enumerate(states):
+        row = {"inputs": state}
+        for port in ("VPWR", "KAPWR", "VPB", "VGND"):
+            v = values.get(f"lk_{port.lower()}_{k}")
+            if v is None:
+                raise AlkeepError(f"{wd}: no leakage value for {port} in state {state}")
+            row[port] = v
+        rows.append(row)
+    worst = max(r["VPWR"] + r["KAPWR"] + r["VPB"] for r in rows)
+    result = DcResult(subckt, corner, "leakage", True, [], {"states": rows, "max": worst},
+                      values["_runtime"], wd)
+    if max_leak is not None:
+        for r in rows:
+            total = r["VPWR"] + r["KAPWR"] + r["VPB"]
+            if total > max_leak:
+                result.failures.append(f"state {r['inputs']}: {total:.3g} A from VDD > {max_leak:.3g} A")
+    result.passed = not result.failures
+    return result
+
+
+def dc_bench_decap(netlist_path, subckt: str, corner: str, vdd: float = 1.8, *,
+                   min_cap: float | None = None, freq: float = 1e6, vbn: float = 0.0,
+                   temp: float = 27.0, workdir=None) -> DcResult:
+    """Decap cell: small-signal capacitance seen from VPWR (others AC-grounded) at `freq`,
+    C = -Im(I(VPWR)) / (2 pi f). Values: {"C": farads, "G": siemens (loss)}."""
+    check_ports(netlist_path, subckt, [])
+    deck = [_header(f"decap of {subckt}", netlist_path, corner, temp),
+            _supply_sources(vdd, vbn).replace(f"VVPWR n_vpwr 0 dc {vdd:g}", f"VVPWR n_vpwr 0 dc {vdd:g} ac 1"),
+            _instance(subckt, [])]
+    ctl = [".control", f"ac lin 1 {freq:g} {freq:g}",
+           f"let cdec = -imag(i(VVPWR)) / (2 * pi * {freq:g})", "let gdec = -real(i(VVPWR))",
+           "print cdec gdec", ".endc", ".end", ""]
+    wd = _workdir(workdir, subckt, corner, "decap")
+    values = spice.run_deck("".join(deck) + "\n".join(ctl), wd, "decap")
+    c = values.get("cdec")
+    if c is None:
+        raise AlkeepError(f"{wd}: no capacitance measured")
+    result = DcResult(subckt, corner, "decap", True, [], {"C": c, "G": values.get("gdec")}, values["_runtime"], wd)
+    if min_cap is not None and c < min_cap:
+        result.failures.append(f"decap {c * 1e15:.3g} fF < {min_cap * 1e15:.3g} fF")
+    result.passed = not result.failures
+    return result

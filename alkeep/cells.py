@@ -1,0 +1,99 @@
+"""The cell registry: one folder per cell under cells/, each with cell.yaml, <name>.stick, schematic.py."""
+import importlib.util
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from . import REPO, BUILD
+from .devices import SUPPLIES
+from .errors import AlkeepError, SourceError
+
+CELLS_DIR = REPO / "cells"
+KINDS = ("logic", "tie", "tap", "fill", "decap")
+
+
+@dataclass
+class Cell:
+    name: str
+    folder: Path
+    kind: str
+    inputs: list
+    outputs: list
+    function: dict = field(default_factory=dict)   # output -> Verilog expression
+    description: str = ""
+
+    @property
+    def ports(self):
+        return self.inputs + self.outputs
+
+    @property
+    def all_ports(self):
+        return self.ports + list(SUPPLIES)
+
+    @property
+    def stick(self) -> Path:
+        return self.folder / f"{self.name}.stick"
+
+    @property
+    def build(self) -> Path:
+        return BUILD / "cells" / self.name
+
+    def out(self, suffix) -> Path:
+        return self.build / f"{self.name}{suffix}"
+
+    def directions(self):
+        return {**{p: "input" for p in self.inputs}, **{p: "output" for p in self.outputs}}
+
+    def schematic(self):
+        """The cell's Hdl21 module (its LVS reference)."""
+        path = self.folder / "schematic.py"
+        spec = importlib.util.spec_from_file_location(f"alkeep_cell_{self.name}", path)
+        mod = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(mod)
+        if not hasattr(mod, "schematic"):
+            raise AlkeepError(f"{path}: defines no schematic() function")
+        return mod.schematic()
+
+
+def names():
+    return sorted(p.parent.name for p in CELLS_DIR.glob("*/cell.yaml"))
+
+
+def find(name) -> Cell:
+    path = CELLS_DIR / name / "cell.yaml"
+    if not path.is_file():
+        raise AlkeepError(f"unknown cell '{name}' (cells: {', '.join(names())})")
+    return _load(path)
+
+
+def all_cells():
+    return [find(n) for n in names()]
+
+
+def _load(path: Path) -> Cell:
+    try:
+        data = yaml.safe_load(path.read_text()) or {}
+    except yaml.YAMLError as exc:
+        line = getattr(getattr(exc, "problem_mark", None), "line", -1) + 1
+        raise SourceError(path, line, f"bad YAML: {getattr(exc, 'problem', exc)}") from None
+    known = {"kind", "inputs", "outputs", "function", "description"}
+    for key in data:
+        if key not in known:
+            raise SourceError(path, _line_of(path, key), f"unknown key '{key}' (known: {', '.join(sorted(known))})")
+    kind = data.get("kind")
+    if kind not in KINDS:
+        raise SourceError(path, _line_of(path, "kind"), f"kind must be one of {', '.join(KINDS)}, not {kind!r}")
+    cell = Cell(path.parent.name, path.parent, kind, list(data.get("inputs") or []),
+                list(data.get("outputs") or []), dict(data.get("function") or {}), data.get("description", ""))
+    for out in cell.function:
+        if out not in cell.outputs:
+            raise SourceError(path, _line_of(path, out), f"function given for '{out}', which is not an output")
+    return cell
+
+
+def _line_of(path, key):
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        if line.lstrip().startswith(f"{key}:"):
+            return n
+    return 1

@@ -1,0 +1,83 @@
+"""Netgen LVS with the kit setup; a strict verdict (netgen's json has no pass flag)."""
+import json
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import pdk
+from ..errors import AlkeepError
+
+MATCH = "Circuits match uniquely"
+PROPERTY_ERRORS = "Property errors were found"
+PIN_FAILURE = "failed pin matching"
+
+
+@dataclass
+class LvsResult:
+    passed: bool
+    reasons: list = field(default_factory=list)   # why it failed, one line each
+    report: Path | None = None                    # netgen comparison output
+    json_path: Path | None = None
+    seconds: float = 0.0
+
+    @property
+    def reason(self) -> str:
+        return "; ".join(self.reasons)
+
+
+def lvs(layout_spice, layout_cell: str, schematic_spice, schematic_cell: str,
+        report_path) -> LvsResult:
+    """Compare layout_cell (extracted) with schematic_cell (reference)."""
+    lay, sch = Path(layout_spice).resolve(), Path(schematic_spice).resolve()
+    for path in (lay, sch):
+        if not path.is_file():
+            raise AlkeepError(f"LVS input not found: {path}")
+    report = Path(report_path).resolve()
+    report.parent.mkdir(parents=True, exist_ok=True)
+    json_path = report.with_suffix(".json")
+    report.unlink(missing_ok=True)
+    json_path.unlink(missing_ok=True)
+    cmd = [pdk.tool("netgen"), "-batch", "lvs", f"{lay} {layout_cell}", f"{sch} {schematic_cell}",
+           str(pdk.netgen_setup()), str(report), "-json"]
+    start = time.monotonic()
+    proc = subprocess.run(cmd, cwd=report.parent, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    report.with_suffix(".log").write_text(proc.stdout + proc.stderr)
+    if not report.is_file():
+        raise AlkeepError(f"netgen wrote no report {report} (exit {proc.returncode})")
+    reasons = verdict(report.read_text(), json_path)
+    return LvsResult(not reasons, reasons, report, json_path, seconds)
+
+
+def verdict(text: str, json_path: Path) -> list[str]:
+    """Reasons the comparison fails; empty means PASS."""
+    reasons = []
+    if MATCH not in text:
+        final = [l.strip() for l in text.splitlines() if l.startswith("Final result")]
+        reasons.append(f"no '{MATCH}' ({final[-1] if final else 'no final result'})")
+    if PROPERTY_ERRORS in text:
+        reasons.append(PROPERTY_ERRORS + ": " + _property_lines(text))
+    if PIN_FAILURE in text:
+        reasons.append("Top level cell failed pin matching: " + _pin_lines(text))
+    if not json_path.is_file():
+        return reasons + [f"netgen wrote no json {json_path}"]
+    for entry in json.loads(json_path.read_text()):
+        name = entry.get("name", ["?"])[0]
+        for key in ("badnets", "badelements"):
+            if entry.get(key):
+                reasons.append(f"{name}: {len(entry[key])} {key}: {json.dumps(entry[key])[:300]}")
+        if entry.get("properties"):
+            reasons.append(f"{name}: property mismatch: {json.dumps(entry['properties'])[:300]}")
+    return reasons
+
+
+def _property_lines(text: str) -> str:
+    lines = [" ".join(l.split()) for l in text.splitlines() if " vs. " in l or "circuit1:" in l]
+    return " / ".join(lines[:6]) or "see report"
+
+
+def _pin_lines(text: str) -> str:
+    lines = [" ".join(l.split()) for l in text.splitlines() if "**Mismatch**" in l and "|" in l]
+    return " / ".join(lines[:6]) or "see report"

@@ -1,0 +1,16 @@
+"""buf: inverter into a wider inverter."""
+import hdl21 as h
+
+from alkeep.devices import add_supplies, nfet, pfet
+
+
+def schematic(wn1=0.68, wp1=1.02, wn2=1.02, wp2=1.36):
+    m = h.Module(name="buf")
+    m.A, m.X = h.Input(), h.Output()
+    add_supplies(m)
+    m.mid = h.Signal()
+    m.mn1 = nfet(wn1)(d=m.mid, g=m.A, s=m.VGND, b=m.VNB)
+    m.mp1 = pfet(wp1)(d=m.mid, g=m.A, s=m.VPWR, b=m.VPB)
+    m.mn2 = nfet(wn2)(d=m.X, g=m.mid, s=m.VGND, b=m.VNB)
+    m.mp2 = pfet(wp2)(d=m.X, g=m.mid, s=m.VPWR, b=m.VPB)
+    return m

@@ -1,0 +1,7 @@
+* Damaged: the nfet stack's inner node is cut in two (mid_a, mid_b)
+.subckt tnand2 A B Y VPWR VGND KAPWR VBN VPB VNB
+XPA Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XPB Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XNA Y A mid_a VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNB mid_b B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends tnand2
