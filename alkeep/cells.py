@@ -22,6 +22,11 @@ class Cell:
     outputs: list
     function: dict = field(default_factory=dict)   # output -> Verilog expression
     description: str = ""
+    params: dict = field(default_factory=dict)     # variant parameters (width: sites; others go to schematic())
+
+    @property
+    def base(self):
+        return self.folder.name
 
     @property
     def ports(self):
@@ -33,7 +38,7 @@ class Cell:
 
     @property
     def stick(self) -> Path:
-        return self.folder / f"{self.name}.stick"
+        return self.folder / f"{self.base}.stick"
 
     @property
     def build(self) -> Path:
@@ -53,18 +58,46 @@ class Cell:
         spec.loader.exec_module(mod)
         if not hasattr(mod, "schematic"):
             raise AlkeepError(f"{path}: defines no schematic() function")
-        return mod.schematic()
+        kwargs = {k: v for k, v in self.params.items() if k != "width"}
+        module = mod.schematic(**kwargs)
+        module.name = self.name
+        return module
+
+    def stick_source(self):
+        """The parsed stick file, renamed and resized for this variant."""
+        from dataclasses import replace
+        from . import stick
+        parsed = stick.parse(self.stick)
+        if parsed.name != self.base:
+            raise SourceError(self.stick, 1, f"stick file names cell '{parsed.name}', its folder is '{self.base}'")
+        return replace(parsed, name=self.name, width=self.params.get("width", parsed.width))
 
 
 def names():
-    return sorted(p.parent.name for p in CELLS_DIR.glob("*/cell.yaml"))
+    """Every cell name: a folder, or each variant its cell.yaml lists."""
+    out = []
+    for path in sorted(CELLS_DIR.glob("*/cell.yaml")):
+        variants = (yaml.safe_load(path.read_text()) or {}).get("variants")
+        out += list(variants) if variants else [path.parent.name]
+    return sorted(out)
 
 
 def find(name) -> Cell:
-    path = CELLS_DIR / name / "cell.yaml"
-    if not path.is_file():
-        raise AlkeepError(f"unknown cell '{name}' (cells: {', '.join(names())})")
-    return _load(path)
+    for path in sorted(CELLS_DIR.glob("*/cell.yaml")):
+        if path.parent.name == name:
+            cell = _load(path)
+            if (yaml.safe_load(path.read_text()) or {}).get("variants"):
+                raise AlkeepError(f"'{name}' has variants; name one of: {', '.join(names_in(path))}")
+            return cell
+        if name in names_in(path):
+            cell = _load(path)
+            cell.name, cell.params = name, dict(cell.variants[name] or {})
+            return cell
+    raise AlkeepError(f"unknown cell '{name}' (cells: {', '.join(names())})")
+
+
+def names_in(path):
+    return list((yaml.safe_load(path.read_text()) or {}).get("variants") or {})
 
 
 def all_cells():
@@ -77,7 +110,7 @@ def _load(path: Path) -> Cell:
     except yaml.YAMLError as exc:
         line = getattr(getattr(exc, "problem_mark", None), "line", -1) + 1
         raise SourceError(path, line, f"bad YAML: {getattr(exc, 'problem', exc)}") from None
-    known = {"kind", "inputs", "outputs", "function", "description"}
+    known = {"kind", "inputs", "outputs", "function", "description", "variants"}
     for key in data:
         if key not in known:
             raise SourceError(path, _line_of(path, key), f"unknown key '{key}' (known: {', '.join(sorted(known))})")
@@ -86,6 +119,7 @@ def _load(path: Path) -> Cell:
         raise SourceError(path, _line_of(path, "kind"), f"kind must be one of {', '.join(KINDS)}, not {kind!r}")
     cell = Cell(path.parent.name, path.parent, kind, list(data.get("inputs") or []),
                 list(data.get("outputs") or []), dict(data.get("function") or {}), data.get("description", ""))
+    cell.variants = dict(data.get("variants") or {})
     for out in cell.function:
         if out not in cell.outputs:
             raise SourceError(path, _line_of(path, out), f"function given for '{out}', which is not an output")

@@ -6,6 +6,7 @@ from .errors import AlkeepError
 from .signoff import run_magic, tcl_quote
 
 # Load the cell; flatten it if it has subcells, so parent labels name the child nets.
+# Extraction files go to the current folder (outdir), not next to the .mag.
 _LOAD = """\
 addpath {magdir}
 load {mag}
@@ -18,11 +19,12 @@ if {{[llength [cellname list children $alkeep_cell]] > 0}} {{
     cellname rename alkeep_flat $alkeep_cell
 }}
 select top cell
+extract path [pwd]
 """
 
 _PEX_EXTRA_R = """\
 ext2sim labels on
-ext2sim
+ext2sim -p [pwd]
 extresist tolerance 10
 extresist all
 ext2spice extresist on
@@ -36,7 +38,7 @@ def extract_lvs(mag_path, cell: str, outdir) -> Path:
     script = _load(mag, cell) + (
         "extract all\n"
         "ext2spice lvs\n"
-        f"ext2spice -o {tcl_quote(out.name)}\n")
+        f"ext2spice -p [pwd] -o {tcl_quote(out.name)}\n")
     _run(script, outdir, f"{cell}.extract_lvs", out, cell)
     return out
 
@@ -54,16 +56,21 @@ def extract_pex(mag_path, cell: str, outdir, resistance: bool = False) -> Path:
         "extract do coupling\n"
         + "extract all\n"
         "ext2spice lvs\n"
-        f"ext2spice -o {tcl_quote(ref.name)}\n"
+        f"ext2spice -p [pwd] -o {tcl_quote(ref.name)}\n"
         + (_PEX_EXTRA_R if resistance else "")
         + "ext2spice cthresh 0\n"
-        f"ext2spice -o {tcl_quote(out.name)}\n")
+        f"ext2spice -p [pwd] -o {tcl_quote(out.name)}\n")
     _run(script, outdir, f"{cell}.extract_pex", out, cell)
     _check_netlist(ref, cell)
-    if subckt_ports(out, cell) != subckt_ports(ref, cell):
-        raise AlkeepError(f"{out}: ports {subckt_ports(out, cell)} differ from the LVS "
-                          f"extraction's {subckt_ports(ref, cell)}")
+    check_same_ports(out, ref, cell)
     return out
+
+
+def check_same_ports(spice_path, reference_path, cell: str) -> None:
+    """The .subckt ports of `cell` agree in both netlists (names and order)."""
+    ports, ref_ports = subckt_ports(spice_path, cell), subckt_ports(reference_path, cell)
+    if ports != ref_ports:
+        raise AlkeepError(f"{spice_path}: ports {ports} differ from {reference_path}'s {ref_ports}")
 
 
 def subckt_ports(spice_path, cell: str) -> list[str]:

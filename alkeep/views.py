@@ -1,0 +1,60 @@
+"""Views stage: Verilog model, CDL netlist, LEF abstract of each cell, and the site LEF."""
+import re
+from pathlib import Path
+
+from .devices import SUPPLIES
+from .layout import run_magic
+from .rules import load
+
+LEF_CLASS = {"logic": "CORE", "tie": "CORE TIEHIGH", "tap": "CORE WELLTAP", "fill": "CORE SPACER", "decap": "CORE SPACER"}
+
+
+def verilog(cell) -> str:
+    """Functional model; power pins under `ifdef USE_POWER_PINS`, as the kit's models do."""
+    sig = ", ".join(cell.ports)
+    with_power = ", ".join(cell.ports + list(SUPPLIES))
+    head = f"module {cell.name} (\n`ifdef USE_POWER_PINS\n    {with_power}\n`else\n    {sig}\n`endif\n);"
+    lines = [f"// {cell.name}: {cell.description}", "`timescale 1ns/1ps", head]
+    lines += [f"    input {p};" for p in cell.inputs] + [f"    output {p};" for p in cell.outputs]
+    lines += ["`ifdef USE_POWER_PINS"] + [f"    inout {p};" for p in SUPPLIES] + ["`endif"]
+    lines += [f"    assign {out} = {expr};" for out, expr in cell.function.items()]
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def cdl(cell, spice_text: str) -> str:
+    """CDL of the Hdl21 schematic netlist: one card per line, *.PININFO with directions."""
+    joined = re.sub(r"\n\+", " ", spice_text)
+    out = []
+    dirs = {**{p: "I" for p in cell.inputs}, **{p: "O" for p in cell.outputs}}
+    for line in joined.splitlines():
+        line = " ".join(line.replace("'", "").split())
+        if not line or line.startswith("*"):
+            continue
+        out.append(line)
+        if line.upper().startswith(".SUBCKT"):
+            pins = line.split()[2:]
+            out.append("*.PININFO " + " ".join(f"{p}:{dirs.get(p, 'B')}" for p in pins))
+    return "\n".join(out) + "\n"
+
+
+def lef(cell, mag: Path, outdir: Path) -> Path:
+    """LEF abstract written by Magic from the layout (pins from port labels), with our SITE."""
+    r = load()
+    site = r.template["site"]["name"]
+    script = "\n".join([
+        f"load {mag.stem}",
+        f"property LEFclass {{{LEF_CLASS[cell.kind]}}}",
+        f"property LEFsite {site}",
+        "property LEFsymmetry {X Y}",
+        f"lef write {outdir / cell.name}.lef",
+        "quit -noprompt"]) + "\n"
+    run_magic(script, mag.parent, log_name="lef.log")
+    return outdir / f"{cell.name}.lef"
+
+
+def site_lef() -> str:
+    r = load()
+    s = r.template["site"]
+    return (f"VERSION 5.7 ;\nSITE {s['name']}\n  SYMMETRY Y ;\n  CLASS CORE ;\n"
+            f"  SIZE {s['width']:.3f} BY {s['height']:.3f} ;\nEND {s['name']}\nEND LIBRARY\n")

@@ -1,0 +1,84 @@
+"""Level 2: the stick parser and converter: good input parses; each malformed line is named."""
+from pathlib import Path
+
+import pytest
+
+from alkeep import layout, stick
+from alkeep.errors import SourceError
+
+CASES = Path(__file__).parent / "cases" / "stick"
+GOOD = (CASES / "good.stick").read_text()
+
+
+def test_good_stick_parses_and_draws():
+    s = stick.parse(CASES / "good.stick")
+    assert s.name == "good" and s.width == 3
+    geo = layout.geometry(s, ["A"], {"A": "input"})
+    layers = {r.layer for r in geo.rects}
+    assert {"ndiff", "poly", "poly_contact", "ndiff_contact", "li", "met1", "met2", "nwell", "pwell"} <= layers
+    assert [l.name for l in geo.labels] == ["A", "VPWR", "VGND", "KAPWR", "VBN", "VPB", "VNB"]
+    tcl = layout.magic_tcl(geo)
+    assert "paint ndiffc" in tcl and "port make 1" in tcl
+
+
+@pytest.mark.parametrize("line, lineno, message", [
+    ("frob 1 2", 10, "unknown keyword 'frob'"),
+    ("diff q 2:4 1:3", 10, "diff kind 'q'"),
+    ("diff n 2:x 1:3", 10, "column 'x' is not an integer"),
+    ("diff n 4:2 1:3", 10, "runs backwards"),
+    ("poly 3,1 4,2", 10, "diagonal"),
+    ("li 3,1.25 3,2", 10, "off the half-track grid"),
+    ("li 3,1 3,14", 10, "outside the row"),
+    ("li 9,1 9,2", 10, "outside the cell"),
+    ("dcon 2 1:2.5", 10, "whole tracks"),
+    ("pin A", 10, "pin takes"),
+    ("width", 10, "'width' takes 1 value"),
+])
+def test_malformed_line_is_named(tmp_path, line, lineno, message):
+    path = tmp_path / "bad.stick"
+    path.write_text(GOOD + line + "\n")
+    with pytest.raises(SourceError) as exc:
+        stick.parse(path)
+    assert exc.value.line == lineno and message in exc.value.message
+    assert str(path) in str(exc.value)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("dcon 6 1:2", "does not lie on a diff strip"),
+    ("diff n 2:4 5:6", "below difftap.2"),
+    ("poly 0,1 0,4", "edge_keepout.poly"),
+    ("pin B 3,5", "not a port"),
+])
+def test_converter_errors_name_the_line(tmp_path, line, message):
+    path = tmp_path / "bad.stick"
+    path.write_text(GOOD + line + "\n")
+    s = stick.parse(path)
+    with pytest.raises(SourceError) as exc:
+        layout.geometry(s, ["A"])
+    assert message in exc.value.message and exc.value.line == 10
+
+
+def test_pin_off_paint_and_missing_pin(tmp_path):
+    path = tmp_path / "bad.stick"
+    path.write_text(GOOD.replace("pin A 3,5", "pin A 5,7"))
+    with pytest.raises(SourceError, match="not on li paint"):
+        layout.geometry(stick.parse(path), ["A"])
+    path.write_text(GOOD.replace("pin A 3,5", ""))
+    with pytest.raises(SourceError, match="port 'A' has no pin"):
+        layout.geometry(stick.parse(path), ["A"])
+
+
+def test_missing_header(tmp_path):
+    path = tmp_path / "bad.stick"
+    path.write_text("width 2\n")
+    with pytest.raises(SourceError, match="missing 'cell NAME'"):
+        stick.parse(path)
+
+
+def test_bad_stick_leaves_no_output(tmp_path):
+    path = tmp_path / "good.stick"
+    path.write_text(GOOD + "dcon 6 1:2\n")
+    out = tmp_path / "out"
+    with pytest.raises(SourceError):
+        layout.write_cell(stick.parse(path), ["A"], {}, out)
+    assert not list(out.glob("*.mag")) and not list(out.glob("*.gds"))

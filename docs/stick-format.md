@@ -1,0 +1,65 @@
+# Stick files
+
+A stick file (`cells/<name>/<name>.stick`) places a cell's diffusion, gates, contacts
+and wiring on the template grid. `alkeep cells build` turns it into a Magic `.mag`
+(and GDS) with every dimension taken from `rules/sky130_template.yaml`; a stick file
+holds no micron values except an optional gate length or wire width.
+
+## Grid
+- **Columns** `C` (integers) run left to right at `column_pitch` (0.23 um, half a site):
+  `x = 0.23 * C`. A cell `width N` sites has columns `0 .. 2N`; odd columns are site
+  centres (the li1/met2 routing tracks), even columns site edges.
+- **Tracks** `T` run bottom to top at `tracks.pitch` (0.34 um): `y = 0.34 * T`, `T = 0 .. 12`,
+  half tracks (`2.5`) allowed. Track 0 is the VGND rail centre line, track 12 VPWR's.
+- Points are written `C,T`; ranges `A:B`.
+
+## Lines
+One statement per line; `#` starts a comment.
+
+| statement | meaning |
+|---|---|
+| `cell NAME` | the cell (must equal its folder name) |
+| `width N` | width in sites (variants may override it) |
+| `diff n\|p\|ntap\|ptap C1:C2 T1:T2 [hvt]` | diffusion from column C1 to C2 (grown by a contact's diff enclosure, licon.1/2 + licon.5a, left and right), its lower and upper edges on tracks T1, T2. The edges are the device width: `T2 - T1` tracks. `hvt` makes the p gates on it pfet_01v8_hvt. |
+| `poly C,T C,T ... [w=L]` | a poly path; ends flush at its first and last point; `w` is the gate length (default poly.1a) |
+| `pcon C,T` | poly contact: licon, its poly pad (licon.8, licon.8a) and li1 pad (li.5) |
+| `dcon C T1:T2` | one diffusion/tap contact per track from T1 to T2 (a whole number of tracks) in column C, with an li1 strip over them; the contact type follows the diff strip underneath |
+| `li C,T C,T ...` | li1 path, li.1 wide, squared ends |
+| `mcon C,T` | li1-met1 contact with its li1 pad and a met1 pad that meets met1.4/met1.5/met1.6 |
+| `m1 C,T C,T ... [w=]` | met1 path, as wide as an mcon pad unless given |
+| `via1 C,T` | met1-met2 via with both pads |
+| `m2 C,T C,T ... [w=]` | met2 path, as wide as a via1 pad unless given |
+| `rect li\|m1\|m2 C1:C2 T1:T2` | a filled block from grid point to grid point, grown by half the layer's minimum width |
+| `island C1:C2 T1:T2 NET` | an n-well island (for a DTPMOS load) on its own net, labelled NET |
+| `pin NAME C,T [li\|m1\|m2]` | the port NAME at that point; the point must lie on paint of that layer (default li) |
+
+The template supplies what every cell has: met1 rails VPWR/VGND with li1 rails and mcons
+at the site centres, met2 rails KAPWR and VBN, the row n-well and p-well with VPB/VNB
+labels, and the cell boundary. Ports are made in the order of `cell.yaml`
+(inputs, outputs) followed by VPWR VGND KAPWR VBN VPB VNB.
+
+## Errors
+The parser and converter stop at the first error with `file:line: what is wrong`, and
+write nothing: the `.mag` and GDS appear only after Magic has written both. Checked here:
+unknown statement, wrong number of values, a number that is not one, a point or range off
+the grid or outside the cell, a diagonal path segment, a range running backwards, a
+transistor narrower than difftap.2, a contact off any diffusion, a pin off its layer or
+not a port, a port with no pin, and shapes inside the edge keep-outs of the template
+(which would make some abutment illegal). Everything else is for DRC to find.
+
+## Example
+`cells/inv/inv.stick`:
+
+```
+cell inv
+width 3
+diff n 2:4 1:3              # nfet W = 2 tracks = 0.68
+diff p 2:4 8:11             # pfet W = 3 tracks = 1.02
+poly 3,0.5 3,11.5           # gate
+pcon 3,5                    # gate contact: input pin A
+dcon 2 1.5:2.5              # n source
+li 2,0 2,1.5                # to VGND rail
+...
+pin A 3,5
+pin Y 5,5
+```
