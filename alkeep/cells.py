@@ -23,6 +23,7 @@ class Cell:
     function: dict = field(default_factory=dict)   # output -> Verilog expression
     description: str = ""
     params: dict = field(default_factory=dict)     # variant parameters (width: sites; others go to schematic())
+    joins: list = field(default_factory=list)      # ports one net ties together (cells without devices)
 
     @property
     def base(self):
@@ -77,7 +78,7 @@ def names():
     """Every cell name: a folder, or each variant its cell.yaml lists."""
     out = []
     for path in sorted(CELLS_DIR.glob("*/cell.yaml")):
-        variants = (yaml.safe_load(path.read_text()) or {}).get("variants")
+        variants = _read(path).get("variants")
         out += list(variants) if variants else [path.parent.name]
     return sorted(out)
 
@@ -86,7 +87,7 @@ def find(name) -> Cell:
     for path in sorted(CELLS_DIR.glob("*/cell.yaml")):
         if path.parent.name == name:
             cell = _load(path)
-            if (yaml.safe_load(path.read_text()) or {}).get("variants"):
+            if _read(path).get("variants"):
                 raise AlkeepError(f"'{name}' has variants; name one of: {', '.join(names_in(path))}")
             return cell
         if name in names_in(path):
@@ -97,20 +98,27 @@ def find(name) -> Cell:
 
 
 def names_in(path):
-    return list((yaml.safe_load(path.read_text()) or {}).get("variants") or {})
+    return list(_read(path).get("variants") or {})
 
 
 def all_cells():
     return [find(n) for n in names()]
 
 
-def _load(path: Path) -> Cell:
+def _read(path: Path) -> dict:
     try:
         data = yaml.safe_load(path.read_text()) or {}
     except yaml.YAMLError as exc:
         line = getattr(getattr(exc, "problem_mark", None), "line", -1) + 1
         raise SourceError(path, line, f"bad YAML: {getattr(exc, 'problem', exc)}") from None
-    known = {"kind", "inputs", "outputs", "function", "description", "variants"}
+    if not isinstance(data, dict):
+        raise SourceError(path, 1, "expected a mapping of keys")
+    return data
+
+
+def _load(path: Path) -> Cell:
+    data = _read(path)
+    known = {"kind", "inputs", "outputs", "function", "description", "variants", "joins"}
     for key in data:
         if key not in known:
             raise SourceError(path, _line_of(path, key), f"unknown key '{key}' (known: {', '.join(sorted(known))})")
@@ -120,6 +128,7 @@ def _load(path: Path) -> Cell:
     cell = Cell(path.parent.name, path.parent, kind, list(data.get("inputs") or []),
                 list(data.get("outputs") or []), dict(data.get("function") or {}), data.get("description", ""))
     cell.variants = dict(data.get("variants") or {})
+    cell.joins = [list(j) for j in data.get("joins") or []]
     for out in cell.function:
         if out not in cell.outputs:
             raise SourceError(path, _line_of(path, out), f"function given for '{out}', which is not an output")

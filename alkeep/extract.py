@@ -31,37 +31,37 @@ ext2spice extresist on
 """
 
 
-def extract_lvs(mag_path, cell: str, outdir) -> Path:
+def extract_lvs(mag_path, cell: str, outdir, devices: bool = True) -> Path:
     """Extract `cell` (devices and connectivity) to outdir/<cell>.lvs.spice."""
-    mag, outdir = _inputs(mag_path, outdir)
+    mag, outdir = _inputs(mag_path, cell, outdir)
     out = outdir / f"{cell}.lvs.spice"
     script = _load(mag, cell) + (
         "extract all\n"
         "ext2spice lvs\n"
         f"ext2spice -p [pwd] -o {tcl_quote(out.name)}\n")
-    _run(script, outdir, f"{cell}.extract_lvs", out, cell)
+    _run(script, outdir, f"{cell}.extract_lvs", out, cell, devices)
     return out
 
 
-def extract_pex(mag_path, cell: str, outdir, resistance: bool = False) -> Path:
+def extract_pex(mag_path, cell: str, outdir, resistance: bool = False, devices: bool = True) -> Path:
     """Extract `cell` with parasitic C (and R if asked) to outdir/<cell>.pex.spice.
 
     The same run writes outdir/<cell>.pexref.spice (LVS form) and the .subckt
     ports of the two must agree."""
-    mag, outdir = _inputs(mag_path, outdir)
+    mag, outdir = _inputs(mag_path, cell, outdir)
     out = outdir / f"{cell}.pex.spice"
     ref = outdir / f"{cell}.pexref.spice"
     script = _load(mag, cell) + (
         "extract do capacitance\n"
         "extract do coupling\n"
-        + "extract all\n"
+        "extract all\n"
         "ext2spice lvs\n"
         f"ext2spice -p [pwd] -o {tcl_quote(ref.name)}\n"
         + (_PEX_EXTRA_R if resistance else "")
         + "ext2spice cthresh 0\n"
         f"ext2spice -p [pwd] -o {tcl_quote(out.name)}\n")
-    _run(script, outdir, f"{cell}.extract_pex", out, cell)
-    _check_netlist(ref, cell)
+    _run(script, outdir, f"{cell}.extract_pex", out, cell, devices)
+    _check_netlist(ref, cell, devices)
     check_same_ports(out, ref, cell)
     return out
 
@@ -88,26 +88,28 @@ def _load(mag: Path, cell: str) -> str:
                         cell=tcl_quote(cell))
 
 
-def _inputs(mag_path, outdir) -> tuple[Path, Path]:
+def _inputs(mag_path, cell: str, outdir) -> tuple[Path, Path]:
     mag = Path(mag_path).resolve()
     if not mag.is_file():
         raise AlkeepError(f"layout not found: {mag}")
+    if mag.stem != cell:
+        raise AlkeepError(f"{mag}: Magic loads cell {mag.stem}, not {cell}")
     outdir = Path(outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
     return mag, outdir
 
 
-def _run(script: str, outdir: Path, name: str, out: Path, cell: str) -> None:
+def _run(script: str, outdir: Path, name: str, out: Path, cell: str, devices: bool = True) -> None:
     out.unlink(missing_ok=True)
     run_magic(script, outdir, name)
-    _check_netlist(out, cell)
+    _check_netlist(out, cell, devices)
 
 
-def _check_netlist(path: Path, cell: str) -> None:
-    """The netlist exists, defines `cell` and holds at least one device."""
+def _check_netlist(path: Path, cell: str, devices: bool = True) -> None:
+    """The netlist exists, defines `cell` and (unless devices=False: tap, fill) holds a device."""
     if not path.is_file() or path.stat().st_size == 0:
         raise AlkeepError(f"magic wrote no netlist: {path}")
     subckt_ports(path, cell)
-    devices = [l for l in path.read_text().splitlines() if l[:1] in ("X", "M", "x", "m")]
-    if not devices:
+    found = [l for l in path.read_text().splitlines() if l[:1] in ("X", "M", "x", "m")]
+    if devices and not found:
         raise AlkeepError(f"{path}: extracted netlist of {cell} holds no devices")

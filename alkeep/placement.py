@@ -34,7 +34,8 @@ def row(cells_and_widths, y=0.0, orient="N"):
     return placed
 
 
-def mag_text(top: str, placed, height=None) -> str:
+def mag_text(top: str, placed, cell_dirs: dict, height=None) -> str:
+    """Parent .mag; each use names its child's folder (relative paths are from the parent's folder)."""
     h = height or load().row_height
     lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
     for k, p in enumerate(placed):
@@ -42,7 +43,7 @@ def mag_text(top: str, placed, height=None) -> str:
         # Offset so that the placed box's lower-left lands at (x, y) whatever the orientation.
         c = p.x + (p.width if a < 0 else 0)
         f = p.y + (h if e < 0 else 0)
-        lines += [f"use {p.cell} {p.cell}_{k}", "timestamp 0",
+        lines += [f"use {p.cell} {p.cell}_{k} {cell_dirs[p.cell]}", "timestamp 0",
                   f"transform {a} {b} {_iu(c)} {d} {e} {_iu(f)}",
                   f"box 0 0 {_iu(p.width)} {_iu(h)}"]
     lines.append("<< end >>")
@@ -53,8 +54,27 @@ def _iu(um: float) -> int:
     return int(round(um / GRID))
 
 
-def write(top: str, placed, outdir: Path) -> Path:
+def write_mag(top: str, placed, cell_dirs: dict, outdir: Path) -> Path:
     outdir.mkdir(parents=True, exist_ok=True)
     path = outdir / f"{top}.mag"
-    path.write_text(mag_text(top, placed))
+    path.write_text(mag_text(top, placed, {k: str(Path(v).resolve()) for k, v in cell_dirs.items()}))
     return path
+
+
+def add_gds_row(lib, parent, placed, cell_gds: dict, origin=(0.0, 0.0)):
+    """Place cells (from their own GDS files) in a gdstk parent cell; each cell is read once per lib."""
+    import gdstk
+    h = load().row_height
+    have = {c.name: c for c in lib.cells}
+    for p in placed:
+        if p.cell not in have:
+            src = gdstk.read_gds(str(cell_gds[p.cell]))
+            for c in src.cells:
+                if c.name not in have:
+                    lib.add(c)
+                    have[c.name] = c
+        rotation, reflect = {"N": (0, False), "FS": (0, True), "S": (3.141592653589793, False),
+                             "FN": (3.141592653589793, True)}[p.orient]
+        x = origin[0] + p.x + (p.width if p.orient in ("FN", "S") else 0)
+        y = origin[1] + p.y + (h if p.orient in ("FS", "S") else 0)
+        parent.add(gdstk.Reference(have[p.cell], (x, y), rotation=rotation, x_reflection=reflect))

@@ -17,7 +17,8 @@ from alkeep.signoff.magic_drc import magic_drc, magic_drc_many
 
 CASES = Path(__file__).parent / "cases" / "signoff"
 VARIANTS = [("inv", "none"), ("inv", "spacing"), ("inv", "contact"), ("inv", "width"),
-            ("nand2", "none"), ("nand2", "swap"), ("empty", "none")]
+            ("nand2", "none"), ("nand2", "swap"), ("empty", "none"),
+            ("pair", "none")]
 
 
 def timed(label, fn, *args, **kwargs):
@@ -55,8 +56,9 @@ def gds(layouts, cell, damage="none"):
 # ---- Magic DRC ----
 
 def test_magic_drc_good_cells_clean(layouts, tmp_path):
-    results = timed("magic DRC, 2 cells in one run", magic_drc_many,
-                    [(mag(layouts, "inv"), "inv"), (mag(layouts, "nand2"), "nand2")], tmp_path)
+    results = timed("magic DRC, 3 cells in one run", magic_drc_many,
+                    [(mag(layouts, "inv"), "inv"), (mag(layouts, "nand2"), "nand2"),
+                     (mag(layouts, "pair"), "pair")], tmp_path)
     for r in results.values():
         assert r.clean, (r.cell, r.errors)   # taps included: no nwell.4 / LU faults
 
@@ -118,6 +120,14 @@ def test_extract_lvs_ports_and_devices(layouts, tmp_path):
     assert out == tmp_path / "nand2.lvs.spice"
     assert subckt_ports(out, "nand2") == ["A", "B", "Y", "VPWR", "VGND"]
     assert (tmp_path / "nand2.ext").is_file()
+
+
+def test_extract_flattens_parent_labels(layouts, tmp_path):
+    out = extract_lvs(mag(layouts, "pair"), "pair", tmp_path)
+    assert subckt_ports(out, "pair") == ["A", "Y", "VPWR", "VGND"]
+    devices = [l.split() for l in out.read_text().splitlines() if l.startswith("X")]
+    assert len(devices) == 4
+    assert sum(d[1:3] == ["Y", "A"] for d in devices) == 2   # the first inverter's pins
 
 
 def test_extract_refuses_empty_and_missing(layouts, tmp_path):

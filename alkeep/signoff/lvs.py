@@ -81,3 +81,38 @@ def _property_lines(text: str) -> str:
 def _pin_lines(text: str) -> str:
     lines = [" ".join(l.split()) for l in text.splitlines() if "**Mismatch**" in l and "|" in l]
     return " / ".join(lines[:6]) or "see report"
+
+
+def port_groups(ext_path) -> list[set]:
+    """Which ports of a cell share a net, from Magic's .ext (its `port` and `equiv` lines).
+
+    Used for cells with no devices (tap, fill), where netgen has nothing to compare."""
+    ports, parent = [], {}
+
+    def find(x):
+        while parent.setdefault(x, x) != x:
+            x = parent[x]
+        return x
+
+    for line in Path(ext_path).read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["port"]:
+            ports.append(words[1].strip('"'))
+        elif words[:1] == ["equiv"]:
+            parent[find(words[1].strip('"'))] = find(words[2].strip('"'))
+    groups = {}
+    for p in ports:
+        groups.setdefault(find(p), set()).add(p)
+    return sorted(groups.values(), key=lambda g: sorted(g))
+
+
+def joins_verdict(ext_path, ports, joins) -> list[str]:
+    """Reasons the port nets differ from the expected ones (`joins`: lists of ports on one net)."""
+    want = {frozenset(g) for g in joins}
+    joined = set().union(*want) if want else set()
+    want |= {frozenset([p]) for p in ports if p not in joined}
+    got = {frozenset(g) for g in port_groups(ext_path)}
+    reasons = [f"ports {'+'.join(sorted(g))} should share one net" if len(g) > 1 else
+               f"port {next(iter(g))} should be a net of its own" for g in want - got]
+    reasons += [f"layout nets {'+'.join(sorted(g))} differ from the definition" for g in got - want]
+    return reasons

@@ -1,11 +1,11 @@
-"""buf: inverter into a wider inverter."""
+"""cbuf: inverter into a wider inverter."""
 import hdl21 as h
 
 from alkeep.devices import add_supplies, nfet, pfet
 
 
 def schematic(wn1=0.68, wp1=1.02, wn2=1.02, wp2=1.36):
-    m = h.Module(name="buf")
+    m = h.Module(name="cbuf")
     m.A, m.X = h.Input(), h.Output()
     add_supplies(m)
     m.mid = h.Signal()

@@ -1,0 +1,209 @@
+"""Per-cell and whole-library sign-off: DRC (Magic, KLayout) between taps and in the abutment
+array, LVS against the Hdl21 netlist, extracted simulation against the Verilog model."""
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from . import BUILD, bench, cells, extract, layout, model, netlist, placement, views
+from .errors import AlkeepError
+from .signoff import klayout_drc, lvs, magic_drc
+
+SIGNOFF = BUILD / "signoff"
+TAP = "tap"
+CORNERS = ("tt", "ss")
+NO_DEVICES = ("tap", "fill")
+DRC_GAP = 5.0        # um between separately checked layouts (> nwell.2a)
+
+
+@dataclass
+class CellReport:
+    name: str
+    magic_drc: int = -1          # errors with the cell between taps
+    klayout_drc: int = -1
+    lvs: str = "not run"         # "match" or the reasons it failed
+    sim: dict = field(default_factory=dict)    # corner -> "pass" or the failures
+    figures: dict = field(default_factory=dict)
+    seconds: dict = field(default_factory=dict)
+    errors: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return (self.magic_drc == 0 and self.klayout_drc == 0 and self.lvs == "match"
+                and set(self.sim) == set(CORNERS) and all(v == "pass" for v in self.sim.values())
+                and not self.errors)
+
+    def verdict(self):
+        sims = " ".join(f"{c}={v if v == 'pass' else 'FAIL'}" for c, v in self.sim.items())
+        return (f"{'PASS' if self.passed else 'FAIL'} {self.name}: magic_drc={self.magic_drc} "
+                f"klayout_drc={self.klayout_drc} lvs={'match' if self.lvs == 'match' else 'FAIL'} sim[{sims}]")
+
+
+# --- build -------------------------------------------------------------------------
+
+def build_cell(cell) -> dict:
+    """Schematic netlist, CDL, layout (.mag, .gds), Verilog and LEF of one cell."""
+    t0 = time.monotonic()
+    text = netlist.write_schematic(cell)
+    cell.out(".cdl").write_text(views.cdl(cell, text))
+    layout.write_cell(cell.stick_source(), cell.ports, cell.directions(), cell.build)
+    cell.out(".v").write_text(views.verilog(cell))
+    views.lef(cell, cell.out(".mag"), cell.build)
+    return {"build": time.monotonic() - t0}
+
+
+# --- sign-off layouts --------------------------------------------------------------
+
+def _width(cell) -> float:
+    return round(cell.stick_source().width * 0.46, 4)
+
+
+def between_taps(cell, tap) -> list:
+    """The cell, and its X mirror, between taps."""
+    return placement.row([(TAP, _width(tap), False), (cell.name, _width(cell), False),
+                          (cell.name, _width(cell), True), (TAP, _width(tap), False)])
+
+
+def abutment_array(subjects, tap) -> list:
+    """Every cell beside every other and itself mirrored, in groups between taps; the rows
+    above and below are mirrored in Y (sharing VPWR and VGND) and hold other neighbours."""
+    seq = []
+    for a in subjects:
+        for b in subjects:
+            seq += [(TAP, _width(tap), False), (a.name, _width(a), False), (b.name, _width(b), False),
+                    (b.name, _width(b), True), (a.name, _width(a), True)]
+    seq.append((TAP, _width(tap), False))
+    h = 4.08
+    shifted = seq[len(seq) // 2:] + seq[:len(seq) // 2]
+    return (placement.row(seq) + placement.row(shifted, y=h, orient="FS")
+            + placement.row(list(reversed(seq)), y=-h, orient="FS"))
+
+
+def _dirs(all_cells):
+    return {c.name: c.build for c in all_cells}
+
+
+# --- the checks ---------------------------------------------------------------------
+
+def signoff(selected, progress=print, jobs=2, array=True) -> dict:
+    """Sign off `selected` cells (and the abutment array of all of them)."""
+    tap = cells.find(TAP)
+    everyone = {c.name: c for c in [tap, *selected]}
+    reports = {c.name: CellReport(c.name) for c in selected}
+    SIGNOFF.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+
+    # Layouts to check: each cell between taps; the abutment array.
+    layouts = {f"bt_{c.name}": between_taps(c, tap) for c in selected}
+    if array:
+        subjects = [c for c in selected if c.name != TAP]
+        layouts["abutment_array"] = abutment_array(subjects, tap)
+    mags = {name: placement.write_mag(name, placed, _dirs(everyone.values()), SIGNOFF)
+            for name, placed in layouts.items()}
+
+    progress(f"magic drc: {len(mags)} layouts")
+    drc = magic_drc.magic_drc_many([(path, name) for name, path in mags.items()], workdir=SIGNOFF)
+    progress(f"klayout drc: {len(layouts)} layouts in one run")
+    kl_counts = _klayout(layouts, everyone)
+    for c in selected:
+        r = reports[c.name]
+        r.magic_drc = drc[f"bt_{c.name}"].count
+        r.klayout_drc = kl_counts.get(f"bt_{c.name}", 0)
+        r.figures["magic_drc_rules"] = drc[f"bt_{c.name}"].by_rule()
+    array_result = None
+    if array:
+        array_result = {"magic_drc": drc["abutment_array"].count,
+                        "magic_rules": drc["abutment_array"].by_rule(),
+                        "klayout_drc": kl_counts.get("abutment_array", 0)}
+
+    progress(f"lvs + extracted simulation: {len(selected)} cells, {jobs} at a time")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for r in pool.map(lambda c: _lvs_and_sim(c, reports[c.name], progress), selected):
+            pass
+    return {"cells": reports, "array": array_result, "seconds": time.monotonic() - t0}
+
+
+def _klayout(layouts, everyone) -> dict:
+    """All layouts side by side in one GDS, one deck run; marker counts per layout."""
+    lib = gdstk.Library(unit=1e-6, precision=5e-9)
+    top = lib.new_cell("alkeep_signoff")
+    boxes, y = {}, 0.0
+    gds = {name: c.out(".gds") for name, c in everyone.items()}
+    for name, placed in layouts.items():
+        ys = [p.y for p in placed]
+        y0 = y - min(ys)
+        placement.add_gds_row(lib, top, placed, gds, origin=(0.0, y0))
+        width = max(p.x + p.width for p in placed)
+        boxes[name] = (-DRC_GAP / 2, y - DRC_GAP / 2, width + DRC_GAP / 2, y + max(ys) - min(ys) + 4.08 + DRC_GAP / 2)
+        y += max(ys) - min(ys) + 4.08 + DRC_GAP
+    path = SIGNOFF / "alkeep_signoff.gds"
+    lib.write_gds(str(path))
+    result = klayout_drc.klayout_drc(path, "alkeep_signoff", SIGNOFF / "alkeep_signoff.lyrdb")
+    counts = {name: 0 for name in layouts}
+    for m in result.markers:
+        if m.cell == "alkeep_signoff":       # a marker between cells: the layout it falls in
+            where = [klayout_drc._locate(m.value, boxes)]
+            if where == [None]:
+                raise AlkeepError(f"KLayout marker outside any checked layout: {m}")
+        else:                                 # a marker inside a cell: every layout that holds it
+            where = [name for name, placed in layouts.items() if any(p.cell == m.cell for p in placed)]
+        for name in where:
+            counts[name] += 1
+    return counts
+
+
+def _lvs_and_sim(cell, r: CellReport, progress):
+    try:
+        t0 = time.monotonic()
+        has_devices = cell.kind not in NO_DEVICES
+        lay = extract.extract_lvs(cell.out(".mag"), cell.name, cell.build, devices=has_devices)
+        if has_devices:
+            res = lvs.lvs(lay, cell.name, cell.out(".sch.spice"), cell.name, cell.build / "lvs.out")
+            reasons = res.reasons
+        else:   # nothing for netgen to compare: the port nets must be as cell.yaml joins them
+            reasons = lvs.joins_verdict(cell.out(".ext"), cell.all_ports, cell.joins)
+        r.lvs = "match" if not reasons else "; ".join(reasons)
+        r.seconds["lvs"] = time.monotonic() - t0
+        t0 = time.monotonic()
+        pex = extract.extract_pex(cell.out(".mag"), cell.name, cell.build, devices=has_devices)
+        for corner in CORNERS:
+            r.sim[corner] = _simulate(cell, pex, corner, r.figures)
+        r.seconds["sim"] = time.monotonic() - t0
+    except AlkeepError as exc:
+        r.errors.append(str(exc))
+    progress(r.verdict())
+    return r
+
+
+def _simulate(cell, pex: Path, corner: str, figures: dict) -> str:
+    """Logic cells: the full truth table against the Verilog model; others: a stated DC test."""
+    wd = cell.build / f"bench_{corner}"
+    if cell.kind == "logic":
+        table = model.truth_table(cell)
+        res = bench.truth_table_bench(pex, cell.name, cell.inputs, cell.outputs,
+                                      model.as_function(cell, table), corner, workdir=wd)
+        figures[f"{corner}_delay_ps"] = round((res.worst() or 0) * 1e12, 1)
+        return "pass" if res.passed else "; ".join(res.failures)
+    if cell.kind == "tie":
+        table = model.truth_table(cell)[()]
+        res = bench.dc_bench_tie(pex, cell.name, table, corner, workdir=wd)
+        figures[f"{corner}_tie_volts"] = {k: round(v, 3) for k, v in res.values.items() if k in table}
+        return "pass" if res.passed else "; ".join(res.failures)
+    if cell.kind == "decap":
+        res = bench.dc_bench_decap(pex, cell.name, corner, min_cap=2e-15, workdir=wd)
+        figures[f"{corner}_decap_fF"] = round(res.values["C"] * 1e15, 2)
+        leak = bench.dc_bench_leakage(pex, cell.name, [], [], corner, max_leak=1e-9, workdir=wd)
+        figures[f"{corner}_leak_pA"] = round(abs(leak.values["max"]) * 1e12, 3)
+        ok = res.passed and leak.passed
+        return "pass" if ok else "; ".join(res.failures + leak.failures)
+    # tap, fill: no device; no current between the supplies that stay separate nets
+    devices = [l for l in pex.read_text().splitlines() if l[:1].upper() in "XM" and "sky130_fd_pr" in l]
+    if devices:
+        return f"{len(devices)} devices in a cell that should have none"
+    if cell.joins:   # merged ports leave the contract's port list: the joins were checked by LVS
+        return "pass"
+    res = bench.dc_bench_leakage(pex, cell.name, [], [], corner, max_leak=1e-12, workdir=wd)
+    figures[f"{corner}_leak_pA"] = round(abs(res.values["max"]) * 1e12, 3)
+    return "pass" if res.passed else "; ".join(res.failures)

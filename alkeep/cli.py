@@ -1,0 +1,74 @@
+"""The `alkeep` command."""
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from . import REPO, cells, pdk
+from .errors import AlkeepError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="alkeep", description="Alkeep SCL cell library for SKY130")
+    sub = parser.add_subparsers(dest="command", required=True)
+    c = sub.add_parser("cells", help="build or check cells").add_subparsers(dest="action", required=True)
+    b = c.add_parser("build", help="netlists, layouts and views of every cell, then their sign-off")
+    b.add_argument("names", nargs="*", help="cells (default: all)")
+    b.add_argument("--jobs", type=int, default=2)
+    b.add_argument("--no-signoff", action="store_true", help="only build the views")
+    k = c.add_parser("check", help="Magic DRC, KLayout DRC, netgen LVS and extracted simulation of cells")
+    k.add_argument("names", nargs="+", metavar="CELL")
+    k.add_argument("--jobs", type=int, default=2)
+    c.add_parser("list", help="list the cells")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "cells":
+            return _cells(args)
+    except AlkeepError as exc:
+        print(f"alkeep: error: {exc}", file=sys.stderr)
+        return 2
+    return 0
+
+
+def _progress(msg):
+    print(f"[{time.strftime('%H:%M:%S')}] {msg}", flush=True)
+
+
+def _cells(args):
+    if args.action == "list":
+        print("\n".join(cells.names()))
+        return 0
+    for tool in pdk.TOOLS + ("iverilog",):
+        pdk.tool(tool)
+    pdk.pdk_root()
+    from . import check, report
+    names = args.names or cells.names()
+    selected = [cells.find(n) for n in names]
+    needed = {c.name: c for c in selected}
+    needed.setdefault(check.TAP, cells.find(check.TAP))
+    t0 = time.monotonic()
+    _progress(f"building {len(needed)} cells")
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for cell, secs in zip(needed.values(), pool.map(check.build_cell, needed.values())):
+            _progress(f"built {cell.name} ({secs['build']:.1f} s)")
+    if args.action == "build" and args.no_signoff:
+        return 0
+    whole = args.action == "build" and not args.names
+    result = check.signoff(selected, progress=_progress, jobs=args.jobs, array=whole or len(selected) > 1)
+    result["total_seconds"] = time.monotonic() - t0
+    report.write(result, whole_library=whole)
+    failed = [r.name for r in result["cells"].values() if not r.passed]
+    arr = result["array"]
+    if arr:
+        _progress(f"{'PASS' if arr['magic_drc'] == 0 and arr['klayout_drc'] == 0 else 'FAIL'} abutment array: "
+                  f"magic_drc={arr['magic_drc']} klayout_drc={arr['klayout_drc']}")
+        if arr["magic_drc"] or arr["klayout_drc"]:
+            failed.append("abutment_array")
+    _progress(f"{len(selected) - len([f for f in failed if f != 'abutment_array'])}/{len(selected)} cells pass; "
+              f"{result['total_seconds']:.1f} s")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
