@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from .errors import AlkeepError
-from .signoff import run_magic, tcl_quote
+from .magic import run_magic, tcl_quote
 
 # Load the cell; flatten it if it has subcells, so parent labels name the child nets.
 # Extraction files go to the current folder (outdir), not next to the .mag.

@@ -3,13 +3,12 @@
 All dimensions come from rules/sky130_template.yaml (alkeep.rules); none are written here.
 """
 import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import pdk
 from .errors import AlkeepError, SourceError
+from .magic import run_magic
 from .rules import Rules, load, snap
 
 SUPPLY_PORTS = (  # name, stick layer of its label, LEF use
@@ -305,27 +304,12 @@ def magic_tcl(geo: Geometry, r: Rules = None) -> str:
                   f"port use {label.use}",
                   f"port class {label.direction}"]
     lines += [f"box values 0um 0um {geo.width}um {geo.height}um", "property FIXED_BBOX [box values]",
-              f"save {geo.name}", f"gds write {geo.name}.gds", "quit -noprompt"]
+              f"save {geo.name}", f"gds write {geo.name}.gds"]
     return "\n".join(lines) + "\n"
 
 
 def _um(rect):
     return " ".join(f"{v}um" for v in (rect.x1, rect.y1, rect.x2, rect.y2))
-
-
-def run_magic(script: str, cwd: Path, log_name="magic.log") -> str:
-    """Run a Magic batch script; raise with its error lines when it fails."""
-    cwd.mkdir(parents=True, exist_ok=True)
-    tcl = cwd / "script.tcl"
-    tcl.write_text(script)
-    proc = subprocess.run([pdk.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc()), str(tcl)],
-                          cwd=cwd, capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
-    out = proc.stdout + proc.stderr
-    (cwd / log_name).write_text(out)
-    errors = [l for l in out.splitlines() if l.startswith("Error") or "error:" in l.lower()]
-    if proc.returncode != 0 or errors:
-        raise AlkeepError(f"magic failed in {cwd}: " + "; ".join(errors[:5] or [f"exit {proc.returncode}"]))
-    return out
 
 
 def write_cell(stick, ports, directions, outdir: Path) -> Path:
@@ -334,10 +318,10 @@ def write_cell(stick, ports, directions, outdir: Path) -> Path:
     outdir.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=outdir.parent, prefix=f".{stick.name}.") as tmp:
         tmp = Path(tmp)
-        run_magic(magic_tcl(geo), tmp)
+        run_magic(magic_tcl(geo), tmp, "layout")
         for suffix in (".mag", ".gds"):
             if not (tmp / f"{stick.name}{suffix}").is_file():
-                raise AlkeepError(f"magic wrote no {stick.name}{suffix} (see {tmp}/magic.log)")
+                raise AlkeepError(f"magic wrote no {stick.name}{suffix} for {stick.path}")
         for suffix in (".mag", ".gds"):
             shutil.move(tmp / f"{stick.name}{suffix}", outdir / f"{stick.name}{suffix}")
     return outdir / f"{stick.name}.mag"

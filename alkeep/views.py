@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from .devices import SUPPLIES
-from .layout import run_magic
+from .magic import run_magic
 from .rules import load
 
 LEF_CLASS = {"logic": "CORE", "tie": "CORE TIEHIGH", "tap": "CORE WELLTAP", "fill": "CORE SPACER", "decap": "CORE SPACER"}
@@ -47,9 +47,8 @@ def lef(cell, mag: Path, outdir: Path) -> Path:
         f"property LEFclass {{{LEF_CLASS[cell.kind]}}}",
         f"property LEFsite {site}",
         "property LEFsymmetry {X Y}",
-        f"lef write {outdir / cell.name}.lef",
-        "quit -noprompt"]) + "\n"
-    run_magic(script, mag.parent, log_name="lef.log")
+        f"lef write {outdir / cell.name}.lef"]) + "\n"
+    run_magic(script, mag.parent, "lef")
     return outdir / f"{cell.name}.lef"
 
 

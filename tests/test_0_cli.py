@@ -1,0 +1,43 @@
+"""Level 0: the command line: clear errors for unknown cells, a missing PDK, bad definitions."""
+import subprocess
+import sys
+
+import pytest
+
+from alkeep import cells, cli, pdk
+from alkeep.errors import AlkeepError, SourceError
+
+
+def test_unknown_cell_is_named(capsys):
+    assert cli.main(["cells", "check", "nosuchcell"]) == 2
+    err = capsys.readouterr().err
+    assert "unknown cell 'nosuchcell'" in err and "inv" in err
+
+
+def test_missing_pdk(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(AlkeepError, match="PDK not found"):
+        pdk.pdk_root()
+    assert cli.main(["cells", "check", "inv"]) == 2
+    assert "PDK not found" in capsys.readouterr().err
+
+
+def test_missing_tool(monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(AlkeepError, match="required tool 'magic'"):
+        pdk.tool("magic")
+
+
+def test_bad_cell_yaml_names_file_and_line(tmp_path, monkeypatch):
+    folder = tmp_path / "cells" / "broken"
+    folder.mkdir(parents=True)
+    (folder / "cell.yaml").write_text("kind: logic\ninputs: [A]\nbogus: 1\n")
+    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
+    with pytest.raises(SourceError) as exc:
+        cells.find("broken")
+    assert exc.value.line == 3 and "unknown key 'bogus'" in exc.value.message
+
+
+def test_console_script_lists_cells():
+    out = subprocess.run([sys.executable, "-m", "alkeep.cli", "cells", "list"], capture_output=True, text=True)
+    assert out.returncode == 0 and "inv" in out.stdout.split()

@@ -1,0 +1,63 @@
+# Alkeep
+
+A source-coupled-logic (SCL) standard-cell library for SKY130, and a sleepable 16-bit LFSR
+macro built from it. On a fresh machine of the project's kind (Magic, Netgen, KLayout,
+ngspice, Icarus Verilog and the sky130A kit in `$PDK_ROOT` already there):
+
+```
+make build     # creates .venv (Hdl21, sky130-hdl21, ...), builds every cell and signs it off
+make test      # the test suite (CI runs exactly this, through .ci/run)
+```
+
+## Commands
+- `alkeep cells build [CELL...] [--jobs N]`: Hdl21 netlists and our stick files written out as
+  Magic `.mag`, GDS, CDL, LEF and Verilog under `build/cells/<name>/`, then sign-off of each
+  cell; the whole-library run also writes `reports/signoff.md`.
+- `alkeep cells check CELL...`: Magic DRC (`drc(full)`) and the kit's KLayout deck
+  (`sky130A_mr.drc`, feol/beol/offgrid on) on the cell and its X mirror between tap cells,
+  netgen LVS of the Magic extraction against the Hdl21 netlist, and a tt/ss ngspice run of
+  the extraction with parasitic C against the cell's Verilog model. One verdict line per cell;
+  exit status 1 if any fails.
+- `alkeep cells list`.
+- Not yet built (open issues): `alkeep sim`, `alkeep tile`, `alkeep sleep-leak`, `make corners`.
+
+## Layout of the repository
+The flow is a pipeline, one module a stage:
+
+| stage | module |
+|---|---|
+| source: cell registry, stick parser, Hdl21 schematics | `alkeep/cells.py`, `alkeep/stick.py`, `alkeep/devices.py`, `cells/<name>/` |
+| rules and template data | `rules/sky130_template.yaml` (every value with its kit rule ID), `alkeep/rules.py` |
+| layout: stick -> Magic | `alkeep/layout.py`, `alkeep/placement.py` (rows, arrays) |
+| schematic netlist | `alkeep/netlist.py` |
+| sign-off | `alkeep/signoff/` (Magic DRC, KLayout DRC, netgen LVS), `alkeep/check.py` (the per-cell and library run) |
+| extraction | `alkeep/extract.py` |
+| characterization / simulation | `alkeep/spice.py` (trimmed model copy, ngspice runs), `alkeep/bench.py`, `alkeep/model.py` (Verilog model in Icarus) |
+| views | `alkeep/views.py` (Verilog, CDL, LEF via Magic) |
+| reports | `alkeep/report.py`, `reports/` |
+
+A cell is one folder: `cells/<name>/cell.yaml` (ports, kind, function as Verilog
+expressions, variants), `cells/<name>/<name>.stick` (layout source, `docs/stick-format.md`)
+and `cells/<name>/schematic.py` (its Hdl21 schematic, the LVS reference, written from the
+circuit and not from the layout). Variants (e.g. fill widths) are parameters in `cell.yaml`.
+The template is described in `docs/template.md`.
+
+Tests are numbered by level: `test_0` CLI, `test_1` rules, `test_2` stick parser and
+converter, `test_4` sign-off tools, per-cell and library sign-off and damaged copies,
+`test_5` simulation benches. Every check has a damaged input that must fail.
+
+## Choices
+- Simulation uses ngspice on `libs.tech/combined/sky130.lib.spice` (continuous models),
+  through a trimmed copy built at run time in `~/.cache/alkeep` (a test proves it equals the
+  full library at tt and ss), so one model load costs ~0.2 s instead of ~5 s.
+- LVS uses netgen with the kit setup; the verdict requires "Circuits match uniquely", no
+  property errors, no pin-matching failure, empty bad nets/elements (see ../shared/TOOLCHAIN.md).
+- Libraries: Hdl21 and sky130-hdl21 for schematics (netlisted to SPICE), gdstk for GDS
+  assembly, KLayout's Python module for the kit-cell XOR and pictures, PyYAML for data,
+  Magic's own `lef write` for LEF. The stick format is ours (no library fits it); its parser
+  is small and reports file and line.
+- The Verilog model of every cell is run in Icarus Verilog to get the truth table the
+  extracted netlist must reproduce; `buf` is a Verilog keyword, so the CMOS buffer is `cbuf`.
+
+Generated output lives in `build/` (git-ignored); run-time copies of kit files in
+`~/.cache/alkeep`.
