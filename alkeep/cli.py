@@ -21,6 +21,8 @@ def main(argv=None):
     k.add_argument("names", nargs="+", metavar="CELL")
     k.add_argument("--jobs", type=int, default=2)
     c.add_parser("list", help="list the cells")
+    pic = c.add_parser("picture", help="render docs/template.png from built cells")
+    pic.add_argument("--out", default=str(REPO / "docs" / "template.png"))
     args = parser.parse_args(argv)
     try:
         if args.command == "cells":
@@ -38,6 +40,10 @@ def _progress(msg):
 def _cells(args):
     if args.action == "list":
         print("\n".join(cells.names()))
+        return 0
+    if args.action == "picture":
+        from .render import template_picture
+        print(template_picture(args.out))
         return 0
     for tool in pdk.TOOLS + ("iverilog",):
         pdk.tool(tool)

@@ -91,3 +91,38 @@ def _annotation(item):
     ant.p1, ant.p2 = db.DPoint(x1, y1), db.DPoint(x2, y2)
     ant.fmt_x = ant.fmt_y = ""
     return ant
+
+
+def template_picture(png_path, cell_names=("tap", "inv", "cbuf", "tie", "decap", "fill_2", "tap")):
+    """docs/template.png: a real row of built cells, with the row above mirrored about VPWR,
+    annotated from the template data (split line, rails, met2 rails, keep-outs)."""
+    import gdstk
+
+    from . import cells, placement
+    from .check import _width
+    from .rules import load
+    r = load()
+    t = r.template
+    chosen = [cells.find(n) for n in cell_names]
+    seq = [(c.name, _width(c), False) for c in chosen]
+    placed = placement.row(seq) + placement.row(list(reversed(seq)), y=r.row_height, orient="FS")
+    lib = gdstk.Library(unit=1e-6, precision=5e-9)
+    top = lib.new_cell("template_row")
+    placement.add_gds_row(lib, top, placed, {c.name: c.out(".gds") for c in chosen})
+    gds = Path(png_path).with_suffix(".gds")
+    if not str(gds).startswith(str(cells.BUILD)):
+        gds = cells.BUILD / "render" / "template_row.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(gds))
+    width = sum(w for _, w, _ in seq)
+    h = r.row_height
+    notes = [{"line": (0, t["nwell_bottom"], width, t["nwell_bottom"]), "text": "n/p split (nwell edge) y=1.87"},
+             {"line": (0, 2 * h - t["nwell_bottom"], width, 2 * h - t["nwell_bottom"]), "text": "split, mirrored row"}]
+    for name, rail in t["met2_rails"].items():
+        notes.append({"text": f"{name} met2 {rail['width']}", "at": (width + 0.1, rail["y"])})
+    notes += [{"text": "VGND met1 0.48", "at": (width + 0.1, 0)}, {"text": "VPWR (shared)", "at": (width + 0.1, h)},
+              {"text": "VGND", "at": (width + 0.1, 2 * h)}]
+    k = t["edge_keepout"]["diff"]
+    first = _width(chosen[0])
+    notes.append({"rect": (first + k, k, first + _width(chosen[1]) - k, h - k), "text": "diff keep-out"})
+    return render_png(gds, "template_row", png_path, width_px=1600, annotate=notes)

@@ -63,23 +63,20 @@ def test_li_spacing_caught_by_both_drc_engines(pipeline):
     assert not r.passed
 
 
-@pytest.mark.parametrize("subject, stick, sim_fails", [
-    ("inv", "inv_no_ndrain_contact.stick", False),   # output still pulled up: sim may pass
-    ("tie", "tie_pins_swapped.stick", True),
-    ("cbuf", "cbuf_inner_cut.stick", True),
+@pytest.mark.parametrize("subject, stick, lvs_says", [
+    ("inv", "inv_no_ndrain_contact.stick", "badnets"),        # nfet drain on a net of its own
+    ("tie", "tie_pins_swapped.stick", "failed pin matching"),
+    ("cbuf", "cbuf_inner_cut.stick", "badnets"),              # stage-2 gate floats
 ])
-def test_damage_fails_lvs(pipeline, subject, stick, sim_fails):
+def test_damage_fails_lvs_and_simulation(pipeline, subject, stick, lvs_says):
     result, _ = pipeline(subject, stick)
     r = result["cells"][subject]
-    assert r.lvs != "match", r.verdict()
-    if sim_fails:
-        assert any(v != "pass" for v in r.sim.values()) or r.errors, r.sim
+    assert r.magic_drc == 0 and r.klayout_drc == 0       # no DRC fault: LVS must catch it
+    assert r.lvs != "match" and lvs_says in r.lvs, r.lvs
+    # the simulation fails too: a corner fails its truth table, or ngspice cannot solve (floating gate)
+    assert r.sim.get("tt") != "pass" and r.sim.get("ss") != "pass", r.sim
+    assert any(v != "pass" for v in r.sim.values()) or r.errors, (r.sim, r.errors)
     assert not r.passed
-
-
-def test_tie_swap_is_a_pin_matching_failure(pipeline):
-    result, _ = pipeline("tie", "tie_pins_swapped.stick")
-    assert "pin matching" in result["cells"]["tie"].lvs
 
 
 def test_tap_without_via1_fails_port_join(pipeline):
