@@ -10,7 +10,7 @@ from .devices import SUPPLIES
 from .errors import AlkeepError, SourceError
 
 CELLS_DIR = REPO / "cells"
-KINDS = ("logic", "tie", "tap", "fill", "decap")
+KINDS = ("logic", "tie", "tap", "fill", "decap", "scl", "bias")
 
 
 @dataclass
@@ -74,10 +74,13 @@ class Cell:
         return replace(parsed, name=self.name, width=self.params.get("width", parsed.width))
 
 
-def names():
-    """Every cell name: a folder, or each variant its cell.yaml lists."""
+def names(pending=False):
+    """Every cell name: a folder, or each variant its cell.yaml lists. Cells whose layout is
+    still pending (cell.yaml `layout: pending`, schematic only) are left out unless asked."""
     out = []
     for path in sorted(CELLS_DIR.glob("*/cell.yaml")):
+        if _read(path).get("layout") == "pending" and not pending:
+            continue
         variants = _read(path).get("variants")
         out += list(variants) if variants else [path.parent.name]
     return sorted(out)
@@ -118,7 +121,7 @@ def _read(path: Path) -> dict:
 
 def _load(path: Path) -> Cell:
     data = _read(path)
-    known = {"kind", "inputs", "outputs", "function", "description", "variants", "joins"}
+    known = {"kind", "inputs", "outputs", "function", "description", "variants", "joins", "layout", "params"}
     for key in data:
         if key not in known:
             raise SourceError(path, _line_of(path, key), f"unknown key '{key}' (known: {', '.join(sorted(known))})")

@@ -56,7 +56,7 @@ def geometry(stick, ports, directions=None, rules: Rules = None) -> Geometry:
     r = rules or load()
     width = snap(stick.width * r.site_width)
     geo = Geometry(stick.name, width, r.row_height)
-    _template(geo, r)
+    _template(geo, r, stick.rowwell)
     diffs = stick.of("diff")
     for item in stick.items:
         draw = _DRAW.get(item.kind)
@@ -72,7 +72,7 @@ def geometry(stick, ports, directions=None, rules: Rules = None) -> Geometry:
 
 # --- template ---------------------------------------------------------------
 
-def _template(geo, r):
+def _template(geo, r, rowwell=True):
     t, w, h = r.template, geo.width, geo.height
     half = t["rail_width"] / 2
     li_half = t["li_rail_width"] / 2
@@ -80,19 +80,22 @@ def _template(geo, r):
         geo.rects.append(Rect("met1", 0, y - half, w, y + half))
         geo.rects.append(Rect("li", 0, y - li_half, w, y + li_half))
         _mcons_along(geo, r, y)
-    geo.rects.append(Rect("nwell", 0, t["nwell_bottom"], w, h + t["nwell_top_overhang"]))
-    geo.rects.append(Rect("pwell", 0, -t["pwell_bottom_overhang"], w, t["nwell_bottom"]))
+    top_of_pwell = t["nwell_bottom"] if rowwell else h
+    if rowwell:
+        geo.rects.append(Rect("nwell", 0, t["nwell_bottom"], w, h + t["nwell_top_overhang"]))
+    geo.rects.append(Rect("pwell", 0, -t["pwell_bottom_overhang"], w, top_of_pwell))
     supplies = {
         "VPWR": Rect("met1", 0, h - half, w, h + half),
         "VGND": Rect("met1", 0, -half, w, half),
         "VPB": Rect("nwell", 0, t["nwell_bottom"], w, h),
-        "VNB": Rect("pwell", 0, 0, w, t["nwell_bottom"]),
+        "VNB": Rect("pwell", 0, 0, w, t["nwell_bottom"] if rowwell else t["pwell_bottom_overhang"]),
     }
     for name, rail in t["met2_rails"].items():
         rect = Rect("met2", 0, rail["y"] - rail["width"] / 2, w, rail["y"] + rail["width"] / 2)
         geo.rects.append(rect)
         supplies[name] = rect
-    geo.supply_labels = [Label(n, supplies[n], use) for n, _, use in SUPPLY_PORTS]
+    geo.supply_labels = [Label(n, supplies[n], use) for n, _, use in SUPPLY_PORTS
+                         if n != "VPB" or rowwell]   # no row well: no VPB net
 
 
 def _mcons_along(geo, r, y):
@@ -272,8 +275,33 @@ def _covers(outer, inner):
     return outer.x1 <= inner.x1 and outer.y1 <= inner.y1 and outer.x2 >= inner.x2 and outer.y2 >= inner.y2
 
 
+def _check_islands(geo, stick, r):
+    """n-well islands (own potential) keep nwell.2a from the neighbours' row wells and each other."""
+    t, sep = r.template, r["nwell.2a"]
+    islands = [x for x in geo.rects if x.layer == "nwell" and x.line]
+    for isl in islands:
+        if stick.rowwell:
+            limit = t["nwell_bottom"] - sep
+            where = "own row well"
+        else:
+            limit = geo.height - t["nwell_top_overhang"] - sep
+            where = "mirrored row above"
+        if isl.y2 > limit + 1e-9:
+            raise SourceError(stick.path, isl.line, f"island top {isl.y2} above {limit:.2f} ({where}, nwell.2a)")
+        if isl.x1 < sep - 1e-9 or isl.x2 > geo.width - sep + 1e-9:
+            raise SourceError(stick.path, isl.line, f"island within {sep} um of the left/right edge (nwell.2a)")
+    for a in islands:
+        for b in islands:
+            if a is not b and a.line < b.line:
+                dx = max(b.x1 - a.x2, a.x1 - b.x2, 0)
+                dy = max(b.y1 - a.y2, a.y1 - b.y2, 0)
+                if (dx * dx + dy * dy) ** 0.5 < sep - 1e-9:
+                    raise SourceError(stick.path, b.line, f"island closer than {sep} um to the island of line {a.line} (nwell.2a)")
+
+
 def _check_keepout(geo, stick, r):
     """Shapes that would make an abutment illegal are rejected before Magic sees them."""
+    _check_islands(geo, stick, r)
     keep = r.template["edge_keepout"]
     by_layer = {"ndiff": "diff", "pdiff": "diff", "ntap": "diff", "ptap": "diff", "poly": "poly"}
     for rect in geo.rects:

@@ -28,6 +28,7 @@ class Stick:
     name: str
     width: int           # in sites
     items: list
+    rowwell: bool = True  # False: no row n-well (a cell of DTPMOS islands, docs/template.md)
 
     def of(self, kind):
         return [i for i in self.items if i.kind == kind]
@@ -40,6 +41,7 @@ def parse(path) -> Stick:
     except OSError as exc:
         raise SourceError(path, 0, f"cannot read stick file: {exc.strerror}") from None
     name = width = None
+    rowwell = True
     items = []
     for lineno, raw in enumerate(text.splitlines(), 1):
         words = raw.split("#", 1)[0].split()
@@ -55,6 +57,10 @@ def parse(path) -> Stick:
             width = _int(rest[0], "width", err)
             if width < 1:
                 raise err("width must be at least 1 site")
+        elif key == "rowwell":
+            if rest != ["none"]:
+                raise err("rowwell takes: none")
+            rowwell = False
         elif key in ("diff", "island"):
             items.append(_region(key, rest, lineno, err))
         elif key in ("poly", "li", "m1", "m2"):
@@ -88,7 +94,7 @@ def parse(path) -> Stick:
         raise SourceError(path, 1, "missing 'cell NAME' line")
     if width is None:
         raise SourceError(path, 1, "missing 'width N' line")
-    stick = Stick(path, name, width, items)
+    stick = Stick(path, name, width, items, rowwell)
     _check_bounds(stick)
     return stick
 

@@ -82,3 +82,27 @@ def test_bad_stick_leaves_no_output(tmp_path):
     with pytest.raises(SourceError):
         layout.write_cell(stick.parse(path), ["A"], {}, out)
     assert not list(out.glob("*.mag")) and not list(out.glob("*.gds"))
+
+
+ISLANDS = """cell isl
+width 14
+rowwell none
+island 6:10 1:6 Y
+"""
+
+
+def test_island_keepouts(tmp_path):
+    path = tmp_path / "isl.stick"
+    path.write_text(ISLANDS)
+    geo = layout.geometry(stick.parse(path), [])
+    assert "VPB" not in [l.name for l in geo.labels]            # no row well, no VPB net
+    assert not [x for x in geo.rects if x.layer == "nwell" and not x.line]
+    for extra, message in [("island 11:14 1:6 Y_N", "closer than 1.27"),       # islands too close
+                           ("island 18:23 1:6 Y_N", "left/right edge"),         # too near the right edge
+                           ("island 14:18 1:8.5 Y_N", "mirrored row above")]:   # too high
+        path.write_text(ISLANDS + extra + "\n")
+        with pytest.raises(SourceError, match=message) as exc:
+            layout.geometry(stick.parse(path), [])
+        assert exc.value.line == 5
+    path.write_text(ISLANDS + "island 16:21 1:6 Y_N\n")           # 1.38 um apart: legal
+    layout.geometry(stick.parse(path), [])
