@@ -30,7 +30,8 @@ One statement per line; `#` starts a comment.
 | `via1 C,T` | met1-met2 via with both pads |
 | `m2 C,T C,T ... [w=]` | met2 path, as wide as a via1 pad unless given |
 | `rect li\|m1\|m2 C1:C2 T1:T2` | a filled block from grid point to grid point, grown by half the layer's minimum width |
-| `island C1:C2 T1:T2 NET` | an n-well island (for a DTPMOS load) on its own net, labelled NET |
+| `rowwell none` | the cell draws no row n-well (a cell whose pfets all sit in islands); it then has no VPB net |
+| `island C1:C2 T1:T2 NET` | an n-well island (for a DTPMOS load) on its own net, labelled NET; the converter checks nwell.2a against the edges, the neighbours' row wells (docs/template.md) and other islands |
 | `pin NAME C,T [li\|m1\|m2]` | the port NAME at that point; the point must lie on paint of that layer (default li) |
 
 The template supplies what every cell has: met1 rails VPWR/VGND with li1 rails and mcons
