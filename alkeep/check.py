@@ -140,7 +140,8 @@ def _klayout(layouts, everyone) -> dict:
         y += max(ys) - min(ys) + 4.08 + DRC_GAP
     path = SIGNOFF / "alkeep_signoff.gds"
     lib.write_gds(str(path))
-    result = klayout_drc.klayout_drc(path, "alkeep_signoff", SIGNOFF / "alkeep_signoff.lyrdb")
+    devices = any(c.kind not in NO_DEVICES for c in everyone.values())
+    result = klayout_drc.klayout_drc(path, "alkeep_signoff", SIGNOFF / "alkeep_signoff.lyrdb", devices=devices)
     counts = {name: 0 for name in layouts}
     for m in result.markers:
         if m.cell == "alkeep_signoff":       # a marker between cells: the layout it falls in

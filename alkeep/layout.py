@@ -15,7 +15,7 @@ SUPPLY_PORTS = (  # name, stick layer of its label, LEF use
     ("VPWR", "met1", "power"),
     ("VGND", "met1", "ground"),
     ("KAPWR", "met2", "power"),
-    ("VBN", "met2", "signal"),
+    ("VBN", "met2", "power"),     # a bias, not a supply; USE POWER lets pdngen treat its rail as special
     ("VPB", "nwell", "power"),
     ("VNB", "pwell", "ground"),
 )

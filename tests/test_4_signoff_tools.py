@@ -101,6 +101,11 @@ def test_klayout_drc_flags_spacing(layouts, tmp_path):
     assert set(r.by_cell(placed)) == {"inv"}
 
 
+def test_klayout_drc_refuses_empty_gds_without_devices_too(layouts, tmp_path):
+    with pytest.raises(AlkeepError, match="draws nothing"):
+        klayout_drc(gds(layouts, "empty"), "empty", tmp_path / "empty.lyrdb", devices=False)
+
+
 def test_klayout_drc_refuses_empty_gds(layouts, tmp_path):
     with pytest.raises(AlkeepError, match="no device"):
         klayout_drc(gds(layouts, "empty"), "empty", tmp_path / "empty.lyrdb")

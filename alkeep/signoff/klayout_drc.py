@@ -13,6 +13,7 @@ from .. import pdk
 from ..errors import AlkeepError
 
 DIFF, POLY = (65, 20), (66, 20)   # a device needs poly over diff
+TAP, MET1 = (65, 44), (68, 20)
 # Deck variables, as the deck reads them ($input, $top_cell, $report, $feol, $beol, $offgrid).
 DECK_FLAGS = {"feol": "1", "beol": "1", "offgrid": "1"}
 
@@ -54,10 +55,15 @@ class KlayoutDrcResult:
         return {c: dict(n) for c, n in out.items()}
 
 
-def klayout_drc(gds_path, top_cell: str, report_path=None, threads: int = 4) -> KlayoutDrcResult:
-    """Run the kit deck on `top_cell` of a GDS. Refuses a layout without devices."""
+def klayout_drc(gds_path, top_cell: str, report_path=None, threads: int = 4,
+                devices: bool = True) -> KlayoutDrcResult:
+    """Run the kit deck on `top_cell` of a GDS. Refuses a layout without devices (or, with
+    devices=False, for tap and fill cells, one without tap diffusion and metal)."""
     gds = Path(gds_path).resolve()
-    require_devices(gds, top_cell)
+    if devices:
+        require_devices(gds, top_cell)
+    else:
+        require_shapes(gds, top_cell, (TAP, MET1))
     report = Path(report_path or gds.with_suffix(".lyrdb")).resolve()
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
@@ -104,6 +110,20 @@ def require_devices(gds: Path, top_cell: str, cells=()) -> None:
         if not _has_gate(by_name[name]):
             raise AlkeepError(f"{gds}: cell {name} holds no device (no poly over diff); "
                               "an empty layout is not DRC clean")
+
+
+def require_shapes(gds: Path, top_cell: str, layers) -> None:
+    """The top cell (with its children) draws on every one of `layers`."""
+    if not gds.is_file():
+        raise AlkeepError(f"GDS not found: {gds}")
+    by_name = {c.name: c for c in gdstk.read_gds(str(gds)).cells}
+    if top_cell not in by_name:
+        raise AlkeepError(f"{gds}: no cell {top_cell}")
+    cell = by_name[top_cell]
+    drawn = {(p.layer, p.datatype) for c in [cell, *cell.dependencies(True)] for p in c.polygons}
+    missing = [l for l in layers if l not in drawn]
+    if missing:
+        raise AlkeepError(f"{gds}: cell {top_cell} draws nothing on {missing}; an empty layout is not DRC clean")
 
 
 def _has_gate(cell) -> bool:

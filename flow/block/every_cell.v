@@ -1,0 +1,23 @@
+// Alkeep block that instantiates every row cell at least once (the tap cell comes from
+// tapcell, more fill cells from filler_placement). A new cell is added by listing an
+// instance here; alkeep.block checks that the routed DEF holds every cell of the library.
+// Supplies (VPWR VGND KAPWR VBN; VPB -> KAPWR, VNB -> VGND) are joined by global_connect.
+module every_cell (Y, Z);
+    output Y;
+    output Z;
+    wire hi, lo, n1, n2, n3;
+
+    // tie HI -> cbuf -> inv -> inv -> cbuf -> Y
+    tie   u_tie   (.HI(hi), .LO(lo));
+    cbuf  u_cbuf0 (.A(hi), .X(n1));
+    inv   u_inv0  (.A(n1), .Y(n2));
+    inv   u_inv1  (.A(n2), .Y(n3));
+    cbuf  u_cbuf1 (.A(n3), .X(Y));
+    // tie LO -> inv -> Z
+    inv   u_inv2  (.A(lo), .Y(Z));
+    // cells without signal pins
+    decap  u_decap0 ();
+    fill_1 u_fill1  ();
+    fill_2 u_fill2  ();
+    fill_4 u_fill4  ();
+endmodule
