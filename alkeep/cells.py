@@ -68,7 +68,7 @@ class Cell:
         """The parsed stick file, renamed and resized for this variant."""
         from dataclasses import replace
         from . import stick
-        parsed = stick.parse(self.stick)
+        parsed = stick.parse(self.stick, {k: v for k, v in self.params.items() if k != "width"})
         if parsed.name != self.base:
             raise SourceError(self.stick, 1, f"stick file names cell '{parsed.name}', its folder is '{self.base}'")
         return replace(parsed, name=self.name, width=self.params.get("width", parsed.width))

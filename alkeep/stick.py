@@ -34,8 +34,10 @@ class Stick:
         return [i for i in self.items if i.kind == kind]
 
 
-def parse(path) -> Stick:
+def parse(path, params=None) -> Stick:
+    """Parse a stick file; `params` (a variant's parameters) select guarded lines."""
     path = Path(path)
+    params = {k: str(v) for k, v in (params or {}).items()}
     try:
         text = path.read_text()
     except OSError as exc:
@@ -47,8 +49,14 @@ def parse(path) -> Stick:
         words = raw.split("#", 1)[0].split()
         if not words:
             continue
-        key, rest = words[0], words[1:]
         err = lambda msg: SourceError(path, lineno, msg)  # noqa: E731
+        if words[0].startswith("?"):
+            if not _guard_holds(words[0], params, err):
+                continue
+            words = words[1:]
+            if not words:
+                raise err("a guard needs a statement after it")
+        key, rest = words[0], words[1:]
         if key == "cell":
             _count(rest, 1, key, err)
             name = rest[0]
@@ -97,6 +105,17 @@ def parse(path) -> Stick:
     stick = Stick(path, name, width, items, rowwell)
     _check_bounds(stick)
     return stick
+
+
+def _guard_holds(word, params, err):
+    """`?key=v1,v2`: the line applies when the variant's parameter `key` is one of the values."""
+    if "=" not in word or word.count("=") != 1:
+        raise err(f"guard '{word}' is not ?KEY=VALUE[,VALUE...]")
+    key, values = word[1:].split("=")
+    if key not in params:
+        raise err(f"guard names parameter '{key}', which this cell's variants do not set "
+                  f"({', '.join(sorted(params)) or 'no parameters'})")
+    return params[key] in values.split(",")
 
 
 def _region(key, rest, lineno, err):

@@ -106,3 +106,18 @@ def test_island_keepouts(tmp_path):
         assert exc.value.line == 5
     path.write_text(ISLANDS + "island 16:21 1:6 Y_N\n")           # 1.38 um apart: legal
     layout.geometry(stick.parse(path), [])
+
+
+def test_guards_select_variant_lines(tmp_path):
+    path = tmp_path / "g.stick"
+    path.write_text(GOOD + "?load=dt li 5,1 5,2\n?load=cm,xx li 5,3 5,4\n")
+    dt = stick.parse(path, {"load": "dt"})
+    cm = stick.parse(path, {"load": "cm"})
+    assert [i.points for i in dt.of("li")] == [[(5, 1.0), (5, 2.0)]]
+    assert [i.points for i in cm.of("li")] == [[(5, 3.0), (5, 4.0)]]
+    with pytest.raises(SourceError, match="guard names parameter 'load'") as exc:
+        stick.parse(path, {})
+    assert exc.value.line == 10
+    path.write_text(GOOD + "?load li 5,1 5,2\n")
+    with pytest.raises(SourceError, match="is not \\?KEY=VALUE"):
+        stick.parse(path, {"load": "dt"})

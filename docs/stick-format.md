@@ -39,6 +39,12 @@ at the site centres, met2 rails KAPWR and VBN, the row n-well and p-well with VP
 labels, and the cell boundary. Ports are made in the order of `cell.yaml`
 (inputs, outputs) followed by VPWR VGND KAPWR VBN VPB VNB.
 
+## Variants
+A cell's variants (`variants:` in `cell.yaml`) set parameters. A line that starts with a
+guard `?KEY=V1,V2` applies only to variants whose parameter KEY is one of the values, e.g.
+`?load=dt island 6:11 1:7 Y` or `?tail=2,4 poly 9,0.5 9,5`. A guard naming a parameter the
+variants do not set is an error. `width` in `cell.yaml` overrides the stick's width.
+
 ## Errors
 The parser and converter stop at the first error with `file:line: what is wrong`, and
 write nothing: the `.mag` and GDS appear only after Magic has written both. Checked here:
