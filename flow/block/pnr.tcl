@@ -1,8 +1,9 @@
 # Alkeep block place and route (OpenROAD, no Liberty: nothing here is timing driven).
 # Inputs, set by alkeep/block.py in config.tcl before this file is sourced:
 #   tech_lef site_lef cell_lefs verilog top out_dir
-#   die_area core_area tap_cell tap_distance fill_cells
-#   strap_width strap_pitch strap_offset
+#   die_area core_area row_height met2_rails ({net y width} per rail, from rules/)
+#   tap_cell tap_distance fill_cells strap_width strap_pitch strap_offset signal_layers
+# Prints ALKEEP_POWER_GRID <stage> <net> ok|FAIL, ALKEEP_ROUTE_DRC <count>, ALKEEP_DONE.
 
 read_lef $tech_lef
 read_lef $site_lef
@@ -21,7 +22,7 @@ make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
 make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
 
-# Taps: LU.2/LU.3 ask every diffusion within 15 um of a tap.
+# Taps: LU.2/LU.3 ask every diffusion within 15 um of a tap (Magic DRC of the merged GDS checks it).
 tapcell -tapcell_master $tap_cell -distance $tap_distance -tap_prefix TAP_
 
 # Supplies. The row n-well (VPB) sits on KAPWR, the p-well (VNB) on VGND, as the tap ties them.
@@ -37,16 +38,17 @@ proc alkeep_global_connect {} {
 alkeep_global_connect
 
 # The met2 rails (KAPWR at 3.06, VBN at 1.02 above the row base, mirrored in FS rows) drawn
-# per row with odb: pdngen's followpins make only the primary VPWR/VGND met1 rails.
+# per row with odb: pdngen's followpins make only the primary VPWR/VGND met1 rails. They join
+# the core grid (a separate `define_pdn_grid -existing` grid made pdngen fail with PDN-0179).
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 set met2 [[ord::get_db_tech] findLayer met2]
-set row_h [expr {round(4.08 * $dbu)}]
-set half_w [expr {round(0.14 * $dbu)}]
-foreach {net_name y_um} {KAPWR 3.06 VBN 1.02} {
+set row_h [expr {round($row_height * $dbu)}]
+foreach {net_name y_um width_um} $met2_rails {
     set net [$block findNet $net_name]
     $net setSpecial
     set swire [odb::dbSWire_create $net ROUTED]
+    set half_w [expr {round($width_um * $dbu / 2.0)}]
     foreach row [$block getRows] {
         set box [$row getBBox]
         set y [expr {round($y_um * $dbu)}]
@@ -67,9 +69,39 @@ add_pdn_connect -grid core -layers {met1 met4}
 add_pdn_connect -grid core -layers {met2 met4}
 pdngen
 
-foreach net_name {VPWR VGND KAPWR VBN} {
-    check_power_grid -dont_require_terminals -net $net_name -error_file $out_dir/power_grid_$net_name.rpt
+# A block pin per supply on its first met4 strap (labels for extraction and LVS).
+set met4 [[ord::get_db_tech] findLayer met4]
+foreach {net_name sig_type} {VPWR POWER VGND GROUND KAPWR POWER VBN POWER} {
+    set net [$block findNet $net_name]
+    set strap ""
+    foreach swire [$net getSWires] {
+        foreach sbox [$swire getWires] {
+            if {$strap eq "" && ![$sbox isVia] && [[$sbox getTechLayer] getName] eq "met4"} {
+                set strap $sbox
+            }
+        }
+    }
+    if {$strap eq ""} { error "ALKEEP: pdngen made no met4 strap for $net_name" }
+    set bterm [odb::dbBTerm_create $net $net_name]
+    $bterm setSigType $sig_type
+    $bterm setIoType INOUT
+    set bpin [odb::dbBPin_create $bterm]
+    odb::dbBox_create $bpin $met4 [$strap xMin] [$strap yMin] [$strap xMax] [$strap yMax]
+    $bpin setPlacementStatus FIRM
 }
+
+proc alkeep_power_grid {stage} {
+    global out_dir
+    foreach net_name {VPWR VGND KAPWR VBN} {
+        set report $out_dir/power_grid_${stage}_$net_name.rpt
+        if {[catch {check_power_grid -net $net_name -error_file $report} msg]} {
+            puts "ALKEEP_POWER_GRID $stage $net_name FAIL $msg"
+        } else {
+            puts "ALKEEP_POWER_GRID $stage $net_name ok"
+        }
+    }
+}
+alkeep_power_grid pdn
 
 # Signal pins, placement, fill.
 place_pins -hor_layers met3 -ver_layers met2
@@ -81,15 +113,13 @@ alkeep_global_connect
 check_placement -verbose
 
 # Routing: the cells' pins are on li1, reached through mcon from met1.
-set_routing_layers -signal met1-met4
+set_routing_layers -signal $signal_layers
 global_route
-detailed_route \
-    -output_drc $out_dir/route_drc.rpt -verbose 0
+detailed_route -output_drc $out_dir/route_drc.rpt -verbose 0
 puts "ALKEEP_ROUTE_DRC [detailed_route_num_drvs]"
 
-foreach net_name {VPWR VGND KAPWR VBN} {
-    check_power_grid -dont_require_terminals -net $net_name -error_file $out_dir/power_grid_final_$net_name.rpt
-}
+alkeep_power_grid final
 write_def $out_dir/$top.def
 write_verilog $out_dir/$top.pnr.v
 write_db $out_dir/$top.odb
+puts "ALKEEP_DONE"
