@@ -1,0 +1,737 @@
+"""Liberty (NLDM) views of Alkeep cells, characterized in ngspice from their extracted netlists.
+
+Corners (one file each): tt 25 C 1.80 V -> alkeep_tt_025C_1v80, ss 100 C 1.60 V -> alkeep_ss_100C_1v60
+(slow devices, hot, VDD - 11%: the worst delay corner the kit also publishes). Models: the kit's
+combined (continuous) library through alkeep.spice's trimmed copy; netlist: <name>.pex.spice
+(Magic extraction with parasitic C).
+
+Table axes (every NLDM table is SLEWS_NS x LOADS_PF, 6 x 6), chosen from the cells' real use:
+- input transition, 20-80 % (the input is a linear ramp of slew/0.6 from rail to rail):
+  10 ps (a strong driver at light load; our fastest output edge is ~9 ps) to 1.2 ns (beyond the
+  slowest output edge the library makes, inv at ss at the largest load, ~0.75 ns, so a path of
+  our cells stays inside the tables instead of extrapolating). Geometric steps.
+- output load: 0.5 fF (a short wire; one inv or cbuf input is ~2.7 fF) to 60 fF (fanout 8 of
+  such inputs plus ~250 um of met1/met2 routing at ~0.15 fF/um: more than a cell of inv
+  strength should drive, and max_capacitance says so). Geometric steps.
+Thresholds: delays 50 % to 50 %, transitions 20 % to 80 % (slew_derate_from_library 1).
+
+Measured per sweep point, for every timing arc: delay and transition of each output edge, the
+charge drawn from VPWR over each half period (internal energy = VDD * Q - C_load * VDD^2 for an
+output rise, VDD * Q for a fall, so that internal + 1/2 C V^2 per toggle adds up to the energy
+drawn per cycle) and the charge into the input (pin capacitance = mean |Q_in| / VDD over the
+sweep, Miller charge included). Leakage: one DC operating point (gmin 1e-15) per input state,
+power = sum over supplies of V * I delivered; cell_leakage_power = mean over the states.
+
+Speed: all arcs of all cells are instantiated in one netlist and all sweep points run in one
+.control block (alter the ramps and loads, tran, meas, destroy all): one model load per ngspice
+session; `jobs` sessions split the sweep points.
+
+Growth: arcs come from ARC_KINDS (cell kind -> function listing arcs); each arc kind names the
+measurement that fills its tables. Flops (setup/hold, clock-to-q) and power cells add entries.
+"""
+from __future__ import annotations
+
+import itertools
+import math
+import re
+import subprocess
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+from . import BUILD, bench, pdk, spice
+from .errors import AlkeepError
+
+# ---------------------------------------------------------------- corners and axes
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str  # model corner: tt, ss, ...
+    temp: float  # C
+    vdd: float  # V, on VPWR, KAPWR and VPB
+    vbn: float = 0.0  # SCL tail bias; no cell uses it yet (set it when SCL cells arrive)
+
+    @property
+    def name(self) -> str:
+        return f"{self.process}_{self.temp:03.0f}C_{self.vdd:.2f}".replace("-", "n").replace(".", "v")
+
+    @property
+    def library(self) -> str:
+        return f"alkeep_{self.name}"
+
+
+CORNERS = {"tt": Corner("tt", 25.0, 1.80), "ss": Corner("ss", 100.0, 1.60)}
+SLEWS_NS = (0.01, 0.03, 0.08, 0.2, 0.5, 1.2)  # 20-80 % input transition
+LOADS_PF = (0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06)
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8  # transition thresholds (fraction of VDD)
+SETTLE_NS, SETTLE_NS_PER_PF = 0.5, 50.0  # quiet time after each input ramp (the SETTLED check guards it)
+# Time-step control: the default chgtol (1e-14 C) is larger than any charge in a cell, so the
+# truncation-error control never acts and 20 ps steps cut transitions by up to 25 %. With
+# chgtol 1e-20, reltol 1e-5 and steps <= 20 ps the tables are within 0.3 % (timing) and 0.7 %
+# (energy) of a 0.1 ps fixed-step run, in 1/20 of its time.
+ACCURACY = ".option reltol=1e-5 chgtol=1e-20\n"
+MAX_STEP_NS = 0.02
+SETTLED = 0.01  # an output is settled within 1 % of VDD from its rail at the end of a half period
+LEAK_FLOOR_W = 1e-15  # |leakage| below 1 fW is solver noise (gmin 1e-15 S): written as 0
+RTOL, ATOL = 1e-3, 1e-6  # regeneration tolerance: relative, and absolute in file units (ns, pF, nW, pJ)
+SUPPLY_PORTS = bench.SUPPLY_PORTS
+PHYSICAL = {"tap": "is_tap_cell", "fill": "is_filler_cell", "decap": "is_decap_cell"}
+
+
+def corner(c) -> Corner:
+    if isinstance(c, Corner):
+        return c
+    if c not in CORNERS:
+        raise AlkeepError(f"unknown Liberty corner '{c}': use one of {', '.join(CORNERS)}")
+    return CORNERS[c]
+
+
+def view_path(c, folder: Path | None = None) -> Path:
+    from . import REPO
+    return Path(folder or REPO / "views") / f"{corner(c).library}.lib"
+
+
+# ---------------------------------------------------------------- subjects and arcs
+
+
+@dataclass
+class Subject:
+    """What characterization needs of a cell: ports, function, extracted netlist, area."""
+    name: str
+    kind: str
+    inputs: list
+    outputs: list
+    function: dict  # output -> Verilog expression (cell.yaml)
+    netlist: Path
+    area: float  # um^2
+    description: str = ""
+
+    @property
+    def ports(self):
+        return self.inputs + self.outputs
+
+
+def lef_area(lef: Path) -> float:
+    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(lef).read_text(), re.M)
+    if not m:
+        raise AlkeepError(f"{lef}: no SIZE line")
+    return round(float(m.group(1)) * float(m.group(2)), 6)
+
+
+def subject(cell) -> Subject:
+    """A registry cell with its build outputs (needs `alkeep cells build`)."""
+    if isinstance(cell, Subject):
+        return cell
+    pex, lef = cell.out(".pex.spice"), cell.out(".lef")
+    for p in (pex, lef):
+        if not p.is_file():
+            raise AlkeepError(f"{p} missing: run `alkeep cells build {cell.name}` first")
+    return Subject(cell.name, cell.kind, list(cell.inputs), list(cell.outputs), dict(cell.function),
+                   pex, lef_area(lef), cell.description)
+
+
+def netlist_ports(subj: Subject) -> list[str]:
+    """Ports of the subject's netlist subckt. Signals must come first, in cell order; supplies
+    follow, and a cell whose layout joins supplies (tap: VPB=KAPWR, VNB=VGND) lists fewer."""
+    ports, line = bench.subckt_ports(subj.netlist, subj.name)
+    ports = [p.upper() if p.upper() in SUPPLY_PORTS else p for p in ports]
+    n = len(subj.ports)
+    if ports[:n] != subj.ports or any(p not in SUPPLY_PORTS for p in ports[n:]):
+        raise AlkeepError(f"{subj.netlist}:{line}: .subckt {subj.name} ports {' '.join(ports)}; expected "
+                          f"{' '.join(subj.ports)} then supplies from {' '.join(SUPPLY_PORTS)}")
+    return ports
+
+
+def liberty_function(expr: str) -> str:
+    """Verilog expression of cell.yaml in Liberty syntax."""
+    text = expr.strip()
+    text = re.sub(r"\b1'b1\b", "1", text)
+    text = re.sub(r"\b1'b0\b", "0", text)
+    text = text.replace("&&", "&").replace("||", "|").replace("~", "!")
+    if re.search(r"[^\w\s!&|^()]", text):
+        raise AlkeepError(f"function '{expr}' has an operator Liberty output does not support")
+    return text
+
+
+def eval_function(lib_expr: str, env: dict) -> int:
+    """Value of a Liberty function (!, &, |, ^, 0, 1) on input bits."""
+    py = lib_expr.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    return int(bool(eval(py, {"__builtins__": {}}, {k: bool(v) for k, v in env.items()})))
+
+
+@dataclass
+class Arc:
+    """One input-to-output timing arc and the side-input states that make it switch."""
+    cell: str
+    pin: str
+    output: str
+    kind: str  # "combinational"
+    sense: str  # positive_unate, negative_unate, non_unate
+    sides: list  # [(side state {pin: bit}, output value with pin=1)]
+
+
+def truth_table(subj: Subject) -> dict:
+    """{input bits: {output: bit}} from the cell's Verilog model (Icarus), checked against the
+    Liberty function written for it."""
+    from . import model
+    table = model.truth_table(subj)
+    for bits, outs in table.items():
+        env = dict(zip(subj.inputs, bits))
+        for out in subj.outputs:
+            if eval_function(liberty_function(subj.function[out]), env) != outs[out]:
+                raise AlkeepError(f"{subj.name}: Liberty function of {out} disagrees with the Verilog model at {env}")
+    return table
+
+
+def combinational_arcs(subj: Subject, table: dict) -> list[Arc]:
+    """Arcs of a combinational cell: each input/output pair that some side state sensitizes."""
+    arcs = []
+    for pin in subj.inputs:
+        others = [p for p in subj.inputs if p != pin]
+        for out in subj.outputs:
+            sides = []
+            for values in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, values))
+                lo = table[tuple({**side, pin: 0}[p] for p in subj.inputs)][out]
+                hi = table[tuple({**side, pin: 1}[p] for p in subj.inputs)][out]
+                if lo != hi:
+                    sides.append((side, hi))
+            if sides:
+                senses = {hi for _, hi in sides}
+                sense = "non_unate" if len(senses) == 2 else ("positive_unate" if 1 in senses else "negative_unate")
+                arcs.append(Arc(subj.name, pin, out, "combinational", sense, sides))
+    return arcs
+
+
+# Arc kinds per cell kind: flops and power cells add theirs here.
+ARC_KINDS = {"logic": [combinational_arcs]}
+
+
+def arcs_of(subj: Subject) -> list[Arc]:
+    makers = ARC_KINDS.get(subj.kind, [])
+    if not makers:
+        return []
+    table = truth_table(subj)
+    return [a for make in makers for a in make(subj, table)]
+
+
+# ---------------------------------------------------------------- transient sweep
+
+
+def _ramp_ns(slew_ns: float) -> float:
+    return slew_ns / (SLEW_HIGH - SLEW_LOW)
+
+
+def _times(slew_ns: float, load_pf: float):
+    """(start of the first ramp, start of the second, end) in ns for one sweep point: each half
+    period is the ramp plus the time a weak (50 kohm) driver needs for the load, + 0.5 ns."""
+    t1 = 0.1
+    half = _ramp_ns(slew_ns) + SETTLE_NS + SETTLE_NS_PER_PF * load_pf
+    return t1, t1 + half, t1 + 2 * half
+
+
+def _supplies(c: Corner) -> str:
+    return (f"VVGND n_vgnd 0 dc 0\nVKAPWR n_kapwr 0 dc {c.vdd:g}\nVVBN n_vbn 0 dc {c.vbn:g}\n"
+            f"VVPB n_vpb 0 dc {c.vdd:g}\nVVNB n_vnb 0 dc 0\n")
+
+
+def _header(title: str, c: Corner, netlists) -> str:
+    lines = [f"* alkeep liberty: {title} ({c.library})\n", spice.model_lines(c.process),
+             spice.options_line(temp=c.temp)]
+    lines += [f".include {Path(n).resolve()}\n" for n in dict.fromkeys(str(n) for n in netlists)]
+    return "".join(lines)
+
+
+@dataclass
+class Probe:
+    """One simulated instance: an arc under one side state. Input rises at t1, falls at t2."""
+    index: int
+    arc: Arc
+    side: dict
+    out_at_rise: int  # output value after the input rises
+
+    @property
+    def edges(self):
+        """(output edge, input edge, window) for the two halves: window 1 = after t1, 2 = after t2."""
+        first = "rise" if self.out_at_rise else "fall"
+        second = "fall" if self.out_at_rise else "rise"
+        return [(first, "rise", 1), (second, "fall", 2)]
+
+
+def _probes(arcs: list[Arc]) -> list[Probe]:
+    probes = []
+    for arc in arcs:
+        for side, hi in arc.sides:
+            probes.append(Probe(len(probes), arc, side, hi))
+    return probes
+
+
+def _pwl(slew_ns: float, load_pf: float, vdd: float) -> str:
+    t1, t2, _ = _times(slew_ns, load_pf)
+    r = _ramp_ns(slew_ns)
+    pts = [(0, 0), (t1, 0), (t1 + r, vdd), (t2, vdd), (t2 + r, 0)]
+    return " ".join(f"{t:.6g}n {v:g}" for t, v in pts)
+
+
+def sweep_deck(subjects: dict, probes: list[Probe], c: Corner, points) -> tuple[str, list]:
+    """One deck: every probe instantiated once; every (slew, load) point a tran in one .control."""
+    deck = [_header("NLDM sweep", c, [subjects[p.arc.cell].netlist for p in probes]), ACCURACY, _supplies(c)]
+    for p in probes:
+        s = subjects[p.arc.cell]
+        i = p.index
+        deck.append(f"VDD{i} p{i}_vpwr 0 dc {c.vdd:g}\n")
+        for pin in s.inputs:
+            if pin == p.arc.pin:
+                deck.append(f"VIN{i} p{i}_{pin.lower()} 0 PWL({_pwl(SLEWS_NS[0], LOADS_PF[0], c.vdd)})\n")
+            else:
+                deck.append(f"VS{i}_{pin} p{i}_{pin.lower()} 0 dc {c.vdd * p.side[pin]:g}\n")
+        deck.append(f"CL{i} p{i}_{p.arc.output.lower()} 0 {LOADS_PF[0]:g}p\n")
+        nodes = [f"p{i}_{q.lower()}" if q in s.ports or q == "VPWR" else f"n_{q.lower()}" for q in netlist_ports(s)]
+        deck.append(f"X{i} {' '.join(nodes)} {s.name}\n")
+    ctl = [".control"]
+    for j, k in points:
+        slew, load = SLEWS_NS[j], LOADS_PF[k]
+        t1, t2, t_end = _times(slew, load)
+        for p in probes:
+            ctl.append(f"alter @VIN{p.index}[pwl] = [ {_pwl(slew, load, c.vdd).replace('n ', 'e-9 ')} ]")
+            ctl.append(f"alter CL{p.index} = {load:g}p")
+        ctl.append(f"tran {_ramp_ns(slew) / 50:.4g}n {t_end:.6g}n 0 {MAX_STEP_NS:g}n")
+        half = c.vdd / 2
+        for p in probes:
+            i, tag = p.index, f"{j}_{k}_{p.index}"
+            vin, vout = f"v(p{i}_{p.arc.pin.lower()})", f"v(p{i}_{p.arc.output.lower()})"
+            for oedge, iedge, w in p.edges:
+                start, stop = (t1, t2) if w == 1 else (t2, t_end)
+                lo, hi = (SLEW_LOW, SLEW_HIGH) if oedge == "rise" else (SLEW_HIGH, SLEW_LOW)
+                ctl.append(f"meas tran d{w}_{tag} trig {vin} val={half:g} {iedge}=1 td={start:.6g}n "
+                           f"targ {vout} val={half:g} {oedge}=1 td={start:.6g}n")
+                ctl.append(f"meas tran t{w}_{tag} trig {vout} val={lo * c.vdd:g} {oedge}=1 td={start:.6g}n "
+                           f"targ {vout} val={hi * c.vdd:g} {oedge}=1 td={start:.6g}n")
+                ctl.append(f"meas tran q{w}_{tag} integ i(VDD{i}) from={start:.6g}n to={stop:.6g}n")
+                ctl.append(f"meas tran c{w}_{tag} integ i(VIN{i}) from={start:.6g}n to={stop:.6g}n")
+                ctl.append(f"meas tran v{w}_{tag} find {vout} at={stop - 0.001:.6g}n")
+        ctl.append("destroy all")
+    ctl += [".endc", ".end", ""]
+    return "".join(deck) + "\n".join(ctl), points
+
+
+@dataclass
+class ArcTables:
+    """NLDM tables of one arc (rows: SLEWS_NS, columns: LOADS_PF), in ns and pJ."""
+    arc: Arc
+    cell_rise: list
+    cell_fall: list
+    rise_transition: list
+    fall_transition: list
+    rise_power: list
+    fall_power: list
+    pin_cap: dict  # {"rise": pF, "fall": pF}
+
+
+def _grid():
+    return [[None] * len(LOADS_PF) for _ in SLEWS_NS]
+
+
+def characterize_arcs(subjects: dict, arcs: list[Arc], c: Corner, workdir: Path, jobs: int = 1) -> dict:
+    """{(cell, pin, output): ArcTables}. Worst case (max) over side states for timing, mean for power."""
+    probes = _probes(arcs)
+    if not probes:
+        return {}
+    points = [(j, k) for j in range(len(SLEWS_NS)) for k in range(len(LOADS_PF))]
+    jobs = max(1, min(jobs, len(points)))
+    chunks = [points[n::jobs] for n in range(jobs)]
+
+    def run(n):
+        text, _ = sweep_deck(subjects, probes, c, chunks[n])
+        return spice.run_deck(text, workdir, f"sweep_{n}")
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(run, range(jobs)))
+    values = {}
+    for r in results:
+        values.update(r)
+
+    def get(name):
+        v = values.get(name)
+        if v is None:
+            raise AlkeepError(f"{workdir}: no value for {name} (see sweep_*.log)")
+        return v
+
+    out = {}
+    for arc in arcs:
+        mine = [p for p in probes if p.arc is arc]
+        t = {k: _grid() for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        caps = {"rise": [], "fall": []}
+        for j, k in points:
+            load = LOADS_PF[k] * 1e-12
+            acc = {key: [] for key in t}
+            for p in mine:
+                tag = f"{j}_{k}_{p.index}"
+                for oedge, iedge, w in p.edges:
+                    rail = c.vdd if oedge == "rise" else 0.0
+                    final = get(f"v{w}_{tag}")
+                    if abs(final - rail) > SETTLED * c.vdd:
+                        raise AlkeepError(f"{p.arc.cell} {p.arc.pin}->{p.arc.output}: output at {final:.3f} V, not "
+                                          f"settled at the end of the half period after the input {iedge} (slew {SLEWS_NS[j]} ns, "
+                                          f"load {LOADS_PF[k]} pF)")
+                    acc[f"cell_{oedge}"].append(get(f"d{w}_{tag}") * 1e9)
+                    acc[f"{oedge}_transition"].append(get(f"t{w}_{tag}") * 1e9)
+                    energy = -get(f"q{w}_{tag}") * c.vdd - (load * c.vdd ** 2 if oedge == "rise" else 0.0)
+                    acc[f"{oedge}_power"].append(energy * 1e12)
+                    caps[iedge].append(abs(get(f"c{w}_{tag}")) / c.vdd * 1e12)
+            for key, vals in acc.items():
+                t[key][j][k] = (sum(vals) / len(vals)) if key.endswith("power") else max(vals)
+        cap = {e: sum(v) / len(v) for e, v in caps.items()}
+        out[arc.cell, arc.pin, arc.output] = ArcTables(arc, **t, pin_cap=cap)
+    return out
+
+
+# ---------------------------------------------------------------- leakage
+
+
+def input_states(subj: Subject) -> list[dict]:
+    return [dict(zip(subj.inputs, v)) for v in itertools.product((0, 1), repeat=len(subj.inputs))]
+
+
+def measure_leakage(subjects: list[Subject], c: Corner, workdir: Path) -> dict:
+    """{cell: [(state, watts)]}: one instance per cell and input state, one DC operating point
+    (gmin 1e-15); power = sum of V * I delivered by VPWR, KAPWR, VPB and VBN."""
+    deck = [_header("leakage", c, [s.netlist for s in subjects])]
+    ctl = [".control", "op"]
+    plan = []
+    n = 0
+    for s in subjects:
+        for state in input_states(s):
+            srcs = {"VPWR": c.vdd, "VGND": 0.0, "KAPWR": c.vdd, "VBN": c.vbn, "VPB": c.vdd, "VNB": 0.0}
+            for port, v in srcs.items():
+                deck.append(f"VL{n}_{port} l{n}_{port.lower()} 0 dc {v:g}\n")
+            for pin in s.inputs:
+                deck.append(f"VL{n}_IN_{pin} l{n}_{pin.lower()} 0 dc {c.vdd * state[pin]:g}\n")
+            nodes = [f"l{n}_{q.lower()}" for q in netlist_ports(s)]
+            deck.append(f"XL{n} {' '.join(nodes)} {s.name}\n")
+            terms = " + ".join(f"{v:g} * (-i(VL{n}_{port}))" for port, v in srcs.items() if v != 0)
+            ctl += [f"let leak{n} = {terms}", f"print leak{n}"]
+            plan.append((s.name, state, n))
+            n += 1
+    ctl += [".endc", ".end", ""]
+    values = spice.run_deck("".join(deck) + "\n".join(ctl), workdir, "leakage")
+    out: dict = {s.name: [] for s in subjects}
+    for name, state, k in plan:
+        v = values.get(f"leak{k}")
+        if v is None:
+            raise AlkeepError(f"{workdir}: no leakage for {name} in state {state}")
+        out[name].append((state, 0.0 if abs(v) < LEAK_FLOOR_W else v))
+    return out
+
+
+# ---------------------------------------------------------------- writing
+
+
+def _num(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def _row(values) -> EscapedString:
+    return EscapedString(", ".join(_num(v) for v in values))
+
+
+def _table(kind: str, template: str, rows) -> Group:
+    return Group(kind, [template], [Attribute("values", [_row(r) for r in rows])])
+
+
+def _attrs(**kw) -> list[Attribute]:
+    return [Attribute(k, v) for k, v in kw.items()]
+
+
+def _when(state: dict) -> EscapedString:
+    return EscapedString("&".join(p if v else f"!{p}" for p, v in state.items()))
+
+
+def _pg_pins() -> list[Group]:
+    pins = [
+        ("VPWR", dict(pg_type="primary_power", voltage_name="VPWR", related_bias_pin="VPB")),
+        ("VGND", dict(pg_type="primary_ground", voltage_name="VGND", related_bias_pin="VNB")),
+        # Always-on supply, a met2 rail through every cell; switched-domain cells leave it unused.
+        ("KAPWR", dict(pg_type="backup_power", voltage_name="KAPWR", related_bias_pin="VPB")),
+        # SCL tail bias (a met2 rail). Liberty has no gate-bias pg_type; OpenSTA 3.1 classes the
+        # well types as "bias", and no Alkeep cell has a deep p-well, so deeppwell cannot be
+        # confused with VNB. routing_pin: it is reached by routing, not through the substrate.
+        ("VBN", dict(pg_type="deeppwell", physical_connection="routing_pin", voltage_name="VBN")),
+        ("VPB", dict(pg_type="nwell", physical_connection="device_layer", voltage_name="VPB")),
+        ("VNB", dict(pg_type="pwell", physical_connection="device_layer", voltage_name="VNB")),
+    ]
+    return [Group("pg_pin", [name], _attrs(**{k: EscapedString(v) for k, v in a.items()})) for name, a in pins]
+
+
+def _signal(**kw) -> list[Attribute]:
+    return _attrs(**kw, related_power_pin=EscapedString("VPWR"), related_ground_pin=EscapedString("VGND"))
+
+
+def cell_group(subj: Subject, tables: dict, leakage: list) -> Group:
+    """The Liberty cell group of one subject."""
+    attrs = [Attribute("area", _num(subj.area))]
+    groups = _pg_pins()
+    if subj.kind in PHYSICAL:
+        attrs += _attrs(dont_use="true", dont_touch="true", **{PHYSICAL[subj.kind]: "true"})
+    mean = sum(w for _, w in leakage) / len(leakage)
+    attrs.append(Attribute("cell_leakage_power", _num(mean * 1e9)))
+    if subj.inputs:
+        for state, w in leakage:
+            groups.append(Group("leakage_power", [], [Attribute("when", _when(state)), Attribute("value", _num(w * 1e9))]))
+    for pin in subj.inputs:
+        mine = [t for key, t in tables.items() if key[0] == subj.name and key[1] == pin]
+        if not mine:
+            raise AlkeepError(f"{subj.name}: input {pin} has no timing arc")
+        rise = sum(t.pin_cap["rise"] for t in mine) / len(mine)
+        fall = sum(t.pin_cap["fall"] for t in mine) / len(mine)
+        groups.append(Group("pin", [pin], _signal(
+            direction="input", capacitance=_num((rise + fall) / 2), rise_capacitance=_num(rise),
+            fall_capacitance=_num(fall), max_transition=_num(SLEWS_NS[-1]))))
+    for out in subj.outputs:
+        mine = [t for key, t in tables.items() if key[0] == subj.name and key[2] == out]
+        limits = dict(max_capacitance=_num(LOADS_PF[-1]), max_transition=_num(SLEWS_NS[-1])) if mine else {}
+        g = Group("pin", [out], _signal(direction="output", **limits,
+                                        function=EscapedString(liberty_function(subj.function[out])),
+                                        power_down_function=EscapedString("!VPWR + VGND")))
+        for t in mine:
+            g.groups.append(Group("timing", [], [
+                Attribute("related_pin", EscapedString(t.arc.pin)),
+                Attribute("timing_sense", t.arc.sense), Attribute("timing_type", t.arc.kind)], [
+                _table("cell_rise", "delay_template", t.cell_rise),
+                _table("rise_transition", "delay_template", t.rise_transition),
+                _table("cell_fall", "delay_template", t.cell_fall),
+                _table("fall_transition", "delay_template", t.fall_transition)]))
+        for t in mine:
+            g.groups.append(Group("internal_power", [], [
+                Attribute("related_pin", EscapedString(t.arc.pin)),
+                Attribute("related_pg_pin", EscapedString("VPWR"))], [
+                _table("rise_power", "power_template", t.rise_power),
+                _table("fall_power", "power_template", t.fall_power)]))
+        groups.append(g)
+    return Group("cell", [subj.name], attrs, groups)
+
+
+def _axes(kind: str, name: str) -> Group:
+    return Group(kind, [name], [
+        Attribute("variable_1", "input_net_transition"), Attribute("variable_2", "total_output_net_capacitance"),
+        Attribute("index_1", [_row(SLEWS_NS)]), Attribute("index_2", [_row(LOADS_PF)])])
+
+
+def library_group(subjects: list[Subject], c: Corner, tables: dict, leakage: dict) -> Group:
+    e = EscapedString
+    attrs = _attrs(
+        delay_model="table_lookup", time_unit=e("1ns"), voltage_unit=e("1V"), current_unit=e("1mA"),
+        leakage_power_unit=e("1nW"), pulling_resistance_unit=e("1kohm"))
+    attrs.append(Attribute("capacitive_load_unit", ["1", "pf"]))
+    attrs += _attrs(
+        nom_process="1", nom_temperature=_num(c.temp), nom_voltage=_num(c.vdd),
+        default_operating_conditions=e(c.name),
+        input_threshold_pct_rise="50", input_threshold_pct_fall="50",
+        output_threshold_pct_rise="50", output_threshold_pct_fall="50",
+        slew_lower_threshold_pct_rise=_num(SLEW_LOW * 100), slew_lower_threshold_pct_fall=_num(SLEW_LOW * 100),
+        slew_upper_threshold_pct_rise=_num(SLEW_HIGH * 100), slew_upper_threshold_pct_fall=_num(SLEW_HIGH * 100),
+        slew_derate_from_library="1", default_max_transition=_num(SLEWS_NS[-1]),
+        default_cell_leakage_power="0", default_input_pin_cap="0", default_output_pin_cap="0",
+        default_inout_pin_cap="0", default_fanout_load="1")
+    for port, v in (("VPWR", c.vdd), ("VGND", 0.0), ("KAPWR", c.vdd), ("VBN", c.vbn), ("VPB", c.vdd), ("VNB", 0.0)):
+        attrs.append(Attribute("voltage_map", [port, _num(v)]))
+    groups = [Group("operating_conditions", [c.name], _attrs(
+                  process="1", temperature=_num(c.temp), voltage=_num(c.vdd), tree_type=e("balanced_tree"))),
+              _axes("lu_table_template", "delay_template"), _axes("power_lut_template", "power_template")]
+    groups += [cell_group(s, tables, leakage[s.name]) for s in subjects]
+    return Group("library", [c.library], attrs, groups)
+
+
+def header(c: Corner) -> str:
+    return (f"/* {c.library}: Alkeep cells characterized by alkeep.liberty from their extracted netlists\n"
+            f"   (Magic, parasitic C) with the SKY130 combined models, corner {c.process}, {c.temp:g} C, "
+            f"VDD {c.vdd:g} V.\n   Generated: do not edit; `alkeep liberty` regenerates it "
+            f"(equal within relative {RTOL:g}). */\n")
+
+
+def characterize(cells, c, workdir: Path | None = None, jobs: int = 2, progress=print) -> str:
+    """Liberty text of the cells at a corner."""
+    c = corner(c)
+    subjects = [subject(x) for x in cells]
+    if not subjects:
+        raise AlkeepError("no cells to characterize")
+    by_name = {s.name: s for s in subjects}
+    workdir = Path(workdir or BUILD / "liberty" / c.library)
+    start = time.monotonic()
+    arcs = [a for s in subjects for a in arcs_of(s)]
+    tables = characterize_arcs(by_name, arcs, c, workdir, jobs)
+    leakage = measure_leakage(subjects, c, workdir)
+    text = header(c) + str(library_group(subjects, c, tables, leakage)) + "\n"
+    progress(f"liberty {c.library}: {len(subjects)} cells, {len(arcs)} arcs, "
+             f"{len(SLEWS_NS)}x{len(LOADS_PF)} points in {time.monotonic() - start:.1f} s")
+    return text
+
+
+def write_liberty(cells, corner_name, out_path, progress=print, jobs: int = 2, workdir=None) -> Path:
+    """Characterize `cells` (registry cells or Subjects) at a corner ("tt", "ss") into out_path."""
+    text = characterize(cells, corner_name, workdir, jobs, progress)
+    out = Path(out_path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def write_views(folder=None, corners=tuple(CORNERS), progress=print, jobs: int = 2) -> list[Path]:
+    """Both committed views (views/<library>.lib) from the built cells."""
+    cells = library_cells()
+    return [write_liberty(cells, c, view_path(c, folder), progress, jobs) for c in corners]
+
+
+def library_cells():
+    """The registry cells a Liberty view holds: every cell of a characterized kind."""
+    from . import cells
+    return [c for c in cells.all_cells() if c.kind in ("logic", "tie", "decap", "tap", "fill")]
+
+
+# ---------------------------------------------------------------- checks
+
+
+def read(path) -> Group:
+    try:
+        return parse_liberty(Path(path).read_text())
+    except Exception as exc:
+        raise AlkeepError(f"{path}: not readable as Liberty: {str(exc).splitlines()[0] if str(exc) else exc}")
+
+
+def _numbers(value) -> list[float] | None:
+    """Numbers of an attribute value, or None if it is not numeric."""
+    vals = value if isinstance(value, list) else [value]
+    out = []
+    for v in vals:
+        s = v.value if isinstance(v, EscapedString) else v
+        if isinstance(s, (int, float)):
+            out.append(float(s))
+            continue
+        for tok in str(s).split(","):
+            try:
+                out.append(float(tok))
+            except ValueError:
+                return None
+    return out
+
+
+def compare(a, b, rtol: float = RTOL, atol: float = ATOL) -> list[str]:
+    """Differences between two Liberty files (paths or Groups): structure exactly, numbers within
+    |x - y| <= rtol * max(|x|, |y|) + atol (file units)."""
+    ga = a if isinstance(a, Group) else read(a)
+    gb = b if isinstance(b, Group) else read(b)
+    diffs: list[str] = []
+
+    def walk(x: Group, y: Group, where: str):
+        here = f"{where}/{x.group_name}({','.join(map(str, x.args))})"
+        if x.group_name != y.group_name or [str(v) for v in x.args] != [str(v) for v in y.args]:
+            diffs.append(f"{here}: group differs from {y.group_name}({','.join(map(str, y.args))})")
+            return
+        names_x, names_y = [t.name for t in x.attributes], [t.name for t in y.attributes]
+        if names_x != names_y:
+            diffs.append(f"{here}: attributes {names_x} vs {names_y}")
+            return
+        for ax, ay in zip(x.attributes, y.attributes):
+            nx, ny = _numbers(ax.value), _numbers(ay.value)
+            if nx is None or ny is None or len(nx) != len(ny):
+                if str(ax.value) != str(ay.value):
+                    diffs.append(f"{here}.{ax.name}: {ax.value} vs {ay.value}")
+                continue
+            for n, (u, v) in enumerate(zip(nx, ny)):
+                if abs(u - v) > rtol * max(abs(u), abs(v)) + atol:
+                    diffs.append(f"{here}.{ax.name}[{n}]: {u:g} vs {v:g}")
+        if len(x.groups) != len(y.groups):
+            diffs.append(f"{here}: {len(x.groups)} vs {len(y.groups)} groups")
+            return
+        for gx, gy in zip(x.groups, y.groups):
+            walk(gx, gy, here)
+
+    walk(ga, gb, "")
+    return diffs
+
+
+STA_BAD = re.compile(r"\b(warning|error)\b", re.I)
+
+
+def sta_read(path) -> tuple[list[str], str]:
+    """OpenSTA `read_liberty` of a file: (lines with a warning or error, whole output)."""
+    path = Path(path).resolve()
+    with tempfile.TemporaryDirectory() as tmp:
+        script = Path(tmp) / "read.tcl"
+        script.write_text(f"read_liberty {{{path}}}\nputs \"alkeep: read done\"\nexit\n")
+        proc = subprocess.run([pdk.tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                              capture_output=True, text=True, timeout=300)
+    text = proc.stdout + proc.stderr
+    bad = [l for l in text.splitlines() if STA_BAD.search(l)]
+    if "alkeep: read done" not in proc.stdout or proc.returncode != 0:
+        bad.append(f"sta exited {proc.returncode} before finishing read_liberty")
+    return bad, text
+
+
+def interpolate(table: Group, slew_ns: float, load_pf: float, template: Group) -> float:
+    """Bilinear interpolation of an NLDM table (as OpenSTA does inside the axes)."""
+    ix = _numbers(table.get("index_1") or template["index_1"])
+    iy = _numbers(table.get("index_2") or template["index_2"])
+    rows = [_numbers([r]) for r in table["values"]]
+
+    def bracket(axis, x):
+        n = max(0, min(len(axis) - 2, next((i for i in range(len(axis) - 1) if x <= axis[i + 1]), len(axis) - 2)))
+        return n, (x - axis[n]) / (axis[n + 1] - axis[n])
+
+    i, fx = bracket(ix, slew_ns)
+    j, fy = bracket(iy, load_pf)
+    v00, v01, v10, v11 = rows[i][j], rows[i][j + 1], rows[i + 1][j], rows[i + 1][j + 1]
+    return (v00 * (1 - fx) * (1 - fy) + v01 * (1 - fx) * fy + v10 * fx * (1 - fy) + v11 * fx * fy)
+
+
+def check_slew_load():
+    """A sweep point off the grid, in the middle of the tables (geometric midpoints)."""
+    return math.sqrt(SLEWS_NS[2] * SLEWS_NS[3]), math.sqrt(LOADS_PF[2] * LOADS_PF[3])
+
+
+def independent_arcs(lib, cells, c, workdir: Path, tolerance: float = 0.10, progress=print) -> list[str]:
+    """Re-simulate the first arc of each logic cell with bench.truth_table_bench (a separate deck,
+    one slew, one load) and compare its delays with the tables' interpolated values.
+    Returns the mismatches beyond `tolerance` (relative)."""
+    c = corner(c)
+    g = lib if isinstance(lib, Group) else read(lib)
+    template = next(t for t in g.groups if t.group_name == "lu_table_template")
+    slew, load = check_slew_load()
+    problems = []
+    for s in (subject(x) for x in cells):
+        if s.kind != "logic":
+            continue
+        cg = next((x for x in g.groups if x.group_name == "cell" and str(x.args[0]) == s.name), None)
+        if cg is None:
+            problems.append(f"{s.name}: not in the Liberty file")
+            continue
+        table = truth_table(s)
+        arc = arcs_of(s)[0]
+        pin_group = next(p for p in cg.groups if p.group_name == "pin" and str(p.args[0]) == arc.output)
+        timing = next(t for t in pin_group.groups if t.group_name == "timing"
+                      and str(t["related_pin"]).strip('"') == arc.pin)
+        # every input state in turn (bench.arc_sequence); the table holds the worst side state
+        function = lambda **env: table[tuple(int(env[i]) for i in s.inputs)]
+        r = bench.truth_table_bench(s.netlist, s.name, s.inputs, s.outputs, function, c.process, c.vdd,
+                                    load=load * 1e-12, slew=_ramp_ns(slew) * 1e-9, step=4e-9,
+                                    temp=c.temp, workdir=workdir / s.name)
+        if not r.passed:
+            problems.append(f"{s.name}: independent bench failed: {r.failures[0]}")
+            continue
+        for edge in ("rise", "fall"):
+            sim = [d.seconds for d in r.delays if d.output == arc.output and d.edge == edge
+                   and d.cause in (f"{arc.pin}+", f"{arc.pin}-") and d.seconds]
+            want = interpolate(timing.get_group(f"cell_{edge}"), slew, load, template)
+            got = max(sim) * 1e9
+            progress(f"{s.name} {arc.pin}->{arc.output} cell_{edge} at {slew * 1e3:.0f} ps, {load * 1e3:.1f} fF: "
+                     f"table {want * 1e3:.2f} ps, re-simulated {got * 1e3:.2f} ps")
+            if abs(want - got) > tolerance * abs(got):
+                problems.append(f"{s.name} {arc.pin}->{arc.output} cell_{edge}: table {want:.4g} ns vs "
+                                f"re-simulated {got:.4g} ns (> {tolerance:.0%})")
+    return problems
