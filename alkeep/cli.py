@@ -62,6 +62,11 @@ def _cells(args):
         return 0
     whole = args.action == "build" and not args.names
     result = check.signoff(selected, progress=_progress, jobs=args.jobs, array=whole or len(selected) > 1)
+    if whole:
+        from . import liberty, views
+        views.write_library_views(selected)
+        _progress("liberty: tt and ss")
+        liberty.write_views(progress=_progress, jobs=args.jobs)
     result["total_seconds"] = time.monotonic() - t0
     report.write(result, whole_library=whole)
     failed = [r.name for r in result["cells"].values() if not r.passed]

@@ -57,3 +57,27 @@ def site_lef() -> str:
     s = r.template["site"]
     return (f"VERSION 5.7 ;\nSITE {s['name']}\n  SYMMETRY Y ;\n  CLASS CORE ;\n"
             f"  SIZE {s['width']:.3f} BY {s['height']:.3f} ;\nEND {s['name']}\nEND LIBRARY\n")
+
+
+VIEWS = Path(__file__).resolve().parent.parent / "views"
+
+
+def library_lef(cells) -> str:
+    """One LEF of every cell (Magic's MACRO sections, in name order) behind one header."""
+    head = "VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n  DIVIDERCHAR \"/\" ;\n  BUSBITCHARS \"[]\" ;\n"
+    macros = []
+    for cell in sorted(cells, key=lambda c: c.name):
+        text = cell.out(".lef").read_text()
+        start, end = text.index("MACRO "), text.index("END LIBRARY")
+        macros.append(text[start:end].rstrip() + "\n")
+    return head + "".join(macros) + "END LIBRARY\n"
+
+
+def write_library_views(cells, folder: Path = VIEWS) -> list:
+    """views/alkeep.lef, views/alkeep_site.lef and views/alkeep.v (the committed small views)."""
+    folder.mkdir(exist_ok=True)
+    out = {folder / "alkeep.lef": library_lef(cells), folder / "alkeep_site.lef": site_lef(),
+           folder / "alkeep.v": "".join(verilog(c) for c in sorted(cells, key=lambda c: c.name))}
+    for path, text in out.items():
+        path.write_text(text)
+    return list(out)

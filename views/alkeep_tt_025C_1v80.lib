@@ -124,42 +124,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0463835, 0.0510926, 0.0620817, 0.0871327, 0.148049, 0.288869", \
-            "0.0535743, 0.0582576, 0.0691772, 0.0941682, 0.155154, 0.296053", \
-            "0.0707713, 0.0754235, 0.0862191, 0.111064, 0.1721, 0.313209", \
-            "0.0956141, 0.100733, 0.111963, 0.136879, 0.197935, 0.339041", \
-            "0.125688, 0.13229, 0.145326, 0.170998, 0.231784, 0.373052", \
-            "0.151284, 0.160429, 0.178184, 0.208714, 0.270855, 0.412256" \
+            "0.0463835, 0.0510926, 0.0620817, 0.0871327, 0.148045, 0.288869", \
+            "0.0535743, 0.0582575, 0.0691779, 0.0941742, 0.155154, 0.296056", \
+            "0.0707712, 0.0754241, 0.0862193, 0.111058, 0.172095, 0.313207", \
+            "0.0956163, 0.100733, 0.111963, 0.136882, 0.197935, 0.339039", \
+            "0.125688, 0.13229, 0.145326, 0.170998, 0.231781, 0.373053", \
+            "0.151284, 0.16043, 0.178185, 0.208714, 0.270855, 0.412256" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0174242, 0.0229267, 0.0371287, 0.072306, 0.161265, 0.369148", \
-            "0.0174388, 0.022943, 0.0371467, 0.0723103, 0.16128, 0.369092", \
-            "0.0182391, 0.0235469, 0.0374328, 0.0723506, 0.161291, 0.369124", \
-            "0.021996, 0.0267953, 0.0396358, 0.073458, 0.161645, 0.369102", \
-            "0.0303206, 0.034931, 0.0460981, 0.0765086, 0.162578, 0.369907", \
-            "0.0437854, 0.0499387, 0.0620513, 0.0885233, 0.167596, 0.371764" \
+            "0.0174242, 0.0229267, 0.0371287, 0.0723008, 0.161277, 0.369148", \
+            "0.0174388, 0.0229431, 0.0371477, 0.0723052, 0.16128, 0.369143", \
+            "0.0182349, 0.0235462, 0.0374323, 0.0723537, 0.161271, 0.369141", \
+            "0.0220007, 0.0267725, 0.0396348, 0.073458, 0.161646, 0.369103", \
+            "0.0303207, 0.0349288, 0.0460981, 0.076506, 0.162594, 0.36991", \
+            "0.0437854, 0.049955, 0.0620512, 0.0885233, 0.167596, 0.371764" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0565415, 0.0603147, 0.0680599, 0.0828981, 0.114234, 0.182897", \
-            "0.0635707, 0.0673219, 0.0750566, 0.0899029, 0.121257, 0.189934", \
-            "0.0831091, 0.0868444, 0.0945809, 0.109488, 0.140938, 0.209672", \
-            "0.119051, 0.12352, 0.132387, 0.148685, 0.181375, 0.250327", \
-            "0.169946, 0.175843, 0.187363, 0.207112, 0.243007, 0.31377", \
-            "0.240725, 0.248241, 0.263198, 0.288844, 0.331696, 0.406345" \
+            "0.0565418, 0.0603125, 0.06806, 0.0828976, 0.114234, 0.182892", \
+            "0.0635681, 0.0673216, 0.075056, 0.0899026, 0.121258, 0.189933", \
+            "0.083109, 0.0868442, 0.0945794, 0.10949, 0.140937, 0.209675", \
+            "0.119056, 0.123523, 0.1324, 0.148688, 0.181375, 0.250328", \
+            "0.169949, 0.175834, 0.187362, 0.207106, 0.24301, 0.313769", \
+            "0.240708, 0.248249, 0.263174, 0.288743, 0.331703, 0.406345" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0133896, 0.0162237, 0.0226725, 0.037072, 0.0728424, 0.159568", \
-            "0.0134073, 0.0162501, 0.0227001, 0.0370901, 0.0728398, 0.159564", \
-            "0.0136631, 0.0164934, 0.0229087, 0.0372126, 0.0728853, 0.159575", \
-            "0.0180341, 0.0208509, 0.0270126, 0.0407052, 0.0749405, 0.160039", \
-            "0.0262892, 0.0296946, 0.0364874, 0.0496704, 0.081707, 0.163951", \
-            "0.037897, 0.0421251, 0.0507156, 0.0658276, 0.0960432, 0.171328" \
+            "0.0133951, 0.0162206, 0.0226734, 0.0370601, 0.0728142, 0.159575", \
+            "0.0134103, 0.0162445, 0.0226983, 0.037078, 0.0728298, 0.159581", \
+            "0.0136644, 0.0164946, 0.0229044, 0.0372146, 0.0728835, 0.159568", \
+            "0.0180331, 0.0208444, 0.0270312, 0.0407193, 0.0749356, 0.160044", \
+            "0.0262877, 0.0296941, 0.0364933, 0.0496736, 0.0816942, 0.16395", \
+            "0.0379071, 0.0421297, 0.0507056, 0.0658195, 0.0959445, 0.171328" \
           );
         }
       }
@@ -169,21 +169,21 @@ library (alkeep_tt_025C_1v80) {
         rise_power (power_template) {
           values ( \
             "0.00976513, 0.00991681, 0.0102092, 0.0105862, 0.0108812, 0.0110214", \
-            "0.00947659, 0.00961351, 0.00987246, 0.0102274, 0.010552, 0.0107262", \
-            "0.00910391, 0.00919199, 0.00937584, 0.00967662, 0.0100404, 0.0103086", \
-            "0.00910795, 0.00914603, 0.00924534, 0.00945306, 0.00978012, 0.0101034", \
+            "0.00947659, 0.00961351, 0.00987246, 0.0102276, 0.010552, 0.0107262", \
+            "0.00910393, 0.00919199, 0.00937584, 0.00967662, 0.0100404, 0.0103104", \
+            "0.00910796, 0.00914602, 0.00924534, 0.00945306, 0.00978012, 0.0101034", \
             "0.010329, 0.0103188, 0.0103271, 0.0104067, 0.01062, 0.0109278", \
             "0.0150351, 0.0149704, 0.0148792, 0.0148005, 0.0148232, 0.0149994" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0175641, 0.0177383, 0.0180238, 0.0183121, 0.0184986, 0.0185843", \
-            "0.0172141, 0.0173745, 0.0176473, 0.0179414, 0.0181453, 0.0182421", \
-            "0.0169614, 0.0170884, 0.0173289, 0.0176428, 0.0179154, 0.0180688", \
-            "0.0172805, 0.0173555, 0.017532, 0.0178233, 0.0181508, 0.0183796", \
-            "0.0191081, 0.0190886, 0.0191507, 0.0193522, 0.0196655, 0.0199474", \
-            "0.0244318, 0.0242483, 0.0240858, 0.0241079, 0.024323, 0.0246015" \
+            "0.0175641, 0.0177382, 0.0180238, 0.0183119, 0.0184986, 0.0185843", \
+            "0.0172141, 0.0173745, 0.0176473, 0.0179415, 0.0181453, 0.0182421", \
+            "0.0169614, 0.0170885, 0.017329, 0.0176428, 0.0179154, 0.0180688", \
+            "0.0172806, 0.0173555, 0.0175319, 0.0178233, 0.0181508, 0.0183798", \
+            "0.0191081, 0.0190888, 0.0191507, 0.0193522, 0.0196657, 0.0199472", \
+            "0.0244318, 0.0242483, 0.0240863, 0.0241079, 0.024323, 0.0246015" \
           );
         }
       }
@@ -401,41 +401,41 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0201288, 0.0260125, 0.0401398, 0.0730126, 0.154175, 0.342963", \
-            "0.0276023, 0.0332158, 0.0471981, 0.0802358, 0.161685, 0.350666", \
-            "0.0418598, 0.0504952, 0.0669574, 0.0994877, 0.180893, 0.370065", \
-            "0.0605049, 0.0744907, 0.10138, 0.146352, 0.228487, 0.417237", \
-            "0.0881877, 0.108862, 0.150569, 0.223424, 0.343726, 0.537654", \
-            "0.132361, 0.160911, 0.219732, 0.327818, 0.517197, 0.803781" \
+            "0.0201244, 0.0260122, 0.0401394, 0.0730101, 0.154176, 0.342962", \
+            "0.0276024, 0.0332151, 0.0472004, 0.0802351, 0.161687, 0.350665", \
+            "0.0418597, 0.050497, 0.0669575, 0.0994873, 0.180893, 0.370063", \
+            "0.0605135, 0.0744909, 0.10138, 0.146351, 0.228486, 0.417237", \
+            "0.0881943, 0.108865, 0.150569, 0.223424, 0.343726, 0.537648", \
+            "0.132361, 0.160909, 0.21973, 0.327817, 0.517197, 0.803781" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0171534, 0.0251491, 0.0451585, 0.0931495, 0.213125, 0.493047", \
-            "0.0187482, 0.0256776, 0.0451665, 0.0931502, 0.213121, 0.493053", \
-            "0.0312529, 0.0373722, 0.0514593, 0.0939091, 0.213124, 0.493046", \
-            "0.0520796, 0.0622708, 0.0813375, 0.115373, 0.217082, 0.493045", \
-            "0.0870163, 0.103456, 0.135469, 0.187812, 0.275845, 0.507193", \
-            "0.15106, 0.173219, 0.220124, 0.304989, 0.442861, 0.650514" \
+            "0.0171511, 0.0251528, 0.0451624, 0.0931509, 0.21312, 0.493043", \
+            "0.0187453, 0.0256675, 0.0451576, 0.0931522, 0.213119, 0.493034", \
+            "0.0312403, 0.0373666, 0.0514556, 0.0939131, 0.213124, 0.493053", \
+            "0.0520806, 0.0622608, 0.0813076, 0.115372, 0.217079, 0.493031", \
+            "0.0870388, 0.103473, 0.135426, 0.187806, 0.275849, 0.50718", \
+            "0.15106, 0.173197, 0.220215, 0.304983, 0.442864, 0.650514" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0140814, 0.0173628, 0.0252416, 0.0437049, 0.0895039, 0.196179", \
-            "0.0206273, 0.0245183, 0.0325035, 0.0511021, 0.0970102, 0.203779", \
-            "0.029287, 0.0359323, 0.0486409, 0.07, 0.115925, 0.22273", \
-            "0.0382014, 0.0488807, 0.0695443, 0.104432, 0.161909, 0.268557", \
-            "0.043989, 0.0607555, 0.0934379, 0.149498, 0.242817, 0.383079", \
+            "0.0140814, 0.0173628, 0.0252416, 0.0437049, 0.0895038, 0.196179", \
+            "0.0206273, 0.0245183, 0.0325035, 0.0511023, 0.0970102, 0.20378", \
+            "0.029287, 0.0359323, 0.0486409, 0.0700005, 0.115924, 0.222742", \
+            "0.0381963, 0.0488806, 0.0695443, 0.104434, 0.161909, 0.268557", \
+            "0.043989, 0.0607555, 0.0934379, 0.149498, 0.24283, 0.38308", \
             "0.0354254, 0.0607108, 0.110533, 0.196894, 0.34301, 0.565327" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0084984, 0.0124992, 0.02249, 0.0465054, 0.106584, 0.246828", \
-            "0.0113225, 0.0142436, 0.0229228, 0.0465138, 0.106625, 0.246801", \
-            "0.020398, 0.0246221, 0.0328796, 0.0508174, 0.106636, 0.24674", \
-            "0.0363657, 0.043035, 0.0559173, 0.0779226, 0.121277, 0.247555", \
-            "0.0678909, 0.0780263, 0.0978529, 0.13226, 0.190507, 0.290493", \
+            "0.0084984, 0.0124992, 0.02249, 0.0465029, 0.106612, 0.246828", \
+            "0.0113225, 0.0142435, 0.0229201, 0.0465127, 0.106625, 0.246767", \
+            "0.020398, 0.0246221, 0.0328794, 0.0508129, 0.106625, 0.246709", \
+            "0.0363665, 0.0430348, 0.0559177, 0.0779108, 0.121277, 0.247555", \
+            "0.0678909, 0.0780263, 0.0978529, 0.13226, 0.190517, 0.290494", \
             "0.130049, 0.14496, 0.174514, 0.225992, 0.315011, 0.453205" \
           );
         }
@@ -445,22 +445,22 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.00858159, 0.00873846, 0.00893898, 0.00909936, 0.00919296, 0.0092286", \
+            "0.00858164, 0.00873846, 0.00893898, 0.00909936, 0.00919296, 0.0092286", \
             "0.00833441, 0.00843201, 0.00861966, 0.00886014, 0.00906102, 0.0091656", \
-            "0.00840672, 0.00841862, 0.00847458, 0.00862362, 0.00885618, 0.0090432", \
-            "0.00901744, 0.00894321, 0.00883728, 0.00875142, 0.00877626, 0.0089154", \
-            "0.011016, 0.0108049, 0.0104627, 0.01001, 0.00952344, 0.0092034", \
-            "0.016358, 0.0159026, 0.0151366, 0.014087, 0.012735, 0.011349" \
+            "0.00840674, 0.00841862, 0.00847458, 0.00862362, 0.00885618, 0.0090432", \
+            "0.00901746, 0.00894321, 0.00883728, 0.00875124, 0.00877626, 0.0089154", \
+            "0.011016, 0.0108049, 0.0104627, 0.01001, 0.00952362, 0.0092034", \
+            "0.016358, 0.0159026, 0.0151371, 0.014087, 0.012735, 0.011349" \
           );
         }
         fall_power (power_template) {
           values ( \
             "-0.00158131, -0.00146638, -0.00134181, -0.00125801, -0.00121437, -0.00119495", \
-            "-0.00192683, -0.00178497, -0.00157995, -0.00139526, -0.00127916, -0.00122379", \
-            "-0.00213979, -0.00205186, -0.00186973, -0.00162313, -0.00140871, -0.00128647", \
+            "-0.00192683, -0.00178497, -0.00157995, -0.00139526, -0.00127916, -0.00122383", \
+            "-0.00213979, -0.00205186, -0.00186973, -0.00162313, -0.00140871, -0.00128652", \
             "-0.00190314, -0.00195514, -0.00194931, -0.00181609, -0.00158426, -0.00139087", \
-            "-0.000243688, -0.000594265, -0.00108026, -0.00144783, -0.00154047, -0.00144197", \
-            "0.00490765, 0.00416907, 0.00286547, 0.00119074, -0.000186808, -0.000832334" \
+            "-0.000243688, -0.000594265, -0.00108026, -0.00144783, -0.00154047, -0.00144195", \
+            "0.00490765, 0.00416909, 0.00286547, 0.00119074, -0.000186808, -0.000832334" \
           );
         }
       }

@@ -18,7 +18,13 @@ make test      # the test suite (CI runs exactly this, through .ci/run)
   netgen LVS of the Magic extraction against the Hdl21 netlist, and a tt/ss ngspice run of
   the extraction with parasitic C against the cell's Verilog model. One verdict line per cell;
   exit status 1 if any fails.
-- `alkeep cells list`.
+- `alkeep cells list`; `alkeep cells picture` renders `docs/template.png` from built cells.
+- The whole-library build also writes the committed views: `views/alkeep.lef` (every cell's
+  Magic-written LEF), `views/alkeep_site.lef` (our SITE), `views/alkeep.v` (Verilog models) and
+  the Liberty files `views/alkeep_tt_025C_1v80.lib`, `views/alkeep_ss_100C_1v60.lib`
+  (`docs/liberty.md`). Tests regenerate them and compare.
+- `python -m alkeep.block`: the routed block of every row cell (OpenROAD, our site and tap,
+  met2 KAPWR/VBN rails), merged to GDS and signed off (both DRC engines, netgen LVS).
 - Not yet built (open issues): `alkeep sim`, `alkeep tile`, `alkeep sleep-leak`, `make corners`.
 
 ## Layout of the repository
@@ -56,6 +62,8 @@ converter, `test_4` sign-off tools, per-cell and library sign-off and damaged co
   assembly, KLayout's Python module for the kit-cell XOR and pictures, PyYAML for data,
   Magic's own `lef write` for LEF. The stick format is ours (no library fits it); its parser
   is small and reports file and line.
+- Liberty is written with liberty-parser (reads and writes the kit's Liberty; GPL-3.0) and
+  accepted only when OpenSTA's `read_liberty` prints no warning.
 - The Verilog model of every cell is run in Icarus Verilog to get the truth table the
   extracted netlist must reproduce; `buf` is a Verilog keyword, so the CMOS buffer is `cbuf`.
 
