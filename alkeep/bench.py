@@ -54,8 +54,10 @@ def _node(port: str) -> str:
     return "n_" + re.sub(r"\W", "_", port.lower())
 
 
-def _supply_sources(vdd: float, vbn: float) -> str:
-    return (f"VVPWR n_vpwr 0 dc {vdd:g}\nVKAPWR n_kapwr 0 dc {vdd:g}\nVVPB n_vpb 0 dc {vdd:g}\n"
+def _supply_sources(vdd: float, vbn: float, vpwr: float | None = None) -> str:
+    """vpwr: the switched rail's voltage when it differs from VDD (0: the domain asleep)."""
+    vpwr = vdd if vpwr is None else vpwr
+    return (f"VVPWR n_vpwr 0 dc {vpwr:g}\nVKAPWR n_kapwr 0 dc {vdd:g}\nVVPB n_vpb 0 dc {vdd:g}\n"
             f"VVGND n_vgnd 0 dc 0\nVVNB n_vnb 0 dc 0\nVVBN n_vbn 0 dc {vbn:g}\n")
 
 
@@ -161,7 +163,8 @@ class BenchResult:
 def truth_table_bench(netlist_path, subckt: str, inputs: list[str], outputs: list[str],
                       function: Function, corner: str, vdd: float = 1.8, *, load: float = 2e-15,
                       step: float = 2e-9, slew: float = 50e-12, max_step: float | None = None,
-                      vbn: float = 0.0, temp: float = 27.0, workdir=None) -> BenchResult:
+                      vbn: float = 0.0, temp: float = 27.0, workdir=None,
+                      vpwr: float | None = None) -> BenchResult:
     """Every input combination in one transient; sample outputs at each step's end; 50% delays.
 
     `step` is each state's duration, `slew` the inputs' 0-100% ramp, `load` the capacitance
@@ -179,7 +182,7 @@ def truth_table_bench(netlist_path, subckt: str, inputs: list[str], outputs: lis
     t_end = n * step
     half = vdd / 2
 
-    deck = [_header(f"truth table of {subckt}", netlist_path, corner, temp), _supply_sources(vdd, vbn)]
+    deck = [_header(f"truth table of {subckt}", netlist_path, corner, temp), _supply_sources(vdd, vbn, vpwr)]
     for pin in inputs:
         pts = [(0.0, states[0][pin] * vdd)]
         for k in range(1, n):
@@ -362,5 +365,38 @@ def dc_bench_decap(netlist_path, subckt: str, corner: str, vdd: float = 1.8, *,
     result = DcResult(subckt, corner, "decap", True, [], {"C": c, "G": values.get("gdec")}, values["_runtime"], wd)
     if min_cap is not None and c < min_cap:
         result.failures.append(f"decap {c * 1e15:.3g} fF < {min_cap * 1e15:.3g} fF")
+    result.passed = not result.failures
+    return result
+
+
+def dc_bench_switch(netlist_path, subckt: str, control: str, corner: str, vdd: float = 1.8, *,
+                    load_current: float = 100e-6, max_ron: float | None = None,
+                    max_off: float | None = None, temp: float = 27.0, workdir=None) -> DcResult:
+    """Power header from KAPWR to VPWR under `control` (high = off, asleep).
+
+    On: control at 0, `load_current` drawn from VPWR; R_on = (KAPWR - VPWR) / I.
+    Off: control at VDD, VPWR held at 0 V; the off-leakage is the current out of KAPWR and
+    of the n-well (VPB, which the taps tie to KAPWR): channel plus drain-junction leakage.
+    Values: {"Ron": ohm, "Ioff": A}."""
+    check_ports(netlist_path, subckt, [control])
+    head = _header(f"switch {subckt}", netlist_path, corner, temp)
+    src = (f"VKAPWR n_kapwr 0 dc {vdd:g}\nVVPB n_vpb 0 dc {vdd:g}\nVVGND n_vgnd 0 dc 0\n"
+           f"VVNB n_vnb 0 dc 0\nVVBN n_vbn 0 dc 0\nVCTL {_node(control)} 0 dc 0\n"
+           f"ILOAD n_vpwr 0 dc {load_current:g}\nVOFF n_vpwr_off 0 dc 0\nSOFF n_vpwr n_vpwr_off sw_ctl 0 swoff\n"
+           f"VSWC sw_ctl 0 dc 0\n.model swoff sw vt=0.5 ron=1e-3 roff=1e15\n")
+    ctl = [".control", "op", "let ron = (v(n_kapwr) - v(n_vpwr)) / " + f"{load_current:g}", "print ron",
+           "reset", f"alter VCTL dc={vdd:g}", "alter ILOAD dc=0", "alter VSWC dc=1", "op",
+           "let ioff = -i(VKAPWR) - i(VVPB)", "print ioff", ".endc", ".end", ""]
+    wd = _workdir(workdir, subckt, corner, "switch")
+    values = spice.run_deck(head + src + _instance(subckt, [control]) + "\n".join(ctl), wd, "switch")
+    ron, ioff = values.get("ron"), values.get("ioff")
+    result = DcResult(subckt, corner, "switch", True, [], {"Ron": ron, "Ioff": ioff}, values["_runtime"], wd)
+    if ron is None or ioff is None:
+        result.failures.append("no R_on / I_off measured")
+    else:
+        if max_ron is not None and ron > max_ron:
+            result.failures.append(f"R_on {ron:.4g} ohm > {max_ron:g}")
+        if max_off is not None and ioff > max_off:
+            result.failures.append(f"I_off {ioff:.3g} A > {max_off:.3g}")
     result.passed = not result.failures
     return result

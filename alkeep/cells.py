@@ -10,7 +10,7 @@ from .devices import SUPPLIES
 from .errors import AlkeepError, SourceError
 
 CELLS_DIR = REPO / "cells"
-KINDS = ("logic", "tie", "tap", "fill", "decap", "scl", "bias")
+KINDS = ("logic", "tie", "tap", "fill", "decap", "switch", "scl", "bias")
 
 
 @dataclass
@@ -24,6 +24,7 @@ class Cell:
     description: str = ""
     params: dict = field(default_factory=dict)     # variant parameters (width: sites; others go to schematic())
     joins: list = field(default_factory=list)      # ports one net ties together (cells without devices)
+    spec: dict = field(default_factory=dict)       # stated limits the cell's DC/transient test enforces
 
     @property
     def base(self):
@@ -88,15 +89,15 @@ def names(pending=False):
 
 def find(name) -> Cell:
     for path in sorted(CELLS_DIR.glob("*/cell.yaml")):
-        if path.parent.name == name:
-            cell = _load(path)
-            if _read(path).get("variants"):
-                raise AlkeepError(f"'{name}' has variants; name one of: {', '.join(names_in(path))}")
-            return cell
-        if name in names_in(path):
+        variants = names_in(path)
+        if name in variants:
             cell = _load(path)
             cell.name, cell.params = name, dict(cell.variants[name] or {})
             return cell
+        if path.parent.name == name:
+            if variants:
+                raise AlkeepError(f"'{name}' has variants; name one of: {', '.join(variants)}")
+            return _load(path)
     raise AlkeepError(f"unknown cell '{name}' (cells: {', '.join(names())})")
 
 
@@ -121,7 +122,7 @@ def _read(path: Path) -> dict:
 
 def _load(path: Path) -> Cell:
     data = _read(path)
-    known = {"kind", "inputs", "outputs", "function", "description", "variants", "joins", "layout", "params"}
+    known = {"kind", "inputs", "outputs", "function", "description", "variants", "joins", "layout", "params", "spec"}
     for key in data:
         if key not in known:
             raise SourceError(path, _line_of(path, key), f"unknown key '{key}' (known: {', '.join(sorted(known))})")
@@ -132,6 +133,7 @@ def _load(path: Path) -> Cell:
                 list(data.get("outputs") or []), dict(data.get("function") or {}), data.get("description", ""))
     cell.variants = dict(data.get("variants") or {})
     cell.joins = [list(j) for j in data.get("joins") or []]
+    cell.spec = dict(data.get("spec") or {})
     for out in cell.function:
         if out not in cell.outputs:
             raise SourceError(path, _line_of(path, out), f"function given for '{out}', which is not an output")

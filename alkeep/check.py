@@ -183,14 +183,24 @@ def _simulate(cell, pex: Path, corner: str, figures: dict) -> str:
     wd = cell.build / f"bench_{corner}"
     if cell.kind == "logic":
         table = model.truth_table(cell)
+        # An always-on cell must work with the switched VPWR collapsed to 0 V.
+        vpwr = 0.0 if cell.params.get("supply") == "kapwr" else None
         res = bench.truth_table_bench(pex, cell.name, cell.inputs, cell.outputs,
-                                      model.as_function(cell, table), corner, workdir=wd)
+                                      model.as_function(cell, table), corner, workdir=wd, vpwr=vpwr)
         figures[f"{corner}_delay_ps"] = round((res.worst() or 0) * 1e12, 1)
         return "pass" if res.passed else "; ".join(res.failures)
     if cell.kind == "tie":
         table = model.truth_table(cell)[()]
         res = bench.dc_bench_tie(pex, cell.name, table, corner, workdir=wd)
         figures[f"{corner}_tie_volts"] = {k: round(v, 3) for k, v in res.values.items() if k in table}
+        return "pass" if res.passed else "; ".join(res.failures)
+    if cell.kind == "switch":
+        fingers = cell.params["fingers"]
+        res = bench.dc_bench_switch(pex, cell.name, cell.inputs[0], corner,
+                                    max_ron=cell.spec["ron_ohm_per_finger"] / fingers,
+                                    max_off=cell.spec["ioff_amp_per_finger"] * fingers, workdir=wd)
+        figures[f"{corner}_Ron_ohm"] = round(res.values["Ron"] or -1, 1)
+        figures[f"{corner}_Ioff_pA"] = round((res.values["Ioff"] or 0) * 1e12, 2)
         return "pass" if res.passed else "; ".join(res.failures)
     if cell.kind == "decap":
         res = bench.dc_bench_decap(pex, cell.name, corner, min_cap=2e-15, workdir=wd)

@@ -303,7 +303,8 @@ def _check_keepout(geo, stick, r):
     """Shapes that would make an abutment illegal are rejected before Magic sees them."""
     _check_islands(geo, stick, r)
     keep = r.template["edge_keepout"]
-    by_layer = {"ndiff": "diff", "pdiff": "diff", "ntap": "diff", "ptap": "diff", "poly": "poly"}
+    by_layer = {"ndiff": "diff", "pdiff": "diff", "ntap": "diff", "ptap": "diff", "poly": "poly",
+                "pfet_hvt": "hvt_gate"}
     for rect in geo.rects:
         k = by_layer.get(rect.layer)
         if not k:

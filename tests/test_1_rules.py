@@ -5,7 +5,7 @@ import yaml
 
 from alkeep import rules
 
-ID = re.compile(r"^(difftap|nsd|poly|licon|li|ct|met1|via|met2|via2|nwell|LU)\.[0-9]+[a-z]?$")
+ID = re.compile(r"^(difftap|nsd|hvtp|poly|licon|li|ct|met1|via|met2|via2|nwell|LU)\.[0-9]+[a-z]?$")
 
 
 def test_every_rule_has_a_kit_id_and_value():
@@ -41,6 +41,7 @@ def test_edge_keepouts_are_half_spacings():
     k = r.template["edge_keepout"]
     assert k["diff"] * 2 >= r["difftap.3"] and k["poly"] * 2 >= r["poly.2"]
     assert k["diff"] >= r["nsd.2"] / 2 + r["nsd.5a"] - 1e-9   # generated implants of neighbours stay apart
+    assert k["hvt_gate"] >= r["hvtp.2"] / 2 + r.template["hvtp_grow"] - 1e-9
     assert k["li"] * 2 >= r["li.3"] and k["island_nwell"] >= r["nwell.2a"]
 
 

@@ -15,6 +15,14 @@ REPO_CELLS = cells.CELLS_DIR
 DAMAGED = Path(__file__).parent / "cases" / "damaged"
 
 
+def _folder(name):
+    """The repository folder holding cell `name` (a variant lives in its base folder)."""
+    for path in REPO_CELLS.glob("*/cell.yaml"):
+        if name == path.parent.name or name in cells.names_in(path):
+            return path.parent.name
+    raise KeyError(name)
+
+
 @pytest.fixture
 def pipeline(tmp_path, monkeypatch):
     """run(subject, damaged_stick=None, also=()) -> (signoff result, KLayout rule names).
@@ -28,10 +36,12 @@ def pipeline(tmp_path, monkeypatch):
 
     def run(subject, damaged_stick=None, also=()):
         names = {subject, check.TAP, *also}
-        for name in names:
-            shutil.copytree(REPO_CELLS / name, tmp_path / "cells" / name)
+        folders = {n: _folder(n) for n in names}           # a variant's folder
+        for folder in set(folders.values()):
+            shutil.copytree(REPO_CELLS / folder, tmp_path / "cells" / folder)
         if damaged_stick:
-            shutil.copyfile(DAMAGED / damaged_stick, tmp_path / "cells" / subject / f"{subject}.stick")
+            base = folders[subject]
+            shutil.copyfile(DAMAGED / damaged_stick, tmp_path / "cells" / base / f"{base}.stick")
         t0 = time.monotonic()
         for name in names:
             check.build_cell(cells.find(name))
@@ -67,6 +77,7 @@ def test_li_spacing_caught_by_both_drc_engines(pipeline):
     ("inv", "inv_no_ndrain_contact.stick", "badnets"),        # nfet drain on a net of its own
     ("tie", "tie_pins_swapped.stick", "failed pin matching"),
     ("cbuf", "cbuf_inner_cut.stick", "badnets"),              # stage-2 gate floats
+    ("cbuf_ao", "cbuf_ao_on_vpwr.stick", "failed pin matching"),  # always-on pull-ups drawn to VPWR
 ])
 def test_damage_fails_lvs_and_simulation(pipeline, subject, stick, lvs_says):
     result, _ = pipeline(subject, stick)

@@ -1,6 +1,27 @@
-// cbuf: CMOS buffer (named cbuf since buf is a Verilog keyword), two static CMOS stages (0.68/1.02 then 1.02/1.36); drive about 1.5x inv
+// cbuf: CMOS buffer (named cbuf since buf is a Verilog keyword), two stages (0.68/1.02 then 1.02/1.36); cbuf_ao takes its pull-ups from the always-on KAPWR rail
 `timescale 1ns/1ps
 module cbuf (
+`ifdef USE_POWER_PINS
+    A, X, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, X
+`endif
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign X = A;
+endmodule
+// cbuf_ao: CMOS buffer (named cbuf since buf is a Verilog keyword), two stages (0.68/1.02 then 1.02/1.36); cbuf_ao takes its pull-ups from the always-on KAPWR rail
+`timescale 1ns/1ps
+module cbuf_ao (
 `ifdef USE_POWER_PINS
     A, X, VPWR, VGND, KAPWR, VBN, VPB, VNB
 `else
@@ -82,6 +103,44 @@ module fill_4 (
     
 `endif
 );
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+endmodule
+// header_2: Power header: pfet_01v8_hvt fingers (W 1.19, L 0.15 each) from the always-on KAPWR rail to the switched VPWR rail; SLEEP high turns it off
+`timescale 1ns/1ps
+module header_2 (
+`ifdef USE_POWER_PINS
+    SLEEP, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    SLEEP
+`endif
+);
+    input SLEEP;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+endmodule
+// header_4: Power header: pfet_01v8_hvt fingers (W 1.19, L 0.15 each) from the always-on KAPWR rail to the switched VPWR rail; SLEEP high turns it off
+`timescale 1ns/1ps
+module header_4 (
+`ifdef USE_POWER_PINS
+    SLEEP, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    SLEEP
+`endif
+);
+    input SLEEP;
 `ifdef USE_POWER_PINS
     inout VPWR;
     inout VGND;

@@ -124,42 +124,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0463835, 0.0510926, 0.0620817, 0.0871327, 0.148045, 0.288869", \
-            "0.0535743, 0.0582575, 0.0691779, 0.0941742, 0.155154, 0.296056", \
-            "0.0707712, 0.0754241, 0.0862193, 0.111058, 0.172095, 0.313207", \
-            "0.0956163, 0.100733, 0.111963, 0.136882, 0.197935, 0.339039", \
-            "0.125688, 0.13229, 0.145326, 0.170998, 0.231781, 0.373053", \
-            "0.151284, 0.16043, 0.178185, 0.208714, 0.270855, 0.412256" \
+            "0.0463833, 0.0510938, 0.0620816, 0.0871326, 0.148045, 0.288876", \
+            "0.0535746, 0.0582572, 0.0691766, 0.0941654, 0.155155, 0.296021", \
+            "0.070771, 0.0754239, 0.0862188, 0.111061, 0.172095, 0.313206", \
+            "0.0956157, 0.100733, 0.111965, 0.136882, 0.197932, 0.33905", \
+            "0.125679, 0.132288, 0.145328, 0.170992, 0.231781, 0.373049", \
+            "0.151287, 0.160427, 0.178186, 0.208713, 0.270854, 0.412245" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0174242, 0.0229267, 0.0371287, 0.0723008, 0.161277, 0.369148", \
-            "0.0174388, 0.0229431, 0.0371477, 0.0723052, 0.16128, 0.369143", \
-            "0.0182349, 0.0235462, 0.0374323, 0.0723537, 0.161271, 0.369141", \
-            "0.0220007, 0.0267725, 0.0396348, 0.073458, 0.161646, 0.369103", \
-            "0.0303207, 0.0349288, 0.0460981, 0.076506, 0.162594, 0.36991", \
-            "0.0437854, 0.049955, 0.0620512, 0.0885233, 0.167596, 0.371764" \
+            "0.0174282, 0.02293, 0.0371277, 0.0722994, 0.161275, 0.369125", \
+            "0.0174328, 0.022943, 0.0371457, 0.0723108, 0.161291, 0.369141", \
+            "0.0182392, 0.023551, 0.0374322, 0.0723575, 0.161293, 0.369064", \
+            "0.0220037, 0.0267722, 0.0396235, 0.0734482, 0.161628, 0.369138", \
+            "0.0303181, 0.0349121, 0.0460743, 0.0764884, 0.162572, 0.369828", \
+            "0.0437813, 0.0499359, 0.0620653, 0.0886464, 0.167536, 0.371787" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0565418, 0.0603125, 0.06806, 0.0828976, 0.114234, 0.182892", \
-            "0.0635681, 0.0673216, 0.075056, 0.0899026, 0.121258, 0.189933", \
-            "0.083109, 0.0868442, 0.0945794, 0.10949, 0.140937, 0.209675", \
-            "0.119056, 0.123523, 0.1324, 0.148688, 0.181375, 0.250328", \
-            "0.169949, 0.175834, 0.187362, 0.207106, 0.24301, 0.313769", \
-            "0.240708, 0.248249, 0.263174, 0.288743, 0.331703, 0.406345" \
+            "0.0565428, 0.0603145, 0.0680612, 0.0828996, 0.114234, 0.182896", \
+            "0.063571, 0.0673204, 0.0750547, 0.0899024, 0.121257, 0.18993", \
+            "0.0831096, 0.0868466, 0.0945792, 0.109488, 0.140935, 0.209666", \
+            "0.119058, 0.123522, 0.132384, 0.148682, 0.181376, 0.250325", \
+            "0.16995, 0.175848, 0.187366, 0.207124, 0.243017, 0.313779", \
+            "0.240708, 0.248243, 0.26319, 0.288806, 0.331703, 0.40635" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0133951, 0.0162206, 0.0226734, 0.0370601, 0.0728142, 0.159575", \
-            "0.0134103, 0.0162445, 0.0226983, 0.037078, 0.0728298, 0.159581", \
-            "0.0136644, 0.0164946, 0.0229044, 0.0372146, 0.0728835, 0.159568", \
-            "0.0180331, 0.0208444, 0.0270312, 0.0407193, 0.0749356, 0.160044", \
-            "0.0262877, 0.0296941, 0.0364933, 0.0496736, 0.0816942, 0.16395", \
-            "0.0379071, 0.0421297, 0.0507056, 0.0658195, 0.0959445, 0.171328" \
+            "0.0133888, 0.0162204, 0.0226683, 0.0370615, 0.0728374, 0.159579", \
+            "0.0134095, 0.0162495, 0.0227021, 0.0370879, 0.0728376, 0.159568", \
+            "0.0136624, 0.0164922, 0.0229061, 0.0371994, 0.0728782, 0.159577", \
+            "0.0180339, 0.0208363, 0.0270198, 0.0407083, 0.0749378, 0.160039", \
+            "0.0262863, 0.029686, 0.0364827, 0.0496638, 0.0817215, 0.163962", \
+            "0.0378973, 0.0421354, 0.0507014, 0.065821, 0.0960342, 0.171334" \
           );
         }
       }
@@ -168,22 +168,151 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.00976513, 0.00991681, 0.0102092, 0.0105862, 0.0108812, 0.0110214", \
-            "0.00947659, 0.00961351, 0.00987246, 0.0102276, 0.010552, 0.0107262", \
-            "0.00910393, 0.00919199, 0.00937584, 0.00967662, 0.0100404, 0.0103104", \
-            "0.00910796, 0.00914602, 0.00924534, 0.00945306, 0.00978012, 0.0101034", \
-            "0.010329, 0.0103188, 0.0103271, 0.0104067, 0.01062, 0.0109278", \
-            "0.0150351, 0.0149704, 0.0148792, 0.0148005, 0.0148232, 0.0149994" \
+            "0.00976509, 0.00991679, 0.0102091, 0.0105862, 0.010881, 0.0110214", \
+            "0.0094766, 0.00961351, 0.00987246, 0.0102274, 0.010552, 0.0107262", \
+            "0.00910384, 0.00919199, 0.00937584, 0.00967662, 0.0100404, 0.0103086", \
+            "0.00910796, 0.00914605, 0.00924516, 0.00945306, 0.00977994, 0.0101034", \
+            "0.0103289, 0.0103189, 0.0103271, 0.0104067, 0.0106198, 0.0109278", \
+            "0.0150349, 0.0149704, 0.0148793, 0.0148005, 0.014823, 0.0149976" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0175641, 0.0177382, 0.0180238, 0.0183119, 0.0184986, 0.0185843", \
-            "0.0172141, 0.0173745, 0.0176473, 0.0179415, 0.0181453, 0.0182421", \
-            "0.0169614, 0.0170885, 0.017329, 0.0176428, 0.0179154, 0.0180688", \
-            "0.0172806, 0.0173555, 0.0175319, 0.0178233, 0.0181508, 0.0183798", \
-            "0.0191081, 0.0190888, 0.0191507, 0.0193522, 0.0196657, 0.0199472", \
-            "0.0244318, 0.0242483, 0.0240863, 0.0241079, 0.024323, 0.0246015" \
+            "0.017564, 0.0177382, 0.0180238, 0.0183119, 0.0184986, 0.0185843", \
+            "0.017214, 0.0173746, 0.0176473, 0.0179414, 0.0181453, 0.0182421", \
+            "0.0169614, 0.0170885, 0.0173289, 0.0176427, 0.0179154, 0.0180688", \
+            "0.0172805, 0.0173557, 0.0175321, 0.0178231, 0.0181508, 0.0183796", \
+            "0.0191081, 0.0190885, 0.0191507, 0.0193523, 0.0196659, 0.0199472", \
+            "0.0244316, 0.0242483, 0.0240856, 0.0241085, 0.0243223, 0.0246015" \
+          );
+        }
+      }
+    }
+  }
+  cell (cbuf_ao) {
+    area : 11.2608;
+    cell_leakage_power : 0.53411;
+    pg_pin (VPWR) {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pg_pin (VGND) {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin (KAPWR) {
+      pg_type : "backup_power";
+      voltage_name : "KAPWR";
+      related_bias_pin : "VPB";
+    }
+    pg_pin (VBN) {
+      pg_type : "deeppwell";
+      physical_connection : "routing_pin";
+      voltage_name : "VBN";
+    }
+    pg_pin (VPB) {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin (VNB) {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    leakage_power () {
+      when : "!A";
+      value : 0.560047;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.508173;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00271801;
+      rise_capacitance : 0.002718;
+      fall_capacitance : 0.00271802;
+      max_transition : 1.2;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+    }
+    pin (X) {
+      direction : output;
+      max_capacitance : 0.06;
+      max_transition : 1.2;
+      function : "A";
+      power_down_function : "!VPWR + VGND";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.046486, 0.0511951, 0.0621813, 0.0872315, 0.148145, 0.288976", \
+            "0.0536778, 0.0583596, 0.0692786, 0.0942656, 0.155255, 0.29612", \
+            "0.0708878, 0.0755386, 0.086332, 0.111173, 0.172207, 0.313319", \
+            "0.0957782, 0.100893, 0.112124, 0.137041, 0.19809, 0.339209", \
+            "0.125915, 0.132517, 0.145553, 0.17122, 0.232009, 0.373277", \
+            "0.151629, 0.160755, 0.178501, 0.209031, 0.271172, 0.412564" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.0174847, 0.0229853, 0.0371822, 0.0723501, 0.161325, 0.369179", \
+            "0.0174928, 0.0230001, 0.0372026, 0.0723639, 0.161343, 0.369195", \
+            "0.0182926, 0.0236036, 0.037484, 0.0724076, 0.161344, 0.369112", \
+            "0.0220477, 0.0268349, 0.0396724, 0.0735044, 0.161683, 0.369193", \
+            "0.0303849, 0.0349707, 0.0461314, 0.0765415, 0.162631, 0.369873", \
+            "0.0438458, 0.0500133, 0.0621313, 0.0887027, 0.16758, 0.371829" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.0566671, 0.0604392, 0.0681874, 0.0830307, 0.114375, 0.18304", \
+            "0.0636948, 0.0674439, 0.0751795, 0.0900335, 0.121397, 0.190073", \
+            "0.0832342, 0.0869698, 0.0947041, 0.109619, 0.141074, 0.209809", \
+            "0.119232, 0.123693, 0.132557, 0.148856, 0.181555, 0.250507", \
+            "0.170212, 0.1761, 0.187622, 0.207375, 0.243284, 0.314055", \
+            "0.24106, 0.248587, 0.263523, 0.289162, 0.332066, 0.406735" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.0134302, 0.0162614, 0.02271, 0.0371075, 0.0728763, 0.159608", \
+            "0.0134505, 0.0162909, 0.0227435, 0.0371275, 0.0728755, 0.159598", \
+            "0.0136981, 0.0165334, 0.0229444, 0.0372451, 0.0729167, 0.159606", \
+            "0.0180653, 0.020872, 0.0270577, 0.0407454, 0.0749681, 0.160067", \
+            "0.0263324, 0.0297345, 0.0365202, 0.0497041, 0.0817702, 0.163995", \
+            "0.0379578, 0.0421841, 0.0507527, 0.0658715, 0.0960811, 0.171385" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VPWR";
+        rise_power (power_template) {
+          values ( \
+            "-0.00156245, -0.00480245, -0.0129024, -0.0323424, -0.0809424, -0.194342", \
+            "-0.00156245, -0.00480246, -0.0129025, -0.0323425, -0.0809425, -0.194342", \
+            "-0.00156246, -0.00480246, -0.0129025, -0.0323425, -0.0809425, -0.194342", \
+            "-0.00156246, -0.00480246, -0.0129025, -0.0323425, -0.0809425, -0.194342", \
+            "-0.00156246, -0.00480246, -0.0129025, -0.0323425, -0.0809425, -0.194342", \
+            "-0.00156246, -0.00480246, -0.0129025, -0.0323425, -0.0809425, -0.194342" \
+          );
+        }
+        fall_power (power_template) {
+          values ( \
+            "-5.75435e-05, -5.75566e-05, -5.7541e-05, -5.75487e-05, -5.75438e-05, -5.75487e-05", \
+            "-5.75469e-05, -5.75248e-05, -5.75563e-05, -5.75429e-05, -5.75406e-05, -5.75528e-05", \
+            "-5.75428e-05, -5.75426e-05, -5.75424e-05, -5.75476e-05, -5.75419e-05, -5.75428e-05", \
+            "-5.75426e-05, -5.75424e-05, -5.75428e-05, -5.75422e-05, -5.75429e-05, -5.75464e-05", \
+            "-5.75426e-05, -5.75424e-05, -5.75422e-05, -5.75424e-05, -5.75424e-05, -5.75422e-05", \
+            "-5.75494e-05, -5.75417e-05, -5.75377e-05, -5.75365e-05, -5.75386e-05, -5.75384e-05" \
           );
         }
       }
@@ -382,7 +511,7 @@ library (alkeep_tt_025C_1v80) {
       direction : input;
       capacitance : 0.00269034;
       rise_capacitance : 0.00269033;
-      fall_capacitance : 0.00269036;
+      fall_capacitance : 0.00269035;
       max_transition : 1.2;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -401,42 +530,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0201244, 0.0260122, 0.0401394, 0.0730101, 0.154176, 0.342962", \
-            "0.0276024, 0.0332151, 0.0472004, 0.0802351, 0.161687, 0.350665", \
-            "0.0418597, 0.050497, 0.0669575, 0.0994873, 0.180893, 0.370063", \
-            "0.0605135, 0.0744909, 0.10138, 0.146351, 0.228486, 0.417237", \
-            "0.0881943, 0.108865, 0.150569, 0.223424, 0.343726, 0.537648", \
-            "0.132361, 0.160909, 0.21973, 0.327817, 0.517197, 0.803781" \
+            "0.0201263, 0.026013, 0.0401411, 0.0730128, 0.154174, 0.342963", \
+            "0.0276016, 0.0332151, 0.0471993, 0.0802366, 0.161685, 0.350667", \
+            "0.0418596, 0.0504964, 0.0669575, 0.099489, 0.180893, 0.370067", \
+            "0.0605072, 0.0744926, 0.10138, 0.14635, 0.228487, 0.417237", \
+            "0.0881878, 0.108864, 0.150569, 0.223425, 0.343725, 0.537654", \
+            "0.132359, 0.160911, 0.21973, 0.32782, 0.517196, 0.803786" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0171511, 0.0251528, 0.0451624, 0.0931509, 0.21312, 0.493043", \
-            "0.0187453, 0.0256675, 0.0451576, 0.0931522, 0.213119, 0.493034", \
-            "0.0312403, 0.0373666, 0.0514556, 0.0939131, 0.213124, 0.493053", \
-            "0.0520806, 0.0622608, 0.0813076, 0.115372, 0.217079, 0.493031", \
-            "0.0870388, 0.103473, 0.135426, 0.187806, 0.275849, 0.50718", \
-            "0.15106, 0.173197, 0.220215, 0.304983, 0.442864, 0.650514" \
+            "0.0171496, 0.0251466, 0.0451591, 0.0931525, 0.213123, 0.493035", \
+            "0.0187425, 0.0256688, 0.0451602, 0.093147, 0.213122, 0.493034", \
+            "0.0312378, 0.0373717, 0.0514625, 0.0939085, 0.213116, 0.493048", \
+            "0.0520958, 0.062283, 0.0813268, 0.115371, 0.217081, 0.493033", \
+            "0.0870172, 0.103411, 0.135399, 0.187806, 0.27585, 0.507191", \
+            "0.151024, 0.173234, 0.220218, 0.304966, 0.442846, 0.650514" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0140814, 0.0173628, 0.0252416, 0.0437049, 0.0895038, 0.196179", \
-            "0.0206273, 0.0245183, 0.0325035, 0.0511023, 0.0970102, 0.20378", \
-            "0.029287, 0.0359323, 0.0486409, 0.0700005, 0.115924, 0.222742", \
-            "0.0381963, 0.0488806, 0.0695443, 0.104434, 0.161909, 0.268557", \
-            "0.043989, 0.0607555, 0.0934379, 0.149498, 0.24283, 0.38308", \
-            "0.0354254, 0.0607108, 0.110533, 0.196894, 0.34301, 0.565327" \
+            "0.0140814, 0.0173626, 0.0252418, 0.0437048, 0.0895038, 0.196185", \
+            "0.0206244, 0.0245181, 0.0325034, 0.051102, 0.0970092, 0.203754", \
+            "0.0292857, 0.0359322, 0.0486402, 0.0699999, 0.115926, 0.222725", \
+            "0.0382032, 0.0488793, 0.0695438, 0.104433, 0.1619, 0.268561", \
+            "0.043989, 0.0607611, 0.0934366, 0.149501, 0.242811, 0.383078", \
+            "0.0354258, 0.0607126, 0.110535, 0.196898, 0.343, 0.565328" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0084984, 0.0124992, 0.02249, 0.0465029, 0.106612, 0.246828", \
-            "0.0113225, 0.0142435, 0.0229201, 0.0465127, 0.106625, 0.246767", \
-            "0.020398, 0.0246221, 0.0328794, 0.0508129, 0.106625, 0.246709", \
-            "0.0363665, 0.0430348, 0.0559177, 0.0779108, 0.121277, 0.247555", \
-            "0.0678909, 0.0780263, 0.0978529, 0.13226, 0.190517, 0.290494", \
-            "0.130049, 0.14496, 0.174514, 0.225992, 0.315011, 0.453205" \
+            "0.0085005, 0.0124939, 0.0224918, 0.0465023, 0.106609, 0.246821", \
+            "0.0113231, 0.0142538, 0.0229218, 0.0465127, 0.106618, 0.246881", \
+            "0.020401, 0.0246232, 0.0328795, 0.0508135, 0.106584, 0.246787", \
+            "0.0363643, 0.0430306, 0.0559094, 0.0779142, 0.121288, 0.247513", \
+            "0.067892, 0.0780246, 0.0978633, 0.132254, 0.190507, 0.29042", \
+            "0.130055, 0.144957, 0.174551, 0.225995, 0.314989, 0.453216" \
           );
         }
       }
@@ -445,22 +574,22 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.00858164, 0.00873846, 0.00893898, 0.00909936, 0.00919296, 0.0092286", \
-            "0.00833441, 0.00843201, 0.00861966, 0.00886014, 0.00906102, 0.0091656", \
-            "0.00840674, 0.00841862, 0.00847458, 0.00862362, 0.00885618, 0.0090432", \
-            "0.00901746, 0.00894321, 0.00883728, 0.00875124, 0.00877626, 0.0089154", \
-            "0.011016, 0.0108049, 0.0104627, 0.01001, 0.00952362, 0.0092034", \
-            "0.016358, 0.0159026, 0.0151371, 0.014087, 0.012735, 0.011349" \
+            "0.00858161, 0.00873837, 0.00893898, 0.00909936, 0.00919296, 0.0092286", \
+            "0.00833441, 0.00843205, 0.00861966, 0.00886014, 0.00906102, 0.0091656", \
+            "0.00840672, 0.00841864, 0.00847458, 0.00862362, 0.00885618, 0.0090432", \
+            "0.00901741, 0.0089433, 0.00883746, 0.00875124, 0.00877626, 0.0089154", \
+            "0.011016, 0.0108049, 0.0104627, 0.0100102, 0.00952362, 0.0092034", \
+            "0.016358, 0.0159026, 0.0151364, 0.0140872, 0.0127346, 0.011349" \
           );
         }
         fall_power (power_template) {
           values ( \
             "-0.00158131, -0.00146638, -0.00134181, -0.00125801, -0.00121437, -0.00119495", \
-            "-0.00192683, -0.00178497, -0.00157995, -0.00139526, -0.00127916, -0.00122383", \
-            "-0.00213979, -0.00205186, -0.00186973, -0.00162313, -0.00140871, -0.00128652", \
-            "-0.00190314, -0.00195514, -0.00194931, -0.00181609, -0.00158426, -0.00139087", \
-            "-0.000243688, -0.000594265, -0.00108026, -0.00144783, -0.00154047, -0.00144195", \
-            "0.00490765, 0.00416909, 0.00286547, 0.00119074, -0.000186808, -0.000832334" \
+            "-0.00192685, -0.00178499, -0.00157996, -0.00139527, -0.00127916, -0.00122379", \
+            "-0.00213977, -0.00205186, -0.00186975, -0.00162313, -0.00140871, -0.00128647", \
+            "-0.00190314, -0.00195514, -0.00194933, -0.00181609, -0.00158426, -0.00139087", \
+            "-0.000243704, -0.000594234, -0.00108025, -0.00144783, -0.00154045, -0.00144197", \
+            "0.00490763, 0.00416902, 0.00286549, 0.00119076, -0.000186892, -0.000832432" \
           );
         }
       }

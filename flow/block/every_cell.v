@@ -5,7 +5,7 @@
 module every_cell (Y, Z);
     output Y;
     output Z;
-    wire hi, lo, n1, n2, n3;
+    wire hi, lo, n1, n2, n3, sleep;
 
     // tie HI -> cbuf -> inv -> inv -> cbuf -> Y
     tie   u_tie   (.HI(hi), .LO(lo));
@@ -15,6 +15,10 @@ module every_cell (Y, Z);
     cbuf  u_cbuf1 (.A(n3), .X(Y));
     // tie LO -> inv -> Z
     inv   u_inv2  (.A(lo), .Y(Z));
+    // always-on buffer and headers (header SLEEP held low: VPWR from KAPWR)
+    cbuf_ao  u_cbufao (.A(lo), .X(sleep));
+    header_2 u_hdr2   (.SLEEP(sleep));
+    header_4 u_hdr4   (.SLEEP(sleep));
     // cells without signal pins
     decap  u_decap0 ();
     fill_1 u_fill1  ();
