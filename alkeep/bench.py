@@ -400,3 +400,36 @@ def dc_bench_switch(netlist_path, subckt: str, control: str, corner: str, vdd: f
             result.failures.append(f"I_off {ioff:.3g} A > {max_off:.3g}")
     result.passed = not result.failures
     return result
+
+
+def dc_bench_clamp(netlist_path, subckt: str, inputs: list[str], outputs: list[str], floating: str,
+                   held: Mapping[str, int], expect: Mapping[str, int], corner: str, vdd: float = 1.8, *,
+                   vpwr: float = 0.0, max_current: float = 1e-9, temp: float = 27.0, workdir=None) -> DcResult:
+    """Isolation clamp: `floating` input left at a stated mid-rail level through 1 Tohm (the
+    worst case of a floating net), the other inputs at `held`, VPWR at `vpwr` (the sleeping
+    domain): each output must sit at its `expect` level and the always-on current stay below
+    max_current. Values: output volts and the KAPWR current."""
+    check_ports(netlist_path, subckt, list(inputs) + list(outputs))
+    deck = [_header(f"clamp {subckt}", netlist_path, corner, temp), _supply_sources(vdd, 0.0, vpwr)]
+    for pin in inputs:
+        if pin == floating:
+            deck.append(f"RFLOAT {_node(pin)} n_mid 1e12\nVMID n_mid 0 dc {vdd / 2:g}\n")
+        else:
+            deck.append(f"VIN_{pin} {_node(pin)} 0 dc {vdd * held[pin]:g}\n")
+    deck.append(_instance(subckt, list(inputs) + list(outputs)))
+    ctl = [".control", "op"] + [f"print v({_node(o)})" for o in outputs] + [
+        "let ikap = -i(VKAPWR)", "print ikap", ".endc", ".end", ""]
+    wd = _workdir(workdir, subckt, corner, "clamp")
+    values = spice.run_deck("".join(deck) + "\n".join(ctl), wd, "clamp")
+    result = DcResult(subckt, corner, "clamp", True, [], {}, values["_runtime"], wd)
+    for out, lvl in expect.items():
+        v = values.get(f"v({_node(out)})")
+        result.values[out] = v
+        if v is None or _level(v, vdd) != lvl:
+            result.failures.append(f"{out} = {v} V with {floating} floating; expected {lvl}")
+    ikap = values.get("ikap")
+    result.values["I(KAPWR)"] = ikap
+    if ikap is None or ikap > max_current:
+        result.failures.append(f"KAPWR current {ikap} A with {floating} floating > {max_current:g}")
+    result.passed = not result.failures
+    return result

@@ -181,14 +181,23 @@ def _lvs_and_sim(cell, r: CellReport, progress):
 def _simulate(cell, pex: Path, corner: str, figures: dict) -> str:
     """Logic cells: the full truth table against the Verilog model; others: a stated DC test."""
     wd = cell.build / f"bench_{corner}"
-    if cell.kind == "logic":
+    if cell.kind in ("logic", "isolation"):
         table = model.truth_table(cell)
         # An always-on cell must work with the switched VPWR collapsed to 0 V.
         vpwr = 0.0 if cell.params.get("supply") == "kapwr" else None
         res = bench.truth_table_bench(pex, cell.name, cell.inputs, cell.outputs,
                                       model.as_function(cell, table), corner, workdir=wd, vpwr=vpwr)
         figures[f"{corner}_delay_ps"] = round((res.worst() or 0) * 1e12, 1)
-        return "pass" if res.passed else "; ".join(res.failures)
+        failures = list(res.failures)
+        if cell.kind == "isolation":   # asleep: the data input floats, the output must hold
+            data = cell.inputs[0]
+            clamp = bench.dc_bench_clamp(pex, cell.name, cell.inputs, cell.outputs, data,
+                                         {p: 0 for p in cell.inputs}, {o: 0 for o in cell.outputs},
+                                         corner, workdir=wd)
+            figures[f"{corner}_clamp_V"] = round(clamp.values[cell.outputs[0]], 4)
+            figures[f"{corner}_clamp_IKAPWR_pA"] = round(clamp.values["I(KAPWR)"] * 1e12, 2)
+            failures += clamp.failures
+        return "pass" if not failures else "; ".join(failures)
     if cell.kind == "tie":
         table = model.truth_table(cell)[()]
         res = bench.dc_bench_tie(pex, cell.name, table, corner, workdir=wd)

@@ -298,12 +298,14 @@ def _common(setup: Setup, corner: str, iss: float, plan: ChainPlan, temp: float,
     if setup.load == "dt_vp":
         # replica load (Fig. 5/11): one load carrying ISS; an ideal amplifier sets VP, clamped to
         # VDD - VP_CLAMP .. VDD: below it, the forward source/drain-to-well junctions pull the
-        # replica drain down with VP, a latched state (VP = 0, mA of well current)
+        # replica drain down with VP, a latched state (VP = 0, mA of well current). VP is the
+        # amplifier's DC value, held through the transient (1e9 s filter), as the tail bias is.
         w, l = DT_LOAD
         dev = "sky130_fd_pr__pfet_01v8_hvt" if DT_HVT else "sky130_fd_pr__pfet_01v8"
         lines.append(f"XPREP n_vprep n_vp n_vdd n_vp {dev} w={w:g} l={l:g}\n"
                      f"IPREP n_vprep 0 {iss_cell:g}\n"
-                     f"BVP n_vp 0 V = max({VDD - VP_CLAMP:g}, min({VDD:g}, {VDD - VP_CLAMP / 2:g} + 100 * "
+                     "RVPF n_vpraw n_vpf 1e9\nCVPF n_vpf 0 1\nEVP n_vp 0 n_vpf 0 1\n"
+                     f"BVP n_vpraw 0 V = max({VDD - VP_CLAMP:g}, min({VDD:g}, {VDD - VP_CLAMP / 2:g} + 100 * "
                      f"(v(n_vprep) - {VDD - setup.vp_target:g})))\n")
     return lines
 

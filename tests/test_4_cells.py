@@ -73,20 +73,23 @@ def test_li_spacing_caught_by_both_drc_engines(pipeline):
     assert not r.passed
 
 
-@pytest.mark.parametrize("subject, stick, lvs_says", [
-    ("inv", "inv_no_ndrain_contact.stick", "badnets"),        # nfet drain on a net of its own
-    ("tie", "tie_pins_swapped.stick", "failed pin matching"),
-    ("cbuf", "cbuf_inner_cut.stick", "badnets"),              # stage-2 gate floats
-    ("cbuf_ao", "cbuf_ao_on_vpwr.stick", "failed pin matching"),  # always-on pull-ups drawn to VPWR
+@pytest.mark.parametrize("subject, stick, lvs_says, sim_fails", [
+    ("inv", "inv_no_ndrain_contact.stick", "badnets", True),        # nfet drain on a net of its own
+    ("tie", "tie_pins_swapped.stick", "failed pin matching", True),
+    ("cbuf", "cbuf_inner_cut.stick", "badnets", True),              # stage-2 gate floats
+    ("cbuf_ao", "cbuf_ao_on_vpwr.stick", "failed pin matching", True),  # pull-ups drawn to VPWR
+    # two inputs of an asymmetric cell (stack position) swapped: A & SLEEP_B is a symmetric
+    # function, so only LVS can see it
+    ("isolo", "isolo_inputs_swapped.stick", "failed pin matching", False),
 ])
-def test_damage_fails_lvs_and_simulation(pipeline, subject, stick, lvs_says):
+def test_damage_fails_lvs_and_simulation(pipeline, subject, stick, lvs_says, sim_fails):
     result, _ = pipeline(subject, stick)
     r = result["cells"][subject]
     assert r.magic_drc == 0 and r.klayout_drc == 0       # no DRC fault: LVS must catch it
     assert r.lvs != "match" and lvs_says in r.lvs, r.lvs
-    # the simulation fails too: a corner fails its truth table, or ngspice cannot solve (floating gate)
-    assert r.sim.get("tt") != "pass" and r.sim.get("ss") != "pass", r.sim
-    assert any(v != "pass" for v in r.sim.values()) or r.errors, (r.sim, r.errors)
+    if sim_fails:   # a corner fails its truth table, or ngspice cannot solve (floating gate)
+        assert r.sim.get("tt") != "pass" and r.sim.get("ss") != "pass", r.sim
+        assert any(v != "pass" for v in r.sim.values()) or r.errors, (r.sim, r.errors)
     assert not r.passed
 
 

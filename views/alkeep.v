@@ -171,6 +171,28 @@ module inv (
 `endif
     assign Y = !A;
 endmodule
+// isolo: Isolation clamp: X = A & SLEEP_B, a nand2 into an inverter powered from the always-on KAPWR rail; while the switched domain sleeps (SLEEP_B low) X is held low whatever A does, floating included
+`timescale 1ns/1ps
+module isolo (
+`ifdef USE_POWER_PINS
+    A, SLEEP_B, X, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, SLEEP_B, X
+`endif
+);
+    input A;
+    input SLEEP_B;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign X = A & SLEEP_B;
+endmodule
 // tap: Well and substrate tap. Ties the row n-well (VPB) to the always-on KAPWR rail and the p-well (VNB) to VGND; place every <= 15 um (LU.2/LU.3).
 `timescale 1ns/1ps
 module tap (

@@ -124,42 +124,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0678811, 0.0741508, 0.0885015, 0.120572, 0.198314, 0.378167", \
-            "0.0758322, 0.082087, 0.0964046, 0.128475, 0.206273, 0.386179", \
-            "0.0964131, 0.102588, 0.116769, 0.148752, 0.226706, 0.406783", \
-            "0.137568, 0.144097, 0.158662, 0.190793, 0.268673, 0.448919", \
-            "0.201433, 0.209304, 0.225507, 0.258563, 0.336726, 0.517264", \
-            "0.289943, 0.300866, 0.321872, 0.359001, 0.438042, 0.618573" \
+            "0.0678811, 0.0741513, 0.0885017, 0.12057, 0.198294, 0.378153", \
+            "0.0758326, 0.082087, 0.0964007, 0.128476, 0.206287, 0.386179", \
+            "0.096413, 0.102587, 0.11677, 0.148752, 0.226696, 0.406768", \
+            "0.13757, 0.144097, 0.158666, 0.190794, 0.268678, 0.448933", \
+            "0.20143, 0.209308, 0.225507, 0.258564, 0.336726, 0.517263", \
+            "0.289942, 0.300866, 0.321872, 0.359001, 0.438042, 0.618573" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0246972, 0.0316626, 0.0495013, 0.0938043, 0.20664, 0.470829", \
-            "0.0246876, 0.0316688, 0.0495112, 0.0938259, 0.206617, 0.470769", \
-            "0.0248288, 0.0317924, 0.0496002, 0.0938528, 0.206696, 0.470695", \
-            "0.0280284, 0.0345668, 0.0515733, 0.0946375, 0.20676, 0.470831", \
-            "0.0368811, 0.0427761, 0.0578317, 0.0981069, 0.208219, 0.471378", \
-            "0.0533607, 0.0600052, 0.0740973, 0.108715, 0.212101, 0.473013" \
+            "0.0246972, 0.0316629, 0.0494988, 0.0938135, 0.206629, 0.470826", \
+            "0.0246888, 0.0316688, 0.0495211, 0.0938262, 0.206711, 0.470723", \
+            "0.0248282, 0.0317951, 0.0496061, 0.093853, 0.206624, 0.470784", \
+            "0.0280234, 0.0345689, 0.0515641, 0.0946249, 0.206791, 0.470821", \
+            "0.0368717, 0.0427842, 0.0578241, 0.0981088, 0.208219, 0.471379", \
+            "0.0533587, 0.0600052, 0.0740969, 0.108716, 0.212101, 0.473013" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0798031, 0.085086, 0.0961176, 0.11764, 0.164081, 0.267253", \
-            "0.087084, 0.0923634, 0.103388, 0.124928, 0.171384, 0.274564", \
-            "0.107004, 0.112239, 0.123238, 0.144824, 0.191371, 0.29461", \
-            "0.151018, 0.156686, 0.168426, 0.190758, 0.237748, 0.341135", \
-            "0.215082, 0.222257, 0.236494, 0.262259, 0.312794, 0.418159", \
-            "0.289327, 0.298941, 0.317816, 0.349935, 0.406672, 0.514909" \
+            "0.0798058, 0.0850927, 0.0961172, 0.117642, 0.164078, 0.267244", \
+            "0.0870884, 0.0923635, 0.10339, 0.124927, 0.171386, 0.274559", \
+            "0.107009, 0.112246, 0.123239, 0.144824, 0.191375, 0.294613", \
+            "0.151023, 0.156682, 0.168428, 0.190759, 0.237748, 0.341125", \
+            "0.215101, 0.222252, 0.23651, 0.262277, 0.312793, 0.418159", \
+            "0.28932, 0.298988, 0.3178, 0.349857, 0.406681, 0.514908" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0194834, 0.0236124, 0.033217, 0.0550649, 0.109961, 0.242645", \
-            "0.0194894, 0.0236304, 0.0332292, 0.0550631, 0.109963, 0.242675", \
-            "0.019593, 0.0237483, 0.0333438, 0.0551312, 0.109975, 0.242638", \
-            "0.0225919, 0.0266875, 0.0359466, 0.0568529, 0.110568, 0.242763", \
-            "0.0318447, 0.0360947, 0.0453724, 0.0658507, 0.117442, 0.246025", \
-            "0.0470273, 0.0522708, 0.0627085, 0.0826853, 0.130453, 0.252933" \
+            "0.0194854, 0.0236148, 0.0332093, 0.0550627, 0.109937, 0.242686", \
+            "0.0194847, 0.0236281, 0.0332283, 0.0550695, 0.109962, 0.242646", \
+            "0.0195998, 0.0237479, 0.0333451, 0.0551438, 0.109972, 0.24264", \
+            "0.0225874, 0.0266856, 0.0359501, 0.05685, 0.110563, 0.242771", \
+            "0.0318554, 0.0360951, 0.0453829, 0.0658108, 0.117436, 0.246033", \
+            "0.0470207, 0.0522644, 0.0627021, 0.0827419, 0.130427, 0.25292" \
           );
         }
       }
@@ -168,22 +168,22 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.00825632, 0.0083756, 0.00859408, 0.00885344, 0.00903824, 0.0091184", \
+            "0.00825632, 0.00837558, 0.00859408, 0.00885344, 0.00903824, 0.0091184", \
             "0.00805624, 0.00817061, 0.00837904, 0.00863872, 0.00883952, 0.0089264", \
             "0.00774656, 0.00783522, 0.00800304, 0.00824224, 0.0084832, 0.008624", \
-            "0.00754854, 0.00760322, 0.00771984, 0.00791664, 0.00816976, 0.0083728", \
-            "0.00788709, 0.00790632, 0.00796128, 0.00808512, 0.008296, 0.00852", \
-            "0.00960421, 0.00958778, 0.009576, 0.009604, 0.00972112, 0.009912" \
+            "0.00754867, 0.00760322, 0.00771984, 0.00791664, 0.0081696, 0.0083728", \
+            "0.00788709, 0.00790632, 0.00796128, 0.00808528, 0.008296, 0.00852", \
+            "0.00960422, 0.00958778, 0.009576, 0.009604, 0.00972112, 0.009912" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0140867, 0.0142291, 0.014461, 0.0146936, 0.0148448, 0.0149168", \
-            "0.0138626, 0.0140007, 0.0142297, 0.0144677, 0.0146259, 0.0147012", \
-            "0.0136103, 0.0137269, 0.0139342, 0.0141833, 0.0143815, 0.0144875", \
+            "0.0140867, 0.0142291, 0.0144609, 0.0146935, 0.0148447, 0.014917", \
+            "0.0138626, 0.0140007, 0.0142297, 0.0144677, 0.0146259, 0.0147011", \
+            "0.0136103, 0.0137269, 0.0139343, 0.0141833, 0.0143815, 0.0144875", \
             "0.013516, 0.0136002, 0.0137706, 0.0140225, 0.014282, 0.0144531", \
-            "0.0140834, 0.014122, 0.0142273, 0.0144303, 0.0147045, 0.0149338", \
-            "0.0161405, 0.0161131, 0.0161229, 0.0162306, 0.0164542, 0.0167014" \
+            "0.0140833, 0.014122, 0.0142273, 0.0144302, 0.0147045, 0.014934", \
+            "0.0161405, 0.0161131, 0.0161229, 0.0162309, 0.0164542, 0.0167014" \
           );
         }
       }
@@ -253,42 +253,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0680303, 0.0742983, 0.0886478, 0.120719, 0.198459, 0.378313", \
-            "0.0759816, 0.0822347, 0.0965524, 0.128622, 0.206422, 0.386327", \
-            "0.0965646, 0.102738, 0.116919, 0.148904, 0.226855, 0.406933", \
-            "0.137766, 0.144293, 0.158855, 0.190984, 0.268868, 0.449113", \
-            "0.201729, 0.209589, 0.22579, 0.258846, 0.337009, 0.517548", \
-            "0.290384, 0.301282, 0.322286, 0.359415, 0.438457, 0.618988" \
+            "0.0680303, 0.0742976, 0.0886479, 0.120717, 0.19844, 0.378302", \
+            "0.0759824, 0.0822347, 0.096547, 0.128623, 0.206434, 0.386328", \
+            "0.0965644, 0.102737, 0.116921, 0.148904, 0.226847, 0.406919", \
+            "0.137768, 0.144293, 0.15886, 0.190986, 0.268868, 0.449127", \
+            "0.201724, 0.209591, 0.225789, 0.258848, 0.337009, 0.517548", \
+            "0.290382, 0.301282, 0.322286, 0.359415, 0.438457, 0.618988" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0247721, 0.0317366, 0.0495695, 0.0938685, 0.206701, 0.470895", \
-            "0.0247722, 0.0317457, 0.0495797, 0.0938933, 0.206676, 0.470838", \
-            "0.0249052, 0.0318696, 0.0496784, 0.0939205, 0.206765, 0.470756", \
-            "0.0280945, 0.034647, 0.051637, 0.0947114, 0.206821, 0.470896", \
-            "0.0369575, 0.042838, 0.0579001, 0.0981834, 0.208291, 0.471437", \
-            "0.0534688, 0.0600853, 0.0741375, 0.108781, 0.212174, 0.473082" \
+            "0.0247721, 0.031738, 0.0495662, 0.0938788, 0.206689, 0.470891", \
+            "0.0247561, 0.0317457, 0.0495963, 0.0938956, 0.206777, 0.470785", \
+            "0.0249045, 0.0318694, 0.0496756, 0.0939208, 0.206682, 0.470847", \
+            "0.0281025, 0.0346459, 0.0516429, 0.0947002, 0.206857, 0.470885", \
+            "0.0369552, 0.0428581, 0.0578888, 0.0981885, 0.208291, 0.471438", \
+            "0.0534675, 0.0600854, 0.0741371, 0.108781, 0.212174, 0.473082" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0799771, 0.0852589, 0.096293, 0.117823, 0.164274, 0.267449", \
-            "0.08726, 0.0925385, 0.103564, 0.125112, 0.171578, 0.274762", \
-            "0.107178, 0.112412, 0.123413, 0.145006, 0.191564, 0.294805", \
-            "0.151237, 0.156899, 0.168638, 0.19097, 0.237968, 0.341358", \
-            "0.215422, 0.22259, 0.23682, 0.262589, 0.313132, 0.418502", \
-            "0.289834, 0.299428, 0.318311, 0.350408, 0.407174, 0.51543" \
+            "0.0799794, 0.0852683, 0.0962922, 0.117825, 0.164272, 0.267441", \
+            "0.087265, 0.0925386, 0.103566, 0.125111, 0.17158, 0.274756", \
+            "0.107185, 0.112418, 0.123413, 0.145007, 0.191567, 0.294808", \
+            "0.151244, 0.156895, 0.16864, 0.190971, 0.237968, 0.341349", \
+            "0.215444, 0.222576, 0.236842, 0.262608, 0.313131, 0.418502", \
+            "0.289824, 0.299458, 0.318293, 0.350342, 0.407182, 0.515429" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0195356, 0.023671, 0.033273, 0.055117, 0.110011, 0.242678", \
-            "0.0195438, 0.0236859, 0.0332842, 0.055111, 0.110015, 0.24271", \
-            "0.0196485, 0.0238065, 0.0333984, 0.0551803, 0.110027, 0.242683", \
-            "0.0226308, 0.0267327, 0.0359923, 0.0569004, 0.11061, 0.242799", \
-            "0.0318971, 0.0361348, 0.0454289, 0.0659072, 0.11748, 0.246057", \
-            "0.0470867, 0.0523394, 0.0627783, 0.0827605, 0.130497, 0.252977" \
+            "0.0195403, 0.0236694, 0.0332687, 0.0551134, 0.109995, 0.242723", \
+            "0.0195431, 0.0236875, 0.0332814, 0.0551209, 0.110009, 0.24269", \
+            "0.0196543, 0.0238032, 0.0334004, 0.0551959, 0.110019, 0.242672", \
+            "0.0226393, 0.0267371, 0.0359946, 0.0568871, 0.110604, 0.242807", \
+            "0.0319086, 0.0361493, 0.0454319, 0.065871, 0.1175, 0.246067", \
+            "0.047085, 0.052329, 0.062775, 0.082813, 0.130489, 0.252962" \
           );
         }
       }
@@ -307,12 +307,12 @@ library (alkeep_ss_100C_1v60) {
         }
         fall_power (power_template) {
           values ( \
-            "-4.54709e-05, -4.54674e-05, -4.54698e-05, -4.54707e-05, -4.54678e-05, -4.54683e-05", \
-            "-4.54669e-05, -4.54787e-05, -4.54674e-05, -4.54658e-05, -4.5467e-05, -4.54683e-05", \
-            "-4.54656e-05, -4.54658e-05, -4.54784e-05, -4.54659e-05, -4.54656e-05, -4.54656e-05", \
-            "-4.54653e-05, -4.54654e-05, -4.54616e-05, -4.54654e-05, -4.54654e-05, -4.54669e-05", \
-            "-4.54651e-05, -4.54653e-05, -4.54646e-05, -4.54646e-05, -4.5465e-05, -4.54651e-05", \
-            "-4.54659e-05, -4.54728e-05, -4.54771e-05, -4.54902e-05, -4.54795e-05, -4.54782e-05" \
+            "-4.54675e-05, -4.54547e-05, -4.54701e-05, -4.54704e-05, -4.54706e-05, -4.54677e-05", \
+            "-4.54659e-05, -4.54755e-05, -4.54701e-05, -4.54654e-05, -4.54661e-05, -4.54672e-05", \
+            "-4.54654e-05, -4.54653e-05, -4.54586e-05, -4.54659e-05, -4.54659e-05, -4.54654e-05", \
+            "-4.54656e-05, -4.54654e-05, -4.54627e-05, -4.54654e-05, -4.54653e-05, -4.54661e-05", \
+            "-4.5465e-05, -4.54648e-05, -4.54648e-05, -4.54646e-05, -4.5465e-05, -4.54648e-05", \
+            "-4.54674e-05, -4.54765e-05, -4.54771e-05, -4.54786e-05, -4.54808e-05, -4.54782e-05" \
           );
         }
       }
@@ -509,7 +509,7 @@ library (alkeep_ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00264824;
+      capacitance : 0.00264823;
       rise_capacitance : 0.00264823;
       fall_capacitance : 0.00264824;
       max_transition : 1.2;
@@ -530,41 +530,41 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0263429, 0.0337607, 0.0516008, 0.0933883, 0.197008, 0.438306", \
-            "0.0336909, 0.0410337, 0.0589973, 0.101096, 0.204989, 0.446443", \
-            "0.0513106, 0.0607462, 0.0790354, 0.121026, 0.225148, 0.466844", \
-            "0.0740482, 0.0902845, 0.120797, 0.170718, 0.27435, 0.516059", \
-            "0.100685, 0.127163, 0.17854, 0.263875, 0.399388, 0.640545", \
-            "0.126974, 0.166099, 0.244768, 0.382236, 0.607418, 0.932055" \
+            "0.026343, 0.0337607, 0.0515983, 0.0933874, 0.197002, 0.438321", \
+            "0.03369, 0.0410337, 0.058995, 0.101094, 0.204993, 0.446453", \
+            "0.0513073, 0.0607444, 0.079036, 0.121026, 0.225149, 0.466838", \
+            "0.0740729, 0.0902852, 0.120798, 0.170717, 0.274351, 0.516062", \
+            "0.100654, 0.12716, 0.17854, 0.263871, 0.399385, 0.640543", \
+            "0.126986, 0.166098, 0.244768, 0.382237, 0.607418, 0.932054" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0230898, 0.0332703, 0.0587407, 0.119868, 0.272645, 0.629084", \
-            "0.0232582, 0.0332803, 0.0587528, 0.119871, 0.272645, 0.629129", \
-            "0.0350458, 0.0414421, 0.0617364, 0.119876, 0.272645, 0.629081", \
-            "0.0607956, 0.0712939, 0.0912933, 0.134331, 0.273042, 0.629114", \
-            "0.104691, 0.123199, 0.157342, 0.211875, 0.317678, 0.632501", \
-            "0.174989, 0.204544, 0.262383, 0.356244, 0.500386, 0.746223" \
+            "0.0230894, 0.0332734, 0.0587508, 0.11987, 0.272622, 0.629125", \
+            "0.0232599, 0.0332802, 0.0587511, 0.119872, 0.272643, 0.629086", \
+            "0.0350392, 0.0414521, 0.0617424, 0.11987, 0.272637, 0.629124", \
+            "0.0608173, 0.0712863, 0.091323, 0.134336, 0.273044, 0.629129", \
+            "0.10468, 0.123189, 0.157336, 0.211871, 0.317695, 0.632489", \
+            "0.175002, 0.204532, 0.262383, 0.356241, 0.500378, 0.746216" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.02056, 0.0254963, 0.0373911, 0.0653618, 0.134839, 0.296729", \
-            "0.0283247, 0.0333479, 0.0454532, 0.0736587, 0.143291, 0.305274", \
-            "0.044378, 0.0519314, 0.0663595, 0.0946922, 0.16453, 0.326643", \
-            "0.0671151, 0.0797239, 0.103869, 0.144162, 0.215929, 0.378092", \
-            "0.100337, 0.121045, 0.160987, 0.228026, 0.337023, 0.507568", \
+            "0.02056, 0.0254963, 0.0373911, 0.065362, 0.134839, 0.296721", \
+            "0.0283247, 0.0333479, 0.0454532, 0.0736587, 0.143294, 0.305272", \
+            "0.044378, 0.0519314, 0.0663595, 0.0946922, 0.164529, 0.326635", \
+            "0.0671138, 0.0797239, 0.103869, 0.144163, 0.215926, 0.378092", \
+            "0.100337, 0.121045, 0.160987, 0.228025, 0.337023, 0.507568", \
             "0.145034, 0.177642, 0.241072, 0.348763, 0.525424, 0.786362" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0136504, 0.0197941, 0.0351642, 0.0721059, 0.164549, 0.379947", \
-            "0.014245, 0.0198827, 0.0351644, 0.0720861, 0.164534, 0.379992", \
-            "0.0237068, 0.0285822, 0.039653, 0.0725667, 0.164463, 0.380053", \
-            "0.0422549, 0.0498903, 0.064656, 0.0909662, 0.168013, 0.38003", \
-            "0.0776199, 0.0898966, 0.113407, 0.153226, 0.221364, 0.393421", \
+            "0.0136504, 0.0197941, 0.0351624, 0.0721053, 0.16455, 0.38", \
+            "0.014244, 0.0198827, 0.0351636, 0.0720879, 0.164492, 0.380072", \
+            "0.0237068, 0.0285822, 0.0396542, 0.0725669, 0.164514, 0.380077", \
+            "0.0422625, 0.0498903, 0.0646485, 0.0909698, 0.167956, 0.38", \
+            "0.0776204, 0.089897, 0.113408, 0.153225, 0.221364, 0.393424", \
             "0.143048, 0.162454, 0.199617, 0.26173, 0.365349, 0.526353" \
           );
         }
@@ -574,12 +574,12 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.00725718, 0.00735534, 0.00746256, 0.00753696, 0.0075744, 0.0075888", \
-            "0.00702246, 0.0071192, 0.0072696, 0.00741776, 0.00751584, 0.0075616", \
-            "0.00693733, 0.00698142, 0.00708112, 0.00724112, 0.00740336, 0.0075056", \
+            "0.00725722, 0.00735536, 0.00746256, 0.00753696, 0.00757456, 0.0075888", \
+            "0.00702248, 0.0071192, 0.0072696, 0.00741776, 0.00751568, 0.0075632", \
+            "0.00693734, 0.00698144, 0.00708112, 0.00724112, 0.0074032, 0.0075056", \
             "0.00710942, 0.00709587, 0.00709408, 0.00714464, 0.00727264, 0.0074128", \
-            "0.00786419, 0.00777696, 0.0076392, 0.00748144, 0.00737232, 0.0073856", \
-            "0.0100165, 0.00980854, 0.00945968, 0.0089824, 0.00841424, 0.0079424" \
+            "0.00786419, 0.00777693, 0.0076392, 0.00748128, 0.00737248, 0.0073856", \
+            "0.0100165, 0.00980853, 0.00945968, 0.0089824, 0.00841408, 0.0079424" \
           );
         }
         fall_power (power_template) {
@@ -589,7 +589,7 @@ library (alkeep_ss_100C_1v60) {
             "-0.00172155, -0.00162734, -0.00145755, -0.00125848, -0.00110351, -0.00101827", \
             "-0.00173674, -0.00171099, -0.00162654, -0.00145514, -0.00124529, -0.00109476", \
             "-0.00120251, -0.00129712, -0.0014022, -0.00143683, -0.00134217, -0.00118455", \
-            "0.000758558, 0.00046084, -1.08341e-05, -0.000525936, -0.000900558, -0.00102917" \
+            "0.000758563, 0.00046084, -1.08342e-05, -0.000525936, -0.000900558, -0.00102917" \
           );
         }
       }

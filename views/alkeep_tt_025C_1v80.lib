@@ -124,42 +124,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0463833, 0.0510938, 0.0620816, 0.0871326, 0.148045, 0.288876", \
-            "0.0535746, 0.0582572, 0.0691766, 0.0941654, 0.155155, 0.296021", \
-            "0.070771, 0.0754239, 0.0862188, 0.111061, 0.172095, 0.313206", \
-            "0.0956157, 0.100733, 0.111965, 0.136882, 0.197932, 0.33905", \
-            "0.125679, 0.132288, 0.145328, 0.170992, 0.231781, 0.373049", \
-            "0.151287, 0.160427, 0.178186, 0.208713, 0.270854, 0.412245" \
+            "0.0463833, 0.0510938, 0.0620795, 0.0871331, 0.148045, 0.288876", \
+            "0.0535746, 0.0582567, 0.0691775, 0.0941742, 0.15515, 0.296036", \
+            "0.0707708, 0.0754239, 0.0862188, 0.111062, 0.1721, 0.313206", \
+            "0.0956147, 0.100733, 0.111965, 0.136882, 0.197936, 0.33909", \
+            "0.125679, 0.132288, 0.145328, 0.170992, 0.231781, 0.37305", \
+            "0.151287, 0.160427, 0.178191, 0.208713, 0.270854, 0.412245" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0174282, 0.02293, 0.0371277, 0.0722994, 0.161275, 0.369125", \
-            "0.0174328, 0.022943, 0.0371457, 0.0723108, 0.161291, 0.369141", \
-            "0.0182392, 0.023551, 0.0374322, 0.0723575, 0.161293, 0.369064", \
-            "0.0220037, 0.0267722, 0.0396235, 0.0734482, 0.161628, 0.369138", \
-            "0.0303181, 0.0349121, 0.0460743, 0.0764884, 0.162572, 0.369828", \
-            "0.0437813, 0.0499359, 0.0620653, 0.0886464, 0.167536, 0.371787" \
+            "0.0174282, 0.02293, 0.0371309, 0.0723024, 0.161275, 0.369125", \
+            "0.0174328, 0.0229416, 0.0371472, 0.0723048, 0.161269, 0.369146", \
+            "0.0182402, 0.023551, 0.0374322, 0.0723587, 0.161275, 0.369061", \
+            "0.0220118, 0.026772, 0.0396252, 0.0734548, 0.161639, 0.369182", \
+            "0.0303187, 0.0349123, 0.0460742, 0.0764929, 0.162572, 0.369887", \
+            "0.0437811, 0.0499359, 0.0620651, 0.0886464, 0.167544, 0.371787" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0565428, 0.0603145, 0.0680612, 0.0828996, 0.114234, 0.182896", \
-            "0.063571, 0.0673204, 0.0750547, 0.0899024, 0.121257, 0.18993", \
-            "0.0831096, 0.0868466, 0.0945792, 0.109488, 0.140935, 0.209666", \
-            "0.119058, 0.123522, 0.132384, 0.148682, 0.181376, 0.250325", \
-            "0.16995, 0.175848, 0.187366, 0.207124, 0.243017, 0.313779", \
-            "0.240708, 0.248243, 0.26319, 0.288806, 0.331703, 0.40635" \
+            "0.0565449, 0.0603145, 0.06806, 0.0828992, 0.114233, 0.182897", \
+            "0.0635696, 0.0673217, 0.0750546, 0.0899034, 0.121258, 0.189932", \
+            "0.0831116, 0.0868462, 0.0945781, 0.109489, 0.140937, 0.209673", \
+            "0.119063, 0.123513, 0.132395, 0.148684, 0.181374, 0.250329", \
+            "0.169963, 0.175832, 0.187332, 0.207109, 0.243015, 0.313774", \
+            "0.240725, 0.248262, 0.26317, 0.288782, 0.331722, 0.406346" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0133888, 0.0162204, 0.0226683, 0.0370615, 0.0728374, 0.159579", \
-            "0.0134095, 0.0162495, 0.0227021, 0.0370879, 0.0728376, 0.159568", \
-            "0.0136624, 0.0164922, 0.0229061, 0.0371994, 0.0728782, 0.159577", \
-            "0.0180339, 0.0208363, 0.0270198, 0.0407083, 0.0749378, 0.160039", \
-            "0.0262863, 0.029686, 0.0364827, 0.0496638, 0.0817215, 0.163962", \
-            "0.0378973, 0.0421354, 0.0507014, 0.065821, 0.0960342, 0.171334" \
+            "0.0133883, 0.0162204, 0.0226703, 0.037063, 0.0728331, 0.159565", \
+            "0.0134093, 0.0162463, 0.0226992, 0.037085, 0.0728446, 0.15957", \
+            "0.0136599, 0.0164924, 0.0229079, 0.0372065, 0.0728805, 0.159545", \
+            "0.0180371, 0.0208389, 0.0270255, 0.0407086, 0.0749372, 0.160039", \
+            "0.0262854, 0.0296957, 0.0364961, 0.0497289, 0.0817117, 0.163946", \
+            "0.0378978, 0.0421248, 0.0506829, 0.0658259, 0.0959981, 0.171327" \
           );
         }
       }
@@ -169,9 +169,9 @@ library (alkeep_tt_025C_1v80) {
         rise_power (power_template) {
           values ( \
             "0.00976509, 0.00991679, 0.0102091, 0.0105862, 0.010881, 0.0110214", \
-            "0.0094766, 0.00961351, 0.00987246, 0.0102274, 0.010552, 0.0107262", \
+            "0.0094766, 0.0096136, 0.00987246, 0.0102274, 0.010552, 0.0107262", \
             "0.00910384, 0.00919199, 0.00937584, 0.00967662, 0.0100404, 0.0103086", \
-            "0.00910796, 0.00914605, 0.00924516, 0.00945306, 0.00977994, 0.0101034", \
+            "0.00910796, 0.00914605, 0.00924516, 0.00945306, 0.00978012, 0.0101034", \
             "0.0103289, 0.0103189, 0.0103271, 0.0104067, 0.0106198, 0.0109278", \
             "0.0150349, 0.0149704, 0.0148793, 0.0148005, 0.014823, 0.0149976" \
           );
@@ -179,11 +179,11 @@ library (alkeep_tt_025C_1v80) {
         fall_power (power_template) {
           values ( \
             "0.017564, 0.0177382, 0.0180238, 0.0183119, 0.0184986, 0.0185843", \
-            "0.017214, 0.0173746, 0.0176473, 0.0179414, 0.0181453, 0.0182421", \
-            "0.0169614, 0.0170885, 0.0173289, 0.0176427, 0.0179154, 0.0180688", \
-            "0.0172805, 0.0173557, 0.0175321, 0.0178231, 0.0181508, 0.0183796", \
-            "0.0191081, 0.0190885, 0.0191507, 0.0193523, 0.0196659, 0.0199472", \
-            "0.0244316, 0.0242483, 0.0240856, 0.0241085, 0.0243223, 0.0246015" \
+            "0.017214, 0.0173745, 0.0176473, 0.0179416, 0.0181453, 0.0182421", \
+            "0.0169614, 0.0170885, 0.0173289, 0.0176428, 0.0179153, 0.0180688", \
+            "0.0172806, 0.0173558, 0.0175319, 0.0178233, 0.0181508, 0.01838", \
+            "0.0191081, 0.0190885, 0.0191509, 0.0193522, 0.0196659, 0.0199471", \
+            "0.0244316, 0.0242485, 0.0240858, 0.0241085, 0.0243223, 0.0246015" \
           );
         }
       }
@@ -253,42 +253,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.046486, 0.0511951, 0.0621813, 0.0872315, 0.148145, 0.288976", \
-            "0.0536778, 0.0583596, 0.0692786, 0.0942656, 0.155255, 0.29612", \
-            "0.0708878, 0.0755386, 0.086332, 0.111173, 0.172207, 0.313319", \
-            "0.0957782, 0.100893, 0.112124, 0.137041, 0.19809, 0.339209", \
-            "0.125915, 0.132517, 0.145553, 0.17122, 0.232009, 0.373277", \
-            "0.151629, 0.160755, 0.178501, 0.209031, 0.271172, 0.412564" \
+            "0.046486, 0.0511951, 0.0621802, 0.0872322, 0.148145, 0.288975", \
+            "0.0536778, 0.0583594, 0.0692793, 0.0942741, 0.155251, 0.296136", \
+            "0.0708874, 0.0755386, 0.086332, 0.111174, 0.172212, 0.313318", \
+            "0.0957773, 0.100893, 0.112124, 0.137041, 0.198094, 0.339248", \
+            "0.125915, 0.132517, 0.145553, 0.171219, 0.232009, 0.373273", \
+            "0.151629, 0.160755, 0.178505, 0.209031, 0.271173, 0.412564" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0174847, 0.0229853, 0.0371822, 0.0723501, 0.161325, 0.369179", \
-            "0.0174928, 0.0230001, 0.0372026, 0.0723639, 0.161343, 0.369195", \
-            "0.0182926, 0.0236036, 0.037484, 0.0724076, 0.161344, 0.369112", \
-            "0.0220477, 0.0268349, 0.0396724, 0.0735044, 0.161683, 0.369193", \
-            "0.0303849, 0.0349707, 0.0461314, 0.0765415, 0.162631, 0.369873", \
-            "0.0438458, 0.0500133, 0.0621313, 0.0887027, 0.16758, 0.371829" \
+            "0.0174847, 0.0229853, 0.0371886, 0.0723536, 0.161325, 0.369179", \
+            "0.0174928, 0.0230001, 0.0372035, 0.07236, 0.161318, 0.369197", \
+            "0.018291, 0.0236037, 0.037484, 0.0724089, 0.161325, 0.369109", \
+            "0.0220673, 0.0268351, 0.0396747, 0.0735063, 0.161692, 0.369232", \
+            "0.0303852, 0.0349705, 0.0461312, 0.0765473, 0.162631, 0.369943", \
+            "0.0438455, 0.0500133, 0.062113, 0.0887028, 0.16759, 0.371829" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0566671, 0.0604392, 0.0681874, 0.0830307, 0.114375, 0.18304", \
-            "0.0636948, 0.0674439, 0.0751795, 0.0900335, 0.121397, 0.190073", \
-            "0.0832342, 0.0869698, 0.0947041, 0.109619, 0.141074, 0.209809", \
-            "0.119232, 0.123693, 0.132557, 0.148856, 0.181555, 0.250507", \
-            "0.170212, 0.1761, 0.187622, 0.207375, 0.243284, 0.314055", \
-            "0.24106, 0.248587, 0.263523, 0.289162, 0.332066, 0.406735" \
+            "0.0566691, 0.0604392, 0.0681853, 0.0830304, 0.114373, 0.18304", \
+            "0.0636936, 0.0674465, 0.0751797, 0.0900344, 0.121398, 0.190075", \
+            "0.0832356, 0.0869694, 0.0947029, 0.10962, 0.141076, 0.209815", \
+            "0.119236, 0.123685, 0.132565, 0.148858, 0.181553, 0.250511", \
+            "0.170219, 0.176084, 0.187583, 0.207368, 0.243284, 0.31405", \
+            "0.241073, 0.248603, 0.263518, 0.289121, 0.332092, 0.406732" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0134302, 0.0162614, 0.02271, 0.0371075, 0.0728763, 0.159608", \
-            "0.0134505, 0.0162909, 0.0227435, 0.0371275, 0.0728755, 0.159598", \
-            "0.0136981, 0.0165334, 0.0229444, 0.0372451, 0.0729167, 0.159606", \
-            "0.0180653, 0.020872, 0.0270577, 0.0407454, 0.0749681, 0.160067", \
-            "0.0263324, 0.0297345, 0.0365202, 0.0497041, 0.0817702, 0.163995", \
-            "0.0379578, 0.0421841, 0.0507527, 0.0658715, 0.0960811, 0.171385" \
+            "0.0134304, 0.0162614, 0.0227137, 0.0371106, 0.0728713, 0.159595", \
+            "0.0134504, 0.0162891, 0.0227425, 0.0371301, 0.0728834, 0.159599", \
+            "0.0136998, 0.0165323, 0.0229497, 0.0372446, 0.0729195, 0.159568", \
+            "0.018072, 0.0208692, 0.0270574, 0.0407447, 0.0749707, 0.160065", \
+            "0.0263315, 0.0297372, 0.0365312, 0.0497672, 0.0817608, 0.163972", \
+            "0.0379543, 0.0421834, 0.0507343, 0.0658792, 0.0960745, 0.171382" \
           );
         }
       }
@@ -298,7 +298,7 @@ library (alkeep_tt_025C_1v80) {
         rise_power (power_template) {
           values ( \
             "-0.00156245, -0.00480245, -0.0129024, -0.0323424, -0.0809424, -0.194342", \
-            "-0.00156245, -0.00480246, -0.0129025, -0.0323425, -0.0809425, -0.194342", \
+            "-0.00156245, -0.00480245, -0.0129025, -0.0323425, -0.0809425, -0.194342", \
             "-0.00156246, -0.00480246, -0.0129025, -0.0323425, -0.0809425, -0.194342", \
             "-0.00156246, -0.00480246, -0.0129025, -0.0323425, -0.0809425, -0.194342", \
             "-0.00156246, -0.00480246, -0.0129025, -0.0323425, -0.0809425, -0.194342", \
@@ -307,12 +307,12 @@ library (alkeep_tt_025C_1v80) {
         }
         fall_power (power_template) {
           values ( \
-            "-5.75435e-05, -5.75566e-05, -5.7541e-05, -5.75487e-05, -5.75438e-05, -5.75487e-05", \
-            "-5.75469e-05, -5.75248e-05, -5.75563e-05, -5.75429e-05, -5.75406e-05, -5.75528e-05", \
-            "-5.75428e-05, -5.75426e-05, -5.75424e-05, -5.75476e-05, -5.75419e-05, -5.75428e-05", \
-            "-5.75426e-05, -5.75424e-05, -5.75428e-05, -5.75422e-05, -5.75429e-05, -5.75464e-05", \
-            "-5.75426e-05, -5.75424e-05, -5.75422e-05, -5.75424e-05, -5.75424e-05, -5.75422e-05", \
-            "-5.75494e-05, -5.75417e-05, -5.75377e-05, -5.75365e-05, -5.75386e-05, -5.75384e-05" \
+            "-5.75377e-05, -5.75568e-05, -5.75478e-05, -5.75482e-05, -5.75451e-05, -5.75487e-05", \
+            "-5.75471e-05, -5.75426e-05, -5.7535e-05, -5.75438e-05, -5.75437e-05, -5.75429e-05", \
+            "-5.75429e-05, -5.75426e-05, -5.75424e-05, -5.75429e-05, -5.75424e-05, -5.75428e-05", \
+            "-5.75426e-05, -5.75426e-05, -5.75428e-05, -5.75426e-05, -5.75426e-05, -5.75429e-05", \
+            "-5.75426e-05, -5.75426e-05, -5.75422e-05, -5.75424e-05, -5.75424e-05, -5.75422e-05", \
+            "-5.75415e-05, -5.75428e-05, -5.75381e-05, -5.75365e-05, -5.75329e-05, -5.75384e-05" \
           );
         }
       }
@@ -530,42 +530,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0201263, 0.026013, 0.0401411, 0.0730128, 0.154174, 0.342963", \
-            "0.0276016, 0.0332151, 0.0471993, 0.0802366, 0.161685, 0.350667", \
-            "0.0418596, 0.0504964, 0.0669575, 0.099489, 0.180893, 0.370067", \
-            "0.0605072, 0.0744926, 0.10138, 0.14635, 0.228487, 0.417237", \
-            "0.0881878, 0.108864, 0.150569, 0.223425, 0.343725, 0.537654", \
-            "0.132359, 0.160911, 0.21973, 0.32782, 0.517196, 0.803786" \
+            "0.020125, 0.026013, 0.0401411, 0.0730129, 0.154174, 0.342963", \
+            "0.0276021, 0.0332151, 0.0471997, 0.0802384, 0.161686, 0.350666", \
+            "0.0418602, 0.0504956, 0.0669575, 0.099488, 0.180893, 0.370066", \
+            "0.0605167, 0.0744921, 0.10138, 0.14635, 0.228486, 0.417237", \
+            "0.088191, 0.108863, 0.15057, 0.223424, 0.343727, 0.537659", \
+            "0.132361, 0.160912, 0.21973, 0.32782, 0.517196, 0.803786" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0171496, 0.0251466, 0.0451591, 0.0931525, 0.213123, 0.493035", \
-            "0.0187425, 0.0256688, 0.0451602, 0.093147, 0.213122, 0.493034", \
-            "0.0312378, 0.0373717, 0.0514625, 0.0939085, 0.213116, 0.493048", \
-            "0.0520958, 0.062283, 0.0813268, 0.115371, 0.217081, 0.493033", \
-            "0.0870172, 0.103411, 0.135399, 0.187806, 0.27585, 0.507191", \
-            "0.151024, 0.173234, 0.220218, 0.304966, 0.442846, 0.650514" \
+            "0.0171574, 0.0251466, 0.0451621, 0.0931527, 0.213117, 0.493048", \
+            "0.0187434, 0.0256705, 0.0451578, 0.0931508, 0.213125, 0.493042", \
+            "0.0312422, 0.0373583, 0.0514563, 0.093909, 0.213124, 0.493049", \
+            "0.0521064, 0.0622431, 0.0813407, 0.115371, 0.217076, 0.493042", \
+            "0.0870376, 0.103442, 0.135478, 0.187809, 0.275851, 0.507185", \
+            "0.151048, 0.173231, 0.220218, 0.304978, 0.442896, 0.650459" \
           );
         }
         cell_fall (delay_template) {
           values ( \
             "0.0140814, 0.0173626, 0.0252418, 0.0437048, 0.0895038, 0.196185", \
-            "0.0206244, 0.0245181, 0.0325034, 0.051102, 0.0970092, 0.203754", \
-            "0.0292857, 0.0359322, 0.0486402, 0.0699999, 0.115926, 0.222725", \
-            "0.0382032, 0.0488793, 0.0695438, 0.104433, 0.1619, 0.268561", \
-            "0.043989, 0.0607611, 0.0934366, 0.149501, 0.242811, 0.383078", \
+            "0.0206244, 0.0245165, 0.0325033, 0.0511021, 0.0970109, 0.203744", \
+            "0.0292857, 0.0359322, 0.0486402, 0.0699999, 0.115926, 0.222724", \
+            "0.0382032, 0.0488793, 0.0695438, 0.104434, 0.161899, 0.268548", \
+            "0.043989, 0.0607611, 0.0934366, 0.149501, 0.242811, 0.383079", \
             "0.0354258, 0.0607126, 0.110535, 0.196898, 0.343, 0.565328" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0085005, 0.0124939, 0.0224918, 0.0465023, 0.106609, 0.246821", \
-            "0.0113231, 0.0142538, 0.0229218, 0.0465127, 0.106618, 0.246881", \
-            "0.020401, 0.0246232, 0.0328795, 0.0508135, 0.106584, 0.246787", \
-            "0.0363643, 0.0430306, 0.0559094, 0.0779142, 0.121288, 0.247513", \
-            "0.067892, 0.0780246, 0.0978633, 0.132254, 0.190507, 0.29042", \
-            "0.130055, 0.144957, 0.174551, 0.225995, 0.314989, 0.453216" \
+            "0.0085005, 0.0124939, 0.0224917, 0.0465026, 0.106609, 0.246821", \
+            "0.0113231, 0.0142503, 0.0229216, 0.046512, 0.106575, 0.246833", \
+            "0.020401, 0.0246232, 0.0328795, 0.0508143, 0.10661, 0.246789", \
+            "0.0363643, 0.0430306, 0.0559088, 0.0779124, 0.121272, 0.247426", \
+            "0.067892, 0.0780246, 0.0978633, 0.132256, 0.190507, 0.290478", \
+            "0.130055, 0.144957, 0.17455, 0.225995, 0.315002, 0.453216" \
           );
         }
       }
@@ -575,11 +575,11 @@ library (alkeep_tt_025C_1v80) {
         rise_power (power_template) {
           values ( \
             "0.00858161, 0.00873837, 0.00893898, 0.00909936, 0.00919296, 0.0092286", \
-            "0.00833441, 0.00843205, 0.00861966, 0.00886014, 0.00906102, 0.0091656", \
+            "0.00833441, 0.00843201, 0.00861966, 0.00886014, 0.00906102, 0.0091656", \
             "0.00840672, 0.00841864, 0.00847458, 0.00862362, 0.00885618, 0.0090432", \
-            "0.00901741, 0.0089433, 0.00883746, 0.00875124, 0.00877626, 0.0089154", \
-            "0.011016, 0.0108049, 0.0104627, 0.0100102, 0.00952362, 0.0092034", \
-            "0.016358, 0.0159026, 0.0151364, 0.0140872, 0.0127346, 0.011349" \
+            "0.00901744, 0.00894337, 0.00883728, 0.00875124, 0.00877626, 0.0089154", \
+            "0.011016, 0.0108049, 0.0104627, 0.01001, 0.00952362, 0.0092034", \
+            "0.016358, 0.0159026, 0.0151366, 0.0140872, 0.0127332, 0.011349" \
           );
         }
         fall_power (power_template) {
@@ -587,9 +587,9 @@ library (alkeep_tt_025C_1v80) {
             "-0.00158131, -0.00146638, -0.00134181, -0.00125801, -0.00121437, -0.00119495", \
             "-0.00192685, -0.00178499, -0.00157996, -0.00139527, -0.00127916, -0.00122379", \
             "-0.00213977, -0.00205186, -0.00186975, -0.00162313, -0.00140871, -0.00128647", \
-            "-0.00190314, -0.00195514, -0.00194933, -0.00181609, -0.00158426, -0.00139087", \
+            "-0.00190314, -0.00195514, -0.00194933, -0.00181609, -0.00158426, -0.00139086", \
             "-0.000243704, -0.000594234, -0.00108025, -0.00144783, -0.00154045, -0.00144197", \
-            "0.00490763, 0.00416902, 0.00286549, 0.00119076, -0.000186892, -0.000832432" \
+            "0.00490763, 0.00416902, 0.00286547, 0.00119076, -0.000186892, -0.000832432" \
           );
         }
       }

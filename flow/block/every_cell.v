@@ -2,9 +2,10 @@
 // tapcell, more fill cells from filler_placement). A new cell is added by listing an
 // instance here; alkeep.block checks that the routed DEF holds every cell of the library.
 // Supplies (VPWR VGND KAPWR VBN; VPB -> KAPWR, VNB -> VGND) are joined by global_connect.
-module every_cell (Y, Z);
+module every_cell (Y, Z, W);
     output Y;
     output Z;
+    output W;
     wire hi, lo, n1, n2, n3, sleep;
 
     // tie HI -> cbuf -> inv -> inv -> cbuf -> Y
@@ -19,6 +20,8 @@ module every_cell (Y, Z);
     cbuf_ao  u_cbufao (.A(lo), .X(sleep));
     header_2 u_hdr2   (.SLEEP(sleep));
     header_4 u_hdr4   (.SLEEP(sleep));
+    // isolation clamp on an output (SLEEP_B from tie HI: awake)
+    isolo    u_iso    (.A(n2), .SLEEP_B(hi), .X(W));
     // cells without signal pins
     decap  u_decap0 ();
     fill_1 u_fill1  ();
