@@ -344,15 +344,17 @@ def characterize_arcs(subjects: dict, arcs: list[Arc], c: Corner, workdir: Path,
     if not probes:
         return {}
     points = [(j, k) for j in range(len(SLEWS_NS)) for k in range(len(LOADS_PF))]
-    jobs = max(1, min(jobs, len(points)))
-    chunks = [points[n::jobs] for n in range(jobs)]
+    # One session per input slew, whatever `jobs` is: each point then runs after the same
+    # predecessors in the same session, so the numbers do not depend on the parallelism.
+    chunks = [[p for p in points if p[0] == j] for j in range(len(SLEWS_NS))]
+    jobs = max(1, min(jobs, len(chunks)))
 
     def run(n):
         text, _ = sweep_deck(subjects, probes, c, chunks[n])
         return spice.run_deck(text, workdir, f"sweep_{n}")
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(run, range(jobs)))
+        results = list(pool.map(run, range(len(chunks))))
     values = {}
     for r in results:
         values.update(r)

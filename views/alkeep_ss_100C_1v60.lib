@@ -124,42 +124,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0678811, 0.0741513, 0.0885017, 0.12057, 0.198294, 0.378153", \
-            "0.0758326, 0.082087, 0.0964007, 0.128476, 0.206287, 0.386179", \
-            "0.096413, 0.102587, 0.11677, 0.148752, 0.226696, 0.406768", \
-            "0.13757, 0.144097, 0.158666, 0.190794, 0.268678, 0.448933", \
-            "0.20143, 0.209308, 0.225507, 0.258564, 0.336726, 0.517263", \
-            "0.289942, 0.300866, 0.321872, 0.359001, 0.438042, 0.618573" \
+            "0.0678811, 0.0741507, 0.0885015, 0.120572, 0.198294, 0.378204", \
+            "0.0758322, 0.082087, 0.0964048, 0.128467, 0.206253, 0.386181", \
+            "0.0964127, 0.102587, 0.116769, 0.148752, 0.226705, 0.406782", \
+            "0.137569, 0.144097, 0.158666, 0.190793, 0.268696, 0.44892", \
+            "0.201434, 0.209304, 0.225505, 0.258563, 0.336726, 0.517263", \
+            "0.289943, 0.300866, 0.321872, 0.359001, 0.438042, 0.618573" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0246972, 0.0316629, 0.0494988, 0.0938135, 0.206629, 0.470826", \
-            "0.0246888, 0.0316688, 0.0495211, 0.0938262, 0.206711, 0.470723", \
-            "0.0248282, 0.0317951, 0.0496061, 0.093853, 0.206624, 0.470784", \
-            "0.0280234, 0.0345689, 0.0515641, 0.0946249, 0.206791, 0.470821", \
-            "0.0368717, 0.0427842, 0.0578241, 0.0981088, 0.208219, 0.471379", \
-            "0.0533587, 0.0600052, 0.0740969, 0.108716, 0.212101, 0.473013" \
+            "0.0246972, 0.0316627, 0.0495011, 0.093803, 0.206627, 0.470711", \
+            "0.0246798, 0.0316688, 0.0495079, 0.0937986, 0.206639, 0.470682", \
+            "0.0248278, 0.031795, 0.0495991, 0.093853, 0.206713, 0.470747", \
+            "0.0280453, 0.0345736, 0.0515539, 0.0946437, 0.206768, 0.470835", \
+            "0.0368815, 0.0427504, 0.0578315, 0.0981071, 0.208219, 0.471379", \
+            "0.0533606, 0.0600052, 0.0740977, 0.1087, 0.212101, 0.473012" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0798058, 0.0850927, 0.0961172, 0.117642, 0.164078, 0.267244", \
-            "0.0870884, 0.0923635, 0.10339, 0.124927, 0.171386, 0.274559", \
-            "0.107009, 0.112246, 0.123239, 0.144824, 0.191375, 0.294613", \
-            "0.151023, 0.156682, 0.168428, 0.190759, 0.237748, 0.341125", \
-            "0.215101, 0.222252, 0.23651, 0.262277, 0.312793, 0.418159", \
-            "0.28932, 0.298988, 0.3178, 0.349857, 0.406681, 0.514908" \
+            "0.0798019, 0.0850907, 0.0961176, 0.117641, 0.164082, 0.26725", \
+            "0.087089, 0.0923601, 0.103387, 0.124928, 0.171386, 0.274562", \
+            "0.10701, 0.112237, 0.12324, 0.144824, 0.191371, 0.294606", \
+            "0.151025, 0.156687, 0.168428, 0.19076, 0.237749, 0.341134", \
+            "0.215079, 0.22226, 0.236494, 0.262263, 0.312791, 0.418156", \
+            "0.289329, 0.29894, 0.317774, 0.349857, 0.406679, 0.514908" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0194854, 0.0236148, 0.0332093, 0.0550627, 0.109937, 0.242686", \
-            "0.0194847, 0.0236281, 0.0332283, 0.0550695, 0.109962, 0.242646", \
-            "0.0195998, 0.0237479, 0.0333451, 0.0551438, 0.109972, 0.24264", \
-            "0.0225874, 0.0266856, 0.0359501, 0.05685, 0.110563, 0.242771", \
-            "0.0318554, 0.0360951, 0.0453829, 0.0658108, 0.117436, 0.246033", \
-            "0.0470207, 0.0522644, 0.0627021, 0.0827419, 0.130427, 0.25292" \
+            "0.0194735, 0.0236161, 0.0332127, 0.0550526, 0.109962, 0.242636", \
+            "0.0194974, 0.0236308, 0.0332305, 0.0550682, 0.109961, 0.242676", \
+            "0.0196, 0.02375, 0.0333437, 0.055131, 0.109944, 0.242669", \
+            "0.022588, 0.0266871, 0.0359375, 0.0568552, 0.110543, 0.242764", \
+            "0.0318447, 0.0360825, 0.0453725, 0.0658261, 0.117466, 0.24599", \
+            "0.0470248, 0.0522489, 0.0626891, 0.0826928, 0.130447, 0.252832" \
           );
         }
       }
@@ -168,22 +168,22 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.00825632, 0.00837558, 0.00859408, 0.00885344, 0.00903824, 0.0091184", \
+            "0.00825632, 0.0083756, 0.00859408, 0.00885344, 0.00903824, 0.0091184", \
             "0.00805624, 0.00817061, 0.00837904, 0.00863872, 0.00883952, 0.0089264", \
-            "0.00774656, 0.00783522, 0.00800304, 0.00824224, 0.0084832, 0.008624", \
-            "0.00754867, 0.00760322, 0.00771984, 0.00791664, 0.0081696, 0.0083728", \
-            "0.00788709, 0.00790632, 0.00796128, 0.00808528, 0.008296, 0.00852", \
-            "0.00960422, 0.00958778, 0.009576, 0.009604, 0.00972112, 0.009912" \
+            "0.00774656, 0.00783522, 0.00800304, 0.00824224, 0.00848336, 0.008624", \
+            "0.00754861, 0.00760322, 0.00771984, 0.00791664, 0.0081696, 0.0083728", \
+            "0.00788709, 0.00790632, 0.00796128, 0.00808512, 0.008296, 0.00852", \
+            "0.00960421, 0.00958778, 0.009576, 0.009604, 0.00972112, 0.009912" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0140867, 0.0142291, 0.0144609, 0.0146935, 0.0148447, 0.014917", \
-            "0.0138626, 0.0140007, 0.0142297, 0.0144677, 0.0146259, 0.0147011", \
-            "0.0136103, 0.0137269, 0.0139343, 0.0141833, 0.0143815, 0.0144875", \
-            "0.013516, 0.0136002, 0.0137706, 0.0140225, 0.014282, 0.0144531", \
-            "0.0140833, 0.014122, 0.0142273, 0.0144302, 0.0147045, 0.014934", \
-            "0.0161405, 0.0161131, 0.0161229, 0.0162309, 0.0164542, 0.0167014" \
+            "0.0140867, 0.0142291, 0.014461, 0.0146936, 0.0148448, 0.014917", \
+            "0.0138626, 0.0140005, 0.0142297, 0.0144677, 0.0146259, 0.0147011", \
+            "0.0136102, 0.013727, 0.0139342, 0.0141833, 0.0143814, 0.0144875", \
+            "0.013516, 0.0136001, 0.0137706, 0.0140226, 0.0142822, 0.0144532", \
+            "0.0140833, 0.014122, 0.0142274, 0.0144303, 0.0147045, 0.0149339", \
+            "0.0161408, 0.016113, 0.0161226, 0.016231, 0.0164542, 0.0167014" \
           );
         }
       }
@@ -253,42 +253,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0680303, 0.0742976, 0.0886479, 0.120717, 0.19844, 0.378302", \
-            "0.0759824, 0.0822347, 0.096547, 0.128623, 0.206434, 0.386328", \
-            "0.0965644, 0.102737, 0.116921, 0.148904, 0.226847, 0.406919", \
-            "0.137768, 0.144293, 0.15886, 0.190986, 0.268868, 0.449127", \
-            "0.201724, 0.209591, 0.225789, 0.258848, 0.337009, 0.517548", \
-            "0.290382, 0.301282, 0.322286, 0.359415, 0.438457, 0.618988" \
+            "0.0680303, 0.0742983, 0.0886478, 0.120719, 0.198442, 0.378351", \
+            "0.0759817, 0.0822347, 0.0965524, 0.128613, 0.206399, 0.38633", \
+            "0.0965642, 0.102737, 0.116919, 0.148904, 0.226854, 0.406932", \
+            "0.137767, 0.144293, 0.15886, 0.190984, 0.268887, 0.44911", \
+            "0.201729, 0.209589, 0.225788, 0.258845, 0.337009, 0.517548", \
+            "0.290384, 0.301282, 0.322286, 0.359415, 0.438457, 0.618988" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0247721, 0.031738, 0.0495662, 0.0938788, 0.206689, 0.470891", \
-            "0.0247561, 0.0317457, 0.0495963, 0.0938956, 0.206777, 0.470785", \
-            "0.0249045, 0.0318694, 0.0496756, 0.0939208, 0.206682, 0.470847", \
-            "0.0281025, 0.0346459, 0.0516429, 0.0947002, 0.206857, 0.470885", \
-            "0.0369552, 0.0428581, 0.0578888, 0.0981885, 0.208291, 0.471438", \
-            "0.0534675, 0.0600854, 0.0741371, 0.108781, 0.212174, 0.473082" \
+            "0.0247722, 0.0317365, 0.0495691, 0.0938671, 0.206687, 0.470782", \
+            "0.0247666, 0.0317457, 0.0495754, 0.0938621, 0.206699, 0.470754", \
+            "0.0249012, 0.0318686, 0.0496775, 0.0939208, 0.206781, 0.470817", \
+            "0.0281201, 0.0346375, 0.0516331, 0.0947166, 0.206839, 0.4709", \
+            "0.0369572, 0.0428036, 0.0579106, 0.0981834, 0.208291, 0.471438", \
+            "0.0534688, 0.0600854, 0.0741381, 0.10878, 0.212174, 0.473082" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0799794, 0.0852683, 0.0962922, 0.117825, 0.164272, 0.267441", \
-            "0.087265, 0.0925386, 0.103566, 0.125111, 0.17158, 0.274756", \
-            "0.107185, 0.112418, 0.123413, 0.145007, 0.191567, 0.294808", \
-            "0.151244, 0.156895, 0.16864, 0.190971, 0.237968, 0.341349", \
-            "0.215444, 0.222576, 0.236842, 0.262608, 0.313131, 0.418502", \
-            "0.289824, 0.299458, 0.318293, 0.350342, 0.407182, 0.515429" \
+            "0.0799787, 0.0852656, 0.0962929, 0.117823, 0.164275, 0.267446", \
+            "0.0872647, 0.0925352, 0.103563, 0.125112, 0.17158, 0.274759", \
+            "0.107184, 0.112411, 0.123415, 0.145007, 0.191562, 0.294801", \
+            "0.151245, 0.1569, 0.168639, 0.190973, 0.237968, 0.341357", \
+            "0.215418, 0.222585, 0.23682, 0.262593, 0.313129, 0.418499", \
+            "0.289836, 0.299431, 0.318262, 0.350342, 0.407181, 0.515428" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0195403, 0.0236694, 0.0332687, 0.0551134, 0.109995, 0.242723", \
-            "0.0195431, 0.0236875, 0.0332814, 0.0551209, 0.110009, 0.24269", \
-            "0.0196543, 0.0238032, 0.0334004, 0.0551959, 0.110019, 0.242672", \
-            "0.0226393, 0.0267371, 0.0359946, 0.0568871, 0.110604, 0.242807", \
-            "0.0319086, 0.0361493, 0.0454319, 0.065871, 0.1175, 0.246067", \
-            "0.047085, 0.052329, 0.062775, 0.082813, 0.130489, 0.252962" \
+            "0.0195309, 0.0236755, 0.0332684, 0.0551012, 0.110011, 0.24268", \
+            "0.019553, 0.0236856, 0.0332856, 0.0551203, 0.110008, 0.242712", \
+            "0.0196543, 0.0238081, 0.0334027, 0.0551823, 0.109994, 0.242711", \
+            "0.0226387, 0.0267324, 0.0359865, 0.0568939, 0.110599, 0.242799", \
+            "0.0319059, 0.0361395, 0.0454292, 0.0658775, 0.117524, 0.246035", \
+            "0.0470837, 0.0523253, 0.0627682, 0.0827709, 0.13049, 0.252897" \
           );
         }
       }
@@ -307,12 +307,12 @@ library (alkeep_ss_100C_1v60) {
         }
         fall_power (power_template) {
           values ( \
-            "-4.54675e-05, -4.54547e-05, -4.54701e-05, -4.54704e-05, -4.54706e-05, -4.54677e-05", \
-            "-4.54659e-05, -4.54755e-05, -4.54701e-05, -4.54654e-05, -4.54661e-05, -4.54672e-05", \
-            "-4.54654e-05, -4.54653e-05, -4.54586e-05, -4.54659e-05, -4.54659e-05, -4.54654e-05", \
-            "-4.54656e-05, -4.54654e-05, -4.54627e-05, -4.54654e-05, -4.54653e-05, -4.54661e-05", \
-            "-4.5465e-05, -4.54648e-05, -4.54648e-05, -4.54646e-05, -4.5465e-05, -4.54648e-05", \
-            "-4.54674e-05, -4.54765e-05, -4.54771e-05, -4.54786e-05, -4.54808e-05, -4.54782e-05" \
+            "-4.54675e-05, -4.54667e-05, -4.54699e-05, -4.54656e-05, -4.54667e-05, -4.54626e-05", \
+            "-4.54653e-05, -4.54674e-05, -4.54677e-05, -4.54662e-05, -4.54662e-05, -4.54675e-05", \
+            "-4.54653e-05, -4.54653e-05, -4.54845e-05, -4.54659e-05, -4.54654e-05, -4.54658e-05", \
+            "-4.54654e-05, -4.54654e-05, -4.54619e-05, -4.54654e-05, -4.54654e-05, -4.54659e-05", \
+            "-4.5465e-05, -4.5465e-05, -4.54646e-05, -4.54648e-05, -4.5465e-05, -4.54648e-05", \
+            "-4.54634e-05, -4.54736e-05, -4.54784e-05, -4.54776e-05, -4.54784e-05, -4.54784e-05" \
           );
         }
       }
@@ -509,7 +509,7 @@ library (alkeep_ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00264823;
+      capacitance : 0.00264824;
       rise_capacitance : 0.00264823;
       fall_capacitance : 0.00264824;
       max_transition : 1.2;
@@ -530,42 +530,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.026343, 0.0337607, 0.0515983, 0.0933874, 0.197002, 0.438321", \
-            "0.03369, 0.0410337, 0.058995, 0.101094, 0.204993, 0.446453", \
-            "0.0513073, 0.0607444, 0.079036, 0.121026, 0.225149, 0.466838", \
-            "0.0740729, 0.0902852, 0.120798, 0.170717, 0.274351, 0.516062", \
-            "0.100654, 0.12716, 0.17854, 0.263871, 0.399385, 0.640543", \
-            "0.126986, 0.166098, 0.244768, 0.382237, 0.607418, 0.932054" \
+            "0.0263381, 0.0337607, 0.0515996, 0.0933858, 0.19701, 0.438319", \
+            "0.0336909, 0.041029, 0.0589976, 0.101093, 0.204992, 0.446444", \
+            "0.0513077, 0.0607465, 0.0790361, 0.121026, 0.225139, 0.466847", \
+            "0.074057, 0.0902834, 0.120799, 0.170718, 0.274361, 0.516058", \
+            "0.100662, 0.127163, 0.17854, 0.263876, 0.399382, 0.640537", \
+            "0.12696, 0.166098, 0.244768, 0.382237, 0.607417, 0.932064" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0230894, 0.0332734, 0.0587508, 0.11987, 0.272622, 0.629125", \
-            "0.0232599, 0.0332802, 0.0587511, 0.119872, 0.272643, 0.629086", \
-            "0.0350392, 0.0414521, 0.0617424, 0.11987, 0.272637, 0.629124", \
-            "0.0608173, 0.0712863, 0.091323, 0.134336, 0.273044, 0.629129", \
-            "0.10468, 0.123189, 0.157336, 0.211871, 0.317695, 0.632489", \
-            "0.175002, 0.204532, 0.262383, 0.356241, 0.500378, 0.746216" \
+            "0.0230884, 0.0332692, 0.0587509, 0.119876, 0.272645, 0.629093", \
+            "0.0232584, 0.0332751, 0.0587474, 0.119874, 0.272643, 0.62913", \
+            "0.0350407, 0.0414497, 0.0617194, 0.119871, 0.272638, 0.629115", \
+            "0.0608189, 0.0712717, 0.091287, 0.134338, 0.273046, 0.629116", \
+            "0.104673, 0.123197, 0.157434, 0.211869, 0.317682, 0.632509", \
+            "0.17496, 0.204537, 0.262239, 0.356252, 0.50039, 0.746182" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.02056, 0.0254963, 0.0373911, 0.065362, 0.134839, 0.296721", \
-            "0.0283247, 0.0333479, 0.0454532, 0.0736587, 0.143294, 0.305272", \
-            "0.044378, 0.0519314, 0.0663595, 0.0946922, 0.164529, 0.326635", \
-            "0.0671138, 0.0797239, 0.103869, 0.144163, 0.215926, 0.378092", \
-            "0.100337, 0.121045, 0.160987, 0.228025, 0.337023, 0.507568", \
-            "0.145034, 0.177642, 0.241072, 0.348763, 0.525424, 0.786362" \
+            "0.02056, 0.0254963, 0.0373911, 0.0653617, 0.134839, 0.296743", \
+            "0.0283247, 0.0333479, 0.0454532, 0.0736581, 0.143294, 0.305274", \
+            "0.044378, 0.0519314, 0.0663595, 0.0946922, 0.16453, 0.326643", \
+            "0.0671089, 0.0797239, 0.103869, 0.144164, 0.215928, 0.378092", \
+            "0.100337, 0.121045, 0.160987, 0.228026, 0.337023, 0.507568", \
+            "0.145034, 0.177642, 0.241072, 0.348764, 0.525424, 0.786362" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0136504, 0.0197941, 0.0351624, 0.0721053, 0.16455, 0.38", \
-            "0.014244, 0.0198827, 0.0351636, 0.0720879, 0.164492, 0.380072", \
-            "0.0237068, 0.0285822, 0.0396542, 0.0725669, 0.164514, 0.380077", \
-            "0.0422625, 0.0498903, 0.0646485, 0.0909698, 0.167956, 0.38", \
-            "0.0776204, 0.089897, 0.113408, 0.153225, 0.221364, 0.393424", \
-            "0.143048, 0.162454, 0.199617, 0.26173, 0.365349, 0.526353" \
+            "0.0136504, 0.0197941, 0.0351644, 0.072106, 0.16455, 0.380052", \
+            "0.0142446, 0.0198827, 0.0351648, 0.0721049, 0.164551, 0.380058", \
+            "0.0237068, 0.0285822, 0.0396526, 0.0725669, 0.164474, 0.379999", \
+            "0.0422502, 0.0498903, 0.0646548, 0.0909646, 0.168003, 0.38005", \
+            "0.0776198, 0.0898966, 0.113409, 0.153226, 0.221364, 0.393423", \
+            "0.143048, 0.162454, 0.199617, 0.261732, 0.365349, 0.526353" \
           );
         }
       }
@@ -574,12 +574,12 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.00725722, 0.00735536, 0.00746256, 0.00753696, 0.00757456, 0.0075888", \
-            "0.00702248, 0.0071192, 0.0072696, 0.00741776, 0.00751568, 0.0075632", \
-            "0.00693734, 0.00698144, 0.00708112, 0.00724112, 0.0074032, 0.0075056", \
-            "0.00710942, 0.00709587, 0.00709408, 0.00714464, 0.00727264, 0.0074128", \
-            "0.00786419, 0.00777693, 0.0076392, 0.00748128, 0.00737248, 0.0073856", \
-            "0.0100165, 0.00980853, 0.00945968, 0.0089824, 0.00841408, 0.0079424" \
+            "0.0072572, 0.00735534, 0.00746256, 0.00753696, 0.0075744, 0.0075888", \
+            "0.00702246, 0.0071192, 0.0072696, 0.00741776, 0.00751568, 0.0075632", \
+            "0.00693734, 0.00698144, 0.00708112, 0.00724096, 0.0074032, 0.0075056", \
+            "0.00710944, 0.00709586, 0.00709408, 0.00714464, 0.00727264, 0.0074128", \
+            "0.00786418, 0.00777691, 0.0076392, 0.00748144, 0.00737232, 0.0073856", \
+            "0.0100166, 0.00980854, 0.00945968, 0.0089824, 0.0084136, 0.0079424" \
           );
         }
         fall_power (power_template) {
@@ -589,7 +589,7 @@ library (alkeep_ss_100C_1v60) {
             "-0.00172155, -0.00162734, -0.00145755, -0.00125848, -0.00110351, -0.00101827", \
             "-0.00173674, -0.00171099, -0.00162654, -0.00145514, -0.00124529, -0.00109476", \
             "-0.00120251, -0.00129712, -0.0014022, -0.00143683, -0.00134217, -0.00118455", \
-            "0.000758563, 0.00046084, -1.08342e-05, -0.000525936, -0.000900558, -0.00102917" \
+            "0.000758558, 0.00046084, -1.0834e-05, -0.000525936, -0.000900558, -0.00102917" \
           );
         }
       }
