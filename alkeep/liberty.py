@@ -580,7 +580,9 @@ def write_liberty(cells, corner_name, out_path, progress=print, jobs: int = 2, w
     text = characterize(cells, corner_name, workdir, jobs, progress)
     out = Path(out_path)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    tmp = out.with_name(out.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(out)          # never a half-written view
     return out
 
 

@@ -209,7 +209,10 @@ def run_deck(deck_text: str, workdir, name: str = "deck", timeout: float = 3600)
     deck.write_text(deck_text)
     start = time.monotonic()
     try:
-        proc = subprocess.run([pdk.tool("ngspice"), "-b", deck.name], cwd=workdir,
+        # One thread per session: our circuits are small, and sessions already run in
+        # parallel; OpenMP's default (a thread per core) thrashes on a loaded or pinned machine.
+        env = {**os.environ, "OMP_NUM_THREADS": "1"}
+        proc = subprocess.run([pdk.tool("ngspice"), "-b", deck.name], cwd=workdir, env=env,
                               capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise AlkeepError(f"{deck}: ngspice ran longer than {timeout:.0f} s")

@@ -124,42 +124,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0463833, 0.0510938, 0.062081, 0.0871335, 0.148047, 0.288877", \
-            "0.0535746, 0.0582574, 0.0691763, 0.0941742, 0.155155, 0.296062", \
-            "0.0707716, 0.0754239, 0.0862188, 0.11106, 0.172093, 0.313206", \
-            "0.0956165, 0.100733, 0.111965, 0.136882, 0.197934, 0.339074", \
-            "0.125679, 0.132288, 0.145328, 0.170996, 0.231781, 0.373052", \
-            "0.151287, 0.160427, 0.178193, 0.208713, 0.270855, 0.412245" \
+            "0.0463833, 0.0510938, 0.0620812, 0.0871326, 0.148045, 0.288876", \
+            "0.0535746, 0.058257, 0.069178, 0.0941743, 0.155151, 0.296045", \
+            "0.0707708, 0.0754239, 0.0862188, 0.111064, 0.172097, 0.313206", \
+            "0.0956151, 0.100733, 0.111965, 0.136882, 0.197936, 0.339047", \
+            "0.125679, 0.132288, 0.145328, 0.170993, 0.231781, 0.373041", \
+            "0.151287, 0.160427, 0.17819, 0.208713, 0.270855, 0.412245" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0174282, 0.02293, 0.0371259, 0.0723012, 0.161272, 0.369125", \
-            "0.0174328, 0.0229416, 0.0371451, 0.0723049, 0.161291, 0.369067", \
-            "0.0182348, 0.023551, 0.0374322, 0.0723662, 0.161292, 0.369063", \
-            "0.0219986, 0.026772, 0.0396235, 0.0734475, 0.161597, 0.369193", \
-            "0.0303182, 0.0349123, 0.0460742, 0.0764742, 0.162572, 0.369843", \
-            "0.0437813, 0.0499359, 0.0620688, 0.0886465, 0.167566, 0.371787" \
+            "0.0174282, 0.02293, 0.0371349, 0.0722997, 0.161275, 0.369126", \
+            "0.0174328, 0.022939, 0.0371477, 0.0723026, 0.161268, 0.369148", \
+            "0.0182401, 0.023551, 0.0374322, 0.0723491, 0.161271, 0.369063", \
+            "0.0219962, 0.026772, 0.0396236, 0.0734579, 0.161644, 0.36913", \
+            "0.0303182, 0.0349122, 0.0460741, 0.0764896, 0.162572, 0.369805", \
+            "0.0437813, 0.0499359, 0.0620608, 0.0886464, 0.167572, 0.371786" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.056542, 0.0603142, 0.0680621, 0.0828989, 0.114235, 0.182896", \
-            "0.0635706, 0.0673228, 0.0750568, 0.0899031, 0.121258, 0.189927", \
-            "0.0831091, 0.0868463, 0.0945797, 0.10949, 0.140937, 0.20967", \
-            "0.119049, 0.123512, 0.132392, 0.148684, 0.181375, 0.250327", \
-            "0.169949, 0.175812, 0.187337, 0.207133, 0.243009, 0.313767", \
-            "0.240721, 0.248256, 0.263179, 0.288834, 0.331711, 0.406346" \
+            "0.0565408, 0.0603145, 0.0680594, 0.0828985, 0.114233, 0.182899", \
+            "0.0635687, 0.0673228, 0.0750545, 0.0899025, 0.121257, 0.189932", \
+            "0.0831095, 0.086846, 0.0945773, 0.109488, 0.140937, 0.209672", \
+            "0.119062, 0.123514, 0.132385, 0.148687, 0.181374, 0.250329", \
+            "0.169951, 0.175841, 0.187355, 0.207107, 0.243008, 0.313769", \
+            "0.240717, 0.24825, 0.263175, 0.288785, 0.331701, 0.406346" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.013389, 0.0162209, 0.0226731, 0.0370743, 0.0728405, 0.159538", \
-            "0.0134083, 0.0162495, 0.022696, 0.0370856, 0.072823, 0.159546", \
-            "0.0136637, 0.0164922, 0.0229066, 0.0372126, 0.0728836, 0.159585", \
-            "0.0180357, 0.0208471, 0.0270223, 0.0407097, 0.0749369, 0.16002", \
-            "0.0262864, 0.0296919, 0.0365095, 0.049676, 0.0816997, 0.163947", \
-            "0.037909, 0.0421376, 0.0506914, 0.0658282, 0.0960861, 0.171336" \
+            "0.0133909, 0.0162207, 0.0226716, 0.0370725, 0.0728355, 0.159575", \
+            "0.0134078, 0.0162495, 0.0226974, 0.0370829, 0.0728363, 0.159581", \
+            "0.0136633, 0.016494, 0.0229109, 0.0372112, 0.0728583, 0.159587", \
+            "0.018035, 0.0208423, 0.0270189, 0.0407112, 0.0749332, 0.160043", \
+            "0.0262859, 0.0296858, 0.0365004, 0.049717, 0.0817097, 0.163968", \
+            "0.037908, 0.0421378, 0.0507087, 0.065811, 0.0959352, 0.171337" \
           );
         }
       }
@@ -169,7 +169,7 @@ library (alkeep_tt_025C_1v80) {
         rise_power (power_template) {
           values ( \
             "0.00976509, 0.00991679, 0.0102091, 0.0105862, 0.010881, 0.0110214", \
-            "0.0094766, 0.00961357, 0.00987246, 0.0102274, 0.010552, 0.0107262", \
+            "0.0094766, 0.00961351, 0.00987246, 0.0102274, 0.010552, 0.0107262", \
             "0.00910384, 0.00919199, 0.00937584, 0.00967662, 0.0100404, 0.0103086", \
             "0.00910796, 0.00914605, 0.00924516, 0.00945306, 0.00978012, 0.0101034", \
             "0.0103289, 0.0103189, 0.0103271, 0.0104067, 0.0106198, 0.0109278", \
@@ -178,12 +178,12 @@ library (alkeep_tt_025C_1v80) {
         }
         fall_power (power_template) {
           values ( \
-            "0.017564, 0.0177383, 0.0180238, 0.0183119, 0.0184986, 0.0185843", \
-            "0.017214, 0.0173745, 0.0176474, 0.0179415, 0.0181453, 0.0182421", \
-            "0.0169614, 0.0170885, 0.0173289, 0.0176429, 0.0179153, 0.0180688", \
-            "0.0172805, 0.0173556, 0.017532, 0.0178231, 0.018151, 0.0183798", \
-            "0.0191081, 0.0190885, 0.0191507, 0.0193522, 0.0196659, 0.0199472", \
-            "0.0244316, 0.0242483, 0.0240865, 0.0241085, 0.024323, 0.0246015" \
+            "0.0175641, 0.0177382, 0.0180238, 0.0183119, 0.0184986, 0.0185843", \
+            "0.0172141, 0.0173745, 0.0176474, 0.0179415, 0.0181453, 0.0182421", \
+            "0.0169614, 0.0170885, 0.0173289, 0.0176428, 0.0179154, 0.0180688", \
+            "0.0172806, 0.0173558, 0.0175319, 0.0178232, 0.0181508, 0.0183802", \
+            "0.0191081, 0.0190886, 0.0191511, 0.0193523, 0.0196659, 0.0199472", \
+            "0.0244316, 0.0242483, 0.024086, 0.0241085, 0.0243223, 0.0246015" \
           );
         }
       }
@@ -253,42 +253,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.046486, 0.0511951, 0.0621805, 0.0872324, 0.148147, 0.288976", \
-            "0.0536778, 0.0583594, 0.0692784, 0.0942741, 0.155255, 0.296162", \
-            "0.0708884, 0.0755386, 0.086332, 0.111174, 0.172205, 0.313319", \
-            "0.0957801, 0.100893, 0.112124, 0.13704, 0.198091, 0.339232", \
-            "0.125915, 0.132517, 0.145553, 0.171223, 0.232009, 0.373281", \
-            "0.151629, 0.160755, 0.178507, 0.209031, 0.271174, 0.412564" \
+            "0.046486, 0.0511951, 0.0621819, 0.0872315, 0.148145, 0.288975", \
+            "0.0536778, 0.0583588, 0.0692796, 0.0942743, 0.155251, 0.296145", \
+            "0.0708874, 0.0755386, 0.086332, 0.111177, 0.172209, 0.313319", \
+            "0.0957776, 0.100893, 0.112124, 0.137041, 0.198093, 0.339206", \
+            "0.125915, 0.132517, 0.145553, 0.171221, 0.232009, 0.37327", \
+            "0.151629, 0.160755, 0.178504, 0.209031, 0.271174, 0.412564" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0174847, 0.0229853, 0.0371848, 0.0723522, 0.161321, 0.369179", \
-            "0.0174928, 0.022996, 0.0372023, 0.0723601, 0.161343, 0.369122", \
-            "0.0182878, 0.0236036, 0.037484, 0.0724202, 0.161343, 0.369112", \
-            "0.0220465, 0.0268352, 0.0396724, 0.0734984, 0.161654, 0.369244", \
-            "0.030385, 0.0349705, 0.0461313, 0.0765399, 0.162631, 0.369889", \
-            "0.0438458, 0.0500133, 0.0621186, 0.0887028, 0.167615, 0.371829" \
+            "0.0174847, 0.0229853, 0.0371911, 0.0723505, 0.161325, 0.36918", \
+            "0.0174928, 0.022996, 0.0372033, 0.0723581, 0.161317, 0.369199", \
+            "0.0182906, 0.0236036, 0.037484, 0.072406, 0.16132, 0.369111", \
+            "0.0220578, 0.0268351, 0.0396726, 0.0735116, 0.161694, 0.369186", \
+            "0.030385, 0.0349706, 0.0461311, 0.0765428, 0.162631, 0.36985", \
+            "0.0438457, 0.0500133, 0.0621175, 0.0887027, 0.167621, 0.371829" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0566665, 0.0604387, 0.0681867, 0.0830301, 0.114375, 0.183039", \
-            "0.0636944, 0.0674459, 0.0751819, 0.0900341, 0.121397, 0.190071", \
-            "0.0832347, 0.0869694, 0.0947042, 0.10962, 0.141076, 0.209813", \
-            "0.119225, 0.123683, 0.132562, 0.148858, 0.181554, 0.250509", \
-            "0.170206, 0.176066, 0.187584, 0.207384, 0.243276, 0.314042", \
-            "0.241077, 0.248597, 0.26353, 0.28917, 0.332081, 0.406732" \
+            "0.056666, 0.0604391, 0.0681851, 0.0830297, 0.114373, 0.183042", \
+            "0.0636927, 0.0674458, 0.0751793, 0.0900335, 0.121396, 0.190075", \
+            "0.0832341, 0.086969, 0.0947022, 0.109619, 0.141076, 0.209814", \
+            "0.119235, 0.123689, 0.132557, 0.148863, 0.181553, 0.250511", \
+            "0.170216, 0.176096, 0.187606, 0.20736, 0.243275, 0.314044", \
+            "0.241066, 0.248592, 0.263512, 0.289123, 0.332071, 0.406732" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0134301, 0.0162627, 0.0227155, 0.0371174, 0.0728787, 0.159565", \
-            "0.0134496, 0.0162889, 0.0227368, 0.0371312, 0.0728645, 0.159578", \
-            "0.0137009, 0.0165297, 0.0229475, 0.0372543, 0.0729218, 0.159614", \
-            "0.0180659, 0.0208806, 0.0270571, 0.0407439, 0.0749708, 0.160051", \
-            "0.0263316, 0.029735, 0.0365524, 0.0497175, 0.0817384, 0.163974", \
-            "0.0379655, 0.0421929, 0.0507517, 0.0658885, 0.0961621, 0.171388" \
+            "0.0134318, 0.0162611, 0.0227118, 0.0371158, 0.0728735, 0.1596", \
+            "0.0134481, 0.0162887, 0.0227394, 0.0371218, 0.0728759, 0.159608", \
+            "0.0136989, 0.016535, 0.0229493, 0.0372487, 0.0728989, 0.159615", \
+            "0.0180702, 0.0208768, 0.0270493, 0.0407472, 0.0749666, 0.16007", \
+            "0.0263274, 0.0297292, 0.0365497, 0.0497577, 0.0817471, 0.164002", \
+            "0.0379573, 0.0421905, 0.0507589, 0.0658628, 0.0960216, 0.171383" \
           );
         }
       }
@@ -307,12 +307,12 @@ library (alkeep_tt_025C_1v80) {
         }
         fall_power (power_template) {
           values ( \
-            "-5.75435e-05, -5.7532e-05, -5.75462e-05, -5.75483e-05, -5.75458e-05, -5.75487e-05", \
-            "-5.75469e-05, -5.75437e-05, -5.75507e-05, -5.75435e-05, -5.75431e-05, -5.75453e-05", \
-            "-5.75426e-05, -5.75426e-05, -5.75424e-05, -5.75521e-05, -5.75491e-05, -5.75514e-05", \
-            "-5.75424e-05, -5.75426e-05, -5.75426e-05, -5.75408e-05, -5.75424e-05, -5.75426e-05", \
-            "-5.75428e-05, -5.7542e-05, -5.75422e-05, -5.75422e-05, -5.75424e-05, -5.75422e-05", \
-            "-5.75413e-05, -5.75539e-05, -5.75419e-05, -5.75365e-05, -5.7542e-05, -5.75386e-05" \
+            "-5.75435e-05, -5.75411e-05, -5.75431e-05, -5.75487e-05, -5.75451e-05, -5.75485e-05", \
+            "-5.75469e-05, -5.75516e-05, -5.75413e-05, -5.75413e-05, -5.75411e-05, -5.75474e-05", \
+            "-5.75429e-05, -5.75426e-05, -5.75424e-05, -5.75433e-05, -5.75426e-05, -5.75276e-05", \
+            "-5.75424e-05, -5.75426e-05, -5.75426e-05, -5.7541e-05, -5.75426e-05, -5.75433e-05", \
+            "-5.75426e-05, -5.75426e-05, -5.75422e-05, -5.75424e-05, -5.75424e-05, -5.7542e-05", \
+            "-5.75415e-05, -5.75363e-05, -5.75379e-05, -5.75366e-05, -5.75377e-05, -5.75384e-05" \
           );
         }
       }
@@ -530,42 +530,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0201247, 0.026013, 0.0401411, 0.0730135, 0.154175, 0.342961", \
-            "0.0276016, 0.0332152, 0.0471997, 0.0802369, 0.161685, 0.350669", \
-            "0.0418597, 0.0504956, 0.0669574, 0.0994905, 0.180894, 0.370065", \
-            "0.0605069, 0.0744913, 0.10138, 0.146352, 0.228486, 0.417235", \
-            "0.0881853, 0.108863, 0.150569, 0.223424, 0.343727, 0.537658", \
-            "0.132359, 0.160908, 0.21973, 0.327819, 0.517196, 0.803785" \
+            "0.0201248, 0.026013, 0.0401416, 0.073013, 0.154174, 0.342955", \
+            "0.0276023, 0.0332152, 0.0471997, 0.0802365, 0.161684, 0.350664", \
+            "0.0418583, 0.0504963, 0.0669574, 0.09949, 0.180895, 0.370064", \
+            "0.060504, 0.0744932, 0.10138, 0.146351, 0.228487, 0.417236", \
+            "0.0881859, 0.108864, 0.150571, 0.223425, 0.343727, 0.537659", \
+            "0.132357, 0.160911, 0.21973, 0.32782, 0.517196, 0.803785" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0171538, 0.0251467, 0.0451524, 0.0931492, 0.213125, 0.493044", \
-            "0.0187473, 0.0256685, 0.0451616, 0.0931512, 0.213115, 0.493053", \
-            "0.0312333, 0.0373567, 0.0514588, 0.0939121, 0.213125, 0.49303", \
-            "0.0520818, 0.062259, 0.0813309, 0.115369, 0.217075, 0.49304", \
-            "0.0869912, 0.103431, 0.135456, 0.187809, 0.275846, 0.507182", \
-            "0.151022, 0.173119, 0.220194, 0.304967, 0.442888, 0.650458" \
+            "0.0171552, 0.0251466, 0.0451547, 0.0931505, 0.213118, 0.493046", \
+            "0.0187362, 0.0256722, 0.0451611, 0.0931473, 0.213119, 0.493041", \
+            "0.0312387, 0.0373513, 0.0514541, 0.0939125, 0.21312, 0.493032", \
+            "0.052083, 0.0622854, 0.0813108, 0.11537, 0.217079, 0.493032", \
+            "0.0870007, 0.103467, 0.135489, 0.187807, 0.27584, 0.507185", \
+            "0.151053, 0.173233, 0.220178, 0.304985, 0.44289, 0.650489" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0140814, 0.0173626, 0.0252418, 0.0437047, 0.0895039, 0.196185", \
-            "0.0206244, 0.024518, 0.0325034, 0.0511021, 0.0970093, 0.203754", \
-            "0.0292857, 0.0359322, 0.0486402, 0.0700005, 0.115926, 0.222725", \
-            "0.0382032, 0.0488793, 0.0695438, 0.104432, 0.1619, 0.268563", \
-            "0.043989, 0.0607611, 0.0934366, 0.1495, 0.242811, 0.383079", \
-            "0.0354258, 0.0607126, 0.110535, 0.196898, 0.343003, 0.565328" \
+            "0.0140814, 0.0173626, 0.0252418, 0.0437048, 0.0895038, 0.196184", \
+            "0.0206244, 0.0245184, 0.0325034, 0.0511021, 0.0970109, 0.203743", \
+            "0.0292858, 0.0359322, 0.0486402, 0.0700001, 0.115926, 0.222725", \
+            "0.0382032, 0.0488793, 0.0695438, 0.104434, 0.1619, 0.26856", \
+            "0.043989, 0.0607611, 0.0934366, 0.1495, 0.242811, 0.383078", \
+            "0.0354258, 0.0607126, 0.110535, 0.196898, 0.343004, 0.565328" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0085005, 0.0124939, 0.0224918, 0.0465011, 0.1066, 0.246821", \
-            "0.0113231, 0.01425, 0.0229227, 0.0465119, 0.106618, 0.246795", \
-            "0.020401, 0.0246232, 0.0328795, 0.0508155, 0.106579, 0.246787", \
-            "0.0363643, 0.0430306, 0.0559094, 0.0779173, 0.121314, 0.247434", \
-            "0.067892, 0.0780246, 0.0978633, 0.132262, 0.190507, 0.29044", \
-            "0.130055, 0.144957, 0.17455, 0.225995, 0.315005, 0.453216" \
+            "0.0085005, 0.0124939, 0.0224916, 0.0465019, 0.106609, 0.246822", \
+            "0.0113231, 0.0142542, 0.022921, 0.0465114, 0.106574, 0.246828", \
+            "0.020401, 0.0246232, 0.0328795, 0.0508176, 0.106595, 0.246787", \
+            "0.0363643, 0.0430306, 0.055909, 0.0779096, 0.121311, 0.247523", \
+            "0.067892, 0.0780246, 0.0978633, 0.132254, 0.190507, 0.29039", \
+            "0.130055, 0.144957, 0.17455, 0.225995, 0.315003, 0.453216" \
           );
         }
       }
@@ -574,12 +574,12 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.00858161, 0.00873837, 0.00893898, 0.00909936, 0.00919296, 0.0092286", \
-            "0.0083344, 0.00843201, 0.00861966, 0.00886014, 0.00906102, 0.0091656", \
-            "0.00840674, 0.00841862, 0.00847458, 0.00862362, 0.00885618, 0.0090432", \
-            "0.00901748, 0.00894325, 0.00883746, 0.00875124, 0.00877626, 0.0089154", \
-            "0.011016, 0.0108049, 0.0104627, 0.01001, 0.00952362, 0.0092034", \
-            "0.016358, 0.0159026, 0.0151371, 0.0140872, 0.0127355, 0.011349" \
+            "0.00858164, 0.00873837, 0.00893898, 0.00909918, 0.00919296, 0.0092286", \
+            "0.0083344, 0.00843205, 0.00861966, 0.00886014, 0.00906102, 0.0091656", \
+            "0.00840672, 0.00841864, 0.00847458, 0.00862362, 0.00885618, 0.0090432", \
+            "0.0090175, 0.00894341, 0.00883728, 0.00875124, 0.00877626, 0.0089154", \
+            "0.011016, 0.010805, 0.0104629, 0.0100102, 0.0095238, 0.0092034", \
+            "0.016358, 0.0159026, 0.0151366, 0.0140872, 0.0127346, 0.011349" \
           );
         }
         fall_power (power_template) {
@@ -589,7 +589,7 @@ library (alkeep_tt_025C_1v80) {
             "-0.00213977, -0.00205186, -0.00186975, -0.00162313, -0.00140871, -0.00128647", \
             "-0.00190314, -0.00195514, -0.00194933, -0.00181609, -0.00158426, -0.00139087", \
             "-0.000243704, -0.000594234, -0.00108025, -0.00144783, -0.00154045, -0.00144197", \
-            "0.00490763, 0.00416902, 0.00286547, 0.00119076, -0.000186892, -0.000832432" \
+            "0.00490763, 0.00416902, 0.00286547, 0.00119076, -0.000186894, -0.000832432" \
           );
         }
       }
