@@ -24,7 +24,7 @@ test: venv
 	$(BIN)/python -m pytest -q -x tests
 
 corners: venv
-	$(ALKEEP) sim --corners ff --temps -40,125 --iss 100p,1n,10n,100n,1u
+	$(ALKEEP) corners
 
 clean:
 	rm -rf build

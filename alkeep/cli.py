@@ -23,10 +23,15 @@ def main(argv=None):
     c.add_parser("list", help="list the cells")
     pic = c.add_parser("picture", help="render docs/template.png from built cells")
     pic.add_argument("--out", default=str(REPO / "docs" / "template.png"))
+    sub.add_parser("corners", help="ff, -40 C, 125 C benches and the kit baseline (reports/corners.md)")
     args = parser.parse_args(argv)
     try:
         if args.command == "cells":
             return _cells(args)
+        if args.command == "corners":
+            from . import corners
+            corners.run(progress=_progress)
+            return 0
     except AlkeepError as exc:
         print(f"alkeep: error: {exc}", file=sys.stderr)
         return 2
