@@ -40,8 +40,8 @@ def thermal_voltage(temp: float = 27.0) -> float:
 
 PAIR = (0.51, 0.15)        # differential pair nfet_01v8, W/L um
 TAIL = (0.51, 1.0)         # one tail unit nfet_01v8; variant tK has K units in parallel
-DT_LOAD = (0.51, 0.15)     # DTPMOS load W/L, gate = body = drain, own n-well island
-DT_HVT = True              # DTPMOS load device: pfet_01v8_hvt (False: pfet_01v8)
+DT_LOAD = (0.51, 0.15)     # DTPMOS load pfet_01v8 W/L, gate = body = drain, own n-well island
+DT_HVT = False             # True: pfet_01v8_hvt loads (gain < 1 in a chain: the swing decays)
 CM_DIODE = (1.02, 0.15)    # current-mirror load: diode-connected pfet_01v8 per output ...
 CM_CROSS = (0.51, 0.15)    # ... and a cross-coupled pfet_01v8 of half its width (ratio 1/2)
 LOADS = ("dt", "cm")       # the loads built as cells
@@ -57,9 +57,19 @@ class SclParams:
                                    "dt_vp (experiment: gate=body=port VP)", default="dt")
 
 
+BIAS_FOLLOWER = (0.51, 0.15)  # scl_bias: the follower driving VBN
+
+
+@h.paramclass
+class BiasParams:
+    pass
+
+
 def start(p: SclParams, inputs, outputs, name="scl") -> h.Module:
     """A module with the signal ports, the contract's supplies (then VP for dt_vp), the output
-    loads and the tail (node `s`); the cell adds its pair network between `s` and the outputs."""
+    loads and the tail (node `ntail`); the cell adds its pair network between `ntail` and the
+    outputs. SPICE is case-blind: no internal net may share a port's name in another case
+    (a tail node `s` was the S input of scl_mux2); `case_collisions` checks netlists for it."""
     if p.load not in LOADS + EXPERIMENT_LOADS:
         raise AlkeepError(f"{name}: load must be one of {', '.join(LOADS + EXPERIMENT_LOADS)}, not {p.load!r}")
     if p.tail not in TAILS:
@@ -72,11 +82,31 @@ def start(p: SclParams, inputs, outputs, name="scl") -> h.Module:
     add_supplies(m)
     if p.load == "dt_vp":
         m.VP = h.Inout()
-    m.s = h.Signal()
-    add_tail(m, m.s, p.tail)
+    m.ntail = h.Signal()
+    add_tail(m, m.ntail, p.tail)
     for k in range(0, len(outputs), 2):
         add_loads(m, getattr(m, outputs[k]), getattr(m, outputs[k + 1]), p.load)
     return m
+
+
+def case_collisions(netlist_text: str) -> list[str]:
+    """Nets of each .subckt that differ from one of its ports only in letter case."""
+    found, ports = [], None
+    text = re.sub(r"\n\+", " ", netlist_text)
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = [w for w in words[2:] if "=" not in w]
+            name = words[1]
+        elif words[0].lower() == ".ends":
+            ports = None
+        elif ports is not None and words[0][0].lower() == "x":
+            for net in [w for w in words[1:-1] if "=" not in w]:
+                clash = [p for p in ports if p.lower() == net.lower() and p != net]
+                found += [f"{name}: net '{net}' is port '{p}' to SPICE" for p in clash]
+    return sorted(set(found))
 
 
 def add_tail(m, node, units):
@@ -224,6 +254,8 @@ class Setup:
     tail: int = 1            # tail units: the cell's ISS is tail x the unit current
     load: str = "dt"         # dt, cm or dt_vp (then the subckt has a VP port after VNB)
     vp_target: float = 0.4   # dt_vp: the replica holds its load's drop at this voltage
+    bias_netlist: Path | None = None  # bias='cell': netlist of the bias cell ...
+    bias_subckt: str = "scl_bias"     # ... and its subckt (ports IREF then the supplies)
 
     @property
     def ports(self):
@@ -243,7 +275,7 @@ def _instance(setup, inst, signals: dict, supplies: dict) -> str:
     nodes += [supplies.get(s, {"VPWR": "n_vdd", "KAPWR": "n_vdd", "VPB": "n_vdd", "VGND": "0",
                                "VNB": "0", "VBN": "n_vbn"}[s]) for s in SUPPLIES]
     if setup.load == "dt_vp":
-        nodes.append("n_vp")
+        nodes.append(supplies.get("VP", "n_vp"))
     return f"X{inst} {' '.join(nodes)} {setup.subckt}\n"
 
 
@@ -259,12 +291,16 @@ def _common(setup: Setup, corner: str, iss: float, plan: ChainPlan, temp: float,
     REF: the cell with its inputs at the rails in plan.ref_state; REP: the cell driven by REF's
     output levels, so REP's outputs are the levels a chain settles to (hi, lo). bias='replica':
     an ideal servo sets VBN so that REP's tail carries tail x iss (ideal replica bias);
-    bias='mirror': iss into a diode-connected tail unit (the simple mirror of SCL-NOTES).
+    bias='cell': the scl_bias netlist fed with iss; bias='mirror': iss into a diode-connected
+    tail unit (the simple mirror of SCL-NOTES).
     """
     cell = setup.cell
     iss_cell = setup.tail * iss
     lines = [f"* alkeep SCL bench: {setup.subckt} {corner} ISS {iss_cell:g} A ({setup.load}, {bias} bias)\n",
              spice.model_lines(corner), spice.options_line(temp=temp),
+             # straight to gmin stepping: ngspice's hs mode solves every op from scratch, and the
+             # plain Newton attempt first fails on these decks (same results, ~30% faster)
+             ".option noopiter\n",
              f".include {Path(setup.netlist).resolve()}\n", f"VDD n_vdd 0 {VDD:g}\n"]
     ref_sig, rep_sig = {}, {}
     for t, c in diff_pairs(cell.inputs):
@@ -290,11 +326,17 @@ def _common(setup: Setup, corner: str, iss: float, plan: ChainPlan, temp: float,
         # ideal servo: V(nerr) = 1e13 ohm x (ISS - I(tail of REP)), slow enough to hold in a transient
         lines.append(f"IBREF 0 n_err {iss_cell:g}\nFBREP n_err 0 VREPG 1\nRERR n_err 0 1e13\nCERR n_err 0 1\n"
                      "EVBN n_vbn 0 n_err 0 1\n")
+    elif bias == "cell":
+        # the bias cell, IREF = the unit current from an ideal source at VDD
+        if not setup.bias_netlist:
+            raise AlkeepError("bias='cell' needs Setup.bias_netlist")
+        lines.append(f".include {Path(setup.bias_netlist).resolve()}\nIBREF n_vdd n_iref {iss:g}\n"
+                     f"XBIAS n_iref n_vdd 0 n_vdd n_vbn n_vdd 0 {setup.bias_subckt}\n")
     elif bias == "mirror":
         lines.append(f"IBREF 0 n_vbn {iss:g}\nXMREF n_vbn n_vbn 0 0 sky130_fd_pr__nfet_01v8 "
                      f"w={TAIL[0]:g} l={TAIL[1]:g}\n")
     else:
-        raise AlkeepError(f"unknown bias '{bias}' (replica, mirror)")
+        raise AlkeepError(f"unknown bias '{bias}' (replica, cell, mirror)")
     if setup.load == "dt_vp":
         # replica load (Fig. 5/11): one load carrying ISS; an ideal amplifier sets VP, clamped to
         # VDD - VP_CLAMP .. VDD: below it, the forward source/drain-to-well junctions pull the
@@ -310,43 +352,33 @@ def _common(setup: Setup, corner: str, iss: float, plan: ChainPlan, temp: float,
     return lines
 
 
+TAU_SWING, TAU_C = 0.8, 8e-15  # time windows use tau = 0.8 V x 8 fF / ISS (eq. 1), 2-3x the
+                               # schematic cells' own (VSW <= 0.7 V, C <= 3.7 fF)
+TRAN_STEP = 5                  # largest time step of the delay transient: tau / TRAN_STEP
+                               # (tau measured; delays within 0.5% of those at tau / 50)
+
+
 def _tau_est(iss_cell):
-    """Generous time constant for choosing time windows: 0.8 V x 20 fF / ISS (eq. 1)."""
-    return 0.8 * 20e-15 / iss_cell
+    """Generous time constant for choosing time windows (eq. 1)."""
+    return TAU_SWING * TAU_C / iss_cell
 
 
-DC_FINE = 0.15  # fine DC sweep: logic level 0.5 +- this (input +- 0.3 x 2 x swing)
+GAIN_POINTS = [round(0.5 + 0.01 * k, 3) for k in range(-10, 11)]  # logic levels (input +- 0.2 x
+                                                                  # 2 x swing) for the gain
+HALF_TAUS = 300  # delay transient: input steps at 300 and 600 tau (tau = VSW C / ISS, measured);
+                 # a DT load's off side settles slowly (its current is exp(-VSW/nUT) of ISS):
+                 # at 40 tau the two edges of a DT chain still differed by 8%
 STAGES = 6      # chain X1..X6; X5 is measured (the chain has settled to its own swing), X6 its fan-out-of-1 load
 C_FREQ = 1e9    # node C from the admittance at 1 GHz: >= 100x the output pole for ISS <= 1 uA
 
 
-def chain_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias: str = "replica",
-                stages: int = STAGES, workdir=None) -> dict:
-    """One ngspice run (one model load, one ISS) on a chain of `stages` copies of the cell, each
-    stage's `active` input pair driven by the previous stage's first output pair (fan-out of 1):
-
-    - levels hi/lo (REP outputs), VSW = |V(Y3) - V(Y3_N)| of stage 3 in both static states;
-    - DC gain: max |d(V(Y1) - V(Y1_N)) / d(V(A1) - V(A1_N))| of stage 1, input swept around the
-      chain's own levels (document 1 Fig. 6(b)/9(b));
-    - C: total capacitance of node Y3 = Im(1/Z)/(2 pi f) at C_FREQ, Z the node impedance seen by a
-      1 A AC current source at the operating point, mean of both logic states; it holds stage 3's
-      drains and loads, the tail-side parasitics seen through the pair, and stage 4's input;
-    - delay: stage 3's differential 50% crossing after stage 2's, mean of both edges;
-    - power: VDD x mean current into stage 3's VPWR, KAPWR and VPB over one full period;
-    - PDP = power x delay, against ln2 VDD VSW C (eq. 6); delay ISS / (VSW C) against eq. (1).
-    """
-    check_netlist(setup)
+def _chain(setup: Setup, plan: ChainPlan, lines: list, stages: int, measured: int | None) -> dict:
+    """Append a chain of `stages` cells, stage 1 driven from VLOG's logic level, each next stage's
+    active pair from the previous first output pair; `measured` gets its own supply ammeters
+    (VMP, VMK, VMB, VMG; VMVP for dt_vp). Returns node names: y1, yn1, yi, yni (the measured
+    stage's input), ym, ynm."""
     cell = setup.cell
-    plan = chain_plan(cell)
-    iss_cell = setup.tail * iss
-    wd = Path(workdir) if workdir else BUILD / "scl" / f"{setup.subckt}_{corner}_{iss:g}"
-    lines = _common(setup, corner, iss, plan, temp, bias)
-    measured = stages - 1  # the last stage is the measured one's fan-out-of-1 load
-    tau = _tau_est(iss_cell)
-    half = 25 * tau
-    ramp = 0.2 * tau
-    lines.append(f"VLOG n_logic 0 dc 0 PWL(0 0 {half:.6g} 0 {half + ramp:.6g} 1 {2 * half:.6g} 1 "
-                 f"{2 * half + ramp:.6g} 0)\n")
+    lines.append("VLOG n_logic 0 dc 0 PWL(0 0 1 0)\n")  # the waveform is set in the control block
     act_c = plan.active + "_N"
     y, yn = cell.outputs[0], cell.outputs[1]
     for k in range(1, stages + 1):
@@ -363,66 +395,134 @@ def chain_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias:
             sig[plan.active], sig[act_c] = _n(f"x{k - 1}", y), _n(f"x{k - 1}", yn)
         supplies = {}
         if k == measured:
-            supplies = {"VPWR": "n_m_vpwr", "KAPWR": "n_m_kapwr", "VPB": "n_m_vpb", "VGND": "n_m_vgnd"}
+            supplies = {"VPWR": "n_m_vpwr", "KAPWR": "n_m_kapwr", "VPB": "n_m_vpb", "VGND": "n_m_vgnd",
+                        "VP": "n_m_vp"}
             lines.append("VMP n_vdd n_m_vpwr 0\nVMK n_vdd n_m_kapwr 0\nVMB n_vdd n_m_vpb 0\nVMG n_m_vgnd 0 0\n")
+            if setup.load == "dt_vp":
+                lines.append("VMVP n_vp n_m_vp 0\n")
         lines.append(_instance(setup, f"x{k}", sig, supplies))
-    y3, yn3 = _n(f"x{measured}", y), _n(f"x{measured}", yn)
-    y1, yn1 = _n("x1", y), _n("x1", yn)
-    y2, yn2 = _n(f"x{measured - 1}", y), _n(f"x{measured - 1}", yn)
-    lines.append(f"IAC 0 {y3} dc 0 ac 1\n")
+    m = measured or 1
+    return {"y1": _n("x1", y), "yn1": _n("x1", yn), "ym": _n(f"x{m}", y), "ynm": _n(f"x{m}", yn),
+            "yi": _n(f"x{m - 1}", y), "yni": _n(f"x{m - 1}", yn)}
 
+
+def gain_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias: str = "replica",
+               workdir=None) -> dict:
+    """Stage 1 of a two-stage chain (one ngspice run): small-signal |d(V(Y1) - V(Y1_N)) /
+    d(V(A1) - V(A1_N))| (exact derivatives, op + ac) at GAIN_POINTS input levels around the
+    balanced one; `gain` is the largest (a current-mirror load peaks off the centre: 11.6 there,
+    3.4 at balance), `gain0` the one at balance. Document 1 Fig. 6(b)/9(b) plot this DC gain.
+    Also a coarse DC transfer (transfer.txt) for the plots. Finite differences of a fine DC
+    sweep were tried: every dc point is solved from scratch (ngspice's hs mode) and reltol noise
+    of ~1 mV made a 2.4 mV step read 2.6 for 1.3; a quasi-static ramp read 1.45 for 1.2 (a DT
+    load's off side is slow). A separate small deck: each op here costs ~3x less than in the
+    six-stage chain."""
+    check_netlist(setup)
+    plan = chain_plan(setup.cell)
+    wd = Path(workdir) if workdir else BUILD / "scl" / f"{setup.subckt}_{corner}_{iss:g}_gain"
+    lines = _common(setup, corner, iss, plan, temp, bias)
+    nodes = _chain(setup, plan, lines, 2, None)
+    y1, yn1 = nodes["y1"], nodes["yn1"]
+    ctl = [".control", "set wr_singlescale", "set wr_vecnames", "op", "let hilo = v(n_hi) - v(n_lo)",
+           "print hilo", 'set s_hilo = "$&hilo"', "alter VLOG ac = 1"]
+    for k, x in enumerate(GAIN_POINTS):
+        ctl += [f"alter VLOG dc = {x:g}", "op", "ac lin 1 1 1",
+                f"let g{k} = abs(v({y1}) - v({yn1})) / (2 * $s_hilo)", f"print g{k}"]
+    ctl += ["alter VLOG ac = 0", "dc VLOG -0.25 1.25 0.05",
+            "let vid = (v(n_hi) - v(n_lo)) * (2 * v(n_logic) - 1)",
+            f"let vod1 = v({y1}) - v({yn1})", "wrdata transfer.txt vid vod1", ".endc", ".end", ""]
+    values = spice.run_deck("".join(lines) + "\n".join(ctl), wd, "gain")
+    gains = [values.get(f"g{k}") for k in range(len(GAIN_POINTS))]
+    if None in gains or not values.get("hilo"):
+        raise AlkeepError(f"{wd}/gain.log: small-signal gain missing at some input level")
+    return {"gain": max(gains), "gain0": gains[GAIN_POINTS.index(0.5)], "gains": gains,
+            "transfer": str(wd / "transfer.txt"), "runtime": values["_runtime"]}
+
+
+def chain_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias: str = "replica",
+                stages: int = STAGES, gain: bool = True, workdir=None) -> dict:
+    """One ngspice run (one model load, one ISS) on a chain of `stages` copies of the cell, each
+    stage's `active` input pair driven by the previous stage's first output pair (fan-out of 1);
+    stage `stages - 1` is measured (the chain has settled to its own swing), the last is its load:
+
+    - levels hi/lo (REP outputs); VSW = |V(Y) - V(Y_N)| of the measured stage, both static states;
+    - C: total capacitance of the measured stage's node Y = Im(1/Z)/(2 pi f) at C_FREQ, Z the node
+      impedance seen by a 1 A AC current source at the operating point, mean of both logic
+      states: its drains and loads, what the pair couples in, and the next stage's input;
+    - delay: the measured stage's differential 0 crossing after its input's, mean of both edges,
+      the input stepping after HALF_TAUS x tau, tau = VSW C / ISS from the operating points;
+    - power: VDD x mean current into the measured stage's VPWR, KAPWR and VPB over one period;
+    - PDP = power x delay, against ln2 VDD VSW C (eq. 6); delay ISS / (VSW C) against eq. (1);
+    - with `gain`, gain_bench's gain, gain0 and transfer (a second run).
+    """
+    check_netlist(setup)
+    plan = chain_plan(setup.cell)
+    iss_cell = setup.tail * iss
+    wd = Path(workdir) if workdir else BUILD / "scl" / f"{setup.subckt}_{corner}_{iss:g}"
+    lines = _common(setup, corner, iss, plan, temp, bias)
+    nodes = _chain(setup, plan, lines, stages, stages - 1)
+    ym, ynm, yi, yni = nodes["ym"], nodes["ynm"], nodes["yi"], nodes["yni"]
+    lines.append(f"IAC 0 {ym} dc 0 ac 1\n")
+
+    # no `reset` between analyses: each reloads the models (~0.3 s); the logic level is the only
+    # change, and each op is solved from scratch here (ngspice's hs mode), so none inherits another
     ctl = [".control", "set wr_singlescale", "set wr_vecnames"]
     for state in (0, 1):
-        ctl += ["reset", f"alter VLOG dc = {state}", "op",
+        ctl += [f"alter VLOG dc = {state}", "op",
                 f"let hi{state} = v(n_hi)", f"let lo{state} = v(n_lo)",
-                f"let vsw{state} = abs(v({y3}) - v({yn3}))",
+                f"let vsw{state} = abs(v({ym}) - v({ynm}))",
                 f"let ivg{state} = i(VMG)", f"let irep{state} = i(VREPG)", f"let vbn{state} = v(n_vbn)",
-                f"print hi{state} lo{state} vsw{state} ivg{state} irep{state} vbn{state}"]
-        if setup.load == "dt_vp":
-            ctl += [f"let vp{state} = v(n_vp)", f"let ivp{state} = 0", f"print vp{state}"]
+                f"print hi{state} lo{state} vsw{state} ivg{state} irep{state} vbn{state}",
+                f"set s_vsw{state} = \"$&vsw{state}\""]
+        if setup.load == "dt_vp":  # the measured stage's well current (out of its VP port)
+            ctl += [f"let vp{state} = v(n_vp)", f"let iwell{state} = -i(VMVP)", f"print vp{state} iwell{state}"]
         ctl += [f"ac lin 1 {C_FREQ:g} {C_FREQ:g}",
-                f"let cnode{state} = imag(1 / v({y3})) / (2 * pi * {C_FREQ:g})", f"print cnode{state}"]
-    # DC sweeps: coarse over 1.5x the swing for the plot, fine around the centre for the gain
-    # (ngspice's hs compatibility mode solves every dc point from scratch: ~8 ms a point)
-    for tag, sweep in (("coarse", "-0.25 1.25 0.05"), ("fine", f"{0.5 - DC_FINE:g} {0.5 + DC_FINE:g} 0.005")):
-        ctl += ["reset", f"dc VLOG {sweep}",
-                "let vid = (v(n_hi) - v(n_lo)) * (2 * v(n_logic) - 1)",
-                f"let vod1 = v({y1}) - v({yn1})", f"let vod3 = v({y3}) - v({yn3})",
-                f"wrdata transfer_{tag}.txt vid vod1 vod3"]
-    ctl += ["let g1 = abs(deriv(vod1) / deriv(vid))", "let gain = vecmax(g1)", "print gain"]
-    t_end = 3 * half
-    step = tau / 20
-    ctl += ["reset", f"tran {step:.4g} {t_end:.6g} 0 {step:.4g}",
-            f"let vod2 = v({y2}) - v({yn2})", f"let vod3 = v({y3}) - v({yn3})",
-            f"meas tran tp_r trig vod2 val=0 td={half:.6g} cross=1 targ vod3 val=0 td={half:.6g} cross=1",
-            f"meas tran tp_f trig vod2 val=0 td={2 * half:.6g} cross=1 targ vod3 val=0 td={2 * half:.6g} cross=1",
-            f"meas tran q_p integ i(VMP) from={half:.6g} to={t_end:.6g}",
-            f"meas tran q_k integ i(VMK) from={half:.6g} to={t_end:.6g}",
-            f"meas tran q_b integ i(VMB) from={half:.6g} to={t_end:.6g}",
-            f"meas tran vsw_tran find vod3 at={2 * half - ramp:.6g}",
-            "wrdata tran.txt v(n_logic) vod2 vod3",
+                f"let cnode{state} = imag(1 / v({ym})) / (2 * pi * {C_FREQ:g})", f"print cnode{state}",
+                f"set s_c{state} = \"$&cnode{state}\""]
+    # time windows from this cell's own tau: step at `half`, back at 2 half
+    ctl += [f"let tau = ($s_vsw0 + $s_vsw1) * ($s_c0 + $s_c1) / 4 / {iss_cell:g} + {_tau_est(iss_cell) * 1e-3:g}",
+            f"let half = {HALF_TAUS:g} * tau", "let t1 = half + 0.2 * tau", "let t2 = 2 * half",
+            "let t3 = t2 + 0.2 * tau", "let t4 = 3 * half", f"let tstep = tau / {TRAN_STEP:g}",
+            "print tau half",
+            # `let` vectors live in the current plot, which each analysis replaces: keep variables
+            *[f'set s_{v} = "$&{v}"' for v in ("half", "t2", "t4", "tstep")],
+            "alter VLOG dc = 0",
+            "alter @VLOG[pwl] = [ 0 0 $&half 0 $&t1 1 $&t2 1 $&t3 0 ]",
+            "tran $s_tstep $s_t4 0 $s_tstep",
+            f"let vodi = v({yi}) - v({yni})", f"let vodm = v({ym}) - v({ynm})",
+            "meas tran tp_r trig vodi val=0 td=$s_half cross=1 targ vodm val=0 td=$s_half cross=1",
+            "meas tran tp_f trig vodi val=0 td=$s_t2 cross=1 targ vodm val=0 td=$s_t2 cross=1",
+            "meas tran q_p integ i(VMP) from=$s_half to=$s_t4",
+            "meas tran q_k integ i(VMK) from=$s_half to=$s_t4",
+            "meas tran q_b integ i(VMB) from=$s_half to=$s_t4",
+            "wrdata tran.txt v(n_logic) vodi vodm",
             ".endc", ".end", ""]
     values = spice.run_deck("".join(lines) + "\n".join(ctl), wd, "chain")
-    need = ["hi0", "lo0", "vsw0", "vsw1", "cnode0", "cnode1", "gain", "tp_r", "tp_f", "q_p", "q_k", "q_b"]
+    need = ["hi0", "lo0", "vsw0", "vsw1", "cnode0", "cnode1", "tau", "half", "tp_r", "tp_f",
+            "q_p", "q_k", "q_b"]
     missing = [k for k in need if values.get(k) is None]
     if missing:
         raise AlkeepError(f"{wd}/chain.log: no value for {', '.join(missing)} "
                           f"(an edge did not propagate through the chain?)")
-    period = 2 * half
+    period = 2 * values["half"]
     power = VDD * (values["q_p"] + values["q_k"] + values["q_b"]) / period
     tp = (values["tp_r"] + values["tp_f"]) / 2
     vsw = (values["vsw0"] + values["vsw1"]) / 2
     c = (values["cnode0"] + values["cnode1"]) / 2
     r = {"cell": setup.subckt, "corner": corner, "load": setup.load, "tail": setup.tail,
          "iss_unit": iss, "iss": iss_cell, "bias": bias,
-         "hi": values["hi0"], "lo": values["lo0"], "vsw": vsw, "gain": values["gain"], "c": c,
+         "hi": values["hi0"], "lo": values["lo0"], "vsw": vsw, "c": c,
          "tp_rise": values["tp_r"], "tp_fall": values["tp_f"], "tp": tp, "power": power,
          "pdp": power * tp, "i_tail": values.get("ivg0"), "i_rep": values.get("irep0"),
-         "vbn": values.get("vbn0"), "runtime": values["_runtime"], "workdir": str(wd)}
+         "vbn": values.get("vbn0"), "tau": values["tau"], "runtime": values["_runtime"], "workdir": str(wd)}
     if setup.load == "dt_vp":
         r["vp"] = values.get("vp0")
+        r["i_well"] = (values.get("iwell0") + values.get("iwell1")) / 2
     r["delay_ratio"] = tp * iss_cell / (vsw * c)
     r["pdp_ratio"] = r["pdp"] / (math.log(2) * VDD * vsw * c)
+    if gain:
+        g = gain_bench(setup, corner, iss, temp, bias, workdir=wd / "gain")
+        r.update(gain=g["gain"], gain0=g["gain0"], transfer=g["transfer"], runtime=r["runtime"] + g["runtime"])
     return r
 
 
@@ -436,3 +536,318 @@ def read_table(path: Path) -> dict[str, list[float]]:
             for h_, v in zip(head, line.split()):
                 cols[h_].append(float(v))
     return cols
+
+
+# ================================================================ truth table
+
+TRUTH_TAUS = 200  # truth-table step length in time constants (a DT load's off side is slow)
+
+def logic_states(cell) -> list[dict]:
+    """Input states on the true inputs: every input rises and falls under every setting of
+    the others (bench.arc_sequence), so a latch is also seen holding while D moves."""
+    from .bench import arc_sequence
+    return arc_sequence(true_pins(cell.inputs))
+
+
+def truth_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias: str = "replica",
+                states: list[dict] | None = None, tau: float | None = None, workdir=None) -> dict:
+    """The cell (inputs from ideal differential sources at the chain's own levels hi/lo, each
+    output pair loaded by one copy of the cell) through `states`, one ngspice run. An output
+    pair is 1 when V(Y) - V(Y_N) > +0.5 (hi - lo), 0 below -0.5 (hi - lo), else X; sampled at
+    the end of each step of TRUTH_TAUS time constants (`tau`: the chain bench's VSW C / ISS; default
+    a generous estimate, eq. 1). Compared with the Verilog model
+    run through the same states; steps where the model is x (a latch before its first load)
+    are not compared. Returns {passed, failures, rows, compared, runtime}."""
+    check_netlist(setup)
+    cell = setup.cell
+    plan = chain_plan(cell)
+    states = states or logic_states(cell)
+    expected = model_sequence(cell, states)
+    for k, row in enumerate(expected):
+        for t, c in diff_pairs(cell.outputs):
+            if row[t] is not None and row[c] != 1 - row[t]:
+                raise AlkeepError(f"{cell.name}: Verilog function gives {c} = {row[c]} with {t} = {row[t]} "
+                                  f"at step {k}: complement outputs must be complements")
+    iss_cell = setup.tail * iss
+    wd = Path(workdir) if workdir else BUILD / "scl" / f"{setup.subckt}_{corner}_{iss:g}_truth"
+    lines = _common(setup, corner, iss, plan, temp, bias)
+    tau = tau or _tau_est(iss_cell)
+    step = TRUTH_TAUS * tau
+    ramp = 0.2 * tau
+    n = len(states)
+    sig = {}
+    for t, c in diff_pairs(cell.inputs):
+        pts = [(0.0, states[0][t])]
+        for k in range(1, n):
+            if states[k][t] != states[k - 1][t]:
+                pts += [(k * step, states[k - 1][t]), (k * step + ramp, states[k][t])]
+        lines.append(f"VL{t} n_l_{t.lower()} 0 PWL({' '.join(f'{a:.6g} {b:g}' for a, b in pts)})\n")
+        sig[t], sig[c] = _n("dut", t), _n("dut", c)
+        lines.append(_drive(f"dut{t}", sig[t], sig[c], f"v(n_l_{t.lower()})"))
+    for o in cell.outputs:
+        sig[o] = _n("dut", o)
+    lines.append(_instance(setup, "dut", sig, {}))
+    for j, (t, c) in enumerate(diff_pairs(cell.outputs)):   # fan-out of one per output pair
+        load = {}
+        for it, ic in diff_pairs(cell.inputs):
+            load[it], load[ic] = _n(f"ld{j}", it), _n(f"ld{j}", ic)
+            if it != plan.active:
+                lines.append(_drive(f"ld{j}{it}", load[it], load[ic], str(plan.side[it])))
+        load[plan.active], load[plan.active + "_N"] = sig[t], sig[c]
+        for o in cell.outputs:
+            load[o] = _n(f"ld{j}", o)
+        lines.append(_instance(setup, f"ld{j}", load, {}))
+    ctl = [".control", f"tran {tau:.4g} {n * step:.6g} 0 {5 * tau:.4g}", "let swing = v(n_hi) - v(n_lo)",
+           "meas tran swing_ref find swing at=0"]
+    for k in range(n):
+        for t, c in diff_pairs(cell.outputs):
+            ctl += [f"let od_{t.lower()} = v({sig[t]}) - v({sig[c]})",
+                    f"meas tran s_{t.lower()}_{k} find od_{t.lower()} at={(k + 0.95) * step:.6g}"]
+    ctl += [".endc", ".end", ""]
+    values = spice.run_deck("".join(lines) + "\n".join(ctl), wd, "truth")
+    swing = values.get("swing_ref")
+    if not swing:
+        raise AlkeepError(f"{wd}/truth.log: no reference swing")
+    failures, rows, compared = [], [], 0
+    for k, state in enumerate(states):
+        label = " ".join(f"{p}={state[p]}" for p in state)
+        got = {}
+        for t, c in diff_pairs(cell.outputs):
+            od = values.get(f"s_{t.lower()}_{k}")
+            if od is None:
+                raise AlkeepError(f"{wd}/truth.log: no sample of {t} at step {k}")
+            got[t] = 1 if od > 0.5 * swing else 0 if od < -0.5 * swing else None
+            want = expected[k][t]
+            if want is None:
+                continue
+            compared += 1
+            if got[t] is None:
+                failures.append(f"step {k} ({label}): {t}-{c} = {od * 1e3:.0f} mV is X (swing {swing * 1e3:.0f} mV)")
+            elif got[t] != want:
+                failures.append(f"step {k} ({label}): {t} = {got[t]} ({od * 1e3:.0f} mV), expected {want}")
+        rows.append({"inputs": state, "expected": expected[k], "got": got})
+    if compared < len(states) // 2:
+        failures.append(f"only {compared} of {len(states)} steps had a defined model output")
+    return {"passed": not failures, "failures": failures, "rows": rows, "compared": compared,
+            "swing": swing, "runtime": values["_runtime"], "workdir": str(wd)}
+
+
+# ================================================================ pass marks
+
+def vsw_min(n: float, temp: float = 27.0) -> float:
+    """Document 1 line 56: VSW > 4 n UT."""
+    return 4 * n * thermal_voltage(temp)
+
+
+# tp ISS / (VSW C), with tau = VSW C / ISS (eq. 1): at least 0.5 (ideal input step, each output
+# slewing VSW/2 at no more than ISS/C), at most 2 ln2 = 1.39 (an RC node's ln2 tau, plus up to
+# ln2 tau more because the input is itself an RC edge of the same tau); 10% either side for C,
+# which is taken at the static states while the junction and gate capacitances move with voltage.
+DELAY_BAND = (0.5 * 0.9, 2 * math.log(2) * 1.1)
+
+
+def in_delay_band(ratio: float) -> bool:
+    return DELAY_BAND[0] <= ratio <= DELAY_BAND[1]
+
+
+# ================================================================ the report
+
+def scl_cells(names=None):
+    """SCL cells (kind scl) by name, including schematic-only (layout pending) ones."""
+    from . import cells as registry
+    names = names or [n for n in registry.names(pending=True) if registry.find(n).kind == "scl"]
+    return [registry.find(n) for n in names]
+
+
+def setup_for(cell, netlist_path=None) -> Setup:
+    """Setup of a cell variant on its netlist (default: the schematic, written now)."""
+    from . import cells as registry, netlist
+    if netlist_path is None:
+        netlist.write_schematic(cell)
+        netlist_path = cell.out(".sch.spice")
+    bias = registry.find("scl_bias")
+    netlist.write_schematic(bias)
+    return Setup(Path(netlist_path), cell.name, cell, tail=int(cell.params.get("tail", 1)),
+                 load=cell.params.get("load", "dt"), bias_netlist=bias.out(".sch.spice"))
+
+
+def parse_current(text: str) -> float:
+    """'10n' -> 1e-8 (SPICE suffixes f p n u m; plain numbers in A)."""
+    m = re.fullmatch(r"\s*([0-9.]+(?:e[-+]?\d+)?)\s*([fpnum]?)\s*A?\s*", text, re.I)
+    if not m:
+        raise AlkeepError(f"cannot read current '{text}' (e.g. 100p, 1n, 2.5u)")
+    return float(m.group(1)) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[m.group(2).lower()]
+
+
+def fmt_si(x, unit="", digits=3):
+    if x is None or (isinstance(x, float) and math.isnan(x)):
+        return "-"
+    for scale, prefix in ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")):
+        if abs(x) < scale * 1000:
+            return f"{x / scale:.{digits}g} {prefix}{unit}"
+    return f"{x:.{digits}g} {unit}"
+
+
+def sim_report(cells=None, corners=("tt", "ss"), iss_list=(1e-9, 1e-8, 1e-7), out_md=None,
+               progress=print, jobs: int = 2, truth: bool = True, bias_check: bool = True) -> dict:
+    """`alkeep sim`: for every SCL cell variant, corner and unit tail current, one chain bench
+    (VSW, DC gain, node C, delay, power, PDP, the eq. (1)/(6) ratios) and, with `truth`, one
+    truth-table bench against the Verilog model; the bias cell's and a simple mirror's tail
+    current errors; the slope factor n per corner. Writes out_md (default reports/scl.md) and
+    PNG plots beside it (reports/scl/<cell>.png). Each point is its own ngspice run."""
+    t0, cpu0 = time.monotonic(), _child_cpu()
+    out_md = Path(out_md) if out_md else REPO / "reports" / "scl.md"
+    iss_list = [parse_current(i) if isinstance(i, str) else float(i) for i in iss_list]
+    selected = scl_cells([c.name if hasattr(c, "name") else c for c in cells] if cells else None)
+    setups = {c.name: setup_for(c) for c in selected}
+    for c in selected:
+        chain_plan(c)  # fail early on a function that cannot be chained
+    n_fit = {corner: slope_factor(corner) for corner in corners}
+    progress(f"slope factor n of nfet_01v8 (W 1, L 0.15 / 1.0, Vds 0.9 V): "
+             + ", ".join(f"{c} {v[(1.0, 0.15)]:.3f}/{v[(1.0, 1.0)]:.3f}" for c, v in n_fit.items()))
+    points = [(name, corner, iss) for name in setups for corner in corners for iss in iss_list]
+
+    def one(point):
+        name, corner, iss = point
+        s = setups[name]
+        t = time.monotonic()
+        try:
+            r = chain_bench(s, corner, iss)
+        except AlkeepError as exc:
+            r = {"cell": name, "corner": corner, "iss_unit": iss, "iss": s.tail * iss, "error": str(exc)}
+        if truth:
+            try:
+                tr = truth_bench(s, corner, iss, tau=r.get("tau"))
+                r["truth"] = "pass" if tr["passed"] else f"FAIL: {tr['failures'][0]}"
+            except AlkeepError as exc:
+                r["truth"] = f"FAIL: {exc}"
+        n = n_fit[corner][PAIR_FIT]
+        r["n"], r["vsw_min"] = n, vsw_min(n)
+        if "error" not in r:
+            r["vsw_ok"] = r["vsw"] > r["vsw_min"]
+            r["band_ok"] = in_delay_band(r["delay_ratio"])
+        r["seconds"] = time.monotonic() - t
+        progress(f"{name} {corner} ISS {fmt_si(iss, 'A')}: " + (
+            r.get("error") or f"VSW {r['vsw'] * 1e3:.0f} mV gain {r['gain']:.2f} tp {fmt_si(r['tp'], 's')} "
+                               f"PDP {fmt_si(r['pdp'], 'J')}") + (f" truth {r['truth'][:60]}" if truth else "")
+                 + f" ({r['seconds']:.1f} s)")
+        return r
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, points))
+    bias_rows = []
+    if bias_check and selected:
+        probe = next((s for s in setups.values() if s.tail == 1), next(iter(setups.values())))
+        bias_points = [(corner, iss, mode) for corner in corners for iss in iss_list for mode in ("cell", "mirror")]
+
+        def bias_one(p):
+            corner, iss, mode = p
+            r = chain_bench(probe, corner, iss, bias=mode, gain=False,
+                            workdir=BUILD / "scl" / f"bias_{mode}_{corner}_{iss:g}")
+            return {"corner": corner, "iss": iss, "mode": mode, "cell": probe.subckt, "vbn": r["vbn"],
+                    "error": r["i_tail"] / (probe.tail * iss) - 1}
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            bias_rows = list(pool.map(bias_one, bias_points))
+    seconds = time.monotonic() - t0
+    summary = {"results": results, "n": n_fit, "bias": bias_rows, "seconds": seconds,
+               "cpu_seconds": _child_cpu() - cpu0,
+               "corners": list(corners), "iss": iss_list, "jobs": jobs}
+    write_report(summary, out_md)
+    progress(f"wrote {out_md} ({len(points)} points, {seconds:.0f} s on {jobs} jobs, "
+             f"{summary['cpu_seconds']:.0f} s of tool CPU)")
+    return summary
+
+
+def _child_cpu() -> float:
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+PAIR_FIT = (1.0, 0.15)  # the slope-factor device standing for the pairs (L as the pairs')
+
+
+def write_report(summary: dict, out_md: Path):
+    out_md = Path(out_md)
+    pics = out_md.parent / out_md.stem
+    pics.mkdir(parents=True, exist_ok=True)
+    results = summary["results"]
+    lines = ["# SCL cells: simulation report", "",
+             f"Generated by `alkeep sim` (alkeep.scl.sim_report) on the schematic netlists: "
+             f"{len(results)} points in {summary['seconds']:.0f} s on {summary['jobs']} jobs "
+             f"({summary['cpu_seconds']:.0f} s of ngspice/iverilog CPU). "
+             "Combined (continuous) models, trimmed copy; 27 C; VDD 1.8 V; gmin 1e-15. "
+             "One ngspice run per cell, corner and ISS.", "",
+             "ISS (unit) is the current of one tail unit; a tK variant draws K x. Tail bias: an ideal "
+             "replica servo on a static copy of the cell (bias section below for the real bias cell).", "",
+             "## Slope factor n (nfet_01v8, W 1 um, Vds 0.9 V, Vsb 0, fit of ln Id over 10 pA - 1 nA)", "",
+             "| corner | n (L 0.15) | n (L 1.0) | 4 n UT (L 0.15) |", "|---|---|---|---|"]
+    for corner, v in summary["n"].items():
+        lines.append(f"| {corner} | {v[(1.0, 0.15)]:.3f} | {v[(1.0, 1.0)]:.3f} | {vsw_min(v[PAIR_FIT]) * 1e3:.0f} mV |")
+    lines += ["", "## Per cell, corner and ISS", "",
+              "VSW: stage 5 of a 6-stage chain (the chain's own swing); gain: stage 1, largest small-signal "
+              "slope of the transfer near balance (in brackets: at balance); C: node Y of stage 5 (Im(1/Z)/2 pi f at 1 GHz, both states' mean); tp: stage 5, mean of "
+              "both edges, fan-out 1; P: stage 5's supply current x VDD; ratios against eq. (1) and eq. (6). "
+              f"Delay band for tp ISS/(VSW C): {DELAY_BAND[0]:.2f} .. {DELAY_BAND[1]:.2f}.", "",
+              "| cell | corner | ISS | VSW mV | > 4nUT | gain (at balance) | C fF | tp | P | PDP | tp ISS/(VSW C) | PDP/(ln2 VDD VSW C) | function |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        if "error" in r:
+            lines.append(f"| {r['cell']} | {r['corner']} | {fmt_si(r['iss'], 'A')} | error: {r['error'][:120]} "
+                         "| | | | | | | | | |")
+            continue
+        lines.append(
+            f"| {r['cell']} | {r['corner']} | {fmt_si(r['iss'], 'A')} | {r['vsw'] * 1e3:.0f} | "
+            f"{'yes' if r['vsw_ok'] else '**no**'} | {r['gain']:.2f} ({r['gain0']:.2f}) | {r['c'] * 1e15:.2f} | {fmt_si(r['tp'], 's')} | "
+            f"{fmt_si(r['power'], 'W')} | {fmt_si(r['pdp'], 'J')} | {r['delay_ratio']:.2f}{'' if r['band_ok'] else ' **out**'} | "
+            f"{r['pdp_ratio']:.2f} | {r.get('truth', '-')[:40]} |")
+    if summary["bias"]:
+        lines += ["", "## Tail bias", "",
+                  "Tail current of the measured stage against ISS, with VBN from the scl_bias cell fed ISS, "
+                  "and from a simple mirror (ISS into one diode-connected tail unit).", "",
+                  "| corner | ISS | scl_bias error | simple mirror error | VBN (scl_bias) |", "|---|---|---|---|---|"]
+        rows = {(b["corner"], b["iss"], b["mode"]): b for b in summary["bias"]}
+        for corner in summary["corners"]:
+            for iss in summary["iss"]:
+                c, m = rows[(corner, iss, "cell")], rows[(corner, iss, "mirror")]
+                lines.append(f"| {corner} | {fmt_si(iss, 'A')} | {c['error'] * 100:+.1f}% | {m['error'] * 100:+.1f}% | "
+                             f"{c['vbn']:.3f} V |")
+    bases = sorted({r["cell"].rsplit("_", 2)[0] for r in results})
+    lines += ["", "## Plots", ""]
+    for base in bases:
+        png = pics / f"{base}.png"
+        if _plot(base, [r for r in results if r["cell"].startswith(base + "_")], png):
+            lines.append(f"![{base}]({pics.name}/{png.name})")
+    out_md.parent.mkdir(parents=True, exist_ok=True)
+    out_md.write_text("\n".join(lines) + "\n")
+
+
+def _plot(base, rows, png) -> bool:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    rows = [r for r in rows if "error" not in r]
+    if not rows:
+        return False
+    fig, axes = plt.subplots(1, 3, figsize=(15, 4.2))
+    for r in rows:
+        if r["tail"] != 1 or r["corner"] != "tt":
+            continue
+        tab = read_table(r["transfer"])  # ngspice wrdata: vid, vod1
+        pts = list(zip(tab["vid"], tab["vod1"]))
+        axes[0].plot([p[0] for p in pts], [p[1] for p in pts], label=f"{r['load']} {fmt_si(r['iss'], 'A')}")
+    axes[0].set(title=f"{base}: DC transfer, stage 1 (t1, tt)", xlabel="Vin diff (V)", ylabel="Vout diff (V)")
+    axes[0].legend(fontsize=7)
+    series = sorted({(r["cell"], r["corner"]) for r in rows})
+    for cell, corner in series:
+        pts = sorted((r["iss"], r["tp"], r["pdp"]) for r in rows if r["cell"] == cell and r["corner"] == corner)
+        style = "-" if corner == "tt" else "--"
+        axes[1].loglog([p[0] for p in pts], [p[1] for p in pts], style, marker="o", label=f"{cell[len(base) + 1:]} {corner}")
+        axes[2].semilogx([p[0] for p in pts], [p[2] * 1e15 for p in pts], style, marker="o")
+    axes[1].set(title="delay (fan-out 1)", xlabel="ISS of the cell (A)", ylabel="tp (s)")
+    axes[1].legend(fontsize=6, ncol=2)
+    axes[2].set(title="PDP", xlabel="ISS of the cell (A)", ylabel="PDP (fJ)")
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+    plt.close(fig)
+    return True

@@ -25,7 +25,14 @@ make test      # the test suite (CI runs exactly this, through .ci/run)
   (`docs/liberty.md`). Tests regenerate them and compare.
 - `python -m alkeep.block`: the routed block of every row cell (OpenROAD, our site and tap,
   met2 KAPWR/VBN rails), merged to GDS and signed off (both DRC engines, netgen LVS).
-- Not yet built (open issues): `alkeep sim`, `alkeep tile`, `alkeep sleep-leak`, `make corners`.
+- `make corners` (`alkeep corners`, not in CI): row-cell truth tables at ff 27 C, tt -40/125 C,
+  ss 125 C on the extracted netlists, and the kit LFSR16 baseline's sleep current at ff/tt/ss x
+  -40/25/125 C; writes `reports/corners.md`.
+- `python -m alkeep.kitlfsr`-level API (`alkeep/kitlfsr.py`): the same LFSR16 in
+  sky130_fd_sc_hd through ORFS, Magic-extracted, with our ngspice leakage bench
+  (`reports/kit-lfsr16.md`), the baseline for `alkeep sleep-leak`.
+- Not yet built (open issues): `alkeep sim` (the SCL cells have schematics, no layouts yet),
+  `alkeep tile`, `alkeep sleep-leak`.
 
 ## Layout of the repository
 The flow is a pipeline, one module a stage:
