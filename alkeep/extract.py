@@ -63,7 +63,22 @@ def extract_pex(mag_path, cell: str, outdir, resistance: bool = False, devices: 
     _run(script, outdir, f"{cell}.extract_pex", out, cell, devices)
     _check_netlist(ref, cell, devices)
     check_same_ports(out, ref, cell)
+    sort_capacitors(out)
     return out
+
+
+def sort_capacitors(path: Path) -> None:
+    """Magic lists parasitic capacitors in hash order, which changes from run to run; ngspice's
+    results then move in the 4th digit. Sort them by their nodes and renumber, in place."""
+    lines = path.read_text().splitlines()
+    caps = [l for l in lines if re.match(r"C\d+ ", l)]
+    if not caps:
+        return
+    first = lines.index(caps[0])
+    rest = [l for l in lines if l not in set(caps)]
+    ordered = sorted(caps, key=lambda l: l.split()[1:])
+    renumbered = [f"C{k} " + l.split(" ", 1)[1] for k, l in enumerate(ordered)]
+    path.write_text("\n".join(rest[:first] + renumbered + rest[first:]) + "\n")
 
 
 def check_same_ports(spice_path, reference_path, cell: str) -> None:

@@ -206,3 +206,14 @@ def test_lvs_verdict_needs_every_condition(tmp_path):
     bad = tmp_path / "bad.json"
     bad.write_text('[{"name": ["c", "c"], "badnets": [], "badelements": [["X0", "X1"]]}]')
     assert "badelements" in " ".join(verdict(report, bad))
+
+
+def test_parasitic_capacitors_sorted_whatever_magic_order(tmp_path):
+    from alkeep.extract import sort_capacitors
+    head = "* x\n.subckt c A B VGND\nX0 A B VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+    one, two = tmp_path / "1.spice", tmp_path / "2.spice"
+    one.write_text(head + "C0 B VGND 2f\nC1 A B 1f\n.ends\n")
+    two.write_text(head + "C0 A B 1f\nC1 B VGND 2f\n.ends\n")
+    sort_capacitors(one), sort_capacitors(two)
+    assert one.read_text() == two.read_text()
+    assert "C0 A B 1f\nC1 B VGND 2f\n.ends" in one.read_text()
