@@ -13,12 +13,13 @@ from __future__ import annotations
 
 import itertools
 import math
+import os
 import re
 import subprocess
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import hdl21 as h
@@ -28,6 +29,13 @@ from .devices import SUPPLIES, add_supplies, nfet, pfet, pfet_hvt
 from .errors import AlkeepError
 
 VDD = 1.8
+
+
+def passive_openmp():
+    """ngspice-45 here links libgomp; two ngspice runs sharing two cores spun against each other
+    (a 2 s deck took 78 s) until OMP_WAIT_POLICY=passive (then 1.9 s). Set for every run the
+    benches start (subprocesses inherit the environment); an explicit setting is kept."""
+    os.environ.setdefault("OMP_WAIT_POLICY", "passive")
 
 
 def thermal_voltage(temp: float = 27.0) -> float:
@@ -140,6 +148,7 @@ def slope_factor(corner: str, devices=((1.0, 0.15), (1.0, 1.0)), vds: float = 0.
     """Subthreshold slope factor n of nfet_01v8 from an ngspice Id-Vgs sweep (one run, one model
     load): n = 1 / (UT * d ln Id / d Vgs), least squares over the points with fit[0] <= Id <= fit[1].
     Returns {(w, l): n}."""
+    passive_openmp()
     wd = Path(workdir) if workdir else BUILD / "scl" / f"nfit_{corner}"
     lines = [f"* nfet_01v8 Id-Vgs for the slope factor ({corner}, Vds {vds} V, Vsb {vsb} V)\n",
              spice.model_lines(corner), spice.options_line(temp=temp),
@@ -294,6 +303,7 @@ def _common(setup: Setup, corner: str, iss: float, plan: ChainPlan, temp: float,
     bias='cell': the scl_bias netlist fed with iss; bias='mirror': iss into a diode-connected
     tail unit (the simple mirror of SCL-NOTES).
     """
+    passive_openmp()
     cell = setup.cell
     iss_cell = setup.tail * iss
     lines = [f"* alkeep SCL bench: {setup.subckt} {corner} ISS {iss_cell:g} A ({setup.load}, {bias} bias)\n",
@@ -352,8 +362,8 @@ def _common(setup: Setup, corner: str, iss: float, plan: ChainPlan, temp: float,
     return lines
 
 
-TAU_SWING, TAU_C = 0.8, 8e-15  # time windows use tau = 0.8 V x 8 fF / ISS (eq. 1), 2-3x the
-                               # schematic cells' own (VSW <= 0.7 V, C <= 3.7 fF)
+TAU_SWING, TAU_C = 0.8, 8e-15  # a generous tau = 0.8 V x 8 fF / ISS (eq. 1), 2-3x the schematic
+                               # cells' own: truth_bench's default when not given the measured one
 TRAN_STEP = 5                  # largest time step of the delay transient: tau / TRAN_STEP
                                # (tau measured; delays within 0.5% of those at tau / 50)
 
@@ -368,7 +378,8 @@ GAIN_POINTS = [round(0.5 + 0.01 * k, 3) for k in range(-10, 11)]  # logic levels
 HALF_TAUS = 300  # delay transient: input steps at 300 and 600 tau (tau = VSW C / ISS, measured);
                  # a DT load's off side settles slowly (its current is exp(-VSW/nUT) of ISS):
                  # at 40 tau the two edges of a DT chain still differed by 8%
-STAGES = 6      # chain X1..X6; X5 is measured (the chain has settled to its own swing), X6 its fan-out-of-1 load
+STAGES = 6      # chain X1..X6: X5 is measured (the chain has settled to its own swing), X6 is
+                # its fan-out-of-1 load
 C_FREQ = 1e9    # node C from the admittance at 1 GHz: >= 100x the output pole for ISS <= 1 uA
 
 
@@ -419,7 +430,7 @@ def gain_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias: 
     six-stage chain."""
     check_netlist(setup)
     plan = chain_plan(setup.cell)
-    wd = Path(workdir) if workdir else BUILD / "scl" / f"{setup.subckt}_{corner}_{iss:g}_gain"
+    wd = Path(workdir) if workdir else BUILD / "scl" / f"{setup.subckt}_{corner}_{temp:g}C_{iss:g}_gain"
     lines = _common(setup, corner, iss, plan, temp, bias)
     nodes = _chain(setup, plan, lines, 2, None)
     y1, yn1 = nodes["y1"], nodes["yn1"]
@@ -445,24 +456,29 @@ def chain_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias:
     stage's `active` input pair driven by the previous stage's first output pair (fan-out of 1);
     stage `stages - 1` is measured (the chain has settled to its own swing), the last is its load:
 
-    - levels hi/lo (REP outputs); VSW = |V(Y) - V(Y_N)| of the measured stage, both static states;
-    - C: total capacitance of the measured stage's node Y = Im(1/Z)/(2 pi f) at C_FREQ, Z the node
-      impedance seen by a 1 A AC current source at the operating point, mean of both logic
-      states: its drains and loads, what the pair couples in, and the next stage's input;
+    - levels hi/lo (REP outputs); vsw: the measured stage's |V(Y) - V(Y_N)| HALF_TAUS time
+      constants after an edge, the smaller of both states (the swing it switches: a DT load's
+      off side charges with the off branch's leakage and was up to 25% short of its DC level
+      by then); vsw_dc: the same at the static operating points;
+    - C: total capacitance of the measured stage's output nodes, Im(1/Z)/(2 pi f) at C_FREQ, Z a
+      node's impedance seen by a 1 A AC current source at the operating point; mean of Y and Y_N
+      in both logic states: drains and loads, what the pair couples in, the next stage's input;
     - delay: the measured stage's differential 0 crossing after its input's, mean of both edges,
       the input stepping after HALF_TAUS x tau, tau = VSW C / ISS from the operating points;
     - power: VDD x mean current into the measured stage's VPWR, KAPWR and VPB over one period;
+      i_tail_avg: its VGND current over the same period (i_tail: at the static operating point);
     - PDP = power x delay, against ln2 VDD VSW C (eq. 6); delay ISS / (VSW C) against eq. (1);
     - with `gain`, gain_bench's gain, gain0 and transfer (a second run).
     """
     check_netlist(setup)
     plan = chain_plan(setup.cell)
     iss_cell = setup.tail * iss
-    wd = Path(workdir) if workdir else BUILD / "scl" / f"{setup.subckt}_{corner}_{iss:g}"
+    wd = Path(workdir) if workdir else BUILD / "scl" / f"{setup.subckt}_{corner}_{temp:g}C_{iss:g}"
     lines = _common(setup, corner, iss, plan, temp, bias)
     nodes = _chain(setup, plan, lines, stages, stages - 1)
     ym, ynm, yi, yni = nodes["ym"], nodes["ynm"], nodes["yi"], nodes["yni"]
-    lines.append(f"IAC 0 {ym} dc 0 ac 1\n")
+    # node C of both outputs (they differ when the pair network is not symmetric, e.g. nand2)
+    lines.append(f"IACP 0 {ym} dc 0 ac 0\nIACN 0 {ynm} dc 0 ac 0\n")
 
     # no `reset` between analyses: each reloads the models (~0.3 s); the logic level is the only
     # change, and each op is solved from scratch here (ngspice's hs mode), so none inherits another
@@ -476,16 +492,19 @@ def chain_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias:
                 f"set s_vsw{state} = \"$&vsw{state}\""]
         if setup.load == "dt_vp":  # the measured stage's well current (out of its VP port)
             ctl += [f"let vp{state} = v(n_vp)", f"let iwell{state} = -i(VMVP)", f"print vp{state} iwell{state}"]
-        ctl += [f"ac lin 1 {C_FREQ:g} {C_FREQ:g}",
-                f"let cnode{state} = imag(1 / v({ym})) / (2 * pi * {C_FREQ:g})", f"print cnode{state}",
-                f"set s_c{state} = \"$&cnode{state}\""]
+        for side, node, src in (("p", ym, "IACP"), ("n", ynm, "IACN")):
+            ctl += [f"alter {src} ac = 1", f"ac lin 1 {C_FREQ:g} {C_FREQ:g}", f"alter {src} ac = 0",
+                    f"let c{side}{state} = imag(1 / v({node})) / (2 * pi * {C_FREQ:g})", f"print c{side}{state}",
+                    f"set s_c{side}{state} = \"$&c{side}{state}\""]
     # time windows from this cell's own tau: step at `half`, back at 2 half
-    ctl += [f"let tau = ($s_vsw0 + $s_vsw1) * ($s_c0 + $s_c1) / 4 / {iss_cell:g} + {_tau_est(iss_cell) * 1e-3:g}",
+    ctl += [f"let tau = ($s_vsw0 + $s_vsw1) * ($s_cp0 + $s_cp1 + $s_cn0 + $s_cn1) / 8 / {iss_cell:g}"
+            f" + {_tau_est(iss_cell) * 1e-3:g}",
             f"let half = {HALF_TAUS:g} * tau", "let t1 = half + 0.2 * tau", "let t2 = 2 * half",
             "let t3 = t2 + 0.2 * tau", "let t4 = 3 * half", f"let tstep = tau / {TRAN_STEP:g}",
+            "let t2m = t2 - tau", "let t4m = t4 - tau",
             "print tau half",
             # `let` vectors live in the current plot, which each analysis replaces: keep variables
-            *[f'set s_{v} = "$&{v}"' for v in ("half", "t2", "t4", "tstep")],
+            *[f'set s_{v} = "$&{v}"' for v in ("half", "t2", "t4", "tstep", "t2m", "t4m")],
             "alter VLOG dc = 0",
             "alter @VLOG[pwl] = [ 0 0 $&half 0 $&t1 1 $&t2 1 $&t3 0 ]",
             "tran $s_tstep $s_t4 0 $s_tstep",
@@ -495,11 +514,14 @@ def chain_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias:
             "meas tran q_p integ i(VMP) from=$s_half to=$s_t4",
             "meas tran q_k integ i(VMK) from=$s_half to=$s_t4",
             "meas tran q_b integ i(VMB) from=$s_half to=$s_t4",
+            "meas tran q_g integ i(VMG) from=$s_half to=$s_t4",
+            # the swing HALF_TAUS after each edge (a DT load's off side may not reach DC by then)
+            "meas tran vdyn1 find vodm at=$s_t2m", "meas tran vdyn0 find vodm at=$s_t4m",
             "wrdata tran.txt v(n_logic) vodi vodm",
             ".endc", ".end", ""]
     values = spice.run_deck("".join(lines) + "\n".join(ctl), wd, "chain")
-    need = ["hi0", "lo0", "vsw0", "vsw1", "cnode0", "cnode1", "tau", "half", "tp_r", "tp_f",
-            "q_p", "q_k", "q_b"]
+    need = ["hi0", "lo0", "vsw0", "vsw1", "cp0", "cp1", "cn0", "cn1", "tau", "half", "tp_r", "tp_f",
+            "q_p", "q_k", "q_b", "q_g", "vdyn0", "vdyn1"]
     missing = [k for k in need if values.get(k) is None]
     if missing:
         raise AlkeepError(f"{wd}/chain.log: no value for {', '.join(missing)} "
@@ -507,19 +529,22 @@ def chain_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias:
     period = 2 * values["half"]
     power = VDD * (values["q_p"] + values["q_k"] + values["q_b"]) / period
     tp = (values["tp_r"] + values["tp_f"]) / 2
-    vsw = (values["vsw0"] + values["vsw1"]) / 2
-    c = (values["cnode0"] + values["cnode1"]) / 2
-    r = {"cell": setup.subckt, "corner": corner, "load": setup.load, "tail": setup.tail,
+    vsw_dc = (values["vsw0"] + values["vsw1"]) / 2
+    vsw = min(abs(values["vdyn0"]), abs(values["vdyn1"]))
+    c = (values["cp0"] + values["cp1"] + values["cn0"] + values["cn1"]) / 4
+    r = {"cell": setup.subckt, "corner": corner, "temp": temp, "load": setup.load, "tail": setup.tail,
          "iss_unit": iss, "iss": iss_cell, "bias": bias,
-         "hi": values["hi0"], "lo": values["lo0"], "vsw": vsw, "c": c,
+         "hi": values["hi0"], "lo": values["lo0"], "vsw": vsw, "vsw_dc": vsw_dc, "c": c,
          "tp_rise": values["tp_r"], "tp_fall": values["tp_f"], "tp": tp, "power": power,
          "pdp": power * tp, "i_tail": values.get("ivg0"), "i_rep": values.get("irep0"),
+         "i_tail_avg": values["q_g"] / period,
          "vbn": values.get("vbn0"), "tau": values["tau"], "runtime": values["_runtime"], "workdir": str(wd)}
     if setup.load == "dt_vp":
         r["vp"] = values.get("vp0")
         r["i_well"] = (values.get("iwell0") + values.get("iwell1")) / 2
-    r["delay_ratio"] = tp * iss_cell / (vsw * c)
-    r["pdp_ratio"] = r["pdp"] / (math.log(2) * VDD * vsw * c)
+    # eq. (1)/(6) take VSW = ISS R_L (document 1 line 56): the load's R_L, so the DC swing
+    r["delay_ratio"] = tp * iss_cell / (vsw_dc * c)
+    r["pdp_ratio"] = r["pdp"] / (math.log(2) * VDD * vsw_dc * c)
     if gain:
         g = gain_bench(setup, corner, iss, temp, bias, workdir=wd / "gain")
         r.update(gain=g["gain"], gain0=g["gain0"], transfer=g["transfer"], runtime=r["runtime"] + g["runtime"])
@@ -569,7 +594,7 @@ def truth_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias:
                 raise AlkeepError(f"{cell.name}: Verilog function gives {c} = {row[c]} with {t} = {row[t]} "
                                   f"at step {k}: complement outputs must be complements")
     iss_cell = setup.tail * iss
-    wd = Path(workdir) if workdir else BUILD / "scl" / f"{setup.subckt}_{corner}_{iss:g}_truth"
+    wd = Path(workdir) if workdir else BUILD / "scl" / f"{setup.subckt}_{corner}_{temp:g}C_{iss:g}_truth"
     lines = _common(setup, corner, iss, plan, temp, bias)
     tau = tau or _tau_est(iss_cell)
     step = TRUTH_TAUS * tau
@@ -683,17 +708,19 @@ def fmt_si(x, unit="", digits=3):
     if x is None or (isinstance(x, float) and math.isnan(x)):
         return "-"
     for scale, prefix in ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")):
-        if abs(x) < scale * 1000:
+        if abs(x) < scale * 999.5:
             return f"{x / scale:.{digits}g} {prefix}{unit}"
     return f"{x:.{digits}g} {unit}"
 
 
 def sim_report(cells=None, corners=("tt", "ss"), iss_list=(1e-9, 1e-8, 1e-7), out_md=None,
-               progress=print, jobs: int = 2, truth: bool = True, bias_check: bool = True) -> dict:
-    """`alkeep sim`: for every SCL cell variant, corner and unit tail current, one chain bench
+               progress=print, jobs: int = 2, truth: bool = True, bias_check: bool = True,
+               temps=(27.0,)) -> dict:
+    """`alkeep sim`: for every SCL cell variant, corner, temperature and unit tail current
+    (`iss_list`: amps or strings like '10n'), one chain bench
     (VSW, DC gain, node C, delay, power, PDP, the eq. (1)/(6) ratios) and, with `truth`, one
     truth-table bench against the Verilog model; the bias cell's and a simple mirror's tail
-    current errors; the slope factor n per corner. Writes out_md (default reports/scl.md) and
+    current errors; the slope factor n per corner and temperature. Writes out_md (default reports/scl.md) and
     PNG plots beside it (reports/scl/<cell>.png). Each point is its own ngspice run."""
     t0, cpu0 = time.monotonic(), _child_cpu()
     out_md = Path(out_md) if out_md else REPO / "reports" / "scl.md"
@@ -702,32 +729,36 @@ def sim_report(cells=None, corners=("tt", "ss"), iss_list=(1e-9, 1e-8, 1e-7), ou
     setups = {c.name: setup_for(c) for c in selected}
     for c in selected:
         chain_plan(c)  # fail early on a function that cannot be chained
-    n_fit = {corner: slope_factor(corner) for corner in corners}
-    progress(f"slope factor n of nfet_01v8 (W 1, L 0.15 / 1.0, Vds 0.9 V): "
-             + ", ".join(f"{c} {v[(1.0, 0.15)]:.3f}/{v[(1.0, 1.0)]:.3f}" for c, v in n_fit.items()))
-    points = [(name, corner, iss) for name in setups for corner in corners for iss in iss_list]
+    temps = [float(t) for t in temps]
+    n_fit = {(corner, temp): slope_factor(corner, temp=temp, workdir=BUILD / "scl" / f"nfit_{corner}_{temp:g}C")
+             for corner in corners for temp in temps}
+    progress("slope factor n of nfet_01v8 (W 1, L 0.15 / 1.0, Vds 0.9 V): " + ", ".join(
+        f"{c} {t:g} C {v[(1.0, 0.15)]:.3f}/{v[(1.0, 1.0)]:.3f}" for (c, t), v in n_fit.items()))
+    points = [(name, corner, temp, iss) for name in setups for corner in corners for temp in temps
+              for iss in iss_list]
 
     def one(point):
-        name, corner, iss = point
+        name, corner, temp, iss = point
         s = setups[name]
         t = time.monotonic()
         try:
-            r = chain_bench(s, corner, iss)
+            r = chain_bench(s, corner, iss, temp=temp)
         except AlkeepError as exc:
-            r = {"cell": name, "corner": corner, "iss_unit": iss, "iss": s.tail * iss, "error": str(exc)}
+            r = {"cell": name, "corner": corner, "temp": temp, "iss_unit": iss, "iss": s.tail * iss,
+                 "error": str(exc)}
         if truth:
             try:
-                tr = truth_bench(s, corner, iss, tau=r.get("tau"))
+                tr = truth_bench(s, corner, iss, temp=temp, tau=r.get("tau"))
                 r["truth"] = "pass" if tr["passed"] else f"FAIL: {tr['failures'][0]}"
             except AlkeepError as exc:
                 r["truth"] = f"FAIL: {exc}"
-        n = n_fit[corner][PAIR_FIT]
-        r["n"], r["vsw_min"] = n, vsw_min(n)
+        n = n_fit[corner, temp][PAIR_FIT]
+        r["n"], r["vsw_min"] = n, vsw_min(n, temp)
         if "error" not in r:
             r["vsw_ok"] = r["vsw"] > r["vsw_min"]
             r["band_ok"] = in_delay_band(r["delay_ratio"])
         r["seconds"] = time.monotonic() - t
-        progress(f"{name} {corner} ISS {fmt_si(iss, 'A')}: " + (
+        progress(f"{name} {corner} {temp:g} C ISS {fmt_si(iss, 'A')}: " + (
             r.get("error") or f"VSW {r['vsw'] * 1e3:.0f} mV gain {r['gain']:.2f} tp {fmt_si(r['tp'], 's')} "
                                f"PDP {fmt_si(r['pdp'], 'J')}") + (f" truth {r['truth'][:60]}" if truth else "")
                  + f" ({r['seconds']:.1f} s)")
@@ -738,20 +769,24 @@ def sim_report(cells=None, corners=("tt", "ss"), iss_list=(1e-9, 1e-8, 1e-7), ou
     bias_rows = []
     if bias_check and selected:
         probe = next((s for s in setups.values() if s.tail == 1), next(iter(setups.values())))
-        bias_points = [(corner, iss, mode) for corner in corners for iss in iss_list for mode in ("cell", "mirror")]
+        bias_points = [(corner, temp, iss, mode) for corner in corners for temp in temps for iss in iss_list
+                       for mode in ("cell", "mirror")]
 
         def bias_one(p):
-            corner, iss, mode = p
-            r = chain_bench(probe, corner, iss, bias=mode, gain=False,
-                            workdir=BUILD / "scl" / f"bias_{mode}_{corner}_{iss:g}")
-            return {"corner": corner, "iss": iss, "mode": mode, "cell": probe.subckt, "vbn": r["vbn"],
-                    "error": r["i_tail"] / (probe.tail * iss) - 1}
+            corner, temp, iss, mode = p
+            try:
+                r = chain_bench(probe, corner, iss, temp=temp, bias=mode, gain=False,
+                                workdir=BUILD / "scl" / f"bias_{mode}_{corner}_{temp:g}C_{iss:g}")
+            except AlkeepError:
+                return {"corner": corner, "temp": temp, "iss": iss, "mode": mode, "vbn": math.nan, "error": math.nan}
+            return {"corner": corner, "temp": temp, "iss": iss, "mode": mode, "cell": probe.subckt,
+                    "vbn": r["vbn"], "error": r["i_tail"] / (probe.tail * iss) - 1}
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             bias_rows = list(pool.map(bias_one, bias_points))
     seconds = time.monotonic() - t0
     summary = {"results": results, "n": n_fit, "bias": bias_rows, "seconds": seconds,
                "cpu_seconds": _child_cpu() - cpu0,
-               "corners": list(corners), "iss": iss_list, "jobs": jobs}
+               "corners": list(corners), "temps": temps, "iss": iss_list, "jobs": jobs}
     write_report(summary, out_md)
     progress(f"wrote {out_md} ({len(points)} points, {seconds:.0f} s on {jobs} jobs, "
              f"{summary['cpu_seconds']:.0f} s of tool CPU)")
@@ -776,28 +811,30 @@ def write_report(summary: dict, out_md: Path):
              f"Generated by `alkeep sim` (alkeep.scl.sim_report) on the schematic netlists: "
              f"{len(results)} points in {summary['seconds']:.0f} s on {summary['jobs']} jobs "
              f"({summary['cpu_seconds']:.0f} s of ngspice/iverilog CPU). "
-             "Combined (continuous) models, trimmed copy; 27 C; VDD 1.8 V; gmin 1e-15. "
-             "One ngspice run per cell, corner and ISS.", "",
+             f"Combined (continuous) models, trimmed copy; {', '.join(f'{t:g}' for t in summary['temps'])} C; "
+             "VDD 1.8 V; gmin 1e-15. One ngspice run per cell, corner, temperature and ISS.", "",
              "ISS (unit) is the current of one tail unit; a tK variant draws K x. Tail bias: an ideal "
              "replica servo on a static copy of the cell (bias section below for the real bias cell).", "",
              "## Slope factor n (nfet_01v8, W 1 um, Vds 0.9 V, Vsb 0, fit of ln Id over 10 pA - 1 nA)", "",
-             "| corner | n (L 0.15) | n (L 1.0) | 4 n UT (L 0.15) |", "|---|---|---|---|"]
-    for corner, v in summary["n"].items():
-        lines.append(f"| {corner} | {v[(1.0, 0.15)]:.3f} | {v[(1.0, 1.0)]:.3f} | {vsw_min(v[PAIR_FIT]) * 1e3:.0f} mV |")
+             "| corner | T (C) | n (L 0.15) | n (L 1.0) | 4 n UT (L 0.15) |", "|---|---|---|---|---|"]
+    for (corner, temp), v in summary["n"].items():
+        lines.append(f"| {corner} | {temp:g} | {v[(1.0, 0.15)]:.3f} | {v[(1.0, 1.0)]:.3f} | "
+                     f"{vsw_min(v[PAIR_FIT], temp) * 1e3:.0f} mV |")
     lines += ["", "## Per cell, corner and ISS", "",
-              "VSW: stage 5 of a 6-stage chain (the chain's own swing); gain: stage 1, largest small-signal "
+              "VSW: stage 5 of a 6-stage chain (the chain's own swing), 300 tau after an edge (in brackets: "
+              "at DC; eq. (1)/(6) ratios use the DC one, VSW = ISS R_L); gain: stage 1, largest small-signal "
               "slope of the transfer near balance (in brackets: at balance); C: node Y of stage 5 (Im(1/Z)/2 pi f at 1 GHz, both states' mean); tp: stage 5, mean of "
               "both edges, fan-out 1; P: stage 5's supply current x VDD; ratios against eq. (1) and eq. (6). "
               f"Delay band for tp ISS/(VSW C): {DELAY_BAND[0]:.2f} .. {DELAY_BAND[1]:.2f}.", "",
-              "| cell | corner | ISS | VSW mV | > 4nUT | gain (at balance) | C fF | tp | P | PDP | tp ISS/(VSW C) | PDP/(ln2 VDD VSW C) | function |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| cell | corner | T (C) | ISS | VSW mV | > 4nUT | gain (at balance) | C fF | tp | P | PDP | tp ISS/(VSW C) | "
+              "PDP/(ln2 VDD VSW C) | function |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         if "error" in r:
-            lines.append(f"| {r['cell']} | {r['corner']} | {fmt_si(r['iss'], 'A')} | error: {r['error'][:120]} "
-                         "| | | | | | | | | |")
+            lines.append(f"| {r['cell']} | {r['corner']} | {r['temp']:g} | {fmt_si(r['iss'], 'A')} | "
+                         f"error: {r['error'][:120]} | | | | | | | | | |")
             continue
         lines.append(
-            f"| {r['cell']} | {r['corner']} | {fmt_si(r['iss'], 'A')} | {r['vsw'] * 1e3:.0f} | "
+            f"| {r['cell']} | {r['corner']} | {r['temp']:g} | {fmt_si(r['iss'], 'A')} | {r['vsw'] * 1e3:.0f} ({r['vsw_dc'] * 1e3:.0f}) | "
             f"{'yes' if r['vsw_ok'] else '**no**'} | {r['gain']:.2f} ({r['gain0']:.2f}) | {r['c'] * 1e15:.2f} | {fmt_si(r['tp'], 's')} | "
             f"{fmt_si(r['power'], 'W')} | {fmt_si(r['pdp'], 'J')} | {r['delay_ratio']:.2f}{'' if r['band_ok'] else ' **out**'} | "
             f"{r['pdp_ratio']:.2f} | {r.get('truth', '-')[:40]} |")
@@ -805,12 +842,13 @@ def write_report(summary: dict, out_md: Path):
         lines += ["", "## Tail bias", "",
                   "Tail current of the measured stage against ISS, with VBN from the scl_bias cell fed ISS, "
                   "and from a simple mirror (ISS into one diode-connected tail unit).", "",
-                  "| corner | ISS | scl_bias error | simple mirror error | VBN (scl_bias) |", "|---|---|---|---|---|"]
-        rows = {(b["corner"], b["iss"], b["mode"]): b for b in summary["bias"]}
-        for corner in summary["corners"]:
+                  "| corner | T (C) | ISS | scl_bias error | simple mirror error | VBN (scl_bias) |",
+                  "|---|---|---|---|---|---|"]
+        rows = {(b["corner"], b["temp"], b["iss"], b["mode"]): b for b in summary["bias"]}
+        for corner, temp in itertools.product(summary["corners"], summary["temps"]):
             for iss in summary["iss"]:
-                c, m = rows[(corner, iss, "cell")], rows[(corner, iss, "mirror")]
-                lines.append(f"| {corner} | {fmt_si(iss, 'A')} | {c['error'] * 100:+.1f}% | {m['error'] * 100:+.1f}% | "
+                c, m = rows[(corner, temp, iss, "cell")], rows[(corner, temp, iss, "mirror")]
+                lines.append(f"| {corner} | {temp:g} | {fmt_si(iss, 'A')} | {c['error'] * 100:+.1f}% | {m['error'] * 100:+.1f}% | "
                              f"{c['vbn']:.3f} V |")
     bases = sorted({r["cell"].rsplit("_", 2)[0] for r in results})
     lines += ["", "## Plots", ""]
@@ -831,18 +869,21 @@ def _plot(base, rows, png) -> bool:
         return False
     fig, axes = plt.subplots(1, 3, figsize=(15, 4.2))
     for r in rows:
-        if r["tail"] != 1 or r["corner"] != "tt":
+        if r["tail"] != 1 or r["corner"] != rows[0]["corner"] or r["temp"] != rows[0]["temp"]:
             continue
         tab = read_table(r["transfer"])  # ngspice wrdata: vid, vod1
         pts = list(zip(tab["vid"], tab["vod1"]))
         axes[0].plot([p[0] for p in pts], [p[1] for p in pts], label=f"{r['load']} {fmt_si(r['iss'], 'A')}")
-    axes[0].set(title=f"{base}: DC transfer, stage 1 (t1, tt)", xlabel="Vin diff (V)", ylabel="Vout diff (V)")
+    axes[0].set(title=f"{base}: DC transfer, stage 1 (t1, {rows[0]['corner']}, {rows[0]['temp']:g} C)",
+                xlabel="Vin diff (V)", ylabel="Vout diff (V)")
     axes[0].legend(fontsize=7)
-    series = sorted({(r["cell"], r["corner"]) for r in rows})
-    for cell, corner in series:
-        pts = sorted((r["iss"], r["tp"], r["pdp"]) for r in rows if r["cell"] == cell and r["corner"] == corner)
-        style = "-" if corner == "tt" else "--"
-        axes[1].loglog([p[0] for p in pts], [p[1] for p in pts], style, marker="o", label=f"{cell[len(base) + 1:]} {corner}")
+    series = sorted({(r["cell"], r["corner"], r["temp"]) for r in rows})
+    styles = {}
+    for cell, corner, temp in series:
+        pts = sorted((r["iss"], r["tp"], r["pdp"]) for r in rows
+                     if (r["cell"], r["corner"], r["temp"]) == (cell, corner, temp))
+        style = styles.setdefault((corner, temp), ["-", "--", ":", "-."][len(styles) % 4])
+        axes[1].loglog([p[0] for p in pts], [p[1] for p in pts], style, marker="o", label=f"{cell[len(base) + 1:]} {corner} {temp:g}C")
         axes[2].semilogx([p[0] for p in pts], [p[2] * 1e15 for p in pts], style, marker="o")
     axes[1].set(title="delay (fan-out 1)", xlabel="ISS of the cell (A)", ylabel="tp (s)")
     axes[1].legend(fontsize=6, ncol=2)
@@ -851,3 +892,46 @@ def _plot(base, rows, png) -> bool:
     fig.savefig(png, dpi=90)
     plt.close(fig)
     return True
+
+
+# ================================================================ DTPMOS reading (b): VP from a replica
+
+def vp_setup(base: str = "scl_buf", tail: int = 1, target: float = 0.4) -> Setup:
+    """The cell's generator with load dt_vp (gate = body = an extra VP port): an experiment for
+    document 1 Fig. 5/11's replica-biased load; not a library cell (VP is not a template rail)."""
+    import importlib.util
+    import io
+    import sky130_hdl21 as sky130
+    from . import cells as registry
+    folder = registry.CELLS_DIR / base
+    spec = importlib.util.spec_from_file_location(f"alkeep_vp_{base}", folder / "schematic.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    name = f"{base}_dtvp_t{tail}"
+    module = getattr(mod, base)(SclParams(tail=tail, load="dt_vp"))
+    module.name = name
+    sky130.compile(module)
+    buf = io.StringIO()
+    h.netlist(module, buf, fmt="spice")
+    out = BUILD / "scl" / "dt_vp" / f"{name}.sch.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(buf.getvalue())
+    cell = registry.find(f"{base}_dt_t{tail}")
+    return Setup(out, name, cell, tail=tail, load="dt_vp", vp_target=target)
+
+
+def vp_study(corners=("tt", "ss"), iss_list=(1e-9, 1e-8, 1e-7), targets=(0.3, 0.4, 0.5),
+             base: str = "scl_buf", jobs: int = 2) -> list[dict]:
+    """Reading (b) on `base` t1: chain results (with VP and the measured stage's well current)
+    per corner, ISS and replica target."""
+    points = [(c, i, t) for c in corners for i in iss_list for t in targets]
+    setups = {t: vp_setup(base, 1, t) for t in targets}
+
+    def one(p):
+        corner, iss, target = p
+        r = chain_bench(setups[target], corner, iss,
+                        workdir=BUILD / "scl" / "dt_vp" / f"{base}_{corner}_{iss:g}_{target:g}")
+        r["target"] = target
+        return r
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(one, points))
