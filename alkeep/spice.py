@@ -211,7 +211,7 @@ def run_deck(deck_text: str, workdir, name: str = "deck", timeout: float = 3600)
     try:
         # One thread per session: our circuits are small, and sessions already run in
         # parallel; OpenMP's default (a thread per core) thrashes on a loaded or pinned machine.
-        env = {**os.environ, "OMP_NUM_THREADS": "1"}
+        env = {**os.environ, "OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "passive"}
         proc = subprocess.run([pdk.tool("ngspice"), "-b", deck.name], cwd=workdir, env=env,
                               capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:

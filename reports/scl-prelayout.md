@@ -137,5 +137,8 @@ Widths on the 0.17 um grid, nfets within tracks 1-4.5 (1.19 um), pfets 6.5-11.5.
 
 ## Timings
 `scl.sim_report`, all 30 variants x tt, ss x 1n, 10n, 100n (180 points: chain, gain and truth
-runs) plus the bias check: 263 s on 2 cores (`taskset -c 0,1`, jobs=2), 507 s of tool CPU.
-`tests/test_5_scl.py`: 17 tests in 102 s (14 variants x 2 corners x 3 ISS, 2 jobs).
+runs) plus the bias check: 263-279 s on 2 cores (`taskset -c 0,1`, jobs=2; other sessions were
+loading the machine), ~510 s of tool CPU, i.e. about 2.8 s of CPU a point (chain ~1.0, gain
+~1.2, truth ~0.5). `tests/test_5_scl.py`: 17 tests in 83-102 s (14 variants x 2 corners x 3 ISS,
+2 jobs). sim_report also takes `temps` (the Makefile's `corners` target: ff, -40/125 C,
+100p-1u): at 125 C and 100 pA the scl_buf chain has no swing left (leakage).
