@@ -31,7 +31,11 @@ make test      # the test suite (CI runs exactly this, through .ci/run)
 - `python -m alkeep.kitlfsr`-level API (`alkeep/kitlfsr.py`): the same LFSR16 in
   sky130_fd_sc_hd through ORFS, Magic-extracted, with our ngspice leakage bench
   (`reports/kit-lfsr16.md`), the baseline for `alkeep sleep-leak`.
-- Not yet built (open issues): `alkeep sim` (the SCL cells have schematics, no layouts yet),
+- SCL cells (`cells/scl_*`, `layout: pending`): Hdl21 schematics over load (dt, cm) x tail
+  (t1/t2/t4), pre-layout benches in `alkeep/scl.py` (`scl.sim_report`), pass marks in
+  `tests/test_5_scl.py`, findings in `reports/scl-prelayout.md` (the current-mirror load is the
+  one to lay out first).
+- Not yet built (open issues): `alkeep sim` (waits for SCL layouts: it must run on extracted netlists),
   `alkeep tile`, `alkeep sleep-leak`.
 
 ## Layout of the repository
