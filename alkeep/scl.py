@@ -15,8 +15,6 @@ import itertools
 import math
 import os
 import re
-import subprocess
-import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -24,7 +22,7 @@ from pathlib import Path
 
 import hdl21 as h
 
-from . import BUILD, REPO, pdk, spice, views
+from . import BUILD, REPO, model, spice
 from .devices import SUPPLIES, add_supplies, nfet, pfet, pfet_hvt
 from .errors import AlkeepError
 
@@ -195,29 +193,8 @@ def model_sequence(cell, states: list[dict]) -> list[dict]:
     """Run the cell's Verilog model (its `function`, on the true inputs; complements driven as
     complements) through `states` in order; outputs after each state, 0/1 or None for x/z."""
     pairs = diff_pairs(cell.inputs)
-    outs = cell.outputs
-    tb = ["module tb;"] + [f"  reg {p};" for p in cell.inputs] + [f"  wire {o};" for o in outs]
-    tb.append(f"  {cell.name} dut ({', '.join(f'.{p}({p})' for p in cell.ports)});")
-    tb.append("  initial begin")
-    for s in states:
-        for t, c in pairs:
-            tb += [f"    {t} = {int(s[t])};", f"    {c} = {1 - int(s[t])};"]
-        tb.append("    #1;")
-        tb.append(f'    $display("SEQ {" ".join("%b" for _ in outs)}", {", ".join(outs)});')
-    tb += ["  end", "endmodule"]
-    with tempfile.TemporaryDirectory() as tmp:
-        tmp = Path(tmp)
-        (tmp / "cell.v").write_text(views.verilog(cell))
-        (tmp / "tb.v").write_text("\n".join(tb) + "\n")
-        comp = subprocess.run([pdk.tool("iverilog"), "-o", str(tmp / "sim"), str(tmp / "cell.v"),
-                               str(tmp / "tb.v")], capture_output=True, text=True)
-        if comp.returncode:
-            raise AlkeepError(f"{cell.name}: Verilog model does not compile: {comp.stderr.strip()}")
-        run = subprocess.run([pdk.tool("vvp"), "-n", str(tmp / "sim")], capture_output=True, text=True)
-    rows = [l.split()[1:] for l in run.stdout.splitlines() if l.startswith("SEQ ")]
-    if len(rows) != len(states):
-        raise AlkeepError(f"{cell.name}: Verilog model run gave {len(rows)} of {len(states)} rows")
-    return [{o: (int(v) if v in "01" else None) for o, v in zip(outs, row)} for row in rows]
+    assignments = [{k: v for t, c in pairs for k, v in ((t, int(s[t])), (c, 1 - int(s[t])))} for s in states]
+    return model.run(cell, assignments)
 
 
 @dataclass
