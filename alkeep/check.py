@@ -87,12 +87,14 @@ def _dirs(all_cells):
 
 # --- the checks ---------------------------------------------------------------------
 
-def signoff(selected, progress=print, jobs=2, array=True) -> dict:
-    """Sign off `selected` cells (and the abutment array of all of them)."""
+def signoff(selected, progress=print, jobs=2, array=True, workdir=None) -> dict:
+    """Sign off `selected` cells (and the abutment array of all of them) in `workdir`
+    (default SIGNOFF; separate checks running at once each need their own)."""
+    wd = Path(workdir) if workdir else SIGNOFF
     tap = cells.find(TAP)
     everyone = {c.name: c for c in [tap, *selected]}
     reports = {c.name: CellReport(c.name) for c in selected}
-    SIGNOFF.mkdir(parents=True, exist_ok=True)
+    wd.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
 
     # Layouts to check: each cell between taps; the abutment array.
@@ -100,13 +102,13 @@ def signoff(selected, progress=print, jobs=2, array=True) -> dict:
     if array:
         subjects = [c for c in selected if c.name != TAP]
         layouts["abutment_array"] = abutment_array(subjects, tap)
-    mags = {name: placement.write_mag(name, placed, _dirs(everyone.values()), SIGNOFF)
+    mags = {name: placement.write_mag(name, placed, _dirs(everyone.values()), wd)
             for name, placed in layouts.items()}
 
     progress(f"magic drc: {len(mags)} layouts")
-    drc = magic_drc.magic_drc_many([(path, name) for name, path in mags.items()], workdir=SIGNOFF)
+    drc = magic_drc.magic_drc_many([(path, name) for name, path in mags.items()], workdir=wd)
     progress(f"klayout drc: {len(layouts)} layouts in one run")
-    kl_counts = _klayout(layouts, everyone)
+    kl_counts = _klayout(layouts, everyone, wd)
     for c in selected:
         r = reports[c.name]
         r.magic_drc = drc[f"bt_{c.name}"].count
@@ -125,7 +127,7 @@ def signoff(selected, progress=print, jobs=2, array=True) -> dict:
     return {"cells": reports, "array": array_result, "seconds": time.monotonic() - t0}
 
 
-def _klayout(layouts, everyone) -> dict:
+def _klayout(layouts, everyone, wd) -> dict:
     """All layouts side by side in one GDS, one deck run; marker counts per layout."""
     lib = gdstk.Library(unit=1e-6, precision=5e-9)
     top = lib.new_cell("alkeep_signoff")
@@ -138,10 +140,10 @@ def _klayout(layouts, everyone) -> dict:
         width = max(p.x + p.width for p in placed)
         boxes[name] = (-DRC_GAP / 2, y - DRC_GAP / 2, width + DRC_GAP / 2, y + max(ys) - min(ys) + 4.08 + DRC_GAP / 2)
         y += max(ys) - min(ys) + 4.08 + DRC_GAP
-    path = SIGNOFF / "alkeep_signoff.gds"
+    path = wd / "alkeep_signoff.gds"
     lib.write_gds(str(path))
     devices = any(c.kind not in NO_DEVICES for c in everyone.values())
-    result = klayout_drc.klayout_drc(path, "alkeep_signoff", SIGNOFF / "alkeep_signoff.lyrdb", devices=devices)
+    result = klayout_drc.klayout_drc(path, "alkeep_signoff", wd / "alkeep_signoff.lyrdb", devices=devices)
     counts = {name: 0 for name in layouts}
     for m in result.markers:
         if m.cell == "alkeep_signoff":       # a marker between cells: the layout it falls in
@@ -198,6 +200,10 @@ def _simulate(cell, pex: Path, corner: str, figures: dict) -> str:
             figures[f"{corner}_clamp_IKAPWR_pA"] = round(clamp.values["I(KAPWR)"] * 1e12, 2)
             failures += clamp.failures
         return "pass" if not failures else "; ".join(failures)
+    if cell.kind == "scl":
+        return _simulate_scl(cell, pex, corner, figures)
+    if cell.kind == "bias":
+        return _simulate_bias(cell, pex, corner, figures)
     if cell.kind == "tie":
         table = model.truth_table(cell)[()]
         res = bench.dc_bench_tie(pex, cell.name, table, corner, workdir=wd)
@@ -227,3 +233,31 @@ def _simulate(cell, pex: Path, corner: str, figures: dict) -> str:
     res = bench.dc_bench_leakage(pex, cell.name, [], [], corner, max_leak=1e-12, workdir=wd)
     figures[f"{corner}_leak_pA"] = round(abs(res.values["max"]) * 1e12, 3)
     return "pass" if res.passed else "; ".join(res.failures)
+
+
+SCL_SIGNOFF_ISS = 10e-9   # unit tail current of the sign-off truth table (the sweep is `alkeep sim`)
+
+
+def _simulate_scl(cell, pex: Path, corner: str, figures: dict) -> str:
+    """An SCL cell on its extracted netlist: the truth table (every input edge under every
+    setting of the others, differential levels of a settled chain, fan-out of one) against the
+    Verilog model, tails biased by the ideal replica servo at SCL_SIGNOFF_ISS per unit."""
+    from . import scl
+    setup = scl.setup_for(cell, pex)
+    res = scl.truth_bench(setup, corner, SCL_SIGNOFF_ISS, workdir=cell.build / f"bench_{corner}")
+    figures[f"{corner}_swing_mV"] = round(res["swing"] * 1e3, 1)
+    return "pass" if res["passed"] else "; ".join(res["failures"][:5])
+
+
+def _simulate_bias(cell, pex: Path, corner: str, figures: dict) -> str:
+    """The bias cell on its extracted netlist: a tail unit on its VBN carries IREF within
+    the stated accuracy at 1, 10 and 100 nA (its drain held at a gate's tail-node voltage)."""
+    from . import scl
+    failures = []
+    for iss in (1e-9, 1e-8, 1e-7):
+        err = scl.bias_error(pex, corner, iss, workdir=cell.build / f"bench_{corner}_{iss:g}")
+        figures[f"{corner}_tail_error_{iss * 1e9:g}nA_pct"] = round(err * 100, 1)
+        if abs(err) > scl.BIAS_ACCURACY:
+            failures.append(f"tail current {err * 100:+.1f}% off IREF at {iss * 1e9:g} nA "
+                            f"(limit {scl.BIAS_ACCURACY * 100:g}%)")
+    return "pass" if not failures else "; ".join(failures)

@@ -66,7 +66,9 @@ def _cells(args):
     if args.action == "build" and args.no_signoff:
         return 0
     whole = args.action == "build" and not args.names
-    result = check.signoff(selected, progress=_progress, jobs=args.jobs, array=whole or len(selected) > 1)
+    workdir = None if whole else check.SIGNOFF / ("check_" + "_".join(sorted(names)))[:100]
+    result = check.signoff(selected, progress=_progress, jobs=args.jobs, array=whole or len(selected) > 1,
+                           workdir=workdir)
     if whole:
         from . import liberty, views
         views.write_library_views(selected)

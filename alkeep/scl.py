@@ -912,3 +912,28 @@ def vp_study(corners=("tt", "ss"), iss_list=(1e-9, 1e-8, 1e-7), targets=(0.3, 0.
         return r
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(one, points))
+
+
+# ================================================================ bias cell check
+
+BIAS_ACCURACY = 0.10   # scl_bias: a tail unit carries IREF within 10% at 1-100 nA (pre-layout: +7.9% worst)
+TAIL_NODE_V = 1.0      # a gate's tail node sits at 0.9-1.15 V: the probe tail unit's drain
+
+
+def bias_error(bias_netlist: Path, corner: str, iref: float, temp: float = 27.0, workdir=None,
+               subckt: str = "scl_bias") -> float:
+    """Relative error of one tail unit's current (gate on the bias cell's VBN, drain held at
+    TAIL_NODE_V) against IREF fed into the bias cell. One ngspice run."""
+    passive_openmp()
+    wd = Path(workdir) if workdir else BUILD / "scl" / f"bias_{corner}_{iref:g}"
+    w, l = TAIL
+    deck = "".join([f"* scl_bias check {corner} IREF {iref:g}\n", spice.model_lines(corner),
+                    spice.options_line(temp=temp), f".include {Path(bias_netlist).resolve()}\n",
+                    f"VDD n_vdd 0 {VDD:g}\nIBREF n_vdd n_iref {iref:g}\n",
+                    f"XBIAS n_iref n_vdd 0 n_vdd n_vbn n_vdd 0 {subckt}\n",
+                    f"VTD n_td 0 {TAIL_NODE_V:g}\nXTAIL n_td n_vbn 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g}\n",
+                    ".control\nop\nlet itail = -i(VTD)\nprint itail\n.endc\n.end\n"])
+    values = spice.run_deck(deck, wd, "bias")
+    if values.get("itail") is None:
+        raise AlkeepError(f"{wd}/bias.log: no tail current")
+    return values["itail"] / iref - 1
