@@ -27,6 +27,11 @@ class Cell:
     spec: dict = field(default_factory=dict)       # stated limits the cell's DC/transient test enforces
 
     @property
+    def pending(self) -> bool:
+        """Schematic only: cell.yaml says `layout: pending`."""
+        return _read(self.folder / "cell.yaml").get("layout") == "pending"
+
+    @property
     def base(self):
         return self.folder.name
 

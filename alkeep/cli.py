@@ -23,11 +23,23 @@ def main(argv=None):
     c.add_parser("list", help="list the cells")
     pic = c.add_parser("picture", help="render docs/template.png from built cells")
     pic.add_argument("--out", default=str(REPO / "docs" / "template.png"))
+    sm = sub.add_parser("sim", help="SCL benches on the extracted netlists (reports/scl.md)")
+    sm.add_argument("--corners", default="tt,ss", help="comma-separated, e.g. tt,ss")
+    sm.add_argument("--iss", default="1n,10n,100n", help="unit tail currents, e.g. 1n,10n,100n")
+    sm.add_argument("--cells", default="", help="comma-separated SCL cell variants (default: all laid out)")
+    sm.add_argument("--jobs", type=int, default=2)
+    sm.add_argument("--out", default=None, help="report path (default reports/scl.md)")
     sub.add_parser("corners", help="ff, -40 C, 125 C benches and the kit baseline (reports/corners.md)")
     args = parser.parse_args(argv)
     try:
         if args.command == "cells":
             return _cells(args)
+        if args.command == "sim":
+            from . import sim
+            kw = {"out_md": args.out} if args.out else {}
+            sim.run([c for c in args.cells.split(",") if c] or None, corners=_csv(args.corners),
+                    iss=_csv(args.iss), jobs=args.jobs, progress=_progress, **kw)
+            return 0
         if args.command == "corners":
             from . import corners
             corners.run(progress=_progress)
@@ -36,6 +48,13 @@ def main(argv=None):
         print(f"alkeep: error: {exc}", file=sys.stderr)
         return 2
     return 0
+
+
+def _csv(text):
+    items = [t.strip() for t in text.split(",") if t.strip()]
+    if not items:
+        raise AlkeepError(f"empty list '{text}'")
+    return items
 
 
 def _progress(msg):
