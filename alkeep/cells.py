@@ -10,7 +10,7 @@ from .devices import SUPPLIES
 from .errors import AlkeepError, SourceError
 
 CELLS_DIR = REPO / "cells"
-KINDS = ("logic", "tie", "tap", "fill", "decap", "switch", "isolation", "scl", "bias")
+KINDS = ("logic", "tie", "tap", "fill", "decap", "switch", "isolation", "scl", "bias", "converter", "retention")
 
 
 @dataclass

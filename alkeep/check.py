@@ -200,10 +200,14 @@ def _simulate(cell, pex: Path, corner: str, figures: dict) -> str:
             figures[f"{corner}_clamp_IKAPWR_pA"] = round(clamp.values["I(KAPWR)"] * 1e12, 2)
             failures += clamp.failures
         return "pass" if not failures else "; ".join(failures)
+    if cell.kind == "retention": from . import retention; return retention.simulate(cell, pex, corner, figures)
     if cell.kind == "scl":
         return _simulate_scl(cell, pex, corner, figures)
     if cell.kind == "bias":
         return _simulate_bias(cell, pex, corner, figures)
+    if cell.kind == "converter":
+        from . import converter
+        return converter.simulate(cell, pex, corner, figures)
     if cell.kind == "tie":
         table = model.truth_table(cell)[()]
         res = bench.dc_bench_tie(pex, cell.name, table, corner, workdir=wd)
