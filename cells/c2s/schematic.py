@@ -6,7 +6,7 @@ from alkeep import scl
 from alkeep.devices import nfet, pfet
 from alkeep.scl import SclParams
 
-INV_N, INV_P = (0.42, 0.15), (0.51, 0.15)
+INV_N, INV_P = (0.51, 0.15), (0.51, 0.15)
 
 
 @h.generator

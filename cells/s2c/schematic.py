@@ -7,7 +7,7 @@ from alkeep import scl
 from alkeep.devices import add_supplies, nfet, pfet, pfet_hvt
 
 PULLUP = (1.02, 0.15, 4)     # W, L, fingers: 4x the CM diode, so > ISS at Vsg = VSW
-INV_N, INV_P = (0.42, 0.15), (1.02, 0.15)
+INV_N, INV_P = (0.51, 0.15), (1.02, 0.15)
 
 
 def schematic():
