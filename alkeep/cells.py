@@ -25,6 +25,7 @@ class Cell:
     params: dict = field(default_factory=dict)     # variant parameters (width: sites; others go to schematic())
     joins: list = field(default_factory=list)      # ports one net ties together (cells without devices)
     spec: dict = field(default_factory=dict)       # stated limits the cell's DC/transient test enforces
+    model: str = ""                                # Verilog statements of a sequential model (else `function`)
 
     @property
     def pending(self) -> bool:
@@ -127,7 +128,7 @@ def _read(path: Path) -> dict:
 
 def _load(path: Path) -> Cell:
     data = _read(path)
-    known = {"kind", "inputs", "outputs", "function", "description", "variants", "joins", "layout", "params", "spec"}
+    known = {"kind", "inputs", "outputs", "function", "description", "variants", "joins", "layout", "params", "spec", "model"}
     for key in data:
         if key not in known:
             raise SourceError(path, _line_of(path, key), f"unknown key '{key}' (known: {', '.join(sorted(known))})")
@@ -139,6 +140,7 @@ def _load(path: Path) -> Cell:
     cell.variants = dict(data.get("variants") or {})
     cell.joins = [list(j) for j in data.get("joins") or []]
     cell.spec = dict(data.get("spec") or {})
+    cell.model = data.get("model") or ""
     for out in cell.function:
         if out not in cell.outputs:
             raise SourceError(path, _line_of(path, out), f"function given for '{out}', which is not an output")

@@ -208,6 +208,26 @@ class ChainPlan:
     ref_out: int
 
 
+LEVEL_REFERENCE = "scl_buf"
+
+
+def chainable(cell) -> bool:
+    try:
+        chain_plan(cell)
+        return True
+    except AlkeepError:
+        return False
+
+
+def level_reference(setup: "Setup") -> "Setup":
+    """The scl_buf variant with the setup's load and tail, on its schematic netlist."""
+    from . import cells as registry, netlist
+    ref = registry.find(f"{LEVEL_REFERENCE}_{setup.load}_t{setup.tail}")
+    netlist.write_schematic(ref)
+    return Setup(ref.out(".sch.spice"), ref.name, ref, tail=setup.tail, load=setup.load,
+                 bias_netlist=setup.bias_netlist, bias_subckt=setup.bias_subckt)
+
+
 def chain_plan(cell) -> ChainPlan:
     """The first (side setting, active input) under which the first output follows the input
     (found with the Verilog model, so a latch is chained transparent)."""
@@ -562,7 +582,10 @@ def truth_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias:
     are not compared. Returns {passed, failures, rows, compared, runtime}."""
     check_netlist(setup)
     cell = setup.cell
-    plan = chain_plan(cell)
+    # levels and fan-out load: the cell itself, or for a cell no input follows (an edge-
+    # triggered flop) scl_buf with the same load and tail (LEVEL_REFERENCE)
+    ref = setup if chainable(cell) else level_reference(setup)
+    plan = chain_plan(ref.cell)
     states = states or logic_states(cell)
     expected = model_sequence(cell, states)
     for k, row in enumerate(expected):
@@ -572,7 +595,9 @@ def truth_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias:
                                   f"at step {k}: complement outputs must be complements")
     iss_cell = setup.tail * iss
     wd = Path(workdir) if workdir else BUILD / "scl" / f"{setup.subckt}_{corner}_{temp:g}C_{iss:g}_truth"
-    lines = _common(setup, corner, iss, plan, temp, bias)
+    lines = _common(ref, corner, iss, plan, temp, bias)
+    if ref is not setup:
+        lines.append(f".include {Path(setup.netlist).resolve()}\n")
     tau = tau or _tau_est(iss_cell)
     step = TRUTH_TAUS * tau
     ramp = 0.2 * tau
@@ -591,14 +616,14 @@ def truth_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias:
     lines.append(_instance(setup, "dut", sig, {}))
     for j, (t, c) in enumerate(diff_pairs(cell.outputs)):   # fan-out of one per output pair
         load = {}
-        for it, ic in diff_pairs(cell.inputs):
+        for it, ic in diff_pairs(ref.cell.inputs):
             load[it], load[ic] = _n(f"ld{j}", it), _n(f"ld{j}", ic)
             if it != plan.active:
                 lines.append(_drive(f"ld{j}{it}", load[it], load[ic], str(plan.side[it])))
         load[plan.active], load[plan.active + "_N"] = sig[t], sig[c]
-        for o in cell.outputs:
+        for o in ref.cell.outputs:
             load[o] = _n(f"ld{j}", o)
-        lines.append(_instance(setup, f"ld{j}", load, {}))
+        lines.append(_instance(ref, f"ld{j}", load, {}))
     ctl = [".control", f"tran {tau:.4g} {n * step:.6g} 0 {5 * tau:.4g}", "let swing = v(n_hi) - v(n_lo)",
            "meas tran swing_ref find swing at=0"]
     for k in range(n):

@@ -17,7 +17,10 @@ def verilog(cell) -> str:
     lines = [f"// {cell.name}: {cell.description}", "`timescale 1ns/1ps", head]
     lines += [f"    input {p};" for p in cell.inputs] + [f"    output {p};" for p in cell.outputs]
     lines += ["`ifdef USE_POWER_PINS"] + [f"    inout {p};" for p in SUPPLIES] + ["`endif"]
-    lines += [f"    assign {out} = {expr};" for out, expr in cell.function.items()]
+    if cell.model:     # a sequential cell's own statements
+        lines += [f"    {l}" for l in cell.model.strip().splitlines()]
+    else:
+        lines += [f"    assign {out} = {expr};" for out, expr in cell.function.items()]
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
