@@ -162,7 +162,8 @@ def _tcl_list(items) -> str:
     return "{" + " ".join(tcl_quote(i) for i in items) + "}"
 
 
-def write_config(out: Path, verilog: Path, fp: Floorplan, cell_names, met2_rails=None) -> Path:
+def write_config(out: Path, verilog: Path, fp: Floorplan, cell_names, met2_rails=None, top: str = TOP,
+                 placement_tcl: Path | None = None) -> Path:
     """config.tcl for pnr.tcl; met2_rails {net: (y, width)} defaults to the template's rails."""
     r = load_rules()
     site = r.template["site"]
@@ -180,7 +181,8 @@ def write_config(out: Path, verilog: Path, fp: Floorplan, cell_names, met2_rails
     lines = {
         "tech_lef": tcl_quote(tech), "site_lef": tcl_quote(out / "alkeep_site.lef"),
         "cell_lefs": _tcl_list(cell_file(n, ".lef") for n in cell_names),
-        "verilog": tcl_quote(verilog), "top": TOP, "out_dir": tcl_quote(out),
+        "verilog": tcl_quote(verilog), "top": top, "out_dir": tcl_quote(out),
+        "placement_tcl": tcl_quote(placement_tcl) if placement_tcl else '""',
         "die_area": "{" + " ".join(map(um, die)) + "}", "core_area": "{" + " ".join(map(um, core)) + "}",
         "row_height": um(h), "met2_rails": "{" + rails + "}",
         "tap_cell": fp.tap, "tap_distance": fp.tap_distance, "fill_cells": _tcl_list(fp.fill),
@@ -194,13 +196,16 @@ def write_config(out: Path, verilog: Path, fp: Floorplan, cell_names, met2_rails
 
 
 def run_pnr(out: Path = OUT, verilog: Path = FLOW / f"{TOP}.v", fp: Floorplan = Floorplan(),
-            met2_rails: dict | None = None) -> PnrResult:
+            met2_rails: dict | None = None, placement_tcl: Path | None = None) -> PnrResult:
+    """OpenROAD on the block's Verilog; with `placement_tcl` (a tiler's placement, taps and fill
+    included) nothing is placed by OpenROAD, only powered and routed."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     module = read_verilog(verilog)
+    top = module.name
     used = sorted({i.cell for i in module.instances} | {fp.tap, *fp.fill})
-    config = write_config(out, Path(verilog).resolve(), fp, used, met2_rails)
-    for stale in [out / f"{TOP}.def", *out.glob("power_grid_*.rpt"), out / "route_drc.rpt"]:
+    config = write_config(out, Path(verilog).resolve(), fp, used, met2_rails, top, placement_tcl)
+    for stale in [out / f"{top}.def", *out.glob("power_grid_*.rpt"), out / "route_drc.rpt"]:
         stale.unlink(missing_ok=True)
     start = time.monotonic()
     try:
@@ -219,7 +224,7 @@ def run_pnr(out: Path = OUT, verilog: Path = FLOW / f"{TOP}.v", fp: Floorplan = 
         errors = [l for l in text.splitlines() if "ERROR" in l or l.startswith("Error")]
         raise AlkeepError(f"openroad failed (exit {proc.returncode}, log {log}): "
                           + ("; ".join(errors[-3:]) or "did not reach the end of pnr.tcl"))
-    result.def_path = out / f"{TOP}.def"
+    result.def_path = out / f"{top}.def"
     result.components = def_components(result.def_path)
     return result
 
@@ -259,7 +264,7 @@ def missing_cells(components: dict, library=None) -> list[str]:
 
 # --- GDS merge -----------------------------------------------------------------------
 
-def merge_gds(def_path, out_gds, cell_names) -> Path:
+def merge_gds(def_path, out_gds, cell_names, top: str = TOP) -> Path:
     """The routed DEF with each cell's own GDS in place of its LEF abstract (kit layer map)."""
     import klayout.db as db
     root = pdk.pdk_root()
@@ -276,8 +281,8 @@ def merge_gds(def_path, out_gds, cell_names) -> Path:
     layout = db.Layout()
     layout.read(str(def_path), opt)
     tops = [c.name for c in layout.top_cells()]
-    if tops != [TOP]:
-        raise AlkeepError(f"merged layout has top cells {tops}, expected [{TOP}]")
+    if tops != [top]:
+        raise AlkeepError(f"merged layout has top cells {tops}, expected [{top}]")
     for name in cell_names:                # a LEF abstract in the GDS would pass DRC unnoticed
         c = layout.cell(name)
         if c is not None and c.bbox().empty():
@@ -287,16 +292,16 @@ def merge_gds(def_path, out_gds, cell_names) -> Path:
     return out_gds
 
 
-def magic_layout(gds, outdir) -> Path:
+def magic_layout(gds, outdir, top: str = TOP) -> Path:
     """Read the merged GDS into Magic and write .mag files (for Magic DRC and extraction)."""
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     for old in outdir.glob("*.mag"):
         old.unlink()
     script = (f"gds read {tcl_quote(Path(gds).resolve())}\n"
-              f"load {TOP}\ncellname delete (UNNAMED)\nwriteall force\n")
+              f"load {top}\ncellname delete (UNNAMED)\nwriteall force\n")
     run_magic(script, outdir, "gds_read")
-    mag = outdir / f"{TOP}.mag"
+    mag = outdir / f"{top}.mag"
     if not mag.is_file():
         raise AlkeepError(f"magic wrote no {mag}")
     return mag
@@ -377,18 +382,18 @@ def check_lefs(cell_names) -> list[str]:
 
 def signoff_gds(gds, module: Module, out: Path) -> dict:
     """KLayout deck, Magic DRC, extraction and LVS of the merged block GDS."""
-    out = Path(out)
+    out, top = Path(out), module.name
     res, t = {}, time.monotonic()
-    kl = klayout_drc.klayout_drc(gds, TOP, out / f"{TOP}.lyrdb")
+    kl = klayout_drc.klayout_drc(gds, top, out / f"{top}.lyrdb")
     res["klayout"], res["t_klayout"] = kl, time.monotonic() - t
     t = time.monotonic()
-    mag = magic_layout(gds, out / "mag")
-    md = magic_drc.magic_drc(mag, TOP)
+    mag = magic_layout(gds, out / "mag", top)
+    md = magic_drc.magic_drc(mag, top)
     res["magic"], res["t_magic_drc"] = md, time.monotonic() - t
     t = time.monotonic()
-    lay = extract.extract_lvs(mag, TOP, out / "lvs")
-    ref = reference_spice(module, out / "lvs" / f"{TOP}.ref.spice")
-    res["lvs"] = lvs.lvs(lay, TOP, ref, TOP, out / "lvs" / "lvs.out")
+    lay = extract.extract_lvs(mag, top, out / "lvs")
+    ref = reference_spice(module, out / "lvs" / f"{top}.ref.spice")
+    res["lvs"] = lvs.lvs(lay, top, ref, top, out / "lvs" / "lvs.out")
     res["t_lvs"] = time.monotonic() - t
     return res
 

@@ -29,6 +29,10 @@ def main(argv=None):
     sm.add_argument("--cells", default="", help="comma-separated SCL cell variants (default: all laid out)")
     sm.add_argument("--jobs", type=int, default=2)
     sm.add_argument("--out", default=None, help="report path (default reports/scl.md)")
+    tl = sub.add_parser("tile", help="tile a macro from its YAML, route it with OpenROAD, sign it off")
+    tl.add_argument("design", help="design YAML (e.g. tests/cases/lfsr16.yaml)")
+    tl.add_argument("--placer", choices=("tiler", "openroad"), default="tiler",
+                    help="our deterministic tiler (default) or OpenROAD's placer")
     sub.add_parser("corners", help="ff, -40 C, 125 C benches and the kit baseline (reports/corners.md)")
     args = parser.parse_args(argv)
     try:
@@ -40,6 +44,9 @@ def main(argv=None):
             sim.run([c for c in args.cells.split(",") if c] or None, corners=_csv(args.corners),
                     iss=_csv(args.iss), jobs=args.jobs, progress=_progress, **kw)
             return 0
+        if args.command == "tile":
+            from . import tile
+            return 0 if tile.run(args.design, progress=_progress, placer=args.placer).passed else 1
         if args.command == "corners":
             from . import corners
             corners.run(progress=_progress)

@@ -23,7 +23,13 @@ make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
 make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
 
 # Taps: LU.2/LU.3 ask every diffusion within 15 um of a tap (Magic DRC of the merged GDS checks it).
-tapcell -tapcell_master $tap_cell -distance $tap_distance -tap_prefix TAP_
+# A tiler's placement (placement_tcl) brings its own taps and fill.
+if {$placement_tcl eq ""} {
+    tapcell -tapcell_master $tap_cell -distance $tap_distance -tap_prefix TAP_
+} else {
+    source $placement_tcl
+    alkeep_place 1
+}
 
 # Supplies. The row n-well (VPB) sits on KAPWR, the p-well (VNB) on VGND, as the tap ties them.
 proc alkeep_global_connect {} {
@@ -103,12 +109,16 @@ proc alkeep_power_grid {stage} {
 }
 alkeep_power_grid pdn
 
-# Signal pins, placement, fill.
+# Signal pins, placement, fill (or the tiler's fixed placement).
 place_pins -hor_layers met3 -ver_layers met2
-global_placement -skip_io -density 0.6
-detailed_placement
-check_placement -verbose
-filler_placement $fill_cells
+if {$placement_tcl eq ""} {
+    global_placement -skip_io -density 0.6
+    detailed_placement
+    check_placement -verbose
+    filler_placement $fill_cells
+} else {
+    alkeep_place 0
+}
 alkeep_global_connect
 check_placement -verbose
 

@@ -1,0 +1,3 @@
+name: broken
+ports: {inputs: [a]
+instances: []
