@@ -29,8 +29,9 @@ class Cell:
 
     @property
     def pending(self) -> bool:
-        """Schematic only: cell.yaml says `layout: pending`."""
-        return _read(self.folder / "cell.yaml").get("layout") == "pending"
+        """Schematic only: cell.yaml says `layout: pending`, for the folder or this variant."""
+        return (_read(self.folder / "cell.yaml").get("layout") == "pending"
+                or self.params.get("layout") == "pending")
 
     @property
     def base(self):
@@ -66,7 +67,7 @@ class Cell:
         spec.loader.exec_module(mod)
         if not hasattr(mod, "schematic"):
             raise AlkeepError(f"{path}: defines no schematic() function")
-        kwargs = {k: v for k, v in self.params.items() if k != "width"}
+        kwargs = {k: v for k, v in self.params.items() if k not in ("width", "layout")}
         module = mod.schematic(**kwargs)
         module.name = self.name
         return module
@@ -75,7 +76,7 @@ class Cell:
         """The parsed stick file, renamed and resized for this variant."""
         from dataclasses import replace
         from . import stick
-        parsed = stick.parse(self.stick, {k: v for k, v in self.params.items() if k != "width"})
+        parsed = stick.parse(self.stick, {k: v for k, v in self.params.items() if k not in ("width", "layout")})
         if parsed.name != self.base:
             raise SourceError(self.stick, 1, f"stick file names cell '{parsed.name}', its folder is '{self.base}'")
         return replace(parsed, name=self.name, width=self.params.get("width", parsed.width))
@@ -89,7 +90,11 @@ def names(pending=False):
         if _read(path).get("layout") == "pending" and not pending:
             continue
         variants = _read(path).get("variants")
-        out += list(variants) if variants else [path.parent.name]
+        if variants:
+            out += [v for v, params in variants.items()
+                    if pending or (params or {}).get("layout") != "pending"]
+        else:
+            out.append(path.parent.name)
     return sorted(out)
 
 
