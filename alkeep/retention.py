@@ -1,0 +1,221 @@
+"""Sign-off bench of a retention flip-flop (kind `retention`): one transient on the extracted
+netlist. Ports: D CLK SAVE RESTORE Q, then the supplies.
+
+The sequence clocks in D values (Q checked against the model after each rising edge), then for
+each saved value v in (1, 0): clock in v, SAVE, clock in !v (so the slave holds the wrong value
+whatever survives), collapse VPWR to 0 V through a resistor (KAPWR and the well stay at VDD,
+D/CLK at 0 as a dead domain leaves them), sleep, raise VPWR, RESTORE with CLK low: Q must be v.
+Then clock on. Figures: worst clock-to-Q (rise, fall) and the KAPWR + VPB current while asleep
+for each saved value.
+
+The asleep current is a DC operating point, not a transient average: after the collapse the dead
+domain's floating nodes drift for milliseconds and a transient window reads their charging
+current (hundreds of pA), not the steady leakage. Two more instances sit at VPWR = 0 V with all
+inputs low, each with its own KAPWR/VPB sources, their shadow nodes (the drains of the two
+pfet_01v8_hvt, found in the netlist) nodeset one way and the other; the transient tells which
+shadow node is high for a saved 1.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import spice
+from .bench import _level, _node, check_ports
+from .errors import AlkeepError
+
+SIGNALS = ("D", "CLK", "SAVE", "RESTORE", "Q")
+VDD = 1.8
+PERIOD = 10e-9          # clock period while awake
+SLEW = 50e-12           # input 0-100 % ramps
+LOAD = 5e-15            # capacitance on Q
+R_VPWR = 100.0          # ohm between the VPWR source and the cell's VPWR
+RAMP = 20e-9            # VPWR source fall and rise
+SLEEP = 600e-9          # time at 0 V; the KAPWR current is averaged over its second half
+PULSE = 4e-9            # SAVE / RESTORE pulse width
+MAX_STEP = 10e-12
+
+
+@dataclass
+class RetentionResult:
+    passed: bool
+    failures: list = field(default_factory=list)
+    clk_to_q: dict = field(default_factory=dict)       # "rise"/"fall" -> worst seconds
+    sleep_ikapwr: dict = field(default_factory=dict)   # saved value -> amperes (KAPWR + VPB)
+    checks: list = field(default_factory=list)         # (time, what, expected, volts)
+    workdir: Path | None = None
+
+
+class _Wave:
+    """Piecewise-linear input levels (0/1) built event by event."""
+
+    def __init__(self, value=0):
+        self.pts, self.value = [(0.0, value * VDD)], value
+
+    def set(self, t, value, slew=SLEW):
+        if value != self.value:
+            self.pts += [(t, self.value * VDD), (t + slew, value * VDD)]
+            self.value = value
+
+    def pwl(self):
+        return " ".join(f"{t:.6g} {v:g}" for t, v in self.pts)
+
+
+def sequence():
+    """Build the stimulus. Returns waves, VPWR source points, checks [(t, label, expected)],
+    clock edges [(t, expected Q after the edge, Q before)], sleep windows [(t0, t1, saved)]."""
+    w = {p: _Wave() for p in ("D", "CLK", "SAVE", "RESTORE")}
+    vpwr = [(0.0, VDD)]
+    checks, edges, sleeps = [], [], []
+    t, q = 2e-9, None
+
+    def clock(d):
+        """D set at t, rising edge at t + PERIOD/2, falling at t + PERIOD; Q checked before the next."""
+        nonlocal t, q
+        w["D"].set(t, d)
+        rise = t + PERIOD / 2
+        w["CLK"].set(rise, 1)
+        w["CLK"].set(t + PERIOD, 0)
+        edges.append((rise, d, q))
+        q = d
+        checks.append((t + PERIOD - 0.2e-9, f"Q after clocking D={d}", d))
+        t += PERIOD
+
+    for d in (1, 0, 1, 1, 0, 0, 1):
+        clock(d)
+    for v in (1, 0):
+        clock(v)
+        w["SAVE"].set(t, 1)
+        w["SAVE"].set(t + PULSE, 0)
+        t += PULSE + 2e-9
+        clock(1 - v)                      # the slave now holds the wrong value
+        w["D"].set(t, 0)                  # a dead domain: D and CLK low
+        vpwr += [(t, VDD), (t + RAMP, 0.0)]
+        t0 = t + RAMP
+        t = t0 + SLEEP
+        sleeps.append((t0 + SLEEP / 2, t, v))
+        vpwr += [(t, 0.0), (t + RAMP, VDD)]
+        t += RAMP + 5e-9
+        w["RESTORE"].set(t, 1)
+        w["RESTORE"].set(t + PULSE, 0)
+        t += PULSE + 3e-9
+        checks.append((t - 0.2e-9, f"Q after wake and RESTORE (saved {v})", v))
+        q = v
+        for d in (1 - v, v):
+            clock(d)
+    return w, vpwr, checks, edges, sleeps, t + 1e-9
+
+
+def simulate(cell, pex: Path, corner: str, figures: dict) -> str:
+    """check.py's entry: run the bench at `corner`, put the figures in, return "pass" or why not."""
+    res = bench(pex, cell.name, corner, workdir=cell.build / f"bench_{corner}")
+    for edge, sec in res.clk_to_q.items():
+        figures[f"{corner}_clk_to_q_{edge}_ps"] = round(sec * 1e12, 1) if sec else None
+    for v, amps in res.sleep_ikapwr.items():
+        figures[f"{corner}_sleep_IKAPWR_saved{v}_pA"] = round(amps * 1e12, 2)
+    failures = list(res.failures)
+    limit = cell.spec.get("ikapwr_sleep_max_amp")
+    for v, amps in res.sleep_ikapwr.items():
+        if limit is not None and not abs(amps) <= limit:
+            failures.append(f"asleep KAPWR current {amps * 1e12:.1f} pA (saved {v}) above {limit * 1e12:g} pA")
+    return "pass" if not failures else "; ".join(failures[:6])
+
+
+def shadow_nodes(netlist_path, subckt: str) -> list:
+    """The shadow latch's two nodes: the non-KAPWR terminal of each pfet_01v8_hvt in `subckt`."""
+    lines, cards, inside = Path(netlist_path).read_text().splitlines(), [], False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt.lower()
+        elif key == ".ends":
+            inside = False
+        elif inside and key.startswith("+") and cards:
+            cards[-1] += [w for w in " ".join(words)[1:].split()]
+        elif inside:
+            cards.append(words)
+    nodes = []
+    for card in cards:
+        if card[0][:1].lower() == "x" and "sky130_fd_pr__pfet_01v8_hvt" in card:
+            d, _, s = card[1:4]
+            nodes += [n for n in (d, s) if n.upper() != "KAPWR" and n not in nodes]
+    if len(nodes) != 2:
+        raise AlkeepError(f"{netlist_path}: expected the shadow latch's two pfet_01v8_hvt drains, found {nodes}")
+    return nodes
+
+
+def bench(netlist_path, subckt: str, corner: str, workdir, temp: float = 27.0) -> RetentionResult:
+    check_ports(netlist_path, subckt, list(SIGNALS))
+    waves, vpwr, checks, edges, sleeps, t_end = sequence()
+    deck = [f"* alkeep retention bench: {subckt} ({corner}, {temp:g} C)\n", spice.model_lines(corner),
+            spice.options_line(temp=temp), f".include {Path(netlist_path).resolve()}\n"]
+    src = " ".join(f"{t:.6g} {v:g}" for t, v in vpwr)
+    deck += [f"VSRC n_src 0 PWL({src})\n", f"RVPWR n_src n_vpwr {R_VPWR:g}\n",
+             f"VKAPWR n_kapwr 0 dc {VDD:g}\n", f"VVPB n_vpb 0 dc {VDD:g}\n",
+             "VVGND n_vgnd 0 dc 0\n", "VVNB n_vnb 0 dc 0\n", "VVBN n_vbn 0 dc 0\n"]
+    for pin, wave in waves.items():
+        deck.append(f"VIN_{pin} {_node(pin)} 0 PWL({wave.pwl()})\n")
+    deck.append(f"CL_Q {_node('Q')} 0 {LOAD:g}\n")
+    nodes = [_node(s) for s in SIGNALS] + [_node(p) for p in ("VPWR", "VGND", "KAPWR", "VBN", "VPB", "VNB")]
+    deck.append(f"XDUT {' '.join(nodes)} {subckt}\n")
+    shadow = shadow_nodes(netlist_path, subckt)
+    for k in range(2):       # asleep instances: shadow node k high
+        deck += [f"VK{k} n_k{k} 0 dc {VDD:g}\n", f"VB{k} n_b{k} 0 dc {VDD:g}\n",
+                 f"XSL{k} 0 0 0 0 n_q{k} 0 0 n_k{k} 0 n_b{k} 0 {subckt}\n",
+                 f".nodeset v(xsl{k}.{shadow[k]})={VDD:g} v(xsl{k}.{shadow[1 - k]})=0\n"]
+    ctl = [".control", "op"]
+    for k in range(2):
+        ctl += [f"let dc_i_{k} = -i(VK{k}) - i(VB{k})", f"print dc_i_{k}",
+                f"let dc_hi_{k} = v(xsl{k}.{shadow[k]}) - v(xsl{k}.{shadow[1 - k]})", f"print dc_hi_{k}"]
+    ctl += [f"tran {MAX_STEP:.4g} {t_end:.6g} 0 {MAX_STEP:.4g}"]
+    for k, (t, _, _) in enumerate(checks):
+        ctl.append(f"meas tran chk_{k} find v(n_q) at={t:.6g}")
+    for k, (t, d, q) in enumerate(edges):
+        if q is not None and d != q:
+            edge = "rise" if d else "fall"
+            ctl.append(f"meas tran cq_{k} trig v(n_clk) val={VDD / 2:g} rise=1 td={t - 1e-10:.6g} "
+                       f"targ v(n_q) val={VDD / 2:g} {edge}=1 td={t - 1e-10:.6g}")
+    for k, (t0, t1, _) in enumerate(sleeps):
+        ctl.append(f"meas tran sl_vpwr_{k} avg v(n_vpwr) from={t0:.6g} to={t1:.6g}")
+        ctl.append(f"meas tran sl_sh_{k} avg v(xdut.{shadow[0]}) from={t0:.6g} to={t1:.6g}")
+    ctl += [".endc", ".end", ""]
+    values = spice.run_deck("".join(deck) + "\n".join(ctl), workdir, "retention")
+
+    res = RetentionResult(True, workdir=Path(workdir))
+    for k, (t, label, want) in enumerate(checks):
+        v = values.get(f"chk_{k}")
+        if v is None:
+            raise AlkeepError(f"{workdir}: no sample of Q at {t:.4g} s")
+        got = _level(v, VDD)
+        res.checks.append((t, label, want, v))
+        if got != want:
+            res.failures.append(f"{label} at {t * 1e9:.1f} ns: Q = {v:.3f} V, expected {want}")
+    worst = {"rise": None, "fall": None}
+    for k, (t, d, q) in enumerate(edges):
+        if q is None or d == q:
+            continue
+        edge = "rise" if d else "fall"
+        sec = values.get(f"cq_{k}")
+        if sec is None or not 0 < sec < PERIOD / 2:
+            res.failures.append(f"no Q {edge} within half a period of the clock edge at {t * 1e9:.1f} ns")
+            continue
+        worst[edge] = max(worst[edge] or 0.0, sec)
+    res.clk_to_q = worst
+    for k, (_, _, saved) in enumerate(sleeps):
+        vp = values.get(f"sl_vpwr_{k}")
+        if vp is None or abs(vp) > 0.01:
+            res.failures.append(f"VPWR did not collapse while asleep (saved {saved}): {vp} V")
+        sh = values.get(f"sl_sh_{k}")
+        if sh is None or _level(sh, VDD) is None:
+            res.failures.append(f"shadow node {shadow[0]} at {sh} V while asleep (saved {saved}): not a logic level")
+            continue
+        hi = 0 if _level(sh, VDD) else 1          # the asleep instance whose state matches
+        amps, split = values.get(f"dc_i_{hi}"), values.get(f"dc_hi_{hi}")
+        if amps is None or split is None or split < 0.8 * VDD:
+            raise AlkeepError(f"{workdir}: asleep operating point did not hold the nodeset state ({split})")
+        res.sleep_ikapwr[saved] = amps            # delivered by KAPWR and the KAPWR-tied well
+    res.passed = not res.failures
+    return res
