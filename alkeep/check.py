@@ -9,6 +9,7 @@ import gdstk
 
 from . import BUILD, bench, cells, extract, layout, model, netlist, placement, views
 from .errors import AlkeepError
+from .rules import load as load_rules
 from .signoff import klayout_drc, lvs, magic_drc
 
 SIGNOFF = BUILD / "signoff"
@@ -69,14 +70,22 @@ def between_taps(cell, tap) -> list:
 def abutment_array(subjects, tap) -> list:
     """Every cell beside every other and itself mirrored, in groups between taps; the rows
     above and below are mirrored in Y (sharing VPWR and VGND) and hold other neighbours."""
+    t = (TAP, _width(tap), False)
+    lu = min(load_rules()["LU.2"], load_rules()["LU.3"])   # every diffusion within this of a tap
     seq = []
     for a in subjects:
         for b in subjects:
-            seq += [(TAP, _width(tap), False), (a.name, _width(a), False), (b.name, _width(b), False),
-                    (b.name, _width(b), True), (a.name, _width(a), True)]
-    seq.append((TAP, _width(tap), False))
+            ab, bb, ba = [(a.name, _width(a), False), (b.name, _width(b), False)], \
+                [(b.name, _width(b), False), (b.name, _width(b), True)], \
+                [(b.name, _width(b), True), (a.name, _width(a), True)]
+            if _width(a) + _width(b) <= lu:   # a b b' a' between two taps
+                seq += [t, *ab, bb[1], ba[1]]
+            else:               # wide cells: each adjacency between its own taps (LU.2/LU.3)
+                seq += [t, *ab, t, *bb, t, *ba]
+    seq.append(t)
     h = 4.08
     shifted = seq[len(seq) // 2:] + seq[:len(seq) // 2]
+    shifted = ([t] if shifted[0] != t else []) + shifted + ([t] if shifted[-1] != t else [])
     return (placement.row(seq) + placement.row(shifted, y=h, orient="FS")
             + placement.row(list(reversed(seq)), y=-h, orient="FS"))
 

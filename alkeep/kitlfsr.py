@@ -244,23 +244,23 @@ def kit_device_counts(cells: Counter) -> Counter:
 
 # ---------------------------------------------------------------- Magic extraction
 
-def extract(gds: Path, workdir: Path = EXT_DIR) -> Path:
+def extract(gds: Path, workdir: Path = EXT_DIR, top: str = TOP) -> Path:
     """Flatten the routed GDS and extract devices + C (coupling, cthresh 0); ext2spice."""
     script = f"""
 gds read {tcl_quote(Path(gds).resolve())}
-load {TOP}
+load {top}
 select top cell
-flatten {TOP}_flat
-load {TOP}_flat
+flatten {top}_flat
+load {top}_flat
 select top cell
 extract do capacitance
 extract do coupling
 extract all
 ext2spice cthresh 0
-ext2spice -o {TOP}_flat.spice
+ext2spice -o {top}_flat.spice
 """
     run_magic(script, workdir, "extract")
-    out = Path(workdir) / f"{TOP}_flat.spice"
+    out = Path(workdir) / f"{top}_flat.spice"
     if not out.is_file():
         raise AlkeepError(f"Magic wrote no {out}")
     return out
