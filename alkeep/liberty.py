@@ -111,6 +111,13 @@ class Subject:
     netlist: Path
     area: float  # um^2
     description: str = ""
+    model: str = ""  # Verilog statements of a sequential model (cell.yaml `model:`)
+    always_on: bool = False  # powered from KAPWR (cbuf_ao, isolo, header, rdff): pins relate to KAPWR
+
+    @property
+    def supply(self) -> str:
+        """The pg_pin the cell's signal pins and internal power relate to."""
+        return "KAPWR" if self.always_on else "VPWR"
 
     @property
     def ports(self):
@@ -133,7 +140,16 @@ def subject(cell) -> Subject:
         if not p.is_file():
             raise AlkeepError(f"{p} missing: run `alkeep cells build {cell.name}` first")
     return Subject(cell.name, cell.kind, list(cell.inputs), list(cell.outputs), dict(cell.function),
-                   pex, lef_area(lef), cell.description)
+                   pex, lef_area(lef), cell.description, cell.model, is_always_on(cell))
+
+
+ALWAYS_ON_KINDS = ("isolation", "switch", "retention")
+
+
+def is_always_on(cell) -> bool:
+    """Cells whose devices sit on the always-on KAPWR rail (isolation clamp, header, retention
+    shadow; a logic variant with `supply: kapwr`)."""
+    return cell.kind in ALWAYS_ON_KINDS or cell.params.get("supply") == "kapwr"
 
 
 def netlist_ports(subj: Subject) -> list[str]:
@@ -210,7 +226,7 @@ def combinational_arcs(subj: Subject, table: dict) -> list[Arc]:
 
 
 # Arc kinds per cell kind: flops and power cells add theirs here.
-ARC_KINDS = {"logic": [combinational_arcs]}
+ARC_KINDS = {"logic": [combinational_arcs], "isolation": [combinational_arcs]}
 
 
 def arcs_of(subj: Subject) -> list[Arc]:
@@ -285,14 +301,15 @@ def sweep_deck(subjects: dict, probes: list[Probe], c: Corner, points) -> tuple[
     for p in probes:
         s = subjects[p.arc.cell]
         i = p.index
-        deck.append(f"VDD{i} p{i}_vpwr 0 dc {c.vdd:g}\n")
+        deck.append(f"VDD{i} p{i}_vpwr 0 dc {c.vdd:g}\nVK{i} p{i}_kapwr 0 dc {c.vdd:g}\n")
         for pin in s.inputs:
             if pin == p.arc.pin:
                 deck.append(f"VIN{i} p{i}_{pin.lower()} 0 PWL({_pwl(SLEWS_NS[0], LOADS_PF[0], c.vdd)})\n")
             else:
                 deck.append(f"VS{i}_{pin} p{i}_{pin.lower()} 0 dc {c.vdd * p.side[pin]:g}\n")
         deck.append(f"CL{i} p{i}_{p.arc.output.lower()} 0 {LOADS_PF[0]:g}p\n")
-        nodes = [f"p{i}_{q.lower()}" if q in s.ports or q == "VPWR" else f"n_{q.lower()}" for q in netlist_ports(s)]
+        nodes = [f"p{i}_{q.lower()}" if q in s.ports or q in ("VPWR", "KAPWR") else f"n_{q.lower()}"
+                 for q in netlist_ports(s)]
         deck.append(f"X{i} {' '.join(nodes)} {s.name}\n")
     ctl = [".control"]
     for j, k in points:
@@ -313,7 +330,8 @@ def sweep_deck(subjects: dict, probes: list[Probe], c: Corner, points) -> tuple[
                            f"targ {vout} val={half:g} {oedge}=1 td={start:.6g}n")
                 ctl.append(f"meas tran t{w}_{tag} trig {vout} val={lo * c.vdd:g} {oedge}=1 td={start:.6g}n "
                            f"targ {vout} val={hi * c.vdd:g} {oedge}=1 td={start:.6g}n")
-                ctl.append(f"meas tran q{w}_{tag} integ i(VDD{i}) from={start:.6g}n to={stop:.6g}n")
+                supply = f"VK{i}" if subjects[p.arc.cell].always_on else f"VDD{i}"  # the related pg_pin
+                ctl.append(f"meas tran q{w}_{tag} integ i({supply}) from={start:.6g}n to={stop:.6g}n")
                 ctl.append(f"meas tran c{w}_{tag} integ i(VIN{i}) from={start:.6g}n to={stop:.6g}n")
                 ctl.append(f"meas tran v{w}_{tag} find {vout} at={stop - 0.001:.6g}n")
         ctl.append("destroy all")
@@ -411,6 +429,8 @@ def measure_leakage(subjects: list[Subject], c: Corner, workdir: Path) -> dict:
     for s in subjects:
         for state in input_states(s):
             srcs = {"VPWR": c.vdd, "VGND": 0.0, "KAPWR": c.vdd, "VBN": c.vbn, "VPB": c.vdd, "VNB": 0.0}
+            if s.kind == "switch" and state.get(s.inputs[0]):
+                srcs["VPWR"] = 0.0   # header off: the switched rail has collapsed; KAPWR feeds the off-current
             for port, v in srcs.items():
                 deck.append(f"VL{n}_{port} l{n}_{port.lower()} 0 dc {v:g}\n")
             for pin in s.inputs:
@@ -429,6 +449,39 @@ def measure_leakage(subjects: list[Subject], c: Corner, workdir: Path) -> dict:
         if v is None:
             raise AlkeepError(f"{workdir}: no leakage for {name} in state {state}")
         out[name].append((state, 0.0 if abs(v) < LEAK_FLOOR_W else v))
+    return out
+
+
+def measure_pin_caps(subjects: list[Subject], pins: list[tuple[str, str]], c: Corner, workdir: Path,
+                     slew_ns: float = 0.08) -> dict:
+    """{(cell, pin): {"rise": pF, "fall": pF}} for input pins without a timing arc (a header's
+    SLEEP, a retention cell's SAVE/RESTORE): the pin ramps 0 -> VDD -> 0 (others at 0) with the
+    supplies at VDD; capacitance = |charge into the pin| / VDD per edge. One transient."""
+    if not pins:
+        return {}
+    by_name = {s.name: s for s in subjects}
+    t1, t2, t_end = _times(slew_ns, 0.0)
+    deck = [_header("pin capacitance", c, [by_name[n].netlist for n, _ in pins]), ACCURACY, _supplies(c)]
+    ctl = [".control", f"tran {_ramp_ns(slew_ns) / 50:.4g}n {t_end:.6g}n 0 {MAX_STEP_NS:g}n"]
+    for n, (name, pin) in enumerate(pins):
+        s = by_name[name]
+        deck.append(f"VC{n}_VPWR c{n}_vpwr 0 dc {c.vdd:g}\nVC{n}_KAPWR c{n}_kapwr 0 dc {c.vdd:g}\n")
+        for q in s.inputs:
+            wave = f"PWL({_pwl(slew_ns, 0.0, c.vdd)})" if q == pin else "dc 0"
+            deck.append(f"VC{n}_{q} c{n}_{q.lower()} 0 {wave}\n")
+        nodes = [f"c{n}_{q.lower()}" if q in s.ports or q in ("VPWR", "KAPWR") else f"n_{q.lower()}"
+                 for q in netlist_ports(s)]
+        deck.append(f"XC{n} {' '.join(nodes)} {s.name}\n")
+        ctl += [f"meas tran cr{n} integ i(VC{n}_{pin}) from={t1:.6g}n to={t2:.6g}n",
+                f"meas tran cf{n} integ i(VC{n}_{pin}) from={t2:.6g}n to={t_end:.6g}n"]
+    ctl += [".endc", ".end", ""]
+    values = spice.run_deck("".join(deck) + "\n".join(ctl), workdir, "pincap")
+    out = {}
+    for n, key in enumerate(pins):
+        got = [values.get(f"cr{n}"), values.get(f"cf{n}")]
+        if None in got:
+            raise AlkeepError(f"{workdir}: no pin charge for {key[0]}.{key[1]} (see pincap.log)")
+        out[key] = {"rise": abs(got[0]) / c.vdd * 1e12, "fall": abs(got[1]) / c.vdd * 1e12}
     return out
 
 
@@ -455,52 +508,98 @@ def _when(state: dict) -> EscapedString:
     return EscapedString("&".join(p if v else f"!{p}" for p, v in state.items()))
 
 
-def _pg_pins() -> list[Group]:
+def _pg_pins(subj: Subject) -> list[Group]:
+    """The power intent of a cell's six rails (every cell has all six in its layout and LEF)."""
+    e = EscapedString
+    vpwr = dict(pg_type="primary_power", voltage_name="VPWR", related_bias_pin="VPB")
+    if subj.kind == "switch":
+        # A header's VPWR is its switched output: Liberty's coarse-grain switch rules make that
+        # an internal_power pg_pin, direction output, with pg_function naming the supply it
+        # passes (KAPWR) and switch_function the condition that turns it off (SLEEP high).
+        vpwr = dict(pg_type="internal_power", voltage_name="VPWR", direction="output",
+                    switch_function=e(subj.inputs[0]), pg_function=e("KAPWR"))
     pins = [
-        ("VPWR", dict(pg_type="primary_power", voltage_name="VPWR", related_bias_pin="VPB")),
+        # VPWR: the switched rail of the sleepable domain (the header's output).
+        ("VPWR", vpwr),
         ("VGND", dict(pg_type="primary_ground", voltage_name="VGND", related_bias_pin="VNB")),
-        # Always-on supply, a met2 rail through every cell; switched-domain cells leave it unused.
+        # KAPWR: the always-on rail, a met2 rail through every cell; cbuf_ao, isolo, the headers
+        # and rdff draw from it (their pins relate to it), the others leave it unused.
         ("KAPWR", dict(pg_type="backup_power", voltage_name="KAPWR", related_bias_pin="VPB")),
-        # SCL tail bias (a met2 rail). Liberty has no gate-bias pg_type; OpenSTA 3.1 classes the
-        # well types as "bias", and no Alkeep cell has a deep p-well, so deeppwell cannot be
-        # confused with VNB. routing_pin: it is reached by routing, not through the substrate.
+        # VBN: the SCL tails' gate bias, an analog voltage that carries no current. Liberty has no
+        # analog-bias pg_type; OpenSTA 3.1 gives the bias direction only to the four well types
+        # (internal_power/ground would make VBN a supply a power tool draws current from; a
+        # signal pin with is_analog would disagree with the LEF's USE POWER rail). nwell/pwell
+        # mean VPB/VNB, so deeppwell: no Alkeep cell has a deep p-well, the name cannot be taken
+        # for a well tie, and routing_pin says it is reached by a routed rail, not the substrate.
         ("VBN", dict(pg_type="deeppwell", physical_connection="routing_pin", voltage_name="VBN")),
         ("VPB", dict(pg_type="nwell", physical_connection="device_layer", voltage_name="VPB")),
         ("VNB", dict(pg_type="pwell", physical_connection="device_layer", voltage_name="VNB")),
     ]
-    return [Group("pg_pin", [name], _attrs(**{k: EscapedString(v) for k, v in a.items()})) for name, a in pins]
+    return [Group("pg_pin", [name], _attrs(**{k: v if isinstance(v, EscapedString) or k == "direction"
+                                                 else EscapedString(v) for k, v in a.items()}))
+            for name, a in pins]
 
 
-def _signal(**kw) -> list[Attribute]:
-    return _attrs(**kw, related_power_pin=EscapedString("VPWR"), related_ground_pin=EscapedString("VGND"))
+def _signal(subj: Subject, **kw) -> list[Attribute]:
+    return _attrs(**kw, related_power_pin=EscapedString(subj.supply), related_ground_pin=EscapedString("VGND"))
 
 
-def cell_group(subj: Subject, tables: dict, leakage: list) -> Group:
-    """The Liberty cell group of one subject."""
-    attrs = [Attribute("area", _num(subj.area))]
-    groups = _pg_pins()
+def _kind_attributes(subj: Subject) -> list[Attribute]:
+    attrs = []
     if subj.kind in PHYSICAL:
         attrs += _attrs(dont_use="true", dont_touch="true", **{PHYSICAL[subj.kind]: "true"})
+    if subj.kind == "switch":
+        attrs += _attrs(switch_cell_type="coarse_grain", dont_touch="true")
+    if subj.kind == "isolation":
+        attrs += _attrs(is_isolation_cell="true")
+    if subj.kind == "retention":
+        attrs.append(Attribute("retention_cell", EscapedString(subj.name)))
+    if subj.always_on and subj.kind == "logic":
+        attrs += _attrs(always_on="true")
+    return attrs
+
+
+def _input_kind_attributes(subj: Subject, pin: str) -> list[Attribute]:
+    if subj.kind == "switch":
+        return _attrs(switch_pin="true")
+    if subj.kind == "isolation":
+        return _attrs(**{("isolation_cell_enable_pin" if pin == ISOLATION_ENABLE else "isolation_cell_data_pin"): "true"})
+    if subj.kind == "retention" and pin in RETENTION_PINS:
+        return [Attribute("retention_pin", [RETENTION_PINS[pin], "0"])]
+    return []
+
+
+ISOLATION_ENABLE = "SLEEP_B"   # isolo: low clamps X low
+RETENTION_PINS = {"SAVE": "save", "RESTORE": "restore"}   # rdff: idle (0) while awake
+
+
+def cell_group(subj: Subject, tables: dict, leakage: list, pin_caps: dict | None = None) -> Group:
+    """The Liberty cell group of one subject."""
+    attrs = [Attribute("area", _num(subj.area))]
+    groups = _pg_pins(subj)
+    attrs += _kind_attributes(subj)
     mean = sum(w for _, w in leakage) / len(leakage)
     attrs.append(Attribute("cell_leakage_power", _num(mean * 1e9)))
     if subj.inputs:
         for state, w in leakage:
             groups.append(Group("leakage_power", [], [Attribute("when", _when(state)), Attribute("value", _num(w * 1e9))]))
     for pin in subj.inputs:
-        mine = [t for key, t in tables.items() if key[0] == subj.name and key[1] == pin]
+        mine = [t.pin_cap for key, t in tables.items() if key[0] == subj.name and key[1] == pin]
+        if not mine and (subj.name, pin) in (pin_caps or {}):
+            mine = [pin_caps[subj.name, pin]]
         if not mine:
             raise AlkeepError(f"{subj.name}: input {pin} has no timing arc")
-        rise = sum(t.pin_cap["rise"] for t in mine) / len(mine)
-        fall = sum(t.pin_cap["fall"] for t in mine) / len(mine)
+        rise = sum(t["rise"] for t in mine) / len(mine)
+        fall = sum(t["fall"] for t in mine) / len(mine)
         groups.append(Group("pin", [pin], _signal(
-            direction="input", capacitance=_num((rise + fall) / 2), rise_capacitance=_num(rise),
-            fall_capacitance=_num(fall), max_transition=_num(SLEWS_NS[-1]))))
+            subj, direction="input", capacitance=_num((rise + fall) / 2), rise_capacitance=_num(rise),
+            fall_capacitance=_num(fall), max_transition=_num(SLEWS_NS[-1])) + _input_kind_attributes(subj, pin)))
     for out in subj.outputs:
         mine = [t for key, t in tables.items() if key[0] == subj.name and key[2] == out]
         limits = dict(max_capacitance=_num(LOADS_PF[-1]), max_transition=_num(SLEWS_NS[-1])) if mine else {}
-        g = Group("pin", [out], _signal(direction="output", **limits,
+        g = Group("pin", [out], _signal(subj, direction="output", **limits,
                                         function=EscapedString(liberty_function(subj.function[out])),
-                                        power_down_function=EscapedString("!VPWR + VGND")))
+                                        power_down_function=EscapedString(f"!{subj.supply} + VGND")))
         for t in mine:
             g.groups.append(Group("timing", [], [
                 Attribute("related_pin", EscapedString(t.arc.pin)),
@@ -512,7 +611,7 @@ def cell_group(subj: Subject, tables: dict, leakage: list) -> Group:
         for t in mine:
             g.groups.append(Group("internal_power", [], [
                 Attribute("related_pin", EscapedString(t.arc.pin)),
-                Attribute("related_pg_pin", EscapedString("VPWR"))], [
+                Attribute("related_pg_pin", EscapedString(subj.supply))], [
                 _table("rise_power", "power_template", t.rise_power),
                 _table("fall_power", "power_template", t.fall_power)]))
         groups.append(g)
@@ -525,7 +624,7 @@ def _axes(kind: str, name: str) -> Group:
         Attribute("index_1", [_row(SLEWS_NS)]), Attribute("index_2", [_row(LOADS_PF)])])
 
 
-def library_group(subjects: list[Subject], c: Corner, tables: dict, leakage: dict) -> Group:
+def library_group(subjects: list[Subject], c: Corner, tables: dict, leakage: dict, pin_caps: dict | None = None) -> Group:
     e = EscapedString
     attrs = _attrs(
         delay_model="table_lookup", time_unit=e("1ns"), voltage_unit=e("1V"), current_unit=e("1mA"),
@@ -546,7 +645,7 @@ def library_group(subjects: list[Subject], c: Corner, tables: dict, leakage: dic
     groups = [Group("operating_conditions", [c.name], _attrs(
                   process="1", temperature=_num(c.temp), voltage=_num(c.vdd), tree_type=e("balanced_tree"))),
               _axes("lu_table_template", "delay_template"), _axes("power_lut_template", "power_template")]
-    groups += [cell_group(s, tables, leakage[s.name]) for s in subjects]
+    groups += [cell_group(s, tables, leakage[s.name], pin_caps) for s in subjects]
     return Group("library", [c.library], attrs, groups)
 
 
@@ -569,7 +668,9 @@ def characterize(cells, c, workdir: Path | None = None, jobs: int = 2, progress=
     arcs = [a for s in subjects for a in arcs_of(s)]
     tables = characterize_arcs(by_name, arcs, c, workdir, jobs)
     leakage = measure_leakage(subjects, c, workdir)
-    text = header(c) + str(library_group(subjects, c, tables, leakage)) + "\n"
+    bare = [(s.name, p) for s in subjects for p in s.inputs if (s.name, p) not in {(k[0], k[1]) for k in tables}]
+    pin_caps = measure_pin_caps(subjects, bare, c, workdir)
+    text = header(c) + str(library_group(subjects, c, tables, leakage, pin_caps)) + "\n"
     progress(f"liberty {c.library}: {len(subjects)} cells, {len(arcs)} arcs, "
              f"{len(SLEWS_NS)}x{len(LOADS_PF)} points in {time.monotonic() - start:.1f} s")
     return text
@@ -595,7 +696,19 @@ def write_views(folder=None, corners=tuple(CORNERS), progress=print, jobs: int =
 def library_cells():
     """The registry cells a Liberty view holds: every cell of a characterized kind."""
     from . import cells
-    return [c for c in cells.all_cells() if c.kind in ("logic", "tie", "decap", "tap", "fill")]
+    return [c for c in cells.all_cells() if c.kind in LIBRARY_KINDS and laid_out(c)]
+
+
+LIBRARY_KINDS = ("logic", "tie", "decap", "tap", "fill", "switch", "isolation")
+# "retention" joins LIBRARY_KINDS when rdff has a layout and its ff group, clock-to-Q and
+# setup/hold arcs are characterized; retention_cell/retention_pin are written already
+# (_kind_attributes, _input_kind_attributes).
+
+
+def laid_out(cell) -> bool:
+    """A cell with a stick layout (cells.names() also lists a cell whose folder has no
+    .stick yet, e.g. rdff while its layout is drawn): only those have an extracted netlist."""
+    return cell.stick.is_file()
 
 
 # ---------------------------------------------------------------- checks

@@ -62,7 +62,8 @@ def test_view_contents():
     assert set(cells) == {c.name for c in liberty.library_cells()}
     for name, cg in cells.items():
         pg = {str(p.args[0]): str(p["pg_type"]).strip('"') for p in cg.get_groups("pg_pin")}
-        assert pg == {"VPWR": "primary_power", "VGND": "primary_ground", "KAPWR": "backup_power",
+        vpwr = "internal_power" if name.startswith("header_") else "primary_power"
+        assert pg == {"VPWR": vpwr, "VGND": "primary_ground", "KAPWR": "backup_power",
                       "VBN": "deeppwell", "VPB": "nwell", "VNB": "pwell"}, name
     assert str(cells["inv"].get_group("pin", "Y")["function"]) == '"!A"'
     assert str(cells["cbuf"].get_group("pin", "X")["function"]) == '"A"'
@@ -77,6 +78,58 @@ def test_view_contents():
     assert float(cells["inv"]["area"]) == pytest.approx(1.38 * 4.08)
     assert float(cells["inv"].get_group("pin", "A")["capacitance"]) > 0.001  # pF
     assert len(cells["inv"].get_groups("leakage_power")) == 2
+
+
+def _q(value):
+    return str(value).strip('"')
+
+
+def test_power_intent_attributes():
+    """Always-on, isolation and switch cells say so, and relate their pins to KAPWR."""
+    for corner in CORNERS:
+        cells = {str(c.args[0]): c for c in liberty.read(liberty.view_path(corner)).get_groups("cell")}
+        # always-on buffer: pins and internal power on KAPWR
+        ao = cells["cbuf_ao"]
+        assert ao["always_on"] == "true"
+        assert {_q(p["related_power_pin"]) for p in ao.get_groups("pin")} == {"KAPWR"}
+        assert _q(ao.get_group("pin", "X")["power_down_function"]) == "!KAPWR + VGND"
+        assert _q(ao.get_group("pin", "X").get_group("internal_power")["related_pg_pin"]) == "KAPWR"
+        assert cells["cbuf"].get("always_on") is None
+        assert {_q(p["related_power_pin"]) for p in cells["cbuf"].get_groups("pin")} == {"VPWR"}
+        # isolation clamp
+        iso = cells["isolo"]
+        assert iso["is_isolation_cell"] == "true"
+        assert iso.get_group("pin", "SLEEP_B")["isolation_cell_enable_pin"] == "true"
+        assert iso.get_group("pin", "A")["isolation_cell_data_pin"] == "true"
+        assert _q(iso.get_group("pin", "X")["function"]) == "A & SLEEP_B"
+        assert {_q(p["related_power_pin"]) for p in iso.get_groups("pin")} == {"KAPWR"}
+        assert iso.get_group("pin", "X").get_groups("timing")
+        # coarse-grain headers: leakage and the SLEEP pin only
+        for name in ("header_2", "header_4"):
+            hd = cells[name]
+            assert hd["switch_cell_type"] == "coarse_grain"
+            out = hd.get_group("pg_pin", "VPWR")
+            assert out["direction"] == "output"
+            assert _q(out["switch_function"]) == "SLEEP" and _q(out["pg_function"]) == "KAPWR"
+            assert [str(p.args[0]) for p in hd.get_groups("pin")] == ["SLEEP"]
+            assert hd.get_group("pin", "SLEEP")["switch_pin"] == "true"
+            assert float(hd.get_group("pin", "SLEEP")["capacitance"]) > 0.001
+            off = [float(l["value"]) for l in hd.get_groups("leakage_power") if _q(l["when"]) == "SLEEP"]
+            assert off and 0 < off[0] < 1.0, name   # nW: the off-current from KAPWR, VPWR collapsed
+
+
+def test_retention_cells_wait_for_their_layout():
+    """rdff is listed by the registry before its layout exists: the library leaves it out
+    rather than failing; its retention attributes are written by _kind_attributes."""
+    from alkeep import cells as registry
+    rdff = [c for c in registry.all_cells() if c.kind == "retention"]
+    for c in rdff:
+        assert (c.name in {x.name for x in liberty.library_cells()}) == False
+    subj = liberty.Subject("rdff", "retention", ["D", "CLK", "SAVE", "RESTORE"], ["Q"], {}, REPO, 1.0, always_on=True)
+    attrs = {a.name: a.value for a in liberty._kind_attributes(subj)}
+    assert str(attrs["retention_cell"]).strip('"') == "rdff"
+    assert [str(v) for v in liberty._input_kind_attributes(subj, "SAVE")[0].value] == ["save", "0"]
+    assert [str(v) for v in liberty._input_kind_attributes(subj, "RESTORE")[0].value] == ["restore", "0"]
 
 
 def test_arcs_of_a_two_input_table():
