@@ -6,7 +6,7 @@ from .devices import SUPPLIES
 from .magic import run_magic
 from .rules import load
 
-LEF_CLASS = {"logic": "CORE", "switch": "CORE", "isolation": "CORE", "scl": "CORE", "bias": "CORE", "tie": "CORE TIEHIGH", "tap": "CORE WELLTAP", "fill": "CORE SPACER", "decap": "CORE SPACER"}
+LEF_CLASS = {"logic": "CORE", "switch": "CORE", "isolation": "CORE", "scl": "CORE", "bias": "CORE", "converter": "CORE", "retention": "CORE", "tie": "CORE TIEHIGH", "tap": "CORE WELLTAP", "fill": "CORE SPACER", "decap": "CORE SPACER"}
 
 
 def verilog(cell) -> str:
