@@ -2,9 +2,10 @@
 netlist. Ports: D CLK SAVE RESTORE Q, then the supplies.
 
 The sequence clocks in D values (Q checked against the model after each rising edge), then for
-each saved value v in (1, 0): clock in v, SAVE, clock in !v (so the slave holds the wrong value
-whatever survives), collapse VPWR to 0 V through a resistor (KAPWR and the well stay at VDD,
-D/CLK at 0 as a dead domain leaves them), sleep, raise VPWR, RESTORE with CLK low: Q must be v.
+each saved value v in (1, 0): clock in !v, SAVE, clock in v, SAVE (the shadow held !v, so this
+save must flip it), clock in !v (the slave holds the wrong value, whatever survives), collapse
+VPWR to 0 V through a resistor (KAPWR and the well stay at VDD, D/CLK at 0 as a dead domain
+leaves them), sleep, raise VPWR, RESTORE with CLK low: Q must be v.
 Then clock on. Figures: worst clock-to-Q (rise, fall) and the KAPWR + VPB current while asleep
 for each saved value.
 
@@ -83,11 +84,17 @@ def sequence():
 
     for d in (1, 0, 1, 1, 0, 0, 1):
         clock(d)
-    for v in (1, 0):
-        clock(v)
+    def save():
+        nonlocal t
         w["SAVE"].set(t, 1)
         w["SAVE"].set(t + PULSE, 0)
         t += PULSE + 2e-9
+
+    for v in (1, 0):
+        clock(1 - v)                      # the shadow first holds !v, so saving v must flip it
+        save()
+        clock(v)
+        save()
         clock(1 - v)                      # the slave now holds the wrong value
         w["D"].set(t, 0)                  # a dead domain: D and CLK low
         vpwr += [(t, VDD), (t + RAMP, 0.0)]

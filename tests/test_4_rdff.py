@@ -1,0 +1,80 @@
+"""Level 4: the retention flip-flop rdff and its sign-off bench (alkeep/retention.py).
+
+The bench runs on the schematic netlist here (the layout is still pending); a copy of that
+netlist with the shadow latch's save node cut must fail it (Q wrong after wake). Once
+cells/rdff/rdff.stick exists, the whole sign-off (DRC, LVS, extracted simulation) and the
+damaged stick tests/cases/damaged/rdff_save_cut.stick run through the level-4 pipeline."""
+import re
+from pathlib import Path
+
+import pytest
+
+from alkeep import cells, netlist, retention
+from test_4_cells import pipeline  # noqa: F401  (the level-4 sign-off fixture)
+
+DAMAGED = Path(__file__).parent / "cases" / "damaged"
+
+
+@pytest.fixture(scope="module")
+def sch(tmp_path_factory):
+    cell = cells.find("rdff")
+    build = tmp_path_factory.mktemp("rdff")
+    cells_build = cells.BUILD
+    try:
+        cells.BUILD = build
+        netlist.write_schematic(cell)
+        return cell, cell.out(".sch.spice")
+    finally:
+        cells.BUILD = cells_build
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_schematic_passes_retention_bench(sch, corner, tmp_path):
+    cell, path = sch
+    res = retention.bench(path, "rdff", corner, tmp_path)
+    assert res.passed, res.failures
+    assert 0 < res.clk_to_q["rise"] < 1e-9 and 0 < res.clk_to_q["fall"] < 1e-9, res.clk_to_q
+    assert set(res.sleep_ikapwr) == {0, 1}
+    for amps in res.sleep_ikapwr.values():
+        assert 0 < amps < cell.spec["ikapwr_sleep_max_amp"], res.sleep_ikapwr
+    # every check of Q (clocked values, both wakes) was made
+    assert sum("RESTORE" in label for _, label, _, _ in res.checks) == 2
+
+
+def test_shadow_nodes_found(sch):
+    _, path = sch
+    assert sorted(retention.shadow_nodes(path, "rdff")) == ["r", "rb"]
+
+
+def test_save_node_cut_fails_bench(sch, tmp_path):
+    """The save stack's drain cut off the shadow node r: a saved 0 is never written, so Q is
+    wrong after wake."""
+    _, path = sch
+    text = path.read_text()
+    cut, n = re.subn(r"(xnsv1\n\+ )r ", r"\1r_cut ", text)
+    assert n == 1, "save device of node r not found"
+    damaged = tmp_path / "rdff_save_cut.sch.spice"
+    damaged.write_text(cut)
+    res = retention.bench(damaged, "rdff", "tt", tmp_path / "bench")
+    assert not res.passed
+    assert any("after wake" in f for f in res.failures), res.failures
+
+
+STICK = cells.CELLS_DIR / "rdff" / "rdff.stick"
+
+
+@pytest.mark.skipif(not STICK.is_file(), reason="rdff layout pending (no rdff.stick yet)")
+def test_rdff_signoff_and_save_cut(pipeline):
+    result, kl_rules = pipeline("rdff")
+    r = result["cells"]["rdff"]
+    assert r.magic_drc == 0 and r.klayout_drc == 0 and not kl_rules, (r.figures, kl_rules)
+    assert r.lvs == "match" and r.sim == {"tt": "pass", "ss": "pass"} and r.passed
+
+
+@pytest.mark.skipif(not STICK.is_file(), reason="rdff layout pending (no rdff.stick yet)")
+def test_rdff_save_cut_caught(pipeline):
+    result, _ = pipeline("rdff", "rdff_save_cut.stick")
+    r = result["cells"]["rdff"]
+    assert r.lvs != "match"
+    assert r.sim.get("tt") != "pass" and "after wake" in r.sim.get("tt", ""), r.sim
+    assert not r.passed
