@@ -1,0 +1,25 @@
+# rdff layout plan (not drawn yet; cell.yaml says `layout: pending`)
+
+Devices: 18 nfets, 11 pfets (2 pfet_01v8_hvt). All n 0.68 (tracks 1-3, dcon 1.5:2.5), p 0.68
+(tracks 8-10, dcon 8.5:9.5), so poly contacts fit tracks 4, 5.5, 7 (licon.14) and two contacted
+gates two columns apart must differ by 1.5 tracks (poly.2 between 0.27-wide pads).
+
+Lower bound: the n-diffusion graph has four odd nodes (D, clkb, s, x), so two strips: 36 + 3
+columns, last contact on column 41, width 22 sites (10.12 x 4.08 = 41.3 um2; dfxtp_1 is
+7.36 x 2.72 = 20.0 um2). At that density every drain column that must cross from n to p
+(D, m, mb, s, Q, clkb, r, rb) sits beside a gate whose contact is also in the band: li1 and met1
+both need two columns there. A routable column plan (29 sites, 13.34 um):
+
+- c2-c4: clock inverter (clkb | CLK shared poly, pad 3,5.5 | GND/VPWR); clkb n-p by met1 on c2.
+- c4-c22, one n strip: GND | Q 5 (pad 5,4) | y1 | SAVE 7 (pad 7,7) | r 9 | rb 11 (pad 11,4) |
+  GND 12 | r 13 (pad 13,5.5) | rb 15 | SAVE 17 (pad 17,7) | y2 | s 19 (pad 19,5.5) | GND 20 |
+  RESTORE 21 (pad 21,4) | x' 22. hvt p strip c9-c15 above (KAPWR on c12: mcon + via1 at 12,9).
+  r on li c9, rb on li c15; r -> pad 13 by li at track 5.5; rb -> pad 11 by met1 at track 4;
+  SAVE pads joined by met1 at track 7.
+- c25-c31: s | rb 27 | x 28 | r 29 | Q (x joined to x' by met1 at track 2).
+- c31-c55 (chain, n and p aligned): Q | s 33 | GND | split 35 (n clkb / p CLK: pads 4 and 7) |
+  a2 | Q 37 | s 39 | split 41 | mb 43 | m 45 | GND 46 | split 47 | a1 | mb 49 | m 51 | split 53 | D 55.
+  Shared gates take pads at 5.5, split gates at 4 and 7; drains that cross on li two columns
+  from any pad. CLK, clkb, s, Q, r, rb run on met2 at tracks 4.5, 6, 7.5 (between the VBN and
+  KAPWR rails), 10.5 and 1.5.
+- Left open: m (51 -> pad 45) and mb (43 -> pad 49) cross; one of them needs met2.
