@@ -15,5 +15,6 @@ def scl_xor2(p: SclParams) -> h.Module:
     return m
 
 
-def schematic(tail=1, load="dt"):
+def schematic(tail=1, load="dt", floor=None):
+    """floor: the variant's stick guard (load and tail in one key); no effect on devices."""
     return scl_xor2(SclParams(tail=tail, load=load))
