@@ -43,7 +43,14 @@ class Cell:
 
     @property
     def all_ports(self):
-        return self.ports + list(SUPPLIES)
+        return self.ports + self.supplies
+
+    @property
+    def supplies(self) -> list:
+        """The contract's supplies; a cell without a row well (stick `rowwell none`) has no VPB."""
+        if self.stick.is_file() and not self.stick_source().rowwell:
+            return [s for s in SUPPLIES if s != "VPB"]
+        return list(SUPPLIES)
 
     @property
     def stick(self) -> Path:

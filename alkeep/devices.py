@@ -31,8 +31,10 @@ def pfet_hvt(w, l=0.15):
 SUPPLIES = ("VPWR", "VGND", "KAPWR", "VBN", "VPB", "VNB")
 
 
-def add_supplies(module):
-    """Add the supply ports every cell carries, after its signal ports, in the contract's order."""
+def add_supplies(module, skip=()):
+    """Add the supply ports every cell carries, after its signal ports, in the contract's order
+    (`skip`: VPB for a cell of n-well islands only, which has no row well)."""
     for name in SUPPLIES:
-        setattr(module, name, h.Inout())
+        if name not in skip:
+            setattr(module, name, h.Inout())
     return module

@@ -65,6 +65,10 @@ def geometry(stick, ports, directions=None, rules: Rules = None) -> Geometry:
             draw(geo, item, r, stick, diffs)
             for rect in geo.rects[first:]:
                 rect.line = item.line
+    for item in stick.of("island"):   # a port's name would join the island to it in extraction
+        if item.args["net"].upper() in {p.upper() for p in ports} | {"VPWR", "VGND", "KAPWR", "VBN", "VPB", "VNB"}:
+            raise SourceError(stick.path, item.line, f"island label '{item.args['net']}' is a port name: "
+                              "name the well net on its own (e.g. well_y) so a cut tie shows in LVS")
     _pins(geo, stick, ports, directions or {}, r)
     _check_keepout(geo, stick, r)
     return geo

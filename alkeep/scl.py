@@ -51,6 +51,7 @@ DT_HVT = False             # True: pfet_01v8_hvt loads (gain < 1 in a chain: the
 CM_DIODE = (1.02, 0.15)    # current-mirror load: diode-connected pfet_01v8 per output ...
 CM_CROSS = (0.51, 0.15)    # ... and a cross-coupled pfet_01v8 of half its width (ratio 1/2)
 LOADS = ("dt", "cm")       # the loads built as cells
+NO_ROW_WELL = ("VPB",)     # dt cells hold their loads in islands: no row well, no VPB port
 EXPERIMENT_LOADS = ("dt_vp",)  # gate = body = an extra port VP (reading (b)): benches only
 TAILS = (1, 2, 4)
 VP_CLAMP = 0.6             # dt_vp benches: VP stays within VDD - 0.6 .. VDD
@@ -85,7 +86,7 @@ def start(p: SclParams, inputs, outputs, name="scl") -> h.Module:
         m.add(h.Input(), name=pin)
     for pin in outputs:
         m.add(h.Output(), name=pin)
-    add_supplies(m)
+    add_supplies(m, skip=NO_ROW_WELL if p.load == "dt" else ())
     if p.load == "dt_vp":
         m.VP = h.Inout()
     m.ntail = h.Signal()
@@ -265,7 +266,11 @@ class Setup:
 
     @property
     def ports(self):
-        return self.cell.inputs + self.cell.outputs + list(SUPPLIES) + (["VP"] if self.load == "dt_vp" else [])
+        return self.cell.inputs + self.cell.outputs + self.supplies + (["VP"] if self.load == "dt_vp" else [])
+
+    @property
+    def supplies(self):
+        return [s for s in SUPPLIES if not (self.load == "dt" and s in NO_ROW_WELL)]
 
 
 def check_netlist(setup: Setup):
@@ -279,7 +284,7 @@ def check_netlist(setup: Setup):
 def _instance(setup, inst, signals: dict, supplies: dict) -> str:
     nodes = [signals[p] for p in setup.cell.inputs + setup.cell.outputs]
     nodes += [supplies.get(s, {"VPWR": "n_vdd", "KAPWR": "n_vdd", "VPB": "n_vdd", "VGND": "0",
-                               "VNB": "0", "VBN": "n_vbn"}[s]) for s in SUPPLIES]
+                               "VNB": "0", "VBN": "n_vbn"}[s]) for s in setup.supplies]
     if setup.load == "dt_vp":
         nodes.append(supplies.get("VP", "n_vp"))
     return f"X{inst} {' '.join(nodes)} {setup.subckt}\n"

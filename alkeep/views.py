@@ -2,7 +2,6 @@
 import re
 from pathlib import Path
 
-from .devices import SUPPLIES
 from .magic import run_magic
 from .rules import load
 
@@ -12,11 +11,11 @@ LEF_CLASS = {"logic": "CORE", "switch": "CORE", "isolation": "CORE", "scl": "COR
 def verilog(cell) -> str:
     """Functional model; power pins under `ifdef USE_POWER_PINS`, as the kit's models do."""
     sig = ", ".join(cell.ports)
-    with_power = ", ".join(cell.ports + list(SUPPLIES))
+    with_power = ", ".join(cell.ports + cell.supplies)
     head = f"module {cell.name} (\n`ifdef USE_POWER_PINS\n    {with_power}\n`else\n    {sig}\n`endif\n);"
     lines = [f"// {cell.name}: {cell.description}", "`timescale 1ns/1ps", head]
     lines += [f"    input {p};" for p in cell.inputs] + [f"    output {p};" for p in cell.outputs]
-    lines += ["`ifdef USE_POWER_PINS"] + [f"    inout {p};" for p in SUPPLIES] + ["`endif"]
+    lines += ["`ifdef USE_POWER_PINS"] + [f"    inout {p};" for p in cell.supplies] + ["`endif"]
     if cell.model:     # a sequential cell's own statements
         lines += [f"    {l}" for l in cell.model.strip().splitlines()]
     else:

@@ -106,6 +106,10 @@ def test_island_keepouts(tmp_path):
         assert exc.value.line == 5
     path.write_text(ISLANDS + "island 16:21 1:6 Y_N\n")           # 1.38 um apart: legal
     layout.geometry(stick.parse(path), [])
+    # an island labelled with a port's name would be joined to it by name in extraction
+    with pytest.raises(SourceError, match="port name") as exc:
+        layout.geometry(stick.parse(path), ["Y"])
+    assert exc.value.line == 4
 
 
 def test_guards_select_variant_lines(tmp_path):

@@ -1,3 +1,26 @@
+// c2s: CMOS-to-SCL converter: a CMOS inverter makes A's complement, the pair (A, inverted A) steers one tail unit (nfet_01v8 0.51/1.0 on VBN) into a current-mirror load; Y/Y_N at the SCL levels of the row's ISS
+`timescale 1ns/1ps
+module c2s (
+`ifdef USE_POWER_PINS
+    A, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, Y, Y_N
+`endif
+);
+    input A;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = A;
+    assign Y_N = !A;
+endmodule
 // cbuf: CMOS buffer (named cbuf since buf is a Verilog keyword), two stages (0.68/1.02 then 1.02/1.36); cbuf_ao takes its pull-ups from the always-on KAPWR rail
 `timescale 1ns/1ps
 module cbuf (
@@ -192,6 +215,130 @@ module isolo (
     inout VNB;
 `endif
     assign X = A & SLEEP_B;
+endmodule
+// s2c: SCL-to-CMOS converter: a wide pfet_01v8 (4 x 1.02/0.15) with its gate on one side A of an SCL pair pulls node xb up against one tail unit (nfet_01v8 0.51/1.0 on VBN); A high (VDD) turns it off and the tail pulls xb to 0 V; an inverter restores full rail, X = A. Reads one side of a current-mirror-loaded SCL output (a DT load's low level leaves the pfet too weak: xb reached only 0.3-1.4 V pre-layout)
+`timescale 1ns/1ps
+module s2c (
+`ifdef USE_POWER_PINS
+    A, X, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, X
+`endif
+);
+    input A;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign X = A;
+endmodule
+// scl_bias: SCL tail bias: IREF (into the pin) sets VBN so each tail unit carries IREF, with the reference tail's drain raised to near the gates' tail-node voltage (a simple mirror is 6-20% high, SCL-NOTES 10-34%)
+`timescale 1ns/1ps
+module scl_bias (
+`ifdef USE_POWER_PINS
+    IREF, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    IREF
+`endif
+);
+    input IREF;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+endmodule
+// scl_mux2_cm_t1: SCL MUX2 (Y = S ? B : A), select pair below the A and B pairs, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_mux2_cm_t1 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, S, S_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, S, S_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    input S;
+    input S_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = S ? B : A;
+    assign Y_N = !(S ? B : A);
+endmodule
+// scl_mux2_cm_t2: SCL MUX2 (Y = S ? B : A), select pair below the A and B pairs, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_mux2_cm_t2 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, S, S_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, S, S_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    input S;
+    input S_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = S ? B : A;
+    assign Y_N = !(S ? B : A);
+endmodule
+// scl_mux2_cm_t4: SCL MUX2 (Y = S ? B : A), select pair below the A and B pairs, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_mux2_cm_t4 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, S, S_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, S, S_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    input S;
+    input S_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = S ? B : A;
+    assign Y_N = !(S ? B : A);
 endmodule
 // tap: Well and substrate tap. Ties the row n-well (VPB) to the always-on KAPWR rail and the p-well (VNB) to VGND; place every <= 15 um (LU.2/LU.3).
 `timescale 1ns/1ps
