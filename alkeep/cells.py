@@ -48,7 +48,7 @@ class Cell:
     @property
     def supplies(self) -> list:
         """The contract's supplies; a cell without a row well (stick `rowwell none`) has no VPB."""
-        if self.stick.is_file() and not self.stick_source().rowwell:
+        if self.stick.is_file() and self.stick_source().rowwell == "none":
             return [s for s in SUPPLIES if s != "VPB"]
         return list(SUPPLIES)
 

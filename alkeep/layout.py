@@ -76,7 +76,9 @@ def geometry(stick, ports, directions=None, rules: Rules = None) -> Geometry:
 
 # --- template ---------------------------------------------------------------
 
-def _template(geo, r, rowwell=True):
+def _template(geo, r, rowwell="full"):
+    """Rails, met2 rails, wells. rowwell: full (n-well from nwell_bottom up), top (a strip of
+    nwell.1 under VPWR: keeps the row's n-well whole over a cell of islands), none."""
     t, w, h = r.template, geo.width, geo.height
     half = t["rail_width"] / 2
     li_half = t["li_rail_width"] / 2
@@ -84,22 +86,23 @@ def _template(geo, r, rowwell=True):
         geo.rects.append(Rect("met1", 0, y - half, w, y + half))
         geo.rects.append(Rect("li", 0, y - li_half, w, y + li_half))
         _mcons_along(geo, r, y)
-    top_of_pwell = t["nwell_bottom"] if rowwell else h
-    if rowwell:
-        geo.rects.append(Rect("nwell", 0, t["nwell_bottom"], w, h + t["nwell_top_overhang"]))
+    well_bottom = {"full": t["nwell_bottom"], "top": h - r["nwell.1"], "none": h}[rowwell]
+    top_of_pwell = well_bottom
+    if rowwell != "none":
+        geo.rects.append(Rect("nwell", 0, well_bottom, w, h + t["nwell_top_overhang"]))
     geo.rects.append(Rect("pwell", 0, -t["pwell_bottom_overhang"], w, top_of_pwell))
     supplies = {
         "VPWR": Rect("met1", 0, h - half, w, h + half),
         "VGND": Rect("met1", 0, -half, w, half),
-        "VPB": Rect("nwell", 0, t["nwell_bottom"], w, h),
-        "VNB": Rect("pwell", 0, 0, w, t["nwell_bottom"] if rowwell else t["pwell_bottom_overhang"]),
+        "VPB": Rect("nwell", 0, well_bottom, w, h),
+        "VNB": Rect("pwell", 0, 0, w, t["nwell_bottom"] if rowwell == "full" else t["pwell_bottom_overhang"]),
     }
     for name, rail in t["met2_rails"].items():
         rect = Rect("met2", 0, rail["y"] - rail["width"] / 2, w, rail["y"] + rail["width"] / 2)
         geo.rects.append(rect)
         supplies[name] = rect
     geo.supply_labels = [Label(n, supplies[n], use) for n, _, use in SUPPLY_PORTS
-                         if n != "VPB" or rowwell]   # no row well: no VPB net
+                         if n != "VPB" or rowwell != "none"]   # no row well: no VPB net
 
 
 def _mcons_along(geo, r, y):
@@ -284,14 +287,17 @@ def _check_islands(geo, stick, r):
     t, sep = r.template, r["nwell.2a"]
     islands = [x for x in geo.rects if x.layer == "nwell" and x.line]
     for isl in islands:
-        if stick.rowwell:
-            limit = t["nwell_bottom"] - sep
-            where = "own row well"
+        if stick.rowwell == "full":
+            limit, where = t["nwell_bottom"] - sep, "own row well"
+        elif stick.rowwell == "top":
+            limit, where = geo.height - r["nwell.1"] - sep, "own row-well strip"
         else:
-            limit = geo.height - t["nwell_top_overhang"] - sep
-            where = "mirrored row above"
+            limit, where = geo.height - t["nwell_top_overhang"] - sep, "mirrored row above"
         if isl.y2 > limit + 1e-9:
             raise SourceError(stick.path, isl.line, f"island top {isl.y2} above {limit:.2f} ({where}, nwell.2a)")
+        if isl.y1 < sep / 2 - 1e-9:   # the row below is mirrored about VGND: its islands face ours
+            raise SourceError(stick.path, isl.line, f"island bottom {isl.y1} below {sep / 2:.3f} "
+                              "(islands of the mirrored row below, nwell.2a)")
         if isl.x1 < sep - 1e-9 or isl.x2 > geo.width - sep + 1e-9:
             raise SourceError(stick.path, isl.line, f"island within {sep} um of the left/right edge (nwell.2a)")
     for a in islands:

@@ -28,7 +28,8 @@ class Stick:
     name: str
     width: int           # in sites
     items: list
-    rowwell: bool = True  # False: no row n-well (a cell of DTPMOS islands, docs/template.md)
+    rowwell: str = "full"  # row n-well: full (the template's), top (a strip under VPWR only, for a
+                           # cell of DTPMOS islands), none (no row well; docs/template.md)
 
     def of(self, kind):
         return [i for i in self.items if i.kind == kind]
@@ -43,7 +44,7 @@ def parse(path, params=None) -> Stick:
     except OSError as exc:
         raise SourceError(path, 0, f"cannot read stick file: {exc.strerror}") from None
     name = width = None
-    rowwell = True
+    rowwell = "full"
     items = []
     for lineno, raw in enumerate(text.splitlines(), 1):
         words = raw.split("#", 1)[0].split()
@@ -66,9 +67,9 @@ def parse(path, params=None) -> Stick:
             if width < 1:
                 raise err("width must be at least 1 site")
         elif key == "rowwell":
-            if rest != ["none"]:
-                raise err("rowwell takes: none")
-            rowwell = False
+            if len(rest) != 1 or rest[0] not in ("none", "top"):
+                raise err("rowwell takes: top or none")
+            rowwell = rest[0]
         elif key in ("diff", "island"):
             items.append(_region(key, rest, lineno, err))
         elif key in ("poly", "li", "m1", "m2"):

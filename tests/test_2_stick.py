@@ -87,7 +87,7 @@ def test_bad_stick_leaves_no_output(tmp_path):
 ISLANDS = """cell isl
 width 14
 rowwell none
-island 6:10 1:6 Y
+island 6:10 2:6 Y
 """
 
 
@@ -97,19 +97,33 @@ def test_island_keepouts(tmp_path):
     geo = layout.geometry(stick.parse(path), [])
     assert "VPB" not in [l.name for l in geo.labels]            # no row well, no VPB net
     assert not [x for x in geo.rects if x.layer == "nwell" and not x.line]
-    for extra, message in [("island 11:14 1:6 Y_N", "closer than 1.27"),       # islands too close
-                           ("island 18:23 1:6 Y_N", "left/right edge"),         # too near the right edge
-                           ("island 14:18 1:8.5 Y_N", "mirrored row above")]:   # too high
+    for extra, message in [("island 11:14 2:6 Y_N", "closer than 1.27"),       # islands too close
+                           ("island 18:23 2:6 Y_N", "left/right edge"),         # too near the right edge
+                           ("island 16:21 2:8.5 Y_N", "mirrored row above"),    # too high
+                           ("island 16:21 1:6 Y_N", "mirrored row below")]:     # too low
         path.write_text(ISLANDS + extra + "\n")
         with pytest.raises(SourceError, match=message) as exc:
             layout.geometry(stick.parse(path), [])
         assert exc.value.line == 5
-    path.write_text(ISLANDS + "island 16:21 1:6 Y_N\n")           # 1.38 um apart: legal
+    path.write_text(ISLANDS + "island 16:21 2:6 Y_N\n")           # 1.38 um apart: legal
     layout.geometry(stick.parse(path), [])
     # an island labelled with a port's name would be joined to it by name in extraction
     with pytest.raises(SourceError, match="port name") as exc:
         layout.geometry(stick.parse(path), ["Y"])
     assert exc.value.line == 4
+
+
+def test_rowwell_top_strip(tmp_path):
+    """`rowwell top`: a strip of nwell.1 under VPWR keeps the row's n-well whole (VPB port);
+    islands stay nwell.2a below it."""
+    path = tmp_path / "isl.stick"
+    path.write_text(ISLANDS.replace("rowwell none", "rowwell top").replace("2:6 Y", "2:5.5 Y"))
+    geo = layout.geometry(stick.parse(path), [])
+    vpb = [l for l in geo.labels if l.name == "VPB"]
+    assert vpb and round(vpb[0].rect.y2 - vpb[0].rect.y1, 3) == 0.84
+    path.write_text(ISLANDS.replace("rowwell none", "rowwell top"))      # top 2.04 > 4.08 - 0.84 - 1.27
+    with pytest.raises(SourceError, match="row-well strip"):
+        layout.geometry(stick.parse(path), [])
 
 
 def test_guards_select_variant_lines(tmp_path):

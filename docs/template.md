@@ -75,8 +75,16 @@ nwell.2a asks 1.27 um between n-wells of different potential. Hence:
   island's top stays at or below 4.08 - 1.27 = 2.81;
 - the row below is mirrored about VGND: its well ends 1.87 below that edge, 1.87 - 1.27 =
   0.60 clear of it, so it sets no limit inside the cell;
+- the row below is mirrored about VGND, and may hold island cells too: an island's bottom
+  stays at or above 1.27 / 2 = 0.635, so facing islands keep 1.27;
 - a cell that holds islands draws no row well of its own where an island is within 1.27
-  (else the island's top must stay below 1.87 - 1.27 = 0.60).
+  (else the island's top must stay below 1.87 - 1.27 = 0.60). With `rowwell none` it splits
+  the row's n-well: the pieces left and right of it need taps of their own (nwell.4, LU.3),
+  which the abutment array does not give, so such cells are not library cells. With
+  `rowwell top` the cell keeps a strip of nwell.1 (0.84) under VPWR that joins its neighbours'
+  row wells (VPB): islands then stay below 4.08 - 0.84 - 1.27 = 1.97, and n-diffusion may use
+  the whole height from the islands' tops + 0.34 to the strip - 0.34 (2.31 .. 2.90) besides the
+  usual band.
 The narrowest legal island cell is therefore 2 x 1.27 + nwell.1 (0.84) = 3.38 um, 8 sites.
 
 ## Taps
