@@ -1,0 +1,93 @@
+"""Level 4: scl_nand2 sign-off (check.build_cell + check.signoff) on copies under tmp_path.
+
+cm variants: DRC (between taps and in the abutment array), LVS and tt/ss truth table pass.
+dt variants (no row well, no VPB port) pass between taps; in the abutment array the cells
+without a row well split their neighbours' n-wells (tap wells meet corner to corner, pieces
+without a tap), a template matter, so they stay `layout: pending` (test_dt_in_abutment_array).
+Planted faults: the two pairs' inputs exchanged at the pins (A on the tail-side pair): NAND is
+symmetric in A and B, so only LVS can see it; the Y_N load's VPWR drop cut (dt): LVS and the
+truth table both fail."""
+import shutil
+import time
+from pathlib import Path
+
+import pytest
+
+from alkeep import bench, cells, check
+
+REPO_CELLS = cells.CELLS_DIR
+DAMAGED = Path(__file__).parent / "cases" / "damaged"
+CM = ["scl_nand2_cm_t1", "scl_nand2_cm_t2", "scl_nand2_cm_t4"]
+DT = ["scl_nand2_dt_t1", "scl_nand2_dt_t2", "scl_nand2_dt_t4"]
+
+
+@pytest.fixture
+def pipeline(tmp_path, monkeypatch):
+    """run(names, damaged_stick=None, array=False) -> signoff result, on copies of scl_nand2, scl_bias and tap."""
+    build = tmp_path / "build"
+    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
+    monkeypatch.setattr(cells, "BUILD", build)
+    monkeypatch.setattr(bench, "BUILD", build)
+    monkeypatch.setattr(check, "SIGNOFF", build / "signoff")
+
+    def run(names, damaged_stick=None, array=False):
+        for folder in ("scl_nand2", "scl_bias", check.TAP):   # scl_bias: the simulation looks it up
+            shutil.copytree(REPO_CELLS / folder, tmp_path / "cells" / folder)
+        if damaged_stick:
+            shutil.copyfile(DAMAGED / damaged_stick, tmp_path / "cells" / "scl_nand2" / "scl_nand2.stick")
+        t0 = time.monotonic()
+        for name in (*names, check.TAP):
+            check.build_cell(cells.find(name))
+        selected = [cells.find(n) for n in names]
+        assert all(tmp_path in c.build.parents for c in selected)
+        result = check.signoff(selected, progress=lambda msg: None, jobs=2, array=array)
+        print(f"[time] {names} {damaged_stick or 'good'}: {time.monotonic() - t0:.1f} s")
+        for r in result["cells"].values():
+            print(r.verdict(), r.lvs if r.lvs != "match" else "", r.errors or "", r.figures)
+        return result
+    return run
+
+
+def test_cm_variants_pass_signoff(pipeline):
+    result = pipeline(CM, array=True)
+    for name in CM:
+        r = result["cells"][name]
+        assert r.passed and r.lvs == "match", (r.verdict(), r.lvs, r.errors)
+        assert r.sim == {"tt": "pass", "ss": "pass"}
+    assert result["array"]["magic_drc"] == 0 and result["array"]["klayout_drc"] == 0, result["array"]
+
+
+def test_dt_variants_pass_between_taps(pipeline):
+    result = pipeline(DT)
+    for name in DT:
+        r = result["cells"][name]
+        assert r.passed and r.lvs == "match", (r.verdict(), r.lvs, r.errors)
+        assert r.sim == {"tt": "pass", "ss": "pass"}
+        assert "VPB" not in cells.find(name).all_ports          # no row well, no VPB port
+
+
+@pytest.mark.xfail(strict=True, reason="a cell without a row well splits its row's n-well: tap "
+                   "wells beside it meet the next row's corner to corner (nwell.1, nwell.2a) and "
+                   "well pieces hold no tap (nwell.4, LU.3) in the abutment array; dt variants stay "
+                   "`layout: pending` until the template gives island cells a row-well answer")
+def test_dt_in_abutment_array(pipeline):
+    result = pipeline(DT, array=True)
+    assert result["array"]["magic_drc"] == 0 and result["array"]["klayout_drc"] == 0
+
+
+def test_stack_swapped_fails_lvs_only(pipeline):
+    name = "scl_nand2_cm_t1"
+    r = pipeline([name], "scl_nand2_stack_swapped.stick")["cells"][name]
+    assert r.magic_drc == 0 and r.klayout_drc == 0        # no DRC fault: LVS must catch it
+    assert r.lvs != "match" and "failed pin matching" in r.lvs, r.lvs
+    assert r.sim == {"tt": "pass", "ss": "pass"}          # the function is symmetric in A, B
+    assert not r.passed
+
+
+def test_dt_load_vpwr_cut_fails_lvs_and_simulation(pipeline):
+    name = "scl_nand2_dt_t1"
+    r = pipeline([name], "scl_nand2_dt_vpwr_cut.stick")["cells"][name]
+    assert r.magic_drc == 0 and r.klayout_drc == 0
+    assert r.lvs != "match", r.lvs
+    assert all(v != "pass" for v in r.sim.values()) or r.errors, (r.sim, r.errors)
+    assert not r.passed
