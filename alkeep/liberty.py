@@ -112,6 +112,7 @@ class Subject:
     area: float  # um^2
     description: str = ""
     model: str = ""  # Verilog statements of a sequential model (cell.yaml `model:`)
+    cell: object = None  # the registry cell (alkeep.cells.Cell), when there is one
     always_on: bool = False  # powered from KAPWR (cbuf_ao, isolo, header, rdff): pins relate to KAPWR
 
     @property
@@ -140,7 +141,7 @@ def subject(cell) -> Subject:
         if not p.is_file():
             raise AlkeepError(f"{p} missing: run `alkeep cells build {cell.name}` first")
     return Subject(cell.name, cell.kind, list(cell.inputs), list(cell.outputs), dict(cell.function),
-                   pex, lef_area(lef), cell.description, cell.model, is_always_on(cell))
+                   pex, lef_area(lef), cell.description, cell.model, cell, is_always_on(cell))
 
 
 ALWAYS_ON_KINDS = ("isolation", "switch", "retention")
@@ -196,7 +197,7 @@ def truth_table(subj: Subject) -> dict:
     """{input bits: {output: bit}} from the cell's Verilog model (Icarus), checked against the
     Liberty function written for it."""
     from . import model
-    table = model.truth_table(subj)
+    table = model.truth_table(subj.cell or subj)
     for bits, outs in table.items():
         env = dict(zip(subj.inputs, bits))
         for out in subj.outputs:
@@ -687,10 +688,17 @@ def write_liberty(cells, corner_name, out_path, progress=print, jobs: int = 2, w
     return out
 
 
-def write_views(folder=None, corners=tuple(CORNERS), progress=print, jobs: int = 2) -> list[Path]:
-    """Both committed views (views/<library>.lib) from the built cells."""
+def write_views(folder=None, corners=tuple(CORNERS), progress=print, jobs: int = 2, scl: bool = True) -> list[Path]:
+    """The committed views (views/<library>.lib) from the built cells: the CMOS library per
+    corner, and with `scl` the SCL libraries per corner and unit tail current (SCL_ISS)."""
     cells = library_cells()
-    return [write_liberty(cells, c, view_path(c, folder), progress, jobs) for c in corners]
+    out = [write_liberty(cells, c, view_path(c, folder), progress, jobs) for c in corners]
+    if scl:
+        scl_cells = scl_library_cells(progress)
+        for c in corners:
+            for iss in SCL_ISS:
+                out.append(write_scl_liberty(scl_cells, c, iss, scl_view_path(c, iss, folder), progress, jobs))
+    return out
 
 
 def library_cells():
@@ -851,4 +859,570 @@ def independent_arcs(lib, cells, c, workdir: Path, tolerance: float = 0.10, prog
             if abs(want - got) > tolerance * abs(got):
                 problems.append(f"{s.name} {arc.pin}->{arc.output} cell_{edge}: table {want:.4g} ns vs "
                                 f"re-simulated {got:.4g} ns (> {tolerance:.0%})")
+    return problems
+
+
+# ================================================================ SCL libraries
+#
+# One library per corner and unit tail current ISS (1, 10, 100 nA): alkeep_scl_<corner>_<ISS>,
+# e.g. alkeep_scl_tt_025C_1v80_10n. A tK variant's tail carries K x ISS.
+#
+# Bias and levels (scl_operating_point): scl.py's replica bias (alkeep.scl._common, bias =
+# 'replica') at the corner's VDD: REF, scl_buf_cm_t1 with its inputs at the rails, drives REP,
+# a second copy, at REF's output levels; an ideal servo sets VBN so that REP's tail carries ISS.
+# REP's outputs are the levels a chain of t1 cells settles to: hi (near VDD) and lo = hi - VSW.
+# That VBN is a DC source for every cell of the library (the bias cell holds VBN for a whole
+# block, whatever the tails), and voltage_map (VBN, ...) states it.
+#
+# Thresholds (library-wide, % of the corner's VDD, from the t1 levels; t2/t4 outputs swing
+# wider than t1's, so their levels lie outside these thresholds too): delay at the middle of the
+# swing, (hi + lo) / 2, where a pair's differential voltage crosses 0 when its complement moves
+# symmetrically; transition between lo + 20 % and lo + 80 % of VSW.
+#
+# Arcs: each true input to each true output (Y), its complement driven as the complement
+# (V(A_N) = hi + lo - V(A)), side inputs held at hi or lo, Y and Y_N each loaded by the table's
+# load (a differential net loads both sides alike). Inputs ramp linearly lo -> hi over
+# slew / 0.6. The complement pins (A_N, Y_N) carry no arcs: STA times the true net of each pair.
+#
+# Tables (5 x 5), from the cells' real use: loads 0.5 fF (a short wire) to 25 fF (fan-out 8 of
+# ~1 fF SCL inputs plus ~100 um of routing); input transitions in units of VSW x 1 fF / ISS
+# (the edges scale so: 38.7 ns at tt 10 nA), SCL_SLEW_UNITS = 0.2 .. 60 of them: from half the
+# fastest output edge of the library (t4 fall at 0.5 fF, ~0.41 units) to beyond the slowest (a t1
+# rise at 25 fF, ~56 units), so a path of SCL cells stays inside the tables. With thresholds from
+# the t1 levels, a t2/t4 output (lower lo) can cross the middle before a slow input does: a few
+# cell_fall entries at the slowest input transitions are negative (Liberty allows it).
+#
+# Power: an SCL cell draws its tail current in every state: cell_leakage_power = VDD x the
+# static supply current of one operating point (= VDD x K x ISS within the bias accuracy).
+# internal_power = VDD x (charge from VPWR over the half period - static current x its length):
+# what an edge costs beyond the static current. The tail current itself charges the output
+# nodes, so a power tool's 1/2 C V^2 per toggle does not apply to SCL nets (it overstates).
+
+SCL_ISS = (1e-9, 1e-8, 1e-7)
+SCL_LOADS_PF = (0.0005, 0.0015, 0.004, 0.01, 0.025)
+SCL_SLEW_UNITS = (0.2, 0.8, 3.5, 15.0, 60.0)   # x VSW x 1 fF / ISS (20-80 % of VSW)
+SCL_REFERENCE = "scl_buf_cm_t1"      # the replica and level reference
+SCL_LOADS_READY = ("cm",)            # load types laid out while cell.yaml may still say pending
+SCL_C_SELF_PF = 0.004                # a t1 output node's own capacitance (generous): time windows
+SCL_SETTLE_TAUS = 15                 # half period after a ramp, in time constants VSW C / ISS
+SCL_SETTLED = 0.01                   # an output moves < 1 % of VSW over the last 2 tau of a half period
+SCL_SLEW_LOW, SCL_SLEW_HIGH = 0.2, 0.8
+
+
+def scl_name(iss: float) -> str:
+    return f"{iss * 1e9:g}n"
+
+
+def scl_library(c, iss: float) -> str:
+    return f"alkeep_scl_{corner(c).name}_{scl_name(iss)}"
+
+
+def scl_view_path(c, iss: float, folder: Path | None = None) -> Path:
+    from . import REPO
+    return Path(folder or REPO / "views") / f"{scl_library(c, iss)}.lib"
+
+
+def scl_library_cells(progress=print, build: bool = True):
+    """SCL cells for the libraries: every laid-out SCL variant (kind scl in cells.names()), and,
+    until their folders leave `layout: pending`, the cm variants (t1/t2/t4) of every SCL cell
+    whose <base>.stick exists and that build and extract (built here when the extracted netlist
+    is missing). Cells with a Liberty model still missing (a flop with no stick; see
+    scl_arcs) are left out with a message."""
+    from . import cells as registry, check, extract
+    names = [n for n in registry.names() if registry.find(n).kind == "scl"]
+    for path in sorted(registry.CELLS_DIR.glob("scl_*/cell.yaml")):
+        base = path.parent.name
+        if not (path.parent / f"{base}.stick").is_file():
+            continue
+        names += [v for v in registry.names_in(path)
+                  if re.fullmatch(rf"{base}_({'|'.join(SCL_LOADS_READY)})_t[124]", v)]
+    out = []
+    for name in sorted(set(names)):
+        cell = registry.find(name)
+        if cell.kind != "scl" or not cell.stick.is_file():
+            continue
+        if not cell.out(".pex.spice").is_file() or not cell.out(".lef").is_file():
+            if not build:
+                progress(f"liberty: {name} left out (not built)")
+                continue
+            try:
+                check.build_cell(cell)
+                extract.extract_pex(cell.out(".mag"), cell.name, cell.build, devices=True)
+            except AlkeepError as exc:
+                progress(f"liberty: {name} left out (build/extract failed: {str(exc)[:120]})")
+                continue
+        out.append(cell)
+    return out
+
+
+@dataclass
+class SclPoint:
+    """Operating point of a library: VBN from the replica bias, the chain's levels."""
+    vdd: float
+    iss: float
+    vbn: float
+    hi: float
+    lo: float
+
+    @property
+    def vsw(self):
+        return self.hi - self.lo
+
+    @property
+    def mid(self):
+        return (self.hi + self.lo) / 2
+
+    def level(self, fraction):
+        return self.lo + fraction * self.vsw
+
+
+def _scl_supplies(c: Corner, vbn) -> dict:
+    return {"VPWR": c.vdd, "VGND": 0.0, "KAPWR": c.vdd, "VBN": vbn, "VPB": c.vdd, "VNB": 0.0}
+
+
+def _scl_instance(subj: Subject, inst: str, signals: dict, supplies: dict) -> str:
+    nodes = [signals[q] if q in signals else supplies[q] for q in netlist_ports(subj)]
+    return f"X{inst} {' '.join(nodes)} {subj.name}\n"
+
+
+def scl_operating_point(ref: Subject, c: Corner, iss: float, workdir: Path) -> SclPoint:
+    """VBN, hi and lo from the replica bias (one operating point), at the corner's VDD."""
+    c = corner(c)
+    a, an = ref.inputs[:2]
+    y, yn = ref.outputs[:2]
+    sup = {"VPWR": "n_vdd", "KAPWR": "n_vdd", "VPB": "n_vdd", "VGND": "0", "VNB": "0", "VBN": "n_vbn"}
+    deck = [_header("SCL replica bias", c, [ref.netlist]), f"VDD n_vdd 0 {c.vdd:g}\n",
+            f"VA r_a 0 {c.vdd:g}\nVAN r_an 0 0\n",
+            _scl_instance(ref, "ref", {a: "r_a", an: "r_an", y: "r_y", yn: "r_yn"}, sup),
+            "BA p_a 0 V = v(r_y)\nBAN p_an 0 V = v(r_yn)\n",
+            _scl_instance(ref, "rep", {a: "p_a", an: "p_an", y: "p_y", yn: "p_yn"}, {**sup, "VGND": "n_g"}),
+            "VREPG n_g 0 0\n",
+            # the ideal servo of alkeep.scl._common (bias='replica'): V(n_err) = 1e13 x (ISS - I_tail)
+            f"IBREF 0 n_err {iss:g}\nFBREP n_err 0 VREPG 1\nRERR n_err 0 1e13\nEVBN n_vbn 0 n_err 0 1\n",
+            ".control\nop\nlet vbn = v(n_vbn)\nlet hi = v(p_y)\nlet lo = v(p_yn)\nlet itail = i(VREPG)\n"
+            "print vbn hi lo itail\n.endc\n.end\n"]
+    v = spice.run_deck("".join(deck), workdir, "bias")
+    if any(v.get(k) is None for k in ("vbn", "hi", "lo", "itail")):
+        raise AlkeepError(f"{workdir}/bias.log: no replica operating point")
+    if abs(v["itail"] / iss - 1) > 1e-3 or not v["hi"] > v["lo"]:
+        raise AlkeepError(f"{workdir}/bias.log: replica tail {v['itail']:g} A for {iss:g} A, levels {v['hi']:.3f}/{v['lo']:.3f} V")
+    return SclPoint(c.vdd, iss, v["vbn"], v["hi"], v["lo"])
+
+
+def scl_slews(op: "SclPoint") -> tuple:
+    """Input transitions (ns) of a library: SCL_SLEW_UNITS x VSW x 1 fF / ISS, 4 digits."""
+    unit = op.vsw * 1e-15 / op.iss * 1e9
+    return tuple(float(f"{u * unit:.4g}") for u in SCL_SLEW_UNITS)
+
+
+def scl_ternary(expr: str) -> str:
+    """Verilog `S ? B : A` (optionally inside !( )) in Liberty syntax; others via liberty_function."""
+    text = expr.strip()
+    neg = re.fullmatch(r"!\((.*)\)", text.replace("~", "!"))
+    inner = neg.group(1) if neg else text
+    m = re.fullmatch(r"\s*(\w+)\s*\?\s*(\w+)\s*:\s*(\w+)\s*", inner)
+    if not m:
+        return liberty_function(expr)
+    s, b, a = m.groups()
+    body = f"({s} & {b}) | (!{s} & {a})"
+    return f"!({body})" if neg else body
+
+
+def scl_subject(cell) -> Subject:
+    s = subject(cell)
+    s.tail = int(cell.params.get("tail", 1))
+    return s
+
+
+def scl_arcs(subj: Subject) -> list[Arc]:
+    """Arcs of a combinational SCL cell from its Verilog model on the true inputs."""
+    from . import scl
+    cell = subj.cell
+    if cell.model or any("?" in f and re.search(rf"\b{o}\b", f) for o, f in cell.function.items()):
+        # sequential: a latch/flop needs clock-to-Q and setup/hold arcs (not characterized yet)
+        raise AlkeepError(f"{subj.name}: sequential SCL cell")
+    ins = scl.true_pins(cell.inputs)
+    out = cell.outputs[0]
+    states = [dict(zip(ins, v)) for v in itertools.product((0, 1), repeat=len(ins))]
+    got = scl.model_sequence(cell, states)
+    table = {tuple(s[p] for p in ins): {out: g[out]} for s, g in zip(states, got)}
+    pseudo = Subject(subj.name, "scl", ins, [out], {}, subj.netlist, subj.area)
+    return combinational_arcs(pseudo, table)
+
+
+def scl_sweep_deck(subjects: dict, probes: list[Probe], c: Corner, op: SclPoint, slews, loads, points) -> str:
+    sup = {"VGND": "0", "VNB": "0", "VBN": "n_vbn", "KAPWR": "n_vdd", "VPB": "n_vdd"}
+    deck = [_header("SCL NLDM sweep", c, [subjects[p.arc.cell].netlist for p in probes]), ACCURACY,
+            f"VVDD n_vdd 0 dc {c.vdd:g}\nVVBN n_vbn 0 dc {op.vbn:.9g}\n"]
+    t0 = _scl_times(slews[0], loads[0], op)
+    for p in probes:
+        s, i = subjects[p.arc.cell], p.index
+        sig = {}
+        for t, cp in zip(s.inputs[::2], s.inputs[1::2]):
+            sig[t], sig[cp] = f"p{i}_{t.lower()}", f"p{i}_{cp.lower()}"
+            if t == p.arc.pin:
+                deck.append(f"VIN{i} {sig[t]} 0 PWL({_scl_pwl(slews[0], t0, op)})\n")
+            else:
+                deck.append(f"VS{i}_{t} {sig[t]} 0 dc {op.level(p.side[t]):.9g}\n")
+            deck.append(f"BC{i}_{t} {sig[cp]} 0 V = {op.hi + op.lo:.9g} - v({sig[t]})\n")
+        for o in s.outputs:
+            sig[o] = f"p{i}_{o.lower()}"
+            deck.append(f"CL{i}_{o} {sig[o]} 0 {loads[0]:g}p\n")
+        deck.append(f"VDD{i} p{i}_vpwr 0 dc {c.vdd:g}\n")
+        deck.append(_scl_instance(s, str(i), sig, {**sup, "VPWR": f"p{i}_vpwr"}))
+    ctl = [".control"]
+    for j, k in points:
+        slew, load = slews[j], loads[k]
+        t1, t2, t_end, tau = _scl_times(slew, load, op)
+        for p in probes:
+            s = subjects[p.arc.cell]
+            ctl.append(f"alter @VIN{p.index}[pwl] = [ {_scl_pwl(slew, (t1, t2, t_end, tau), op, 'e-9')} ]")
+            for o in s.outputs:
+                ctl.append(f"alter CL{p.index}_{o} = {load:g}p")
+        fastest = tau / 4   # a t4 cell's time constant at this load (t1's / 4)
+        ctl.append(f"tran {min(_ramp_ns(slew) / 50, fastest / 20):.4g}n {t_end:.6g}n 0 "
+                   f"{min(_ramp_ns(slew) / 10, fastest / 4):.4g}n")
+        for p in probes:
+            i, tag = p.index, f"{j}_{k}_{p.index}"
+            vin, vout = f"v(p{i}_{p.arc.pin.lower()})", f"v(p{i}_{p.arc.output.lower()})"
+            for oedge, iedge, w in p.edges:
+                start, stop = (t1, t2) if w == 1 else (t2, t_end)
+                lo, hi = (SCL_SLEW_LOW, SCL_SLEW_HIGH) if oedge == "rise" else (SCL_SLEW_HIGH, SCL_SLEW_LOW)
+                ctl.append(f"meas tran d{w}_{tag} trig {vin} val={op.mid:.9g} {iedge}=1 td={start:.6g}n "
+                           f"targ {vout} val={op.mid:.9g} {oedge}=1 td={start:.6g}n")
+                ctl.append(f"meas tran t{w}_{tag} trig {vout} val={op.level(lo):.9g} {oedge}=1 td={start:.6g}n "
+                           f"targ {vout} val={op.level(hi):.9g} {oedge}=1 td={start:.6g}n")
+                ctl.append(f"meas tran q{w}_{tag} integ i(VDD{i}) from={start:.6g}n to={stop:.6g}n")
+                ctl.append(f"meas tran i{w}_{tag} find i(VDD{i}) at={stop - 0.001 * tau:.6g}n")
+                ctl.append(f"meas tran c{w}_{tag} integ i(VIN{i}) from={start:.6g}n to={stop:.6g}n")
+                ctl.append(f"meas tran v{w}_{tag} find {vout} at={stop - 0.001 * tau:.6g}n")
+                ctl.append(f"meas tran u{w}_{tag} find {vout} at={stop - 2 * tau:.6g}n")
+        ctl.append("destroy all")
+    ctl += [".endc", ".end", ""]
+    return "".join(deck) + "\n".join(ctl)
+
+
+def _scl_times(slew_ns: float, load_pf: float, op: SclPoint):
+    """(t1, t2, t_end, tau) in ns: tau = VSW (C_self + C_load) / ISS, a t1 output's time constant."""
+    tau = op.vsw * (SCL_C_SELF_PF + load_pf) * 1e-12 / op.iss * 1e9
+    half = _ramp_ns(slew_ns) + SCL_SETTLE_TAUS * tau
+    t1 = 0.05 * half
+    return t1, t1 + half, t1 + 2 * half, tau
+
+
+def _scl_pwl(slew_ns, times, op: SclPoint, unit="n") -> str:
+    t1, t2 = times[0], times[1]
+    r = _ramp_ns(slew_ns)
+    pts = [(0, op.lo), (t1, op.lo), (t1 + r, op.hi), (t2, op.hi), (t2 + r, op.lo)]
+    return " ".join(f"{t:.9g}{unit} {v:.9g}" for t, v in pts)
+
+
+def scl_characterize_arcs(subjects: dict, arcs: list[Arc], c: Corner, op: SclPoint, workdir: Path,
+                          jobs: int = 2) -> dict:
+    """{(cell, pin, output): ArcTables} at one library's operating point (ns, pF, pJ)."""
+    probes = _probes(arcs)
+    slews, loads = scl_slews(op), SCL_LOADS_PF
+    points = [(j, k) for j in range(len(slews)) for k in range(len(loads))]
+    chunks = [[p for p in points if p[0] == j] for j in range(len(slews))]
+
+    def run(n):
+        return spice.run_deck(scl_sweep_deck(subjects, probes, c, op, slews, loads, chunks[n]), workdir, f"sweep_{n}")
+
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(chunks)))) as pool:
+        values = {}
+        for r in pool.map(run, range(len(chunks))):
+            values.update(r)
+
+    def get(name):
+        v = values.get(name)
+        if v is None:
+            raise AlkeepError(f"{workdir}: no value for {name} (see sweep_*.log)")
+        return v
+
+    out = {}
+    for arc in arcs:
+        mine = [p for p in probes if p.arc is arc]
+        t = {k: [[None] * len(loads) for _ in slews] for k in
+             ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        caps = {"rise": [], "fall": []}
+        for j, k in points:
+            t1, t2, t_end, _ = _scl_times(slews[j], loads[k], op)
+            acc = {key: [] for key in t}
+            for p in mine:
+                tag = f"{j}_{k}_{p.index}"
+                for oedge, iedge, w in p.edges:
+                    dur = (t2 - t1 if w == 1 else t_end - t2) * 1e-9
+                    if abs(get(f"v{w}_{tag}") - get(f"u{w}_{tag}")) > SCL_SETTLED * op.vsw:
+                        raise AlkeepError(f"{arc.cell} {arc.pin}->{arc.output}: output not settled at the end of "
+                                          f"the half period after the input {iedge} (slew {slews[j]:g} ns, load {loads[k]:g} pF)")
+                    acc[f"cell_{oedge}"].append(get(f"d{w}_{tag}") * 1e9)
+                    acc[f"{oedge}_transition"].append(get(f"t{w}_{tag}") * 1e9)
+                    excess = -get(f"q{w}_{tag}") + get(f"i{w}_{tag}") * dur   # charge beyond the static current
+                    acc[f"{oedge}_power"].append(excess * c.vdd * 1e12)
+                    caps[iedge].append(abs(get(f"c{w}_{tag}")) / op.vsw * 1e12)
+            for key, vals in acc.items():
+                t[key][j][k] = (sum(vals) / len(vals)) if key.endswith("power") else max(vals)
+        out[arc.cell, arc.pin, arc.output] = ArcTables(arc, **t, pin_cap={e: sum(v) / len(v) for e, v in caps.items()})
+    return out
+
+
+def scl_leakage(subjects: list[Subject], c: Corner, op: SclPoint, workdir: Path) -> dict:
+    """{cell: watts}: VDD x the static current from VPWR, KAPWR and VPB at one operating point
+    (true inputs at lo, complements at hi): the tail current, drawn in every state."""
+    deck = [_header("SCL static current", c, [s.netlist for s in subjects]), f"VVBN n_vbn 0 dc {op.vbn:.9g}\n"]
+    ctl = [".control", "op"]
+    for n, s in enumerate(subjects):
+        sig = {}
+        for q in ("VPWR", "KAPWR", "VPB"):
+            deck.append(f"VL{n}_{q} l{n}_{q.lower()} 0 dc {c.vdd:g}\n")
+        for k, pin in enumerate(s.inputs):
+            sig[pin] = f"l{n}_{pin.lower()}"
+            deck.append(f"VL{n}_IN_{pin} {sig[pin]} 0 dc {op.lo if k % 2 == 0 else op.hi:.9g}\n")
+        for o in s.outputs:
+            sig[o] = f"l{n}_{o.lower()}"
+        sup = {"VPWR": f"l{n}_vpwr", "KAPWR": f"l{n}_kapwr", "VPB": f"l{n}_vpb", "VGND": "0", "VNB": "0", "VBN": "n_vbn"}
+        deck.append(_scl_instance(s, f"L{n}", sig, sup))
+        ctl += [f"let leak{n} = {c.vdd:g} * (-i(VL{n}_VPWR) - i(VL{n}_KAPWR) - i(VL{n}_VPB))", f"print leak{n}"]
+    ctl += [".endc", ".end", ""]
+    values = spice.run_deck("".join(deck) + "\n".join(ctl), workdir, "static")
+    out = {}
+    for n, s in enumerate(subjects):
+        if values.get(f"leak{n}") is None:
+            raise AlkeepError(f"{workdir}: no static current for {s.name}")
+        out[s.name] = values[f"leak{n}"]
+    return out
+
+
+def scl_cell_group(subj: Subject, tables: dict, leak_w: float, op: SclPoint, slews) -> Group:
+    """An SCL cell: pg_pins, leakage, differential pins (arcs on the true pins)."""
+    attrs = [Attribute("area", _num(subj.area)), Attribute("cell_leakage_power", _num(leak_w * 1e9))]
+    groups = _pg_pins(subj)
+    for t, cp in zip(subj.inputs[::2], subj.inputs[1::2]):
+        mine = [x.pin_cap for key, x in tables.items() if key[0] == subj.name and key[1] == t]
+        if not mine:
+            raise AlkeepError(f"{subj.name}: input {t} has no timing arc")
+        rise = sum(m["rise"] for m in mine) / len(mine)
+        fall = sum(m["fall"] for m in mine) / len(mine)
+        for pin, other in ((t, cp), (cp, t)):   # the pair is symmetric: the complement loads alike
+            groups.append(Group("pin", [pin], _signal(
+                subj, direction="input", capacitance=_num((rise + fall) / 2), rise_capacitance=_num(rise),
+                fall_capacitance=_num(fall), max_transition=_num(slews[-1]),
+                complementary_pin=EscapedString(other))))
+    for o, on in zip(subj.outputs[::2], subj.outputs[1::2]):
+        for pin, other in ((o, on), (on, o)):
+            mine = [x for key, x in tables.items() if key[0] == subj.name and key[2] == pin]
+            g = Group("pin", [pin], _signal(
+                subj, direction="output", max_capacitance=_num(SCL_LOADS_PF[-1]), max_transition=_num(slews[-1]),
+                function=EscapedString(scl_ternary(subj.function[pin])), complementary_pin=EscapedString(other),
+                power_down_function=EscapedString("!VPWR + VGND")))
+            for x in mine:
+                g.groups.append(Group("timing", [], [
+                    Attribute("related_pin", EscapedString(x.arc.pin)),
+                    Attribute("timing_sense", x.arc.sense), Attribute("timing_type", x.arc.kind)], [
+                    _table("cell_rise", "delay_template", x.cell_rise),
+                    _table("rise_transition", "delay_template", x.rise_transition),
+                    _table("cell_fall", "delay_template", x.cell_fall),
+                    _table("fall_transition", "delay_template", x.fall_transition)]))
+            for x in mine:
+                g.groups.append(Group("internal_power", [], [
+                    Attribute("related_pin", EscapedString(x.arc.pin)),
+                    Attribute("related_pg_pin", EscapedString("VPWR"))], [
+                    _table("rise_power", "power_template", x.rise_power),
+                    _table("fall_power", "power_template", x.fall_power)]))
+            groups.append(g)
+    return Group("cell", [subj.name], attrs, groups)
+
+
+def _scl_axes(kind: str, name: str, slews) -> Group:
+    return Group(kind, [name], [
+        Attribute("variable_1", "input_net_transition"), Attribute("variable_2", "total_output_net_capacitance"),
+        Attribute("index_1", [_row(slews)]), Attribute("index_2", [_row(SCL_LOADS_PF)])])
+
+
+def scl_library_group(subjects, c: Corner, op: SclPoint, tables: dict, leakage: dict) -> Group:
+    e = EscapedString
+    slews = scl_slews(op)
+    pct = lambda v: _num(v / c.vdd * 100)
+    attrs = _attrs(
+        delay_model="table_lookup", time_unit=e("1ns"), voltage_unit=e("1V"), current_unit=e("1mA"),
+        leakage_power_unit=e("1nW"), pulling_resistance_unit=e("1kohm"))
+    attrs.append(Attribute("capacitive_load_unit", ["1", "pf"]))
+    attrs += _attrs(
+        nom_process="1", nom_temperature=_num(c.temp), nom_voltage=_num(c.vdd),
+        default_operating_conditions=e(c.name),
+        input_threshold_pct_rise=pct(op.mid), input_threshold_pct_fall=pct(op.mid),
+        output_threshold_pct_rise=pct(op.mid), output_threshold_pct_fall=pct(op.mid),
+        slew_lower_threshold_pct_rise=pct(op.level(SCL_SLEW_LOW)), slew_lower_threshold_pct_fall=pct(op.level(SCL_SLEW_LOW)),
+        slew_upper_threshold_pct_rise=pct(op.level(SCL_SLEW_HIGH)), slew_upper_threshold_pct_fall=pct(op.level(SCL_SLEW_HIGH)),
+        slew_derate_from_library="1", default_max_transition=_num(slews[-1]),
+        default_cell_leakage_power="0", default_input_pin_cap="0", default_output_pin_cap="0",
+        default_inout_pin_cap="0", default_fanout_load="1")
+    for port, v in _scl_supplies(c, op.vbn).items():
+        attrs.append(Attribute("voltage_map", [port, _num(v)]))
+    groups = [Group("operating_conditions", [c.name], _attrs(
+                  process="1", temperature=_num(c.temp), voltage=_num(c.vdd), tree_type=e("balanced_tree"))),
+              _scl_axes("lu_table_template", "delay_template", slews),
+              _scl_axes("power_lut_template", "power_template", slews)]
+    groups += [scl_cell_group(s, tables, leakage[s.name], op, slews) for s in subjects]
+    return Group("library", [scl_library(c, op.iss)], attrs, groups)
+
+
+def scl_header(c: Corner, op: SclPoint, subjects) -> str:
+    slews = scl_slews(op)
+    return (f"/* {scl_library(c, op.iss)}: Alkeep SCL cells characterized by alkeep.liberty from their extracted\n"
+            f"   netlists (Magic, parasitic C), SKY130 combined models, corner {c.process}, {c.temp:g} C, VDD {c.vdd:g} V.\n"
+            f"   Unit tail current ISS = {op.iss * 1e9:g} nA (a tK cell's tail carries K x ISS).\n"
+            f"   Operating point (replica bias of alkeep.scl, bias='replica', on {SCL_REFERENCE}): VBN = {op.vbn:.4f} V;\n"
+            f"   t1 chain levels hi = {op.hi:.4f} V, lo = {op.lo:.4f} V (VSW = {op.vsw * 1e3:.1f} mV).\n"
+            f"   Thresholds: delay at (hi + lo) / 2 = {op.mid:.4f} V; transition lo + 20 % .. lo + 80 % of VSW\n"
+            f"   ({op.level(SCL_SLEW_LOW):.4f} .. {op.level(SCL_SLEW_HIGH):.4f} V); written as % of VDD.\n"
+            f"   Arcs: true input -> true output, the complement driven as the complement; Y and Y_N each\n"
+            f"   loaded by the table load. Input transition {slews[0]:g} .. {slews[-1]:g} ns, load\n"
+            f"   {SCL_LOADS_PF[0] * 1e3:g} .. {SCL_LOADS_PF[-1] * 1e3:g} fF.\n"
+            f"   Leakage = VDD x the static supply current (the tail: SCL draws it in every state).\n"
+            f"   Internal energy = VDD x the charge an edge draws beyond the static current; the output\n"
+            f"   nets are charged by the tail current, so 1/2 C V^2 per toggle does not apply to them.\n"
+            f"   Not in this file: sequential SCL cells (scl_latch, scl_dff: clock-to-Q and setup/hold not\n"
+            f"   characterized yet). Cells: {', '.join(s.name for s in subjects)}.\n"
+            f"   Generated: do not edit; liberty.write_views regenerates it. */\n")
+
+
+def scl_characterize(cells, c, iss: float, workdir: Path | None = None, jobs: int = 2, progress=print) -> str:
+    """Liberty text of the SCL cells at a corner and unit tail current."""
+    c = corner(c)
+    start = time.monotonic()
+    workdir = Path(workdir or BUILD / "liberty" / scl_library(c, iss))
+    subjects, arcs = [], []
+    for cell in cells:
+        s = scl_subject(cell)
+        try:
+            mine = scl_arcs(s)
+        except AlkeepError as exc:
+            progress(f"liberty: {s.name} left out of {scl_library(c, iss)}: {exc}")
+            continue
+        subjects.append(s)
+        arcs += mine
+    if not subjects:
+        raise AlkeepError("no SCL cells to characterize")
+    from . import cells as registry
+    ref = next((s for s in subjects if s.name == SCL_REFERENCE), None) or scl_subject(registry.find(SCL_REFERENCE))
+    op = scl_operating_point(ref, c, iss, workdir)
+    by_name = {s.name: s for s in subjects}
+    tables = scl_characterize_arcs(by_name, arcs, c, op, workdir, jobs)
+    leakage = scl_leakage(subjects, c, op, workdir)
+    text = scl_header(c, op, subjects) + str(scl_library_group(subjects, c, op, tables, leakage)) + "\n"
+    progress(f"liberty {scl_library(c, iss)}: {len(subjects)} cells, {len(arcs)} arcs, VBN {op.vbn:.4f} V, "
+             f"VSW {op.vsw * 1e3:.0f} mV, {time.monotonic() - start:.1f} s")
+    return text
+
+
+def write_scl_liberty(cells, c, iss: float, out_path, progress=print, jobs: int = 2, workdir=None) -> Path:
+    text = scl_characterize(cells, c, iss, workdir, jobs, progress)
+    out = Path(out_path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(out)
+    return out
+
+
+SCL_CHECK_CELL = "scl_nand2_cm_t2"   # the arc re-simulated per SCL library (stacked pairs, two tail units)
+SCL_CHECK_DRIVER_PF = 0.004          # extra load on the driving stage: a mid-table input transition
+
+
+def _attr_float(g: Group, name: str) -> float:
+    return float(str(g[name]).strip('"'))
+
+
+def scl_independent_arc(lib, c, workdir: Path, tolerance: float = 0.10, progress=print,
+                        cell_name: str = SCL_CHECK_CELL, driver: bool = False) -> list[str]:
+    """Re-simulate one arc of an SCL library in a separate deck and compare with its tables.
+
+    Unlike the sweep: VBN comes from the replica servo in this deck (not the file's voltage_map),
+    the levels from the replica's outputs, the thresholds are the file's own (input/output/slew
+    percentages x nom_voltage), the point is off the grid (geometric middles of slews 3-4 and
+    loads 3-4), the input's 20-80 % transition and the delay are measured here. The input is a
+    linear ramp, as in the sweep and in the CMOS check; with `driver` it is instead a real SCL
+    edge (a scl_buf_cm_t1 stage loaded by the cell and SCL_CHECK_DRIVER_PF): NLDM's one-number
+    slew then misses the edge's shape (an RC edge crosses the middle at 34 % of its 20-80 %
+    time, a ramp at 50 %), which `driver` shows. Returns the mismatches beyond `tolerance`."""
+    from . import cells as registry
+    c = corner(c)
+    g = lib if isinstance(lib, Group) else read(lib)
+    vdd = _attr_float(g, "nom_voltage")
+    mid_in = _attr_float(g, "input_threshold_pct_rise") / 100 * vdd
+    mid_out = _attr_float(g, "output_threshold_pct_rise") / 100 * vdd
+    s_lo = _attr_float(g, "slew_lower_threshold_pct_rise") / 100 * vdd
+    s_hi = _attr_float(g, "slew_upper_threshold_pct_rise") / 100 * vdd
+    iss = next(v for k, v in ((scl_name(i), i) for i in SCL_ISS) if str(g.args[0]).endswith("_" + k))
+    template = next(t for t in g.groups if t.group_name == "lu_table_template")
+    names = [str(x.args[0]) for x in g.get_groups("cell")]
+    if cell_name not in names:
+        cell_name = names[0]
+    cg = g.get_group("cell", cell_name)
+    subj = scl_subject(registry.find(cell_name))
+    drv = scl_subject(registry.find(SCL_REFERENCE))
+    arc = scl_arcs(subj)[0]
+    side = arc.sides[0][0]
+    y, yn = subj.outputs[:2]
+    loads = _numbers(template["index_2"])
+    load = math.sqrt(loads[2] * loads[3])
+    sup = {"VPWR": "n_vdd", "KAPWR": "n_vdd", "VPB": "n_vdd", "VGND": "0", "VNB": "0", "VBN": "n_vbn"}
+    deck = [_header("SCL independent arc", c, [subj.netlist, drv.netlist]), ACCURACY,
+            f"VDD n_vdd 0 {c.vdd:g}\nVA r_a 0 {c.vdd:g}\nVAN r_an 0 0\n",
+            _scl_instance(drv, "ref", {"A": "r_a", "A_N": "r_an", "Y": "r_y", "Y_N": "r_yn"}, sup),
+            "BA p_a 0 V = v(r_y)\nBAN p_an 0 V = v(r_yn)\nVREPG n_g 0 0\n",
+            _scl_instance(drv, "rep", {"A": "p_a", "A_N": "p_an", "Y": "p_y", "Y_N": "p_yn"}, {**sup, "VGND": "n_g"}),
+            f"IBREF 0 n_err {iss:g}\nFBREP n_err 0 VREPG 1\nRERR n_err 0 1e13\nCERR n_err 0 1\nEVBN n_vbn 0 n_err 0 1\n",
+            # input between the replica's levels (0 -> 1 -> 0): through a driver stage, or direct
+            "VLOG n_l 0 PWL(0 0 1 0)\nBDA d_a 0 V = v(p_yn) + (v(p_y) - v(p_yn)) * v(n_l)\n"
+            "BDAN d_an 0 V = v(p_y) - (v(p_y) - v(p_yn)) * v(n_l)\n"]
+    if driver:
+        deck += [_scl_instance(drv, "drv", {"A": "d_a", "A_N": "d_an", "Y": "x_a", "Y_N": "x_an"}, sup),
+                 f"CDA x_a 0 {SCL_CHECK_DRIVER_PF:g}p\nCDAN x_an 0 {SCL_CHECK_DRIVER_PF:g}p\n"]
+    else:
+        deck.append("RDA d_a x_a 1m\nRDAN d_an x_an 1m\n")
+    sig = {arc.pin: "x_a", arc.pin + "_N": "x_an", y: "x_y", yn: "x_yn"}
+    for t, cp in zip(subj.inputs[::2], subj.inputs[1::2]):
+        if t != arc.pin:
+            sig[t], sig[cp] = f"x_{t.lower()}", f"x_{cp.lower()}"
+            hi_node, lo_node = ("p_y", "p_yn") if side[t] else ("p_yn", "p_y")
+            deck.append(f"BS{t} {sig[t]} 0 V = v({hi_node})\nBS{t}N {sig[cp]} 0 V = v({lo_node})\n")
+    deck.append(_scl_instance(subj, "dut", sig, sup))
+    deck.append(f"CLY x_y 0 {load:g}p\nCLYN x_yn 0 {load:g}p\n")
+    vsw = 2 * (vdd - mid_in)   # hi is VDD within 0.1 mV (the cm load): a generous time constant
+    tau = vsw * (SCL_C_SELF_PF + SCL_CHECK_DRIVER_PF + load) * 1e-12 / iss
+    slews = _numbers(template["index_1"])
+    half = 2 * SCL_SETTLE_TAUS * tau + (0 if driver else _ramp_ns(slews[-1]) * 1e-9)
+    t1, t2, t_end = 0.1 * half, 1.1 * half, 2.1 * half
+    ramp = tau / 5 if driver else _ramp_ns(math.sqrt(slews[2] * slews[3])) * 1e-9
+    out_edge = "rise" if arc.sides[0][1] else "fall"
+    other = "fall" if out_edge == "rise" else "rise"
+    ctl = [".control", "op",   # the servo settles at the operating point; the transient starts there
+           f"alter @VLOG[pwl] = [ 0 0 {t1:.6g} 0 {t1 + ramp:.6g} 1 {t2:.6g} 1 {t2 + ramp:.6g} 0 ]",
+           f"tran {tau / 50:.4g} {t_end:.6g} 0 {tau / 20:.4g}"]
+    for w, (iedge, oedge, start) in enumerate((("rise", out_edge, t1), ("fall", other, t2))):
+        a, b = (s_lo, s_hi) if iedge == "rise" else (s_hi, s_lo)
+        ctl += [f"meas tran slew{w} trig v(x_a) val={a:.9g} {iedge}=1 td={start:.6g} "
+                f"targ v(x_a) val={b:.9g} {iedge}=1 td={start:.6g}",
+                f"meas tran dly{w} trig v(x_a) val={mid_in:.9g} {iedge}=1 td={start:.6g} "
+                f"targ v(x_y) val={mid_out:.9g} {oedge}=1 td={start:.6g}"]
+    ctl += [".endc", ".end", ""]
+    values = spice.run_deck("".join(deck) + "\n".join(ctl), workdir, "independent")
+    pin_group = cg.get_group("pin", arc.output)
+    timing = next(t for t in pin_group.get_groups("timing") if str(t["related_pin"]).strip('"') == arc.pin)
+    problems = []
+    for w, (iedge, oedge) in enumerate((("rise", out_edge), ("fall", other))):
+        slew, got = values.get(f"slew{w}"), values.get(f"dly{w}")
+        if slew is None or got is None:
+            problems.append(f"{cell_name}: independent bench measured no {iedge} edge (see {workdir}/independent.log)")
+            continue
+        slew_ns, got_ns = slew * 1e9, got * 1e9
+        want = interpolate(timing.get_group(f"cell_{oedge}"), slew_ns, load, template)
+        err = (want - got_ns) / got_ns
+        progress(f"{g.args[0]} {cell_name} {arc.pin}->{arc.output} cell_{oedge} at input {iedge} {slew_ns:.4g} ns, "
+                 f"{load * 1e3:.2f} fF: table {want:.4g} ns, re-simulated {got_ns:.4g} ns ({err:+.1%})")
+        if abs(want - got_ns) > tolerance * abs(got_ns):
+            problems.append(f"{cell_name} {arc.pin}->{arc.output} cell_{oedge}: table {want:.4g} ns vs "
+                            f"re-simulated {got_ns:.4g} ns (> {tolerance:.0%})")
     return problems
