@@ -9,7 +9,7 @@ module every_cell (Y, Z, W, V, iref);
     output V;
     input iref;
     wire hi, lo, n1, n2, n3, sleep;
-    wire s1, s1n, s2, s2n, s3, s3n, s4, s4n;
+    wire s1, s1n, s2, s2n, s3, s3n, s4, s4n, b1, b1n, b2, b2n, b4, b4n;
 
     // tie HI -> cbuf -> inv -> inv -> cbuf -> Y
     tie   u_tie   (.HI(hi), .LO(lo));
@@ -31,7 +31,10 @@ module every_cell (Y, Z, W, V, iref);
     scl_mux2_cm_t1 u_mux1 (.A(s1), .A_N(s1n), .B(hi), .B_N(lo), .S(s1), .S_N(s1n), .Y(s2), .Y_N(s2n));
     scl_mux2_cm_t2 u_mux2 (.A(s2), .A_N(s2n), .B(s1), .B_N(s1n), .S(lo), .S_N(hi), .Y(s3), .Y_N(s3n));
     scl_mux2_cm_t4 u_mux4 (.A(s1), .A_N(s1n), .B(s3), .B_N(s3n), .S(hi), .S_N(lo), .Y(s4), .Y_N(s4n));
-    s2c      u_s2c  (.A(s4), .X(V));
+    scl_buf_cm_t1 u_buf1 (.A(s4), .A_N(s4n), .Y(b1), .Y_N(b1n));
+    scl_buf_cm_t2 u_buf2 (.A(b1), .A_N(b1n), .Y(b2), .Y_N(b2n));
+    scl_buf_cm_t4 u_buf4 (.A(b2), .A_N(b2n), .Y(b4), .Y_N(b4n));
+    s2c      u_s2c  (.A(b4), .X(V));
     // cells without signal pins
     decap  u_decap0 ();
     fill_1 u_fill1  ();
