@@ -51,7 +51,7 @@ DT_HVT = False             # True: pfet_01v8_hvt loads (gain < 1 in a chain: the
 CM_DIODE = (1.02, 0.15)    # current-mirror load: diode-connected pfet_01v8 per output ...
 CM_CROSS = (0.51, 0.15)    # ... and a cross-coupled pfet_01v8 of half its width (ratio 1/2)
 LOADS = ("dt", "cm")       # the loads built as cells
-NO_ROW_WELL = ("VPB",)     # dt cells hold their loads in islands: no row well, no VPB port
+NO_ROW_WELL = ()          # dt cells keep a row-well strip (stick `rowwell top`, VPB) above their islands
 EXPERIMENT_LOADS = ("dt_vp",)  # gate = body = an extra port VP (reading (b)): benches only
 TAILS = (1, 2, 4)
 VP_CLAMP = 0.6             # dt_vp benches: VP stays within VDD - 0.6 .. VDD
