@@ -1,8 +1,8 @@
 """Level 4: scl_buf sign-off (check.build_cell + check.signoff) on copies under tmp_path.
 
-cm variants: DRC (between taps and in the abutment array), LVS and tt/ss truth table pass.
-dt variants (no row well, so no VPB port in layout or schematic) pass between taps; in the
-abutment array they split the row's n-well (see test_dt_in_abutment_array), so they stay pending.
+cm and dt variants: DRC (between taps and in the abutment array), LVS and tt/ss truth table pass.
+dt variants hold their loads in n-well islands under a row-well strip (stick `rowwell top`,
+VPB port), which keeps the row's n-well whole in the abutment array.
 Planted fault (issue 3): the Y island's n-tap strap cut (body of one DTPMOS load floating):
 LVS finds it (the islands carry their own labels, well_y / well_y_n: labelled Y they would be
 joined to Y by name and hide the cut); the simulation shows split output levels, not a failure."""
@@ -18,7 +18,7 @@ from alkeep import bench, cells, check, extract, scl
 REPO_CELLS = cells.CELLS_DIR
 DAMAGED = Path(__file__).parent / "cases" / "damaged"
 CM = ["scl_buf_cm_t1", "scl_buf_cm_t2", "scl_buf_cm_t4"]
-DT = ["scl_buf_dt_t1", "scl_buf_dt_t2"]          # dt_t4 is not drawn yet
+DT = ["scl_buf_dt_t1", "scl_buf_dt_t2", "scl_buf_dt_t4"]
 
 
 @pytest.fixture
@@ -65,21 +65,17 @@ def test_cm_variants_pass_signoff(pipeline):
     assert result["array"]["magic_drc"] == 0 and result["array"]["klayout_drc"] == 0, result["array"]
 
 
-def test_dt_variants_pass_between_taps(pipeline):
-    result = pipeline(DT)
-    for name in DT:
+def test_dt_variants_pass_signoff_with_array(pipeline):
+    """dt variants beside each other and beside a cm cell: the row-well strip joins the
+    neighbours' row wells (no split n-well: nwell.4, LU.3 clean in the array)."""
+    result = pipeline(DT + ["scl_buf_cm_t1"], array=True)
+    for name in DT + ["scl_buf_cm_t1"]:
         r = result["cells"][name]
         assert r.passed, (r.verdict(), r.lvs, r.errors)
-        assert "VPB" not in cells.find(name).all_ports          # no row well, no VPB port
-
-
-@pytest.mark.xfail(strict=True, reason="a cell without a row well splits its row's n-well: the "
-                   "pieces beside it hold no tap (nwell.4) and their p-diffusion is too far from one "
-                   "(LU.3) in the abutment array; dt variants stay `layout: pending` until the "
-                   "template gives island cells a row-well strip")
-def test_dt_in_abutment_array(pipeline):
-    result = pipeline(DT + ["scl_buf_cm_t1"], array=True)
-    assert result["array"]["magic_drc"] == 0 and result["array"]["klayout_drc"] == 0
+        assert r.lvs == "match"
+    for name in DT:
+        assert "VPB" in cells.find(name).all_ports          # rowwell top: the strip is VPB
+    assert result["array"]["magic_drc"] == 0 and result["array"]["klayout_drc"] == 0, result["array"]
 
 
 def test_dt_island_tie_cut_fails_lvs_and_simulation(pipeline):
@@ -92,8 +88,9 @@ def test_dt_island_tie_cut_fails_lvs_and_simulation(pipeline):
     # instead of following Y, so the Y load loses its forward body bias: the truth table still
     # passes and the swing does not collapse, but the two output levels split apart. The good
     # cell's differential output is symmetric (|Y-Y_N| for Y=0 and Y=1 within 5 %); the damaged
-    # one differs by 37 % (tt) and 48 % (ss).
+    # one differs by 37 % (tt) and 49 % (ss).
     for corner, s in truth(cells.find(name)).items():
+        print(f"[asymmetry] tie cut {corner}: {asymmetry(s):.3f}")
         assert asymmetry(s) > 1.2, (corner, asymmetry(s), s["failures"][:3])
 
 
@@ -112,4 +109,5 @@ def test_dt_levels_symmetric(pipeline):
     name = "scl_buf_dt_t1"
     pipeline([name])
     for corner, s in truth(cells.find(name)).items():
+        print(f"[asymmetry] good {corner}: {asymmetry(s):.3f}")
         assert 1 / 1.05 < asymmetry(s) < 1.05, (corner, asymmetry(s))
