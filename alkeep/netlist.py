@@ -1,5 +1,7 @@
 """Schematic stage: a cell's Hdl21 module -> SPICE subcircuit (the LVS and simulation reference)."""
 import io
+import os
+import tempfile
 
 import hdl21 as h
 import sky130_hdl21 as sky130
@@ -20,7 +22,10 @@ def write_schematic(cell) -> str:
     text = buf.getvalue()
     cell.build.mkdir(parents=True, exist_ok=True)
     out = cell.out(".sch.spice")
-    tmp = out.with_suffix(".tmp")
-    tmp.write_text(text)
-    tmp.replace(out)
+    if out.is_file() and out.read_text() == text:
+        return text
+    fd, tmp = tempfile.mkstemp(dir=cell.build, prefix=f".{cell.name}.", suffix=".tmp")  # one per writer
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.replace(tmp, out)
     return text
