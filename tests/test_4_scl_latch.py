@@ -2,8 +2,8 @@
 LVS, extracted sequence at tt and ss against the Verilog model), and a planted layout fault:
 pins CLK and CLK_N swapped (tests/cases/damaged/scl_latch_clk_swapped.stick; the drawn latch is
 transparent while CLK = 0) must be caught by LVS and by the extracted simulation. Every run works
-on copies under tmp_path. The dt variants are drawn DRC-clean but cannot sign off until the flow
-gives a rowwell-none cell a VPB port (see cells/scl_latch/cell.yaml)."""
+on copies under tmp_path. A dt fault: island Q's n-tap cut from Q
+(tests/cases/damaged/scl_latch_dt_island_tie_cut.stick) must fail LVS."""
 import shutil
 from pathlib import Path
 
@@ -14,7 +14,8 @@ from alkeep import bench, cells, check
 DAMAGED = Path(__file__).parent / "cases" / "damaged"
 FOLDER = "scl_latch"
 REPO_CELLS = cells.CELLS_DIR
-LAID_OUT = ["scl_latch_cm_t1", "scl_latch_cm_t2", "scl_latch_cm_t4"]
+LAID_OUT = ["scl_latch_cm_t1", "scl_latch_cm_t2", "scl_latch_cm_t4",
+            "scl_latch_dt_t1", "scl_latch_dt_t2", "scl_latch_dt_t4"]
 
 
 @pytest.fixture
@@ -56,4 +57,11 @@ def test_clock_pins_swapped_caught_by_lvs_and_simulation(signoff):
     assert r.magic_drc == 0 and r.klayout_drc == 0      # no DRC fault: LVS and simulation must see it
     assert r.lvs != "match" and "pin matching" in r.lvs, r.lvs
     assert r.sim.get("tt") != "pass" and r.sim.get("ss") != "pass", r.sim
+    assert not r.passed
+
+
+def test_dt_island_tie_cut_caught_by_lvs(signoff):
+    r = signoff("scl_latch_dt_t1", "scl_latch_dt_island_tie_cut.stick")
+    assert r.magic_drc == 0 and r.klayout_drc == 0      # the island still has its n-tap: DRC is clean
+    assert r.lvs != "match", r.lvs                       # the load's body is no longer its drain
     assert not r.passed
