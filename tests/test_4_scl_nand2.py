@@ -1,9 +1,7 @@
 """Level 4: scl_nand2 sign-off (check.build_cell + check.signoff) on copies under tmp_path.
 
-cm variants: DRC (between taps and in the abutment array), LVS and tt/ss truth table pass.
-dt variants (no row well, no VPB port) pass between taps; in the abutment array the cells
-without a row well split their neighbours' n-wells (tap wells meet corner to corner, pieces
-without a tap), a template matter, so they stay `layout: pending` (test_dt_in_abutment_array).
+Every variant (cm, and dt on `rowwell top`) passes DRC between taps and in the abutment array
+(dt beside cm too), LVS and the tt/ss truth table.
 Planted faults: the two pairs' inputs exchanged at the pins (A on the tail-side pair): NAND is
 symmetric in A and B, so only LVS can see it; the Y_N load's VPWR drop cut (dt): LVS and the
 truth table both fail."""
@@ -57,22 +55,20 @@ def test_cm_variants_pass_signoff(pipeline):
     assert result["array"]["magic_drc"] == 0 and result["array"]["klayout_drc"] == 0, result["array"]
 
 
-def test_dt_variants_pass_between_taps(pipeline):
-    result = pipeline(DT)
+def test_dt_variants_pass_signoff(pipeline):
+    result = pipeline(DT, array=True)
     for name in DT:
         r = result["cells"][name]
         assert r.passed and r.lvs == "match", (r.verdict(), r.lvs, r.errors)
         assert r.sim == {"tt": "pass", "ss": "pass"}
-        assert "VPB" not in cells.find(name).all_ports          # no row well, no VPB port
+    assert result["array"]["magic_drc"] == 0 and result["array"]["klayout_drc"] == 0, result["array"]
 
 
-@pytest.mark.xfail(strict=True, reason="a cell without a row well splits its row's n-well: tap "
-                   "wells beside it meet the next row's corner to corner (nwell.1, nwell.2a) and "
-                   "well pieces hold no tap (nwell.4, LU.3) in the abutment array; dt variants stay "
-                   "`layout: pending` until the template gives island cells a row-well answer")
-def test_dt_in_abutment_array(pipeline):
-    result = pipeline(DT, array=True)
-    assert result["array"]["magic_drc"] == 0 and result["array"]["klayout_drc"] == 0
+def test_cm_and_dt_side_by_side(pipeline):
+    """Island cells (rowwell top) beside current-mirror cells: the row n-well stays whole."""
+    result = pipeline(["scl_nand2_cm_t1", "scl_nand2_dt_t1"], array=True)
+    assert all(r.passed for r in result["cells"].values())
+    assert result["array"]["magic_drc"] == 0 and result["array"]["klayout_drc"] == 0, result["array"]
 
 
 def test_stack_swapped_fails_lvs_only(pipeline):
