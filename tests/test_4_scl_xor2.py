@@ -1,8 +1,8 @@
 """Level 4: per-cell sign-off of scl_xor2 (the cell between taps: Magic and KLayout DRC, netgen
 LVS, extracted truth table at tt and ss against the Verilog model), and a planted layout fault:
 pins A and A_N swapped (tests/cases/damaged/scl_xor2_a_pins_swapped.stick, the drawn cell is
-Y = !(A ^ B)) must be caught by LVS and by the extracted simulation, and a dt load gate cut
-(tests/cases/damaged/scl_xor2_dt_gate_cut.stick) by LVS. Every run works on copies
+Y = !(A ^ B)) must be caught by LVS and by the extracted simulation, and a cut dt island
+tie (tests/cases/damaged/scl_xor2_dt_tie_cut.stick) by LVS. Every run works on copies
 under tmp_path."""
 import shutil
 from pathlib import Path
@@ -59,10 +59,10 @@ def test_a_pins_swapped_caught_by_lvs_and_simulation(signoff):
     assert not r.passed
 
 
-def test_dt_load_gate_cut_caught_by_lvs(signoff):
-    # The Y load's gate is cut from its drain (tests/cases/damaged/scl_xor2_dt_gate_cut.stick):
-    # DRC stays clean, LVS must fail.
-    r = signoff("scl_xor2_dt_t1", "scl_xor2_dt_gate_cut.stick")
+def test_dt_island_tie_cut_caught_by_lvs(signoff):
+    # The Y island's n-tap is cut from the drain (tests/cases/damaged/scl_xor2_dt_tie_cut.stick):
+    # the load's body floats on well_y. DRC stays clean, LVS must fail.
+    r = signoff("scl_xor2_dt_t1", "scl_xor2_dt_tie_cut.stick")
     assert r.magic_drc == 0 and r.klayout_drc == 0, r.figures
     assert r.lvs != "match", r.lvs
     assert not r.passed
