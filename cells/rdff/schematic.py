@@ -10,7 +10,7 @@ import hdl21 as h
 from alkeep.devices import add_supplies, nfet, pfet, pfet_hvt
 
 
-def schematic(wn=0.68, wp=0.68, w_restore=0.68, w_save=0.68, wn_shadow=0.51, wp_shadow=0.51):
+def schematic(wn=0.68, wp=0.68, w_restore=0.51, w_save=0.51, wn_shadow=0.51, wp_shadow=0.51):
     m = h.Module(name="rdff")
     m.D, m.CLK, m.SAVE, m.RESTORE = h.Input(), h.Input(), h.Input(), h.Input()
     m.Q = h.Output()
