@@ -694,10 +694,10 @@ def write_views(folder=None, corners=tuple(CORNERS), progress=print, jobs: int =
     cells = library_cells()
     out = [write_liberty(cells, c, view_path(c, folder), progress, jobs) for c in corners]
     if scl:
-        scl_cells = scl_library_cells(progress)
-        for c in corners:
-            for iss in SCL_ISS:
-                out.append(write_scl_liberty(scl_cells, c, iss, scl_view_path(c, iss, folder), progress, jobs))
+        snap = Path(BUILD / "liberty" / "scl_netlists")
+        scl_cells = [scl_snapshot(scl_subject(x), snap) for x in scl_library_cells(progress)]
+        for c, iss in scl_libraries(corners):
+            out.append(write_scl_liberty(scl_cells, c, iss, scl_view_path(c, iss, folder), progress, jobs))
     return out
 
 
@@ -893,16 +893,28 @@ def independent_arcs(lib, cells, c, workdir: Path, tolerance: float = 0.10, prog
 # cell_fall entries at the slowest input transitions are negative (Liberty allows it).
 #
 # Power: an SCL cell draws its tail current in every state: cell_leakage_power = VDD x the
-# static supply current of one operating point (= VDD x K x ISS within the bias accuracy).
+# static supply current of one operating point, as simulated: VDD x ISS for t1 cells (the
+# replica's); the t2/t4 cells' tail units, on the same VBN, carry less each (measured at tt:
+# -23 % at 1 nA, -5 % at 10 nA: their extracted tails differ from t1's).
 # internal_power = VDD x (charge from VPWR over the half period - static current x its length):
 # what an edge costs beyond the static current. The tail current itself charges the output
 # nodes, so a power tool's 1/2 C V^2 per toggle does not apply to SCL nets (it overstates).
 
 SCL_ISS = (1e-9, 1e-8, 1e-7)
+# Not written: ss 100 C 1.6 V at 1 nA. There the t1 chain swings only 84 mV (hi 1.594, lo 1.510 V;
+# 4 n UT is ~0.17 V) and a t4 output (scl_mux2_cm_t4) rises to 1.571 V, short of the 80 %
+# threshold of the t1 levels (1.577 V): no common thresholds exist, the cm gates barely switch.
+SCL_SKIPPED = {("ss", 1e-9): "ss 1 nA: VSW 84 mV, t4 outputs do not reach the t1 levels' 80 % threshold"}
+
+
+def scl_libraries(corners=tuple(CORNERS)):
+    return [(c, iss) for c in corners for iss in SCL_ISS if (c, iss) not in SCL_SKIPPED]
 SCL_LOADS_PF = (0.0005, 0.0015, 0.004, 0.01, 0.025)
 SCL_SLEW_UNITS = (0.2, 0.8, 3.5, 15.0, 60.0)   # x VSW x 1 fF / ISS (20-80 % of VSW)
 SCL_REFERENCE = "scl_buf_cm_t1"      # the replica and level reference
-SCL_LOADS_READY = ("cm",)            # load types laid out while cell.yaml may still say pending
+SCL_LOADS_READY = ("cm",)            # load types in these libraries (also taken while cell.yaml says
+                                     # pending): levels and thresholds are the cm t1 chain's; a dt
+                                     # load swings differently and needs libraries of its own
 SCL_C_SELF_PF = 0.004                # a t1 output node's own capacitance (generous): time windows
 SCL_SETTLE_TAUS = 15                 # half period after a ramp, in time constants VSW C / ISS
 SCL_SETTLED = 0.01                   # an output moves < 1 % of VSW over the last 2 tau of a half period
@@ -939,7 +951,7 @@ def scl_library_cells(progress=print, build: bool = True):
     out = []
     for name in sorted(set(names)):
         cell = registry.find(name)
-        if cell.kind != "scl" or not cell.stick.is_file():
+        if cell.kind != "scl" or not cell.stick.is_file() or cell.params.get("load") not in SCL_LOADS_READY:
             continue
         if not cell.out(".pex.spice").is_file() or not cell.out(".lef").is_file():
             if not build:
@@ -1026,6 +1038,21 @@ def scl_ternary(expr: str) -> str:
     s, b, a = m.groups()
     body = f"({s} & {b}) | (!{s} & {a})"
     return f"!({body})" if neg else body
+
+
+def scl_snapshot(subj: Subject, workdir: Path) -> Subject:
+    """The subject on a copy of its extracted netlist in workdir: build/cells/<name> may be
+    rebuilt (and its netlist removed) by another run while a sweep of many minutes goes on."""
+    import shutil
+    from dataclasses import replace
+    if Path(subj.netlist).parent == Path(workdir) / "netlists":
+        return subj
+    dest = Path(workdir) / "netlists" / Path(subj.netlist).name
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(subj.netlist, dest)
+    out = replace(subj, netlist=dest)
+    out.tail = getattr(subj, "tail", 1)
+    return out
 
 
 def scl_subject(cell) -> Subject:
@@ -1279,7 +1306,8 @@ def scl_header(c: Corner, op: SclPoint, subjects) -> str:
             f"   Arcs: true input -> true output, the complement driven as the complement; Y and Y_N each\n"
             f"   loaded by the table load. Input transition {slews[0]:g} .. {slews[-1]:g} ns, load\n"
             f"   {SCL_LOADS_PF[0] * 1e3:g} .. {SCL_LOADS_PF[-1] * 1e3:g} fF.\n"
-            f"   Leakage = VDD x the static supply current (the tail: SCL draws it in every state).\n"
+            f"   Leakage = VDD x the simulated static supply current (the tail: drawn in every state;\n"
+            f"   t1 cells VDD x ISS, t2/t4 cells as their tails carry it on this VBN).\n"
             f"   Internal energy = VDD x the charge an edge draws beyond the static current; the output\n"
             f"   nets are charged by the tail current, so 1/2 C V^2 per toggle does not apply to them.\n"
             f"   Not in this file: sequential SCL cells (scl_latch, scl_dff: clock-to-Q and setup/hold not\n"
@@ -1294,7 +1322,7 @@ def scl_characterize(cells, c, iss: float, workdir: Path | None = None, jobs: in
     workdir = Path(workdir or BUILD / "liberty" / scl_library(c, iss))
     subjects, arcs = [], []
     for cell in cells:
-        s = scl_subject(cell)
+        s = scl_snapshot(scl_subject(cell) if not isinstance(cell, Subject) else cell, workdir)
         try:
             mine = scl_arcs(s)
         except AlkeepError as exc:

@@ -124,42 +124,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.067881, 0.0741502, 0.0884939, 0.120576, 0.198295, 0.378154", \
-            "0.0758325, 0.0820857, 0.0963968, 0.128472, 0.206244, 0.386155", \
-            "0.0964129, 0.102586, 0.116765, 0.148755, 0.226662, 0.406765", \
-            "0.137561, 0.144093, 0.158655, 0.190793, 0.268667, 0.448964", \
-            "0.201436, 0.209304, 0.225491, 0.258557, 0.336706, 0.517235", \
-            "0.289955, 0.30088, 0.321894, 0.359009, 0.438067, 0.618551" \
+            "0.0678808, 0.0741503, 0.0884937, 0.120572, 0.198294, 0.378151", \
+            "0.0758325, 0.0820854, 0.0963971, 0.128466, 0.20625, 0.38613", \
+            "0.0964128, 0.102586, 0.116764, 0.148759, 0.226662, 0.406778", \
+            "0.137562, 0.144093, 0.158654, 0.190791, 0.268664, 0.448962", \
+            "0.201435, 0.209303, 0.225492, 0.258561, 0.336701, 0.517229", \
+            "0.289956, 0.300887, 0.321893, 0.359012, 0.438064, 0.618548" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0246719, 0.0316524, 0.0494917, 0.0937957, 0.206685, 0.470826", \
-            "0.0246774, 0.0316605, 0.0495011, 0.0938221, 0.206609, 0.470803", \
-            "0.0248095, 0.0317899, 0.0495915, 0.0938527, 0.206616, 0.470777", \
-            "0.0280073, 0.0345794, 0.0515518, 0.0946437, 0.206742, 0.470731", \
-            "0.0368224, 0.0427281, 0.0577886, 0.0980789, 0.208215, 0.471397", \
-            "0.0533214, 0.0599565, 0.0739171, 0.108705, 0.211965, 0.472976" \
+            "0.0246711, 0.0316551, 0.0494941, 0.0938083, 0.206662, 0.470831", \
+            "0.0246737, 0.03166, 0.0494993, 0.0938256, 0.206632, 0.470828", \
+            "0.0248075, 0.0317886, 0.0496011, 0.0938313, 0.206612, 0.470704", \
+            "0.0280186, 0.0345772, 0.0515515, 0.0946664, 0.206747, 0.470747", \
+            "0.0368433, 0.0427348, 0.0577861, 0.0980886, 0.208219, 0.471413", \
+            "0.0533366, 0.0599703, 0.073934, 0.108729, 0.211989, 0.473023" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0798018, 0.0850896, 0.0961169, 0.117635, 0.16408, 0.267239", \
-            "0.0870862, 0.0923638, 0.103386, 0.124922, 0.171381, 0.274549", \
-            "0.107009, 0.112244, 0.123238, 0.144821, 0.19137, 0.294604", \
-            "0.151024, 0.156692, 0.168423, 0.190753, 0.237747, 0.341123", \
-            "0.215099, 0.222286, 0.236516, 0.262261, 0.312776, 0.418144", \
-            "0.289331, 0.298979, 0.317833, 0.349885, 0.40665, 0.514891" \
+            "0.0798016, 0.0850894, 0.0961165, 0.117635, 0.164076, 0.267238", \
+            "0.0870862, 0.0923638, 0.103388, 0.124923, 0.171381, 0.274553", \
+            "0.107008, 0.112245, 0.123239, 0.144822, 0.191372, 0.294604", \
+            "0.151024, 0.156692, 0.168423, 0.190754, 0.237747, 0.341122", \
+            "0.2151, 0.222285, 0.236515, 0.262254, 0.312776, 0.418145", \
+            "0.289336, 0.29899, 0.317834, 0.349893, 0.40665, 0.514886" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0194621, 0.0236042, 0.0332045, 0.0550629, 0.109941, 0.242648", \
-            "0.0194755, 0.0236165, 0.0332163, 0.0550542, 0.109957, 0.242649", \
-            "0.0195805, 0.0237369, 0.0333324, 0.0551308, 0.109965, 0.24266", \
-            "0.0225717, 0.0266671, 0.0359116, 0.0568419, 0.11056, 0.242738", \
-            "0.031824, 0.0360687, 0.0453281, 0.0658027, 0.117453, 0.24598", \
-            "0.0469904, 0.0522311, 0.0626388, 0.0826483, 0.130421, 0.25287" \
+            "0.0194661, 0.0236037, 0.0332019, 0.0550613, 0.109949, 0.242649", \
+            "0.0194748, 0.0236162, 0.0332135, 0.0550547, 0.109948, 0.242607", \
+            "0.0195785, 0.0237343, 0.03333, 0.0551249, 0.10997, 0.242666", \
+            "0.0225736, 0.0266671, 0.0359147, 0.0568341, 0.110524, 0.242771", \
+            "0.0318262, 0.0360591, 0.0453262, 0.0657824, 0.117443, 0.246032", \
+            "0.047001, 0.0522271, 0.0626382, 0.0826592, 0.130416, 0.252796" \
           );
         }
       }
@@ -168,22 +168,22 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.008256, 0.00837475, 0.00859312, 0.00885264, 0.00903792, 0.0091168", \
-            "0.00805597, 0.00817002, 0.00837856, 0.00863824, 0.0088392, 0.0089248", \
-            "0.00774635, 0.00783498, 0.00800272, 0.00824208, 0.00848304, 0.0086224", \
-            "0.00754827, 0.00760302, 0.00771968, 0.00791648, 0.0081696, 0.0083712", \
-            "0.00788712, 0.00790638, 0.00796144, 0.00808528, 0.008296, 0.0085168", \
-            "0.0096039, 0.00958736, 0.00957568, 0.009604, 0.00972096, 0.0099088" \
+            "0.008256, 0.0083748, 0.00859312, 0.00885264, 0.00903792, 0.0091168", \
+            "0.008056, 0.00816994, 0.00837856, 0.00863824, 0.0088392, 0.0089248", \
+            "0.00774635, 0.00783486, 0.00800288, 0.00824208, 0.0084832, 0.0086224", \
+            "0.00754826, 0.00760304, 0.00771968, 0.00791648, 0.0081696, 0.0083712", \
+            "0.0078872, 0.00790632, 0.00796144, 0.00808528, 0.008296, 0.0085168", \
+            "0.00960389, 0.00958736, 0.00957568, 0.00960384, 0.00972096, 0.0099088" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0140862, 0.0142286, 0.0144604, 0.0146932, 0.0148444, 0.0149167", \
-            "0.0138621, 0.0140001, 0.0142292, 0.0144673, 0.0146257, 0.014701", \
-            "0.01361, 0.0137268, 0.0139342, 0.0141833, 0.0143814, 0.0144874", \
-            "0.0135159, 0.0136, 0.0137705, 0.0140226, 0.0142821, 0.014453", \
-            "0.0140828, 0.0141215, 0.0142267, 0.0144299, 0.0147034, 0.0149327", \
-            "0.0161403, 0.0161131, 0.0161229, 0.0162306, 0.0164541, 0.0167013" \
+            "0.0140862, 0.0142286, 0.0144604, 0.0146931, 0.0148444, 0.0149167", \
+            "0.0138621, 0.0140001, 0.0142293, 0.0144673, 0.0146257, 0.0147009", \
+            "0.01361, 0.0137268, 0.0139341, 0.0141832, 0.0143814, 0.0144875", \
+            "0.0135159, 0.0136, 0.0137706, 0.0140226, 0.0142821, 0.0144531", \
+            "0.0140829, 0.0141215, 0.0142267, 0.0144299, 0.0147033, 0.0149329", \
+            "0.0161403, 0.0161131, 0.0161226, 0.0162307, 0.0164541, 0.0167011" \
           );
         }
       }
@@ -254,42 +254,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0680297, 0.0742972, 0.0886398, 0.120722, 0.198441, 0.378303", \
-            "0.0759828, 0.082234, 0.0965441, 0.128618, 0.206393, 0.386305", \
-            "0.0965643, 0.102736, 0.116915, 0.148907, 0.226812, 0.406915", \
-            "0.13776, 0.144288, 0.15885, 0.190985, 0.26886, 0.449155", \
-            "0.201727, 0.209589, 0.225773, 0.258843, 0.336989, 0.517517", \
-            "0.290387, 0.301304, 0.322304, 0.359424, 0.438486, 0.618968" \
+            "0.0680303, 0.0742973, 0.0886395, 0.120718, 0.19844, 0.378297", \
+            "0.0759829, 0.0822338, 0.0965445, 0.128615, 0.206398, 0.38628", \
+            "0.0965643, 0.102737, 0.116915, 0.148909, 0.226812, 0.406928", \
+            "0.13776, 0.144288, 0.158849, 0.190984, 0.268855, 0.449154", \
+            "0.201728, 0.20959, 0.225774, 0.258844, 0.336984, 0.517511", \
+            "0.290385, 0.301302, 0.322306, 0.359426, 0.43848, 0.618963" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.02475, 0.0317269, 0.0495717, 0.0938704, 0.206756, 0.470891", \
-            "0.0247511, 0.0317328, 0.049581, 0.0938935, 0.206668, 0.470867", \
-            "0.0248881, 0.0318675, 0.0496601, 0.093921, 0.206674, 0.47084", \
-            "0.0280791, 0.0346399, 0.0516259, 0.0947173, 0.206803, 0.470803", \
-            "0.0369166, 0.0428069, 0.0578684, 0.0981421, 0.208278, 0.471465", \
-            "0.0534255, 0.0600498, 0.073979, 0.108781, 0.212044, 0.473048" \
+            "0.0247511, 0.0317314, 0.0495735, 0.0938816, 0.206725, 0.470896", \
+            "0.0247515, 0.03174, 0.0495796, 0.0938949, 0.206705, 0.470893", \
+            "0.0248825, 0.0318587, 0.0496762, 0.0939057, 0.206685, 0.470776", \
+            "0.0280829, 0.0346387, 0.0516289, 0.0947322, 0.206818, 0.470818", \
+            "0.0369072, 0.0428032, 0.0578503, 0.0981738, 0.208283, 0.471476", \
+            "0.0534287, 0.0600544, 0.0740068, 0.108814, 0.212066, 0.473089" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0799768, 0.0852631, 0.0962917, 0.117818, 0.164272, 0.267436", \
-            "0.087262, 0.0925385, 0.103562, 0.125106, 0.171575, 0.274746", \
-            "0.107184, 0.112418, 0.123414, 0.145004, 0.191562, 0.294799", \
-            "0.151241, 0.156905, 0.168635, 0.190964, 0.237966, 0.341345", \
-            "0.215434, 0.222612, 0.236837, 0.262589, 0.313114, 0.418487", \
-            "0.289828, 0.299462, 0.318314, 0.350372, 0.407156, 0.515412" \
+            "0.079977, 0.0852629, 0.0962915, 0.117818, 0.16427, 0.267435", \
+            "0.0872621, 0.0925385, 0.103564, 0.125107, 0.171574, 0.27475", \
+            "0.107183, 0.112418, 0.123415, 0.145004, 0.191565, 0.294799", \
+            "0.151242, 0.156905, 0.168635, 0.190965, 0.237966, 0.341346", \
+            "0.215435, 0.222614, 0.23684, 0.262581, 0.313113, 0.418488", \
+            "0.289837, 0.299478, 0.318312, 0.350376, 0.407157, 0.515408" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0195227, 0.0236611, 0.0332625, 0.0551126, 0.109985, 0.242683", \
-            "0.0195341, 0.0236767, 0.0332703, 0.0551162, 0.110008, 0.242684", \
-            "0.0196344, 0.0237944, 0.033387, 0.0551878, 0.110018, 0.242695", \
-            "0.0226202, 0.0267154, 0.0359601, 0.0568828, 0.110604, 0.242772", \
-            "0.0318766, 0.0361249, 0.045381, 0.065853, 0.117502, 0.246008", \
-            "0.0470657, 0.0522908, 0.0627068, 0.0827369, 0.130475, 0.252931" \
+            "0.0195216, 0.0236622, 0.0332559, 0.0551182, 0.110002, 0.242684", \
+            "0.0195351, 0.0236767, 0.0332733, 0.0551168, 0.11, 0.242652", \
+            "0.0196365, 0.0237935, 0.0333862, 0.0551749, 0.11002, 0.242701", \
+            "0.0226218, 0.0267153, 0.0359622, 0.0568853, 0.110579, 0.242808", \
+            "0.0318739, 0.0361166, 0.0453799, 0.0658431, 0.117503, 0.246072", \
+            "0.0470758, 0.052291, 0.0627174, 0.0827264, 0.13047, 0.252851" \
           );
         }
       }
@@ -298,22 +298,22 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "KAPWR";
         rise_power (power_template) {
           values ( \
-            "0.00822854, 0.00834693, 0.0085648, 0.008824, 0.00900944, 0.009088", \
-            "0.00802888, 0.00814258, 0.00835072, 0.00861008, 0.00881104, 0.008896", \
-            "0.00771952, 0.00780794, 0.00797536, 0.0082144, 0.00845536, 0.0085952", \
-            "0.00752088, 0.0075755, 0.007692, 0.00788864, 0.0081416, 0.0083424", \
-            "0.00785867, 0.00787792, 0.0079328, 0.00805664, 0.00826704, 0.008488", \
-            "0.0095737, 0.00955718, 0.00954544, 0.00957376, 0.0096904, 0.0098784" \
+            "0.00822854, 0.00834696, 0.0085648, 0.008824, 0.00900944, 0.009088", \
+            "0.00802891, 0.00814251, 0.00835056, 0.00861008, 0.00881104, 0.0088976", \
+            "0.00771952, 0.00780782, 0.00797552, 0.0082144, 0.00845536, 0.0085936", \
+            "0.00752085, 0.00757554, 0.007692, 0.00788864, 0.00814144, 0.0083424", \
+            "0.00785877, 0.00787786, 0.00793296, 0.00805664, 0.00826704, 0.008488", \
+            "0.00957366, 0.00955718, 0.00954544, 0.0095736, 0.0096904, 0.0098784" \
           );
         }
         fall_power (power_template) {
           values ( \
             "0.0141705, 0.0143125, 0.0145438, 0.0147764, 0.0149279, 0.0150004", \
-            "0.0139467, 0.0140843, 0.014313, 0.0145509, 0.0147094, 0.0147849", \
-            "0.0136946, 0.0138112, 0.0140182, 0.014267, 0.0144651, 0.0145712", \
-            "0.0135999, 0.0136839, 0.0138541, 0.0141059, 0.0143654, 0.0145363", \
-            "0.0141659, 0.0142045, 0.0143096, 0.0145126, 0.014786, 0.0150153", \
-            "0.0162221, 0.016195, 0.0162048, 0.0163125, 0.0165357, 0.0167829" \
+            "0.0139467, 0.0140843, 0.014313, 0.0145509, 0.0147095, 0.0147849", \
+            "0.0136947, 0.0138112, 0.0140181, 0.0142669, 0.0144651, 0.0145713", \
+            "0.0135999, 0.0136839, 0.0138542, 0.0141059, 0.0143653, 0.0145364", \
+            "0.014166, 0.0142046, 0.0143097, 0.0145126, 0.0147859, 0.0150155", \
+            "0.0162221, 0.016195, 0.0162045, 0.0163126, 0.0165358, 0.0167827" \
           );
         }
       }
@@ -624,7 +624,7 @@ library (alkeep_ss_100C_1v60) {
       direction : input;
       capacitance : 0.00264824;
       rise_capacitance : 0.00264823;
-      fall_capacitance : 0.00264824;
+      fall_capacitance : 0.00264825;
       max_transition : 1.2;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -643,42 +643,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0263278, 0.0337604, 0.051598, 0.0933846, 0.197, 0.438309", \
-            "0.0336768, 0.0410281, 0.0589948, 0.101091, 0.204982, 0.446436", \
-            "0.0513042, 0.0607446, 0.0790335, 0.121024, 0.225142, 0.466828", \
-            "0.0740713, 0.0902853, 0.1208, 0.170717, 0.274356, 0.516069", \
-            "0.100676, 0.127139, 0.178541, 0.263878, 0.39939, 0.640544", \
-            "0.126957, 0.166094, 0.244769, 0.38224, 0.607424, 0.932054" \
+            "0.0263285, 0.0337604, 0.0515987, 0.0933846, 0.197003, 0.43831", \
+            "0.0336768, 0.0410283, 0.0589956, 0.101092, 0.204983, 0.446446", \
+            "0.0513053, 0.0607468, 0.0790335, 0.121025, 0.225139, 0.466832", \
+            "0.0740472, 0.0902838, 0.1208, 0.170717, 0.274351, 0.51607", \
+            "0.100685, 0.127153, 0.178542, 0.263879, 0.399387, 0.640552", \
+            "0.126955, 0.166093, 0.244768, 0.382241, 0.607425, 0.932064" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0230769, 0.0332659, 0.0587326, 0.11987, 0.272642, 0.629122", \
-            "0.0232467, 0.0332685, 0.0587333, 0.119851, 0.272642, 0.629118", \
-            "0.0350455, 0.0414332, 0.0617137, 0.119859, 0.272637, 0.629088", \
-            "0.0608111, 0.0712959, 0.0912843, 0.13433, 0.273026, 0.629117", \
-            "0.104583, 0.123135, 0.157263, 0.211865, 0.317662, 0.632489", \
-            "0.174882, 0.204428, 0.262327, 0.356243, 0.500371, 0.746232" \
+            "0.0230863, 0.0332721, 0.0587331, 0.119856, 0.272633, 0.629123", \
+            "0.0232489, 0.0332696, 0.0587332, 0.119851, 0.272636, 0.629108", \
+            "0.0350446, 0.0414299, 0.0617207, 0.119866, 0.272644, 0.62908", \
+            "0.0608146, 0.071298, 0.091227, 0.134318, 0.273048, 0.629086", \
+            "0.104595, 0.12315, 0.15725, 0.211859, 0.317672, 0.632512", \
+            "0.174882, 0.204462, 0.262365, 0.356244, 0.500371, 0.746212" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0205556, 0.0254946, 0.0373916, 0.0653624, 0.134838, 0.296712", \
-            "0.028324, 0.0333474, 0.0454536, 0.0736598, 0.143294, 0.305246", \
-            "0.0443831, 0.05193, 0.0663592, 0.0946931, 0.16453, 0.326618", \
-            "0.0671191, 0.0797191, 0.10387, 0.144169, 0.21593, 0.378065", \
-            "0.100335, 0.121048, 0.160994, 0.228037, 0.337041, 0.507555", \
-            "0.145034, 0.177655, 0.241094, 0.34878, 0.525442, 0.786379" \
+            "0.0205555, 0.0254946, 0.0373914, 0.065362, 0.134837, 0.296713", \
+            "0.028324, 0.0333473, 0.0454534, 0.0736593, 0.143293, 0.305244", \
+            "0.044383, 0.0519318, 0.06636, 0.0946931, 0.16453, 0.326616", \
+            "0.0671203, 0.0797221, 0.10387, 0.144169, 0.215929, 0.378065", \
+            "0.100335, 0.12105, 0.160995, 0.228036, 0.337045, 0.507553", \
+            "0.145035, 0.177655, 0.241092, 0.348776, 0.525438, 0.786346" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0136391, 0.0197944, 0.0351649, 0.0720921, 0.164428, 0.380004", \
-            "0.0142318, 0.019874, 0.0351652, 0.0720862, 0.164408, 0.380055", \
-            "0.0236988, 0.0285832, 0.0396464, 0.0725633, 0.164442, 0.38007", \
-            "0.0422542, 0.0498812, 0.0646485, 0.0909793, 0.167888, 0.38002", \
-            "0.0775967, 0.0898911, 0.113372, 0.153213, 0.221317, 0.39357", \
-            "0.143007, 0.16241, 0.199424, 0.261711, 0.365371, 0.526317" \
+            "0.0136386, 0.0197925, 0.0351641, 0.0720892, 0.164435, 0.379978", \
+            "0.014238, 0.0198805, 0.0351642, 0.0720864, 0.164428, 0.380009", \
+            "0.0236975, 0.0285793, 0.0396436, 0.0725608, 0.164441, 0.380024", \
+            "0.0422523, 0.049882, 0.0646483, 0.0909707, 0.167912, 0.380033", \
+            "0.0776004, 0.089887, 0.113389, 0.153223, 0.221321, 0.393515", \
+            "0.14301, 0.162402, 0.199424, 0.261695, 0.36539, 0.526326" \
           );
         }
       }
@@ -687,22 +687,22 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.00725691, 0.00735512, 0.0074624, 0.0075368, 0.00757648, 0.0075888", \
-            "0.00702226, 0.00711899, 0.00726928, 0.0074176, 0.00751792, 0.0075632", \
-            "0.00693731, 0.00698144, 0.00708112, 0.00724096, 0.00740544, 0.0075056", \
+            "0.00725693, 0.00735509, 0.0074624, 0.0075368, 0.00757648, 0.0075888", \
+            "0.00702224, 0.00711898, 0.00726928, 0.0074176, 0.00751792, 0.0075632", \
+            "0.00693733, 0.00698142, 0.00708112, 0.00724096, 0.00740544, 0.0075056", \
             "0.00710946, 0.0070959, 0.00709408, 0.00714464, 0.00727488, 0.0074128", \
-            "0.00786384, 0.00777662, 0.00763888, 0.00748144, 0.00737536, 0.0073856", \
-            "0.0100163, 0.00980816, 0.00945968, 0.00898256, 0.008416, 0.0079424" \
+            "0.00786389, 0.00777664, 0.00763904, 0.00748144, 0.0073752, 0.0073856", \
+            "0.0100163, 0.00980818, 0.00945968, 0.00898256, 0.00841616, 0.0079424" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "-0.00121712, -0.00113824, -0.0010568, -0.00100358, -0.000974994, -0.000959304", \
-            "-0.00149067, -0.00137503, -0.00122096, -0.00109317, -0.0010161, -0.000977373", \
-            "-0.00172158, -0.00162736, -0.00145756, -0.00125847, -0.00110353, -0.00101829", \
-            "-0.00173694, -0.00171102, -0.00162654, -0.00145516, -0.00124531, -0.00109485", \
+            "-0.00121712, -0.00113824, -0.0010568, -0.00100358, -0.000974994, -0.000959302", \
+            "-0.00149067, -0.00137504, -0.00122096, -0.00109317, -0.0010161, -0.000977371", \
+            "-0.0017216, -0.00162736, -0.00145756, -0.00125847, -0.00110353, -0.00101829", \
+            "-0.00173694, -0.00171102, -0.00162654, -0.00145516, -0.0012453, -0.00109485", \
             "-0.00120248, -0.001297, -0.0014021, -0.00143677, -0.00134216, -0.00118457", \
-            "0.00075865, 0.000460933, -1.07861e-05, -0.000526022, -0.000900664, -0.00102923" \
+            "0.000758624, 0.000460952, -1.07902e-05, -0.000526029, -0.000900651, -0.00102924" \
           );
         }
       }
@@ -760,9 +760,9 @@ library (alkeep_ss_100C_1v60) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00272056;
+      capacitance : 0.00272057;
       rise_capacitance : 0.00272055;
-      fall_capacitance : 0.00272057;
+      fall_capacitance : 0.00272058;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -770,9 +770,9 @@ library (alkeep_ss_100C_1v60) {
     }
     pin (SLEEP_B) {
       direction : input;
-      capacitance : 0.0026666;
+      capacitance : 0.00266661;
       rise_capacitance : 0.00268364;
-      fall_capacitance : 0.00264957;
+      fall_capacitance : 0.00264958;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -792,42 +792,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.108091, 0.118118, 0.139554, 0.18424, 0.288972, 0.530627", \
-            "0.114736, 0.124758, 0.14619, 0.190885, 0.295622, 0.537289", \
-            "0.132991, 0.142984, 0.164348, 0.208987, 0.313777, 0.555504", \
-            "0.177403, 0.187509, 0.208937, 0.253572, 0.358431, 0.60031", \
-            "0.253283, 0.264887, 0.28826, 0.334588, 0.440729, 0.682706", \
-            "0.360587, 0.375949, 0.404639, 0.455095, 0.562175, 0.805213" \
+            "0.108091, 0.118118, 0.139554, 0.184242, 0.28896, 0.530629", \
+            "0.114736, 0.124759, 0.14619, 0.190888, 0.295631, 0.537296", \
+            "0.132991, 0.142983, 0.164347, 0.208992, 0.313774, 0.555481", \
+            "0.177403, 0.187509, 0.208937, 0.25358, 0.358437, 0.600315", \
+            "0.253284, 0.264883, 0.288261, 0.334586, 0.440728, 0.682733", \
+            "0.360583, 0.375948, 0.404638, 0.455101, 0.562166, 0.805228" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0351934, 0.0447775, 0.0681205, 0.125566, 0.275376, 0.631117", \
-            "0.0352011, 0.0447765, 0.0681181, 0.125562, 0.275345, 0.631096", \
-            "0.0352038, 0.0447776, 0.0681668, 0.125573, 0.275332, 0.63111", \
-            "0.0368693, 0.0462033, 0.0690863, 0.125957, 0.275392, 0.631174", \
-            "0.0455712, 0.0542786, 0.0757301, 0.130559, 0.277614, 0.631549", \
-            "0.0629712, 0.0723044, 0.0919239, 0.140593, 0.281472, 0.634336" \
+            "0.0351989, 0.0447859, 0.0681224, 0.125565, 0.275354, 0.631134", \
+            "0.0351658, 0.044785, 0.0681191, 0.125564, 0.275367, 0.631143", \
+            "0.0351916, 0.0448099, 0.068148, 0.125585, 0.275319, 0.631131", \
+            "0.0368705, 0.0461906, 0.0690821, 0.125991, 0.275448, 0.631179", \
+            "0.0455615, 0.0542643, 0.0757664, 0.130569, 0.277607, 0.631573", \
+            "0.0629897, 0.0723039, 0.091898, 0.140568, 0.281523, 0.634343" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0895541, 0.0971776, 0.113023, 0.144649, 0.215833, 0.377991", \
-            "0.0970109, 0.104631, 0.120486, 0.152132, 0.223327, 0.385483", \
-            "0.116638, 0.124208, 0.140049, 0.171771, 0.243061, 0.405277", \
-            "0.161552, 0.169566, 0.185966, 0.218184, 0.289794, 0.452159", \
-            "0.228773, 0.23864, 0.258115, 0.294154, 0.368833, 0.532238", \
-            "0.305916, 0.319045, 0.34415, 0.387078, 0.467623, 0.633104" \
+            "0.089554, 0.097178, 0.113023, 0.144648, 0.215832, 0.377991", \
+            "0.0970109, 0.104631, 0.120486, 0.152132, 0.223326, 0.385482", \
+            "0.116638, 0.124208, 0.140048, 0.171773, 0.243063, 0.405277", \
+            "0.161552, 0.169566, 0.185966, 0.218183, 0.289791, 0.452162", \
+            "0.228774, 0.238642, 0.258115, 0.294154, 0.368836, 0.532239", \
+            "0.305915, 0.319046, 0.34415, 0.38708, 0.467623, 0.6331" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0233309, 0.0296937, 0.0445835, 0.0792925, 0.168269, 0.382093", \
-            "0.0233401, 0.0297027, 0.044593, 0.0792941, 0.168271, 0.382091", \
-            "0.0234441, 0.0298249, 0.0446876, 0.0793365, 0.16827, 0.382134", \
-            "0.0260126, 0.0322, 0.0465124, 0.0802398, 0.168521, 0.382157", \
-            "0.0351018, 0.041548, 0.0559193, 0.0886416, 0.173814, 0.383765", \
-            "0.0506501, 0.058285, 0.0734862, 0.104735, 0.184343, 0.388793" \
+            "0.0233303, 0.0296962, 0.0445793, 0.0792941, 0.168269, 0.382086", \
+            "0.0233374, 0.0297024, 0.0445891, 0.0792991, 0.168266, 0.382174", \
+            "0.0234384, 0.0298251, 0.0446964, 0.0793345, 0.168279, 0.382127", \
+            "0.0260118, 0.0322052, 0.0465124, 0.0802565, 0.168504, 0.38214", \
+            "0.0351013, 0.0415507, 0.0559204, 0.0886227, 0.173818, 0.383718", \
+            "0.0506628, 0.0582759, 0.0734602, 0.10473, 0.184339, 0.388825" \
           );
         }
       }
@@ -837,42 +837,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.115325, 0.125352, 0.146789, 0.191483, 0.296202, 0.537792", \
-            "0.122877, 0.132902, 0.154337, 0.199037, 0.303769, 0.545384", \
-            "0.139557, 0.149564, 0.170961, 0.215638, 0.320409, 0.562039", \
-            "0.177477, 0.187593, 0.209059, 0.25375, 0.358602, 0.600391", \
-            "0.248449, 0.259852, 0.283193, 0.32962, 0.435445, 0.677405", \
-            "0.354319, 0.368746, 0.396548, 0.447176, 0.554858, 0.797655" \
+            "0.115326, 0.125353, 0.146789, 0.191481, 0.296199, 0.537795", \
+            "0.122876, 0.132902, 0.154337, 0.199039, 0.303773, 0.545371", \
+            "0.139556, 0.149565, 0.17096, 0.215631, 0.320407, 0.562069", \
+            "0.177478, 0.187593, 0.209059, 0.253759, 0.35861, 0.600395", \
+            "0.248451, 0.259854, 0.283194, 0.329609, 0.435445, 0.677381", \
+            "0.354316, 0.368744, 0.396548, 0.447181, 0.55485, 0.797644" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.035209, 0.0447812, 0.0681133, 0.125534, 0.275367, 0.631155", \
-            "0.0351816, 0.0447699, 0.0681069, 0.125553, 0.275319, 0.631175", \
-            "0.0351761, 0.0447978, 0.0681491, 0.125574, 0.275375, 0.631152", \
-            "0.0364042, 0.0457987, 0.0688082, 0.125834, 0.275366, 0.631174", \
-            "0.0427085, 0.0521351, 0.0746274, 0.129855, 0.277043, 0.631311", \
-            "0.0569779, 0.0667586, 0.0882425, 0.13953, 0.281362, 0.63327" \
+            "0.0352108, 0.0447629, 0.0681177, 0.125548, 0.275326, 0.631142", \
+            "0.0352052, 0.0447868, 0.0681092, 0.125564, 0.275341, 0.631146", \
+            "0.0352109, 0.0447855, 0.0681322, 0.125564, 0.275369, 0.631186", \
+            "0.036401, 0.0457819, 0.0688023, 0.125863, 0.275427, 0.631179", \
+            "0.0426936, 0.0521579, 0.074601, 0.129864, 0.277044, 0.631395", \
+            "0.0569614, 0.0667573, 0.0882409, 0.139503, 0.281344, 0.633191" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0993172, 0.107044, 0.123119, 0.155114, 0.226718, 0.38922", \
-            "0.10692, 0.114646, 0.130726, 0.162733, 0.234345, 0.396847", \
-            "0.126882, 0.134569, 0.150627, 0.182671, 0.254345, 0.416889", \
-            "0.17452, 0.182342, 0.198583, 0.230873, 0.302776, 0.465471", \
-            "0.251983, 0.261497, 0.280452, 0.315965, 0.390391, 0.553849", \
-            "0.34533, 0.357874, 0.381907, 0.423538, 0.503157, 0.668572" \
+            "0.0993175, 0.107045, 0.123119, 0.155113, 0.226719, 0.38922", \
+            "0.10692, 0.114646, 0.130727, 0.162734, 0.234345, 0.396852", \
+            "0.126883, 0.13457, 0.150626, 0.182673, 0.254346, 0.416888", \
+            "0.17452, 0.182342, 0.198583, 0.230874, 0.302779, 0.465466", \
+            "0.251983, 0.261497, 0.280452, 0.315966, 0.39039, 0.553843", \
+            "0.34533, 0.357876, 0.381909, 0.423538, 0.503158, 0.668571" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0239851, 0.0303806, 0.0452878, 0.0799901, 0.168913, 0.38266", \
-            "0.0239894, 0.0303778, 0.0452946, 0.0799736, 0.168907, 0.382659", \
-            "0.0240396, 0.0304475, 0.0453596, 0.080009, 0.168897, 0.382632", \
-            "0.0254277, 0.031659, 0.0462161, 0.080449, 0.169031, 0.382685", \
-            "0.0335895, 0.0400136, 0.0545063, 0.0875486, 0.173276, 0.383872", \
-            "0.0480886, 0.055416, 0.0703551, 0.101933, 0.182733, 0.388527" \
+            "0.0239816, 0.0303845, 0.0452845, 0.0799746, 0.168896, 0.382664", \
+            "0.0239844, 0.0303784, 0.0452942, 0.0799722, 0.168893, 0.382668", \
+            "0.0240439, 0.030447, 0.0453511, 0.0800246, 0.168917, 0.382617", \
+            "0.0254301, 0.0316663, 0.0462106, 0.0804709, 0.169041, 0.382605", \
+            "0.0335895, 0.0400176, 0.0545043, 0.0875519, 0.173264, 0.383922", \
+            "0.0480859, 0.0554037, 0.0703514, 0.101936, 0.182735, 0.388471" \
           );
         }
       }
@@ -881,22 +881,22 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "KAPWR";
         rise_power (power_template) {
           values ( \
-            "0.00667318, 0.00674506, 0.00688896, 0.00707904, 0.00723136, 0.0073104", \
-            "0.00649123, 0.00656254, 0.00670528, 0.00689728, 0.00705344, 0.0071328", \
+            "0.00667318, 0.00674507, 0.00688896, 0.00707888, 0.0072312, 0.0073104", \
+            "0.00649123, 0.00656254, 0.00670528, 0.00689712, 0.00705344, 0.0071328", \
             "0.00623341, 0.00629926, 0.00642752, 0.00660688, 0.00677312, 0.0068672", \
-            "0.00604509, 0.00608547, 0.00617456, 0.00632368, 0.0065024, 0.0066352", \
-            "0.00629904, 0.00630845, 0.00634592, 0.00643936, 0.00659456, 0.0067504", \
-            "0.00773157, 0.00770768, 0.00768592, 0.0077008, 0.00778896, 0.0079264" \
+            "0.00604509, 0.00608547, 0.00617456, 0.00632352, 0.0065024, 0.0066352", \
+            "0.00629907, 0.00630845, 0.00634608, 0.00643936, 0.00659456, 0.0067504", \
+            "0.00773155, 0.0077077, 0.00768592, 0.0077008, 0.00778896, 0.0079264" \
           );
         }
         fall_power (power_template) {
           values ( \
             "0.0152853, 0.0154127, 0.015601, 0.0157672, 0.0158653, 0.0159117", \
-            "0.0151042, 0.0152302, 0.0154206, 0.0155924, 0.015693, 0.0157391", \
-            "0.0148237, 0.0149329, 0.0151114, 0.0152991, 0.0154274, 0.0154904", \
-            "0.0146492, 0.0147304, 0.0148838, 0.0150874, 0.015271, 0.0153803", \
-            "0.0150931, 0.0151357, 0.0152388, 0.0154152, 0.0156245, 0.0157826", \
-            "0.0169213, 0.0169112, 0.0169411, 0.0170504, 0.0172355, 0.0174171" \
+            "0.0151042, 0.0152302, 0.0154207, 0.0155923, 0.015693, 0.015739", \
+            "0.0148237, 0.0149329, 0.0151114, 0.015299, 0.0154274, 0.0154904", \
+            "0.0146492, 0.0147304, 0.0148839, 0.0150873, 0.015271, 0.0153804", \
+            "0.0150931, 0.0151358, 0.0152388, 0.0154152, 0.0156244, 0.0157828", \
+            "0.0169213, 0.0169112, 0.016941, 0.0170504, 0.0172357, 0.0174171" \
           );
         }
       }
@@ -905,22 +905,22 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "KAPWR";
         rise_power (power_template) {
           values ( \
-            "0.00669771, 0.00676962, 0.00691408, 0.0071056, 0.00725504, 0.007328", \
+            "0.00669771, 0.00676962, 0.00691408, 0.0071056, 0.00725488, 0.007328", \
             "0.00654704, 0.00661867, 0.00676272, 0.00695648, 0.00710992, 0.0071824", \
-            "0.00630899, 0.00637755, 0.00651312, 0.00669984, 0.00686144, 0.0069424", \
+            "0.00630901, 0.00637757, 0.00651312, 0.00669984, 0.00686144, 0.0069424", \
             "0.00607184, 0.00612362, 0.00623216, 0.00640016, 0.0065768, 0.006688", \
-            "0.00607523, 0.00609979, 0.00616352, 0.00628816, 0.0064624, 0.006608", \
-            "0.00697918, 0.00697067, 0.00697648, 0.00702896, 0.00715312, 0.0073072" \
+            "0.00607526, 0.00609979, 0.00616352, 0.00628816, 0.0064624, 0.006608", \
+            "0.00697915, 0.00697067, 0.00697648, 0.0070288, 0.00715312, 0.0073072" \
           );
         }
         fall_power (power_template) {
           values ( \
             "0.0174152, 0.0175384, 0.0177384, 0.0179464, 0.0181053, 0.0182101", \
             "0.0172723, 0.0173949, 0.0175955, 0.0178062, 0.0179664, 0.018071", \
-            "0.0170894, 0.0172, 0.0173883, 0.0176043, 0.017781, 0.0178973", \
+            "0.0170896, 0.0172, 0.0173883, 0.0176042, 0.017781, 0.0178973", \
             "0.0169667, 0.0170514, 0.017213, 0.0174365, 0.0176584, 0.0178157", \
-            "0.0173933, 0.0174405, 0.0175517, 0.0177448, 0.0179878, 0.0181912", \
-            "0.0191954, 0.0191922, 0.0192312, 0.019355, 0.019568, 0.0197912" \
+            "0.0173933, 0.0174405, 0.0175517, 0.0177448, 0.0179877, 0.0181914", \
+            "0.0191954, 0.0191922, 0.0192314, 0.019355, 0.019568, 0.0197912" \
           );
         }
       }

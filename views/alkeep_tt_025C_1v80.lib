@@ -124,42 +124,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0463828, 0.0510923, 0.0620794, 0.0871225, 0.148042, 0.288889", \
-            "0.0535742, 0.0582558, 0.0691767, 0.0941712, 0.155145, 0.296068", \
-            "0.0707698, 0.0754231, 0.0862162, 0.111057, 0.172091, 0.313194", \
-            "0.0956087, 0.100728, 0.11196, 0.136875, 0.197935, 0.33906", \
-            "0.125688, 0.132293, 0.145322, 0.170996, 0.231766, 0.373042", \
-            "0.151295, 0.16044, 0.178184, 0.208707, 0.270853, 0.412243" \
+            "0.0463829, 0.0510922, 0.0620795, 0.087122, 0.148046, 0.288886", \
+            "0.0535742, 0.0582557, 0.0691776, 0.0941682, 0.155148, 0.296058", \
+            "0.0707698, 0.0754229, 0.0862174, 0.11106, 0.172089, 0.313204", \
+            "0.0956092, 0.100728, 0.11196, 0.136879, 0.197935, 0.339081", \
+            "0.125689, 0.132292, 0.145322, 0.170997, 0.231766, 0.373075", \
+            "0.151291, 0.160439, 0.178181, 0.208702, 0.270856, 0.412243" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0174171, 0.0229284, 0.0371303, 0.0722913, 0.161268, 0.369055", \
-            "0.0174305, 0.0229417, 0.0371463, 0.0723108, 0.161261, 0.369132", \
-            "0.0182359, 0.0235501, 0.0374284, 0.0723575, 0.161275, 0.369155", \
-            "0.0219966, 0.0267632, 0.0396166, 0.0734538, 0.161623, 0.36919", \
-            "0.0303109, 0.03491, 0.046049, 0.0765013, 0.162583, 0.369878", \
-            "0.0437451, 0.0499465, 0.0620365, 0.088483, 0.167517, 0.371604" \
+            "0.0174207, 0.0229257, 0.0371326, 0.0722937, 0.161284, 0.369068", \
+            "0.0174302, 0.0229415, 0.0371471, 0.0723033, 0.161286, 0.369117", \
+            "0.0182351, 0.0235448, 0.0374305, 0.0723637, 0.161291, 0.369097", \
+            "0.0219837, 0.0267778, 0.0396114, 0.073451, 0.161618, 0.369156", \
+            "0.0303096, 0.0349049, 0.0460597, 0.0764997, 0.162583, 0.369901", \
+            "0.0437481, 0.0499267, 0.0620453, 0.088499, 0.167473, 0.371763" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0565423, 0.0603127, 0.0680591, 0.0828956, 0.114233, 0.182891", \
-            "0.0635697, 0.0673226, 0.0750551, 0.089901, 0.121258, 0.189928", \
-            "0.0831112, 0.0868458, 0.0945795, 0.109487, 0.140936, 0.209667", \
-            "0.119062, 0.123521, 0.132393, 0.148684, 0.181371, 0.250322", \
-            "0.16996, 0.175845, 0.187369, 0.207123, 0.243, 0.31376", \
-            "0.240713, 0.24826, 0.263196, 0.288797, 0.331685, 0.406331" \
+            "0.0565422, 0.0603128, 0.0680588, 0.0828955, 0.114233, 0.182893", \
+            "0.0635698, 0.0673229, 0.0750557, 0.0899008, 0.121256, 0.189928", \
+            "0.083111, 0.0868459, 0.0945791, 0.109487, 0.140934, 0.209667", \
+            "0.119062, 0.123522, 0.132392, 0.148684, 0.181371, 0.250322", \
+            "0.169961, 0.175845, 0.18737, 0.207117, 0.242996, 0.313762", \
+            "0.240716, 0.248261, 0.263195, 0.288816, 0.33169, 0.406331" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0133816, 0.0162169, 0.0226637, 0.0370707, 0.0728377, 0.159568", \
-            "0.0134033, 0.0162428, 0.0226919, 0.0370767, 0.0728307, 0.159572", \
-            "0.0136537, 0.0164877, 0.0228999, 0.0372072, 0.0728779, 0.159581", \
-            "0.018023, 0.0208316, 0.0270008, 0.0406977, 0.0749194, 0.160025", \
-            "0.0262764, 0.0296779, 0.0364696, 0.0496451, 0.0817009, 0.163921", \
-            "0.0378864, 0.0421144, 0.0506732, 0.0657922, 0.0958598, 0.171333" \
+            "0.013382, 0.0162172, 0.0226646, 0.0370667, 0.0728321, 0.159572", \
+            "0.0134056, 0.0162428, 0.0226927, 0.0370818, 0.0728343, 0.159575", \
+            "0.0136559, 0.0164874, 0.0228992, 0.0372061, 0.0728632, 0.159581", \
+            "0.0180234, 0.0208292, 0.0269985, 0.0406992, 0.0749303, 0.159995", \
+            "0.0262743, 0.0296768, 0.0364735, 0.049642, 0.0816818, 0.163907", \
+            "0.0378837, 0.0421096, 0.0506803, 0.06577, 0.0959019, 0.171327" \
           );
         }
       }
@@ -168,22 +168,22 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.00976496, 0.00991636, 0.0102083, 0.0105858, 0.010881, 0.0110196", \
-            "0.00947653, 0.00961322, 0.00987192, 0.0102269, 0.010552, 0.0107262", \
-            "0.0091037, 0.00919193, 0.00937566, 0.00967644, 0.0100406, 0.0103086", \
-            "0.00910769, 0.00914584, 0.00924516, 0.00945306, 0.00978012, 0.0101016", \
-            "0.0103289, 0.0103188, 0.0103271, 0.0104067, 0.01062, 0.0109224", \
-            "0.0150336, 0.014969, 0.0148783, 0.0147994, 0.0148219, 0.0149904" \
+            "0.00976493, 0.00991636, 0.0102082, 0.010586, 0.0108808, 0.0110196", \
+            "0.0094765, 0.00961324, 0.00987192, 0.0102269, 0.010552, 0.0107244", \
+            "0.00910373, 0.00919192, 0.00937566, 0.00967662, 0.0100406, 0.0103068", \
+            "0.00910768, 0.00914576, 0.00924516, 0.00945306, 0.00978012, 0.0101016", \
+            "0.0103289, 0.0103189, 0.0103271, 0.0104067, 0.01062, 0.0109224", \
+            "0.0150339, 0.0149692, 0.0148781, 0.0147996, 0.0148217, 0.0149922" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0175634, 0.0177376, 0.0180232, 0.0183116, 0.0184982, 0.0185839", \
-            "0.0172136, 0.017374, 0.0176467, 0.017941, 0.0181447, 0.0182416", \
-            "0.0169612, 0.0170883, 0.0173288, 0.0176427, 0.0179154, 0.0180688", \
-            "0.0172801, 0.0173553, 0.0175318, 0.0178231, 0.0181508, 0.0183796", \
-            "0.0191077, 0.0190881, 0.01915, 0.0193518, 0.0196654, 0.0199471", \
-            "0.0244316, 0.0242483, 0.0240854, 0.0241087, 0.0243225, 0.024602" \
+            "0.0175635, 0.0177376, 0.0180232, 0.0183116, 0.0184982, 0.0185839", \
+            "0.0172135, 0.0173739, 0.0176468, 0.0179409, 0.0181447, 0.0182416", \
+            "0.0169612, 0.0170883, 0.0173288, 0.0176427, 0.0179153, 0.0180686", \
+            "0.0172801, 0.0173553, 0.0175319, 0.0178231, 0.0181508, 0.0183794", \
+            "0.0191074, 0.0190881, 0.01915, 0.0193516, 0.0196654, 0.0199469", \
+            "0.0244314, 0.0242487, 0.0240856, 0.0241087, 0.0243225, 0.0246019" \
           );
         }
       }
@@ -254,42 +254,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0464858, 0.051194, 0.0621795, 0.0872208, 0.148142, 0.288988", \
-            "0.0536778, 0.0583581, 0.0692783, 0.0942717, 0.155246, 0.296168", \
-            "0.0708863, 0.0755374, 0.0863306, 0.111169, 0.172204, 0.313307", \
-            "0.0957719, 0.100888, 0.112119, 0.137033, 0.198092, 0.339218", \
-            "0.125925, 0.132522, 0.145548, 0.171222, 0.231993, 0.37327", \
-            "0.151636, 0.160767, 0.178501, 0.209025, 0.271174, 0.412558" \
+            "0.0464859, 0.051194, 0.0621797, 0.0872221, 0.148145, 0.288986", \
+            "0.0536779, 0.058358, 0.0692792, 0.0942681, 0.155248, 0.296158", \
+            "0.0708864, 0.0755375, 0.0863315, 0.111172, 0.172202, 0.313316", \
+            "0.0957719, 0.100888, 0.11212, 0.137037, 0.198092, 0.339238", \
+            "0.125926, 0.132523, 0.145547, 0.171223, 0.231993, 0.373302", \
+            "0.151631, 0.160767, 0.1785, 0.20902, 0.271174, 0.412559" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0174744, 0.0229869, 0.0371833, 0.0723437, 0.161322, 0.369111", \
-            "0.0174888, 0.0229973, 0.0372009, 0.0723642, 0.161316, 0.369182", \
-            "0.0182848, 0.0236015, 0.0374845, 0.0724077, 0.161329, 0.369206", \
-            "0.0220541, 0.0268267, 0.0396666, 0.0735056, 0.16167, 0.369242", \
-            "0.0303731, 0.0349685, 0.0461147, 0.0765536, 0.162637, 0.369933", \
-            "0.0438148, 0.0500146, 0.062119, 0.0885362, 0.167572, 0.371664" \
+            "0.0174785, 0.0229817, 0.0371865, 0.0723499, 0.161337, 0.369123", \
+            "0.0174893, 0.0229967, 0.0372027, 0.0723542, 0.161338, 0.369166", \
+            "0.0182866, 0.0235988, 0.037486, 0.072415, 0.161342, 0.369146", \
+            "0.0220397, 0.026836, 0.0396679, 0.073502, 0.161665, 0.36921", \
+            "0.0303709, 0.0349567, 0.0461177, 0.07656, 0.162637, 0.369954", \
+            "0.0438135, 0.0500102, 0.0621026, 0.0885693, 0.167536, 0.371805" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0566675, 0.0604367, 0.0681848, 0.0830269, 0.114373, 0.183034", \
-            "0.0636942, 0.0674462, 0.0751799, 0.0900323, 0.121397, 0.190071", \
-            "0.0832362, 0.0869697, 0.0947041, 0.109618, 0.141075, 0.209809", \
-            "0.11924, 0.123695, 0.132563, 0.148859, 0.18155, 0.250505", \
-            "0.17022, 0.176101, 0.18762, 0.207374, 0.243267, 0.314036", \
-            "0.241069, 0.248609, 0.263538, 0.289143, 0.332051, 0.406716" \
+            "0.0566675, 0.0604368, 0.0681843, 0.0830268, 0.114373, 0.183036", \
+            "0.0636944, 0.0674465, 0.0751804, 0.090032, 0.121396, 0.190071", \
+            "0.0832362, 0.0869698, 0.0947045, 0.109618, 0.141074, 0.209809", \
+            "0.11924, 0.123695, 0.132564, 0.148858, 0.18155, 0.250504", \
+            "0.170222, 0.1761, 0.18762, 0.207375, 0.243263, 0.314038", \
+            "0.241071, 0.248609, 0.263538, 0.289168, 0.332053, 0.406717" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.013424, 0.0162589, 0.0227074, 0.0371116, 0.0728752, 0.159597", \
-            "0.0134435, 0.0162844, 0.0227323, 0.0371152, 0.0728711, 0.1596", \
-            "0.0136925, 0.0165257, 0.022941, 0.0372492, 0.0729165, 0.159609", \
-            "0.0180539, 0.0208627, 0.0270355, 0.0407352, 0.0749554, 0.160047", \
-            "0.0263195, 0.0297204, 0.0365101, 0.0496896, 0.0817462, 0.16396", \
-            "0.0379374, 0.0421641, 0.0507231, 0.0658422, 0.0959382, 0.171381" \
+            "0.0134238, 0.0162591, 0.0227075, 0.0371097, 0.0728687, 0.1596", \
+            "0.0134439, 0.0162841, 0.022735, 0.0371248, 0.0728701, 0.159602", \
+            "0.0136925, 0.0165272, 0.0229408, 0.0372432, 0.0728962, 0.159608", \
+            "0.0180556, 0.020861, 0.0270329, 0.0407363, 0.0749623, 0.160023", \
+            "0.0263183, 0.0297184, 0.0365155, 0.0496933, 0.0817312, 0.163934", \
+            "0.0379408, 0.0421624, 0.0507321, 0.0658209, 0.0959647, 0.17138" \
           );
         }
       }
@@ -298,22 +298,22 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "KAPWR";
         rise_power (power_template) {
           values ( \
-            "0.0097304, 0.00988133, 0.0101727, 0.0105496, 0.0108448, 0.0109836", \
-            "0.00944244, 0.00957877, 0.009837, 0.0101916, 0.0105165, 0.0106902", \
-            "0.00906948, 0.00915754, 0.00934092, 0.00964134, 0.0100053, 0.0102744", \
-            "0.00907247, 0.00911056, 0.0092097, 0.00941724, 0.00974412, 0.0100656", \
-            "0.0102914, 0.0102813, 0.0102897, 0.0103689, 0.010582, 0.0108828", \
-            "0.0149922, 0.0149278, 0.0148369, 0.014758, 0.0147803, 0.014949" \
+            "0.00973037, 0.00988133, 0.0101725, 0.0105496, 0.0108448, 0.0109836", \
+            "0.00944242, 0.00957879, 0.009837, 0.0101916, 0.0105165, 0.0106884", \
+            "0.00906953, 0.00915754, 0.00934092, 0.00964152, 0.0100053, 0.0102726", \
+            "0.00907245, 0.00911048, 0.0092097, 0.00941724, 0.00974412, 0.0100656", \
+            "0.0102914, 0.0102814, 0.0102895, 0.0103691, 0.010582, 0.0108828", \
+            "0.0149924, 0.0149279, 0.0148369, 0.0147582, 0.0147802, 0.014949" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0176705, 0.0178441, 0.0181291, 0.0184172, 0.0186043, 0.0186901", \
-            "0.0173206, 0.0174807, 0.0177528, 0.018047, 0.0182507, 0.0183479", \
+            "0.0176705, 0.0178441, 0.0181292, 0.0184172, 0.0186043, 0.0186901", \
+            "0.0173206, 0.0174806, 0.017753, 0.018047, 0.0182509, 0.0183479", \
             "0.017068, 0.0171948, 0.0174349, 0.0177484, 0.0180211, 0.0181744", \
-            "0.0173857, 0.0174608, 0.0176371, 0.0179281, 0.0182556, 0.0184844", \
-            "0.0192114, 0.0191923, 0.0192542, 0.0194557, 0.019769, 0.0200507", \
-            "0.0245326, 0.0243502, 0.0241877, 0.0242109, 0.0244246, 0.0247039" \
+            "0.0173857, 0.0174609, 0.0176372, 0.0179281, 0.0182556, 0.0184844", \
+            "0.0192112, 0.0191923, 0.0192542, 0.0194557, 0.019769, 0.0200506", \
+            "0.0245326, 0.0243504, 0.024188, 0.0242109, 0.0244244, 0.0247037" \
           );
         }
       }
@@ -643,42 +643,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0201236, 0.0260129, 0.0401397, 0.0730108, 0.154175, 0.342964", \
-            "0.0276004, 0.0332147, 0.0471987, 0.0802369, 0.161686, 0.350668", \
-            "0.0418606, 0.0504963, 0.0669573, 0.0994877, 0.180893, 0.370065", \
-            "0.0605158, 0.0744907, 0.101382, 0.146353, 0.228488, 0.417236", \
-            "0.0881932, 0.108861, 0.150568, 0.223423, 0.343726, 0.537656", \
-            "0.132363, 0.160909, 0.219731, 0.32782, 0.517198, 0.803786" \
+            "0.0201231, 0.026013, 0.0401378, 0.0730105, 0.154176, 0.342963", \
+            "0.0276007, 0.0332151, 0.0471983, 0.0802369, 0.161689, 0.350665", \
+            "0.0418575, 0.050496, 0.0669573, 0.0994878, 0.180896, 0.370064", \
+            "0.0605153, 0.0744908, 0.101382, 0.146353, 0.228489, 0.417232", \
+            "0.0881997, 0.108861, 0.150568, 0.223423, 0.343726, 0.537658", \
+            "0.13237, 0.160907, 0.219732, 0.32782, 0.517197, 0.803784" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0171493, 0.0251507, 0.0451555, 0.0931489, 0.213124, 0.493047", \
-            "0.0187366, 0.0256671, 0.0451531, 0.0931493, 0.213124, 0.493052", \
-            "0.0312247, 0.0373594, 0.0514474, 0.0939107, 0.213124, 0.493045", \
-            "0.0520677, 0.0622496, 0.0813016, 0.115364, 0.21708, 0.493052", \
-            "0.0870173, 0.103412, 0.135461, 0.187811, 0.275846, 0.507172", \
-            "0.151067, 0.173224, 0.22021, 0.304963, 0.442741, 0.650486" \
+            "0.0171472, 0.0251507, 0.0451537, 0.0931499, 0.213124, 0.49305", \
+            "0.0187304, 0.0256694, 0.0451518, 0.0931469, 0.213123, 0.493054", \
+            "0.0312329, 0.0373453, 0.0514469, 0.0939073, 0.213122, 0.493052", \
+            "0.0520639, 0.0622502, 0.0813055, 0.115367, 0.217085, 0.49303", \
+            "0.0870019, 0.103409, 0.135428, 0.187809, 0.275846, 0.507188", \
+            "0.151079, 0.173142, 0.220158, 0.304958, 0.442745, 0.65048" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0140801, 0.0173622, 0.0252418, 0.043705, 0.0895024, 0.196175", \
-            "0.0206285, 0.0245193, 0.0325036, 0.0511025, 0.0970105, 0.20374", \
-            "0.029287, 0.0359317, 0.0486414, 0.0700007, 0.115924, 0.222709", \
-            "0.0382009, 0.0488783, 0.0695441, 0.104435, 0.161916, 0.268525", \
-            "0.0439871, 0.0607626, 0.0934424, 0.149502, 0.242844, 0.383115", \
-            "0.0354303, 0.0607205, 0.110544, 0.196903, 0.343013, 0.565341" \
+            "0.0140802, 0.0173621, 0.025242, 0.0437054, 0.0895031, 0.196175", \
+            "0.0206285, 0.0245195, 0.0325034, 0.0511025, 0.0970093, 0.20374", \
+            "0.0292869, 0.0359314, 0.0486413, 0.0700004, 0.115926, 0.222706", \
+            "0.038202, 0.0488814, 0.0695442, 0.104435, 0.161917, 0.268526", \
+            "0.0439918, 0.0607599, 0.0934438, 0.149503, 0.242844, 0.38315", \
+            "0.0354305, 0.0607173, 0.110545, 0.196907, 0.343017, 0.565329" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.00849732, 0.0125025, 0.0224914, 0.0465031, 0.106556, 0.246747", \
-            "0.011319, 0.0142485, 0.0229202, 0.0465117, 0.10655, 0.246696", \
-            "0.0203951, 0.0246225, 0.0328733, 0.0508125, 0.106569, 0.246699", \
-            "0.036363, 0.0430318, 0.0558944, 0.0779226, 0.121269, 0.247434", \
-            "0.0678658, 0.0780091, 0.0978377, 0.132252, 0.190511, 0.29042", \
-            "0.129992, 0.144897, 0.174469, 0.22598, 0.314976, 0.453197" \
+            "0.00849835, 0.012505, 0.0224918, 0.0465036, 0.106535, 0.246756", \
+            "0.0113186, 0.0142462, 0.0229208, 0.0465033, 0.106549, 0.246717", \
+            "0.0203955, 0.0246189, 0.0328739, 0.0508213, 0.106574, 0.246756", \
+            "0.0363641, 0.0430317, 0.0558943, 0.0779145, 0.121268, 0.24757", \
+            "0.0678723, 0.0780225, 0.0978459, 0.13225, 0.190512, 0.290419", \
+            "0.130066, 0.144927, 0.174456, 0.225981, 0.314963, 0.453187" \
           );
         }
       }
@@ -687,22 +687,22 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.0085813, 0.0087381, 0.0089388, 0.00909918, 0.00919278, 0.009234", \
-            "0.0083342, 0.00843178, 0.0086193, 0.00885996, 0.00906084, 0.009171", \
+            "0.00858132, 0.00873808, 0.0089388, 0.00909918, 0.00919278, 0.009234", \
+            "0.00833409, 0.00843158, 0.00861948, 0.00885978, 0.00906084, 0.009171", \
             "0.00840672, 0.00841862, 0.00847458, 0.00862362, 0.00885618, 0.0090504", \
-            "0.00901717, 0.0089431, 0.00883728, 0.00875124, 0.00877626, 0.0089208", \
-            "0.0110156, 0.0108046, 0.0104621, 0.0100098, 0.00952362, 0.0092106", \
-            "0.0163581, 0.0159026, 0.0151364, 0.0140879, 0.0127417, 0.011358" \
+            "0.00901714, 0.0089431, 0.00883728, 0.00875124, 0.00877626, 0.0089226", \
+            "0.0110156, 0.0108045, 0.0104621, 0.0100096, 0.00952362, 0.0092106", \
+            "0.016358, 0.0159025, 0.0151364, 0.0140879, 0.0127415, 0.011358" \
           );
         }
         fall_power (power_template) {
           values ( \
             "-0.00158136, -0.00146645, -0.00134186, -0.00125805, -0.00121438, -0.00119498", \
-            "-0.00192679, -0.00178497, -0.00157999, -0.00139532, -0.00127918, -0.00122385", \
-            "-0.00213984, -0.00205191, -0.0018698, -0.00162315, -0.00140871, -0.00128654", \
+            "-0.00192681, -0.00178497, -0.00157999, -0.00139532, -0.00127918, -0.00122382", \
+            "-0.00213984, -0.00205191, -0.00186982, -0.00162315, -0.00140871, -0.00128651", \
             "-0.00190339, -0.00195529, -0.00194931, -0.00181609, -0.00158428, -0.00139089", \
-            "-0.00024363, -0.000594072, -0.00108023, -0.00144791, -0.00154049, -0.00144205", \
-            "0.00490678, 0.00416824, 0.00286466, 0.00119, -0.000187427, -0.000832707" \
+            "-0.000243612, -0.000594085, -0.00108024, -0.00144791, -0.00154049, -0.00144205", \
+            "0.0049068, 0.0041683, 0.00286461, 0.00119002, -0.00018738, -0.00083273" \
           );
         }
       }
@@ -792,42 +792,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0686787, 0.0758695, 0.0916191, 0.125652, 0.207301, 0.396304", \
-            "0.0749783, 0.0821629, 0.097893, 0.131909, 0.213587, 0.40261", \
-            "0.0918921, 0.0990197, 0.114647, 0.148573, 0.230298, 0.419453", \
-            "0.122288, 0.129887, 0.14608, 0.180536, 0.262291, 0.451526", \
-            "0.161692, 0.170869, 0.188801, 0.224056, 0.306219, 0.496134", \
-            "0.20264, 0.214966, 0.238221, 0.278059, 0.361423, 0.55122" \
+            "0.0686789, 0.0758684, 0.0916188, 0.125651, 0.207301, 0.396308", \
+            "0.0749783, 0.0821629, 0.0978926, 0.131912, 0.213584, 0.402605", \
+            "0.0918921, 0.0990195, 0.114647, 0.148571, 0.230296, 0.419436", \
+            "0.122288, 0.129887, 0.146081, 0.180536, 0.262291, 0.451532", \
+            "0.161691, 0.170871, 0.188801, 0.224052, 0.30622, 0.496135", \
+            "0.202636, 0.214959, 0.238222, 0.278063, 0.361436, 0.551236" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.023943, 0.0313618, 0.0497675, 0.0956477, 0.214376, 0.494196", \
-            "0.0239525, 0.0313632, 0.0497674, 0.09565, 0.214389, 0.494194", \
-            "0.0241133, 0.0314898, 0.049897, 0.0956961, 0.214392, 0.49418", \
-            "0.0274241, 0.0344734, 0.0523195, 0.0971018, 0.214696, 0.494199", \
-            "0.0357311, 0.0423438, 0.0582309, 0.100229, 0.216542, 0.495259", \
-            "0.0496854, 0.0580626, 0.0741996, 0.111211, 0.220277, 0.496838" \
+            "0.0239587, 0.031342, 0.0497669, 0.0956441, 0.214392, 0.494194", \
+            "0.0239541, 0.0313631, 0.0497706, 0.0956436, 0.214396, 0.494199", \
+            "0.0241152, 0.031508, 0.0498945, 0.0956991, 0.214398, 0.494202", \
+            "0.0273942, 0.0344631, 0.0523184, 0.0971079, 0.214697, 0.494145", \
+            "0.0357224, 0.0423481, 0.0582158, 0.10023, 0.216542, 0.495234", \
+            "0.0497072, 0.0580359, 0.074195, 0.111229, 0.220294, 0.496848" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.06314, 0.0684881, 0.0794342, 0.100859, 0.148157, 0.255051", \
-            "0.0700945, 0.0754283, 0.0863732, 0.107819, 0.155133, 0.262034", \
-            "0.0892451, 0.0945497, 0.105499, 0.127029, 0.174442, 0.281402", \
-            "0.126306, 0.132419, 0.144575, 0.167462, 0.215612, 0.322652", \
-            "0.178581, 0.186582, 0.201895, 0.228414, 0.279687, 0.388105", \
-            "0.248013, 0.258359, 0.278306, 0.311952, 0.369942, 0.480652" \
+            "0.0631399, 0.0684881, 0.0794341, 0.10086, 0.148158, 0.255052", \
+            "0.0700946, 0.0754284, 0.0863732, 0.107819, 0.155134, 0.262034", \
+            "0.0892457, 0.0945497, 0.105499, 0.127029, 0.174444, 0.281402", \
+            "0.126306, 0.132419, 0.144575, 0.167462, 0.215613, 0.32265", \
+            "0.178582, 0.186579, 0.201896, 0.228411, 0.279681, 0.388108", \
+            "0.248017, 0.258358, 0.278305, 0.311946, 0.369945, 0.480653" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0158533, 0.0201294, 0.029951, 0.0524188, 0.109762, 0.248343", \
-            "0.0158743, 0.0201533, 0.0299643, 0.0524336, 0.109754, 0.248336", \
-            "0.0160778, 0.0203584, 0.0301358, 0.0525155, 0.109773, 0.248351", \
-            "0.0201586, 0.0243608, 0.0338078, 0.0552887, 0.11088, 0.248443", \
-            "0.0287186, 0.0335678, 0.0433128, 0.0637147, 0.116548, 0.251004", \
-            "0.0409182, 0.0470488, 0.0590203, 0.0803141, 0.128772, 0.255885" \
+            "0.0158529, 0.0201313, 0.0299502, 0.0524215, 0.109764, 0.248333", \
+            "0.0158746, 0.0201507, 0.029964, 0.0524294, 0.109762, 0.248336", \
+            "0.016078, 0.0203584, 0.0301286, 0.0525144, 0.109776, 0.248345", \
+            "0.0201582, 0.0243615, 0.033808, 0.0552974, 0.110888, 0.248449", \
+            "0.0287233, 0.0335835, 0.0433089, 0.0637181, 0.116546, 0.251028", \
+            "0.0409237, 0.0470375, 0.0590063, 0.080324, 0.128763, 0.255883" \
           );
         }
       }
@@ -837,42 +837,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0732889, 0.0804803, 0.0962301, 0.130269, 0.211917, 0.400916", \
-            "0.0795119, 0.0867004, 0.10244, 0.136474, 0.218144, 0.407127", \
-            "0.0937709, 0.100924, 0.116598, 0.150571, 0.232282, 0.421365", \
-            "0.121122, 0.128704, 0.144892, 0.179243, 0.261024, 0.450224", \
-            "0.159932, 0.16884, 0.186713, 0.222199, 0.304395, 0.493944", \
-            "0.199604, 0.211478, 0.234144, 0.274034, 0.35804, 0.547911" \
+            "0.073288, 0.0804809, 0.0962302, 0.130269, 0.211914, 0.400917", \
+            "0.0795113, 0.0867001, 0.10244, 0.13647, 0.218133, 0.407134", \
+            "0.0937709, 0.100924, 0.116599, 0.150573, 0.232288, 0.421349", \
+            "0.121122, 0.128705, 0.144892, 0.179242, 0.261024, 0.450221", \
+            "0.159932, 0.168844, 0.186713, 0.222201, 0.304394, 0.493947", \
+            "0.199608, 0.211479, 0.234146, 0.274035, 0.358032, 0.547909" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0239684, 0.0313548, 0.0497635, 0.0956465, 0.21439, 0.494134", \
-            "0.0239438, 0.0313578, 0.0497717, 0.0956473, 0.2144, 0.494182", \
-            "0.0240513, 0.0314339, 0.049843, 0.0956798, 0.214395, 0.494195", \
-            "0.0265481, 0.033779, 0.0517421, 0.0966983, 0.214572, 0.494187", \
-            "0.0333771, 0.0404104, 0.0571827, 0.0998674, 0.215955, 0.494738", \
-            "0.0463049, 0.0546754, 0.0714887, 0.110265, 0.220327, 0.496262" \
+            "0.0239537, 0.0313584, 0.0497698, 0.0956462, 0.214374, 0.49414", \
+            "0.0239437, 0.0313554, 0.0497664, 0.0956438, 0.214376, 0.494181", \
+            "0.0240551, 0.0314398, 0.0498394, 0.0956813, 0.214406, 0.494199", \
+            "0.0265427, 0.0337914, 0.0517433, 0.0966958, 0.214575, 0.494154", \
+            "0.0333826, 0.0404151, 0.0571637, 0.0998795, 0.215955, 0.494744", \
+            "0.0463045, 0.0547069, 0.0714964, 0.110215, 0.220331, 0.49634" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0707153, 0.0761543, 0.0872809, 0.108973, 0.156545, 0.263634", \
-            "0.0779429, 0.0833752, 0.0945018, 0.116206, 0.163789, 0.270881", \
-            "0.097362, 0.102761, 0.113868, 0.135615, 0.183267, 0.290405", \
-            "0.13864, 0.144604, 0.156548, 0.179197, 0.227295, 0.334531", \
-            "0.199641, 0.207374, 0.222162, 0.248068, 0.298942, 0.407362", \
-            "0.281417, 0.291445, 0.310675, 0.342994, 0.399694, 0.510045" \
+            "0.0707153, 0.0761542, 0.0872809, 0.108973, 0.156544, 0.263633", \
+            "0.0779431, 0.0833752, 0.0945014, 0.116206, 0.163789, 0.27088", \
+            "0.0973619, 0.102761, 0.113868, 0.135615, 0.183268, 0.290405", \
+            "0.13864, 0.144603, 0.156547, 0.179198, 0.227293, 0.334528", \
+            "0.199642, 0.207374, 0.222162, 0.248064, 0.298933, 0.407364", \
+            "0.281415, 0.291442, 0.310677, 0.342991, 0.399694, 0.510046" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0164366, 0.0207189, 0.030522, 0.0529444, 0.110171, 0.248629", \
-            "0.0164465, 0.0207316, 0.0305306, 0.0529459, 0.110171, 0.248623", \
-            "0.0165423, 0.0208361, 0.0306304, 0.0530013, 0.110182, 0.248636", \
-            "0.0196189, 0.0238058, 0.0332826, 0.0548351, 0.110823, 0.248726", \
-            "0.0278134, 0.0324288, 0.0419137, 0.0624445, 0.115831, 0.250822", \
-            "0.0396565, 0.0453682, 0.0566765, 0.0774068, 0.126506, 0.255135" \
+            "0.0164366, 0.0207194, 0.0305203, 0.0529464, 0.11017, 0.248624", \
+            "0.0164483, 0.0207299, 0.0305282, 0.0529555, 0.110161, 0.248622", \
+            "0.0165404, 0.0208365, 0.0306266, 0.0530005, 0.110162, 0.248627", \
+            "0.019619, 0.0238079, 0.0332803, 0.0548356, 0.110834, 0.248681", \
+            "0.0278139, 0.0324259, 0.0419286, 0.062438, 0.115831, 0.250851", \
+            "0.0396547, 0.0453692, 0.0566772, 0.0774148, 0.126504, 0.255142" \
           );
         }
       }
@@ -881,22 +881,22 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "KAPWR";
         rise_power (power_template) {
           values ( \
-            "0.00796207, 0.00805666, 0.00825174, 0.00851922, 0.00874008, 0.0088524", \
-            "0.00769779, 0.00779036, 0.00797814, 0.00824058, 0.00846954, 0.0085878", \
-            "0.00737608, 0.00744457, 0.00758934, 0.0078174, 0.00806688, 0.0082296", \
-            "0.0073231, 0.00734924, 0.0074259, 0.00758826, 0.00782604, 0.0080334", \
-            "0.00822982, 0.00821164, 0.00820908, 0.00827028, 0.00843516, 0.0086436", \
-            "0.0121084, 0.0120412, 0.0119502, 0.0118805, 0.0119066, 0.0120474" \
+            "0.00796207, 0.00805667, 0.00825174, 0.00851922, 0.00874008, 0.0088524", \
+            "0.00769779, 0.00779036, 0.00797832, 0.00824058, 0.00846954, 0.0085878", \
+            "0.00737606, 0.00744455, 0.00758934, 0.0078174, 0.00806688, 0.0082278", \
+            "0.0073231, 0.00734918, 0.0074259, 0.00758826, 0.00782604, 0.0080334", \
+            "0.00822983, 0.00821165, 0.00820908, 0.00827028, 0.00843516, 0.0086436", \
+            "0.0121085, 0.0120412, 0.0119502, 0.0118807, 0.0119066, 0.0120474" \
           );
         }
         fall_power (power_template) {
           values ( \
             "0.0189322, 0.0190888, 0.0193212, 0.019525, 0.0196425, 0.0196936", \
-            "0.0185722, 0.0187207, 0.0189497, 0.0191628, 0.0192895, 0.0193444", \
-            "0.0182201, 0.0183407, 0.0185506, 0.0187911, 0.0189711, 0.0190607", \
-            "0.0183877, 0.0184658, 0.0186302, 0.0188705, 0.019107, 0.0192537", \
-            "0.0199422, 0.019953, 0.0200365, 0.0202212, 0.0204662, 0.0206618", \
-            "0.0246888, 0.0245738, 0.0245108, 0.0245803, 0.0247682, 0.0249766" \
+            "0.0185722, 0.0187205, 0.0189499, 0.0191626, 0.0192897, 0.0193444", \
+            "0.0182201, 0.0183407, 0.0185504, 0.0187913, 0.0189711, 0.0190607", \
+            "0.0183877, 0.0184658, 0.0186304, 0.0188703, 0.019107, 0.0192537", \
+            "0.019942, 0.019953, 0.0200365, 0.0202212, 0.0204662, 0.0206617", \
+            "0.0246888, 0.0245738, 0.024511, 0.0245803, 0.0247682, 0.0249764" \
           );
         }
       }
@@ -905,22 +905,22 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "KAPWR";
         rise_power (power_template) {
           values ( \
-            "0.00800068, 0.00809536, 0.00829116, 0.00856062, 0.00877824, 0.0088812", \
-            "0.00777118, 0.00786479, 0.0080568, 0.00832428, 0.00854946, 0.008658", \
-            "0.0074475, 0.00752612, 0.0076896, 0.0079353, 0.0081783, 0.0083178", \
-            "0.00724018, 0.00728521, 0.00739368, 0.0075906, 0.00784098, 0.008028", \
-            "0.00769293, 0.00769369, 0.0077256, 0.00783306, 0.008037, 0.008253", \
-            "0.0108111, 0.010763, 0.0107062, 0.0106893, 0.0107748, 0.010953" \
+            "0.00800073, 0.00809536, 0.00829116, 0.00856062, 0.00877824, 0.0088812", \
+            "0.00777118, 0.00786478, 0.0080568, 0.00832428, 0.00854946, 0.0086562", \
+            "0.00744752, 0.00752612, 0.0076896, 0.0079353, 0.0081783, 0.008316", \
+            "0.00724018, 0.00728514, 0.00739368, 0.0075906, 0.00784098, 0.008028", \
+            "0.00769295, 0.00769372, 0.0077256, 0.00783288, 0.008037, 0.008253", \
+            "0.0108111, 0.010763, 0.0107062, 0.0106895, 0.0107748, 0.010953" \
           );
         }
         fall_power (power_template) {
           values ( \
             "0.021629, 0.0217746, 0.0220124, 0.0222568, 0.0224348, 0.022541", \
-            "0.0213806, 0.0215217, 0.0217568, 0.0220055, 0.022189, 0.0222977", \
-            "0.0211486, 0.0212672, 0.0214801, 0.02174, 0.0219595, 0.0220948", \
+            "0.0213804, 0.0215217, 0.0217568, 0.0220055, 0.022189, 0.0222977", \
+            "0.0211486, 0.0212672, 0.0214801, 0.02174, 0.0219593, 0.0220948", \
             "0.0213203, 0.0213986, 0.0215658, 0.0218203, 0.0220903, 0.0222804", \
-            "0.0228564, 0.0228706, 0.022957, 0.0231511, 0.0234232, 0.0236597", \
-            "0.0276082, 0.0275058, 0.0274552, 0.0275333, 0.0277405, 0.0279828" \
+            "0.0228564, 0.0228706, 0.022957, 0.0231509, 0.0234234, 0.0236596", \
+            "0.0276084, 0.0275056, 0.0274554, 0.0275333, 0.0277403, 0.0279828" \
           );
         }
       }
