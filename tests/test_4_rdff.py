@@ -1,9 +1,9 @@
 """Level 4: the retention flip-flop rdff and its sign-off bench (alkeep/retention.py).
 
-The bench runs on the schematic netlist here (the layout is still pending); a copy of that
-netlist with the shadow latch's save node cut must fail it (Q wrong after wake). Once
-cells/rdff/rdff.stick exists, the whole sign-off (DRC, LVS, extracted simulation) and the
-damaged stick tests/cases/damaged/rdff_save_cut.stick run through the level-4 pipeline."""
+The bench runs on the schematic netlist; a copy of that netlist with the shadow latch's save
+node cut must fail it (Q wrong after wake). The layout cells/rdff/rdff.stick runs the whole
+sign-off (DRC between taps, LVS, extracted simulation at tt and ss), and the damaged stick
+tests/cases/damaged/rdff_save_cut.stick (the same cut, drawn) must fail LVS and the bench."""
 import re
 from pathlib import Path
 
@@ -60,18 +60,20 @@ def test_save_node_cut_fails_bench(sch, tmp_path):
     assert any("after wake" in f for f in res.failures), res.failures
 
 
-STICK = cells.CELLS_DIR / "rdff" / "rdff.stick"
+def test_rdff_stick_and_damaged_exist():
+    """A laid-out cell is tested: neither the stick nor the planted fault may go missing."""
+    assert (cells.CELLS_DIR / "rdff" / "rdff.stick").is_file()
+    assert (DAMAGED / "rdff_save_cut.stick").is_file()
+    assert not cells.find("rdff").pending and "rdff" in cells.names()
 
 
-@pytest.mark.skipif(not STICK.is_file(), reason="rdff layout pending (no rdff.stick yet)")
-def test_rdff_signoff_and_save_cut(pipeline):
+def test_rdff_signoff(pipeline):
     result, kl_rules = pipeline("rdff")
     r = result["cells"]["rdff"]
     assert r.magic_drc == 0 and r.klayout_drc == 0 and not kl_rules, (r.figures, kl_rules)
     assert r.lvs == "match" and r.sim == {"tt": "pass", "ss": "pass"} and r.passed
 
 
-@pytest.mark.skipif(not STICK.is_file(), reason="rdff layout pending (no rdff.stick yet)")
 def test_rdff_save_cut_caught(pipeline):
     result, _ = pipeline("rdff", "rdff_save_cut.stick")
     r = result["cells"]["rdff"]
