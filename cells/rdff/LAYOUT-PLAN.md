@@ -23,3 +23,14 @@ both need two columns there. A routable column plan (29 sites, 13.34 um):
   from any pad. CLK, clkb, s, Q, r, rb run on met2 at tracks 4.5, 6, 7.5 (between the VBN and
   KAPWR rails), 10.5 and 1.5.
 - Left open: m (51 -> pad 45) and mb (43 -> pad 49) cross; one of them needs met2.
+
+## As drawn (rdff.stick, 32 sites = 14.72 x 4.08 = 60.1 um2)
+The plan above was not followed column for column. Found while drawing:
+- met2 at tracks 1.5 and 10.5 cannot be reached: a via1 there has a met1 pad 0.11 from the
+  met1 rail (met1.2 0.14), and met2 cannot cross the VBN/KAPWR rails. met2 has three tracks,
+  4.5, 6 and 7.5, all in the band.
+- Two cells between taps (the sign-off array) must keep every diffusion within 15 um (LU.2/LU.3)
+  of a tap: 33 sites failed (4 Magic errors), so the cell is at most 32 sites.
+- The shadow strip (0.51) also carries the save stacks and nre/nrs, so w_save and w_restore are
+  0.51 (the bench passes at tt and ss; asleep current unchanged, 1.8 pA at tt).
+Layout: the stick's header comment gives the column map and which layer carries each net.
