@@ -28,5 +28,6 @@ def scl_dff(p: SclParams) -> h.Module:
     return m
 
 
-def schematic(tail=1, load="cm"):
+def schematic(tail=1, load="cm", floor=None):
+    """floor: the variant's stick guard (load and tail in one key); no effect on devices."""
     return scl_dff(SclParams(tail=tail, load=load))
