@@ -2,8 +2,9 @@
 LVS, extracted truth table at tt and ss against the Verilog model), and a planted layout fault:
 select and data swapped (tests/cases/damaged/scl_mux2_select_data_swapped.stick, pins S/S_N on
 the A pair's gates and A/A_N on the select pair's, so the drawn cell is Y = A ? B : S) must be
-caught by LVS and by the extracted simulation. Every run works on copies under tmp_path.
-The dt variants have no layout yet (cell.yaml layout: pending)."""
+caught by LVS and by the extracted simulation; and, on dt_t1, the Y_N island's n-tap cut from
+Y_N (tests/cases/damaged/scl_mux2_dt_tie_cut.stick) must be caught by LVS. Every run works on
+copies under tmp_path."""
 import shutil
 from pathlib import Path
 
@@ -42,7 +43,8 @@ def signoff(tmp_path, monkeypatch):
     return run
 
 
-@pytest.mark.parametrize("variant", ["scl_mux2_cm_t1", "scl_mux2_cm_t2", "scl_mux2_cm_t4"])
+@pytest.mark.parametrize("variant", [f"scl_mux2_{load}_t{tail}" for load in ("dt", "cm")
+                                     for tail in (1, 2, 4)])
 def test_variant_signs_off(signoff, variant):
     r = signoff(variant)
     assert r.magic_drc == 0 and r.klayout_drc == 0, r.figures
@@ -56,4 +58,13 @@ def test_select_data_swap_caught_by_lvs_and_simulation(signoff):
     assert r.magic_drc == 0 and r.klayout_drc == 0      # no DRC fault: LVS and simulation must see it
     assert r.lvs != "match" and "failed pin matching" in r.lvs, r.lvs
     assert r.sim.get("tt") != "pass" and r.sim.get("ss") != "pass", r.sim
+    assert not r.passed
+
+
+def test_dt_island_tie_cut_caught_by_lvs(signoff):
+    # The Y_N island's n-tap is no longer strapped to Y_N: the load's body floats on well_y_n.
+    # DRC stays clean, LVS must fail.
+    r = signoff("scl_mux2_dt_t1", "scl_mux2_dt_tie_cut.stick")
+    assert r.magic_drc == 0 and r.klayout_drc == 0, r.figures
+    assert r.lvs != "match", r.lvs
     assert not r.passed

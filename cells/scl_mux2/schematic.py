@@ -16,5 +16,6 @@ def scl_mux2(p: SclParams) -> h.Module:
     return m
 
 
-def schematic(tail=1, load="dt"):
+def schematic(tail=1, load="dt", floor=None):
+    """floor: the variant's stick guard (load and tail in one key); no effect on devices."""
     return scl_mux2(SclParams(tail=tail, load=load))
