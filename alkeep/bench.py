@@ -433,3 +433,52 @@ def dc_bench_clamp(netlist_path, subckt: str, inputs: list[str], outputs: list[s
         result.failures.append(f"KAPWR current {ikap} A with {floating} floating > {max_current:g}")
     result.passed = not result.failures
     return result
+
+
+def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[str], corner: str,
+                    states: list[dict], vdd: float = 1.8, *, vpwr: float = 0.0,
+                    max_current: float | None = None, temp: float = 27.0, workdir=None) -> DcResult:
+    """Always-on current with the switched domain asleep (VPWR at `vpwr`): for each input state
+    (input -> 0, 1, or None: floating, held at mid-rail through 1 Tohm as in dc_bench_clamp), one
+    operating point after `reset`; the current delivered by KAPWR plus the KAPWR-tied well (VPB).
+    Values: {"states": [{inputs, KAPWR, VPB, total, <outputs>}], "max": A}."""
+    inputs, outputs = list(inputs), list(outputs)
+    check_ports(netlist_path, subckt, inputs + outputs)
+    deck = [_header(f"asleep current of {subckt}", netlist_path, corner, temp),
+            _supply_sources(vdd, 0.0, vpwr), f"VMID n_mid 0 dc {vdd / 2:g}\n"]
+    for pin in inputs:
+        deck.append(f"VIN_{pin} n_drv_{pin.lower()} 0 dc 0\nRIN_{pin} n_drv_{pin.lower()} {_node(pin)} 1\n"
+                    f"RFLOAT_{pin} n_mid {_node(pin)} 1e12\n")
+    deck.append(_instance(subckt, inputs + outputs))
+    ctl = [".control"]
+    for k, state in enumerate(states):
+        ctl.append("reset")
+        for p in inputs:   # a floating input: its 1 ohm driver becomes 1e18 ohm
+            ctl.append(f"alter RIN_{p} {1e18 if state.get(p) is None else 1:g}")
+            ctl.append(f"alter VIN_{p} dc={vdd * (state.get(p) or 0):g}")
+        ctl += ["op", f"let as_kapwr_{k} = -i(VKAPWR)", f"let as_vpb_{k} = -i(VVPB)",
+                f"print as_kapwr_{k} as_vpb_{k}"]
+        ctl += [f"let as_v_{o.lower()}_{k} = v({_node(o)})" for o in outputs]
+        ctl += [f"print as_v_{o.lower()}_{k}" for o in outputs]
+    ctl += [".endc", ".end", ""]
+    wd = _workdir(workdir, subckt, corner, "asleep")
+    values = spice.run_deck("".join(deck) + "\n".join(ctl), wd, "asleep")
+    rows = []
+    for k, state in enumerate(states):
+        kap, vpb = values.get(f"as_kapwr_{k}"), values.get(f"as_vpb_{k}")
+        if kap is None or vpb is None:
+            raise AlkeepError(f"{wd}: no asleep current in state {state}")
+        row = {"inputs": state, "KAPWR": kap, "VPB": vpb, "total": kap + vpb}
+        for o in outputs:
+            row[o] = values.get(f"as_v_{o.lower()}_{k}")
+        rows.append(row)
+    worst = max(r["total"] for r in rows)
+    result = DcResult(subckt, corner, "asleep", True, [], {"states": rows, "max": worst},
+                      values["_runtime"], wd)
+    if max_current is not None:
+        for r in rows:
+            if r["total"] > max_current:
+                result.failures.append(f"asleep state {r['inputs']}: {r['total']:.3g} A from KAPWR+VPB "
+                                       f"> {max_current:.3g} A")
+    result.passed = not result.failures
+    return result
