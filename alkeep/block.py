@@ -28,7 +28,7 @@ OUT = BUILD / "block"
 SUPPLY_PINS = ("VPWR", "VGND", "KAPWR", "VBN")   # block supply pins (on the met4 straps)
 BODY_NETS = {"VPB": "KAPWR", "VNB": "VGND"}       # as the tap cell ties the wells
 GRID_NETS = SUPPLY_PINS
-OPENROAD_TIMEOUT = 300
+OPENROAD_TIMEOUT = 900
 
 
 @dataclass
@@ -208,16 +208,16 @@ def run_pnr(out: Path = OUT, verilog: Path = FLOW / f"{TOP}.v", fp: Floorplan = 
     for stale in [out / f"{top}.def", *out.glob("power_grid_*.rpt"), out / "route_drc.rpt"]:
         stale.unlink(missing_ok=True)
     start = time.monotonic()
-    try:
-        proc = subprocess.run([pdk.tool("openroad"), "-exit", "-no_init", config.name], cwd=out,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                              timeout=OPENROAD_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise AlkeepError(f"openroad timed out after {OPENROAD_TIMEOUT} s on {config}")
-    seconds = time.monotonic() - start
     log = out / "pnr.log"
-    text = proc.stdout + proc.stderr
-    log.write_text(text)
+    with open(log, "w") as f:       # streamed, so a slow run can be watched
+        try:
+            proc = subprocess.run([pdk.tool("openroad"), "-exit", "-no_init", config.name], cwd=out,
+                                  stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT, text=True,
+                                  timeout=OPENROAD_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise AlkeepError(f"openroad timed out after {OPENROAD_TIMEOUT} s on {config} (log {log})")
+    seconds = time.monotonic() - start
+    text = log.read_text()
     result = PnrResult(ok="ALKEEP_DONE" in text and proc.returncode == 0, log=log, seconds=seconds)
     result.power_grid, result.route_drc = parse_pnr_log(text, out / "route_drc.rpt")
     if not result.ok:
@@ -398,9 +398,17 @@ def signoff_gds(gds, module: Module, out: Path) -> dict:
     return res
 
 
-def run(out: Path = OUT, verilog: Path = FLOW / f"{TOP}.v", fp: Floorplan = Floorplan()) -> BlockReport:
+def sized_floorplan(verilog: Path, sites: int = 80, utilization: float = 0.5) -> Floorplan:
+    """A core `sites` wide with rows enough for the instances at about `utilization`."""
+    module = read_verilog(verilog)
+    used = sum(cells.find(i.cell).stick_source().width for i in module.instances)
+    return Floorplan(sites=sites, rows=max(3, -(-int(used / utilization) // sites)))
+
+
+def run(out: Path = OUT, verilog: Path = FLOW / f"{TOP}.v", fp: Floorplan | None = None) -> BlockReport:
     out = Path(out).resolve()
     t0 = time.monotonic()
+    fp = fp or sized_floorplan(verilog)
     pnr = run_pnr(out, verilog, fp)
     report = BlockReport(pnr, missing_cells(pnr.components))
     report.seconds["openroad"] = pnr.seconds
