@@ -35,7 +35,8 @@ _LineLoader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _con
 class Floorplan:
     row_sites: int                 # sites per row (the tiler fills each row to this width)
     tap: str = "tap"
-    tap_every_um: float = 14.0     # LU.2 / LU.3: every diffusion within 15 um of a tap
+    tap_every_um: float | None = None  # cells between two taps span at most this; default
+                                       # 2 x min(LU.2, LU.3) - 1 (every diffusion within 15 um of a tap)
     fill: tuple = ("fill_4", "fill_2", "fill_1")
 
 

@@ -58,7 +58,9 @@ def tile(design: Design) -> Tiling:
     fp = design.floorplan
     site_w = load_rules().template["site"]["width"]
     tap_w = _sites(fp.tap)
-    tap_span = int(fp.tap_every_um / site_w)           # sites of cells between two taps
+    r = load_rules()
+    every = fp.tap_every_um or 2 * min(r["LU.2"], r["LU.3"]) - 1.0
+    tap_span = int(every / site_w)                     # sites of cells between two taps
     fills = sorted(((f, _sites(f)) for f in fp.fill), key=lambda t: -t[1])
     placed, row, x, since_tap = [], 0, 0, 0
     extra = []
@@ -193,7 +195,8 @@ def run(path, out: Path | None = None, progress=print, placer: str = "tiler") ->
         rows = -(-logic // int(design.floorplan.row_sites * 0.6)) + 1
         util = logic / (rows * design.floorplan.row_sites)
     fp = block.Floorplan(sites=design.floorplan.row_sites, rows=rows, tap=design.floorplan.tap,
-                         tap_distance=design.floorplan.tap_every_um, fill=design.floorplan.fill)
+                         tap_distance=design.floorplan.tap_every_um or block.Floorplan.tap_distance,
+                         fill=design.floorplan.fill)
     vpath = out / f"{name}.v"
     vpath.write_text(verilog(module))
     ptcl = None

@@ -42,10 +42,11 @@ def test_tiler_is_deterministic_and_taps_rows(built_cells):
         row = sorted((p for p in a.placed if p.row == r), key=lambda p: p.x_sites)
         assert row[0].inst.cell == "tap"
         assert sum(p.width_sites for p in row) == a.row_sites          # filled to width
-        taps = [p.x_sites for p in row if p.inst.cell == "tap"]
+        taps = [(p.x_sites, p.x_sites + p.width_sites) for p in row if p.inst.cell == "tap"]
         cells = [p for p in row if p.inst.cell not in ("tap", "fill_1", "fill_2", "fill_4")]
-        for p in cells:  # every cell within tap_every_um of a tap on both of its sides
-            assert min(abs(p.x_sites - t) for t in taps) * 0.46 <= d.floorplan.tap_every_um
+        for p in cells:  # LU.2/LU.3: every point of a cell within 15 um of a tap
+            for x in range(p.x_sites, p.x_sites + p.width_sites + 1):
+                assert min(min(abs(x - a), abs(x - b)) for a, b in taps) * 0.46 <= 15.0, (r, p.inst.name)
     assert {p.orient for p in a.placed if p.row == 1} == {"MX"}
 
 
