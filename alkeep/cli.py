@@ -57,6 +57,23 @@ def main(argv=None):
     return 0
 
 
+def _library_report(result):
+    """The every-cell block routed and signed off, the kit peers measured, reports/library.md."""
+    from . import block, kitcells, library_report
+    _progress("every-cell block: OpenROAD place and route, sign-off")
+    try:
+        blk = block.run()
+        _progress(blk.summary())
+    except AlkeepError as exc:
+        _progress(f"every-cell block failed: {exc}")
+        blk = None
+    peers = sorted({f"sky130_fd_sc_hd__{p}" for p in library_report.KIT_PEER.values() if p})
+    _progress(f"kit peers: {len(peers)} cells at tt 25 C")
+    kit = kitcells.measure(peers, corner="tt", temp=25)
+    library_report.write(result, blk, kit)
+    _progress(f"wrote {library_report.REPORT}")
+
+
 def _csv(text):
     items = [t.strip() for t in text.split(",") if t.strip()]
     if not items:
@@ -102,6 +119,8 @@ def _cells(args):
         liberty.write_views(progress=_progress, jobs=args.jobs)
     result["total_seconds"] = time.monotonic() - t0
     report.write(result, whole_library=whole)
+    if whole:
+        _library_report(result)
     failed = [r.name for r in result["cells"].values() if not r.passed]
     arr = result["array"]
     if arr:
