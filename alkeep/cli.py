@@ -33,6 +33,10 @@ def main(argv=None):
     tl.add_argument("design", help="design YAML (e.g. tests/cases/lfsr16.yaml)")
     tl.add_argument("--placer", choices=("tiler", "openroad"), default="tiler",
                     help="our deterministic tiler (default) or OpenROAD's placer")
+    sl = sub.add_parser("sleep-leak", help="the macro's sleep current by rail beside the kit's LFSR (reports/sleep-leak.md)")
+    sl.add_argument("design", help="design name in tests/cases (e.g. lfsr16)")
+    sl.add_argument("--corners", default="tt,ss", help="comma-separated corners at 25 C")
+    sl.add_argument("--iss", default="10n", help="unit tail current while awake")
     sub.add_parser("corners", help="ff, -40 C, 125 C benches and the kit baseline (reports/corners.md)")
     args = parser.parse_args(argv)
     try:
@@ -47,6 +51,11 @@ def main(argv=None):
         if args.command == "tile":
             from . import tile
             return 0 if tile.run(args.design, progress=_progress, placer=args.placer).passed else 1
+        if args.command == "sleep-leak":
+            from . import scl, sleepleak
+            res = sleepleak.run(args.design, [(c, 25.0) for c in _csv(args.corners)],
+                                scl.parse_current(args.iss), progress=_progress)
+            return 0 if all(r["passed"] for r in res["rows"]) else 1
         if args.command == "corners":
             from . import corners
             corners.run(progress=_progress)

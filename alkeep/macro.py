@@ -1,0 +1,199 @@
+"""The LFSR16 macro in ngspice, on the Magic-extracted tiled layout (alkeep tile lfsr16.yaml).
+
+One transient, models loaded once: reset (seed), clock RUN1 states and compare each with the
+reference model (alkeep.kitlfsr.lfsr_next: the kit baseline's polynomial and seed); save (sclk
+pulse: the retention flops take the state; save pulse: their shadow latches on KAPWR);
+sleep (clamps on, header off, IREF off: VBN falls, VPWR collapses); stay asleep until VPWR has
+settled; wake (header on, IREF on), restore (rdff slaves from the shadows), one clock with
+rsel high (the SCL flops take the restored state), then RUN2 more states, each compared.
+`sleep_leakage`: the sleep currents by rail, from the end of the sleep phase of the same run.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import BUILD, kitlfsr, spice
+from .errors import AlkeepError
+
+VDD = 1.8
+BITS = 16
+SUBCKT = "lfsr16_ext"
+INPUTS = ["clk", "rst", "rsel", "sclk", "save", "restore", "sleep", "sleep_b", "iref"]
+OUTPUTS = [f"out{i}" for i in range(BITS)]
+SUPPLIES = ["VPWR", "VGND", "KAPWR", "VBN"]
+PORTS = INPUTS + OUTPUTS + SUPPLIES
+OUT = BUILD / "macro"
+
+
+def bench_netlist(extracted: Path, out: Path) -> Path:
+    """The flat extraction wrapped as `.subckt lfsr16_ext PORTS`; every port net must exist."""
+    body, nets = [], set()
+    for raw in Path(extracted).read_text().splitlines():
+        line = re.sub(r"\s+\*\*FLOATING\s*$", "", raw)
+        words = line.split()
+        if not words or line.startswith("*") or words[0].lower().startswith((".subckt", ".ends", ".end")):
+            continue
+        if words[0][0] in "XxCcRr":
+            nets.update(words[1:5] if words[0][0] in "Xx" else words[1:3])
+        body.append(line)
+    missing = [p for p in PORTS if p not in nets]
+    if missing:
+        raise AlkeepError(f"{extracted}: nets missing from the extraction: {', '.join(missing)}")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"* {extracted}\n.subckt {SUBCKT} {' '.join(PORTS)}\n" + "\n".join(body) + f"\n.ends {SUBCKT}\n")
+    return out
+
+
+def header_devices(netlist: Path) -> list[str]:
+    """Devices between KAPWR and VPWR (the header fingers): their drain current is the
+    switched rail's supply."""
+    found = []
+    for line in Path(netlist).read_text().splitlines():
+        w = line.split()
+        if w and w[0][0] in "Xx" and len(w) > 5 and {w[1], w[3]} == {"KAPWR", "VPWR"}:
+            found.append((w[0], w[5]))
+    if not found:
+        raise AlkeepError(f"{netlist}: no device between KAPWR and VPWR (no header?)")
+    return found
+
+
+@dataclass
+class Timing:
+    period: float = 20e-6       # clock period
+    edge: float = 50e-9         # control edges
+    sleep: float = 2e-3         # asleep
+    settle: float = 100e-6      # after wake before restore
+
+
+@dataclass
+class Plan:
+    """The control waveforms and the sample times, with the state expected at each."""
+    pwl: dict = field(default_factory=dict)       # input -> [(t, v)]
+    samples: list = field(default_factory=list)   # (t, expected state or None, label)
+    t_end: float = 0.0
+    t_sleep: tuple = (0.0, 0.0)                   # (asleep from, to): leakage window
+    t_run: tuple = (0.0, 0.0)                     # clocking window: active current
+
+
+def plan(t: Timing, run1: int = 12, run2: int = 10) -> Plan:
+    p = Plan({k: [(0.0, 0.0)] for k in INPUTS if k != "iref"})
+    now = 0.0
+
+    def set_(name, v):
+        p.pwl[name] += [(now, p.pwl[name][-1][1]), (now + t.edge, v * VDD)]
+
+    def clock(n=1):
+        nonlocal now
+        for _ in range(n):
+            set_("clk", 1); now += t.period / 2
+            set_("clk", 0); now += t.period / 2
+
+    set_("sleep_b", 1); set_("rst", 1); now += t.period
+    clock(2)                                        # seed loaded
+    state = kitlfsr.SEED
+    p.samples.append((now - t.period / 4, state, "reset"))
+    set_("rst", 0); now += t.period / 4
+    run_start = now
+    for k in range(run1):
+        clock()
+        state = kitlfsr.lfsr_next(state)
+        p.samples.append((now - t.period / 4, state, f"run {k + 1}"))
+    saved = state
+    p.t_run = (run_start, now)
+    set_("sclk", 1); now += t.period / 2; set_("sclk", 0); now += t.period / 2      # capture
+    set_("save", 1); now += t.period / 2; set_("save", 0); now += t.period / 2      # shadow
+    set_("sleep_b", 0); now += t.period / 2                                         # clamp
+    set_("sleep", 1)
+    t0 = now
+    now += t.sleep
+    p.samples.append((now - t.period, 0, "asleep (outputs clamped)"))
+    p.t_sleep = (t0 + t.sleep / 2, now)
+    set_("sleep", 0); now += t.settle                                               # wake
+    set_("restore", 1); now += t.period / 2; set_("restore", 0); now += t.period / 2
+    set_("rsel", 1); now += t.period / 4
+    clock()                                                                          # SCL flops load
+    set_("rsel", 0); now += t.period / 4
+    set_("sleep_b", 1); now += t.period / 2
+    p.samples.append((now - t.period / 4, saved, "restored"))
+    state = saved
+    for k in range(run2):
+        clock()
+        state = kitlfsr.lfsr_next(state)
+        p.samples.append((now - t.period / 4, state, f"after wake {k + 1}"))
+    p.t_end = now
+    return p
+
+
+def deck(netlist: Path, corner: str, iss: float, t: Timing, p: Plan, temp: float = 25.0) -> str:
+    heads = header_devices(netlist)
+    lines = [f"* lfsr16 macro: sleep/retain/wake, {corner} {temp:g} C, IREF {iss:g}",
+             spice.model_lines(corner).strip(), spice.options_line(temp=temp).strip(), ".option klu",
+             f".include {Path(netlist).resolve()}",
+             f"VKAPWR n_kapwr 0 {VDD:g}", "VVGND n_vgnd 0 0"]
+    for name, pts in p.pwl.items():
+        lines.append(f"V{name} {name} 0 PWL({' '.join(f'{a:.9g} {b:g}' for a, b in pts)})")
+    # IREF: on, off while asleep (the bias cell then lets VBN fall)
+    s0, s1 = p.t_sleep[0] - (p.t_sleep[1] - p.t_sleep[0]), p.t_sleep[1]
+    lines.append(f"IIREF n_kapwr iref PWL(0 {iss:g} {s0:.9g} {iss:g} {s0 + t.edge:.9g} 0 "
+                 f"{s1:.9g} 0 {s1 + t.edge:.9g} {iss:g})")
+    ports = INPUTS + OUTPUTS + ["n_vpwr", "n_vgnd", "n_kapwr", "n_vbn"]
+    lines.append(f"XDUT {' '.join(ports)} {SUBCKT}")
+    lines += [f"C{o} {o} 0 5f" for o in OUTPUTS]
+    ctl = [".control", f"save all " + " ".join(f"@m.xdut.{d.lower()}.m{m}[id]" for d, m in heads),
+           f"tran {t.period / 200:.4g} {p.t_end:.9g} 0 {t.period / 20:.4g}"]
+    for k, (ts, _, _) in enumerate(p.samples):
+        ctl += [f"meas tran s{k}_o{i} find v(out{i}) at={ts:.9g}" for i in range(BITS)]
+    a, b = p.t_sleep
+    r0, r1 = p.t_run
+    ctl += [f"meas tran i_active avg i(VKAPWR) from={r0:.9g} to={r1:.9g}",
+            f"meas tran i_active_iref avg i(IIREF) from={r0:.9g} to={r1:.9g}",
+            f"meas tran t_wake trig v(sleep) val={VDD / 2:g} fall=1 targ v(n_vpwr) val={0.95 * VDD:g} rise=1",
+            f"meas tran q_wake integ i(VKAPWR) from={b:.9g} to={b + t.settle:.9g}"]
+    ctl += [f"meas tran vpwr_sleep find v(n_vpwr) at={b:.9g}",
+            f"meas tran vbn_sleep find v(n_vbn) at={b:.9g}",
+            f"meas tran i_kapwr avg i(VKAPWR) from={a:.9g} to={b:.9g}",
+            f"meas tran i_iref avg i(IIREF) from={a:.9g} to={b:.9g}"]
+    ctl += [f"meas tran i_hdr{k} avg @m.xdut.{d.lower()}.m{m}[id] from={a:.9g} to={b:.9g}"
+            for k, (d, m) in enumerate(heads)]
+    ctl += [".endc", ".end", ""]
+    return "\n".join(lines + ctl)
+
+
+def run(netlist: Path, corner: str = "tt", iss: float = 1e-8, temp: float = 25.0, t: Timing | None = None,
+        workdir: Path | None = None) -> dict:
+    """The transient; returns states got/expected per sample, failures, sleep currents."""
+    t = t or Timing()
+    p = plan(t)
+    wd = Path(workdir or OUT / f"tran_{corner}_{temp:g}C_{iss:g}")
+    values = spice.run_deck(deck(netlist, corner, iss, t, p, temp), wd, "macro")
+    failures, rows = [], []
+    for k, (ts, want, label) in enumerate(p.samples):
+        bits = [values.get(f"s{k}_o{i}") for i in range(BITS)]
+        if None in bits:
+            raise AlkeepError(f"{wd}/macro.log: no output sample at {label}")
+        got, undefined = 0, []
+        for i, v in enumerate(bits):
+            if v > 0.8 * VDD:
+                got |= 1 << i
+            elif v >= 0.2 * VDD:
+                undefined.append(i)
+        rows.append({"t": ts, "label": label, "want": want, "got": got, "x": undefined})
+        if undefined or got != want:
+            failures.append(f"{label} (t {ts * 1e6:.1f} us): out = {got:04x}"
+                            f"{' X on bits ' + str(undefined) if undefined else ''}, expected {want:04x}")
+    heads = [values.get(f"i_hdr{k}") for k in range(len(header_devices(netlist)))]
+    i_kapwr = -(values.get("i_kapwr") or 0.0)
+    i_vpwr = sum(abs(h) for h in heads if h is not None)
+    wake = values.get("t_wake")
+    return {"passed": not failures, "failures": failures, "rows": rows, "corner": corner, "temp": temp,
+            "period": t.period, "i_active": -(values.get("i_active") or 0.0),
+            "i_active_iref": values.get("i_active_iref"),
+            "t_wake": wake,
+            "e_wake": -(values.get("q_wake") or 0.0) * VDD,
+            "iss": iss, "vpwr_asleep": values.get("vpwr_sleep"), "vbn_asleep": values.get("vbn_sleep"),
+            "i_kapwr_total": i_kapwr, "i_vpwr_via_headers": i_vpwr,
+            "i_always_on": i_kapwr - i_vpwr, "i_iref": values.get("i_iref"),
+            "runtime": values["_runtime"], "workdir": str(wd)}
