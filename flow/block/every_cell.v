@@ -2,14 +2,19 @@
 // tapcell, more fill cells from filler_placement). A new cell is added by listing an
 // instance here; alkeep.block checks that the routed DEF holds every cell of the library.
 // Supplies (VPWR VGND KAPWR VBN; VPB -> KAPWR, VNB -> VGND) are joined by global_connect.
-module every_cell (Y, Z, W, V, iref);
+module every_cell (Y, Z, W, V, U, iref);
+    output U;
     output Y;
     output Z;
     output W;
     output V;
     input iref;
     wire hi, lo, n1, n2, n3, sleep;
-    wire s1, s1n, s2, s2n, s3, s3n, s4, s4n, b1, b1n, b2, b2n, b4, b4n;
+    wire s1, s1n, s2, s2n, s3, s3n, s4, s4n, b1, b1n, b2, b2n, b4, b4n, d1, d1n, d2, d2n, d4, d4n;
+    wire l1, l1n, l2, l2n, l3, l3n, l4, l4n, l5, l5n, l6, l6n, f1, f1n, f2, f2n;
+    wire n1a, n1an, n2a, n2an, n4a, n4an, n1d, n1dn, n2d, n2dn, n4d, n4dn;
+    wire x1a, x1an, x2a, x2an, x4a, x4an, x1d, x1dn, x2d, x2dn, x4d, x4dn;
+    wire m1d, m1dn, m2d, m2dn, m4d, m4dn, rq, saveb;
 
     // tie HI -> cbuf -> inv -> inv -> cbuf -> Y
     tie   u_tie   (.HI(hi), .LO(lo));
@@ -34,7 +39,39 @@ module every_cell (Y, Z, W, V, iref);
     scl_buf_cm_t1 u_buf1 (.A(s4), .A_N(s4n), .Y(b1), .Y_N(b1n));
     scl_buf_cm_t2 u_buf2 (.A(b1), .A_N(b1n), .Y(b2), .Y_N(b2n));
     scl_buf_cm_t4 u_buf4 (.A(b2), .A_N(b2n), .Y(b4), .Y_N(b4n));
-    s2c      u_s2c  (.A(b4), .X(V));
+    scl_buf_dt_t1 u_bufd1 (.A(b4), .A_N(b4n), .Y(d1), .Y_N(d1n));
+    scl_buf_dt_t2 u_bufd2 (.A(d1), .A_N(d1n), .Y(d2), .Y_N(d2n));
+    scl_buf_dt_t4 u_bufd4 (.A(d2), .A_N(d2n), .Y(d4), .Y_N(d4n));
+    // latches and flops: data from the dt chain, clock from the cm chain
+    scl_latch_cm_t1 u_lat1 (.D(d4), .D_N(d4n), .CLK(b1), .CLK_N(b1n), .Q(l1), .Q_N(l1n));
+    scl_latch_cm_t2 u_lat2 (.D(l1), .D_N(l1n), .CLK(b1n), .CLK_N(b1), .Q(l2), .Q_N(l2n));
+    scl_latch_cm_t4 u_lat4 (.D(l2), .D_N(l2n), .CLK(b1), .CLK_N(b1n), .Q(l3), .Q_N(l3n));
+    scl_latch_dt_t1 u_latd1 (.D(l3), .D_N(l3n), .CLK(b2), .CLK_N(b2n), .Q(l4), .Q_N(l4n));
+    scl_latch_dt_t2 u_latd2 (.D(l4), .D_N(l4n), .CLK(b2n), .CLK_N(b2), .Q(l5), .Q_N(l5n));
+    scl_latch_dt_t4 u_latd4 (.D(l5), .D_N(l5n), .CLK(b2), .CLK_N(b2n), .Q(l6), .Q_N(l6n));
+    scl_dff_cm_t1 u_ff1 (.D(l6), .D_N(l6n), .CLK(b4), .CLK_N(b4n), .Q(f1), .Q_N(f1n));
+    scl_dff_cm_t2 u_ff2 (.D(f1), .D_N(f1n), .CLK(b4), .CLK_N(b4n), .Q(f2), .Q_N(f2n));
+    // nand2 and xor2, both loads and tails: A from the flop chain, B from the buffers
+    scl_nand2_cm_t1 u_na1 (.A(f2), .A_N(f2n), .B(b1), .B_N(b1n), .Y(n1a), .Y_N(n1an));
+    scl_nand2_cm_t2 u_na2 (.A(n1a), .A_N(n1an), .B(b2), .B_N(b2n), .Y(n2a), .Y_N(n2an));
+    scl_nand2_cm_t4 u_na4 (.A(n2a), .A_N(n2an), .B(b4), .B_N(b4n), .Y(n4a), .Y_N(n4an));
+    scl_nand2_dt_t1 u_nd1 (.A(n4a), .A_N(n4an), .B(d1), .B_N(d1n), .Y(n1d), .Y_N(n1dn));
+    scl_nand2_dt_t2 u_nd2 (.A(n1d), .A_N(n1dn), .B(d2), .B_N(d2n), .Y(n2d), .Y_N(n2dn));
+    scl_nand2_dt_t4 u_nd4 (.A(n2d), .A_N(n2dn), .B(d4), .B_N(d4n), .Y(n4d), .Y_N(n4dn));
+    scl_xor2_cm_t1 u_xa1 (.A(n4d), .A_N(n4dn), .B(b1), .B_N(b1n), .Y(x1a), .Y_N(x1an));
+    scl_xor2_cm_t2 u_xa2 (.A(x1a), .A_N(x1an), .B(b2), .B_N(b2n), .Y(x2a), .Y_N(x2an));
+    scl_xor2_cm_t4 u_xa4 (.A(x2a), .A_N(x2an), .B(b4), .B_N(b4n), .Y(x4a), .Y_N(x4an));
+    scl_xor2_dt_t1 u_xd1 (.A(x4a), .A_N(x4an), .B(d1), .B_N(d1n), .Y(x1d), .Y_N(x1dn));
+    scl_xor2_dt_t2 u_xd2 (.A(x1d), .A_N(x1dn), .B(d2), .B_N(d2n), .Y(x2d), .Y_N(x2dn));
+    scl_xor2_dt_t4 u_xd4 (.A(x2d), .A_N(x2dn), .B(d4), .B_N(d4n), .Y(x4d), .Y_N(x4dn));
+    scl_mux2_dt_t1 u_md1 (.A(x4d), .A_N(x4dn), .B(s1), .B_N(s1n), .S(b1), .S_N(b1n), .Y(m1d), .Y_N(m1dn));
+    scl_mux2_dt_t2 u_md2 (.A(m1d), .A_N(m1dn), .B(s1), .B_N(s1n), .S(b2), .S_N(b2n), .Y(m2d), .Y_N(m2dn));
+    scl_mux2_dt_t4 u_md4 (.A(m2d), .A_N(m2dn), .B(s1), .B_N(s1n), .S(b4), .S_N(b4n), .Y(m4d), .Y_N(m4dn));
+    s2c      u_s2c  (.A(m4d), .X(V));
+    // retention flop: D from the clamp's input, SAVE/RESTORE from always-on buffers
+    cbuf_ao  u_aosave (.A(lo), .X(saveb));
+    rdff     u_rdff (.D(n2), .CLK(n3), .SAVE(saveb), .RESTORE(saveb), .Q(rq));
+    inv      u_inv3 (.A(rq), .Y(U));
     // cells without signal pins
     decap  u_decap0 ();
     fill_1 u_fill1  ();
