@@ -70,7 +70,7 @@ CORNERS = {"tt": Corner("tt", 25.0, 1.80), "ss": Corner("ss", 100.0, 1.60)}
 SLEWS_NS = (0.01, 0.03, 0.08, 0.2, 0.5, 1.2)  # 20-80 % input transition
 LOADS_PF = (0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06)
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8  # transition thresholds (fraction of VDD)
-SETTLE_NS, SETTLE_NS_PER_PF = 0.5, 50.0  # quiet time after each input ramp (the SETTLED check guards it)
+SETTLE_NS, SETTLE_NS_PER_PF = 0.5, 200.0  # quiet time after each input ramp: a 200 kohm driver (isolo's hvt L 0.25 pull-up); the SETTLED check guards it
 # Time-step control: the default chgtol (1e-14 C) is larger than any charge in a cell, so the
 # truncation-error control never acts and 20 ps steps cut transitions by up to 25 %. With
 # chgtol 1e-20, reltol 1e-5 and steps <= 20 ps the tables are within 0.3 % (timing) and 0.7 %
@@ -894,8 +894,9 @@ def independent_arcs(lib, cells, c, workdir: Path, tolerance: float = 0.10, prog
 #
 # Power: an SCL cell draws its tail current in every state: cell_leakage_power = VDD x the
 # static supply current of one operating point, as simulated: VDD x ISS for t1 cells (the
-# replica's); the t2/t4 cells' tail units, on the same VBN, carry less each (measured at tt:
-# -23 % at 1 nA, -5 % at 10 nA: their extracted tails differ from t1's).
+# replica's); the t2/t4 cells' tail units, on the same VBN, carry a different current each
+# (per unit against t1: tt -23 % at 1 nA, -5 % at 10 nA; ss +15 % at 100 nA): their extracted
+# tails differ from t1's, a finding for the SCL layouts, written as simulated.
 # internal_power = VDD x (charge from VPWR over the half period - static current x its length):
 # what an edge costs beyond the static current. The tail current itself charges the output
 # nodes, so a power tool's 1/2 C V^2 per toggle does not apply to SCL nets (it overstates).

@@ -100,12 +100,12 @@ def test_scl_library_contents(corner, iss):
         assert cells.find(name).kind == "scl"
         tail = int(cells.find(name).params["tail"])
         leak = float(str(cg["cell_leakage_power"]))          # nW
-        # t1: the replica's tail current exactly; tK: K units on the same VBN, measured 23 % under
-        # K x ISS at 1 nA (their extracted tails differ from t1's): reported, bounded here
+        # t1: the replica's tail current exactly; tK: K units on the same VBN, per unit -23 %
+        # (tt 1 nA) to +15 % (ss 100 nA) of t1's (their extracted tails differ): as simulated
         if tail == 1:
             assert leak == pytest.approx(c.vdd * iss * 1e9, rel=0.02), name
         else:
-            assert 0.7 <= leak / (c.vdd * tail * iss * 1e9) <= 1.05, name
+            assert 0.7 <= leak / (c.vdd * tail * iss * 1e9) <= 1.2, name
         pg = {str(p.args[0]): _q(p["pg_type"]) for p in cg.get_groups("pg_pin")}
         assert pg["VPWR"] == "primary_power" and pg["VGND"] == "primary_ground"
         assert pg["KAPWR"] == "backup_power" and pg["VBN"] == "deeppwell"

@@ -105,7 +105,7 @@ library (alkeep_ss_100C_1v60) {
       direction : input;
       capacitance : 0.0026758;
       rise_capacitance : 0.00267579;
-      fall_capacitance : 0.00267581;
+      fall_capacitance : 0.0026758;
       max_transition : 1.2;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -124,42 +124,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0678808, 0.0741503, 0.0884937, 0.120572, 0.198294, 0.378151", \
-            "0.0758325, 0.0820854, 0.0963971, 0.128466, 0.20625, 0.38613", \
-            "0.0964128, 0.102586, 0.116764, 0.148759, 0.226662, 0.406778", \
-            "0.137562, 0.144093, 0.158654, 0.190791, 0.268664, 0.448962", \
-            "0.201435, 0.209303, 0.225492, 0.258561, 0.336701, 0.517229", \
-            "0.289956, 0.300887, 0.321893, 0.359012, 0.438064, 0.618548" \
+            "0.067882, 0.0741527, 0.0885009, 0.120563, 0.198294, 0.378154", \
+            "0.0758325, 0.0820879, 0.0964041, 0.128466, 0.206247, 0.386135", \
+            "0.0964126, 0.102588, 0.116767, 0.14875, 0.226659, 0.406724", \
+            "0.137565, 0.144097, 0.158659, 0.190789, 0.268661, 0.448916", \
+            "0.201432, 0.209308, 0.225508, 0.258571, 0.336702, 0.517228", \
+            "0.289941, 0.300889, 0.321888, 0.359015, 0.438065, 0.61854" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0246711, 0.0316551, 0.0494941, 0.0938083, 0.206662, 0.470831", \
-            "0.0246737, 0.03166, 0.0494993, 0.0938256, 0.206632, 0.470828", \
-            "0.0248075, 0.0317886, 0.0496011, 0.0938313, 0.206612, 0.470704", \
-            "0.0280186, 0.0345772, 0.0515515, 0.0946664, 0.206747, 0.470747", \
-            "0.0368433, 0.0427348, 0.0577861, 0.0980886, 0.208219, 0.471413", \
-            "0.0533366, 0.0599703, 0.073934, 0.108729, 0.211989, 0.473023" \
+            "0.0246705, 0.0316598, 0.0494926, 0.093788, 0.206637, 0.470791", \
+            "0.0246953, 0.0316687, 0.0495039, 0.0937846, 0.206633, 0.47082", \
+            "0.0248286, 0.0317876, 0.0495898, 0.0938082, 0.206594, 0.470794", \
+            "0.0280289, 0.0345911, 0.0515498, 0.0946193, 0.206697, 0.470739", \
+            "0.0368654, 0.0427141, 0.0577995, 0.0980727, 0.208215, 0.471401", \
+            "0.0533469, 0.060007, 0.0739983, 0.108721, 0.211973, 0.472868" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0798016, 0.0850894, 0.0961165, 0.117635, 0.164076, 0.267238", \
-            "0.0870862, 0.0923638, 0.103388, 0.124923, 0.171381, 0.274553", \
-            "0.107008, 0.112245, 0.123239, 0.144822, 0.191372, 0.294604", \
-            "0.151024, 0.156692, 0.168423, 0.190754, 0.237747, 0.341122", \
-            "0.2151, 0.222285, 0.236515, 0.262254, 0.312776, 0.418145", \
-            "0.289336, 0.29899, 0.317834, 0.349893, 0.40665, 0.514886" \
+            "0.0798, 0.085092, 0.0961174, 0.117634, 0.164079, 0.267228", \
+            "0.0870852, 0.0923665, 0.10339, 0.124922, 0.171382, 0.274552", \
+            "0.10701, 0.112248, 0.123241, 0.14482, 0.191369, 0.294616", \
+            "0.151025, 0.156694, 0.168426, 0.190754, 0.237742, 0.341139", \
+            "0.215077, 0.222256, 0.236521, 0.262274, 0.312776, 0.418151", \
+            "0.289319, 0.298961, 0.317853, 0.349928, 0.406672, 0.514908" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0194661, 0.0236037, 0.0332019, 0.0550613, 0.109949, 0.242649", \
-            "0.0194748, 0.0236162, 0.0332135, 0.0550547, 0.109948, 0.242607", \
-            "0.0195785, 0.0237343, 0.03333, 0.0551249, 0.10997, 0.242666", \
-            "0.0225736, 0.0266671, 0.0359147, 0.0568341, 0.110524, 0.242771", \
-            "0.0318262, 0.0360591, 0.0453262, 0.0657824, 0.117443, 0.246032", \
-            "0.047001, 0.0522271, 0.0626382, 0.0826592, 0.130416, 0.252796" \
+            "0.0194775, 0.0236086, 0.0331881, 0.0550358, 0.1099, 0.242635", \
+            "0.0194846, 0.0236288, 0.0332064, 0.0550343, 0.109896, 0.242567", \
+            "0.0195999, 0.0237474, 0.0333276, 0.0551123, 0.109911, 0.242649", \
+            "0.0225847, 0.0266812, 0.0359332, 0.0567967, 0.110516, 0.242675", \
+            "0.031835, 0.0360958, 0.0453759, 0.0657934, 0.117373, 0.245959", \
+            "0.0470179, 0.05226, 0.0627178, 0.0827242, 0.130462, 0.252756" \
           );
         }
       }
@@ -168,22 +168,22 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.008256, 0.0083748, 0.00859312, 0.00885264, 0.00903792, 0.0091168", \
-            "0.008056, 0.00816994, 0.00837856, 0.00863824, 0.0088392, 0.0089248", \
-            "0.00774635, 0.00783486, 0.00800288, 0.00824208, 0.0084832, 0.0086224", \
-            "0.00754826, 0.00760304, 0.00771968, 0.00791648, 0.0081696, 0.0083712", \
-            "0.0078872, 0.00790632, 0.00796144, 0.00808528, 0.008296, 0.0085168", \
-            "0.00960389, 0.00958736, 0.00957568, 0.00960384, 0.00972096, 0.0099088" \
+            "0.0082561, 0.0083753, 0.00859472, 0.00885664, 0.00904848, 0.0091376", \
+            "0.00805608, 0.00817045, 0.00838016, 0.00864256, 0.00884976, 0.0089456", \
+            "0.00774648, 0.0078353, 0.00800416, 0.00824608, 0.00849376, 0.0086432", \
+            "0.00754832, 0.00760354, 0.00772112, 0.00792064, 0.00818016, 0.008392", \
+            "0.00788728, 0.00790686, 0.00796288, 0.00808944, 0.00830656, 0.0085408", \
+            "0.0096041, 0.00958798, 0.00957728, 0.00960832, 0.00973168, 0.0099312" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0140862, 0.0142286, 0.0144604, 0.0146931, 0.0148444, 0.0149167", \
-            "0.0138621, 0.0140001, 0.0142293, 0.0144673, 0.0146257, 0.0147009", \
-            "0.01361, 0.0137268, 0.0139341, 0.0141832, 0.0143814, 0.0144875", \
-            "0.0135159, 0.0136, 0.0137706, 0.0140226, 0.0142821, 0.0144531", \
-            "0.0140829, 0.0141215, 0.0142267, 0.0144299, 0.0147033, 0.0149329", \
-            "0.0161403, 0.0161131, 0.0161226, 0.0162307, 0.0164541, 0.0167011" \
+            "0.0140863, 0.0142292, 0.0144621, 0.0146974, 0.0148552, 0.0149432", \
+            "0.0138621, 0.0140006, 0.0142308, 0.0144715, 0.0146364, 0.0147267", \
+            "0.0136102, 0.0137274, 0.0139358, 0.0141875, 0.0143922, 0.0145132", \
+            "0.0135159, 0.0136004, 0.0137719, 0.0140265, 0.0142925, 0.0144787", \
+            "0.0140831, 0.0141223, 0.0142287, 0.0144341, 0.0147144, 0.0149588", \
+            "0.0161408, 0.0161139, 0.0161248, 0.0162354, 0.0164654, 0.0167277" \
           );
         }
       }
@@ -192,7 +192,7 @@ library (alkeep_ss_100C_1v60) {
   cell (cbuf_ao) {
     area : 11.2608;
     always_on : true;
-    cell_leakage_power : 2.853;
+    cell_leakage_power : 0.0114332;
     pg_pin (VPWR) {
       pg_type : "primary_power";
       voltage_name : "VPWR";
@@ -225,17 +225,17 @@ library (alkeep_ss_100C_1v60) {
     }
     leakage_power () {
       when : "!A";
-      value : 2.87571;
+      value : 0.0126169;
     }
     leakage_power () {
       when : "A";
-      value : 2.83029;
+      value : 0.0102496;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0026759;
-      rise_capacitance : 0.00267589;
-      fall_capacitance : 0.00267591;
+      capacitance : 0.00345166;
+      rise_capacitance : 0.00345172;
+      fall_capacitance : 0.00345161;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -254,42 +254,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0680303, 0.0742973, 0.0886395, 0.120718, 0.19844, 0.378297", \
-            "0.0759829, 0.0822338, 0.0965445, 0.128615, 0.206398, 0.38628", \
-            "0.0965643, 0.102737, 0.116915, 0.148909, 0.226812, 0.406928", \
-            "0.13776, 0.144288, 0.158849, 0.190984, 0.268855, 0.449154", \
-            "0.201728, 0.20959, 0.225774, 0.258844, 0.336984, 0.517511", \
-            "0.290385, 0.301302, 0.322306, 0.359426, 0.43848, 0.618963" \
+            "0.154382, 0.16996, 0.206746, 0.29026, 0.491983, 0.957227", \
+            "0.162596, 0.178166, 0.214961, 0.298583, 0.500432, 0.965647", \
+            "0.183225, 0.198668, 0.235198, 0.318672, 0.520862, 0.986406", \
+            "0.231094, 0.24628, 0.282384, 0.36558, 0.568297, 1.03485", \
+            "0.315309, 0.331036, 0.367818, 0.451677, 0.65436, 1.12167", \
+            "0.420884, 0.437787, 0.475946, 0.560204, 0.763935, 1.23264" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0247511, 0.0317314, 0.0495735, 0.0938816, 0.206725, 0.470896", \
-            "0.0247515, 0.03174, 0.0495796, 0.0938949, 0.206705, 0.470893", \
-            "0.0248825, 0.0318587, 0.0496762, 0.0939057, 0.206685, 0.470776", \
-            "0.0280829, 0.0346387, 0.0516289, 0.0947322, 0.206818, 0.470818", \
-            "0.0369072, 0.0428032, 0.0578503, 0.0981738, 0.208283, 0.471476", \
-            "0.0534287, 0.0600544, 0.0740068, 0.108814, 0.212066, 0.473089" \
+            "0.0606626, 0.0778273, 0.121196, 0.22667, 0.491507, 1.10965", \
+            "0.0606795, 0.0778318, 0.121204, 0.22665, 0.491507, 1.1096", \
+            "0.0607071, 0.0778557, 0.121216, 0.226656, 0.491479, 1.10964", \
+            "0.0610034, 0.0781008, 0.121368, 0.226668, 0.491486, 1.10961", \
+            "0.0654829, 0.0822582, 0.12484, 0.228556, 0.491705, 1.10966", \
+            "0.0739591, 0.0900154, 0.130638, 0.23231, 0.49543, 1.11164" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.079977, 0.0852629, 0.0962915, 0.117818, 0.16427, 0.267435", \
-            "0.0872621, 0.0925385, 0.103564, 0.125107, 0.171574, 0.27475", \
-            "0.107183, 0.112418, 0.123415, 0.145004, 0.191565, 0.294799", \
-            "0.151242, 0.156905, 0.168635, 0.190965, 0.237966, 0.341346", \
-            "0.215435, 0.222614, 0.23684, 0.262581, 0.313113, 0.418488", \
-            "0.289837, 0.299478, 0.318312, 0.350376, 0.407157, 0.515408" \
+            "0.22713, 0.236533, 0.255872, 0.291895, 0.363334, 0.509951", \
+            "0.234966, 0.244382, 0.263753, 0.299816, 0.371283, 0.517914", \
+            "0.25804, 0.267434, 0.286766, 0.322831, 0.394314, 0.540973", \
+            "0.319762, 0.329094, 0.348345, 0.384364, 0.4559, 0.602609", \
+            "0.480749, 0.490018, 0.509208, 0.545322, 0.617116, 0.764063", \
+            "0.811685, 0.823217, 0.846168, 0.886987, 0.963752, 1.11346" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0195216, 0.0236622, 0.0332559, 0.0551182, 0.110002, 0.242684", \
-            "0.0195351, 0.0236767, 0.0332733, 0.0551168, 0.11, 0.242652", \
-            "0.0196365, 0.0237935, 0.0333862, 0.0551749, 0.11002, 0.242701", \
-            "0.0226218, 0.0267153, 0.0359622, 0.0568853, 0.110579, 0.242808", \
-            "0.0318739, 0.0361166, 0.0453799, 0.0658431, 0.117503, 0.246072", \
-            "0.0470758, 0.052291, 0.0627174, 0.0827264, 0.13047, 0.252851" \
+            "0.0394796, 0.0458271, 0.0603751, 0.0920124, 0.167086, 0.345891", \
+            "0.039474, 0.0458336, 0.0603863, 0.0920115, 0.167057, 0.345954", \
+            "0.0394811, 0.0458448, 0.0603891, 0.0920132, 0.167033, 0.345926", \
+            "0.0395436, 0.0459096, 0.0605014, 0.0920956, 0.167109, 0.34595", \
+            "0.0400835, 0.0465083, 0.0610674, 0.092562, 0.167242, 0.345959", \
+            "0.0545561, 0.0607331, 0.0744951, 0.104395, 0.176287, 0.349949" \
           );
         }
       }
@@ -298,22 +298,22 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "KAPWR";
         rise_power (power_template) {
           values ( \
-            "0.00822854, 0.00834696, 0.0085648, 0.008824, 0.00900944, 0.009088", \
-            "0.00802891, 0.00814251, 0.00835056, 0.00861008, 0.00881104, 0.0088976", \
-            "0.00771952, 0.00780782, 0.00797552, 0.0082144, 0.00845536, 0.0085936", \
-            "0.00752085, 0.00757554, 0.007692, 0.00788864, 0.00814144, 0.0083424", \
-            "0.00785877, 0.00787786, 0.00793296, 0.00805664, 0.00826704, 0.008488", \
-            "0.00957366, 0.00955718, 0.00954544, 0.0095736, 0.0096904, 0.0098784" \
+            "0.0102377, 0.0104028, 0.0106986, 0.0110544, 0.0113154, 0.0114432", \
+            "0.0101452, 0.0103096, 0.0106061, 0.0109734, 0.0112475, 0.0113744", \
+            "0.0099469, 0.0100977, 0.0103664, 0.0107184, 0.0110274, 0.0111872", \
+            "0.00951934, 0.00963878, 0.00985888, 0.0101805, 0.0105419, 0.0108032", \
+            "0.0090648, 0.00915819, 0.00933584, 0.00961216, 0.00997248, 0.0103136", \
+            "0.00882662, 0.00889725, 0.009036, 0.00926256, 0.00958704, 0.0099488" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0141705, 0.0143125, 0.0145438, 0.0147764, 0.0149279, 0.0150004", \
-            "0.0139467, 0.0140843, 0.014313, 0.0145509, 0.0147095, 0.0147849", \
-            "0.0136947, 0.0138112, 0.0140181, 0.0142669, 0.0144651, 0.0145713", \
-            "0.0135999, 0.0136839, 0.0138542, 0.0141059, 0.0143653, 0.0145364", \
-            "0.014166, 0.0142046, 0.0143097, 0.0145126, 0.0147859, 0.0150155", \
-            "0.0162221, 0.016195, 0.0162045, 0.0163126, 0.0165358, 0.0167827" \
+            "0.018621, 0.0187923, 0.0190619, 0.0193642, 0.0195722, 0.0196651", \
+            "0.018387, 0.0185573, 0.0188309, 0.0191397, 0.0193509, 0.0194421", \
+            "0.0180646, 0.018227, 0.018496, 0.018807, 0.0190246, 0.019117", \
+            "0.0177579, 0.0179026, 0.0181499, 0.0184509, 0.0186866, 0.0187979", \
+            "0.0174411, 0.0175539, 0.0177632, 0.0180555, 0.0183469, 0.0185283", \
+            "0.0172562, 0.01734, 0.017509, 0.0177766, 0.0181043, 0.0183669" \
           );
         }
       }
@@ -624,7 +624,7 @@ library (alkeep_ss_100C_1v60) {
       direction : input;
       capacitance : 0.00264824;
       rise_capacitance : 0.00264823;
-      fall_capacitance : 0.00264825;
+      fall_capacitance : 0.00264824;
       max_transition : 1.2;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -643,42 +643,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0263285, 0.0337604, 0.0515987, 0.0933846, 0.197003, 0.43831", \
-            "0.0336768, 0.0410283, 0.0589956, 0.101092, 0.204983, 0.446446", \
-            "0.0513053, 0.0607468, 0.0790335, 0.121025, 0.225139, 0.466832", \
-            "0.0740472, 0.0902838, 0.1208, 0.170717, 0.274351, 0.51607", \
-            "0.100685, 0.127153, 0.178542, 0.263879, 0.399387, 0.640552", \
-            "0.126955, 0.166093, 0.244768, 0.382241, 0.607425, 0.932064" \
+            "0.0263288, 0.0337595, 0.0515973, 0.0933851, 0.196998, 0.438294", \
+            "0.0336772, 0.0410274, 0.0589944, 0.101092, 0.204979, 0.446443", \
+            "0.0513069, 0.0607457, 0.0790337, 0.121024, 0.225139, 0.466846", \
+            "0.074079, 0.0902784, 0.120802, 0.170719, 0.27436, 0.516085", \
+            "0.100677, 0.127155, 0.178543, 0.263879, 0.399389, 0.640559", \
+            "0.127011, 0.166091, 0.244772, 0.382242, 0.607425, 0.932063" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0230863, 0.0332721, 0.0587331, 0.119856, 0.272633, 0.629123", \
-            "0.0232489, 0.0332696, 0.0587332, 0.119851, 0.272636, 0.629108", \
-            "0.0350446, 0.0414299, 0.0617207, 0.119866, 0.272644, 0.62908", \
-            "0.0608146, 0.071298, 0.091227, 0.134318, 0.273048, 0.629086", \
-            "0.104595, 0.12315, 0.15725, 0.211859, 0.317672, 0.632512", \
-            "0.174882, 0.204462, 0.262365, 0.356244, 0.500371, 0.746212" \
+            "0.0230782, 0.0332867, 0.0587401, 0.119868, 0.27264, 0.629078", \
+            "0.0232409, 0.0332807, 0.0587429, 0.11986, 0.272633, 0.629126", \
+            "0.0350453, 0.0414244, 0.061729, 0.119859, 0.272627, 0.629084", \
+            "0.060801, 0.0712621, 0.0912428, 0.134322, 0.273045, 0.629114", \
+            "0.104566, 0.123135, 0.157318, 0.211855, 0.317655, 0.632478", \
+            "0.174805, 0.204495, 0.262323, 0.356228, 0.500358, 0.746208" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0205555, 0.0254946, 0.0373914, 0.065362, 0.134837, 0.296713", \
-            "0.028324, 0.0333473, 0.0454534, 0.0736593, 0.143293, 0.305244", \
-            "0.044383, 0.0519318, 0.06636, 0.0946931, 0.16453, 0.326616", \
-            "0.0671203, 0.0797221, 0.10387, 0.144169, 0.215929, 0.378065", \
-            "0.100335, 0.12105, 0.160995, 0.228036, 0.337045, 0.507553", \
-            "0.145035, 0.177655, 0.241092, 0.348776, 0.525438, 0.786346" \
+            "0.0205559, 0.0254951, 0.0373919, 0.0653621, 0.134838, 0.296712", \
+            "0.0283237, 0.0333476, 0.0454537, 0.0736601, 0.143294, 0.305247", \
+            "0.044382, 0.0519326, 0.0663592, 0.0946916, 0.164527, 0.326613", \
+            "0.067121, 0.0797221, 0.103869, 0.144167, 0.215928, 0.378062", \
+            "0.100323, 0.121056, 0.160994, 0.228032, 0.337046, 0.507554", \
+            "0.145049, 0.177665, 0.241092, 0.348775, 0.525443, 0.786355" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0136386, 0.0197925, 0.0351641, 0.0720892, 0.164435, 0.379978", \
-            "0.014238, 0.0198805, 0.0351642, 0.0720864, 0.164428, 0.380009", \
-            "0.0236975, 0.0285793, 0.0396436, 0.0725608, 0.164441, 0.380024", \
-            "0.0422523, 0.049882, 0.0646483, 0.0909707, 0.167912, 0.380033", \
-            "0.0776004, 0.089887, 0.113389, 0.153223, 0.221321, 0.393515", \
-            "0.14301, 0.162402, 0.199424, 0.261695, 0.36539, 0.526326" \
+            "0.0136364, 0.0197869, 0.0351646, 0.072091, 0.164423, 0.379899", \
+            "0.0142303, 0.0198759, 0.0351673, 0.0721003, 0.164431, 0.37994", \
+            "0.0236852, 0.0285765, 0.0396476, 0.0725705, 0.164435, 0.38002", \
+            "0.0422464, 0.0498822, 0.0646382, 0.0909533, 0.167885, 0.38", \
+            "0.0775987, 0.0898784, 0.113391, 0.153202, 0.221327, 0.393476", \
+            "0.142967, 0.162415, 0.199557, 0.261678, 0.365331, 0.526307" \
           );
         }
       }
@@ -687,31 +687,31 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.00725693, 0.00735509, 0.0074624, 0.0075368, 0.00757648, 0.0075888", \
-            "0.00702224, 0.00711898, 0.00726928, 0.0074176, 0.00751792, 0.0075632", \
-            "0.00693733, 0.00698142, 0.00708112, 0.00724096, 0.00740544, 0.0075056", \
-            "0.00710946, 0.0070959, 0.00709408, 0.00714464, 0.00727488, 0.0074128", \
-            "0.00786389, 0.00777664, 0.00763904, 0.00748144, 0.0073752, 0.0073856", \
-            "0.0100163, 0.00980818, 0.00945968, 0.00898256, 0.00841616, 0.0079424" \
+            "0.00725704, 0.00735525, 0.00746256, 0.00753696, 0.00757696, 0.007592", \
+            "0.00702234, 0.00711906, 0.00726928, 0.00741776, 0.00751824, 0.0075648", \
+            "0.00693734, 0.00698144, 0.00708112, 0.00724112, 0.00740576, 0.0075072", \
+            "0.00710931, 0.00709581, 0.00709408, 0.00714464, 0.0072752, 0.007416", \
+            "0.00786408, 0.00777685, 0.00763936, 0.0074816, 0.00737584, 0.0073872", \
+            "0.0100167, 0.00980853, 0.00945984, 0.00898272, 0.00841776, 0.0079424" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "-0.00121712, -0.00113824, -0.0010568, -0.00100358, -0.000974994, -0.000959302", \
-            "-0.00149067, -0.00137504, -0.00122096, -0.00109317, -0.0010161, -0.000977371", \
-            "-0.0017216, -0.00162736, -0.00145756, -0.00125847, -0.00110353, -0.00101829", \
-            "-0.00173694, -0.00171102, -0.00162654, -0.00145516, -0.0012453, -0.00109485", \
-            "-0.00120248, -0.001297, -0.0014021, -0.00143677, -0.00134216, -0.00118457", \
-            "0.000758624, 0.000460952, -1.07902e-05, -0.000526029, -0.000900651, -0.00102924" \
+            "-0.00121693, -0.00113762, -0.00105512, -0.000999342, -0.000964411, -0.000933946", \
+            "-0.00149054, -0.00137441, -0.00121925, -0.00108892, -0.00100551, -0.000952011", \
+            "-0.00172133, -0.00162669, -0.00145583, -0.00125425, -0.00109294, -0.000992933", \
+            "-0.00173674, -0.0017104, -0.00162488, -0.00145092, -0.00123469, -0.00106947", \
+            "-0.00120231, -0.00129642, -0.00140058, -0.00143253, -0.00133157, -0.00115914", \
+            "0.0007586, 0.000461333, -9.21e-06, -0.000521845, -0.000890094, -0.00100386" \
           );
         }
       }
     }
   }
   cell (isolo) {
-    area : 13.1376;
+    area : 15.0144;
     is_isolation_cell : true;
-    cell_leakage_power : 3.53587;
+    cell_leakage_power : 0.00916801;
     pg_pin (VPWR) {
       pg_type : "primary_power";
       voltage_name : "VPWR";
@@ -744,25 +744,25 @@ library (alkeep_ss_100C_1v60) {
     }
     leakage_power () {
       when : "!A&!SLEEP_B";
-      value : 2.82755;
+      value : 0.00599362;
     }
     leakage_power () {
       when : "!A&SLEEP_B";
-      value : 2.83052;
+      value : 0.00662801;
     }
     leakage_power () {
       when : "A&!SLEEP_B";
-      value : 2.8311;
+      value : 0.00772932;
     }
     leakage_power () {
       when : "A&SLEEP_B";
-      value : 5.65429;
+      value : 0.0163211;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00272057;
-      rise_capacitance : 0.00272055;
-      fall_capacitance : 0.00272058;
+      capacitance : 0.0023899;
+      rise_capacitance : 0.00238989;
+      fall_capacitance : 0.0023899;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -770,9 +770,9 @@ library (alkeep_ss_100C_1v60) {
     }
     pin (SLEEP_B) {
       direction : input;
-      capacitance : 0.00266661;
-      rise_capacitance : 0.00268364;
-      fall_capacitance : 0.00264958;
+      capacitance : 0.00234783;
+      rise_capacitance : 0.00235985;
+      fall_capacitance : 0.00233582;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -792,42 +792,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.108091, 0.118118, 0.139554, 0.184242, 0.28896, 0.530629", \
-            "0.114736, 0.124759, 0.14619, 0.190888, 0.295631, 0.537296", \
-            "0.132991, 0.142983, 0.164347, 0.208992, 0.313774, 0.555481", \
-            "0.177403, 0.187509, 0.208937, 0.25358, 0.358437, 0.600315", \
-            "0.253284, 0.264883, 0.288261, 0.334586, 0.440728, 0.682733", \
-            "0.360583, 0.375948, 0.404638, 0.455101, 0.562166, 0.805228" \
+            "0.219979, 0.241883, 0.291935, 0.403842, 0.674668, 1.30033", \
+            "0.2269, 0.248805, 0.298865, 0.41082, 0.681691, 1.30733", \
+            "0.245302, 0.267179, 0.317158, 0.429042, 0.700002, 1.32573", \
+            "0.291594, 0.313283, 0.362886, 0.474426, 0.745576, 1.3718", \
+            "0.394585, 0.416779, 0.466936, 0.578442, 0.849769, 1.47671", \
+            "0.547875, 0.571381, 0.623109, 0.736038, 1.00937, 1.63684" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0351989, 0.0447859, 0.0681224, 0.125565, 0.275354, 0.631134", \
-            "0.0351658, 0.044785, 0.0681191, 0.125564, 0.275367, 0.631143", \
-            "0.0351916, 0.0448099, 0.068148, 0.125585, 0.275319, 0.631131", \
-            "0.0368705, 0.0461906, 0.0690821, 0.125991, 0.275448, 0.631179", \
-            "0.0455615, 0.0542643, 0.0757664, 0.130569, 0.277607, 0.631573", \
-            "0.0629897, 0.0723039, 0.091898, 0.140568, 0.281523, 0.634343" \
+            "0.0732353, 0.0957932, 0.152547, 0.292474, 0.648373, 1.48141", \
+            "0.0732697, 0.0957838, 0.15257, 0.292495, 0.64845, 1.48143", \
+            "0.073218, 0.09576, 0.152607, 0.292491, 0.64846, 1.48144", \
+            "0.0733784, 0.0959042, 0.152723, 0.292584, 0.648492, 1.4814", \
+            "0.0768078, 0.0990864, 0.154946, 0.293198, 0.648516, 1.48143", \
+            "0.0853398, 0.106783, 0.161044, 0.297814, 0.651605, 1.48213" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.089554, 0.097178, 0.113023, 0.144648, 0.215832, 0.377991", \
-            "0.0970109, 0.104631, 0.120486, 0.152132, 0.223326, 0.385482", \
-            "0.116638, 0.124208, 0.140048, 0.171773, 0.243063, 0.405277", \
-            "0.161552, 0.169566, 0.185966, 0.218183, 0.289791, 0.452162", \
-            "0.228774, 0.238642, 0.258115, 0.294154, 0.368836, 0.532239", \
-            "0.305915, 0.319046, 0.34415, 0.38708, 0.467623, 0.6331" \
+            "0.134289, 0.143849, 0.163801, 0.20389, 0.294334, 0.500184", \
+            "0.143757, 0.153334, 0.173309, 0.213402, 0.303831, 0.509702", \
+            "0.167569, 0.17714, 0.197149, 0.237303, 0.327768, 0.53366", \
+            "0.226047, 0.235604, 0.255708, 0.296081, 0.38675, 0.592747", \
+            "0.357206, 0.367986, 0.389966, 0.432353, 0.524016, 0.730232", \
+            "0.570356, 0.584835, 0.61258, 0.661476, 0.758349, 0.966665" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0233303, 0.0296962, 0.0445793, 0.0792941, 0.168269, 0.382086", \
-            "0.0233374, 0.0297024, 0.0445891, 0.0792991, 0.168266, 0.382174", \
-            "0.0234384, 0.0298251, 0.0446964, 0.0793345, 0.168279, 0.382127", \
-            "0.0260118, 0.0322052, 0.0465124, 0.0802565, 0.168504, 0.38214", \
-            "0.0351013, 0.0415507, 0.0559204, 0.0886227, 0.173818, 0.383718", \
-            "0.0506628, 0.0582759, 0.0734602, 0.10473, 0.184339, 0.388825" \
+            "0.0319461, 0.0401123, 0.0593691, 0.1043, 0.218944, 0.493949", \
+            "0.0319399, 0.0400949, 0.0593545, 0.104305, 0.218927, 0.493935", \
+            "0.0319968, 0.0401691, 0.0593853, 0.104321, 0.218944, 0.493903", \
+            "0.0323103, 0.0404438, 0.0596195, 0.104415, 0.21896, 0.493901", \
+            "0.0384028, 0.0462802, 0.0647535, 0.107872, 0.22009, 0.494055", \
+            "0.0550455, 0.0632805, 0.0812038, 0.121671, 0.22856, 0.497288" \
           );
         }
       }
@@ -837,42 +837,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.115326, 0.125353, 0.146789, 0.191481, 0.296199, 0.537795", \
-            "0.122876, 0.132902, 0.154337, 0.199039, 0.303773, 0.545371", \
-            "0.139556, 0.149565, 0.17096, 0.215631, 0.320407, 0.562069", \
-            "0.177478, 0.187593, 0.209059, 0.253759, 0.35861, 0.600395", \
-            "0.248451, 0.259854, 0.283194, 0.329609, 0.435445, 0.677381", \
-            "0.354316, 0.368744, 0.396548, 0.447181, 0.55485, 0.797644" \
+            "0.227597, 0.249502, 0.29956, 0.411489, 0.682291, 1.30788", \
+            "0.235483, 0.257388, 0.307455, 0.41943, 0.690282, 1.31586", \
+            "0.252649, 0.27454, 0.324564, 0.436513, 0.707449, 1.33308", \
+            "0.29231, 0.314076, 0.363851, 0.475593, 0.746712, 1.37268", \
+            "0.382906, 0.405085, 0.455272, 0.56695, 0.838292, 1.46492", \
+            "0.530699, 0.55431, 0.606313, 0.719353, 0.99182, 1.61909" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0352108, 0.0447629, 0.0681177, 0.125548, 0.275326, 0.631142", \
-            "0.0352052, 0.0447868, 0.0681092, 0.125564, 0.275341, 0.631146", \
-            "0.0352109, 0.0447855, 0.0681322, 0.125564, 0.275369, 0.631186", \
-            "0.036401, 0.0457819, 0.0688023, 0.125863, 0.275427, 0.631179", \
-            "0.0426936, 0.0521579, 0.074601, 0.129864, 0.277044, 0.631395", \
-            "0.0569614, 0.0667573, 0.0882409, 0.139503, 0.281344, 0.633191" \
+            "0.0732643, 0.0957565, 0.152534, 0.292531, 0.648485, 1.48144", \
+            "0.0732813, 0.0957609, 0.152536, 0.292452, 0.648454, 1.48144", \
+            "0.0732839, 0.0958001, 0.152593, 0.292532, 0.648483, 1.48143", \
+            "0.0733251, 0.0958367, 0.152683, 0.292554, 0.648489, 1.4814", \
+            "0.0762191, 0.098512, 0.154456, 0.293091, 0.648431, 1.48144", \
+            "0.0839627, 0.105845, 0.160594, 0.297078, 0.650358, 1.48183" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0993175, 0.107045, 0.123119, 0.155113, 0.226719, 0.38922", \
-            "0.10692, 0.114646, 0.130727, 0.162734, 0.234345, 0.396852", \
-            "0.126883, 0.13457, 0.150626, 0.182673, 0.254346, 0.416888", \
-            "0.17452, 0.182342, 0.198583, 0.230874, 0.302779, 0.465466", \
-            "0.251983, 0.261497, 0.280452, 0.315966, 0.39039, 0.553843", \
-            "0.34533, 0.357876, 0.381909, 0.423538, 0.503158, 0.668571" \
+            "0.144605, 0.154277, 0.17446, 0.214885, 0.305694, 0.511859", \
+            "0.154089, 0.16377, 0.183965, 0.224394, 0.315199, 0.521374", \
+            "0.178369, 0.188044, 0.208262, 0.248731, 0.339556, 0.545756", \
+            "0.237472, 0.247121, 0.26739, 0.308023, 0.399012, 0.605295", \
+            "0.374573, 0.385132, 0.406807, 0.448862, 0.540581, 0.747103", \
+            "0.602322, 0.616271, 0.643155, 0.691148, 0.7875, 0.995878" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0239816, 0.0303845, 0.0452845, 0.0799746, 0.168896, 0.382664", \
-            "0.0239844, 0.0303784, 0.0452942, 0.0799722, 0.168893, 0.382668", \
-            "0.0240439, 0.030447, 0.0453511, 0.0800246, 0.168917, 0.382617", \
-            "0.0254301, 0.0316663, 0.0462106, 0.0804709, 0.169041, 0.382605", \
-            "0.0335895, 0.0400176, 0.0545043, 0.0875519, 0.173264, 0.383922", \
-            "0.0480859, 0.0554037, 0.0703514, 0.101936, 0.182735, 0.388471" \
+            "0.0325127, 0.0406937, 0.0599563, 0.10489, 0.219469, 0.494411", \
+            "0.0325054, 0.0406766, 0.0599481, 0.104877, 0.219448, 0.494362", \
+            "0.0325336, 0.0407152, 0.059972, 0.104895, 0.219474, 0.494357", \
+            "0.0327739, 0.0409664, 0.0601482, 0.104969, 0.219484, 0.49435", \
+            "0.0375582, 0.0454536, 0.0640123, 0.107363, 0.220199, 0.494456", \
+            "0.0529242, 0.0611159, 0.0790431, 0.119928, 0.227802, 0.49726" \
           );
         }
       }
@@ -881,22 +881,22 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "KAPWR";
         rise_power (power_template) {
           values ( \
-            "0.00667318, 0.00674507, 0.00688896, 0.00707888, 0.0072312, 0.0073104", \
-            "0.00649123, 0.00656254, 0.00670528, 0.00689712, 0.00705344, 0.0071328", \
-            "0.00623341, 0.00629926, 0.00642752, 0.00660688, 0.00677312, 0.0068672", \
-            "0.00604509, 0.00608547, 0.00617456, 0.00632352, 0.0065024, 0.0066352", \
-            "0.00629907, 0.00630845, 0.00634608, 0.00643936, 0.00659456, 0.0067504", \
-            "0.00773155, 0.0077077, 0.00768592, 0.0077008, 0.00778896, 0.0079264" \
+            "0.00823677, 0.00835237, 0.00856192, 0.00883104, 0.00905456, 0.0091792", \
+            "0.00813235, 0.00824778, 0.00845808, 0.00873088, 0.00895776, 0.00908", \
+            "0.00794797, 0.00806117, 0.00826496, 0.00853248, 0.00876608, 0.008896", \
+            "0.00770232, 0.00780037, 0.00797424, 0.0082144, 0.0084624, 0.0086288", \
+            "0.00747285, 0.00755002, 0.00769248, 0.00790512, 0.00816448, 0.0083856", \
+            "0.00750661, 0.0075643, 0.00767616, 0.00785424, 0.00809744, 0.0083504" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0152853, 0.0154127, 0.015601, 0.0157672, 0.0158653, 0.0159117", \
-            "0.0151042, 0.0152302, 0.0154207, 0.0155923, 0.015693, 0.015739", \
-            "0.0148237, 0.0149329, 0.0151114, 0.015299, 0.0154274, 0.0154904", \
-            "0.0146492, 0.0147304, 0.0148839, 0.0150873, 0.015271, 0.0153804", \
-            "0.0150931, 0.0151358, 0.0152388, 0.0154152, 0.0156244, 0.0157828", \
-            "0.0169213, 0.0169112, 0.016941, 0.0170504, 0.0172357, 0.0174171" \
+            "0.0159833, 0.0161138, 0.0162821, 0.0164122, 0.0164822, 0.016512", \
+            "0.0158969, 0.0160306, 0.0162038, 0.0163355, 0.016403, 0.0164298", \
+            "0.0156903, 0.0158214, 0.0159996, 0.016143, 0.0162182, 0.0162466", \
+            "0.015365, 0.015485, 0.0156687, 0.0158504, 0.0159696, 0.0160226", \
+            "0.0150856, 0.0151892, 0.0153688, 0.015587, 0.0157719, 0.0158749", \
+            "0.0150936, 0.0151729, 0.0153246, 0.0155432, 0.0157748, 0.0159357" \
           );
         }
       }
@@ -905,22 +905,22 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "KAPWR";
         rise_power (power_template) {
           values ( \
-            "0.00669771, 0.00676962, 0.00691408, 0.0071056, 0.00725488, 0.007328", \
-            "0.00654704, 0.00661867, 0.00676272, 0.00695648, 0.00710992, 0.0071824", \
-            "0.00630901, 0.00637757, 0.00651312, 0.00669984, 0.00686144, 0.0069424", \
-            "0.00607184, 0.00612362, 0.00623216, 0.00640016, 0.0065768, 0.006688", \
-            "0.00607526, 0.00609979, 0.00616352, 0.00628816, 0.0064624, 0.006608", \
-            "0.00697915, 0.00697067, 0.00697648, 0.0070288, 0.00715312, 0.0073072" \
+            "0.00824506, 0.00836082, 0.0085712, 0.00884176, 0.0090632, 0.0091824", \
+            "0.00815739, 0.00827302, 0.00848416, 0.0087584, 0.00898368, 0.0091024", \
+            "0.00799814, 0.00811232, 0.00831984, 0.00859216, 0.00882368, 0.0089456", \
+            "0.00777576, 0.00787974, 0.00806688, 0.00832256, 0.00856784, 0.0087152", \
+            "0.00753669, 0.00762341, 0.0077816, 0.00801136, 0.00827232, 0.0084704", \
+            "0.00741877, 0.00748555, 0.00761184, 0.00780672, 0.00806112, 0.008304" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0174152, 0.0175384, 0.0177384, 0.0179464, 0.0181053, 0.0182101", \
-            "0.0172723, 0.0173949, 0.0175955, 0.0178062, 0.0179664, 0.018071", \
-            "0.0170896, 0.0172, 0.0173883, 0.0176042, 0.017781, 0.0178973", \
-            "0.0169667, 0.0170514, 0.017213, 0.0174365, 0.0176584, 0.0178157", \
-            "0.0173933, 0.0174405, 0.0175517, 0.0177448, 0.0179877, 0.0181914", \
-            "0.0191954, 0.0191922, 0.0192314, 0.019355, 0.019568, 0.0197912" \
+            "0.0175174, 0.0176659, 0.0178699, 0.0180499, 0.0181715, 0.0182445", \
+            "0.017435, 0.017585, 0.0177915, 0.0179723, 0.0180923, 0.0181635", \
+            "0.0173024, 0.0174498, 0.0176584, 0.0178464, 0.0179715, 0.018044", \
+            "0.0170813, 0.0172155, 0.0174229, 0.0176376, 0.0177973, 0.0178901", \
+            "0.0168474, 0.016963, 0.0171627, 0.0174099, 0.0176315, 0.0177718", \
+            "0.0168638, 0.0169523, 0.0171203, 0.0173629, 0.017628, 0.0178251" \
           );
         }
       }

@@ -124,42 +124,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0463829, 0.0510922, 0.0620795, 0.087122, 0.148046, 0.288886", \
-            "0.0535742, 0.0582557, 0.0691776, 0.0941682, 0.155148, 0.296058", \
-            "0.0707698, 0.0754229, 0.0862174, 0.11106, 0.172089, 0.313204", \
-            "0.0956092, 0.100728, 0.11196, 0.136879, 0.197935, 0.339081", \
-            "0.125689, 0.132292, 0.145322, 0.170997, 0.231766, 0.373075", \
-            "0.151291, 0.160439, 0.178181, 0.208702, 0.270856, 0.412243" \
+            "0.0463836, 0.0510938, 0.0620805, 0.087123, 0.148043, 0.28885", \
+            "0.0535747, 0.0582569, 0.0691781, 0.0941666, 0.155149, 0.296018", \
+            "0.0707716, 0.0754239, 0.086217, 0.111059, 0.172093, 0.313159", \
+            "0.095614, 0.100733, 0.111962, 0.136876, 0.197934, 0.339041", \
+            "0.125689, 0.132293, 0.145332, 0.171003, 0.231766, 0.373044", \
+            "0.151291, 0.160438, 0.178183, 0.20871, 0.270851, 0.412228" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0174207, 0.0229257, 0.0371326, 0.0722937, 0.161284, 0.369068", \
-            "0.0174302, 0.0229415, 0.0371471, 0.0723033, 0.161286, 0.369117", \
-            "0.0182351, 0.0235448, 0.0374305, 0.0723637, 0.161291, 0.369097", \
-            "0.0219837, 0.0267778, 0.0396114, 0.073451, 0.161618, 0.369156", \
-            "0.0303096, 0.0349049, 0.0460597, 0.0764997, 0.162583, 0.369901", \
-            "0.0437481, 0.0499267, 0.0620453, 0.088499, 0.167473, 0.371763" \
+            "0.0174272, 0.0229306, 0.0371309, 0.0723058, 0.161286, 0.369084", \
+            "0.0174364, 0.0229428, 0.0371454, 0.0722983, 0.161256, 0.369148", \
+            "0.0182396, 0.0235479, 0.0374262, 0.0723527, 0.161283, 0.369163", \
+            "0.0219864, 0.0267711, 0.0396147, 0.0734518, 0.161631, 0.369175", \
+            "0.0303036, 0.0349264, 0.0460908, 0.0764693, 0.162559, 0.369858", \
+            "0.0437779, 0.0499545, 0.0620328, 0.0884645, 0.167479, 0.37176" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0565422, 0.0603128, 0.0680588, 0.0828955, 0.114233, 0.182893", \
-            "0.0635698, 0.0673229, 0.0750557, 0.0899008, 0.121256, 0.189928", \
-            "0.083111, 0.0868459, 0.0945791, 0.109487, 0.140934, 0.209667", \
-            "0.119062, 0.123522, 0.132392, 0.148684, 0.181371, 0.250322", \
-            "0.169961, 0.175845, 0.18737, 0.207117, 0.242996, 0.313762", \
-            "0.240716, 0.248261, 0.263195, 0.288816, 0.33169, 0.406331" \
+            "0.056542, 0.0603124, 0.0680609, 0.0828957, 0.114231, 0.18288", \
+            "0.0635673, 0.0673223, 0.0750558, 0.0899006, 0.121255, 0.189926", \
+            "0.0831124, 0.0868494, 0.0945797, 0.109488, 0.140932, 0.209681", \
+            "0.119062, 0.123519, 0.132394, 0.148685, 0.18137, 0.250329", \
+            "0.169963, 0.17582, 0.187356, 0.207125, 0.243001, 0.313763", \
+            "0.240717, 0.248242, 0.263157, 0.288829, 0.331705, 0.406327" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.013382, 0.0162172, 0.0226646, 0.0370667, 0.0728321, 0.159572", \
-            "0.0134056, 0.0162428, 0.0226927, 0.0370818, 0.0728343, 0.159575", \
-            "0.0136559, 0.0164874, 0.0228992, 0.0372061, 0.0728632, 0.159581", \
-            "0.0180234, 0.0208292, 0.0269985, 0.0406992, 0.0749303, 0.159995", \
-            "0.0262743, 0.0296768, 0.0364735, 0.049642, 0.0816818, 0.163907", \
-            "0.0378837, 0.0421096, 0.0506803, 0.06577, 0.0959019, 0.171327" \
+            "0.0133906, 0.0162209, 0.0226643, 0.0370625, 0.0728084, 0.159538", \
+            "0.0134106, 0.0162483, 0.0226885, 0.0370713, 0.0728113, 0.159544", \
+            "0.0136615, 0.0164952, 0.0229009, 0.0371968, 0.0728424, 0.159563", \
+            "0.0180312, 0.0208396, 0.0270066, 0.0406956, 0.0749032, 0.160032", \
+            "0.0262846, 0.0296915, 0.0364918, 0.0496757, 0.0816451, 0.163866", \
+            "0.0379072, 0.0421259, 0.0506833, 0.0657997, 0.0960335, 0.171248" \
           );
         }
       }
@@ -168,22 +168,22 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.00976493, 0.00991636, 0.0102082, 0.010586, 0.0108808, 0.0110196", \
-            "0.0094765, 0.00961324, 0.00987192, 0.0102269, 0.010552, 0.0107244", \
-            "0.00910373, 0.00919192, 0.00937566, 0.00967662, 0.0100406, 0.0103068", \
-            "0.00910768, 0.00914576, 0.00924516, 0.00945306, 0.00978012, 0.0101016", \
-            "0.0103289, 0.0103189, 0.0103271, 0.0104067, 0.01062, 0.0109224", \
-            "0.0150339, 0.0149692, 0.0148781, 0.0147996, 0.0148217, 0.0149922" \
+            "0.00976491, 0.00991625, 0.0102082, 0.0105862, 0.0108826, 0.011025", \
+            "0.00947646, 0.00961322, 0.0098721, 0.0102276, 0.0105536, 0.0107298", \
+            "0.00910359, 0.00919174, 0.00937566, 0.00967698, 0.010042, 0.010314", \
+            "0.00910753, 0.0091458, 0.00924534, 0.0094536, 0.00978192, 0.010107", \
+            "0.0103289, 0.0103189, 0.0103271, 0.0104074, 0.0106218, 0.010926", \
+            "0.0150337, 0.0149688, 0.0148783, 0.0148003, 0.0148237, 0.0149976" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0175635, 0.0177376, 0.0180232, 0.0183116, 0.0184982, 0.0185839", \
-            "0.0172135, 0.0173739, 0.0176468, 0.0179409, 0.0181447, 0.0182416", \
-            "0.0169612, 0.0170883, 0.0173288, 0.0176427, 0.0179153, 0.0180686", \
-            "0.0172801, 0.0173553, 0.0175319, 0.0178231, 0.0181508, 0.0183794", \
-            "0.0191074, 0.0190881, 0.01915, 0.0193516, 0.0196654, 0.0199469", \
-            "0.0244314, 0.0242487, 0.0240856, 0.0241087, 0.0243225, 0.0246019" \
+            "0.0175632, 0.0177374, 0.0180234, 0.0183121, 0.0185, 0.0185897", \
+            "0.0172136, 0.0173741, 0.0176471, 0.0179418, 0.0181469, 0.0182468", \
+            "0.0169612, 0.0170883, 0.017329, 0.0176433, 0.0179173, 0.0180736", \
+            "0.0172803, 0.0173556, 0.0175324, 0.0178239, 0.0181528, 0.0183847", \
+            "0.0191079, 0.0190883, 0.0191506, 0.0193529, 0.0196675, 0.0199523", \
+            "0.0244307, 0.0242478, 0.0240854, 0.0241081, 0.0243238, 0.024606" \
           );
         }
       }
@@ -192,7 +192,7 @@ library (alkeep_tt_025C_1v80) {
   cell (cbuf_ao) {
     area : 11.2608;
     always_on : true;
-    cell_leakage_power : 0.53411;
+    cell_leakage_power : 0.000183672;
     pg_pin (VPWR) {
       pg_type : "primary_power";
       voltage_name : "VPWR";
@@ -225,17 +225,17 @@ library (alkeep_tt_025C_1v80) {
     }
     leakage_power () {
       when : "!A";
-      value : 0.560047;
+      value : 0.000259221;
     }
     leakage_power () {
       when : "A";
-      value : 0.508173;
+      value : 0.000108123;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00271801;
-      rise_capacitance : 0.002718;
-      fall_capacitance : 0.00271802;
+      capacitance : 0.00355022;
+      rise_capacitance : 0.00355021;
+      fall_capacitance : 0.00355022;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -254,42 +254,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0464859, 0.051194, 0.0621797, 0.0872221, 0.148145, 0.288986", \
-            "0.0536779, 0.058358, 0.0692792, 0.0942681, 0.155248, 0.296158", \
-            "0.0708864, 0.0755375, 0.0863315, 0.111172, 0.172202, 0.313316", \
-            "0.0957719, 0.100888, 0.11212, 0.137037, 0.198092, 0.339238", \
-            "0.125926, 0.132523, 0.145547, 0.171223, 0.231993, 0.373302", \
-            "0.151631, 0.160767, 0.1785, 0.20902, 0.271174, 0.412559" \
+            "0.0987474, 0.109169, 0.133795, 0.189725, 0.324424, 0.634438", \
+            "0.106344, 0.116747, 0.141323, 0.197258, 0.332089, 0.642155", \
+            "0.125324, 0.135558, 0.159803, 0.215464, 0.350567, 0.661126", \
+            "0.163089, 0.173445, 0.197609, 0.253014, 0.388252, 0.699497", \
+            "0.212645, 0.223373, 0.248036, 0.303797, 0.439727, 0.751173", \
+            "0.252943, 0.264878, 0.291004, 0.347274, 0.482568, 0.794978" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0174785, 0.0229817, 0.0371865, 0.0723499, 0.161337, 0.369123", \
-            "0.0174893, 0.0229967, 0.0372027, 0.0723542, 0.161338, 0.369166", \
-            "0.0182866, 0.0235988, 0.037486, 0.072415, 0.161342, 0.369146", \
-            "0.0220397, 0.026836, 0.0396679, 0.073502, 0.161665, 0.36921", \
-            "0.0303709, 0.0349567, 0.0461177, 0.07656, 0.162637, 0.369954", \
-            "0.0438135, 0.0500102, 0.0621026, 0.0885693, 0.167536, 0.371805" \
+            "0.0381504, 0.0496937, 0.0789631, 0.150073, 0.328464, 0.744723", \
+            "0.0381545, 0.0496989, 0.0789818, 0.150089, 0.328456, 0.744724", \
+            "0.0381953, 0.0497524, 0.0790057, 0.150066, 0.328454, 0.74473", \
+            "0.0397127, 0.0510186, 0.0797346, 0.150209, 0.328464, 0.744749", \
+            "0.0433534, 0.0543128, 0.082359, 0.152267, 0.329768, 0.74492", \
+            "0.0517908, 0.0620156, 0.0881357, 0.154988, 0.331072, 0.747091" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0566675, 0.0604368, 0.0681843, 0.0830268, 0.114373, 0.183036", \
-            "0.0636944, 0.0674465, 0.0751804, 0.090032, 0.121396, 0.190071", \
-            "0.0832362, 0.0869698, 0.0947045, 0.109618, 0.141074, 0.209809", \
-            "0.11924, 0.123695, 0.132564, 0.148858, 0.18155, 0.250504", \
-            "0.170222, 0.1761, 0.18762, 0.207375, 0.243263, 0.314038", \
-            "0.241071, 0.248609, 0.263538, 0.289168, 0.332053, 0.406717" \
+            "0.145343, 0.151771, 0.16486, 0.189046, 0.23681, 0.334729", \
+            "0.153116, 0.159534, 0.172625, 0.196832, 0.244615, 0.342553", \
+            "0.176735, 0.18312, 0.196159, 0.220337, 0.268129, 0.366095", \
+            "0.238567, 0.244896, 0.257862, 0.282029, 0.329905, 0.427952", \
+            "0.389715, 0.396677, 0.410616, 0.435904, 0.484628, 0.583068", \
+            "0.660222, 0.669829, 0.68846, 0.719741, 0.77478, 0.877544" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0134238, 0.0162591, 0.0227075, 0.0371097, 0.0728687, 0.1596", \
-            "0.0134439, 0.0162841, 0.022735, 0.0371248, 0.0728701, 0.159602", \
-            "0.0136925, 0.0165272, 0.0229408, 0.0372432, 0.0728962, 0.159608", \
-            "0.0180556, 0.020861, 0.0270329, 0.0407363, 0.0749623, 0.160023", \
-            "0.0263183, 0.0297184, 0.0365155, 0.0496933, 0.0817312, 0.163934", \
-            "0.0379408, 0.0421624, 0.0507321, 0.0658209, 0.0959647, 0.17138" \
+            "0.0251085, 0.0293064, 0.0388571, 0.059667, 0.108887, 0.226046", \
+            "0.0251095, 0.0293101, 0.0388741, 0.059665, 0.108857, 0.226035", \
+            "0.0251221, 0.0293321, 0.0388983, 0.0596709, 0.10887, 0.226034", \
+            "0.0252193, 0.0294564, 0.0390585, 0.059814, 0.108932, 0.226024", \
+            "0.0296452, 0.0336512, 0.0427275, 0.06254, 0.11026, 0.226433", \
+            "0.0446795, 0.0493374, 0.0587311, 0.0774464, 0.122491, 0.234002" \
           );
         }
       }
@@ -298,22 +298,22 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "KAPWR";
         rise_power (power_template) {
           values ( \
-            "0.00973037, 0.00988133, 0.0101725, 0.0105496, 0.0108448, 0.0109836", \
-            "0.00944242, 0.00957879, 0.009837, 0.0101916, 0.0105165, 0.0106884", \
-            "0.00906953, 0.00915754, 0.00934092, 0.00964152, 0.0100053, 0.0102726", \
-            "0.00907245, 0.00911048, 0.0092097, 0.00941724, 0.00974412, 0.0100656", \
-            "0.0102914, 0.0102814, 0.0102895, 0.0103691, 0.010582, 0.0108828", \
-            "0.0149924, 0.0149279, 0.0148369, 0.0147582, 0.0147802, 0.014949" \
+            "0.0122224, 0.012445, 0.0128525, 0.013369, 0.0137693, 0.0139608", \
+            "0.0120466, 0.0122652, 0.0126626, 0.0131803, 0.0136066, 0.0138096", \
+            "0.0116606, 0.0118446, 0.0121761, 0.0126412, 0.0131224, 0.0134226", \
+            "0.0110555, 0.0111987, 0.0114671, 0.0118744, 0.0123809, 0.0128106", \
+            "0.0105988, 0.0107057, 0.0109143, 0.0112489, 0.0117124, 0.0122058", \
+            "0.0105706, 0.010645, 0.0107984, 0.0110614, 0.0114601, 0.011943" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0176705, 0.0178441, 0.0181292, 0.0184172, 0.0186043, 0.0186901", \
-            "0.0173206, 0.0174806, 0.017753, 0.018047, 0.0182509, 0.0183479", \
-            "0.017068, 0.0171948, 0.0174349, 0.0177484, 0.0180211, 0.0181744", \
-            "0.0173857, 0.0174609, 0.0176372, 0.0179281, 0.0182556, 0.0184844", \
-            "0.0192112, 0.0191923, 0.0192542, 0.0194557, 0.019769, 0.0200506", \
-            "0.0245326, 0.0243504, 0.024188, 0.0242109, 0.0244244, 0.0247037" \
+            "0.0234029, 0.0236086, 0.0239747, 0.0243875, 0.0246708, 0.0247981", \
+            "0.0229741, 0.0231786, 0.0235454, 0.0239647, 0.0242534, 0.0243794", \
+            "0.0225175, 0.0227115, 0.023062, 0.0234752, 0.0237757, 0.0239101", \
+            "0.0221395, 0.0223061, 0.0226123, 0.0230096, 0.0233548, 0.0235411", \
+            "0.0217953, 0.0219224, 0.0221749, 0.0225578, 0.0229822, 0.0232796", \
+            "0.0218644, 0.0219506, 0.0221377, 0.022462, 0.0229012, 0.0232904" \
           );
         }
       }
@@ -643,42 +643,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0201231, 0.026013, 0.0401378, 0.0730105, 0.154176, 0.342963", \
-            "0.0276007, 0.0332151, 0.0471983, 0.0802369, 0.161689, 0.350665", \
-            "0.0418575, 0.050496, 0.0669573, 0.0994878, 0.180896, 0.370064", \
-            "0.0605153, 0.0744908, 0.101382, 0.146353, 0.228489, 0.417232", \
-            "0.0881997, 0.108861, 0.150568, 0.223423, 0.343726, 0.537658", \
-            "0.13237, 0.160907, 0.219732, 0.32782, 0.517197, 0.803784" \
+            "0.0201232, 0.0260113, 0.0401394, 0.0730106, 0.154176, 0.342951", \
+            "0.0275993, 0.0332137, 0.0472, 0.0802353, 0.161686, 0.35067", \
+            "0.0418544, 0.050496, 0.0669581, 0.0994879, 0.180893, 0.370073", \
+            "0.06052, 0.0744894, 0.101382, 0.146352, 0.228486, 0.417251", \
+            "0.0881959, 0.108853, 0.150566, 0.223425, 0.343727, 0.537664", \
+            "0.132365, 0.160893, 0.219721, 0.327817, 0.517199, 0.803785" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0171472, 0.0251507, 0.0451537, 0.0931499, 0.213124, 0.49305", \
-            "0.0187304, 0.0256694, 0.0451518, 0.0931469, 0.213123, 0.493054", \
-            "0.0312329, 0.0373453, 0.0514469, 0.0939073, 0.213122, 0.493052", \
-            "0.0520639, 0.0622502, 0.0813055, 0.115367, 0.217085, 0.49303", \
-            "0.0870019, 0.103409, 0.135428, 0.187809, 0.275846, 0.507188", \
-            "0.151079, 0.173142, 0.220158, 0.304958, 0.442745, 0.65048" \
+            "0.0171483, 0.025152, 0.0451573, 0.0931438, 0.213122, 0.493055", \
+            "0.0187384, 0.0256593, 0.0451562, 0.0931438, 0.21312, 0.493052", \
+            "0.0312276, 0.0373395, 0.0514506, 0.0939051, 0.213115, 0.493046", \
+            "0.052073, 0.0622458, 0.0812968, 0.115363, 0.217084, 0.493033", \
+            "0.086976, 0.103358, 0.135398, 0.187802, 0.275843, 0.507173", \
+            "0.151061, 0.173184, 0.220082, 0.304973, 0.442744, 0.65042" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0140802, 0.0173621, 0.025242, 0.0437054, 0.0895031, 0.196175", \
-            "0.0206285, 0.0245195, 0.0325034, 0.0511025, 0.0970093, 0.20374", \
-            "0.0292869, 0.0359314, 0.0486413, 0.0700004, 0.115926, 0.222706", \
-            "0.038202, 0.0488814, 0.0695442, 0.104435, 0.161917, 0.268526", \
-            "0.0439918, 0.0607599, 0.0934438, 0.149503, 0.242844, 0.38315", \
-            "0.0354305, 0.0607173, 0.110545, 0.196907, 0.343017, 0.565329" \
+            "0.0140802, 0.0173622, 0.0252421, 0.0437055, 0.0895022, 0.196173", \
+            "0.0206273, 0.0245191, 0.0325031, 0.0511022, 0.0970091, 0.203737", \
+            "0.0292874, 0.0359332, 0.0486405, 0.0700002, 0.115924, 0.222705", \
+            "0.038198, 0.0488797, 0.0695445, 0.104436, 0.161915, 0.268521", \
+            "0.0439858, 0.060762, 0.0934445, 0.149503, 0.242844, 0.383143", \
+            "0.0354288, 0.0607217, 0.110547, 0.196905, 0.343016, 0.565352" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.00849835, 0.012505, 0.0224918, 0.0465036, 0.106535, 0.246756", \
-            "0.0113186, 0.0142462, 0.0229208, 0.0465033, 0.106549, 0.246717", \
-            "0.0203955, 0.0246189, 0.0328739, 0.0508213, 0.106574, 0.246756", \
-            "0.0363641, 0.0430317, 0.0558943, 0.0779145, 0.121268, 0.24757", \
-            "0.0678723, 0.0780225, 0.0978459, 0.13225, 0.190512, 0.290419", \
-            "0.130066, 0.144927, 0.174456, 0.225981, 0.314963, 0.453187" \
+            "0.00849468, 0.0125005, 0.0224917, 0.046511, 0.10656, 0.246738", \
+            "0.0113179, 0.0142509, 0.0229198, 0.0465063, 0.106535, 0.246695", \
+            "0.0203937, 0.0246185, 0.0328755, 0.050813, 0.10658, 0.246716", \
+            "0.0363645, 0.0430298, 0.0559009, 0.0778964, 0.121246, 0.2475", \
+            "0.0678528, 0.0780033, 0.0978509, 0.132249, 0.190472, 0.290353", \
+            "0.130048, 0.144918, 0.17448, 0.225973, 0.314966, 0.453223" \
           );
         }
       }
@@ -687,31 +687,31 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.00858132, 0.00873808, 0.0089388, 0.00909918, 0.00919278, 0.009234", \
-            "0.00833409, 0.00843158, 0.00861948, 0.00885978, 0.00906084, 0.009171", \
-            "0.00840672, 0.00841862, 0.00847458, 0.00862362, 0.00885618, 0.0090504", \
-            "0.00901714, 0.0089431, 0.00883728, 0.00875124, 0.00877626, 0.0089226", \
-            "0.0110156, 0.0108045, 0.0104621, 0.0100096, 0.00952362, 0.0092106", \
-            "0.016358, 0.0159025, 0.0151364, 0.0140879, 0.0127415, 0.011358" \
+            "0.00858105, 0.00873783, 0.00893862, 0.009099, 0.00919296, 0.0092358", \
+            "0.00833414, 0.00843176, 0.00861948, 0.00885996, 0.00906102, 0.0091728", \
+            "0.00840668, 0.00841858, 0.00847458, 0.00862344, 0.00885636, 0.0090504", \
+            "0.00901737, 0.00894332, 0.00883746, 0.00875124, 0.00877626, 0.0089226", \
+            "0.0110161, 0.0108049, 0.0104625, 0.0100102, 0.00952362, 0.0092124", \
+            "0.0163577, 0.0159021, 0.0151364, 0.0140872, 0.0127435, 0.0113616" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "-0.00158136, -0.00146645, -0.00134186, -0.00125805, -0.00121438, -0.00119498", \
-            "-0.00192681, -0.00178497, -0.00157999, -0.00139532, -0.00127918, -0.00122382", \
-            "-0.00213984, -0.00205191, -0.00186982, -0.00162315, -0.00140871, -0.00128651", \
-            "-0.00190339, -0.00195529, -0.00194931, -0.00181609, -0.00158428, -0.00139089", \
-            "-0.000243612, -0.000594085, -0.00108024, -0.00144791, -0.00154049, -0.00144205", \
-            "0.0049068, 0.0041683, 0.00286461, 0.00119002, -0.00018738, -0.00083273" \
+            "-0.00158138, -0.00146637, -0.00134157, -0.00125729, -0.00121249, -0.00119043", \
+            "-0.00192683, -0.00178493, -0.0015797, -0.00139457, -0.00127729, -0.00121931", \
+            "-0.00213977, -0.00205175, -0.00186943, -0.00162239, -0.00140682, -0.001282", \
+            "-0.00190346, -0.00195529, -0.00194909, -0.00181537, -0.00158236, -0.00138632", \
+            "-0.000243797, -0.000594146, -0.0010802, -0.00144721, -0.00153868, -0.00143753", \
+            "0.00490637, 0.00416788, 0.00286459, 0.00119062, -0.000185535, -0.00082834" \
           );
         }
       }
     }
   }
   cell (isolo) {
-    area : 13.1376;
+    area : 15.0144;
     is_isolation_cell : true;
-    cell_leakage_power : 0.634886;
+    cell_leakage_power : 0.00147948;
     pg_pin (VPWR) {
       pg_type : "primary_power";
       voltage_name : "VPWR";
@@ -744,25 +744,25 @@ library (alkeep_tt_025C_1v80) {
     }
     leakage_power () {
       when : "!A&!SLEEP_B";
-      value : 0.507801;
+      value : 5.89669e-05;
     }
     leakage_power () {
       when : "!A&SLEEP_B";
-      value : 0.508005;
+      value : 0.000161312;
     }
     leakage_power () {
       when : "A&!SLEEP_B";
-      value : 0.507958;
+      value : 0.000140216;
     }
     leakage_power () {
       when : "A&SLEEP_B";
-      value : 1.01578;
+      value : 0.00555744;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00276268;
-      rise_capacitance : 0.00276267;
-      fall_capacitance : 0.00276269;
+      capacitance : 0.00243518;
+      rise_capacitance : 0.00243517;
+      fall_capacitance : 0.00243519;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -770,9 +770,9 @@ library (alkeep_tt_025C_1v80) {
     }
     pin (SLEEP_B) {
       direction : input;
-      capacitance : 0.00271172;
-      rise_capacitance : 0.00272895;
-      fall_capacitance : 0.00269448;
+      capacitance : 0.00239586;
+      rise_capacitance : 0.0024082;
+      fall_capacitance : 0.00238352;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -792,42 +792,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0686789, 0.0758684, 0.0916188, 0.125651, 0.207301, 0.396308", \
-            "0.0749783, 0.0821629, 0.0978926, 0.131912, 0.213584, 0.402605", \
-            "0.0918921, 0.0990195, 0.114647, 0.148571, 0.230296, 0.419436", \
-            "0.122288, 0.129887, 0.146081, 0.180536, 0.262291, 0.451532", \
-            "0.161691, 0.170871, 0.188801, 0.224052, 0.30622, 0.496135", \
-            "0.202636, 0.214959, 0.238222, 0.278063, 0.361436, 0.551236" \
+            "0.132036, 0.146391, 0.179208, 0.252763, 0.430774, 0.841735", \
+            "0.138335, 0.152685, 0.185485, 0.259043, 0.4371, 0.848069", \
+            "0.155082, 0.169366, 0.201989, 0.275356, 0.453498, 0.864664", \
+            "0.194223, 0.208432, 0.240861, 0.314015, 0.492332, 0.904014", \
+            "0.254155, 0.269014, 0.302254, 0.376208, 0.555176, 0.967198", \
+            "0.320387, 0.336904, 0.371859, 0.446169, 0.625044, 1.0389" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0239587, 0.031342, 0.0497669, 0.0956441, 0.214392, 0.494194", \
-            "0.0239541, 0.0313631, 0.0497706, 0.0956436, 0.214396, 0.494199", \
-            "0.0241152, 0.031508, 0.0498945, 0.0956991, 0.214398, 0.494202", \
-            "0.0273942, 0.0344631, 0.0523184, 0.0971079, 0.214697, 0.494145", \
-            "0.0357224, 0.0423481, 0.0582158, 0.10023, 0.216542, 0.495234", \
-            "0.0497072, 0.0580359, 0.074195, 0.111229, 0.220294, 0.496848" \
+            "0.045555, 0.0605165, 0.098344, 0.191527, 0.428117, 0.981345", \
+            "0.0455336, 0.0604949, 0.0983236, 0.191564, 0.428163, 0.981314", \
+            "0.0455631, 0.0605415, 0.0983856, 0.191575, 0.428144, 0.981271", \
+            "0.0463973, 0.061174, 0.0987587, 0.191676, 0.428174, 0.98135", \
+            "0.0503709, 0.0649165, 0.101836, 0.194101, 0.4292, 0.981283", \
+            "0.0601374, 0.0734532, 0.107675, 0.196253, 0.430878, 0.98354" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0631399, 0.0684881, 0.0794341, 0.10086, 0.148158, 0.255052", \
-            "0.0700946, 0.0754284, 0.0863732, 0.107819, 0.155134, 0.262034", \
-            "0.0892457, 0.0945497, 0.105499, 0.127029, 0.174444, 0.281402", \
-            "0.126306, 0.132419, 0.144575, 0.167462, 0.215613, 0.32265", \
-            "0.178582, 0.186579, 0.201896, 0.228411, 0.279681, 0.388108", \
-            "0.248017, 0.258358, 0.278305, 0.311946, 0.369945, 0.480653" \
+            "0.0926072, 0.0993305, 0.113138, 0.140346, 0.200759, 0.3374", \
+            "0.101106, 0.107835, 0.121661, 0.148883, 0.209297, 0.345948", \
+            "0.123267, 0.129972, 0.143819, 0.171114, 0.23159, 0.368289", \
+            "0.177009, 0.183869, 0.197969, 0.225589, 0.286313, 0.42313", \
+            "0.278292, 0.286985, 0.303862, 0.334492, 0.397439, 0.534875", \
+            "0.437161, 0.44922, 0.471921, 0.509672, 0.578085, 0.717302" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0158529, 0.0201313, 0.0299502, 0.0524215, 0.109764, 0.248333", \
-            "0.0158746, 0.0201507, 0.029964, 0.0524294, 0.109762, 0.248336", \
-            "0.016078, 0.0203584, 0.0301286, 0.0525144, 0.109776, 0.248345", \
-            "0.0201582, 0.0243615, 0.033808, 0.0552974, 0.110888, 0.248449", \
-            "0.0287233, 0.0335835, 0.0433089, 0.0637181, 0.116546, 0.251028", \
-            "0.0409237, 0.0470375, 0.0590063, 0.080324, 0.128763, 0.255883" \
+            "0.0207811, 0.0261619, 0.0387446, 0.0677784, 0.141511, 0.318991", \
+            "0.0207874, 0.0261784, 0.0387428, 0.0677758, 0.1415, 0.319008", \
+            "0.0208731, 0.0262517, 0.0388163, 0.0678007, 0.141512, 0.319002", \
+            "0.0220851, 0.0272975, 0.0395488, 0.0681803, 0.141622, 0.318987", \
+            "0.0300528, 0.0353277, 0.0471004, 0.0741588, 0.144956, 0.319845", \
+            "0.0442094, 0.0505836, 0.0633382, 0.0888674, 0.15387, 0.323426" \
           );
         }
       }
@@ -837,42 +837,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.073288, 0.0804809, 0.0962302, 0.130269, 0.211914, 0.400917", \
-            "0.0795113, 0.0867001, 0.10244, 0.13647, 0.218133, 0.407134", \
-            "0.0937709, 0.100924, 0.116599, 0.150573, 0.232288, 0.421349", \
-            "0.121122, 0.128705, 0.144892, 0.179242, 0.261024, 0.450221", \
-            "0.159932, 0.168844, 0.186713, 0.222201, 0.304394, 0.493947", \
-            "0.199608, 0.211479, 0.234146, 0.274035, 0.358032, 0.547909" \
+            "0.136773, 0.151129, 0.183949, 0.257519, 0.435513, 0.846431", \
+            "0.143046, 0.157399, 0.190214, 0.263797, 0.441839, 0.852761", \
+            "0.157293, 0.171604, 0.204301, 0.277774, 0.455897, 0.86695", \
+            "0.189784, 0.204054, 0.236591, 0.309871, 0.488156, 0.899612", \
+            "0.245537, 0.260447, 0.293744, 0.367518, 0.546218, 0.958102", \
+            "0.310674, 0.327101, 0.362218, 0.436847, 0.615604, 1.02854" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0239537, 0.0313584, 0.0497698, 0.0956462, 0.214374, 0.49414", \
-            "0.0239437, 0.0313554, 0.0497664, 0.0956438, 0.214376, 0.494181", \
-            "0.0240551, 0.0314398, 0.0498394, 0.0956813, 0.214406, 0.494199", \
-            "0.0265427, 0.0337914, 0.0517433, 0.0966958, 0.214575, 0.494154", \
-            "0.0333826, 0.0404151, 0.0571637, 0.0998795, 0.215955, 0.494744", \
-            "0.0463045, 0.0547069, 0.0714964, 0.110215, 0.220331, 0.49634" \
+            "0.0455143, 0.0605002, 0.0983384, 0.191562, 0.42817, 0.981341", \
+            "0.0455554, 0.0605085, 0.0983302, 0.191568, 0.428146, 0.981346", \
+            "0.04555, 0.060497, 0.098361, 0.191542, 0.428165, 0.981303", \
+            "0.0462541, 0.0610556, 0.0986732, 0.191658, 0.42816, 0.98133", \
+            "0.0498376, 0.0644779, 0.101391, 0.193329, 0.42875, 0.981349", \
+            "0.057897, 0.0718832, 0.107042, 0.196016, 0.430017, 0.982492" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.0707153, 0.0761542, 0.0872809, 0.108973, 0.156544, 0.263633", \
-            "0.0779431, 0.0833752, 0.0945014, 0.116206, 0.163789, 0.27088", \
-            "0.0973619, 0.102761, 0.113868, 0.135615, 0.183268, 0.290405", \
-            "0.13864, 0.144603, 0.156547, 0.179198, 0.227293, 0.334528", \
-            "0.199642, 0.207374, 0.222162, 0.248064, 0.298933, 0.407364", \
-            "0.281415, 0.291442, 0.310677, 0.342991, 0.399694, 0.510046" \
+            "0.100013, 0.106814, 0.120788, 0.148235, 0.20889, 0.345706", \
+            "0.108772, 0.115579, 0.129565, 0.157022, 0.217678, 0.354506", \
+            "0.131376, 0.138168, 0.152163, 0.179672, 0.240374, 0.377246", \
+            "0.186247, 0.193089, 0.207219, 0.234947, 0.29585, 0.432826", \
+            "0.29442, 0.302897, 0.319419, 0.349722, 0.41252, 0.549982", \
+            "0.46498, 0.476747, 0.498804, 0.535627, 0.603354, 0.742494" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0164366, 0.0207194, 0.0305203, 0.0529464, 0.11017, 0.248624", \
-            "0.0164483, 0.0207299, 0.0305282, 0.0529555, 0.110161, 0.248622", \
-            "0.0165404, 0.0208365, 0.0306266, 0.0530005, 0.110162, 0.248627", \
-            "0.019619, 0.0238079, 0.0332803, 0.0548356, 0.110834, 0.248681", \
-            "0.0278139, 0.0324259, 0.0419286, 0.062438, 0.115831, 0.250851", \
-            "0.0396547, 0.0453692, 0.0566772, 0.0774148, 0.126504, 0.255142" \
+            "0.0212535, 0.0266223, 0.0392026, 0.068183, 0.141845, 0.319234", \
+            "0.0212569, 0.0266197, 0.0392098, 0.0681915, 0.141844, 0.319251", \
+            "0.0213091, 0.0266862, 0.0392729, 0.0682017, 0.141841, 0.31925", \
+            "0.0219667, 0.0272889, 0.0396842, 0.0684301, 0.141896, 0.319235", \
+            "0.0293406, 0.0345312, 0.0463223, 0.0735498, 0.144662, 0.31989", \
+            "0.0433127, 0.0493889, 0.0616547, 0.0870862, 0.152775, 0.323172" \
           );
         }
       }
@@ -881,22 +881,22 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "KAPWR";
         rise_power (power_template) {
           values ( \
-            "0.00796207, 0.00805667, 0.00825174, 0.00851922, 0.00874008, 0.0088524", \
-            "0.00769779, 0.00779036, 0.00797832, 0.00824058, 0.00846954, 0.0085878", \
-            "0.00737606, 0.00744455, 0.00758934, 0.0078174, 0.00806688, 0.0082278", \
-            "0.0073231, 0.00734918, 0.0074259, 0.00758826, 0.00782604, 0.0080334", \
-            "0.00822983, 0.00821165, 0.00820908, 0.00827028, 0.00843516, 0.0086436", \
-            "0.0121085, 0.0120412, 0.0119502, 0.0118807, 0.0119066, 0.0120474" \
+            "0.00995233, 0.0101091, 0.0103972, 0.0107717, 0.0110797, 0.0112554", \
+            "0.00977188, 0.00992777, 0.0102134, 0.0105889, 0.0109031, 0.0110808", \
+            "0.00949037, 0.00963639, 0.00989496, 0.0102418, 0.0105691, 0.0107748", \
+            "0.00915304, 0.00926818, 0.0094788, 0.0097866, 0.0101385, 0.0104184", \
+            "0.00906419, 0.00914976, 0.00931482, 0.0095751, 0.00991584, 0.0102528", \
+            "0.00963961, 0.00969676, 0.00981648, 0.0100231, 0.0103289, 0.0106776" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0189322, 0.0190888, 0.0193212, 0.019525, 0.0196425, 0.0196936", \
-            "0.0185722, 0.0187205, 0.0189499, 0.0191626, 0.0192897, 0.0193444", \
-            "0.0182201, 0.0183407, 0.0185504, 0.0187913, 0.0189711, 0.0190607", \
-            "0.0183877, 0.0184658, 0.0186304, 0.0188703, 0.019107, 0.0192537", \
-            "0.019942, 0.019953, 0.0200365, 0.0202212, 0.0204662, 0.0206617", \
-            "0.0246888, 0.0245738, 0.024511, 0.0245803, 0.0247682, 0.0249764" \
+            "0.0199982, 0.0201818, 0.0204268, 0.0206204, 0.0207252, 0.0207697", \
+            "0.0197734, 0.0199588, 0.0202099, 0.0204095, 0.020515, 0.0205573", \
+            "0.0194087, 0.0195809, 0.0198324, 0.0200576, 0.0201901, 0.0202455", \
+            "0.0190107, 0.019163, 0.0194153, 0.0196945, 0.0199026, 0.0200063", \
+            "0.0189279, 0.0190485, 0.0192731, 0.0195743, 0.0198576, 0.0200313", \
+            "0.019561, 0.0196452, 0.0198198, 0.0200968, 0.0204192, 0.0206615" \
           );
         }
       }
@@ -905,22 +905,22 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "KAPWR";
         rise_power (power_template) {
           values ( \
-            "0.00800073, 0.00809536, 0.00829116, 0.00856062, 0.00877824, 0.0088812", \
-            "0.00777118, 0.00786478, 0.0080568, 0.00832428, 0.00854946, 0.0086562", \
-            "0.00744752, 0.00752612, 0.0076896, 0.0079353, 0.0081783, 0.008316", \
-            "0.00724018, 0.00728514, 0.00739368, 0.0075906, 0.00784098, 0.008028", \
-            "0.00769295, 0.00769372, 0.0077256, 0.00783288, 0.008037, 0.008253", \
-            "0.0108111, 0.010763, 0.0107062, 0.0106895, 0.0107748, 0.010953" \
+            "0.00996889, 0.0101257, 0.0104146, 0.010791, 0.0110966, 0.0112662", \
+            "0.00981405, 0.00997034, 0.0102582, 0.0106371, 0.0109492, 0.0111186", \
+            "0.00955933, 0.00970913, 0.00997902, 0.0103406, 0.0106652, 0.0108558", \
+            "0.00923456, 0.00936212, 0.00959328, 0.00992178, 0.0102697, 0.0105174", \
+            "0.00900922, 0.00910733, 0.00929232, 0.00957456, 0.00992556, 0.010242", \
+            "0.00921713, 0.00928532, 0.00942354, 0.00965232, 0.00997542, 0.0103212" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.021629, 0.0217746, 0.0220124, 0.0222568, 0.0224348, 0.022541", \
-            "0.0213804, 0.0215217, 0.0217568, 0.0220055, 0.022189, 0.0222977", \
-            "0.0211486, 0.0212672, 0.0214801, 0.02174, 0.0219593, 0.0220948", \
-            "0.0213203, 0.0213986, 0.0215658, 0.0218203, 0.0220903, 0.0222804", \
-            "0.0228564, 0.0228706, 0.022957, 0.0231509, 0.0234234, 0.0236596", \
-            "0.0276084, 0.0275056, 0.0274554, 0.0275333, 0.0277403, 0.0279828" \
+            "0.0219294, 0.0221233, 0.0223978, 0.0226409, 0.0227983, 0.022885", \
+            "0.0217744, 0.021969, 0.0222471, 0.0224941, 0.0226521, 0.0227374", \
+            "0.0215404, 0.0217244, 0.0219994, 0.0222624, 0.0224399, 0.0225356", \
+            "0.0212395, 0.0214015, 0.0216711, 0.0219778, 0.0222217, 0.0223616", \
+            "0.0211757, 0.0213043, 0.0215428, 0.0218668, 0.0221832, 0.0223915", \
+            "0.0217996, 0.02189, 0.0220756, 0.0223699, 0.022721, 0.0229979" \
           );
         }
       }
