@@ -41,3 +41,16 @@ def test_bad_cell_yaml_names_file_and_line(tmp_path, monkeypatch):
 def test_console_script_lists_cells():
     out = subprocess.run([sys.executable, "-m", "alkeep.cli", "cells", "list"], capture_output=True, text=True)
     assert out.returncode == 0 and "inv" in out.stdout.split()
+
+
+@pytest.mark.parametrize("argv,words", [
+    (["sim", "--cells", "inv"], "inv is a logic cell, not an SCL cell"),
+    (["sim", "--cells", "scl_buf_cm_t1", "--iss", "ten"], "cannot read current 'ten'"),
+    (["sim", "--corners", ","], "empty list"),
+    (["tile", "tests/cases/tile/nosuch.yaml"], "nosuch.yaml:1: design file not found"),
+    (["tile", "tests/cases/tile/bad_pin.yaml"], "bad_pin.yaml:5:"),
+    (["sleep-leak", "nosuch"], "no design 'nosuch'"),
+])
+def test_commands_name_bad_input(argv, words, capsys):
+    assert cli.main(argv) == 2
+    assert words in capsys.readouterr().err
