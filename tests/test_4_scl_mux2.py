@@ -3,16 +3,18 @@ LVS, extracted truth table at tt and ss against the Verilog model), and a plante
 select and data swapped (tests/cases/damaged/scl_mux2_select_data_swapped.stick, pins S/S_N on
 the A pair's gates and A/A_N on the select pair's, so the drawn cell is Y = A ? B : S) must be
 caught by LVS and by the extracted simulation; and, on dt_t1, the Y_N island's n-tap cut from
-Y_N (tests/cases/damaged/scl_mux2_dt_tie_cut.stick) must be caught by LVS. Every run works on
-copies under tmp_path."""
+Y_N (tests/cases/damaged/scl_mux2_dt_tie_cut.stick) must be caught by LVS. Sign-off runs work on
+copies under tmp_path. And dt_t1 alone in a tiny design (tests/cases/route/scl_mux2_dt_t1.yaml, every
+pin on a port) must route clean and sign off (route DRC 0, Magic/KLayout DRC 0, LVS match)."""
 import shutil
 from pathlib import Path
 
 import pytest
 
-from alkeep import bench, cells, check
+from alkeep import bench, cells, check, design, tile
 
 DAMAGED = Path(__file__).parent / "cases" / "damaged"
+ROUTE = Path(__file__).parent / "cases" / "route"
 FOLDER = "scl_mux2"
 REPO_CELLS = cells.CELLS_DIR
 
@@ -68,3 +70,16 @@ def test_dt_island_tie_cut_caught_by_lvs(signoff):
     assert r.magic_drc == 0 and r.klayout_drc == 0, r.figures
     assert r.lvs != "match", r.lvs
     assert not r.passed
+
+
+def test_dt_t1_routes_in_a_tiny_design(tmp_path):
+    # Built into the repository's build/ (as tests/test_8_tile.py does): the tiler reads the views there.
+    case = ROUTE / "scl_mux2_dt_t1.yaml"
+    d = design.load(case)
+    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, *d.floorplan.fill}:
+        check.build_cell(cells.find(name))
+    r = tile.run(case, out=tmp_path / "route", progress=lambda m: None)
+    print(r.summary())
+    assert r.pnr.route_drc == 0 and r.magic_drc == 0 and r.klayout_drc == 0, r.summary()
+    assert r.passed, r.summary()
+    assert r.seconds["openroad"] < 30, r.summary()   # a cell with hard-to-reach pins takes 40-150 s
