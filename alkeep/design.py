@@ -38,6 +38,8 @@ class Floorplan:
     tap_every_um: float | None = None  # cells between two taps span at most this; default
                                        # 2 x min(LU.2, LU.3) - 1 (every diffusion within 15 um of a tap)
     fill: tuple = ("fill_4", "fill_2", "fill_1")
+    density: float = 1.0           # share of each row the tiler packs with cells and taps; the
+                                   # rest is spread between them as fill (routing room)
 
 
 @dataclass

@@ -55,65 +55,80 @@ def _sites(cell_name: str) -> int:
 
 
 def tile(design: Design) -> Tiling:
+    """Pack the instances in order into rows (taps at both ends and wherever the cells since the
+    last tap would span more than the tap distance), each row filled to `density` of its width;
+    then spread each row: the spare sites go as fill into the gaps between its items, evenly
+    (room for the router between cells). The tap distance is taken at `density`, so it still
+    holds once the row is spread."""
     fp = design.floorplan
-    site_w = load_rules().template["site"]["width"]
-    tap_w = _sites(fp.tap)
     r = load_rules()
+    site_w = r.site_width
+    tap_w = _sites(fp.tap)
     every = fp.tap_every_um or 2 * min(r["LU.2"], r["LU.3"]) - 1.0
-    tap_span = int(every / site_w)                     # sites of cells between two taps
+    tap_span = int(every / site_w * fp.density)        # sites of cells between two taps, packed
+    capacity = int(fp.row_sites * fp.density)
     fills = sorted(((f, _sites(f)) for f in fp.fill), key=lambda t: -t[1])
-    placed, row, x, since_tap = [], 0, 0, 0
-    extra = []
-
-    def put(inst, w):
-        nonlocal x
-        placed.append(Placed(inst, row, x, w, "R0" if row % 2 == 0 else "MX"))
-        x += w
+    rows, row, since_tap = [], [], 0
 
     def tap():
         nonlocal since_tap
-        inst = Instance(fp.tap, f"TAP_{row}_{x}", {}, 0)
-        extra.append(inst)
-        put(inst, tap_w)
+        row.append((Instance(fp.tap, "", {}, 0), tap_w))
         since_tap = 0
 
     def close_row():
-        nonlocal row, x
-        if since_tap:
+        nonlocal row
+        if since_tap or len(row) == 1:
             tap()
-        gap = fp.row_sites - x
-        for name, w in fills:
-            while gap >= w:
-                inst = Instance(name, f"FILL_{row}_{x}", {}, 0)
-                extra.append(inst)
-                put(inst, w)
-                gap -= w
-        row, x = row + 1, 0
+        rows.append(row)
+        row = []
 
     tap()
     for inst in design.module.instances:
         w = _sites(inst.cell)
         if w > tap_span:
             raise AlkeepError(f"{design.path}:{inst.line}: {inst.name} ({inst.cell}, {w} sites) is wider than "
-                              f"the tap spacing ({tap_span} sites)")
-        if w + tap_w * 2 + tap_w > fp.row_sites:
-            raise AlkeepError(f"{design.path}:{inst.line}: {inst.name} does not fit a row of {fp.row_sites} sites")
+                              f"the tap spacing at density {fp.density} ({tap_span} sites)")
+        if w + 3 * tap_w > capacity:
+            raise AlkeepError(f"{design.path}:{inst.line}: {inst.name} does not fit a row of {capacity} sites")
+        used = sum(x[1] for x in row)
         need_tap = since_tap + w > tap_span
-        if x + w + (tap_w if need_tap else 0) + tap_w > fp.row_sites:
+        if used + w + (tap_w if need_tap else 0) + tap_w > capacity:
             close_row()
             tap()
             need_tap = False
         if need_tap:
             tap()
-        put(inst, w)
+        row.append((inst, w))
         since_tap += w
     close_row()
-    while row < MIN_ROWS:      # rows of tap and fill only
+    while len(rows) < MIN_ROWS:      # rows of tap and fill only
         tap()
         close_row()
+    placed, extra = [], []
+    for n, items in enumerate(rows):
+        orient = "R0" if n % 2 == 0 else "MX"
+        spare = fp.row_sites - sum(w for _, w in items)
+        x = 0
+        for k, (inst, w) in enumerate(items):
+            if inst.cell == fp.tap:
+                inst = Instance(fp.tap, f"TAP_{n}_{x}", {}, 0)
+                extra.append(inst)
+            placed.append(Placed(inst, n, x, w, orient))
+            x += w
+            # after each item a gap of its width x (1/density - 1), so no span grows beyond
+            # 1/density (the tap distance holds); what is left closes the row
+            gap = min(spare, int(w * (1 / fp.density - 1))) if k < len(items) - 1 else fp.row_sites - x
+            spare -= gap
+            for name, fw in fills:
+                while gap >= fw:
+                    f = Instance(name, f"FILL_{n}_{x}", {}, 0)
+                    extra.append(f)
+                    placed.append(Placed(f, n, x, fw, orient))
+                    x += fw
+                    gap -= fw
     m = design.module
     module = Module(m.name, m.ports, m.inputs, m.outputs, list(m.instances) + extra)
-    return Tiling(module, placed, row, fp.row_sites)
+    return Tiling(module, placed, len(rows), fp.row_sites)
 
 
 def placement_tcl(t: Tiling, fp: block.Floorplan) -> str:

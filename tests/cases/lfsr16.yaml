@@ -63,4 +63,4 @@ repeat:
       - {cell: rdff, name: "u_rf${i}", pins: {D: "qc${i}", CLK: sclk, SAVE: save_ao, RESTORE: restore_ao, Q: "rq${i}"}}
       - {cell: c2s, name: "u_c2r${i}", pins: {A: "rq${i}", Y: "rb${i}", Y_N: "rb${i}_n"}}
       - {cell: isolo, name: "u_iso${i}", pins: {A: "qc${i}", SLEEP_B: sleepb_ao, X: "out${i}"}}
-floorplan: {row_sites: 120}
+floorplan: {row_sites: 120, density: 0.6}
