@@ -3,16 +3,22 @@
 The bench runs on the schematic netlist; a copy of that netlist with the shadow latch's save
 node cut must fail it (Q wrong after wake). The layout cells/rdff/rdff.stick runs the whole
 sign-off (DRC between taps, LVS, extracted simulation at tt and ss), and the damaged stick
-tests/cases/damaged/rdff_save_cut.stick (the same cut, drawn) must fail LVS and the bench."""
+tests/cases/damaged/rdff_save_cut.stick (the same cut, drawn) must fail LVS and the bench. Routed:
+the cell alone in a tiny design (tests/cases/route/rdff.yaml, every pin on a port) and three of
+them in a chain (sharing CLK/SAVE/RESTORE, Q to D, abutting in a row and flipped in the next) route
+with 0 violations and sign off (Magic/KLayout DRC 0, LVS match)."""
 import re
 from pathlib import Path
 
 import pytest
 
-from alkeep import cells, netlist, retention
+import yaml
+
+from alkeep import cells, check, design, netlist, retention, tile
 from test_4_cells import pipeline  # noqa: F401  (the level-4 sign-off fixture)
 
 DAMAGED = Path(__file__).parent / "cases" / "damaged"
+ROUTE = Path(__file__).parent / "cases" / "route"
 
 
 @pytest.fixture(scope="module")
@@ -80,3 +86,36 @@ def test_rdff_save_cut_caught(pipeline):
     assert r.lvs != "match"
     assert r.sim.get("tt") != "pass" and "after wake" in r.sim.get("tt", ""), r.sim
     assert not r.passed
+
+
+def _route(case, out):
+    # Built into the repository's build/ (as tests/test_8_tile.py does): the tiler reads the views there.
+    d = design.load(case)
+    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, *d.floorplan.fill}:
+        check.build_cell(cells.find(name))
+    r = tile.run(case, out=out, progress=lambda m: None)
+    print(r.summary())
+    assert r.pnr.route_drc == 0 and r.magic_drc == 0 and r.klayout_drc == 0, r.summary()
+    assert r.passed, r.summary()
+    return r
+
+
+def test_rdff_routes_in_a_tiny_design(tmp_path):
+    r = _route(ROUTE / "rdff.yaml", tmp_path / "route")
+    assert r.seconds["openroad"] < 15, r.summary()   # 4 s here; hard-to-reach pins took 38 s and left a violation
+
+
+def test_rdff_chain_routes(tmp_path):
+    """Three flip-flops from the tiny design, Q of each on D of the next: two abut in a row, one sits
+    in the flipped row above (a router via1 beside a CLK via1 of the cell, invisible in the LEF, once
+    made a via.2 error here)."""
+    d = yaml.safe_load((ROUTE / "rdff.yaml").read_text())
+    u0 = d["instances"][0]
+    nets = ["d_i", "q0", "q1", "q_o"]
+    d["name"] = "pa_rdff_chain"
+    d["instances"] = [{**u0, "name": f"u{k}", "pins": {**u0["pins"], "D": nets[k], "Q": nets[k + 1]}}
+                      for k in range(3)]
+    case = tmp_path / "rdff_chain.yaml"
+    case.write_text(yaml.safe_dump(d, sort_keys=False))
+    r = _route(case, tmp_path / "route")
+    assert r.seconds["openroad"] < 40, r.summary()
