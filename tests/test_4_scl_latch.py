@@ -3,15 +3,18 @@ LVS, extracted sequence at tt and ss against the Verilog model), and a planted l
 pins CLK and CLK_N swapped (tests/cases/damaged/scl_latch_clk_swapped.stick; the drawn latch is
 transparent while CLK = 0) must be caught by LVS and by the extracted simulation. Every run works
 on copies under tmp_path. A dt fault: island Q's n-tap cut from Q
-(tests/cases/damaged/scl_latch_dt_island_tie_cut.stick) must fail LVS."""
+(tests/cases/damaged/scl_latch_dt_island_tie_cut.stick) must fail LVS. And cm_t1 and dt_t1, each
+alone in a tiny design (tests/cases/route/scl_latch_<variant>.yaml, every pin on a port), must
+route clean and sign off (route DRC 0, Magic/KLayout DRC 0, LVS match) in a few seconds of OpenROAD."""
 import shutil
 from pathlib import Path
 
 import pytest
 
-from alkeep import bench, cells, check
+from alkeep import bench, cells, check, design, tile
 
 DAMAGED = Path(__file__).parent / "cases" / "damaged"
+ROUTE = Path(__file__).parent / "cases" / "route"
 FOLDER = "scl_latch"
 REPO_CELLS = cells.CELLS_DIR
 LAID_OUT = ["scl_latch_cm_t1", "scl_latch_cm_t2", "scl_latch_cm_t4",
@@ -65,3 +68,17 @@ def test_dt_island_tie_cut_caught_by_lvs(signoff):
     assert r.magic_drc == 0 and r.klayout_drc == 0      # the island still has its n-tap: DRC is clean
     assert r.lvs != "match", r.lvs                       # the load's body is no longer its drain
     assert not r.passed
+
+
+@pytest.mark.parametrize("variant", ["cm_t1", "dt_t1"])
+def test_routes_in_a_tiny_design(tmp_path, variant):
+    # Built into the repository's build/ (as tests/test_8_tile.py does): the tiler reads the views there.
+    case = ROUTE / f"scl_latch_{variant}.yaml"
+    d = design.load(case)
+    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, *d.floorplan.fill}:
+        check.build_cell(cells.find(name))
+    r = tile.run(case, out=tmp_path / "route", progress=lambda m: None)
+    print(r.summary())
+    assert r.pnr.route_drc == 0 and r.magic_drc == 0 and r.klayout_drc == 0, r.summary()
+    assert r.passed, r.summary()
+    assert r.seconds["openroad"] < 30, r.summary()   # a cell with hard-to-reach pins takes 40-150 s
