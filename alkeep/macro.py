@@ -18,17 +18,39 @@ from . import BUILD, kitlfsr, spice
 from .errors import AlkeepError
 
 VDD = 1.8
-BITS = 16
-SUBCKT = "lfsr16_ext"
+SUBCKT = "lfsr_ext"
 INPUTS = ["clk", "rst", "rsel", "sclk", "save", "restore", "sleep", "sleep_b", "iref"]
-OUTPUTS = [f"out{i}" for i in range(BITS)]
 SUPPLIES = ["VPWR", "VGND", "KAPWR", "VBN"]
-PORTS = INPUTS + OUTPUTS + SUPPLIES
 OUT = BUILD / "macro"
 
 
-def bench_netlist(extracted: Path, out: Path) -> Path:
-    """The flat extraction wrapped as `.subckt lfsr16_ext PORTS`; every port net must exist."""
+@dataclass
+class Lfsr:
+    """The reference model: shifts left, feedback = XOR of the tap bits into bit 0."""
+    bits: int = 16
+    taps: tuple = kitlfsr.TAPS
+    seed: int = kitlfsr.SEED
+
+    def next(self, q: int) -> int:
+        fb = 0
+        for t in self.taps:
+            fb ^= (q >> t) & 1
+        return ((q << 1) & ((1 << self.bits) - 1)) | fb
+
+    @property
+    def outputs(self):
+        return [f"out{i}" for i in range(self.bits)]
+
+    @property
+    def ports(self):
+        return INPUTS + self.outputs + SUPPLIES
+
+
+LFSR16 = Lfsr()
+
+
+def bench_netlist(extracted: Path, out: Path, lfsr: Lfsr = LFSR16) -> Path:
+    """The flat extraction wrapped as `.subckt lfsr_ext PORTS`; every port net must exist."""
     body, nets = [], set()
     for raw in Path(extracted).read_text().splitlines():
         line = re.sub(r"\s+\*\*FLOATING\s*$", "", raw)
@@ -38,12 +60,12 @@ def bench_netlist(extracted: Path, out: Path) -> Path:
         if words[0][0] in "XxCcRr":
             nets.update(words[1:5] if words[0][0] in "Xx" else words[1:3])
         body.append(line)
-    missing = [p for p in PORTS if p not in nets]
+    missing = [p for p in lfsr.ports if p not in nets]
     if missing:
         raise AlkeepError(f"{extracted}: nets missing from the extraction: {', '.join(missing)}")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f"* {extracted}\n.subckt {SUBCKT} {' '.join(PORTS)}\n" + "\n".join(body) + f"\n.ends {SUBCKT}\n")
+    out.write_text(f"* {extracted}\n.subckt {SUBCKT} {' '.join(lfsr.ports)}\n" + "\n".join(body) + f"\n.ends {SUBCKT}\n")
     return out
 
 
@@ -78,7 +100,7 @@ class Plan:
     t_run: tuple = (0.0, 0.0)                     # clocking window: active current
 
 
-def plan(t: Timing, run1: int = 12, run2: int = 10) -> Plan:
+def plan(t: Timing, lfsr: Lfsr = LFSR16, run1: int = 12, run2: int = 10) -> Plan:
     p = Plan({k: [(0.0, 0.0)] for k in INPUTS if k != "iref"})
     now = 0.0
 
@@ -93,13 +115,13 @@ def plan(t: Timing, run1: int = 12, run2: int = 10) -> Plan:
 
     set_("sleep_b", 1); set_("rst", 1); now += t.period
     clock(2)                                        # seed loaded
-    state = kitlfsr.SEED
+    state = lfsr.seed
     p.samples.append((now - t.period / 4, state, "reset"))
     set_("rst", 0); now += t.period / 4
     run_start = now
     for k in range(run1):
         clock()
-        state = kitlfsr.lfsr_next(state)
+        state = lfsr.next(state)
         p.samples.append((now - t.period / 4, state, f"run {k + 1}"))
     saved = state
     p.t_run = (run_start, now)
@@ -121,13 +143,14 @@ def plan(t: Timing, run1: int = 12, run2: int = 10) -> Plan:
     state = saved
     for k in range(run2):
         clock()
-        state = kitlfsr.lfsr_next(state)
+        state = lfsr.next(state)
         p.samples.append((now - t.period / 4, state, f"after wake {k + 1}"))
     p.t_end = now
     return p
 
 
-def deck(netlist: Path, corner: str, iss: float, t: Timing, p: Plan, temp: float = 25.0) -> str:
+def deck(netlist: Path, corner: str, iss: float, t: Timing, p: Plan, temp: float = 25.0,
+         lfsr: Lfsr = LFSR16) -> str:
     heads = header_devices(netlist)
     lines = [f"* lfsr16 macro: sleep/retain/wake, {corner} {temp:g} C, IREF {iss:g}",
              spice.model_lines(corner).strip(), spice.options_line(temp=temp).strip(), ".option klu",
@@ -139,13 +162,13 @@ def deck(netlist: Path, corner: str, iss: float, t: Timing, p: Plan, temp: float
     s0, s1 = p.t_sleep[0] - (p.t_sleep[1] - p.t_sleep[0]), p.t_sleep[1]
     lines.append(f"IIREF n_kapwr iref PWL(0 {iss:g} {s0:.9g} {iss:g} {s0 + t.edge:.9g} 0 "
                  f"{s1:.9g} 0 {s1 + t.edge:.9g} {iss:g})")
-    ports = INPUTS + OUTPUTS + ["n_vpwr", "n_vgnd", "n_kapwr", "n_vbn"]
+    ports = INPUTS + lfsr.outputs + ["n_vpwr", "n_vgnd", "n_kapwr", "n_vbn"]
     lines.append(f"XDUT {' '.join(ports)} {SUBCKT}")
-    lines += [f"C{o} {o} 0 5f" for o in OUTPUTS]
+    lines += [f"C{o} {o} 0 5f" for o in lfsr.outputs]
     ctl = [".control", f"save all " + " ".join(f"@m.xdut.{d.lower()}.m{m}[id]" for d, m in heads),
            f"tran {t.period / 200:.4g} {p.t_end:.9g} 0 {t.period / 20:.4g}"]
     for k, (ts, _, _) in enumerate(p.samples):
-        ctl += [f"meas tran s{k}_o{i} find v(out{i}) at={ts:.9g}" for i in range(BITS)]
+        ctl += [f"meas tran s{k}_o{i} find v(out{i}) at={ts:.9g}" for i in range(lfsr.bits)]
     a, b = p.t_sleep
     r0, r1 = p.t_run
     ctl += [f"meas tran i_active avg i(VKAPWR) from={r0:.9g} to={r1:.9g}",
@@ -163,15 +186,15 @@ def deck(netlist: Path, corner: str, iss: float, t: Timing, p: Plan, temp: float
 
 
 def run(netlist: Path, corner: str = "tt", iss: float = 1e-8, temp: float = 25.0, t: Timing | None = None,
-        workdir: Path | None = None) -> dict:
+        workdir: Path | None = None, lfsr: Lfsr = LFSR16) -> dict:
     """The transient; returns states got/expected per sample, failures, sleep currents."""
     t = t or Timing()
-    p = plan(t)
+    p = plan(t, lfsr)
     wd = Path(workdir or OUT / f"tran_{corner}_{temp:g}C_{iss:g}")
-    values = spice.run_deck(deck(netlist, corner, iss, t, p, temp), wd, "macro")
+    values = spice.run_deck(deck(netlist, corner, iss, t, p, temp, lfsr), wd, "macro")
     failures, rows = [], []
     for k, (ts, want, label) in enumerate(p.samples):
-        bits = [values.get(f"s{k}_o{i}") for i in range(BITS)]
+        bits = [values.get(f"s{k}_o{i}") for i in range(lfsr.bits)]
         if None in bits:
             raise AlkeepError(f"{wd}/macro.log: no output sample at {label}")
         got, undefined = 0, []
