@@ -4,8 +4,8 @@
 # q <= {q[14:0], q15 ^ q14 ^ q12 ^ q3} on each rising clk, seed 0xACE1 (loaded synchronously
 # while rst is high; the baseline's reset is asynchronous).
 #
-# Per bit i: the state is an SCL master-slave flop of two scl_latch_cm_t1 (current-mirror load,
-# one tail unit each on VBN; scl_dff is the same circuit as one cell).
+# Per bit i: the state is an SCL master-slave flop of two latches, each an scl_mux2_cm_t1 with its
+# output fed back to its A input (the scl_latch circuit; current-mirror load, one tail unit on VBN).
 # Its D is picked by two SCL muxes: rst ? seed bit : (rsel ? restored bit : next bit).
 # s2c turns Q into CMOS qc (full rail), which feeds the retention flop rdff (clocked by sclk,
 # shadow latch on KAPWR: save / restore) and the output clamp isolo (out_i = qc_i & sleep_b).
@@ -54,11 +54,12 @@ repeat:
                                                         S: rl, S_N: rl_n, Y: "m${i}", Y_N: "m${i}_n"}}
       - {cell: scl_mux2_cm_t1, name: "u_ms${i}", pins: {A: "m${i}", A_N: "m${i}_n", B: "${seedp[i]}", B_N: "${seedn[i]}",
                                                         S: rs, S_N: rs_n, Y: "d${i}", Y_N: "d${i}_n"}}
-      # the flop: master latch transparent while clk is low (its clock pins crossed), slave while high
-      - {cell: scl_latch_cm_t1, name: "u_fm${i}", pins: {D: "d${i}", D_N: "d${i}_n", CLK: "ck${i // 4}_n", CLK_N: "ck${i // 4}",
-                                                        Q: "mq${i}", Q_N: "mq${i}_n"}}
-      - {cell: scl_latch_cm_t1, name: "u_fs${i}", pins: {D: "mq${i}", D_N: "mq${i}_n", CLK: "ck${i // 4}", CLK_N: "ck${i // 4}_n",
-                                                        Q: "q${i}", Q_N: "q${i}_n"}}
+      # the flop: two SCL latches, each an scl_mux2 whose output feeds its own A input (the
+      # scl_latch circuit); the master is transparent while clk is low, the slave while high
+      - {cell: scl_mux2_cm_t1, name: "u_fm${i}", pins: {A: "mq${i}", A_N: "mq${i}_n", B: "d${i}", B_N: "d${i}_n",
+                                                       S: "ck${i // 4}_n", S_N: "ck${i // 4}", Y: "mq${i}", Y_N: "mq${i}_n"}}
+      - {cell: scl_mux2_cm_t1, name: "u_fs${i}", pins: {A: "q${i}", A_N: "q${i}_n", B: "mq${i}", B_N: "mq${i}_n",
+                                                       S: "ck${i // 4}", S_N: "ck${i // 4}_n", Y: "q${i}", Y_N: "q${i}_n"}}
       - {cell: s2c, name: "u_s2c${i}", pins: {A: "q${i}", X: "qc${i}"}}
       - {cell: rdff, name: "u_rf${i}", pins: {D: "qc${i}", CLK: sclk, SAVE: save_ao, RESTORE: restore_ao, Q: "rq${i}"}}
       - {cell: c2s, name: "u_c2r${i}", pins: {A: "rq${i}", Y: "rb${i}", Y_N: "rb${i}_n"}}
