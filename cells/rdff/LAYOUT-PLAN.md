@@ -34,3 +34,16 @@ The plan above was not followed column for column. Found while drawing:
 - The shadow strip (0.51) also carries the save stacks and nre/nrs, so w_save and w_restore are
   0.51 (the bench passes at tt and ss; asleep current unchanged, 1.8 pA at tt).
 Layout: the stick's header comment gives the column map and which layer carries each net.
+
+## Pin access rework (routed in a tiny design)
+The first drawing passed sign-off but routed badly: route_drc 1 after 38 s of OpenROAD. The CLK and
+clkb lanes (4.5, 6) ran over D out to the inverter. r's lane 6 (13-27) and the other lanes covered
+RESTORE. The router's D wire came within 0.125 of clkb's mcon pad. Changes:
+- CLK and clkb lanes end at 53. CLK reaches the inverter on met1 track 2 (tied to lane 6 at 49).
+  clkb reaches it on met1 track 10 (tied to lane 4.5 at 36). D now has a via1 on track 6.
+- r reaches the nrq gate (27) on li track 11, not met2, so lane 6 is free over RESTORE. RESTORE's
+  li goes up to track 6.
+- The LEF has no via cuts. A router via1 placed on CLK met1 next to a half-track CLK via1 made a
+  via.2 error in a three-flop chain, so every CLK via1 now sits on an integer track.
+Result: tiny design PASS, route_drc 0, OpenROAD about 4 s. The three-flop chain also passes.
+Asleep KAPWR current is unchanged (1.8 pA tt, 2.07 pA ss).
