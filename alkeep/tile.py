@@ -211,7 +211,7 @@ def run(path, out: Path | None = None, progress=print, placer: str = "tiler") ->
         util = logic / (rows * design.floorplan.row_sites)
     fp = block.Floorplan(sites=design.floorplan.row_sites, rows=rows, tap=design.floorplan.tap,
                          tap_distance=design.floorplan.tap_every_um or block.Floorplan.tap_distance,
-                         fill=design.floorplan.fill)
+                         fill=design.floorplan.fill, signal_layers="met1-met5")
     vpath = out / f"{name}.v"
     vpath.write_text(verilog(module))
     ptcl = None
