@@ -1,21 +1,23 @@
 """Level 4: per-cell sign-off of scl_dff (the cell between taps: Magic and KLayout DRC, netgen
 LVS, extracted sequence at tt and ss against the Verilog model), and a planted layout fault:
 clock pins swapped (tests/cases/damaged/scl_dff_clock_swapped.stick; the drawn flop samples on
-the falling edge) must be caught by LVS and by the extracted simulation; a dt fault: island
-well_m's n-tap cut from M (tests/cases/damaged/scl_dff_dt_island_tie_cut.stick) must fail LVS.
-Every run works on copies under tmp_path. dt t2/t4 have no layout (cell.yaml layout: pending:
-the LU.2 window leaves no room for their tail fingers, see the stick's dt comment)."""
+the falling edge) must be caught by LVS and by the extracted simulation. And cm_t1 and cm_t2, each
+alone in a tiny design (tests/cases/route/scl_dff_<variant>.yaml, every pin on a port), must
+route clean and sign off in a few seconds of OpenROAD. Every sign-off run works on copies under
+tmp_path. cm_t4 and the dt variants have no layout (cell.yaml layout: pending): two copies of the
+new scl_latch are too wide for LU.2/LU.3 between taps (see cells/scl_dff/gen_stick.py)."""
 import shutil
 from pathlib import Path
 
 import pytest
 
-from alkeep import bench, cells, check
+from alkeep import bench, cells, check, design, tile
 
 DAMAGED = Path(__file__).parent / "cases" / "damaged"
+ROUTE = Path(__file__).parent / "cases" / "route"
 FOLDER = "scl_dff"
 REPO_CELLS = cells.CELLS_DIR
-LAID_OUT = ["scl_dff_cm_t1", "scl_dff_cm_t2", "scl_dff_cm_t4", "scl_dff_dt_t1"]
+LAID_OUT = ["scl_dff_cm_t1", "scl_dff_cm_t2"]
 
 
 @pytest.fixture
@@ -60,8 +62,15 @@ def test_clock_swap_caught_by_lvs_and_simulation(signoff):
     assert not r.passed
 
 
-def test_dt_island_tie_cut_caught_by_lvs(signoff):
-    r = signoff("scl_dff_dt_t1", "scl_dff_dt_island_tie_cut.stick")
-    assert r.magic_drc == 0 and r.klayout_drc == 0      # the island keeps its n-tap: DRC is clean
-    assert r.lvs != "match", r.lvs                       # the load's body is no longer its drain
-    assert not r.passed
+@pytest.mark.parametrize("variant", ["cm_t1", "cm_t2"])
+def test_routes_in_a_tiny_design(tmp_path, variant):
+    # Built into the repository's build/ (as tests/test_8_tile.py does): the tiler reads the views there.
+    case = ROUTE / f"scl_dff_{variant}.yaml"
+    d = design.load(case)
+    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, *d.floorplan.fill}:
+        check.build_cell(cells.find(name))
+    r = tile.run(case, out=tmp_path / "route", progress=lambda m: None)
+    print(r.summary())
+    assert r.pnr.route_drc == 0 and r.magic_drc == 0 and r.klayout_drc == 0, r.summary()
+    assert r.passed, r.summary()
+    assert r.seconds["openroad"] < 30, r.summary()   # a cell with hard-to-reach pins takes 40-150 s
