@@ -1,7 +1,15 @@
 """Generates scl_dff.stick from cells/scl_latch/scl_latch.stick: master = the latch as drawn
 (its CLK gate is the flop's CLK_N, its CLK_N gate CLK; Q/Q_N are M/M_N), slave = the latch
 mirrored (column c -> MIRROR - c); plus the wiring between them (WIRES). Run from the repo root:
-python cells/scl_dff/gen_stick.py"""
+python cells/scl_dff/gen_stick.py
+
+Pending variants (cell.yaml layout: pending). LU.2/LU.3 (15 um) with the cell between taps
+and beside its mirror put every diffusion within ~14.5 um of both cell edges, so the diffusion
+span can be at most ~14 um (61 columns). cm_t1/t2 span columns 2..58 (56). cm_t4 needs two more
+L 1.0 tail fingers (6 columns each even with shared contacts): >= 68 columns; drawn here at
+38 sites (diff columns 2..74) it gives 20 LU.2/LU.3 markers between taps, 180 in the array
+(it routes clean in a tiny design all the same). dt: one dt latch alone spans diff columns
+8..43 (its two n-well islands 1.27 apart and from the edges), two of them > 70 columns."""
 import re
 from pathlib import Path
 
@@ -119,7 +127,9 @@ def main():
         "# CLK_N and its CLK_N gate (22) is CLK, so it is transparent while CLK = 0; its Q/Q_N are M/M_N.",
         "# Slave = the latch mirrored (column c -> 60 - c for t1/t2, sharing the VGND tail column 30;",
         "# 76 - c for t4). Between them: M on met1 track 10.5 (above the loads) down the slave hold",
-        "# column into the D gate; CLK_N on met1 track 6.5; CLK on met2 track 4.5; M_N on met2 7.5/6/6.5.",
+        "# column into the D gate; CLK_N on met1 track 6.5; CLK on met2 track 4.5; M_N on met2 7.5/6/6.5",
+        "# from a via on column 19 (li from M_N's column 17: a via on 17 leaves D no router access point).",
+        "# cm_t4 lines are drawn but the variant is pending (LU.2/LU.3 width, see gen_stick.py).",
         "cell scl_dff",
         "width 38                     # cell.yaml sets each variant's width",
     ]
