@@ -17,6 +17,8 @@ def main(argv=None):
     b.add_argument("names", nargs="*", help="cells (default: all)")
     b.add_argument("--jobs", type=int, default=2)
     b.add_argument("--no-signoff", action="store_true", help="only build the views")
+    b.add_argument("--keep-scl-liberty", action="store_true",
+                   help="leave the SCL Liberty views as committed (their sweeps take minutes each)")
     k = c.add_parser("check", help="Magic DRC, KLayout DRC, netgen LVS and extracted simulation of cells")
     k.add_argument("names", nargs="+", metavar="CELL")
     k.add_argument("--jobs", type=int, default=2)
@@ -125,7 +127,7 @@ def _cells(args):
         from . import liberty, views
         views.write_library_views(selected)
         _progress("liberty: tt and ss")
-        liberty.write_views(progress=_progress, jobs=args.jobs)
+        liberty.write_views(progress=_progress, jobs=args.jobs, scl=not args.keep_scl_liberty)
     result["total_seconds"] = time.monotonic() - t0
     report.write(result, whole_library=whole)
     if whole:

@@ -5,6 +5,7 @@
 #   tap_cell tap_distance fill_cells strap_width strap_pitch strap_offset signal_layers
 # Prints ALKEEP_POWER_GRID <stage> <net> ok|FAIL, ALKEEP_ROUTE_DRC <count>, ALKEEP_DONE.
 
+set_thread_count $threads
 read_lef $tech_lef
 read_lef $site_lef
 foreach lef $cell_lefs { read_lef $lef }
