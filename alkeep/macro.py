@@ -49,6 +49,20 @@ class Lfsr:
 LFSR16 = Lfsr()
 
 
+def lfsr_of(design) -> Lfsr:
+    """The model of a design YAML: `polynomial` (x^n + ... + 1: taps are the exponents below n,
+    minus one, with n) and `seed`."""
+    import re
+    poly = design.meta.get("polynomial") or ""
+    exps = sorted({int(e) for e in re.findall(r"x\^(\d+)", poly)}, reverse=True)
+    if not exps or not re.fullmatch(r"\s*x\^\d+(\s*\+\s*x\^\d+)*\s*\+\s*1\s*", poly):
+        raise AlkeepError(f"{design.path}: polynomial must read like 'x^4 + x^3 + 1', not {poly!r}")
+    seed = design.meta.get("seed")
+    if not isinstance(seed, int) or not 0 < seed < (1 << exps[0]):
+        raise AlkeepError(f"{design.path}: seed must be a nonzero {exps[0]}-bit integer, not {seed!r}")
+    return Lfsr(bits=exps[0], taps=tuple(e - 1 for e in exps), seed=seed)
+
+
 def bench_netlist(extracted: Path, out: Path, lfsr: Lfsr = LFSR16) -> Path:
     """The flat extraction wrapped as `.subckt lfsr_ext PORTS`; every port net must exist."""
     body, nets = [], set()

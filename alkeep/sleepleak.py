@@ -7,7 +7,7 @@ from __future__ import annotations
 import time
 from pathlib import Path
 
-from . import BUILD, REPO, kitlfsr, macro, scl, tile
+from . import BUILD, REPO, design, kitlfsr, macro, scl, tile
 from .errors import AlkeepError
 
 REPORT = REPO / "reports" / "sleep-leak.md"
@@ -22,25 +22,26 @@ def design_path(name: str) -> Path:
     return path
 
 
-def netlist(name: str, progress=print) -> tuple[Path, tile.TileReport]:
-    """Tile, route and sign off the macro; flat extraction with C as a bench subckt."""
-    rep = tile.run(design_path(name), progress=progress)
+def netlist(name: str, progress=print, out: Path | None = None) -> tuple[Path, tile.TileReport, macro.Lfsr]:
+    """Tile, route and sign off the macro; flat extraction with C as a bench subckt; its model."""
+    lfsr = macro.lfsr_of(design.load(design_path(name)))
+    rep = tile.run(design_path(name), out=out, progress=progress)
     if not rep.passed:
         raise AlkeepError(f"{name}: the tiled macro does not sign off: {rep.summary()}")
-    wd = BUILD / "macro" / name
+    wd = (Path(out) if out else BUILD / "macro" / name) / "extract"
     wd.mkdir(parents=True, exist_ok=True)
     flat = kitlfsr.extract(rep.gds, wd, top=name)
-    return macro.bench_netlist(flat, wd / f"{name}_bench.spice"), rep
+    return macro.bench_netlist(flat, wd / f"{name}_bench.spice", lfsr), rep, lfsr
 
 
 def run(name: str = "lfsr16", points=(("tt", 25.0), ("ss", 25.0)), iss: float = 1e-8,
         progress=print, out_md: Path = REPORT) -> dict:
     t0 = time.monotonic()
-    net, rep = netlist(name, progress)
+    net, rep, lfsr = netlist(name, progress)
     rows = []
     for corner, temp in points:
         progress(f"{name}: sleep/retain/wake transient, {corner} {temp:g} C, ISS {iss:g} A")
-        r = macro.run(net, corner, iss, temp)
+        r = macro.run(net, corner, iss, temp, lfsr=lfsr, workdir=BUILD / "macro" / name / f"tran_{corner}_{temp:g}C")
         kit = kitlfsr.kit_lfsr_leakage(corner, temp)
         r["kit_sleep"] = kit["mean_nA"] * 1e-9
         r["ratio"] = r["i_kapwr_total"] / r["kit_sleep"]
