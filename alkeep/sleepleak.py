@@ -22,11 +22,12 @@ def design_path(name: str) -> Path:
     return path
 
 
-def netlist(name: str, progress=print, out: Path | None = None) -> tuple[Path, tile.TileReport, macro.Lfsr]:
+def netlist(name: str, progress=print, out: Path | None = None,
+            require_signoff: bool = True) -> tuple[Path, tile.TileReport, macro.Lfsr]:
     """Tile, route and sign off the macro; flat extraction with C as a bench subckt; its model."""
     lfsr = macro.lfsr_of(design.load(design_path(name)))
     rep = tile.run(design_path(name), out=out, progress=progress)
-    if not rep.passed:
+    if require_signoff and not rep.passed:
         raise AlkeepError(f"{name}: the tiled macro does not sign off: {rep.summary()}")
     wd = (Path(out) if out else BUILD / "macro" / name) / "extract"
     wd.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,68 @@
+"""Level 9 (macro): the sleepable LFSR built from our cells, tiled by `alkeep tile` and placed
+by OpenROAD, both signed off; on the Magic-extracted tiled macro one ngspice transient runs
+reset, clocking, save, sleep, wake, restore and clocking on, every state against the model.
+CI runs tests/cases/lfsr4.yaml (lfsr16's structure, cells and power domain cut to 4 bits) so the
+bench and its planted fault fit the CI budget; lfsr16 runs in `alkeep sleep-leak lfsr16`.
+The planted fault: the retention flops with their shadow save node cut
+(tests/cases/damaged/rdff_save_cut.stick) must make the bench fail after wake."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from alkeep import bench, cells, check, macro, sleepleak, tile
+from alkeep.design import load
+
+CASES = Path(__file__).parent / "cases"
+DAMAGED = CASES / "damaged"
+
+
+def _build_used(design_path):
+    d = load(design_path)
+    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, *d.floorplan.fill}:
+        check.build_cell(cells.find(name))
+
+
+@pytest.fixture(scope="module")
+def lfsr4(tmp_path_factory):
+    _build_used(CASES / "lfsr4.yaml")
+    out = tmp_path_factory.mktemp("lfsr4")
+    net, rep, lfsr = sleepleak.netlist("lfsr4", progress=print, out=out / "tiled")
+    return {"net": net, "tile": rep, "lfsr": lfsr, "out": out}
+
+
+def test_tiled_macro_signs_off(lfsr4):
+    rep = lfsr4["tile"]
+    assert rep.passed, rep.summary()
+    assert rep.pnr.route_drc == 0 and rep.klayout_drc == 0 and rep.magic_drc == 0 and not rep.lvs
+
+
+def test_openroad_placed_macro_signs_off(lfsr4):
+    rep = tile.run(CASES / "lfsr4.yaml", out=lfsr4["out"] / "openroad", placer="openroad", progress=print)
+    assert rep.passed, rep.summary()
+
+
+def test_sleep_retain_wake(lfsr4):
+    r = macro.run(lfsr4["net"], "tt", 1e-8, 25.0, lfsr=lfsr4["lfsr"], workdir=lfsr4["out"] / "tran_tt")
+    print({k: v for k, v in r.items() if k != "rows"})
+    assert r["passed"], r["failures"][:4]
+    assert len([x for x in r["rows"] if x["label"].startswith(("run", "after wake"))]) >= 20
+    assert r["vpwr_asleep"] < 0.5 * macro.VDD          # the switched rail is down while asleep
+    assert 0 < r["i_kapwr_total"] < 1e-9
+
+
+def test_save_node_cut_fails_the_bench(tmp_path, monkeypatch):
+    """The same macro with every retention flop's shadow save node cut."""
+    shutil.copytree(cells.CELLS_DIR, tmp_path / "cells")
+    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
+    monkeypatch.setattr(cells, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(bench, "BUILD", tmp_path / "build")
+    shutil.copyfile(DAMAGED / "rdff_save_cut.stick", tmp_path / "cells" / "rdff" / "rdff.stick")
+    _build_used(CASES / "lfsr4.yaml")
+    # the cut leaves DRC markers in the flop (a split diffusion): the macro is extracted anyway
+    net, rep, lfsr = sleepleak.netlist("lfsr4", progress=print, out=tmp_path / "tiled", require_signoff=False)
+    assert rep.lvs, "LVS of the macro should also see the cut"
+    r = macro.run(net, "tt", 1e-8, 25.0, lfsr=lfsr, workdir=tmp_path / "tran")
+    assert not r["passed"]
+    assert any(f.startswith(("restored", "after wake")) for f in r["failures"]), r["failures"][:4]
+    assert not any(f.startswith("run") for f in r["failures"]), r["failures"][:4]   # only retention broke

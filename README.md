@@ -23,20 +23,44 @@ make test      # the test suite (CI runs exactly this, through .ci/run)
   Magic-written LEF), `views/alkeep_site.lef` (our SITE), `views/alkeep.v` (Verilog models) and
   the Liberty files `views/alkeep_tt_025C_1v80.lib`, `views/alkeep_ss_100C_1v60.lib`
   (`docs/liberty.md`). Tests regenerate them and compare.
-- `python -m alkeep.block`: the routed block of every row cell (OpenROAD, our site and tap,
-  met2 KAPWR/VBN rails), merged to GDS and signed off (both DRC engines, netgen LVS).
+- `alkeep sim [--corners tt,ss] [--iss 1n,10n,100n] [--cells ...]`: the SCL benches (chain: swing,
+  DC gain, node C, delay, power, PDP against eq. (1)/(6); truth table against the Verilog model;
+  tail-bias accuracy) on the Magic-extracted netlists of every laid-out SCL variant, models
+  loaded once per ngspice run; document 1's Tables 1-3 read at run time from the reference text
+  and set beside ours; each SCL function beside its nearest kit cell (`alkeep/kitcells.py`, our
+  ngspice run of the kit SPICE). Writes `reports/scl.md` and PNG plots in `reports/scl/`.
+- `alkeep tile DESIGN.yaml [--placer tiler|openroad]`: a macro described in YAML
+  (`tests/cases/lfsr16.yaml`; `alkeep/design.py`: `repeat` blocks, `${...}` templates, errors with
+  file and line) tiled in rows by our deterministic tiler (taps within LU.2/LU.3, fill, mirrored
+  rows, a packing density for routing room) or placed by OpenROAD, then powered and routed by
+  OpenROAD (`flow/block/pnr.tcl`), merged to GDS and signed off (Magic DRC, kit KLayout deck,
+  netgen LVS against the Verilog expanded to our Hdl21 cell netlists); macro LEF from Magic.
+  Outputs in `build/tile/<name>/`.
+- `alkeep sleep-leak NAME [--corners tt,ss]`: the tiled macro extracted flat, one ngspice
+  transient per corner (`alkeep/macro.py`: reset, clock, save, sleep with VPWR switched off and
+  IREF off, wake, restore, clock on; every state against the LFSR model from the YAML's
+  polynomial and seed), sleep current by rail, active current, wake time and energy, beside the
+  same LFSR in sky130_fd_sc_hd (`alkeep/kitlfsr.py`). Writes `reports/sleep-leak.md`.
+- The every-cell block (`alkeep/block.py`, `flow/block/every_cell.v`): OpenROAD place and route
+  of every library cell, merged GDS signed off; run by the whole build and by the tests.
 - `make corners` (`alkeep corners`, not in CI): row-cell truth tables at ff 27 C, tt -40/125 C,
-  ss 125 C on the extracted netlists, and the kit LFSR16 baseline's sleep current at ff/tt/ss x
-  -40/25/125 C; writes `reports/corners.md`.
-- `python -m alkeep.kitlfsr`-level API (`alkeep/kitlfsr.py`): the same LFSR16 in
-  sky130_fd_sc_hd through ORFS, Magic-extracted, with our ngspice leakage bench
-  (`reports/kit-lfsr16.md`), the baseline for `alkeep sleep-leak`.
-- SCL cells (`cells/scl_*`, `layout: pending`): Hdl21 schematics over load (dt, cm) x tail
-  (t1/t2/t4), pre-layout benches in `alkeep/scl.py` (`scl.sim_report`), pass marks in
-  `tests/test_5_scl.py`, findings in `reports/scl-prelayout.md` (the current-mirror load is the
-  one to lay out first).
-- Not yet built (open issues): `alkeep sim` (waits for SCL layouts: it must run on extracted netlists),
-  `alkeep tile`, `alkeep sleep-leak`.
+  ss 125 C; the SCL t1 cells over 100p..1u per decade at ff/tt/ss x -40/27/125 C
+  (`reports/scl-corners.md`); the macro's sleep leakage at ff, -40 C, 125 C; the kit LFSR16
+  baseline at ff/tt/ss x -40/25/125 C. Writes `reports/corners.md`.
+- Reports written by the whole build: `reports/signoff.md` (per cell), `reports/library.md`
+  (every cell: sign-off, array, routed in the block, area, kit peer); committed Liberty views
+  per corner, and SCL Liberty per corner and ISS (`views/alkeep_scl_*`, `docs/liberty.md`);
+  `alkeep cells build --keep-scl-liberty` skips the slow SCL sweeps for quick rebuilds.
+
+## Cells
+Template cells: inv, cbuf (and cbuf_ao on KAPWR), tie, tap, fill_1/2/4, decap; power cells:
+header_2/header_4 (pfet_01v8_hvt), isolo (isolation clamp on KAPWR), rdff (retention flop,
+shadow latch on KAPWR). SCL cells (`cells/scl_*`): scl_buf, scl_nand2, scl_xor2, scl_mux2,
+scl_latch, each over load (dt: DTPMOS loads in n-well islands under a row-well strip,
+`rowwell top`; cm: current mirror) x tail (t1/t2/t4: 1, 2, 4 units of nfet_01v8 0.51/1.0 on VBN),
+30 cells; scl_dff (cm t1/t2; cm t4 and dt pending: as two latches they are wider than LU.2/LU.3
+allow), scl_bias (VBN from IREF), c2s and s2c (CMOS<->SCL). `alkeep cells list` prints the
+library; a variant marked `layout: pending` in its cell.yaml is a schematic only.
 
 ## Layout of the repository
 The flow is a pipeline, one module a stage:
@@ -50,8 +74,11 @@ The flow is a pipeline, one module a stage:
 | sign-off | `alkeep/signoff/` (Magic DRC, KLayout DRC, netgen LVS), `alkeep/check.py` (the per-cell and library run) |
 | extraction | `alkeep/extract.py` |
 | characterization / simulation | `alkeep/spice.py` (trimmed model copy, ngspice runs), `alkeep/bench.py`, `alkeep/model.py` (Verilog model in Icarus) |
-| views | `alkeep/views.py` (Verilog, CDL, LEF via Magic) |
-| reports | `alkeep/report.py`, `reports/` |
+| views | `alkeep/views.py` (Verilog, CDL, LEF via Magic), `alkeep/liberty.py` |
+| SCL benches | `alkeep/scl.py`, `alkeep/sim.py` (`alkeep sim`), `alkeep/converter.py`, `alkeep/retention.py`, `alkeep/paper.py` |
+| macro | `alkeep/design.py` (YAML), `alkeep/tile.py` (tiler), `alkeep/block.py` (OpenROAD, merge, sign-off), `alkeep/macro.py` (transient), `alkeep/sleepleak.py` |
+| baselines | `alkeep/kitcells.py`, `alkeep/kitlfsr.py` |
+| reports | `alkeep/report.py`, `alkeep/library_report.py`, `reports/` |
 
 A cell is one folder: `cells/<name>/cell.yaml` (ports, kind, function as Verilog
 expressions, variants), `cells/<name>/<name>.stick` (layout source, `docs/stick-format.md`)
@@ -60,8 +87,12 @@ circuit and not from the layout). Variants (e.g. fill widths) are parameters in 
 The template is described in `docs/template.md`.
 
 Tests are numbered by level: `test_0` CLI, `test_1` rules, `test_2` stick parser and
-converter, `test_4` sign-off tools, per-cell and library sign-off and damaged copies,
-`test_5` simulation benches. Every check has a damaged input that must fail.
+converter, `test_4` sign-off tools, per-cell and library sign-off and damaged copies (and
+tiny routed designs per cell), `test_5` simulation benches (SCL pre-layout, kit cells, the
+reference tables), `test_6` Liberty and views, `test_7` the every-cell block, `test_8` the
+tiler and the kit LFSR baseline, `test_9` the macro (lfsr4: tiled and OpenROAD-placed,
+sleep/retain/wake on the extracted macro, planted retention fault). Every check has a damaged
+input that must fail.
 
 ## Choices
 - Simulation uses ngspice on `libs.tech/combined/sky130.lib.spice` (continuous models),
