@@ -67,13 +67,13 @@ def between_taps(cell, tap) -> list:
                           (cell.name, _width(cell), True), (TAP, _width(tap), False)])
 
 
-def abutment_array(subjects, tap) -> list:
+def abutment_array(subjects, tap, firsts=None) -> list:
     """Every cell beside every other and itself mirrored, in groups between taps; the rows
     above and below are mirrored in Y (sharing VPWR and VGND) and hold other neighbours."""
     t = (TAP, _width(tap), False)
     lu = min(load_rules()["LU.2"], load_rules()["LU.3"])   # every diffusion within this of a tap
     seq = []
-    for a in subjects:
+    for a in (firsts if firsts is not None else subjects):
         for b in subjects:
             ab, bb, ba = [(a.name, _width(a), False), (b.name, _width(b), False)], \
                 [(b.name, _width(b), False), (b.name, _width(b), True)], \
@@ -108,16 +108,20 @@ def signoff(selected, progress=print, jobs=2, array=True, workdir=None) -> dict:
 
     # Layouts to check: each cell between taps; the abutment array.
     layouts = {f"bt_{c.name}": between_taps(c, tap) for c in selected}
-    if array:
+    chunks = []
+    if array:   # every ordered pair, split by the left cell into `jobs` arrays checked side by side
         subjects = [c for c in selected if c.name != TAP]
-        layouts["abutment_array"] = abutment_array(subjects, tap)
+        n = max(1, min(jobs, len(subjects)))
+        for k in range(n):
+            chunks.append(f"abutment_array_{k}" if n > 1 else "abutment_array")
+            layouts[chunks[-1]] = abutment_array(subjects, tap, subjects[k::n])
     mags = {name: placement.write_mag(name, placed, _dirs(everyone.values()), wd)
             for name, placed in layouts.items()}
 
     progress(f"magic drc: {len(mags)} layouts")
-    drc = magic_drc.magic_drc_many([(path, name) for name, path in mags.items()], workdir=wd)
+    drc = magic_drc.magic_drc_many([(path, name) for name, path in mags.items()], workdir=wd, jobs=jobs)
     progress(f"klayout drc: {len(layouts)} layouts in one run")
-    kl_counts = _klayout(layouts, everyone, wd)
+    kl_counts = _klayout(layouts, everyone, wd, jobs)
     for c in selected:
         r = reports[c.name]
         r.magic_drc = drc[f"bt_{c.name}"].count
@@ -125,9 +129,12 @@ def signoff(selected, progress=print, jobs=2, array=True, workdir=None) -> dict:
         r.figures["magic_drc_rules"] = drc[f"bt_{c.name}"].by_rule()
     array_result = None
     if array:
-        array_result = {"magic_drc": drc["abutment_array"].count,
-                        "magic_rules": drc["abutment_array"].by_rule(),
-                        "klayout_drc": kl_counts.get("abutment_array", 0)}
+        rules = {}
+        for c in chunks:
+            for rule, k in drc[c].by_rule().items():
+                rules[rule] = rules.get(rule, 0) + k
+        array_result = {"magic_drc": sum(drc[c].count for c in chunks), "magic_rules": rules,
+                        "klayout_drc": sum(kl_counts.get(c, 0) for c in chunks), "layouts": len(chunks)}
 
     progress(f"lvs + extracted simulation: {len(selected)} cells, {jobs} at a time")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -136,8 +143,19 @@ def signoff(selected, progress=print, jobs=2, array=True, workdir=None) -> dict:
     return {"cells": reports, "array": array_result, "seconds": time.monotonic() - t0}
 
 
-def _klayout(layouts, everyone, wd) -> dict:
-    """All layouts side by side in one GDS, one deck run; marker counts per layout."""
+def _klayout(layouts, everyone, wd, jobs: int = 1) -> dict:
+    """The layouts side by side in one GDS per share (`jobs` shares, decks run side by side;
+    the first share's files keep the plain name); marker counts per layout."""
+    names = list(layouts)
+    n = max(1, min(jobs, len(names)))
+    shares = [names[k::n] for k in range(n)]
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        parts = list(pool.map(lambda k: _klayout_share({x: layouts[x] for x in shares[k]}, everyone, wd,
+                                                        "alkeep_signoff" + (f"_{k}" if k else "")), range(n)))
+    return {k: v for part in parts for k, v in part.items()}
+
+
+def _klayout_share(layouts, everyone, wd, stem) -> dict:
     lib = gdstk.Library(unit=1e-6, precision=5e-9)
     top = lib.new_cell("alkeep_signoff")
     boxes, y = {}, 0.0
@@ -149,10 +167,11 @@ def _klayout(layouts, everyone, wd) -> dict:
         width = max(p.x + p.width for p in placed)
         boxes[name] = (-DRC_GAP / 2, y - DRC_GAP / 2, width + DRC_GAP / 2, y + max(ys) - min(ys) + 4.08 + DRC_GAP / 2)
         y += max(ys) - min(ys) + 4.08 + DRC_GAP
-    path = wd / "alkeep_signoff.gds"
+    path = wd / f"{stem}.gds"
     lib.write_gds(str(path))
-    devices = any(c.kind not in NO_DEVICES for c in everyone.values())
-    result = klayout_drc.klayout_drc(path, "alkeep_signoff", wd / "alkeep_signoff.lyrdb", devices=devices)
+    placed_cells = {p.cell for placed in layouts.values() for p in placed}
+    devices = any(c.kind not in NO_DEVICES for n, c in everyone.items() if n in placed_cells)
+    result = klayout_drc.klayout_drc(path, "alkeep_signoff", wd / f"{stem}.lyrdb", devices=devices)
     counts = {name: 0 for name in layouts}
     for m in result.markers:
         if m.cell == "alkeep_signoff":       # a marker between cells: the layout it falls in

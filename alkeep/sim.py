@@ -26,7 +26,9 @@ def laid_out_scl(names=None) -> list:
             if c.pending:
                 raise AlkeepError(f"{c.name}: layout pending (cells/{c.base}/cell.yaml); no extracted netlist")
         return chosen
-    return [cells.find(n) for n in cells.names() if cells.find(n).kind == "scl"]
+    # the chain benches need an input the output follows: an edge-triggered flop (scl_dff) is
+    # signed off by its truth table; its latches are measured as scl_latch
+    return [c for c in (cells.find(n) for n in cells.names()) if c.kind == "scl" and scl.chainable(c)]
 
 
 def run(names=None, corners=("tt", "ss"), iss=("1n", "10n", "100n"), out_md=REPORT, jobs=2,

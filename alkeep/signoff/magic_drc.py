@@ -55,8 +55,19 @@ def magic_drc(mag_path, cell: str) -> DrcResult:
     return magic_drc_many([(mag_path, cell)])[cell]
 
 
-def magic_drc_many(cells, workdir=None) -> dict[str, DrcResult]:
-    """Full Magic DRC of several (mag_path, cell) pairs in one Magic run."""
+def magic_drc_many(cells, workdir=None, jobs: int = 1) -> dict[str, DrcResult]:
+    """Full Magic DRC of several (mag_path, cell) pairs: one Magic run, or `jobs` runs side by
+    side over interleaved shares of the list (each in its own subfolder of workdir)."""
+    if jobs > 1 and len(cells) > 1:
+        from concurrent.futures import ThreadPoolExecutor
+        base = Path(workdir) if workdir else Path(cells[0][0]).resolve().parent
+        shares = [cells[k::jobs] for k in range(jobs) if cells[k::jobs]]
+        dirs = [base / f"magic_drc_{k}" for k in range(len(shares))]
+        for d in dirs:
+            d.mkdir(parents=True, exist_ok=True)
+        with ThreadPoolExecutor(max_workers=len(shares)) as pool:
+            parts = list(pool.map(lambda a: magic_drc_many(a[0], a[1]), zip(shares, dirs)))
+        return {k: v for part in parts for k, v in part.items()}
     cells = [(Path(m).resolve(), c) for m, c in cells]
     for mag, cell in cells:
         if not mag.is_file():

@@ -26,7 +26,9 @@ make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
 # Taps: LU.2/LU.3 ask every diffusion within 15 um of a tap (Magic DRC of the merged GDS checks it).
 # A tiler's placement (placement_tcl) brings its own taps and fill.
 if {$placement_tcl eq ""} {
-    tapcell -tapcell_master $tap_cell -distance $tap_distance -tap_prefix TAP_
+    # taps also close every row (endcaps): a 1-site fill at a row end beside an island cell
+    # (rowwell top) would leave a 0.46 um n-well sliver (nwell.1)
+    tapcell -tapcell_master $tap_cell -endcap_master $tap_cell -distance $tap_distance -tap_prefix TAP_ -endcap_prefix END_
 } else {
     source $placement_tcl
     alkeep_place 1
