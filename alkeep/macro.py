@@ -167,7 +167,7 @@ def deck(netlist: Path, corner: str, iss: float, t: Timing, p: Plan, temp: float
          lfsr: Lfsr = LFSR16) -> str:
     heads = header_devices(netlist)
     lines = [f"* lfsr16 macro: sleep/retain/wake, {corner} {temp:g} C, IREF {iss:g}",
-             spice.model_lines(corner).strip(), spice.options_line(temp=temp).strip(), ".option klu",
+             spice.model_lines(corner).strip(), spice.options_line(temp=temp).strip(), ".option klu method=gear",
              f".include {Path(netlist).resolve()}",
              f"VKAPWR n_kapwr 0 {VDD:g}", "VVGND n_vgnd 0 0"]
     for name, pts in p.pwl.items():
@@ -187,7 +187,7 @@ def deck(netlist: Path, corner: str, iss: float, t: Timing, p: Plan, temp: float
     r0, r1 = p.t_run
     ctl += [f"meas tran i_active avg i(VKAPWR) from={r0:.9g} to={r1:.9g}",
             f"meas tran i_active_iref avg i(IIREF) from={r0:.9g} to={r1:.9g}",
-            f"meas tran t_wake trig v(sleep) val={VDD / 2:g} fall=1 targ v(n_vpwr) val={0.95 * VDD:g} rise=1",
+            f"meas tran t_wake trig v(sleep) val={VDD / 2:g} fall=1 targ v(n_vpwr) val={0.95 * VDD:g} rise=1 td={b:.9g}",
             f"meas tran q_wake integ i(VKAPWR) from={b:.9g} to={b + t.settle:.9g}"]
     ctl += [f"meas tran vpwr_sleep find v(n_vpwr) at={b:.9g}",
             f"meas tran vbn_sleep find v(n_vbn) at={b:.9g}",
