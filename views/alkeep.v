@@ -21,7 +21,7 @@ module c2s (
     assign Y = A;
     assign Y_N = !A;
 endmodule
-// cbuf: CMOS buffer (named cbuf since buf is a Verilog keyword), two stages (0.68/1.02 then 1.02/1.36); cbuf_ao takes its pull-ups from the always-on KAPWR rail
+// cbuf: CMOS buffer (named cbuf since buf is a Verilog keyword), two stages (0.68/1.02 then 1.02/1.36); cbuf_ao takes its pull-ups from the always-on KAPWR rail (pfet_01v8_hvt, every gate L 0.25, for low static KAPWR current)
 `timescale 1ns/1ps
 module cbuf (
 `ifdef USE_POWER_PINS
@@ -42,7 +42,7 @@ module cbuf (
 `endif
     assign X = A;
 endmodule
-// cbuf_ao: CMOS buffer (named cbuf since buf is a Verilog keyword), two stages (0.68/1.02 then 1.02/1.36); cbuf_ao takes its pull-ups from the always-on KAPWR rail
+// cbuf_ao: CMOS buffer (named cbuf since buf is a Verilog keyword), two stages (0.68/1.02 then 1.02/1.36); cbuf_ao takes its pull-ups from the always-on KAPWR rail (pfet_01v8_hvt, every gate L 0.25, for low static KAPWR current)
 `timescale 1ns/1ps
 module cbuf_ao (
 `ifdef USE_POWER_PINS
@@ -194,7 +194,7 @@ module inv (
 `endif
     assign Y = !A;
 endmodule
-// isolo: Isolation clamp: X = A & SLEEP_B, a nand2 into an inverter powered from the always-on KAPWR rail; while the switched domain sleeps (SLEEP_B low) X is held low whatever A does, floating included
+// isolo: Isolation clamp: X = A & SLEEP_B, a nand2 into an inverter powered from the always-on KAPWR rail (pfet_01v8_hvt pull-ups, inverter L 0.25 for low asleep leakage); while the switched domain sleeps (SLEEP_B low) X is held low whatever A does, floating included
 `timescale 1ns/1ps
 module isolo (
 `ifdef USE_POWER_PINS
@@ -215,6 +215,29 @@ module isolo (
     inout VNB;
 `endif
     assign X = A & SLEEP_B;
+endmodule
+// rdff: Retention D flip-flop: positive-edge master-slave on the switched VPWR, shadow latch on the always-on KAPWR (hvt pull-ups); SAVE high copies the slave into the shadow, RESTORE high (CLK low) writes it back after VPWR returns
+`timescale 1ns/1ps
+module rdff (
+`ifdef USE_POWER_PINS
+    D, CLK, SAVE, RESTORE, Q, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    D, CLK, SAVE, RESTORE, Q
+`endif
+);
+    input D;
+    input CLK;
+    input SAVE;
+    input RESTORE;
+    output Q;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
 endmodule
 // s2c: SCL-to-CMOS converter: a wide pfet_01v8 (4 x 1.02/0.15) with its gate on one side A of an SCL pair pulls node xb up against one tail unit (nfet_01v8 0.51/1.0 on VBN); A high (VDD) turns it off and the tail pulls xb to 0 V; an inverter restores full rail, X = A. Reads one side of a current-mirror-loaded SCL output (a DT load's low level leaves the pfet too weak: xb reached only 0.3-1.4 V pre-layout)
 `timescale 1ns/1ps
@@ -255,6 +278,362 @@ module scl_bias (
     inout VPB;
     inout VNB;
 `endif
+endmodule
+// scl_buf_cm_t1: SCL buffer, one nfet_01v8 0.51/0.15 pair (document 1 Fig. 2/5/8)
+`timescale 1ns/1ps
+module scl_buf_cm_t1 (
+`ifdef USE_POWER_PINS
+    A, A_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = A;
+    assign Y_N = !A;
+endmodule
+// scl_buf_cm_t2: SCL buffer, one nfet_01v8 0.51/0.15 pair (document 1 Fig. 2/5/8)
+`timescale 1ns/1ps
+module scl_buf_cm_t2 (
+`ifdef USE_POWER_PINS
+    A, A_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = A;
+    assign Y_N = !A;
+endmodule
+// scl_buf_cm_t4: SCL buffer, one nfet_01v8 0.51/0.15 pair (document 1 Fig. 2/5/8)
+`timescale 1ns/1ps
+module scl_buf_cm_t4 (
+`ifdef USE_POWER_PINS
+    A, A_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = A;
+    assign Y_N = !A;
+endmodule
+// scl_buf_dt_t1: SCL buffer, one nfet_01v8 0.51/0.15 pair (document 1 Fig. 2/5/8)
+`timescale 1ns/1ps
+module scl_buf_dt_t1 (
+`ifdef USE_POWER_PINS
+    A, A_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = A;
+    assign Y_N = !A;
+endmodule
+// scl_buf_dt_t2: SCL buffer, one nfet_01v8 0.51/0.15 pair (document 1 Fig. 2/5/8)
+`timescale 1ns/1ps
+module scl_buf_dt_t2 (
+`ifdef USE_POWER_PINS
+    A, A_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = A;
+    assign Y_N = !A;
+endmodule
+// scl_buf_dt_t4: SCL buffer, one nfet_01v8 0.51/0.15 pair (document 1 Fig. 2/5/8)
+`timescale 1ns/1ps
+module scl_buf_dt_t4 (
+`ifdef USE_POWER_PINS
+    A, A_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = A;
+    assign Y_N = !A;
+endmodule
+// scl_dff_cm_t1: SCL positive-edge D flip-flop: master (transparent at CLK = 0) and slave (transparent at CLK = 1) latches as in scl_latch, each with its own tail, flat in one cell
+`timescale 1ns/1ps
+module scl_dff_cm_t1 (
+`ifdef USE_POWER_PINS
+    D, D_N, CLK, CLK_N, Q, Q_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    D, D_N, CLK, CLK_N, Q, Q_N
+`endif
+);
+    input D;
+    input D_N;
+    input CLK;
+    input CLK_N;
+    output Q;
+    output Q_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    reg q;
+    always @(posedge CLK) q <= D;
+    assign Q = q;
+    assign Q_N = ~q;
+endmodule
+// scl_dff_cm_t2: SCL positive-edge D flip-flop: master (transparent at CLK = 0) and slave (transparent at CLK = 1) latches as in scl_latch, each with its own tail, flat in one cell
+`timescale 1ns/1ps
+module scl_dff_cm_t2 (
+`ifdef USE_POWER_PINS
+    D, D_N, CLK, CLK_N, Q, Q_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    D, D_N, CLK, CLK_N, Q, Q_N
+`endif
+);
+    input D;
+    input D_N;
+    input CLK;
+    input CLK_N;
+    output Q;
+    output Q_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    reg q;
+    always @(posedge CLK) q <= D;
+    assign Q = q;
+    assign Q_N = ~q;
+endmodule
+// scl_latch_cm_t1: SCL D latch, transparent when CLK = 1; clock pair below a D pair and a cross-coupled hold pair, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_latch_cm_t1 (
+`ifdef USE_POWER_PINS
+    D, D_N, CLK, CLK_N, Q, Q_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    D, D_N, CLK, CLK_N, Q, Q_N
+`endif
+);
+    input D;
+    input D_N;
+    input CLK;
+    input CLK_N;
+    output Q;
+    output Q_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Q = CLK ? D : Q;
+    assign Q_N = CLK ? !D : Q_N;
+endmodule
+// scl_latch_cm_t2: SCL D latch, transparent when CLK = 1; clock pair below a D pair and a cross-coupled hold pair, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_latch_cm_t2 (
+`ifdef USE_POWER_PINS
+    D, D_N, CLK, CLK_N, Q, Q_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    D, D_N, CLK, CLK_N, Q, Q_N
+`endif
+);
+    input D;
+    input D_N;
+    input CLK;
+    input CLK_N;
+    output Q;
+    output Q_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Q = CLK ? D : Q;
+    assign Q_N = CLK ? !D : Q_N;
+endmodule
+// scl_latch_cm_t4: SCL D latch, transparent when CLK = 1; clock pair below a D pair and a cross-coupled hold pair, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_latch_cm_t4 (
+`ifdef USE_POWER_PINS
+    D, D_N, CLK, CLK_N, Q, Q_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    D, D_N, CLK, CLK_N, Q, Q_N
+`endif
+);
+    input D;
+    input D_N;
+    input CLK;
+    input CLK_N;
+    output Q;
+    output Q_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Q = CLK ? D : Q;
+    assign Q_N = CLK ? !D : Q_N;
+endmodule
+// scl_latch_dt_t1: SCL D latch, transparent when CLK = 1; clock pair below a D pair and a cross-coupled hold pair, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_latch_dt_t1 (
+`ifdef USE_POWER_PINS
+    D, D_N, CLK, CLK_N, Q, Q_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    D, D_N, CLK, CLK_N, Q, Q_N
+`endif
+);
+    input D;
+    input D_N;
+    input CLK;
+    input CLK_N;
+    output Q;
+    output Q_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Q = CLK ? D : Q;
+    assign Q_N = CLK ? !D : Q_N;
+endmodule
+// scl_latch_dt_t2: SCL D latch, transparent when CLK = 1; clock pair below a D pair and a cross-coupled hold pair, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_latch_dt_t2 (
+`ifdef USE_POWER_PINS
+    D, D_N, CLK, CLK_N, Q, Q_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    D, D_N, CLK, CLK_N, Q, Q_N
+`endif
+);
+    input D;
+    input D_N;
+    input CLK;
+    input CLK_N;
+    output Q;
+    output Q_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Q = CLK ? D : Q;
+    assign Q_N = CLK ? !D : Q_N;
+endmodule
+// scl_latch_dt_t4: SCL D latch, transparent when CLK = 1; clock pair below a D pair and a cross-coupled hold pair, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_latch_dt_t4 (
+`ifdef USE_POWER_PINS
+    D, D_N, CLK, CLK_N, Q, Q_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    D, D_N, CLK, CLK_N, Q, Q_N
+`endif
+);
+    input D;
+    input D_N;
+    input CLK;
+    input CLK_N;
+    output Q;
+    output Q_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Q = CLK ? D : Q;
+    assign Q_N = CLK ? !D : Q_N;
 endmodule
 // scl_mux2_cm_t1: SCL MUX2 (Y = S ? B : A), select pair below the A and B pairs, nfet_01v8 0.51/0.15
 `timescale 1ns/1ps
@@ -339,6 +718,402 @@ module scl_mux2_cm_t4 (
 `endif
     assign Y = S ? B : A;
     assign Y_N = !(S ? B : A);
+endmodule
+// scl_mux2_dt_t1: SCL MUX2 (Y = S ? B : A), select pair below the A and B pairs, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_mux2_dt_t1 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, S, S_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, S, S_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    input S;
+    input S_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = S ? B : A;
+    assign Y_N = !(S ? B : A);
+endmodule
+// scl_mux2_dt_t2: SCL MUX2 (Y = S ? B : A), select pair below the A and B pairs, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_mux2_dt_t2 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, S, S_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, S, S_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    input S;
+    input S_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = S ? B : A;
+    assign Y_N = !(S ? B : A);
+endmodule
+// scl_mux2_dt_t4: SCL MUX2 (Y = S ? B : A), select pair below the A and B pairs, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_mux2_dt_t4 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, S, S_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, S, S_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    input S;
+    input S_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = S ? B : A;
+    assign Y_N = !(S ? B : A);
+endmodule
+// scl_nand2_cm_t1: SCL NAND2/AND2, stacked pairs (B below, A above), nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_nand2_cm_t1 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = !(A & B);
+    assign Y_N = A & B;
+endmodule
+// scl_nand2_cm_t2: SCL NAND2/AND2, stacked pairs (B below, A above), nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_nand2_cm_t2 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = !(A & B);
+    assign Y_N = A & B;
+endmodule
+// scl_nand2_cm_t4: SCL NAND2/AND2, stacked pairs (B below, A above), nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_nand2_cm_t4 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = !(A & B);
+    assign Y_N = A & B;
+endmodule
+// scl_nand2_dt_t1: SCL NAND2/AND2, stacked pairs (B below, A above), nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_nand2_dt_t1 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = !(A & B);
+    assign Y_N = A & B;
+endmodule
+// scl_nand2_dt_t2: SCL NAND2/AND2, stacked pairs (B below, A above), nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_nand2_dt_t2 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = !(A & B);
+    assign Y_N = A & B;
+endmodule
+// scl_nand2_dt_t4: SCL NAND2/AND2, stacked pairs (B below, A above), nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_nand2_dt_t4 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = !(A & B);
+    assign Y_N = A & B;
+endmodule
+// scl_xor2_cm_t1: SCL XOR2/XNOR2, B pair below two cross-wired A pairs, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_xor2_cm_t1 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = A ^ B;
+    assign Y_N = !(A ^ B);
+endmodule
+// scl_xor2_cm_t2: SCL XOR2/XNOR2, B pair below two cross-wired A pairs, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_xor2_cm_t2 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = A ^ B;
+    assign Y_N = !(A ^ B);
+endmodule
+// scl_xor2_cm_t4: SCL XOR2/XNOR2, B pair below two cross-wired A pairs, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_xor2_cm_t4 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = A ^ B;
+    assign Y_N = !(A ^ B);
+endmodule
+// scl_xor2_dt_t1: SCL XOR2/XNOR2, B pair below two cross-wired A pairs, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_xor2_dt_t1 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = A ^ B;
+    assign Y_N = !(A ^ B);
+endmodule
+// scl_xor2_dt_t2: SCL XOR2/XNOR2, B pair below two cross-wired A pairs, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_xor2_dt_t2 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = A ^ B;
+    assign Y_N = !(A ^ B);
+endmodule
+// scl_xor2_dt_t4: SCL XOR2/XNOR2, B pair below two cross-wired A pairs, nfet_01v8 0.51/0.15
+`timescale 1ns/1ps
+module scl_xor2_dt_t4 (
+`ifdef USE_POWER_PINS
+    A, A_N, B, B_N, Y, Y_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, A_N, B, B_N, Y, Y_N
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = A ^ B;
+    assign Y_N = !(A ^ B);
 endmodule
 // tap: Well and substrate tap. Ties the row n-well (VPB) to the always-on KAPWR rail and the p-well (VNB) to VGND; place every <= 15 um (LU.2/LU.3).
 `timescale 1ns/1ps
