@@ -73,13 +73,6 @@ def test_rdff_stick_and_damaged_exist():
     assert not cells.find("rdff").pending and "rdff" in cells.names()
 
 
-def test_rdff_signoff(pipeline):
-    result, kl_rules = pipeline("rdff")
-    r = result["cells"]["rdff"]
-    assert r.magic_drc == 0 and r.klayout_drc == 0 and not kl_rules, (r.figures, kl_rules)
-    assert r.lvs == "match" and r.sim == {"tt": "pass", "ss": "pass"} and r.passed
-
-
 def test_rdff_save_cut_caught(pipeline):
     result, _ = pipeline("rdff", "rdff_save_cut.stick")
     r = result["cells"]["rdff"]
@@ -119,3 +112,8 @@ def test_rdff_chain_routes(tmp_path):
     case.write_text(yaml.safe_dump(d, sort_keys=False))
     r = _route(case, tmp_path / "route")
     assert r.seconds["openroad"] < 40, r.summary()
+
+
+# The good variants' full sign-off (DRC both engines, LVS, tt/ss simulation, abutment array)
+# runs once for the whole library in tests/test_4_library.py; this file keeps the cell's own
+# damaged copies and routing checks.

@@ -56,28 +56,6 @@ def truth(cell):
             for c in check.CORNERS}
 
 
-def test_cm_variants_pass_signoff(pipeline):
-    result = pipeline(CM, array=True)
-    for name in CM:
-        r = result["cells"][name]
-        assert r.passed, r.verdict()
-        assert r.lvs == "match"
-    assert result["array"]["magic_drc"] == 0 and result["array"]["klayout_drc"] == 0, result["array"]
-
-
-def test_dt_variants_pass_signoff_with_array(pipeline):
-    """dt variants beside each other and beside a cm cell: the row-well strip joins the
-    neighbours' row wells (no split n-well: nwell.4, LU.3 clean in the array)."""
-    result = pipeline(DT + ["scl_buf_cm_t1"], array=True)
-    for name in DT + ["scl_buf_cm_t1"]:
-        r = result["cells"][name]
-        assert r.passed, (r.verdict(), r.lvs, r.errors)
-        assert r.lvs == "match"
-    for name in DT:
-        assert "VPB" in cells.find(name).all_ports          # rowwell top: the strip is VPB
-    assert result["array"]["magic_drc"] == 0 and result["array"]["klayout_drc"] == 0, result["array"]
-
-
 def test_dt_island_tie_cut_fails_lvs_and_simulation(pipeline):
     name = "scl_buf_dt_t1"
     result = pipeline([name], "scl_buf_dt_tie_cut.stick")
@@ -111,3 +89,8 @@ def test_dt_levels_symmetric(pipeline):
     for corner, s in truth(cells.find(name)).items():
         print(f"[asymmetry] good {corner}: {asymmetry(s):.3f}")
         assert 1 / 1.05 < asymmetry(s) < 1.05, (corner, asymmetry(s))
+
+
+# The good variants' full sign-off (DRC both engines, LVS, tt/ss simulation, abutment array)
+# runs once for the whole library in tests/test_4_library.py; this file keeps the cell's own
+# damaged copies and routing checks.

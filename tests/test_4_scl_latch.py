@@ -46,15 +46,6 @@ def signoff(tmp_path, monkeypatch):
     return run
 
 
-@pytest.mark.parametrize("variant", LAID_OUT)
-def test_variant_signs_off(signoff, variant):
-    r = signoff(variant)
-    assert r.magic_drc == 0 and r.klayout_drc == 0, r.figures
-    assert r.lvs == "match", r.lvs
-    assert r.sim == {"tt": "pass", "ss": "pass"}, r.sim
-    assert not r.errors and r.passed
-
-
 def test_clock_pins_swapped_caught_by_lvs_and_simulation(signoff):
     r = signoff("scl_latch_cm_t1", "scl_latch_clk_swapped.stick")
     assert r.magic_drc == 0 and r.klayout_drc == 0      # no DRC fault: LVS and simulation must see it
@@ -82,3 +73,8 @@ def test_routes_in_a_tiny_design(tmp_path, variant):
     assert r.pnr.route_drc == 0 and r.magic_drc == 0 and r.klayout_drc == 0, r.summary()
     assert r.passed, r.summary()
     assert r.seconds["openroad"] < 30, r.summary()   # a cell with hard-to-reach pins takes 40-150 s
+
+
+# The good variants' full sign-off (DRC both engines, LVS, tt/ss simulation, abutment array)
+# runs once for the whole library in tests/test_4_library.py; this file keeps the cell's own
+# damaged copies and routing checks.

@@ -46,31 +46,6 @@ def pipeline(tmp_path, monkeypatch):
     return run
 
 
-def test_cm_variants_pass_signoff(pipeline):
-    result = pipeline(CM, array=True)
-    for name in CM:
-        r = result["cells"][name]
-        assert r.passed and r.lvs == "match", (r.verdict(), r.lvs, r.errors)
-        assert r.sim == {"tt": "pass", "ss": "pass"}
-    assert result["array"]["magic_drc"] == 0 and result["array"]["klayout_drc"] == 0, result["array"]
-
-
-def test_dt_variants_pass_signoff(pipeline):
-    result = pipeline(DT, array=True)
-    for name in DT:
-        r = result["cells"][name]
-        assert r.passed and r.lvs == "match", (r.verdict(), r.lvs, r.errors)
-        assert r.sim == {"tt": "pass", "ss": "pass"}
-    assert result["array"]["magic_drc"] == 0 and result["array"]["klayout_drc"] == 0, result["array"]
-
-
-def test_cm_and_dt_side_by_side(pipeline):
-    """Island cells (rowwell top) beside current-mirror cells: the row n-well stays whole."""
-    result = pipeline(["scl_nand2_cm_t1", "scl_nand2_dt_t1"], array=True)
-    assert all(r.passed for r in result["cells"].values())
-    assert result["array"]["magic_drc"] == 0 and result["array"]["klayout_drc"] == 0, result["array"]
-
-
 def test_stack_swapped_fails_lvs_only(pipeline):
     name = "scl_nand2_cm_t1"
     r = pipeline([name], "scl_nand2_stack_swapped.stick")["cells"][name]
@@ -87,3 +62,8 @@ def test_dt_load_vpwr_cut_fails_lvs_and_simulation(pipeline):
     assert r.lvs != "match", r.lvs
     assert all(v != "pass" for v in r.sim.values()) or r.errors, (r.sim, r.errors)
     assert not r.passed
+
+
+# The good variants' full sign-off (DRC both engines, LVS, tt/ss simulation, abutment array)
+# runs once for the whole library in tests/test_4_library.py; this file keeps the cell's own
+# damaged copies and routing checks.

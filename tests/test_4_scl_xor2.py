@@ -42,15 +42,6 @@ def signoff(tmp_path, monkeypatch):
     return run
 
 
-@pytest.mark.parametrize("variant", LAID_OUT)
-def test_variant_signs_off(signoff, variant):
-    r = signoff(variant)
-    assert r.magic_drc == 0 and r.klayout_drc == 0, r.figures
-    assert r.lvs == "match", r.lvs
-    assert r.sim == {"tt": "pass", "ss": "pass"}, r.sim
-    assert not r.errors and r.passed
-
-
 def test_a_pins_swapped_caught_by_lvs_and_simulation(signoff):
     r = signoff("scl_xor2_cm_t1", "scl_xor2_a_pins_swapped.stick")
     assert r.magic_drc == 0 and r.klayout_drc == 0      # no DRC fault: LVS and simulation must see it
@@ -66,3 +57,8 @@ def test_dt_island_tie_cut_caught_by_lvs(signoff):
     assert r.magic_drc == 0 and r.klayout_drc == 0, r.figures
     assert r.lvs != "match", r.lvs
     assert not r.passed
+
+
+# The good variants' full sign-off (DRC both engines, LVS, tt/ss simulation, abutment array)
+# runs once for the whole library in tests/test_4_library.py; this file keeps the cell's own
+# damaged copies and routing checks.
