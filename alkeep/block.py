@@ -196,12 +196,13 @@ def write_config(out: Path, verilog: Path, fp: Floorplan, cell_names, met2_rails
     return path
 
 
-def run_pnr(out: Path = OUT, verilog: Path = FLOW / f"{TOP}.v", fp: Floorplan = Floorplan(),
+def run_pnr(out: Path = OUT, verilog: Path = FLOW / f"{TOP}.v", fp: Floorplan | None = None,
             met2_rails: dict | None = None, placement_tcl: Path | None = None) -> PnrResult:
     """OpenROAD on the block's Verilog; with `placement_tcl` (a tiler's placement, taps and fill
     included) nothing is placed by OpenROAD, only powered and routed."""
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
+    fp = fp or sized_floorplan(verilog)
     module = read_verilog(verilog)
     top = module.name
     used = sorted({i.cell for i in module.instances} | {fp.tap, *fp.fill})
