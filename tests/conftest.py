@@ -13,3 +13,36 @@ def built_cells():
             extract.extract_pex(cell.out(".mag"), cell.name, cell.build,
                                 devices=cell.kind not in check.NO_DEVICES)
     return cells.all_cells()
+
+
+@pytest.fixture
+def copied_signoff(tmp_path, monkeypatch):
+    """run(folder, names, damaged_stick=None, array=False) -> check.signoff result, on copies
+    (under tmp_path) of the cell folder, the tap, and scl_bias/scl_buf (the SCL benches read
+    their schematics); damaged_stick (a file in tests/cases/damaged) replaces the folder's stick."""
+    import shutil
+    from pathlib import Path
+    from alkeep import bench
+    repo_cells = cells.CELLS_DIR
+    damaged = Path(__file__).parent / "cases" / "damaged"
+    build = tmp_path / "build"
+    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
+    monkeypatch.setattr(cells, "BUILD", build)
+    monkeypatch.setattr(bench, "BUILD", build)
+    monkeypatch.setattr(check, "SIGNOFF", build / "signoff")
+
+    def run(folder, names, damaged_stick=None, array=False):
+        for f in {folder, check.TAP, "scl_bias", "scl_buf"}:
+            if not (tmp_path / "cells" / f).exists():
+                shutil.copytree(repo_cells / f, tmp_path / "cells" / f)
+        if damaged_stick:
+            shutil.copyfile(damaged / damaged_stick, tmp_path / "cells" / folder / f"{folder}.stick")
+        for name in (*names, check.TAP):
+            check.build_cell(cells.find(name))
+        selected = [cells.find(n) for n in names]
+        assert all(tmp_path in c.build.parents for c in selected)
+        result = check.signoff(selected, progress=lambda msg: None, jobs=2, array=array)
+        for r in result["cells"].values():
+            print(r.verdict(), r.figures, r.lvs if r.lvs != "match" else "", r.errors or "")
+        return result
+    return run

@@ -7,8 +7,6 @@ Planted fault (issue 3): the Y island's n-tap strap cut (body of one DTPMOS load
 LVS finds it (the islands carry their own labels, well_y / well_y_n: labelled Y they would be
 joined to Y by name and hide the cut); the simulation shows split output levels, not a failure."""
 import re
-import shutil
-import time
 from pathlib import Path
 
 import pytest
@@ -22,30 +20,9 @@ DT = ["scl_buf_dt_t1", "scl_buf_dt_t2", "scl_buf_dt_t4"]
 
 
 @pytest.fixture
-def pipeline(tmp_path, monkeypatch):
-    """run(names, damaged_stick=None, array=False) -> signoff result, on copies of scl_buf and tap."""
-    build = tmp_path / "build"
-    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
-    monkeypatch.setattr(cells, "BUILD", build)
-    monkeypatch.setattr(bench, "BUILD", build)
-    monkeypatch.setattr(check, "SIGNOFF", build / "signoff")
-
-    def run(names, damaged_stick=None, array=False):
-        for folder in ("scl_buf", "scl_bias", check.TAP):
-            shutil.copytree(REPO_CELLS / folder, tmp_path / "cells" / folder)
-        if damaged_stick:
-            shutil.copyfile(DAMAGED / damaged_stick, tmp_path / "cells" / "scl_buf" / "scl_buf.stick")
-        t0 = time.monotonic()
-        for name in (*names, check.TAP):
-            check.build_cell(cells.find(name))
-        selected = [cells.find(n) for n in names]
-        assert all(tmp_path in c.build.parents for c in selected)
-        result = check.signoff(selected, progress=lambda msg: None, jobs=2, array=array)
-        print(f"[time] {names} {damaged_stick or 'good'}: {time.monotonic() - t0:.1f} s")
-        for r in result["cells"].values():
-            print(r.verdict(), r.lvs if r.lvs != "match" else "", r.errors or "", r.figures)
-        return result
-    return run
+def pipeline(copied_signoff):
+    """run(names, damaged_stick=None, array=False) -> signoff result (conftest.copied_signoff)."""
+    return lambda names, damaged_stick=None, array=False: copied_signoff("scl_buf", names, damaged_stick, array)
 
 
 def truth(cell):

@@ -6,7 +6,6 @@ alone in a tiny design (tests/cases/route/scl_dff_<variant>.yaml, every pin on a
 route clean and sign off in a few seconds of OpenROAD. Every sign-off run works on copies under
 tmp_path. cm_t4 and the dt variants have no layout (cell.yaml layout: pending): two copies of the
 new scl_latch are too wide for LU.2/LU.3 between taps (see cells/scl_dff/gen_stick.py)."""
-import shutil
 from pathlib import Path
 
 import pytest
@@ -21,28 +20,9 @@ LAID_OUT = ["scl_dff_cm_t1", "scl_dff_cm_t2"]
 
 
 @pytest.fixture
-def signoff(tmp_path, monkeypatch):
-    """run(variant, damaged_stick=None) -> CellReport, built and signed off under tmp_path."""
-    build = tmp_path / "build"
-    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
-    monkeypatch.setattr(cells, "BUILD", build)
-    monkeypatch.setattr(bench, "BUILD", build)
-    monkeypatch.setattr(check, "SIGNOFF", build / "signoff")
-
-    def run(variant, damaged_stick=None):
-        for folder in (FOLDER, check.TAP, "scl_bias", "scl_buf"):   # the SCL bench uses their schematics
-            shutil.copytree(REPO_CELLS / folder, tmp_path / "cells" / folder)
-        if damaged_stick:
-            shutil.copyfile(DAMAGED / damaged_stick, tmp_path / "cells" / FOLDER / f"{FOLDER}.stick")
-        for name in (variant, check.TAP):
-            check.build_cell(cells.find(name))
-        cell = cells.find(variant)
-        assert tmp_path in cell.build.parents and tmp_path in cell.folder.parents
-        result = check.signoff([cell], progress=lambda msg: None, jobs=2, array=False)
-        r = result["cells"][variant]
-        print(r.verdict(), r.figures, r.lvs if r.lvs != "match" else "", r.errors or "")
-        return r
-    return run
+def signoff(copied_signoff):
+    """run(variant, damaged_stick=None) -> its CellReport (conftest.copied_signoff)."""
+    return lambda variant, damaged_stick=None: copied_signoff("scl_dff", [variant], damaged_stick)["cells"][variant]
 
 
 def test_clock_swap_caught_by_lvs_and_simulation(signoff):

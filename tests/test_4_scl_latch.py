@@ -6,7 +6,6 @@ on copies under tmp_path. A dt fault: island Q's n-tap cut from Q
 (tests/cases/damaged/scl_latch_dt_island_tie_cut.stick) must fail LVS. And cm_t1 and dt_t1, each
 alone in a tiny design (tests/cases/route/scl_latch_<variant>.yaml, every pin on a port), must
 route clean and sign off (route DRC 0, Magic/KLayout DRC 0, LVS match) in a few seconds of OpenROAD."""
-import shutil
 from pathlib import Path
 
 import pytest
@@ -22,28 +21,9 @@ LAID_OUT = ["scl_latch_cm_t1", "scl_latch_cm_t2", "scl_latch_cm_t4",
 
 
 @pytest.fixture
-def signoff(tmp_path, monkeypatch):
-    """run(variant, damaged_stick=None) -> CellReport, built and signed off under tmp_path."""
-    build = tmp_path / "build"
-    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
-    monkeypatch.setattr(cells, "BUILD", build)
-    monkeypatch.setattr(bench, "BUILD", build)
-    monkeypatch.setattr(check, "SIGNOFF", build / "signoff")
-
-    def run(variant, damaged_stick=None):
-        for folder in (FOLDER, check.TAP, "scl_bias", "scl_buf"):   # the SCL bench uses their schematics
-            shutil.copytree(REPO_CELLS / folder, tmp_path / "cells" / folder)
-        if damaged_stick:
-            shutil.copyfile(DAMAGED / damaged_stick, tmp_path / "cells" / FOLDER / f"{FOLDER}.stick")
-        for name in (variant, check.TAP):
-            check.build_cell(cells.find(name))
-        cell = cells.find(variant)
-        assert tmp_path in cell.build.parents and tmp_path in cell.folder.parents
-        result = check.signoff([cell], progress=lambda msg: None, jobs=2, array=False)
-        r = result["cells"][variant]
-        print(r.verdict(), r.figures, r.lvs if r.lvs != "match" else "", r.errors or "")
-        return r
-    return run
+def signoff(copied_signoff):
+    """run(variant, damaged_stick=None) -> its CellReport (conftest.copied_signoff)."""
+    return lambda variant, damaged_stick=None: copied_signoff("scl_latch", [variant], damaged_stick)["cells"][variant]
 
 
 def test_clock_pins_swapped_caught_by_lvs_and_simulation(signoff):

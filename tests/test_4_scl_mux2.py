@@ -6,7 +6,6 @@ caught by LVS and by the extracted simulation; and, on dt_t1, the Y_N island's n
 Y_N (tests/cases/damaged/scl_mux2_dt_tie_cut.stick) must be caught by LVS. Sign-off runs work on
 copies under tmp_path. And dt_t1 alone in a tiny design (tests/cases/route/scl_mux2_dt_t1.yaml, every
 pin on a port) must route clean and sign off (route DRC 0, Magic/KLayout DRC 0, LVS match)."""
-import shutil
 from pathlib import Path
 
 import pytest
@@ -20,29 +19,9 @@ REPO_CELLS = cells.CELLS_DIR
 
 
 @pytest.fixture
-def signoff(tmp_path, monkeypatch):
-    """run(variant, damaged_stick=None) -> CellReport, built and signed off under tmp_path."""
-    build = tmp_path / "build"
-    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
-    monkeypatch.setattr(cells, "BUILD", build)
-    monkeypatch.setattr(bench, "BUILD", build)
-    monkeypatch.setattr(check, "SIGNOFF", build / "signoff")
-
-    def run(variant, damaged_stick=None):
-        for folder in (FOLDER, check.TAP, "scl_bias", "scl_buf"):   # the SCL bench uses their schematics
-            shutil.copytree(REPO_CELLS / folder,
-                            tmp_path / "cells" / folder)
-        if damaged_stick:
-            shutil.copyfile(DAMAGED / damaged_stick, tmp_path / "cells" / FOLDER / f"{FOLDER}.stick")
-        for name in (variant, check.TAP):
-            check.build_cell(cells.find(name))
-        cell = cells.find(variant)
-        assert tmp_path in cell.build.parents and tmp_path in cell.folder.parents
-        result = check.signoff([cell], progress=lambda msg: None, jobs=2, array=False)
-        r = result["cells"][variant]
-        print(r.verdict(), r.figures, r.lvs if r.lvs != "match" else "", r.errors or "")
-        return r
-    return run
+def signoff(copied_signoff):
+    """run(variant, damaged_stick=None) -> its CellReport (conftest.copied_signoff)."""
+    return lambda variant, damaged_stick=None: copied_signoff("scl_mux2", [variant], damaged_stick)["cells"][variant]
 
 
 def test_select_data_swap_caught_by_lvs_and_simulation(signoff):

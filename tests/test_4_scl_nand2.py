@@ -5,8 +5,6 @@ Every variant (cm, and dt on `rowwell top`) passes DRC between taps and in the a
 Planted faults: the two pairs' inputs exchanged at the pins (A on the tail-side pair): NAND is
 symmetric in A and B, so only LVS can see it; the Y_N load's VPWR drop cut (dt): LVS and the
 truth table both fail."""
-import shutil
-import time
 from pathlib import Path
 
 import pytest
@@ -20,30 +18,9 @@ DT = ["scl_nand2_dt_t1", "scl_nand2_dt_t2", "scl_nand2_dt_t4"]
 
 
 @pytest.fixture
-def pipeline(tmp_path, monkeypatch):
-    """run(names, damaged_stick=None, array=False) -> signoff result, on copies of scl_nand2, scl_bias and tap."""
-    build = tmp_path / "build"
-    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
-    monkeypatch.setattr(cells, "BUILD", build)
-    monkeypatch.setattr(bench, "BUILD", build)
-    monkeypatch.setattr(check, "SIGNOFF", build / "signoff")
-
-    def run(names, damaged_stick=None, array=False):
-        for folder in ("scl_nand2", "scl_bias", check.TAP):   # scl_bias: the simulation looks it up
-            shutil.copytree(REPO_CELLS / folder, tmp_path / "cells" / folder)
-        if damaged_stick:
-            shutil.copyfile(DAMAGED / damaged_stick, tmp_path / "cells" / "scl_nand2" / "scl_nand2.stick")
-        t0 = time.monotonic()
-        for name in (*names, check.TAP):
-            check.build_cell(cells.find(name))
-        selected = [cells.find(n) for n in names]
-        assert all(tmp_path in c.build.parents for c in selected)
-        result = check.signoff(selected, progress=lambda msg: None, jobs=2, array=array)
-        print(f"[time] {names} {damaged_stick or 'good'}: {time.monotonic() - t0:.1f} s")
-        for r in result["cells"].values():
-            print(r.verdict(), r.lvs if r.lvs != "match" else "", r.errors or "", r.figures)
-        return result
-    return run
+def pipeline(copied_signoff):
+    """run(names, damaged_stick=None, array=False) -> signoff result (conftest.copied_signoff)."""
+    return lambda names, damaged_stick=None, array=False: copied_signoff("scl_nand2", names, damaged_stick, array)
 
 
 def test_stack_swapped_fails_lvs_only(pipeline):

@@ -4,7 +4,6 @@ pins A and A_N swapped (tests/cases/damaged/scl_xor2_a_pins_swapped.stick, the d
 Y = !(A ^ B)) must be caught by LVS and by the extracted simulation, and a cut dt island
 tie (tests/cases/damaged/scl_xor2_dt_tie_cut.stick) by LVS. Every run works on copies
 under tmp_path."""
-import shutil
 from pathlib import Path
 
 import pytest
@@ -18,28 +17,9 @@ LAID_OUT = [f"scl_xor2_{load}_t{tail}" for load in ("cm", "dt") for tail in (1, 
 
 
 @pytest.fixture
-def signoff(tmp_path, monkeypatch):
-    """run(variant, damaged_stick=None) -> CellReport, built and signed off under tmp_path."""
-    build = tmp_path / "build"
-    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
-    monkeypatch.setattr(cells, "BUILD", build)
-    monkeypatch.setattr(bench, "BUILD", build)
-    monkeypatch.setattr(check, "SIGNOFF", build / "signoff")
-
-    def run(variant, damaged_stick=None):
-        for folder in (FOLDER, check.TAP, "scl_bias", "scl_buf"):   # the SCL bench uses their schematics
-            shutil.copytree(REPO_CELLS / folder, tmp_path / "cells" / folder)
-        if damaged_stick:
-            shutil.copyfile(DAMAGED / damaged_stick, tmp_path / "cells" / FOLDER / f"{FOLDER}.stick")
-        for name in (variant, check.TAP):
-            check.build_cell(cells.find(name))
-        cell = cells.find(variant)
-        assert tmp_path in cell.build.parents and tmp_path in cell.folder.parents
-        result = check.signoff([cell], progress=lambda msg: None, jobs=2, array=False)
-        r = result["cells"][variant]
-        print(r.verdict(), r.figures, r.lvs if r.lvs != "match" else "", r.errors or "")
-        return r
-    return run
+def signoff(copied_signoff):
+    """run(variant, damaged_stick=None) -> its CellReport (conftest.copied_signoff)."""
+    return lambda variant, damaged_stick=None: copied_signoff("scl_xor2", [variant], damaged_stick)["cells"][variant]
 
 
 def test_a_pins_swapped_caught_by_lvs_and_simulation(signoff):
