@@ -164,8 +164,11 @@ def _tcl_list(items) -> str:
 
 
 def write_config(out: Path, verilog: Path, fp: Floorplan, cell_names, met2_rails=None, top: str = TOP,
-                 placement_tcl: Path | None = None) -> Path:
-    """config.tcl for pnr.tcl; met2_rails {net: (y, width)} defaults to the template's rails."""
+                 placement_tcl: Path | None = None, stop_after: str = "route") -> Path:
+    """config.tcl for pnr.tcl; met2_rails {net: (y, width)} defaults to the template's rails;
+    stop_after "pdn" ends the run after the power grid is built and checked (no placement, no route)."""
+    if stop_after not in ("route", "pdn"):
+        raise AlkeepError(f"stop_after must be 'route' or 'pdn', not {stop_after!r}")
     r = load_rules()
     site = r.template["site"]
     w, h = site["width"], site["height"]
@@ -188,7 +191,7 @@ def write_config(out: Path, verilog: Path, fp: Floorplan, cell_names, met2_rails
         "row_height": um(h), "met2_rails": "{" + rails + "}",
         "tap_cell": fp.tap, "tap_distance": fp.tap_distance, "fill_cells": _tcl_list(fp.fill),
         "strap_width": fp.strap_width, "strap_pitch": fp.strap_pitch, "strap_offset": fp.strap_offset,
-        "signal_layers": fp.signal_layers, "threads": os.cpu_count() or 1,
+        "signal_layers": fp.signal_layers, "threads": os.cpu_count() or 1, "stop_after": stop_after,
     }
     path = out / "config.tcl"
     path.write_text("".join(f"set {k} {v}\n" for k, v in lines.items())
@@ -197,7 +200,8 @@ def write_config(out: Path, verilog: Path, fp: Floorplan, cell_names, met2_rails
 
 
 def run_pnr(out: Path = OUT, verilog: Path = FLOW / f"{TOP}.v", fp: Floorplan | None = None,
-            met2_rails: dict | None = None, placement_tcl: Path | None = None) -> PnrResult:
+            met2_rails: dict | None = None, placement_tcl: Path | None = None,
+            stop_after: str = "route") -> PnrResult:
     """OpenROAD on the block's Verilog; with `placement_tcl` (a tiler's placement, taps and fill
     included) nothing is placed by OpenROAD, only powered and routed."""
     out = Path(out).resolve()
@@ -206,7 +210,7 @@ def run_pnr(out: Path = OUT, verilog: Path = FLOW / f"{TOP}.v", fp: Floorplan | 
     module = read_verilog(verilog)
     top = module.name
     used = sorted({i.cell for i in module.instances} | {fp.tap, *fp.fill})
-    config = write_config(out, Path(verilog).resolve(), fp, used, met2_rails, top, placement_tcl)
+    config = write_config(out, Path(verilog).resolve(), fp, used, met2_rails, top, placement_tcl, stop_after)
     for stale in [out / f"{top}.def", *out.glob("power_grid_*.rpt"), out / "route_drc.rpt"]:
         stale.unlink(missing_ok=True)
     start = time.monotonic()

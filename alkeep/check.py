@@ -7,7 +7,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import BUILD, bench, cells, extract, layout, model, netlist, placement, views
+from . import BUILD, abutment, bench, cells, extract, layout, model, netlist, placement, views
 from .errors import AlkeepError
 from .rules import load as load_rules
 from .signoff import klayout_drc, lvs, magic_drc
@@ -17,6 +17,7 @@ TAP = "tap"
 CORNERS = ("tt", "ss")
 NO_DEVICES = ("tap", "fill")
 DRC_GAP = 5.0        # um between separately checked layouts (> nwell.2a)
+ARRAY_BLOCK_WIDTH = 150.0   # um: longest row of the abutment array (see abutment.array_blocks)
 
 
 @dataclass
@@ -67,27 +68,21 @@ def between_taps(cell, tap) -> list:
                           (cell.name, _width(cell), True), (TAP, _width(tap), False)])
 
 
-def abutment_array(subjects, tap, firsts=None) -> list:
-    """Every cell beside every other and itself mirrored, in groups between taps; the rows
-    above and below are mirrored in Y (sharing VPWR and VGND) and hold other neighbours."""
-    t = (TAP, _width(tap), False)
-    lu = min(load_rules()["LU.2"], load_rules()["LU.3"])   # every diffusion within this of a tap
-    seq = []
-    for a in (firsts if firsts is not None else subjects):
-        for b in subjects:
-            ab, bb, ba = [(a.name, _width(a), False), (b.name, _width(b), False)], \
-                [(b.name, _width(b), False), (b.name, _width(b), True)], \
-                [(b.name, _width(b), True), (a.name, _width(a), True)]
-            if _width(a) + _width(b) <= lu:   # a b b' a' between two taps
-                seq += [t, *ab, bb[1], ba[1]]
-            else:               # wide cells: each adjacency between its own taps (LU.2/LU.3)
-                seq += [t, *ab, t, *bb, t, *ba]
-    seq.append(t)
-    h = 4.08
-    shifted = seq[len(seq) // 2:] + seq[:len(seq) // 2]
-    shifted = ([t] if shifted[0] != t else []) + shifted + ([t] if shifted[-1] != t else [])
-    return (placement.row(seq) + placement.row(shifted, y=h, orient="FS")
-            + placement.row(list(reversed(seq)), y=-h, orient="FS"))
+def abutment_array(subjects, tap, shares: int = 1) -> tuple[list, dict]:
+    """The abutment array (alkeep/abutment.py: every ordered pair whose junctions are new),
+    in `shares` layouts; each is a stack of short blocks of three rows, DRC_GAP apart."""
+    groups, pairs = abutment.distinct_groups(subjects, tap)
+    blocks = abutment.array_blocks(groups, ARRAY_BLOCK_WIDTH)
+    layouts = []
+    for k in range(max(1, min(shares, len(blocks)))):
+        placed, y = [], 0.0
+        for block in blocks[k::shares]:
+            ys = [p.y for p in block]
+            dy = y - min(ys)
+            placed += [placement.Placed(p.cell, p.x, round(p.y + dy, 4), p.orient, p.width) for p in block]
+            y += max(ys) - min(ys) + load_rules().row_height + DRC_GAP
+        layouts.append(placed)
+    return layouts, {"pairs": pairs, "groups": len(groups), "blocks": len(blocks)}
 
 
 def _dirs(all_cells):
@@ -108,13 +103,14 @@ def signoff(selected, progress=print, jobs=2, array=True, workdir=None) -> dict:
 
     # Layouts to check: each cell between taps; the abutment array.
     layouts = {f"bt_{c.name}": between_taps(c, tap) for c in selected}
-    chunks = []
-    if array:   # every ordered pair, split by the left cell into `jobs` arrays checked side by side
+    chunks, array_size = [], {}
+    if array:   # split into `jobs` layouts checked side by side
         subjects = [c for c in selected if c.name != TAP]
-        n = max(1, min(jobs, len(subjects)))
-        for k in range(n):
-            chunks.append(f"abutment_array_{k}" if n > 1 else "abutment_array")
-            layouts[chunks[-1]] = abutment_array(subjects, tap, subjects[k::n])
+        progress(f"abutment array: {len(subjects)} cells")
+        shares, array_size = abutment_array(subjects, tap, jobs)
+        for k, placed in enumerate(shares):
+            chunks.append(f"abutment_array_{k}" if len(shares) > 1 else "abutment_array")
+            layouts[chunks[-1]] = placed
     mags = {name: placement.write_mag(name, placed, _dirs(everyone.values()), wd)
             for name, placed in layouts.items()}
 
@@ -134,7 +130,7 @@ def signoff(selected, progress=print, jobs=2, array=True, workdir=None) -> dict:
             for rule, k in drc[c].by_rule().items():
                 rules[rule] = rules.get(rule, 0) + k
         array_result = {"magic_drc": sum(drc[c].count for c in chunks), "magic_rules": rules,
-                        "klayout_drc": sum(kl_counts.get(c, 0) for c in chunks), "layouts": len(chunks)}
+                        "klayout_drc": sum(kl_counts.get(c, 0) for c in chunks), "layouts": len(chunks), **array_size}
 
     progress(f"lvs + extracted simulation: {len(selected)} cells, {jobs} at a time")
     with ThreadPoolExecutor(max_workers=jobs) as pool:

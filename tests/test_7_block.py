@@ -82,13 +82,16 @@ def test_missing_cell_is_reported(report, built):
 # --- damaged copies ----------------------------------------------------------------
 
 def test_power_grid_fails_with_rail_off_the_cells(built):
-    """VBN rails drawn 0.68 um off the cells' VBN rails: the straps meet only the stray rails."""
+    """VBN rails drawn 0.68 um off the cells' VBN rails: the straps meet only the stray rails.
+    The grid is checked right after pdngen (routing over rails that cross the cells' pins is not
+    the point, and the router can spend many minutes on it)."""
     rails = {"KAPWR": (3.06, 0.28), "VBN": (1.70, 0.28)}
-    r = timed("damaged pnr", block.run_pnr, damaged_dir("rail"), met2_rails=rails)
+    r = timed("damaged pnr", block.run_pnr, damaged_dir("rail"), met2_rails=rails, stop_after="pdn")
+    assert r.ok, r.log
     assert not r.grid_connected
-    assert r.power_grid["final VBN"] != "ok" and r.power_grid["pdn VBN"] != "ok", r.power_grid
-    assert r.power_grid["final KAPWR"] == "ok" and r.power_grid["final VPWR"] == "ok"
-    assert "Unconnected instance" in (r.log.parent / "power_grid_final_VBN.rpt").read_text()
+    assert r.power_grid["pdn VBN"] != "ok", r.power_grid
+    assert all(r.power_grid[f"pdn {n}"] == "ok" for n in ("VPWR", "VGND", "KAPWR")), r.power_grid
+    assert "Unconnected instance" in (r.log.parent / "power_grid_pdn_VBN.rpt").read_text()
 
 
 def test_route_violations_are_counted():

@@ -3,6 +3,7 @@
 #   tech_lef site_lef cell_lefs verilog top out_dir
 #   die_area core_area row_height met2_rails ({net y width} per rail, from rules/)
 #   tap_cell tap_distance fill_cells strap_width strap_pitch strap_offset signal_layers
+#   stop_after (route: the whole flow; pdn: stop after the power grid's first check)
 # Prints ALKEEP_POWER_GRID <stage> <net> ok|FAIL, ALKEEP_ROUTE_DRC <count>, ALKEEP_DONE.
 
 set_thread_count $threads
@@ -111,6 +112,11 @@ proc alkeep_power_grid {stage} {
     }
 }
 alkeep_power_grid pdn
+if {$stop_after eq "pdn"} {
+    write_def $out_dir/$top.def
+    puts "ALKEEP_DONE"
+    exit
+}
 
 # Signal pins, placement, fill (or the tiler's fixed placement).
 place_pins -hor_layers met3 -ver_layers met2
