@@ -402,6 +402,45 @@ def dc_bench_switch(netlist_path, subckt: str, control: str, corner: str, vdd: f
     return result
 
 
+def tran_bench_switch(netlist_path, subckt: str, control: str, corner: str, vdd: float = 1.8, *,
+                      load_cap: float = 1e-12, load_current: float = 10e-6,
+                      max_collapse: float | None = None, max_recover: float | None = None,
+                      temp: float = 27.0, workdir=None) -> DcResult:
+    """The header's job in time: VPWR carries `load_cap` (the domain's rail and cell capacitance)
+    and draws `load_current` through a resistor (VDD / load_current, the domain running).
+    Sleep at 10 ns: collapse = time until VPWR falls below 10 % of VDD. Wake at 10 us:
+    recover = time until VPWR rises above 90 % of VDD. Values in s: {"collapse", "recover"}."""
+    check_ports(netlist_path, subckt, [control])
+    head = _header(f"switch transient {subckt}", netlist_path, corner, temp)
+    t_sleep, t_wake, edge = 10e-9, 10e-6, 100e-12
+    src = (f"VKAPWR n_kapwr 0 dc {vdd:g}\nVVPB n_vpb 0 dc {vdd:g}\nVVGND n_vgnd 0 dc 0\n"
+           f"VVNB n_vnb 0 dc 0\nVVBN n_vbn 0 dc 0\n"
+           f"VCTL {_node(control)} 0 pwl(0 0 {t_sleep:g} 0 {t_sleep + edge:g} {vdd:g} "
+           f"{t_wake:g} {vdd:g} {t_wake + edge:g} 0)\n"
+           f"CLOAD n_vpwr 0 {load_cap:g}\nRLOAD n_vpwr 0 {vdd / load_current:g}\n"
+           f".ic v(n_vpwr)={vdd:g}\n")
+    ctl = [".control", f"tran 100p {t_wake + 1e-6:g} uic",
+           f"meas tran t_low when v(n_vpwr)={0.1 * vdd:g} fall=1",
+           f"meas tran t_high when v(n_vpwr)={0.9 * vdd:g} rise=1 from={t_wake:g}",
+           "print t_low t_high", ".endc", ".end", ""]
+    wd = _workdir(workdir, subckt, corner, "switch_tran")
+    values = spice.run_deck(head + src + _instance(subckt, [control]) + "\n".join(ctl), wd, "switch_tran")
+    t_low, t_high = values.get("t_low"), values.get("t_high")
+    collapse = t_low - t_sleep if t_low is not None else None
+    recover = t_high - t_wake if t_high is not None else None
+    result = DcResult(subckt, corner, "switch_tran", True, [], {"collapse": collapse, "recover": recover},
+                      values["_runtime"], wd)
+    if collapse is None or recover is None:
+        result.failures.append("VPWR did not collapse below 10 % or recover above 90 % of VDD")
+    else:
+        if max_collapse is not None and collapse > max_collapse:
+            result.failures.append(f"collapse {collapse:.3g} s > {max_collapse:.3g}")
+        if max_recover is not None and recover > max_recover:
+            result.failures.append(f"recover {recover:.3g} s > {max_recover:.3g}")
+    result.passed = not result.failures
+    return result
+
+
 def dc_bench_clamp(netlist_path, subckt: str, inputs: list[str], outputs: list[str], floating: str,
                    held: Mapping[str, int], expect: Mapping[str, int], corner: str, vdd: float = 1.8, *,
                    vpwr: float = 0.0, max_current: float = 1e-9, temp: float = 27.0, workdir=None) -> DcResult:

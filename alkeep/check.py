@@ -244,7 +244,11 @@ def _simulate(cell, pex: Path, corner: str, figures: dict) -> str:
                                     max_off=cell.spec["ioff_amp_per_finger"] * fingers, workdir=wd)
         figures[f"{corner}_Ron_ohm"] = round(res.values["Ron"] or -1, 1)
         figures[f"{corner}_Ioff_pA"] = round((res.values["Ioff"] or 0) * 1e12, 2)
-        return "pass" if res.passed else "; ".join(res.failures)
+        tran = switch_transient(cell, pex, corner, wd)
+        figures[f"{corner}_collapse_ns"] = round((tran.values["collapse"] or -1) * 1e9, 1)
+        figures[f"{corner}_recover_ns"] = round((tran.values["recover"] or -1) * 1e9, 2)
+        ok = res.passed and tran.passed
+        return "pass" if ok else "; ".join(res.failures + tran.failures)
     if cell.kind == "decap":
         res = bench.dc_bench_decap(pex, cell.name, corner, min_cap=2e-15, workdir=wd)
         figures[f"{corner}_decap_fF"] = round(res.values["C"] * 1e15, 2)
@@ -261,6 +265,17 @@ def _simulate(cell, pex: Path, corner: str, figures: dict) -> str:
     res = bench.dc_bench_leakage(pex, cell.name, [], [], corner, max_leak=1e-12, workdir=wd)
     figures[f"{corner}_leak_pA"] = round(abs(res.values["max"]) * 1e12, 3)
     return "pass" if res.passed else "; ".join(res.failures)
+
+
+def switch_transient(cell, pex: Path, corner: str, wd=None):
+    """The header collapses VPWR (1 pF, 10 uA domain) within 1.2x the domain's own discharge
+    (it lets nothing through once off) and restores it within its spec per finger."""
+    spec, fingers = cell.spec, cell.params["fingers"]
+    c, i = spec["domain_cap_f"], spec["domain_current_a"]
+    discharge = 2.302585 * (1.8 / i) * c          # the domain's RC from VDD to 10 %
+    return bench.tran_bench_switch(pex, cell.name, cell.inputs[0], corner, load_cap=c, load_current=i,
+                                   max_collapse=1.2 * discharge,
+                                   max_recover=spec["recover_s_per_finger"] / fingers, workdir=wd)
 
 
 SCL_SIGNOFF_ISS = 10e-9   # unit tail current of the sign-off truth table (the sweep is `alkeep sim`)
