@@ -30,8 +30,8 @@ def render(result):
            "`drc(full)` boxes and KLayout sky130A_mr.drc markers (feol, beol, offgrid on) for each cell "
            "and its X mirror placed between tap cells. Simulation: the Magic-extracted netlist with C "
            "against the Verilog model (logic cells, full truth table; always-on cells with VPWR at 0 V) or "
-           "a stated test: tie levels under load, decap capacitance and leakage, header R_on and "
-           "off-current, isolation clamp holding its output with its data input floating, no device "
+           "a stated test: tie levels under load, decap capacitance and leakage, header R_on, "
+           "off-current and VPWR collapse/recovery (1 pF, 10 uA domain), isolation clamp holding its output with its data input floating, no device "
            "and no supply path in tap and fill. Combined (continuous) models, tt and ss at 27 C.", ""]
     out += rows
     if result.get("array"):
