@@ -134,7 +134,7 @@ def test_magic_drc_fails_without_taps(report):
     """The routed block with its tap cells taken out of the DEF: LU.2/LU.3 and nwell.4."""
     out = damaged_dir("notap")
     text = report.pnr.def_path.read_text()
-    text = "".join(l for l in text.splitlines(True) if not re.match(r"\s*- TAP_\S+ tap ", l))
+    text = "".join(l for l in text.splitlines(True) if not re.match(r"\s*- (TAP|END)_\S+ tap ", l))
     comps = len(block.def_components_text(text))
     text = re.sub(r"^COMPONENTS \d+ ;", f"COMPONENTS {comps} ;", text, flags=re.M)
     (out / f"{block.TOP}.def").write_text(text)
