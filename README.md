@@ -18,6 +18,12 @@ make test      # the test suite (CI runs exactly this, through .ci/run)
   netgen LVS of the Magic extraction against the Hdl21 netlist, and a tt/ss ngspice run of
   the extraction with parasitic C against the cell's Verilog model. One verdict line per cell;
   exit status 1 if any fails.
+- The abutment array (`alkeep/abutment.py`): every ordered pair of cells `t a b b' a' t` between
+  taps, with mirrored rows above and below; a pair is left out only when the merged geometry
+  within 2 x nwell.2a of each of its junctions already stands in the array (exactly the same
+  shapes, so the same faults), and every cell still stands in it on the left and on the right
+  (1139 of 2209 pairs today). It is laid out in blocks of rows at most 150 um long: on one long
+  row the kit deck's li.3 space check took 22 minutes (one huge merged li1 rail polygon).
 - `alkeep cells list`; `alkeep cells picture` renders `docs/template.png` from built cells.
 - The whole-library build also writes the committed views: `views/alkeep.lef` (every cell's
   Magic-written LEF), `views/alkeep_site.lef` (our SITE), `views/alkeep.v` (Verilog models) and
@@ -71,7 +77,7 @@ The flow is a pipeline, one module a stage:
 | rules and template data | `rules/sky130_template.yaml` (every value with its kit rule ID), `alkeep/rules.py` |
 | layout: stick -> Magic | `alkeep/layout.py`, `alkeep/placement.py` (rows, arrays) |
 | schematic netlist | `alkeep/netlist.py` |
-| sign-off | `alkeep/signoff/` (Magic DRC, KLayout DRC, netgen LVS), `alkeep/check.py` (the per-cell and library run) |
+| sign-off | `alkeep/signoff/` (Magic DRC, KLayout DRC, netgen LVS), `alkeep/abutment.py` (the array), `alkeep/check.py` (the per-cell and library run) |
 | extraction | `alkeep/extract.py` |
 | characterization / simulation | `alkeep/spice.py` (trimmed model copy, ngspice runs), `alkeep/bench.py`, `alkeep/model.py` (Verilog model in Icarus) |
 | views | `alkeep/views.py` (Verilog, CDL, LEF via Magic), `alkeep/liberty.py` |
