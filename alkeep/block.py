@@ -29,7 +29,8 @@ OUT = BUILD / "block"
 SUPPLY_PINS = ("VPWR", "VGND", "KAPWR", "VBN")   # block supply pins (on the met4 straps)
 BODY_NETS = {"VPB": "KAPWR", "VNB": "VGND"}       # as the tap cell ties the wells
 GRID_NETS = SUPPLY_PINS
-OPENROAD_TIMEOUT = 900
+OPENROAD_TIMEOUT = 900       # s, the every-cell block and the small designs of the tests
+OPENROAD_SECONDS_PER_INSTANCE = 3.0   # a macro's budget grows with it (lfsr16: 949 instances)
 
 
 @dataclass
@@ -201,7 +202,7 @@ def write_config(out: Path, verilog: Path, fp: Floorplan, cell_names, met2_rails
 
 def run_pnr(out: Path = OUT, verilog: Path = FLOW / f"{TOP}.v", fp: Floorplan | None = None,
             met2_rails: dict | None = None, placement_tcl: Path | None = None,
-            stop_after: str = "route") -> PnrResult:
+            stop_after: str = "route", timeout: float | None = None) -> PnrResult:
     """OpenROAD on the block's Verilog; with `placement_tcl` (a tiler's placement, taps and fill
     included) nothing is placed by OpenROAD, only powered and routed."""
     out = Path(out).resolve()
@@ -219,9 +220,9 @@ def run_pnr(out: Path = OUT, verilog: Path = FLOW / f"{TOP}.v", fp: Floorplan | 
         try:
             proc = subprocess.run([pdk.tool("openroad"), "-exit", "-no_init", config.name], cwd=out,
                                   stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT, text=True,
-                                  timeout=OPENROAD_TIMEOUT)
+                                  timeout=timeout or OPENROAD_TIMEOUT)
         except subprocess.TimeoutExpired:
-            raise AlkeepError(f"openroad timed out after {OPENROAD_TIMEOUT} s on {config} (log {log})")
+            raise AlkeepError(f"openroad timed out after {timeout or OPENROAD_TIMEOUT:.0f} s on {config} (log {log})")
     seconds = time.monotonic() - start
     text = log.read_text()
     result = PnrResult(ok="ALKEEP_DONE" in text and proc.returncode == 0, log=log, seconds=seconds)

@@ -220,7 +220,8 @@ def run(path, out: Path | None = None, progress=print, placer: str = "tiler") ->
         ptcl.write_text(placement_tcl(t, fp))
     report = TileReport(name, rows, fp.sites, rows * fp.sites * site["width"] * site["height"], util)
     progress(f"openroad: {'routing the tiled placement' if ptcl else 'place and route'}")
-    report.pnr = block.run_pnr(out, vpath, fp, placement_tcl=ptcl)
+    budget = max(block.OPENROAD_TIMEOUT, block.OPENROAD_SECONDS_PER_INSTANCE * len(module.instances))
+    report.pnr = block.run_pnr(out, vpath, fp, placement_tcl=ptcl, timeout=budget)
     report.seconds["openroad"] = report.pnr.seconds
     progress(f"route: {report.pnr.route_drc} violations; merging GDS")
     placed_cells = sorted(set(report.pnr.components.values()))
