@@ -134,7 +134,7 @@ check_placement -verbose
 # Routing: the cells' pins are on li1, reached through mcon from met1.
 set_routing_layers -signal $signal_layers
 global_route -allow_congestion   ;# overflow is left to the detailed router; its violations are the verdict
-detailed_route -output_drc $out_dir/route_drc.rpt -verbose 0
+detailed_route -output_drc $out_dir/route_drc.rpt -verbose 1   ;# progress per iteration in pnr.log
 puts "ALKEEP_ROUTE_DRC [detailed_route_num_drvs]"
 
 alkeep_power_grid final
