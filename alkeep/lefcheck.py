@@ -220,3 +220,37 @@ def shift_pin_rect(lef_text: str, pin: str, dx: float = 1.0, dy: float = 0.0) ->
             lines[k] = f"{indent}RECT {x1 + dx:.3f} {y1 + dy:.3f} {x2 + dx:.3f} {y2 + dy:.3f} ;\n"
             return "".join(lines)
     raise AlkeepError(f"no RECT for pin {pin} in the LEF text")
+
+
+def lef_cut_obs(lef_text: str, cell_name: str) -> dict:
+    """{cut layer: set of (x1, y1, x2, y2)} in the OBS of cell_name's MACRO."""
+    start = lef_text.index(f"MACRO {cell_name}\n")
+    section = lef_text[start:lef_text.index(f"END {cell_name}\n", start)]
+    out, layer, in_obs = {}, None, False
+    for line in section.splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "OBS":
+            in_obs = True
+        elif words[0] == "PIN":
+            in_obs = False
+        elif in_obs and words[0] == "LAYER":
+            layer = words[1]
+        elif in_obs and words[0] == "RECT" and layer:
+            out.setdefault(layer, set()).add(tuple(round(float(v), 3) for v in words[1:5]))
+    return out
+
+
+def missing_cut_obs(lef_text: str, gds, cell_name: str) -> list[str]:
+    """Every mcon and via1 cut of the cell's GDS must be an OBS rectangle of its cut layer in
+    the LEF (a router then keeps its vias at cut spacing from the cell's own)."""
+    from .views import cut_rects
+    have = lef_cut_obs(lef_text, cell_name)
+    problems = []
+    for layer, rects in cut_rects(Path(gds), cell_name).items():
+        missing = [r for r in rects if r not in have.get(layer, set())]
+        if missing:
+            problems.append(f"{cell_name}: {len(missing)} of {len(rects)} {layer} cuts not in the LEF OBS "
+                            f"(first at {missing[0]})")
+    return problems

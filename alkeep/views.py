@@ -40,8 +40,52 @@ def cdl(cell, spice_text: str) -> str:
     return "\n".join(out) + "\n"
 
 
+# Cut layers a router must keep its own vias away from (via.2, mcon spacing): Magic's LEF has
+# no cut-layer OBS, so a router via could land within spacing of a cell's own cut.
+CUT_LAYERS = {"mcon": (67, 44), "via": (68, 44)}   # LEF name -> GDS layer/datatype (sky130A)
+
+
+def cut_rects(gds: Path, cell_name: str) -> dict:
+    """{LEF cut layer: sorted [(x1, y1, x2, y2)] um} of every mcon and via1 cut in the cell's GDS."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell_name)
+    if top is None:
+        raise ValueError(f"{gds}: no cell {cell_name}")
+    out = {}
+    for name, (ln, dt) in CUT_LAYERS.items():
+        idx = layout.find_layer(ln, dt)
+        rects = []
+        if idx is not None:
+            for poly in db.Region(top.begin_shapes_rec(idx)).each():
+                b = poly.bbox()
+                rects.append(tuple(round(v * layout.dbu, 3) for v in (b.left, b.bottom, b.right, b.top)))
+        out[name] = sorted(set(rects))
+    return out
+
+
+def add_cut_obs(lef_text: str, cell_name: str, cuts: dict) -> str:
+    """The LEF with the cuts as OBS rectangles of their cut layers in cell_name's MACRO."""
+    lines = "".join(f"      LAYER {name} ;\n" + "".join(f"        RECT {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} ;\n"
+                                                        for x1, y1, x2, y2 in rects)
+                    for name, rects in cuts.items() if rects)
+    if not lines:
+        return lef_text
+    start = lef_text.index(f"MACRO {cell_name}\n")
+    end = lef_text.index(f"END {cell_name}\n", start)
+    section = lef_text[start:end]
+    if "\n  OBS\n" in section:
+        close = section.rindex("  END\n")
+        section = section[:close] + lines + section[close:]
+    else:
+        section = section + "  OBS\n" + lines + "  END\n"
+    return lef_text[:start] + section + lef_text[end:]
+
+
 def lef(cell, mag: Path, outdir: Path) -> Path:
-    """LEF abstract written by Magic from the layout (pins from port labels), with our SITE."""
+    """LEF abstract written by Magic from the layout (pins from port labels), with our SITE,
+    and the cell's mcon and via1 cuts added as OBS (add_cut_obs; from the cell's GDS)."""
     r = load()
     site = r.template["site"]["name"]
     script = "\n".join([
@@ -51,7 +95,11 @@ def lef(cell, mag: Path, outdir: Path) -> Path:
         "property LEFsymmetry {X Y}",
         f"lef write {outdir / cell.name}.lef"]) + "\n"
     run_magic(script, mag.parent, "lef")
-    return outdir / f"{cell.name}.lef"
+    out = outdir / f"{cell.name}.lef"
+    gds = mag.with_suffix(".gds")
+    if gds.is_file():
+        out.write_text(add_cut_obs(out.read_text(), cell.name, cut_rects(gds, cell.name)))
+    return out
 
 
 def site_lef() -> str:

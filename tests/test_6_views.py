@@ -32,3 +32,31 @@ def test_damaged_lef_differs(built_cells, tmp_path):
     text = (REPO / "views" / "alkeep.lef").read_text()
     damaged = text.replace("SIZE 1.380 BY 4.080", "SIZE 1.380 BY 2.720", 1)
     assert damaged != regenerated(built_cells, tmp_path)["alkeep.lef"]
+
+
+def test_library_lef_obstructs_every_cut(built_cells):
+    """Every mcon and via1 cut of every cell is an OBS rectangle of its cut layer in the LEF."""
+    from alkeep import lefcheck
+    text = (REPO / "views" / "alkeep.lef").read_text()
+    problems = []
+    cut_cells = 0
+    for cell in built_cells:
+        problems += lefcheck.missing_cut_obs(text, cell.out(".gds"), cell.name)
+        cut_cells += any(views.cut_rects(cell.out(".gds"), cell.name).values())
+    assert problems == [] and cut_cells > 10
+
+
+def test_lef_without_cut_obs_is_caught(built_cells):
+    """A LEF as Magic writes it (no cut OBS) fails the cut check for a cell with cuts."""
+    from alkeep import lefcheck
+    cell = next(c for c in built_cells if c.name == "rdff")
+    text = (REPO / "views" / "alkeep.lef").read_text()
+    start = text.index("MACRO rdff\n")
+    end = text.index("END rdff\n", start)
+    section = text[start:end]
+    import re
+    stripped = re.sub(r"      LAYER (mcon|via) ;\n(        RECT [^\n]*\n)+", "", section)
+    assert stripped != section
+    damaged = text[:start] + stripped + text[end:]
+    problems = lefcheck.missing_cut_obs(damaged, cell.out(".gds"), "rdff")
+    assert len(problems) == 2 and "mcon" in problems[0] and "via" in problems[1], problems
