@@ -413,6 +413,111 @@ def characterize_arcs(subjects: dict, arcs: list[Arc], c: Corner, workdir: Path,
     return out
 
 
+# ---------------------------------------------------------------- sequential cells (alkeep.seqchar)
+
+SEQ_CLK_SLEWS_NS = SLEWS_NS[1::2]    # constraint tables: clock x data transition, 3 x 3
+SEQ_D_SLEWS_NS = SLEWS_NS[1::2]
+SEQ_D_SLEW_NS = SLEWS_NS[2]          # D's transition while the clock-to-Q tables are swept
+SEQ_LOAD_PF = LOADS_PF[2]            # Q's load while setup and hold are searched (4 fF)
+SEQ_KINDS = ("retention",)           # CMOS cell kinds with a flop (model: posedge CLK)
+
+
+def is_sequential(subj: Subject) -> bool:
+    return subj.kind in SEQ_KINDS
+
+
+def cmos_env(c: Corner, netlists):
+    from . import seqchar
+    return seqchar.Env(
+        "cmos", _header("sequential", c, netlists) + ACCURACY, 0.0, c.vdd,
+        {"VGND": "0", "VNB": "0", "VPB": "n_vdd", "KAPWR": "n_vdd", "VBN": "n_vbn", "VPWR": "n_vdd"}, "VPWR",
+        f"VVDD n_vdd 0 dc {c.vdd:g}\nVVBN n_vbn 0 dc {c.vbn:g}\n",
+        settle=lambda load: SETTLE_NS + SETTLE_NS_PER_PF * load,
+        scale=lambda load: 0.05 + 5.0 * load,      # ns: ~ a gate delay (50 ps) + 5 kohm x load
+        step=lambda r, load: (r / 50, MAX_STEP_NS), slew_low=SLEW_LOW, slew_high=SLEW_HIGH, vsupply=c.vdd)
+
+
+def cmos_seq(subj: Subject):
+    """A retention flop as seqchar.Seq: D, CLK, Q; SAVE and RESTORE idle (0)."""
+    from . import seqchar
+    held = {p: 0 for p in subj.inputs if p in RETENTION_PINS}
+    return seqchar.Seq(subj.name, "flop", subj.netlist, netlist_ports(subj), held=held)
+
+
+@dataclass
+class SeqTables:
+    """Clock-to-Q tables (seqchar.C2Q) and setup/hold constraints of one sequential cell."""
+    kind: str            # flop, latch
+    c2q: object
+    constraints: dict    # {"setup"|"hold": {"rise"|"fall": rows}}
+    d_to_q: object = None   # latch: ArcTables of D -> Q while transparent (SCL)
+
+
+SEQ_LEAK_STATES = [(0, 1, 0), (0, 0, 0), (1, 0, 0), (1, 1, 1), (1, 0, 1), (0, 0, 1)]   # (D, CLK, Q) in order
+SEQ_LEAK_HOLD_NS = 20.0
+
+
+def seq_leakage(subjects: list[Subject], c: Corner, workdir: Path) -> dict:
+    """{cell: [(state, watts)]} of flops: a DC operating point of a bistable cell can land on
+    its metastable point (contention: tens of uW), so a transient walks D and CLK through the
+    six (D, CLK, Q) states that clocking reaches (SAVE, RESTORE idle at 0), 20 ns each, and
+    takes the mean power delivered by VPWR, KAPWR and VPB over the last quarter of each
+    (gear integration; the DC operating point of the combinational cells gives the same
+    values for them)."""
+    if not subjects:
+        return {}
+    # gear integration: trapezoidal rings in the capacitor currents after an edge at long steps
+    deck = [_header("sequential leakage", c, [s.netlist for s in subjects]), ACCURACY, ".option method=gear\n"]
+    ctl = [".control", f"tran 0.01n {len(SEQ_LEAK_STATES) * SEQ_LEAK_HOLD_NS:g}n 0 1n"]
+    plan = []
+    for n, s in enumerate(subjects):
+        srcs = {"VPWR": c.vdd, "VGND": 0.0, "KAPWR": c.vdd, "VBN": c.vbn, "VPB": c.vdd, "VNB": 0.0}
+        for port, v in srcs.items():
+            deck.append(f"VQ{n}_{port} q{n}_{port.lower()} 0 dc {v:g}\n")
+        for pin in s.inputs:
+            if pin in ("D", "CLK"):
+                k = 0 if pin == "D" else 1
+                pts, prev = [], SEQ_LEAK_STATES[0][k]
+                for m, st in enumerate(SEQ_LEAK_STATES):
+                    t = m * SEQ_LEAK_HOLD_NS
+                    pts += [(t, prev), (t + 0.05, st[k])]
+                    prev = st[k]
+                deck.append(f"VQ{n}_IN_{pin} q{n}_{pin.lower()} 0 PWL({' '.join(f'{t:g}n {v * c.vdd:g}' for t, v in pts)})\n")
+            else:
+                deck.append(f"VQ{n}_IN_{pin} q{n}_{pin.lower()} 0 dc 0\n")
+        deck.append(f"XQ{n} {' '.join(f'q{n}_{q.lower()}' for q in netlist_ports(s))} {s.name}\n")
+        for m, st in enumerate(SEQ_LEAK_STATES):
+            t = (m + 1) * SEQ_LEAK_HOLD_NS - 0.01
+            terms = " + ".join(f"{v:g} * (-i(VQ{n}_{port}))" for port, v in srcs.items() if v != 0)
+            ctl += [f"let sl{n}_{m} = {terms}", f"meas tran sq{n}_{m} find v(q{n}_q) at={t:g}n"]
+            ctl += [f"meas tran sp{n}_{m} avg sl{n}_{m} from={t - SEQ_LEAK_HOLD_NS / 4:g}n to={t:g}n"]
+        plan.append(s)
+    ctl += [".endc", ".end", ""]
+    values = spice.run_deck("".join(deck) + "\n".join(ctl), workdir, "seq_leakage")
+    out = {}
+    for n, s in enumerate(plan):
+        out[s.name] = []
+        for m, (d, clk, q) in enumerate(SEQ_LEAK_STATES):
+            v, qv = values.get(f"sp{n}_{m}"), values.get(f"sq{n}_{m}")
+            if v is None or qv is None or abs(qv - q * c.vdd) > SETTLED * c.vdd:
+                raise AlkeepError(f"{workdir}/seq_leakage.log: {s.name} not in state D={d} CLK={clk} Q={q} (Q at {qv})")
+            state = {"D": d, "CLK": clk, **{p: 0 for p in s.inputs if p not in ("D", "CLK")}, "Q": q}
+            out[s.name].append((state, 0.0 if abs(v) < LEAK_FLOOR_W else v))
+    return out
+
+
+def characterize_sequential(subjects: list[Subject], c: Corner, workdir: Path, jobs: int = 1, progress=print) -> dict:
+    from . import seqchar
+    mine = [s for s in subjects if is_sequential(s)]
+    if not mine:
+        return {}
+    seqs = [cmos_seq(s) for s in mine]
+    env = cmos_env(c, [s.netlist for s in mine])
+    c2q = seqchar.clock_to_q(seqs, env, SLEWS_NS, LOADS_PF, SEQ_D_SLEW_NS, workdir / "seq", jobs)
+    cons = seqchar.constraints(seqs, env, SEQ_CLK_SLEWS_NS, SEQ_D_SLEWS_NS, SEQ_LOAD_PF, workdir / "seq", jobs)
+    return {s.name: SeqTables("flop", c2q[s.name], cons[s.name]) for s in mine}
+
+
 # ---------------------------------------------------------------- leakage
 
 
@@ -574,8 +679,68 @@ ISOLATION_ENABLE = "SLEEP_B"   # isolo: low clamps X low
 RETENTION_PINS = {"SAVE": "save", "RESTORE": "restore"}   # rdff: idle (0) while awake
 
 
-def cell_group(subj: Subject, tables: dict, leakage: list, pin_caps: dict | None = None) -> Group:
+def _constraint_groups(seq: "SeqTables", clock_edge: str) -> list[Group]:
+    """setup/hold timing groups of D (related_pin CLK): rows clock transition, columns D's."""
+    out = []
+    for kind in ("setup", "hold"):
+        t = seq.constraints[kind]
+        out.append(Group("timing", [], [
+            Attribute("related_pin", EscapedString("CLK")), Attribute("timing_type", f"{kind}_{clock_edge}")], [
+            _table("rise_constraint", "constraint_template", t["rise"]),
+            _table("fall_constraint", "constraint_template", t["fall"])]))
+    return out
+
+
+def _c2q_groups(c2q, related: str, supply: str, timing_type: str, sense: str = "non_unate") -> tuple:
+    timing = Group("timing", [], [
+        Attribute("related_pin", EscapedString(related)), Attribute("timing_sense", sense),
+        Attribute("timing_type", timing_type)], [
+        _table("cell_rise", "delay_template", c2q.cell_rise),
+        _table("rise_transition", "delay_template", c2q.rise_transition),
+        _table("cell_fall", "delay_template", c2q.cell_fall),
+        _table("fall_transition", "delay_template", c2q.fall_transition)])
+    power = Group("internal_power", [], [
+        Attribute("related_pin", EscapedString(related)), Attribute("related_pg_pin", EscapedString(supply))], [
+        _table("rise_power", "power_template", c2q.rise_power),
+        _table("fall_power", "power_template", c2q.fall_power)])
+    return timing, power
+
+
+def seq_cell_group(subj: Subject, seq: "SeqTables", leakage: list, pin_caps: dict) -> Group:
+    """A CMOS flop (rdff): ff group, clock-to-Q on Q, setup/hold on D, all on VPWR; SAVE and
+    RESTORE (retention_pin) relate to KAPWR, the always-on rail that keeps the shadow latch."""
+    attrs = [Attribute("area", _num(subj.area))] + _kind_attributes(subj)
+    mean = sum(w for _, w in leakage) / len(leakage)
+    attrs.append(Attribute("cell_leakage_power", _num(mean * 1e9)))
+    groups = _pg_pins(subj)
+    for state, w in leakage:
+        groups.append(Group("leakage_power", [], [Attribute("when", _when(state)), Attribute("value", _num(w * 1e9))]))
+    groups.append(Group("ff", [EscapedString("IQ"), EscapedString("IQN")], [
+        Attribute("clocked_on", EscapedString("CLK")), Attribute("next_state", EscapedString("D"))]))
+    rel = lambda pin: "KAPWR" if pin in RETENTION_PINS else "VPWR"
+    for pin in subj.inputs:
+        cap = seq.c2q.cap.get(pin) or pin_caps[subj.name, pin]
+        extra = _attrs(clock="true") if pin == "CLK" else []
+        g = Group("pin", [pin], _attrs(direction="input", capacitance=_num((cap["rise"] + cap["fall"]) / 2),
+                                       rise_capacitance=_num(cap["rise"]), fall_capacitance=_num(cap["fall"]),
+                                       max_transition=_num(SLEWS_NS[-1]), related_power_pin=EscapedString(rel(pin)),
+                                       related_ground_pin=EscapedString("VGND")) + extra + _input_kind_attributes(subj, pin))
+        if pin == "D":
+            g.groups += _constraint_groups(seq, "rising")
+        groups.append(g)
+    for out in subj.outputs:
+        timing, power = _c2q_groups(seq.c2q, "CLK", "VPWR", "rising_edge")
+        groups.append(Group("pin", [out], _attrs(
+            direction="output", max_capacitance=_num(LOADS_PF[-1]), max_transition=_num(SLEWS_NS[-1]),
+            function=EscapedString("IQ"), power_down_function=EscapedString("!VPWR + VGND"),
+            related_power_pin=EscapedString("VPWR"), related_ground_pin=EscapedString("VGND")), [timing, power]))
+    return Group("cell", [subj.name], attrs, groups)
+
+
+def cell_group(subj: Subject, tables: dict, leakage: list, pin_caps: dict | None = None, seq: dict | None = None) -> Group:
     """The Liberty cell group of one subject."""
+    if seq and subj.name in seq:
+        return seq_cell_group(subj, seq[subj.name], leakage, pin_caps or {})
     attrs = [Attribute("area", _num(subj.area))]
     groups = _pg_pins(subj)
     attrs += _kind_attributes(subj)
@@ -625,7 +790,14 @@ def _axes(kind: str, name: str) -> Group:
         Attribute("index_1", [_row(SLEWS_NS)]), Attribute("index_2", [_row(LOADS_PF)])])
 
 
-def library_group(subjects: list[Subject], c: Corner, tables: dict, leakage: dict, pin_caps: dict | None = None) -> Group:
+def _constraint_axes(clk_slews, d_slews) -> Group:
+    return Group("lu_table_template", ["constraint_template"], [
+        Attribute("variable_1", "related_pin_transition"), Attribute("variable_2", "constrained_pin_transition"),
+        Attribute("index_1", [_row(clk_slews)]), Attribute("index_2", [_row(d_slews)])])
+
+
+def library_group(subjects: list[Subject], c: Corner, tables: dict, leakage: dict, pin_caps: dict | None = None,
+                  seq: dict | None = None) -> Group:
     e = EscapedString
     attrs = _attrs(
         delay_model="table_lookup", time_unit=e("1ns"), voltage_unit=e("1V"), current_unit=e("1mA"),
@@ -646,14 +818,22 @@ def library_group(subjects: list[Subject], c: Corner, tables: dict, leakage: dic
     groups = [Group("operating_conditions", [c.name], _attrs(
                   process="1", temperature=_num(c.temp), voltage=_num(c.vdd), tree_type=e("balanced_tree"))),
               _axes("lu_table_template", "delay_template"), _axes("power_lut_template", "power_template")]
-    groups += [cell_group(s, tables, leakage[s.name], pin_caps) for s in subjects]
+    if seq:
+        groups.append(_constraint_axes(SEQ_CLK_SLEWS_NS, SEQ_D_SLEWS_NS))
+    groups += [cell_group(s, tables, leakage[s.name], pin_caps, seq) for s in subjects]
     return Group("library", [c.library], attrs, groups)
 
 
 def header(c: Corner) -> str:
     return (f"/* {c.library}: Alkeep cells characterized by alkeep.liberty from their extracted netlists\n"
             f"   (Magic, parasitic C) with the SKY130 combined models, corner {c.process}, {c.temp:g} C, "
-            f"VDD {c.vdd:g} V.\n   Generated: do not edit; `alkeep liberty` regenerates it "
+            f"VDD {c.vdd:g} V.\n"
+            f"   Flops (rdff): clock-to-Q (rising_edge) over clock transition x load; setup_rising and\n"
+            f"   hold_rising over clock transition x D transition, Q loaded by {SEQ_LOAD_PF * 1e3:g} fF, offsets\n"
+            f"   between 50 % crossings; pass: Q ends at the captured value and its clock-to-Q delay is at\n"
+            f"   most 1.1 x the relaxed one (alkeep.seqchar: bracketing search to 1/256 of its bound or\n"
+            f"   within 1 % of the limit; the passing end is written). SAVE and RESTORE idle at 0.\n"
+            f"   Generated: do not edit; `alkeep liberty` regenerates it "
             f"(equal within relative {RTOL:g}). */\n")
 
 
@@ -668,10 +848,13 @@ def characterize(cells, c, workdir: Path | None = None, jobs: int = 2, progress=
     start = time.monotonic()
     arcs = [a for s in subjects for a in arcs_of(s)]
     tables = characterize_arcs(by_name, arcs, c, workdir, jobs)
-    leakage = measure_leakage(subjects, c, workdir)
-    bare = [(s.name, p) for s in subjects for p in s.inputs if (s.name, p) not in {(k[0], k[1]) for k in tables}]
+    seq = characterize_sequential(subjects, c, workdir, jobs, progress)
+    leakage = measure_leakage([s for s in subjects if s.name not in seq], c, workdir)
+    leakage.update(seq_leakage([s for s in subjects if s.name in seq], c, workdir))
+    timed = {(k[0], k[1]) for k in tables} | {(n, p) for n, t in seq.items() for p in t.c2q.cap}
+    bare = [(s.name, p) for s in subjects for p in s.inputs if (s.name, p) not in timed]
     pin_caps = measure_pin_caps(subjects, bare, c, workdir)
-    text = header(c) + str(library_group(subjects, c, tables, leakage, pin_caps)) + "\n"
+    text = header(c) + str(library_group(subjects, c, tables, leakage, pin_caps, seq)) + "\n"
     progress(f"liberty {c.library}: {len(subjects)} cells, {len(arcs)} arcs, "
              f"{len(SLEWS_NS)}x{len(LOADS_PF)} points in {time.monotonic() - start:.1f} s")
     return text
@@ -695,9 +878,11 @@ def write_views(folder=None, corners=tuple(CORNERS), progress=print, jobs: int =
     out = [write_liberty(cells, c, view_path(c, folder), progress, jobs) for c in corners]
     if scl:
         snap = Path(BUILD / "liberty" / "scl_netlists")
-        scl_cells = [scl_snapshot(scl_subject(x), snap) for x in scl_library_cells(progress)]
-        for c, iss in scl_libraries(corners):
-            out.append(write_scl_liberty(scl_cells, c, iss, scl_view_path(c, iss, folder), progress, jobs))
+        for load in SCL_LOADS_WRITTEN:
+            scl_cells = [scl_snapshot(scl_subject(x), snap) for x in scl_library_cells(progress, loads=(load,))]
+            for c, iss in scl_libraries(corners, load):
+                out.append(write_scl_liberty(scl_cells, c, iss, scl_view_path(c, iss, folder, load), progress, jobs,
+                                             load=load))
     return out
 
 
@@ -707,10 +892,7 @@ def library_cells():
     return [c for c in cells.all_cells() if c.kind in LIBRARY_KINDS and laid_out(c)]
 
 
-LIBRARY_KINDS = ("logic", "tie", "decap", "tap", "fill", "switch", "isolation")
-# "retention" joins LIBRARY_KINDS when rdff has a layout and its ff group, clock-to-Q and
-# setup/hold arcs are characterized; retention_cell/retention_pin are written already
-# (_kind_attributes, _input_kind_attributes).
+LIBRARY_KINDS = ("logic", "tie", "decap", "tap", "fill", "switch", "isolation", "retention")
 
 
 def laid_out(cell) -> bool:
@@ -908,8 +1090,17 @@ SCL_ISS = (1e-9, 1e-8, 1e-7)
 SCL_SKIPPED = {("ss", 1e-9): "ss 1 nA: VSW 84 mV, t4 outputs do not reach the t1 levels' 80 % threshold"}
 
 
-def scl_libraries(corners=tuple(CORNERS)):
-    return [(c, iss) for c in corners for iss in SCL_ISS if (c, iss) not in SCL_SKIPPED]
+# dt (DTPMOS-load) libraries: levels and thresholds from the dt t1 chain (replica on scl_buf_dt_t1).
+# Not written: ss 100 C 1.6 V at 1 nA, VSW 82 mV (hi 1.577, lo 1.495 V), the same reason as cm.
+SCL_DT_SKIPPED = {("ss", 1e-9): "ss 1 nA: VSW 82 mV (dt t1 chain), below 4 n UT; no common thresholds for t1..t4"}
+SCL_LOADS_WRITTEN = ("cm", "dt")
+SCL_REFERENCES = {"cm": "scl_buf_cm_t1", "dt": "scl_buf_dt_t1"}
+SCL_CHECK_CELLS = {"cm": "scl_nand2_cm_t2", "dt": "scl_nand2_dt_t2"}
+
+
+def scl_libraries(corners=tuple(CORNERS), load: str = "cm"):
+    skipped = SCL_SKIPPED if load == "cm" else SCL_DT_SKIPPED
+    return [(c, iss) for c in corners for iss in SCL_ISS if (c, iss) not in skipped]
 SCL_LOADS_PF = (0.0005, 0.0015, 0.004, 0.01, 0.025)
 SCL_SLEW_UNITS = (0.2, 0.8, 3.5, 15.0, 60.0)   # x VSW x 1 fF / ISS (20-80 % of VSW)
 SCL_REFERENCE = "scl_buf_cm_t1"      # the replica and level reference
@@ -926,16 +1117,17 @@ def scl_name(iss: float) -> str:
     return f"{iss * 1e9:g}n"
 
 
-def scl_library(c, iss: float) -> str:
-    return f"alkeep_scl_{corner(c).name}_{scl_name(iss)}"
+def scl_library(c, iss: float, load: str = "cm") -> str:
+    """alkeep_scl_<corner>_<ISS> (cm loads), alkeep_scl_dt_<corner>_<ISS> (dt loads)."""
+    return f"alkeep_scl_{'' if load == 'cm' else load + '_'}{corner(c).name}_{scl_name(iss)}"
 
 
-def scl_view_path(c, iss: float, folder: Path | None = None) -> Path:
+def scl_view_path(c, iss: float, folder: Path | None = None, load: str = "cm") -> Path:
     from . import REPO
-    return Path(folder or REPO / "views") / f"{scl_library(c, iss)}.lib"
+    return Path(folder or REPO / "views") / f"{scl_library(c, iss, load)}.lib"
 
 
-def scl_library_cells(progress=print, build: bool = True):
+def scl_library_cells(progress=print, build: bool = True, loads=SCL_LOADS_READY):
     """SCL cells for the libraries: every laid-out SCL variant (kind scl in cells.names()), and,
     until their folders leave `layout: pending`, the cm variants (t1/t2/t4) of every SCL cell
     whose <base>.stick exists and that build and extract (built here when the extracted netlist
@@ -948,11 +1140,11 @@ def scl_library_cells(progress=print, build: bool = True):
         if not (path.parent / f"{base}.stick").is_file():
             continue
         names += [v for v in registry.names_in(path)
-                  if re.fullmatch(rf"{base}_({'|'.join(SCL_LOADS_READY)})_t[124]", v)]
+                  if re.fullmatch(rf"{base}_({'|'.join(loads)})_t[124]", v)]
     out = []
     for name in sorted(set(names)):
         cell = registry.find(name)
-        if cell.kind != "scl" or not cell.stick.is_file() or cell.params.get("load") not in SCL_LOADS_READY:
+        if cell.kind != "scl" or not cell.stick.is_file() or cell.params.get("load") not in loads:
             continue
         if not cell.out(".pex.spice").is_file() or not cell.out(".lef").is_file():
             if not build:
@@ -976,6 +1168,7 @@ class SclPoint:
     vbn: float
     hi: float
     lo: float
+    load: str = "cm"     # the load type whose t1 chain sets the levels (library name)
 
     @property
     def vsw(self):
@@ -998,7 +1191,7 @@ def _scl_instance(subj: Subject, inst: str, signals: dict, supplies: dict) -> st
     return f"X{inst} {' '.join(nodes)} {subj.name}\n"
 
 
-def scl_operating_point(ref: Subject, c: Corner, iss: float, workdir: Path) -> SclPoint:
+def scl_operating_point(ref: Subject, c: Corner, iss: float, workdir: Path, load: str = "cm") -> SclPoint:
     """VBN, hi and lo from the replica bias (one operating point), at the corner's VDD."""
     c = corner(c)
     a, an = ref.inputs[:2]
@@ -1019,7 +1212,7 @@ def scl_operating_point(ref: Subject, c: Corner, iss: float, workdir: Path) -> S
         raise AlkeepError(f"{workdir}/bias.log: no replica operating point")
     if abs(v["itail"] / iss - 1) > 1e-3 or not v["hi"] > v["lo"]:
         raise AlkeepError(f"{workdir}/bias.log: replica tail {v['itail']:g} A for {iss:g} A, levels {v['hi']:.3f}/{v['lo']:.3f} V")
-    return SclPoint(c.vdd, iss, v["vbn"], v["hi"], v["lo"])
+    return SclPoint(c.vdd, iss, v["vbn"], v["hi"], v["lo"], load)
 
 
 def scl_slews(op: "SclPoint") -> tuple:
@@ -1221,6 +1414,59 @@ def scl_leakage(subjects: list[Subject], c: Corner, op: SclPoint, workdir: Path)
     return out
 
 
+def scl_seq_cell_group(subj: Subject, seq: "SeqTables", tables: dict, leak_w: float, slews) -> Group:
+    """An SCL latch or flop: latch/ff group on the true pins (IQ, IQN), clock-to-Q on Q
+    (rising_edge: the flop's capture, the latch's opening), a latch's D -> Q (combinational,
+    transparent), setup/hold on D (rising for the flop, falling, the closing edge, for the
+    latch). The complements carry no arcs, as in the combinational SCL cells."""
+    attrs = [Attribute("area", _num(subj.area)), Attribute("cell_leakage_power", _num(leak_w * 1e9))]
+    groups = _pg_pins(subj)
+    if seq.kind == "flop":
+        groups.append(Group("ff", [EscapedString("IQ"), EscapedString("IQN")], [
+            Attribute("clocked_on", EscapedString("CLK")), Attribute("next_state", EscapedString("D"))]))
+    else:
+        groups.append(Group("latch", [EscapedString("IQ"), EscapedString("IQN")], [
+            Attribute("enable", EscapedString("CLK")), Attribute("data_in", EscapedString("D"))]))
+    d_to_q = tables.get((subj.name, "D", "Q"))
+    for t, cp in (("D", "D_N"), ("CLK", "CLK_N")):
+        cap = seq.c2q.cap[t]
+        if t == "D" and d_to_q is not None:    # the transparent arc's charge too
+            cap = {e: (cap[e] + d_to_q.pin_cap[e]) / 2 for e in ("rise", "fall")}
+        for pin, other in ((t, cp), (cp, t)):
+            extra = _attrs(clock="true") if pin == "CLK" else []
+            g = Group("pin", [pin], _signal(
+                subj, direction="input", capacitance=_num((cap["rise"] + cap["fall"]) / 2),
+                rise_capacitance=_num(cap["rise"]), fall_capacitance=_num(cap["fall"]),
+                max_transition=_num(slews[-1]), complementary_pin=EscapedString(other)) + extra)
+            if pin == "D":
+                g.groups += _constraint_groups(seq, "rising" if seq.kind == "flop" else "falling")
+            groups.append(g)
+    for pin, other, fn in (("Q", "Q_N", "IQ"), ("Q_N", "Q", "IQN")):
+        g = Group("pin", [pin], _signal(
+            subj, direction="output", max_capacitance=_num(SCL_LOADS_PF[-1]), max_transition=_num(slews[-1]),
+            function=EscapedString(fn), complementary_pin=EscapedString(other),
+            power_down_function=EscapedString("!VPWR + VGND")))
+        if pin == "Q":
+            timing, power = _c2q_groups(seq.c2q, "CLK", "VPWR", "rising_edge")
+            g.groups.append(timing)
+            if d_to_q is not None:
+                g.groups.append(Group("timing", [], [
+                    Attribute("related_pin", EscapedString("D")), Attribute("timing_sense", "positive_unate"),
+                    Attribute("timing_type", "combinational")], [
+                    _table("cell_rise", "delay_template", d_to_q.cell_rise),
+                    _table("rise_transition", "delay_template", d_to_q.rise_transition),
+                    _table("cell_fall", "delay_template", d_to_q.cell_fall),
+                    _table("fall_transition", "delay_template", d_to_q.fall_transition)]))
+            g.groups.append(power)
+            if d_to_q is not None:
+                g.groups.append(Group("internal_power", [], [
+                    Attribute("related_pin", EscapedString("D")), Attribute("related_pg_pin", EscapedString("VPWR"))], [
+                    _table("rise_power", "power_template", d_to_q.rise_power),
+                    _table("fall_power", "power_template", d_to_q.fall_power)]))
+        groups.append(g)
+    return Group("cell", [subj.name], attrs, groups)
+
+
 def scl_cell_group(subj: Subject, tables: dict, leak_w: float, op: SclPoint, slews) -> Group:
     """An SCL cell: pg_pins, leakage, differential pins (arcs on the true pins)."""
     attrs = [Attribute("area", _num(subj.area)), Attribute("cell_leakage_power", _num(leak_w * 1e9))]
@@ -1267,7 +1513,7 @@ def _scl_axes(kind: str, name: str, slews) -> Group:
         Attribute("index_1", [_row(slews)]), Attribute("index_2", [_row(SCL_LOADS_PF)])])
 
 
-def scl_library_group(subjects, c: Corner, op: SclPoint, tables: dict, leakage: dict) -> Group:
+def scl_library_group(subjects, c: Corner, op: SclPoint, tables: dict, leakage: dict, seq: dict | None = None) -> Group:
     e = EscapedString
     slews = scl_slews(op)
     pct = lambda v: _num(v / c.vdd * 100)
@@ -1291,16 +1537,20 @@ def scl_library_group(subjects, c: Corner, op: SclPoint, tables: dict, leakage: 
                   process="1", temperature=_num(c.temp), voltage=_num(c.vdd), tree_type=e("balanced_tree"))),
               _scl_axes("lu_table_template", "delay_template", slews),
               _scl_axes("power_lut_template", "power_template", slews)]
-    groups += [scl_cell_group(s, tables, leakage[s.name], op, slews) for s in subjects]
-    return Group("library", [scl_library(c, op.iss)], attrs, groups)
+    if seq:
+        _, _, cs, ds, _ = scl_seq_grids(op)
+        groups.append(_constraint_axes(cs, ds))
+    groups += [scl_seq_cell_group(s, seq[s.name], tables, leakage[s.name], slews) if s.name in (seq or {})
+               else scl_cell_group(s, tables, leakage[s.name], op, slews) for s in subjects]
+    return Group("library", [scl_library(c, op.iss, op.load)], attrs, groups)
 
 
 def scl_header(c: Corner, op: SclPoint, subjects) -> str:
     slews = scl_slews(op)
-    return (f"/* {scl_library(c, op.iss)}: Alkeep SCL cells characterized by alkeep.liberty from their extracted\n"
+    return (f"/* {scl_library(c, op.iss, op.load)}: Alkeep SCL cells characterized by alkeep.liberty from their extracted\n"
             f"   netlists (Magic, parasitic C), SKY130 combined models, corner {c.process}, {c.temp:g} C, VDD {c.vdd:g} V.\n"
             f"   Unit tail current ISS = {op.iss * 1e9:g} nA (a tK cell's tail carries K x ISS).\n"
-            f"   Operating point (replica bias of alkeep.scl, bias='replica', on {SCL_REFERENCE}): VBN = {op.vbn:.4f} V;\n"
+            f"   Operating point (replica bias of alkeep.scl, bias='replica', on {SCL_REFERENCES[op.load]}): VBN = {op.vbn:.4f} V;\n"
             f"   t1 chain levels hi = {op.hi:.4f} V, lo = {op.lo:.4f} V (VSW = {op.vsw * 1e3:.1f} mV).\n"
             f"   Thresholds: delay at (hi + lo) / 2 = {op.mid:.4f} V; transition lo + 20 % .. lo + 80 % of VSW\n"
             f"   ({op.level(SCL_SLEW_LOW):.4f} .. {op.level(SCL_SLEW_HIGH):.4f} V); written as % of VDD.\n"
@@ -1311,42 +1561,120 @@ def scl_header(c: Corner, op: SclPoint, subjects) -> str:
             f"   t1 cells VDD x ISS, t2/t4 cells as their tails carry it on this VBN).\n"
             f"   Internal energy = VDD x the charge an edge draws beyond the static current; the output\n"
             f"   nets are charged by the tail current, so 1/2 C V^2 per toggle does not apply to them.\n"
-            f"   Not in this file: sequential SCL cells (scl_latch, scl_dff: clock-to-Q and setup/hold not\n"
-            f"   characterized yet). Cells: {', '.join(s.name for s in subjects)}.\n"
+            f"   Latch and flop (t1 only; t2/t4 variants not characterized: CPU time of the setup/hold\n"
+            f"   search): latch/ff group on the true pins; clock-to-Q (rising_edge: the flop's capture,\n"
+            f"   the latch's opening) over clock transition x load, D at {scl_slews(op)[2]:g} ns; the latch's\n"
+            f"   D -> Q (combinational, CLK = 1); setup/hold on D (rising for the flop, falling, the latch's\n"
+            f"   closing edge) over clock x D transition (2 x 2), Q and Q_N loaded by {SCL_LOADS_PF[2] * 1e3:g} fF.\n"
+            f"   Pass criterion: Q ends at the captured value; flop and latch setup: the clock-to-Q (latch:\n"
+            f"   D-to-Q) delay at most 1.1 x the relaxed one; latch hold: Q moves less than 10 % of VSW.\n"
+            f"   Offsets between threshold crossings; search to 1/256 of its bound or 1 % of the limit.\n"
+            f"   Cells: {', '.join(s.name for s in subjects)}.\n"
             f"   Generated: do not edit; liberty.write_views regenerates it. */\n")
 
 
-def scl_characterize(cells, c, iss: float, workdir: Path | None = None, jobs: int = 2, progress=print) -> str:
+def scl_seq_kind(cell) -> str | None:
+    """flop (a model with posedge CLK), latch (a `CLK ? D : Q` function), or None."""
+    if cell.model and re.search(r"posedge\s+CLK", cell.model):
+        return "flop"
+    if any(re.fullmatch(r"\s*CLK\s*\?\s*!?D\s*:\s*\w+\s*", f) for f in cell.function.values()):
+        return "latch"
+    return None
+
+
+def scl_seq(subj: Subject, kind: str):
+    from . import seqchar
+    return seqchar.Seq(subj.name, kind, subj.netlist, netlist_ports(subj),
+                       complements={"D": "D_N", "CLK": "CLK_N"}, q_n="Q_N")
+
+
+def scl_env(c: Corner, op: SclPoint, netlists):
+    from . import seqchar
+    tau = lambda load: op.vsw * (SCL_C_SELF_PF + load) * 1e-12 / op.iss * 1e9
+    return seqchar.Env(
+        "scl", _header("SCL sequential", c, netlists) + ACCURACY, op.lo, op.hi,
+        {"VGND": "0", "VNB": "0", "VBN": "n_vbn", "KAPWR": "n_vdd", "VPB": "n_vdd"}, "VPWR",
+        f"VVDD n_vdd 0 dc {c.vdd:g}\nVVBN n_vbn 0 dc {op.vbn:.9g}\n",
+        settle=lambda load: SCL_SETTLE_TAUS * tau(load), scale=tau,
+        step=lambda r, load: (min(r / 50, tau(load) / 80), min(r / 10, tau(load) / 16)),
+        slew_low=SCL_SLEW_LOW, slew_high=SCL_SLEW_HIGH, vsupply=c.vdd)
+
+
+def scl_latch_arc(subj: Subject) -> Arc:
+    """A latch's D -> Q while transparent (CLK = 1): combinational, positive unate."""
+    return Arc(subj.name, "D", "Q", "combinational", "positive_unate", [({"CLK": 1}, 1)])
+
+
+SCL_SEQ_TAILS = (1,)   # sequential SCL cells characterized: t1 only. A setup/hold search costs
+                       # ~11 transients of ~1.5 s each; the t1 latch and flop take ~10 min of
+                       # CPU per library already; t2/t4 latches and flops wait for a faster search.
+
+
+def scl_seq_grids(op: SclPoint):
+    """(clock-to-Q clock transitions (the 5 library slews), D transition while they are swept,
+    constraint clock and D transitions (2 x 2: slews 2 and 4 of the library, 0.8 and 15 units,
+    for CPU time), Q's load during the constraint search (4 fF))."""
+    slews = scl_slews(op)
+    return slews, slews[2], slews[1::2], slews[1::2], SCL_LOADS_PF[2]
+
+
+def scl_characterize_sequential(subjects: list[Subject], kinds: dict, c: Corner, op: SclPoint, workdir: Path,
+                                jobs: int = 2, progress=print) -> dict:
+    from . import seqchar
+    mine = [s for s in subjects if kinds.get(s.name)]
+    if not mine:
+        return {}
+    seqs = [scl_seq(s, kinds[s.name]) for s in mine]
+    env = scl_env(c, op, [s.netlist for s in mine])
+    slews, d_slew, cs, ds, load = scl_seq_grids(op)
+    c2q = seqchar.clock_to_q(seqs, env, slews, SCL_LOADS_PF, d_slew, workdir / "seq", jobs, static=True)
+    cons = seqchar.constraints(seqs, env, cs, ds, load, workdir / "seq", jobs)
+    return {s.name: SeqTables(kinds[s.name], c2q[s.name], cons[s.name]) for s in mine}
+
+
+def scl_characterize(cells, c, iss: float, workdir: Path | None = None, jobs: int = 2, progress=print,
+                     load: str = "cm") -> str:
     """Liberty text of the SCL cells at a corner and unit tail current."""
     c = corner(c)
     start = time.monotonic()
-    workdir = Path(workdir or BUILD / "liberty" / scl_library(c, iss))
-    subjects, arcs = [], []
+    workdir = Path(workdir or BUILD / "liberty" / scl_library(c, iss, load))
+    subjects, arcs, kinds = [], [], {}
     for cell in cells:
         s = scl_snapshot(scl_subject(cell) if not isinstance(cell, Subject) else cell, workdir)
         try:
-            mine = scl_arcs(s)
+            kinds[s.name] = scl_seq_kind(s.cell) if s.cell is not None else None
+            if kinds[s.name] and getattr(s, "tail", 1) not in SCL_SEQ_TAILS:
+                progress(f"liberty: {s.name} left out of {scl_library(c, iss, load)}: sequential tK variants are "
+                         f"not characterized (SCL_SEQ_TAILS)")
+                continue
+            if kinds[s.name]:
+                mine = [scl_latch_arc(s)] if kinds[s.name] == "latch" else []
+            else:
+                mine = scl_arcs(s)
         except AlkeepError as exc:
-            progress(f"liberty: {s.name} left out of {scl_library(c, iss)}: {exc}")
+            progress(f"liberty: {s.name} left out of {scl_library(c, iss, load)}: {exc}")
             continue
         subjects.append(s)
         arcs += mine
     if not subjects:
         raise AlkeepError("no SCL cells to characterize")
     from . import cells as registry
-    ref = next((s for s in subjects if s.name == SCL_REFERENCE), None) or scl_subject(registry.find(SCL_REFERENCE))
-    op = scl_operating_point(ref, c, iss, workdir)
+    reference = SCL_REFERENCES[load]
+    ref = next((s for s in subjects if s.name == reference), None) or scl_subject(registry.find(reference))
+    op = scl_operating_point(ref, c, iss, workdir, load)
     by_name = {s.name: s for s in subjects}
     tables = scl_characterize_arcs(by_name, arcs, c, op, workdir, jobs)
+    seq = scl_characterize_sequential(subjects, kinds, c, op, workdir, jobs, progress)
     leakage = scl_leakage(subjects, c, op, workdir)
-    text = scl_header(c, op, subjects) + str(scl_library_group(subjects, c, op, tables, leakage)) + "\n"
-    progress(f"liberty {scl_library(c, iss)}: {len(subjects)} cells, {len(arcs)} arcs, VBN {op.vbn:.4f} V, "
+    text = scl_header(c, op, subjects) + str(scl_library_group(subjects, c, op, tables, leakage, seq)) + "\n"
+    progress(f"liberty {scl_library(c, iss, load)}: {len(subjects)} cells, {len(arcs)} arcs, VBN {op.vbn:.4f} V, "
              f"VSW {op.vsw * 1e3:.0f} mV, {time.monotonic() - start:.1f} s")
     return text
 
 
-def write_scl_liberty(cells, c, iss: float, out_path, progress=print, jobs: int = 2, workdir=None) -> Path:
-    text = scl_characterize(cells, c, iss, workdir, jobs, progress)
+def write_scl_liberty(cells, c, iss: float, out_path, progress=print, jobs: int = 2, workdir=None,
+                      load: str = "cm") -> Path:
+    text = scl_characterize(cells, c, iss, workdir, jobs, progress, load)
     out = Path(out_path)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.name + ".tmp")
@@ -1384,13 +1712,14 @@ def scl_independent_arc(lib, c, workdir: Path, tolerance: float = 0.10, progress
     s_lo = _attr_float(g, "slew_lower_threshold_pct_rise") / 100 * vdd
     s_hi = _attr_float(g, "slew_upper_threshold_pct_rise") / 100 * vdd
     iss = next(v for k, v in ((scl_name(i), i) for i in SCL_ISS) if str(g.args[0]).endswith("_" + k))
+    load_type = "dt" if str(g.args[0]).startswith("alkeep_scl_dt_") else "cm"
     template = next(t for t in g.groups if t.group_name == "lu_table_template")
     names = [str(x.args[0]) for x in g.get_groups("cell")]
     if cell_name not in names:
         cell_name = names[0]
     cg = g.get_group("cell", cell_name)
     subj = scl_subject(registry.find(cell_name))
-    drv = scl_subject(registry.find(SCL_REFERENCE))
+    drv = scl_subject(registry.find(SCL_REFERENCES[load_type]))
     arc = scl_arcs(subj)[0]
     side = arc.sides[0][0]
     y, yn = subj.outputs[:2]
@@ -1455,3 +1784,150 @@ def scl_independent_arc(lib, c, workdir: Path, tolerance: float = 0.10, progress
             problems.append(f"{cell_name} {arc.pin}->{arc.output} cell_{oedge}: table {want:.4g} ns vs "
                             f"re-simulated {got_ns:.4g} ns (> {tolerance:.0%})")
     return problems
+
+
+# ================================================================ sequential re-simulation check
+
+
+SEQ_CHECK_STEPS = 10   # bisection halvings of the independent setup search (bracket 4W -> W / 256)
+
+
+def _seq_run(seq, env, waves: dict, t_end: float, t_step, meas: list, workdir: Path, name: str) -> dict:
+    """One transient of one instance in its own ngspice session (the independent check's runs)."""
+    from . import seqchar
+    deck = env.header + env.sources + seqchar.instance(seq, 0, env, waves, t_step[2]) + "\n".join(
+        [".control", f"tran {t_step[0]:.4g}n {t_end:.6g}n 0 {t_step[1]:.4g}n"] + meas + [".endc", ".end", ""])
+    return spice.run_deck(deck, workdir, name)
+
+
+def _ramp_pts(t50, r, a, b):
+    return [(t50 - r / 2, a), (t50 + r / 2, b)]
+
+
+def seq_independent(lib, cell_name: str, seq, env, load_c2q: float, load_cons: float, workdir: Path,
+                    tolerance: float = 0.10, progress=print) -> tuple[list[str], dict]:
+    """Re-simulate one clock-to-Q value (Q rising) and one setup value (D rising) of a flop or
+    latch and compare them with the file's tables, interpolated bilinearly at off-grid points
+    (geometric middles of the second and third clock transitions and loads; of the first and
+    second constraint transitions). Separate from alkeep.seqchar's sweep and search: its own
+    waveforms, one session per transient, a plain bisection (SEQ_CHECK_STEPS halvings of a bracket
+    of +-2W around the table value, W = max(|table|, the cell's time scale)) with the criterion
+    the file states (Q ends high, delay <= 1.1 x the relaxed delay at the bracket's top).
+    Returns (problems beyond `tolerance`, the numbers)."""
+    g = lib if isinstance(lib, Group) else read(lib)
+    cg = g.get_group("cell", cell_name)
+    dt = g.get_group("lu_table_template", "delay_template")
+    ct = g.get_group("lu_table_template", "constraint_template")
+    slews, loads = _numbers(dt["index_1"]), _numbers(dt["index_2"])
+    cs, ds = _numbers(ct["index_1"]), _numbers(ct["index_2"])
+    s_c = math.sqrt(slews[1] * slews[2])
+    load = math.sqrt(loads[1] * loads[2]) if load_c2q is None else load_c2q
+    s_cc, s_dd = math.sqrt(cs[0] * cs[1]), math.sqrt(ds[0] * ds[1])
+    q = cg.get_group("pin", "Q")
+    c2q_t = next(t for t in q.get_groups("timing") if str(t["timing_type"]) == "rising_edge")
+    want_c2q = interpolate(c2q_t.get_group("cell_rise"), s_c, load, dt)
+    edge = "rising" if seq.kind == "flop" else "falling"
+    st = next(t for t in cg.get_group("pin", "D").get_groups("timing") if str(t["timing_type"]) == f"setup_{edge}")
+    want_setup = interpolate(st.get_group("rise_constraint"), s_cc, s_dd, ct)
+    mid, lo_v, hi_v = env.mid, env.lo, env.hi
+    # ---- clock-to-Q: reset Q low, D high while the clock is inactive, clock rises
+    rc = s_c / (env.slew_high - env.slew_low)
+    half = 2 * (rc + env.settle(load))
+    t = [0.1 * half + rc + k * half for k in range(5)]
+    clk = [(0, 0)] + _ramp_pts(t[0], rc, 0, 1) + _ramp_pts(t[1], rc, 1, 0) + _ramp_pts(t[3], rc, 0, 1)
+    d = [(0, 0)] + _ramp_pts(t[2], rc, 0, 1)
+    vq, vc, vd = f"v(p0_{seq.q.lower()})", f"v(p0_{seq.clk.lower()})", f"v(p0_{seq.d.lower()})"
+    r = _seq_run(seq, env, {seq.d: d, seq.clk: clk}, t[4], (rc / 50, env.step(rc, load)[1], load),
+                 [f"meas tran dly trig {vc} val={mid:.9g} rise=2 targ {vq} val={mid:.9g} rise=1 td={t[3] - rc:.6g}n"],
+                 workdir, f"{cell_name}_c2q")
+    got_c2q = (r.get("dly") or float("nan")) * 1e9
+    # ---- setup, D rising: bisection between fail (low) and pass (high)
+    rcc, rdd = s_cc / (env.slew_high - env.slew_low), s_dd / (env.slew_high - env.slew_low)
+    w = max(abs(want_setup), env.scale(load_cons))
+    lo, hi = want_setup - 2 * w, want_setup + 2 * w
+    hh = max(rcc, rdd) + env.settle(load_cons)
+    tc = 0.1 * hh + rcc + 2 * hh + hi + rdd
+    t_end = tc + abs(lo) + rdd + hh
+
+    def run(off, n):
+        if seq.kind == "flop":   # pulse sets Q low, D rises at tc - off, capture at tc
+            clk = [(0, 0)] + _ramp_pts(0.1 * hh + rcc, rcc, 0, 1) + _ramp_pts(1.1 * hh + rcc, rcc, 1, 0) + _ramp_pts(tc, rcc, 0, 1)
+            trig = f"trig {vc} val={mid:.9g} rise=2"
+        else:                    # transparent (Q low), D rises at tc - off, closes at tc
+            clk = [(0, 0)] + _ramp_pts(0.1 * hh + rcc, rcc, 0, 1) + _ramp_pts(tc, rcc, 1, 0)
+            trig = f"trig {vd} val={mid:.9g} rise=1"
+        d = [(0, 0)] + _ramp_pts(tc - off, rdd, 0, 1)
+        v = _seq_run(seq, env, {seq.d: d, seq.clk: clk}, t_end, (min(rcc, rdd) / 50, env.step(min(rcc, rdd), load_cons)[1], load_cons),
+                     [f"meas tran dly {trig} targ {vq} val={mid:.9g} rise=1",
+                      f"meas tran fin find {vq} at={t_end * 0.999:.6g}n"], workdir, f"{cell_name}_setup_{n}")
+        return v.get("dly"), v.get("fin")
+
+    ref, fin = run(hi, "hi")
+    problems = []
+    if ref is None or fin is None or fin < mid:
+        problems.append(f"{cell_name}: setup search fails at its relaxed end {hi:.4g} ns")
+        got_setup = float("nan")
+    else:
+        ok = lambda r: r[0] is not None and r[1] is not None and r[1] > mid and r[0] <= (1 + seqchar_slowdown()) * ref
+        if ok(run(lo, "lo")):
+            problems.append(f"{cell_name}: setup passes at {lo:.4g} ns already: the table ({want_setup:.4g} ns) is far off")
+            got_setup = float("nan")
+        else:
+            for n in range(SEQ_CHECK_STEPS):
+                m = (lo + hi) / 2
+                if ok(run(m, n)):
+                    hi = m
+                else:
+                    lo = m
+            got_setup = hi
+    nums = {"c2q_table": want_c2q, "c2q_sim": got_c2q, "setup_table": want_setup, "setup_sim": got_setup,
+            "clk_slew": s_c, "load": load, "cons_clk_slew": s_cc, "cons_d_slew": s_dd}
+    progress(f"{g.args[0]} {cell_name}: clock-to-Q rise at {s_c:.4g} ns, {load * 1e3:.2f} fF: table {want_c2q:.4g}, "
+             f"re-simulated {got_c2q:.4g} ns; setup (D rise) at {s_cc:.4g}/{s_dd:.4g} ns: table {want_setup:.4g}, "
+             f"re-simulated {got_setup:.4g} ns")
+    for what, want, got in (("clock-to-Q", want_c2q, got_c2q), ("setup", want_setup, got_setup)):
+        if not abs(want - got) <= tolerance * abs(got):
+            problems.append(f"{cell_name} {what}: table {want:.4g} ns vs re-simulated {got:.4g} ns (> {tolerance:.0%})")
+    return problems, nums
+
+
+def seqchar_slowdown() -> float:
+    from . import seqchar
+    return seqchar.SLOWDOWN
+
+
+def rdff_independent(lib, c, workdir: Path, tolerance: float = 0.10, progress=print):
+    """seq_independent for the retention flop of a CMOS library."""
+    from . import cells as registry
+    c = corner(c)
+    subj = subject(registry.find("rdff"))
+    return seq_independent(lib, "rdff", cmos_seq(subj), cmos_env(c, [subj.netlist]), None, SEQ_LOAD_PF,
+                           Path(workdir), tolerance, progress)
+
+
+SCL_SEQ_CHECK_CELLS = ("scl_latch_cm_t1", "scl_dff_cm_t1")
+SCL_SEQ_CHECK = {"cm": SCL_SEQ_CHECK_CELLS, "dt": ("scl_latch_dt_t1",)}   # scl_dff dt: layout pending
+
+
+def scl_seq_independent(lib, c, workdir: Path, tolerance: float = 0.10, progress=print, cells=None):
+    """seq_independent for the SCL latch and flop of one SCL library: the operating point
+    from the replica servo (scl_operating_point, as the writer), the cell from its extracted netlist."""
+    from . import cells as registry
+    c = corner(c)
+    g = lib if isinstance(lib, Group) else read(lib)
+    iss = next(v for k, v in ((scl_name(i), i) for i in SCL_ISS) if str(g.args[0]).endswith("_" + k))
+    load_type = "dt" if str(g.args[0]).startswith("alkeep_scl_dt_") else "cm"
+    cells = cells or SCL_SEQ_CHECK[load_type]
+    ref = scl_subject(registry.find(SCL_REFERENCES[load_type]))
+    op = scl_operating_point(ref, c, iss, Path(workdir) / "bias", load_type)
+    problems, nums = [], {}
+    with ThreadPoolExecutor(max_workers=len(cells)) as pool:
+        def one(name):
+            subj = scl_subject(registry.find(name))
+            seq = scl_seq(subj, scl_seq_kind(subj.cell))
+            return seq_independent(g, name, seq, scl_env(c, op, [subj.netlist]), None, SCL_LOADS_PF[2],
+                                   Path(workdir) / name, tolerance, progress)
+        for name, (p, n) in zip(cells, pool.map(one, cells)):
+            problems += p
+            nums[name] = n
+    return problems, nums

@@ -17,7 +17,10 @@ TOLERANCE = 0.10  # independent re-simulation vs interpolated table
 
 @pytest.fixture(scope="module")
 def regenerated(tmp_path_factory):
-    """Both corners characterized afresh, one ngspice session each, in parallel (2 cores)."""
+    """Both corners characterized afresh, in parallel, each with ALKEEP_LIBERTY_JOBS ngspice
+    sessions at a time (default 3: rdff's setup/hold searches are most of the time, ~2 min)."""
+    import os
+    jobs = int(os.environ.get("ALKEEP_LIBERTY_JOBS", "3"))
     cells = liberty.library_cells()
     out = tmp_path_factory.mktemp("liberty")
     timings = {}
@@ -25,7 +28,7 @@ def regenerated(tmp_path_factory):
     def run(c):
         path = out / liberty.view_path(c).name
         liberty.write_liberty(cells, c, path, progress=lambda m: timings.setdefault(c, m),
-                              jobs=1, workdir=out / f"work_{c}")
+                              jobs=jobs, workdir=out / f"work_{c}")
         return path
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -118,18 +121,38 @@ def test_power_intent_attributes():
             assert off and 0 < off[0] < 1.0, name   # nW: the off-current from KAPWR, VPWR collapsed
 
 
-def test_retention_cells_wait_for_their_layout():
-    """rdff is listed by the registry before its layout exists: the library leaves it out
-    rather than failing; its retention attributes are written by _kind_attributes."""
-    from alkeep import cells as registry
-    rdff = [c for c in registry.all_cells() if c.kind == "retention"]
-    for c in rdff:
-        assert (c.name in {x.name for x in liberty.library_cells()}) == False
-    subj = liberty.Subject("rdff", "retention", ["D", "CLK", "SAVE", "RESTORE"], ["Q"], {}, REPO, 1.0, always_on=True)
-    attrs = {a.name: a.value for a in liberty._kind_attributes(subj)}
-    assert str(attrs["retention_cell"]).strip('"') == "rdff"
-    assert [str(v) for v in liberty._input_kind_attributes(subj, "SAVE")[0].value] == ["save", "0"]
-    assert [str(v) for v in liberty._input_kind_attributes(subj, "RESTORE")[0].value] == ["restore", "0"]
+def test_rdff_sequential_view():
+    """rdff: retention attributes, ff group, clock-to-Q on Q, setup/hold on D, pins on VPWR but
+    SAVE/RESTORE on KAPWR (the always-on rail of the shadow latch)."""
+    for corner in CORNERS:
+        cg = liberty.read(liberty.view_path(corner)).get_group("cell", "rdff")
+        assert _q(cg["retention_cell"]) == "rdff"
+        ff = cg.get_group("ff")
+        assert [_q(a) for a in ff.args] == ["IQ", "IQN"]
+        assert _q(ff["clocked_on"]) == "CLK" and _q(ff["next_state"]) == "D"
+        pins = {str(p.args[0]): p for p in cg.get_groups("pin")}
+        assert [str(v) for v in pins["SAVE"]["retention_pin"]] == ["save", "0"]
+        assert [str(v) for v in pins["RESTORE"]["retention_pin"]] == ["restore", "0"]
+        assert pins["CLK"]["clock"] == "true"
+        assert {n: _q(p["related_power_pin"]) for n, p in pins.items()} == {
+            "D": "VPWR", "CLK": "VPWR", "SAVE": "KAPWR", "RESTORE": "KAPWR", "Q": "VPWR"}
+        assert _q(pins["Q"]["function"]) == "IQ"
+        (c2q,) = pins["Q"].get_groups("timing")
+        assert _q(c2q["related_pin"]) == "CLK" and str(c2q["timing_type"]) == "rising_edge"
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            rows = liberty._numbers(c2q.get_group(table)["values"])
+            assert len(rows) == len(liberty.SLEWS_NS) * len(liberty.LOADS_PF) and all(v > 0 for v in rows), table
+        kinds = {str(t["timing_type"]): t for t in pins["D"].get_groups("timing")}
+        assert set(kinds) == {"setup_rising", "hold_rising"}
+        for t in kinds.values():
+            assert _q(t["related_pin"]) == "CLK"
+            for table in ("rise_constraint", "fall_constraint"):
+                assert len(liberty._numbers(t.get_group(table)["values"])) == 9
+        setup = liberty._numbers(kinds["setup_rising"].get_group("rise_constraint")["values"])
+        assert 0.01 < setup[0] < 1.0          # ns: a flop, not a stray number
+        # leakage in the six clocked states, SAVE/RESTORE idle, a few nW at most (no contention)
+        leaks = [float(l["value"]) for l in cg.get_groups("leakage_power")]
+        assert len(leaks) == 6 and all(0 <= v < 20 for v in leaks), leaks
 
 
 def test_arcs_of_a_two_input_table():
@@ -193,6 +216,34 @@ def test_changed_value_fails_regeneration_compare(tmp_path, regenerated):
     path = _damaged(tmp_path, "tt", lambda t: _scale_first_table(t, "fall_transition", 1.005), "changed.lib")
     diffs = liberty.compare(regenerated["tt"], path)
     assert diffs and all("fall_transition" in d for d in diffs), diffs
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_rdff_resimulated_within_10_percent(tmp_path, corner):
+    """One clock-to-Q value and one setup value of rdff, re-simulated by a separate deck and
+    search (liberty.seq_independent, off-grid points), within 10 % of the tables."""
+    problems, nums = liberty.rdff_independent(liberty.view_path(corner), corner, tmp_path, TOLERANCE)
+    assert problems == [], nums
+
+
+def _scale_cell_table(text, cell, table, factor, after=None):
+    """Multiply every value of the first `table` group of `cell` (after the text `after`)."""
+    start = text.index(f"cell ({cell})")
+    if after:
+        start = text.index(after, start)
+    at = text.index(f"{table} (", start)
+    head = text.index(")", at) + 1
+    end = text.index(");", head)
+    block = re.sub(r"-?\d+(\.\d+)?(e-?\d+)?", lambda m: f"{float(m.group(0)) * factor:.6g}", text[head:end])
+    return text[:head] + block + text[end:]
+
+
+@pytest.mark.parametrize("what,table,after", [("setup", "rise_constraint", "setup_rising"),
+                                              ("clock-to-Q", "cell_rise", "rising_edge")])
+def test_halved_rdff_table_fails_resimulation(tmp_path, what, table, after):
+    path = _damaged(tmp_path, "tt", lambda t: _scale_cell_table(t, "rdff", table, 0.5, after), "halved_rdff.lib")
+    problems, _ = liberty.rdff_independent(path, "tt", tmp_path / "sim", TOLERANCE)
+    assert len(problems) >= 1 and all(what in p for p in problems), problems
 
 
 def test_unreadable_liberty_is_an_error(tmp_path):

@@ -1,5 +1,10 @@
 /* alkeep_ss_100C_1v60: Alkeep cells characterized by alkeep.liberty from their extracted netlists
    (Magic, parasitic C) with the SKY130 combined models, corner ss, 100 C, VDD 1.6 V.
+   Flops (rdff): clock-to-Q (rising_edge) over clock transition x load; setup_rising and
+   hold_rising over clock transition x D transition, Q loaded by 4 fF, offsets
+   between 50 % crossings; pass: Q ends at the captured value and its clock-to-Q delay is at
+   most 1.1 x the relaxed one (alkeep.seqchar: bracketing search to 1/256 of its bound or
+   within 1 % of the limit; the passing end is written). SAVE and RESTORE idle at 0.
    Generated: do not edit; `alkeep liberty` regenerates it (equal within relative 0.001). */
 library (alkeep_ss_100C_1v60) {
   delay_model : table_lookup;
@@ -58,6 +63,16 @@ library (alkeep_ss_100C_1v60) {
     );
     index_2 ( \
       "0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06" \
+    );
+  }
+  lu_table_template (constraint_template) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ( \
+      "0.03, 0.2, 1.2" \
+    );
+    index_2 ( \
+      "0.03, 0.2, 1.2" \
     );
   }
   cell (cbuf) {
@@ -921,6 +936,222 @@ library (alkeep_ss_100C_1v60) {
             "0.0170813, 0.0172155, 0.0174229, 0.0176376, 0.0177973, 0.0178901", \
             "0.0168474, 0.016963, 0.0171627, 0.0174099, 0.0176315, 0.0177718", \
             "0.0168638, 0.0169523, 0.0171203, 0.0173629, 0.017628, 0.0178251" \
+          );
+        }
+      }
+    }
+  }
+  cell (rdff) {
+    area : 60.0576;
+    retention_cell : "rdff";
+    cell_leakage_power : 4.24668;
+    pg_pin (VPWR) {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pg_pin (VGND) {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin (KAPWR) {
+      pg_type : "backup_power";
+      voltage_name : "KAPWR";
+      related_bias_pin : "VPB";
+    }
+    pg_pin (VBN) {
+      pg_type : "deeppwell";
+      physical_connection : "routing_pin";
+      voltage_name : "VBN";
+    }
+    pg_pin (VPB) {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin (VNB) {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    leakage_power () {
+      when : "!D&CLK&!SAVE&!RESTORE&!Q";
+      value : 4.84606;
+    }
+    leakage_power () {
+      when : "!D&!CLK&!SAVE&!RESTORE&!Q";
+      value : 5.3053;
+    }
+    leakage_power () {
+      when : "D&!CLK&!SAVE&!RESTORE&!Q";
+      value : 4.84719;
+    }
+    leakage_power () {
+      when : "D&CLK&!SAVE&!RESTORE&Q";
+      value : 3.55292;
+    }
+    leakage_power () {
+      when : "D&!CLK&!SAVE&!RESTORE&Q";
+      value : 3.46942;
+    }
+    leakage_power () {
+      when : "!D&!CLK&!SAVE&!RESTORE&Q";
+      value : 3.45918;
+    }
+    ff ("IQ", "IQN") {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00966814;
+      rise_capacitance : 0.00974089;
+      fall_capacitance : 0.0095954;
+      max_transition : 1.2;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+            "0.135599, 0.204368, 0.641532", \
+            "0.181807, 0.251082, 0.689253", \
+            "0.33367, 0.401522, 0.976758" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "0.0732936, 0.144687, 0.523404", \
+            "0.0157606, 0.0831478, 0.44032", \
+            "-0.0800035, 0, 0.350063" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+            "0, 0.0365861, 0.275805", \
+            "-0.0381179, -0.0399646, 0.0291019", \
+            "-0.163557, -0.21, -0.5025" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "0.0103339, 0.00940178, 0.405364", \
+            "0.0534582, -0.0115559, 0.238939", \
+            "0.141562, 0.0453617, -0.1675" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 0.010138;
+      rise_capacitance : 0.010341;
+      fall_capacitance : 0.00993495;
+      max_transition : 1.2;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      clock : true;
+    }
+    pin (SAVE) {
+      direction : input;
+      capacitance : 0.00223902;
+      rise_capacitance : 0.00226974;
+      fall_capacitance : 0.00220829;
+      max_transition : 1.2;
+      related_power_pin : "KAPWR";
+      related_ground_pin : "VGND";
+      retention_pin (save, 0);
+    }
+    pin (RESTORE) {
+      direction : input;
+      capacitance : 0.000951028;
+      rise_capacitance : 0.000973794;
+      fall_capacitance : 0.000928262;
+      max_transition : 1.2;
+      related_power_pin : "KAPWR";
+      related_ground_pin : "VGND";
+      retention_pin (restore, 0);
+    }
+    pin (Q) {
+      direction : output;
+      max_capacitance : 0.06;
+      max_transition : 1.2;
+      function : "IQ";
+      power_down_function : "!VPWR + VGND";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "0.231806, 0.245146, 0.276464, 0.345641, 0.507819, 0.877897", \
+            "0.239238, 0.252587, 0.283932, 0.353175, 0.515417, 0.885487", \
+            "0.259325, 0.272644, 0.303937, 0.373179, 0.535581, 0.905802", \
+            "0.307393, 0.320594, 0.35168, 0.420776, 0.583504, 0.954437", \
+            "0.409996, 0.423476, 0.454955, 0.524224, 0.68711, 1.05878", \
+            "0.566156, 0.580793, 0.614121, 0.685412, 0.849449, 1.22201" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.12107, 0.135429, 0.171615, 0.260305, 0.488475, 1.03037", \
+            "0.121134, 0.135499, 0.171693, 0.260337, 0.488481, 1.03044", \
+            "0.121312, 0.135689, 0.171869, 0.260429, 0.488498, 1.03038", \
+            "0.122142, 0.136529, 0.172644, 0.260992, 0.488885, 1.03065", \
+            "0.128479, 0.142248, 0.177181, 0.263787, 0.489613, 1.03087", \
+            "0.148639, 0.160912, 0.192498, 0.274088, 0.495198, 1.033" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.360867, 0.371501, 0.395362, 0.4433, 0.539056, 0.723048", \
+            "0.370857, 0.381516, 0.405436, 0.453492, 0.54944, 0.733664", \
+            "0.39346, 0.40415, 0.428137, 0.476329, 0.57252, 0.757076", \
+            "0.44603, 0.456734, 0.480743, 0.528991, 0.62534, 0.810179", \
+            "0.565437, 0.57612, 0.600094, 0.648306, 0.744709, 0.929759", \
+            "0.728924, 0.739513, 0.763294, 0.811135, 0.906851, 1.09067" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.0963302, 0.10397, 0.121836, 0.161131, 0.25122, 0.453969", \
+            "0.0973956, 0.10502, 0.122858, 0.162156, 0.252145, 0.45482", \
+            "0.098525, 0.106104, 0.124024, 0.163355, 0.253496, 0.456252", \
+            "0.0991172, 0.10676, 0.12466, 0.164068, 0.25435, 0.457194", \
+            "0.0989445, 0.106665, 0.124736, 0.164351, 0.254793, 0.457821", \
+            "0.0981187, 0.1058, 0.123857, 0.163284, 0.253034, 0.456024" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : "VPWR";
+        rise_power (power_template) {
+          values ( \
+            "0.0185918, 0.0187005, 0.0187413, 0.0192582, 0.0194358, 0.0198704", \
+            "0.018431, 0.0185397, 0.0187651, 0.0191062, 0.0194712, 0.0197248", \
+            "0.0181678, 0.0182709, 0.0184859, 0.0188218, 0.0192066, 0.0194832", \
+            "0.0177509, 0.0178323, 0.0180082, 0.0183086, 0.0187275, 0.0190944", \
+            "0.0175205, 0.0175778, 0.017707, 0.017952, 0.018364, 0.0188272", \
+            "0.0186562, 0.0186869, 0.018763, 0.0189288, 0.0192542, 0.0197184" \
+          );
+        }
+        fall_power (power_template) {
+          values ( \
+            "0.0327472, 0.0328714, 0.033257, 0.0334149, 0.033861, 0.0344586", \
+            "0.0328565, 0.0329798, 0.0331795, 0.0335131, 0.0339562, 0.0343733", \
+            "0.0328192, 0.0329589, 0.0331629, 0.0334949, 0.033936, 0.0343579", \
+            "0.0331182, 0.0332218, 0.0334141, 0.0337328, 0.0341611, 0.0345835", \
+            "0.0337997, 0.0338805, 0.0340515, 0.0343422, 0.0347422, 0.0351592", \
+            "0.0357786, 0.0358459, 0.0359942, 0.0362578, 0.0366288, 0.0370248" \
           );
         }
       }

@@ -1,5 +1,10 @@
 /* alkeep_tt_025C_1v80: Alkeep cells characterized by alkeep.liberty from their extracted netlists
    (Magic, parasitic C) with the SKY130 combined models, corner tt, 25 C, VDD 1.8 V.
+   Flops (rdff): clock-to-Q (rising_edge) over clock transition x load; setup_rising and
+   hold_rising over clock transition x D transition, Q loaded by 4 fF, offsets
+   between 50 % crossings; pass: Q ends at the captured value and its clock-to-Q delay is at
+   most 1.1 x the relaxed one (alkeep.seqchar: bracketing search to 1/256 of its bound or
+   within 1 % of the limit; the passing end is written). SAVE and RESTORE idle at 0.
    Generated: do not edit; `alkeep liberty` regenerates it (equal within relative 0.001). */
 library (alkeep_tt_025C_1v80) {
   delay_model : table_lookup;
@@ -58,6 +63,16 @@ library (alkeep_tt_025C_1v80) {
     );
     index_2 ( \
       "0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06" \
+    );
+  }
+  lu_table_template (constraint_template) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ( \
+      "0.03, 0.2, 1.2" \
+    );
+    index_2 ( \
+      "0.03, 0.2, 1.2" \
     );
   }
   cell (cbuf) {
@@ -570,8 +585,8 @@ library (alkeep_tt_025C_1v80) {
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.0055195;
-      rise_capacitance : 0.00551949;
+      capacitance : 0.00551949;
+      rise_capacitance : 0.00551948;
       fall_capacitance : 0.00551951;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
@@ -921,6 +936,222 @@ library (alkeep_tt_025C_1v80) {
             "0.0212395, 0.0214015, 0.0216711, 0.0219778, 0.0222217, 0.0223616", \
             "0.0211757, 0.0213043, 0.0215428, 0.0218668, 0.0221832, 0.0223915", \
             "0.0217996, 0.02189, 0.0220756, 0.0223699, 0.022721, 0.0229979" \
+          );
+        }
+      }
+    }
+  }
+  cell (rdff) {
+    area : 60.0576;
+    retention_cell : "rdff";
+    cell_leakage_power : 1.23314;
+    pg_pin (VPWR) {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pg_pin (VGND) {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin (KAPWR) {
+      pg_type : "backup_power";
+      voltage_name : "KAPWR";
+      related_bias_pin : "VPB";
+    }
+    pg_pin (VBN) {
+      pg_type : "deeppwell";
+      physical_connection : "routing_pin";
+      voltage_name : "VBN";
+    }
+    pg_pin (VPB) {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin (VNB) {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+    leakage_power () {
+      when : "!D&CLK&!SAVE&!RESTORE&!Q";
+      value : 0.710315;
+    }
+    leakage_power () {
+      when : "!D&!CLK&!SAVE&!RESTORE&!Q";
+      value : 4.01464;
+    }
+    leakage_power () {
+      when : "D&!CLK&!SAVE&!RESTORE&!Q";
+      value : 0.706253;
+    }
+    leakage_power () {
+      when : "D&CLK&!SAVE&!RESTORE&Q";
+      value : 0.673608;
+    }
+    leakage_power () {
+      when : "D&!CLK&!SAVE&!RESTORE&Q";
+      value : 0.655397;
+    }
+    leakage_power () {
+      when : "!D&!CLK&!SAVE&!RESTORE&Q";
+      value : 0.638631;
+    }
+    ff ("IQ", "IQN") {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00935991;
+      rise_capacitance : 0.00940632;
+      fall_capacitance : 0.00931351;
+      max_transition : 1.2;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+            "0.0862672, 0.162007, 0.530157", \
+            "0.134214, 0.211277, 0.543366", \
+            "0.256939, 0.3327, 0.933253" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "0.0579873, 0.1275, 0.44597", \
+            "0.00852572, 0.0779352, 0.352017", \
+            "0, 0.07875, 0.335" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+            "0.0136133, 0.0562121, 0.33229", \
+            "-0.0255855, -0.0296101, 0.0484372", \
+            "-0.117969, -0.18375, -0.209375" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "0.00659788, 0.00833645, 0.363473", \
+            "0.0280972, -0.0222699, 0.111509", \
+            "0.0447208, -0.0496166, -0.185176" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      capacitance : 0.0102524;
+      rise_capacitance : 0.010457;
+      fall_capacitance : 0.0100478;
+      max_transition : 1.2;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      clock : true;
+    }
+    pin (SAVE) {
+      direction : input;
+      capacitance : 0.00221532;
+      rise_capacitance : 0.00224132;
+      fall_capacitance : 0.00218931;
+      max_transition : 1.2;
+      related_power_pin : "KAPWR";
+      related_ground_pin : "VGND";
+      retention_pin (save, 0);
+    }
+    pin (RESTORE) {
+      direction : input;
+      capacitance : 0.000978758;
+      rise_capacitance : 0.00100566;
+      fall_capacitance : 0.000951856;
+      max_transition : 1.2;
+      related_power_pin : "KAPWR";
+      related_ground_pin : "VGND";
+      retention_pin (restore, 0);
+    }
+    pin (Q) {
+      direction : output;
+      max_capacitance : 0.06;
+      max_transition : 1.2;
+      function : "IQ";
+      power_down_function : "!VPWR + VGND";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "0.149674, 0.159145, 0.181687, 0.232474, 0.353526, 0.630764", \
+            "0.156622, 0.166087, 0.188621, 0.23943, 0.360554, 0.637827", \
+            "0.174675, 0.18407, 0.206462, 0.25714, 0.378402, 0.655985", \
+            "0.214656, 0.223975, 0.246216, 0.296713, 0.418116, 0.696353", \
+            "0.2792, 0.288813, 0.311483, 0.362306, 0.483985, 0.762365", \
+            "0.355784, 0.36659, 0.391016, 0.443184, 0.564513, 0.842923" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.0850397, 0.0960547, 0.12387, 0.192113, 0.366729, 0.778197", \
+            "0.085092, 0.0961121, 0.12391, 0.192132, 0.366747, 0.778227", \
+            "0.0853009, 0.0963317, 0.124142, 0.192306, 0.366779, 0.778289", \
+            "0.0868601, 0.0977095, 0.125207, 0.192855, 0.366996, 0.778443", \
+            "0.0941384, 0.104262, 0.130408, 0.19649, 0.368662, 0.778768", \
+            "0.113231, 0.121987, 0.144867, 0.204993, 0.371682, 0.780486" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.231166, 0.238624, 0.255261, 0.288399, 0.353821, 0.477628", \
+            "0.239897, 0.247374, 0.264057, 0.297291, 0.362876, 0.486887", \
+            "0.259608, 0.267103, 0.283828, 0.317147, 0.382891, 0.507121", \
+            "0.303688, 0.311163, 0.327847, 0.361124, 0.426903, 0.55126", \
+            "0.389348, 0.396605, 0.412879, 0.445574, 0.510918, 0.635154", \
+            "0.464969, 0.472289, 0.488711, 0.52166, 0.587064, 0.710906" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.0675501, 0.0726165, 0.0844124, 0.110274, 0.169039, 0.300377", \
+            "0.068722, 0.0737542, 0.0855329, 0.111332, 0.170108, 0.301208", \
+            "0.069519, 0.0745683, 0.0863498, 0.112188, 0.170996, 0.302166", \
+            "0.0694706, 0.0745053, 0.0864444, 0.112419, 0.171343, 0.302684", \
+            "0.0671998, 0.0723313, 0.0843793, 0.110639, 0.170255, 0.302419", \
+            "0.0680129, 0.0731745, 0.0852377, 0.111454, 0.170531, 0.301486" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : "VPWR";
+        rise_power (power_template) {
+          values ( \
+            "0.022756, 0.022903, 0.0232024, 0.0238883, 0.0241254, 0.0246582", \
+            "0.0227677, 0.0229043, 0.0231923, 0.0236511, 0.0241303, 0.0244458", \
+            "0.0223767, 0.0224935, 0.022743, 0.0231644, 0.0236736, 0.0240624", \
+            "0.0218225, 0.0219062, 0.0220948, 0.0224525, 0.0229876, 0.023526", \
+            "0.022187, 0.0222338, 0.0223484, 0.0225977, 0.0230481, 0.023643", \
+            "0.0258584, 0.0258689, 0.0259069, 0.0260248, 0.0263129, 0.0268182" \
+          );
+        }
+        fall_power (power_template) {
+          values ( \
+            "0.041609, 0.0417116, 0.0421531, 0.0422878, 0.0429826, 0.043141", \
+            "0.0417821, 0.0418784, 0.0420831, 0.0424426, 0.0429055, 0.0432983", \
+            "0.0419503, 0.0420512, 0.04226, 0.042619, 0.0430823, 0.0434848", \
+            "0.0423274, 0.0424202, 0.0426164, 0.0429541, 0.0433987, 0.0438048", \
+            "0.0436316, 0.0437117, 0.0438903, 0.044208, 0.0446407, 0.0450572", \
+            "0.0479133, 0.0479817, 0.0481399, 0.048431, 0.0488349, 0.0492268" \
           );
         }
       }

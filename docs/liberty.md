@@ -33,6 +33,32 @@ corner for the present library on one core.
   pg_pins only, leakage (the kit lists no taps or fills in its Liberty, and decaps with
   pg_pins only).
 
+## Sequential cells (`alkeep/seqchar.py`)
+- rdff (CMOS library): `retention_cell`, `retention_pin (save|restore, 0)` on SAVE/RESTORE;
+  `ff (IQ, IQN) { clocked_on : CLK; next_state : D; }`; Q `function : IQ` with a `rising_edge`
+  arc from CLK (6 x 6, clock transition x load, D at 80 ps); D carries `setup_rising` and
+  `hold_rising` (`constraint_template`: clock transition x D transition, 3 x 3 at 30 ps,
+  200 ps, 1.2 ns; Q loaded by 4 fF). D, CLK and Q relate to VPWR, SAVE/RESTORE to KAPWR.
+  Leakage: six clocked (D, CLK, Q) states reached by a transient (a DC operating point of a
+  bistable cell can land on its metastable point: tens of uW of contention), SAVE/RESTORE idle.
+- SCL libraries: scl_latch_cm_t1 (`latch (IQ, IQN) { enable : CLK; data_in : D; }`, CLK -> Q
+  `rising_edge` (the opening), D -> Q `combinational` while CLK = 1, `setup_falling` /
+  `hold_falling` on D) and scl_dff_cm_t1 (`ff`, `rising_edge`, `setup_rising` / `hold_rising`),
+  thresholds at the library's SCL levels, complements (D_N, CLK_N, Q_N) without arcs. Constraint
+  tables 2 x 2 (library slews 2 and 4: 0.8 and 15 x VSW x 1 fF / ISS). Not characterized: the
+  t2/t4 latches and flops (`SCL_SEQ_TAILS`; CPU time: the t1 pair costs ~10 min of CPU per
+  library).
+- Clock-to-Q: one transient per point: CLK pulses with D low (Q low), D rises while CLK is
+  low, CLK rises (Q rises), ..., CLK rises (Q falls); delay CLK 50 % -> Q 50 % (SCL: the
+  library threshold), energy drawn in the window (SCL: beyond the static current).
+- Setup/hold pass criterion: Q ends at the captured value and the clock-to-Q delay (latch
+  setup: D-to-Q) is at most 1.1 x the relaxed one; latch hold: Q moves less than 10 % of the
+  swing after the closing edge. Offsets between 50 % (threshold) crossings of D and the
+  capturing edge. Search: -B fails and +B passes (else an error), then regula falsi / secant /
+  bisection, one offset per search a round, until the bracket is 2B / 256 or the passing end
+  within 1 % of the limit; the passing end is written. One instance per transient (36 instances
+  in one transient took 20 x the time of one, each). Cost: rdff ~2 min a corner on 3 cores.
+
 ## Tables: 6 x 6, input transition x output load
 - Input transition (20-80 %): 0.01, 0.03, 0.08, 0.2, 0.5, 1.2 ns. The fastest output edge of
   the library is ~9 ps (inv fall, light load, tt); the slowest ~0.75 ns (inv rise at ss,
@@ -73,5 +99,13 @@ corner for the present library on one core.
    deck: one slew, 126 ps, one load, 6.3 fF, off the grid), is within 10 % of the table
    interpolated bilinearly (measured: 1-5 %).
 
+4. rdff: one clock-to-Q value (Q rise, off-grid clock transition and load) and one setup value
+   (D rise, off-grid clock and D transitions) re-simulated by `liberty.seq_independent` (own
+   waveforms, one ngspice session per transient, plain bisection of +-2W around the table
+   value) within 10 % of the tables, per corner. `tests/test_6_liberty_scl.py` does the same
+   for scl_latch_cm_t1 and scl_dff_cm_t1 in the tt 10 nA and ss 100 nA libraries.
+
 Damaged copies that must fail: one `cell_rise` table halved (check 3), a stray `(` and a
-missing `{` (check 2), one table changed by 0.5 % (check 1).
+missing `{` (check 2), one table changed by 0.5 % (check 1); rdff's setup_rising
+rise_constraint halved and its rising_edge cell_rise halved (check 4); the SCL latch's setup
+and the SCL flop's clock-to-Q halved (SCL check).
