@@ -1093,7 +1093,8 @@ SCL_SKIPPED = {("ss", 1e-9): "ss 1 nA: VSW 84 mV, t4 outputs do not reach the t1
 # dt (DTPMOS-load) libraries: levels and thresholds from the dt t1 chain (replica on scl_buf_dt_t1).
 # Not written: ss 100 C 1.6 V at 1 nA, VSW 82 mV (hi 1.577, lo 1.495 V), the same reason as cm.
 SCL_DT_SKIPPED = {("ss", 1e-9): "ss 1 nA: VSW 82 mV (dt t1 chain), below 4 n UT; no common thresholds for t1..t4"}
-SCL_LOADS_WRITTEN = ("cm", "dt")
+SCL_LOADS_WRITTEN = ("cm",)   # "dt" libraries: supported (scl_libraries(load="dt"), write_scl_liberty(...,
+                              # load="dt")) but not generated yet: ~11 min of CPU each on 2 cores
 SCL_REFERENCES = {"cm": "scl_buf_cm_t1", "dt": "scl_buf_dt_t1"}
 SCL_CHECK_CELLS = {"cm": "scl_nand2_cm_t2", "dt": "scl_nand2_dt_t2"}
 
@@ -1597,7 +1598,7 @@ def scl_env(c: Corner, op: SclPoint, netlists):
         f"VVDD n_vdd 0 dc {c.vdd:g}\nVVBN n_vbn 0 dc {op.vbn:.9g}\n",
         settle=lambda load: SCL_SETTLE_TAUS * tau(load), scale=tau,
         step=lambda r, load: (min(r / 50, tau(load) / 80), min(r / 10, tau(load) / 16)),
-        slew_low=SCL_SLEW_LOW, slew_high=SCL_SLEW_HIGH, vsupply=c.vdd)
+        slew_low=SCL_SLEW_LOW, slew_high=SCL_SLEW_HIGH, vsupply=c.vdd, c2q_half=1.0)
 
 
 def scl_latch_arc(subj: Subject) -> Arc:

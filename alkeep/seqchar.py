@@ -81,6 +81,8 @@ class Env:
     slew_low: float = 0.2
     slew_high: float = 0.8
     vsupply: float = 1.8
+    c2q_half: float = 2.0   # clock-to-Q half period in (ramp + settle) units: CMOS settle (0.5 ns) is
+                            # one gate's, a flop needs two; SCL settle (15 tau) covers both
 
     @property
     def mid(self):
@@ -156,7 +158,7 @@ def _chunks(points, key_index=0):
 
 def c2q_times(env: Env, clk_slew, d_slew, load):
     rc, rd = ramp(clk_slew, env), ramp(d_slew, env)
-    half = 2 * (max(rc, rd) + env.settle(load))   # a clock ramp, the cell's two stages, Q settled
+    half = env.c2q_half * (max(rc, rd) + env.settle(load))   # CMOS 2: a flop's two stages after a slow clock ramp
     t0 = 0.05 * half + rc
     T = [t0 + k * half for k in range(9)]   # CLK+ T0, CLK- T1, D+ T2, CLK+ T3, CLK- T4, D- T5, CLK+ T6, CLK- T7, end T8
     clk = (_edge(T[0], rc, 0, 1) + _edge(T[1], rc, 1, 0) + _edge(T[3], rc, 0, 1) + _edge(T[4], rc, 1, 0)

@@ -1,4 +1,6 @@
-"""Level 6: SCL Liberty views, one per corner and unit tail current (views/alkeep_scl_*.lib).
+"""Level 6: SCL Liberty views, one per load type (cm, dt), corner and unit tail current
+(views/alkeep_scl_*.lib, views/alkeep_scl_dt_*.lib). The t1 latch and flop carry clock-to-Q and
+setup/hold; one value of each is re-simulated (tt 10 nA, ss 100 nA, dt tt 10 nA).
 OpenSTA reads each without a warning; one arc of each, re-simulated by a separate deck (its own
 replica-bias servo, the file's thresholds, an off-grid point), lands within 10 % of the tables;
 a copy with that arc's delay halved fails; the power and bias statements are in the files.
@@ -11,15 +13,16 @@ import pytest
 from alkeep import cells, check, extract, liberty
 
 TOLERANCE = 0.10
-LIBS = liberty.scl_libraries()   # every corner x ISS but liberty.SCL_SKIPPED (ss 1 nA)
-IDS = [f"{c}_{liberty.scl_name(iss)}" for c, iss in LIBS]
+# every load type x corner x ISS but liberty.SCL_SKIPPED / SCL_DT_SKIPPED (ss 1 nA)
+LIBS = [(load, c, iss) for load in liberty.SCL_LOADS_WRITTEN for c, iss in liberty.scl_libraries(load=load)]
+IDS = [f"{load}_{c}_{liberty.scl_name(iss)}" for load, c, iss in LIBS]
 
 
 @pytest.fixture(scope="module")
 def check_cells():
     """The re-simulated cell and the replica's reference cell, built and extracted."""
     out = []
-    for name in (liberty.SCL_CHECK_CELL, liberty.SCL_REFERENCE):
+    for name in (*liberty.SCL_CHECK_CELLS.values(), *liberty.SCL_REFERENCES.values()):
         cell = cells.find(name)
         if not cell.out(".pex.spice").is_file() or not cell.out(".lef").is_file():
             check.build_cell(cell)
@@ -28,21 +31,22 @@ def check_cells():
     return out
 
 
-def _path(corner, iss):
-    path = liberty.scl_view_path(corner, iss)
+def _path(corner, iss, load="cm"):
+    path = liberty.scl_view_path(corner, iss, load=load)
     assert path.is_file(), f"{path} missing: run liberty.write_views() and commit views/"
     return path
 
 
-@pytest.mark.parametrize("corner,iss", LIBS, ids=IDS)
-def test_opensta_reads_scl_library_without_warning(corner, iss):
-    bad, text = liberty.sta_read(_path(corner, iss))
+@pytest.mark.parametrize("load,corner,iss", LIBS, ids=IDS)
+def test_opensta_reads_scl_library_without_warning(load, corner, iss):
+    bad, text = liberty.sta_read(_path(corner, iss, load))
     assert bad == [], text
 
 
-@pytest.mark.parametrize("corner,iss", LIBS, ids=IDS)
-def test_scl_independent_arc_within_10_percent(check_cells, tmp_path, corner, iss):
-    assert liberty.scl_independent_arc(_path(corner, iss), corner, tmp_path, TOLERANCE) == []
+@pytest.mark.parametrize("load,corner,iss", LIBS, ids=IDS)
+def test_scl_independent_arc_within_10_percent(check_cells, tmp_path, load, corner, iss):
+    assert liberty.scl_independent_arc(_path(corner, iss, load), corner, tmp_path, TOLERANCE,
+                                       cell_name=liberty.SCL_CHECK_CELLS[load]) == []
 
 
 def _halve_cell_rise(text, cell):
@@ -65,19 +69,56 @@ def test_halved_delay_fails_scl_independent_arc(check_cells, tmp_path):
     assert len(problems) == 1 and "cell_rise" in problems[0], problems
 
 
+# re-simulated: the sequential check costs ~30 s a library (its cells in parallel)
+SEQ_LIBS = [(load, c, iss) for load, c, iss in (("cm", "tt", 1e-8), ("cm", "ss", 1e-7), ("dt", "tt", 1e-8))
+            if load in liberty.SCL_LOADS_WRITTEN]
+
+
+@pytest.mark.parametrize("load,corner,iss", SEQ_LIBS, ids=[f"{l}_{c}_{liberty.scl_name(i)}" for l, c, i in SEQ_LIBS])
+def test_scl_sequential_resimulated_within_10_percent(tmp_path, load, corner, iss):
+    """One clock-to-Q value and one setup value of each SCL latch and flop (SCL_SEQ_CHECK),
+    re-simulated by a separate deck and search (liberty.seq_independent, off-grid points),
+    within 10 %."""
+    problems, nums = liberty.scl_seq_independent(_path(corner, iss, load), corner, tmp_path, TOLERANCE)
+    assert problems == [], nums
+
+
+def _scale_cell_table(text, cell, table, factor, after):
+    start = text.index(after, text.index(f"cell ({cell})"))
+    at = text.index(f"{table} (", start)
+    head = text.index(")", at) + 1
+    end = text.index(");", head)
+    block = re.sub(r"-?\d+(\.\d+)?(e-?\d+)?", lambda m: f"{float(m.group(0)) * factor:.6g}", text[head:end])
+    return text[:head] + block + text[end:]
+
+
+@pytest.mark.parametrize("cell,what,table,after", [
+    ("scl_latch_cm_t1", "setup", "rise_constraint", "setup_falling"),
+    ("scl_dff_cm_t1", "clock-to-Q", "cell_rise", "rising_edge")])
+def test_halved_scl_sequential_table_fails(tmp_path, cell, what, table, after):
+    text = _path("tt", 1e-8).read_text()
+    damaged = _scale_cell_table(text, cell, table, 0.5, after)
+    assert damaged != text
+    path = tmp_path / "halved.lib"
+    path.write_text(damaged)
+    problems, _ = liberty.scl_seq_independent(path, "tt", tmp_path / "sim", TOLERANCE, cells=(cell,))
+    assert len(problems) >= 1 and all(what in p for p in problems), problems
+
+
 def _q(v):
     return str(v).strip('"')
 
 
-@pytest.mark.parametrize("corner,iss", LIBS, ids=IDS)
-def test_scl_library_contents(corner, iss):
+@pytest.mark.parametrize("load,corner,iss", LIBS, ids=IDS)
+def test_scl_library_contents(load, corner, iss):
     """Name, VBN and levels in the header and voltage_map, thresholds from the levels, 5 x 5
     tables, differential pins, leakage = VDD x K x ISS, the power intent of every cell."""
-    path = _path(corner, iss)
+    path = _path(corner, iss, load)
     text = path.read_text()
     g = liberty.read(path)
     c = liberty.corner(corner)
-    assert str(g.args[0]) == liberty.scl_library(corner, iss) == f"alkeep_scl_{c.name}_{liberty.scl_name(iss)}"
+    prefix = "alkeep_scl_" if load == "cm" else f"alkeep_scl_{load}_"
+    assert str(g.args[0]) == liberty.scl_library(corner, iss, load) == f"{prefix}{c.name}_{liberty.scl_name(iss)}"
     head = re.search(r"VBN = ([\d.]+) V;\s+t1 chain levels hi = ([\d.]+) V, lo = ([\d.]+) V", text)
     assert head, "header states VBN and the levels"
     vbn, hi, lo = map(float, head.groups())
@@ -95,9 +136,9 @@ def test_scl_library_contents(corner, iss):
     unit = (hi - lo) * 1e-15 / iss * 1e9     # ns: VSW x 1 fF / ISS
     assert slews[0] == pytest.approx(liberty.SCL_SLEW_UNITS[0] * unit, rel=1e-2)
     cgs = {str(x.args[0]): x for x in g.get_groups("cell")}
-    assert {"scl_buf_cm_t1", "scl_buf_cm_t2", "scl_buf_cm_t4"} <= set(cgs)
+    assert {f"scl_buf_{load}_t1", f"scl_buf_{load}_t2", f"scl_buf_{load}_t4"} <= set(cgs)
     for name, cg in cgs.items():
-        assert cells.find(name).kind == "scl"
+        assert cells.find(name).kind == "scl" and cells.find(name).params["load"] == load
         tail = int(cells.find(name).params["tail"])
         leak = float(str(cg["cell_leakage_power"]))          # nW
         # t1: the replica's tail current exactly; tK: K units on the same VBN, per unit -23 %
@@ -116,9 +157,32 @@ def test_scl_library_contents(corner, iss):
             assert _q(p["complementary_pin"]) == other and other in pins, (name, pin)
             if p["direction"] == "input":
                 assert float(str(p["capacitance"])) > 1e-4   # pF
-        y = pins["Y"]
+        out, out_n = ("Q", "Q_N") if "Q" in pins else ("Y", "Y_N")
+        y = pins[out]
         timing = y.get_groups("timing")
-        assert timing and not pins["Y_N"].get_groups("timing")
+        assert timing and not pins[out_n].get_groups("timing")
         rows = liberty._numbers(timing[0].get_group("cell_rise")["values"])
         assert len(rows) == len(slews) * len(loads)
         assert y.get_groups("internal_power")
+        if out == "Q":
+            _check_sequential(name, cg, pins)
+    # the t1 latch and flop are in every library (their t2/t4 variants wait: SCL_SEQ_TAILS)
+    assert set(liberty.SCL_SEQ_CHECK[load]) <= set(cgs)
+
+
+def _check_sequential(name, cg, pins):
+    kind = "latch" if name.startswith("scl_latch") else "flop"
+    group = cg.get_group("latch" if kind == "latch" else "ff")
+    assert [_q(a) for a in group.args] == ["IQ", "IQN"]
+    if kind == "latch":
+        assert _q(group["enable"]) == "CLK" and _q(group["data_in"]) == "D"
+    else:
+        assert _q(group["clocked_on"]) == "CLK" and _q(group["next_state"]) == "D"
+    assert _q(pins["Q"]["function"]) == "IQ" and _q(pins["Q_N"]["function"]) == "IQN"
+    assert pins["CLK"]["clock"] == "true"
+    types = {(_q(t["related_pin"]), str(t["timing_type"])) for t in pins["Q"].get_groups("timing")}
+    assert types == ({("CLK", "rising_edge"), ("D", "combinational")} if kind == "latch" else {("CLK", "rising_edge")})
+    edge = "falling" if kind == "latch" else "rising"
+    cons = {str(t["timing_type"]) for t in pins["D"].get_groups("timing")}
+    assert cons == {f"setup_{edge}", f"hold_{edge}"}, name
+    assert not pins["D_N"].get_groups("timing") and not pins["CLK_N"].get_groups("timing")

@@ -59,6 +59,24 @@ corner for the present library on one core.
   within 1 % of the limit; the passing end is written. One instance per transient (36 instances
   in one transient took 20 x the time of one, each). Cost: rdff ~2 min a corner on 3 cores.
 
+## SCL libraries of the dt (DTPMOS-load) cells: not generated yet
+`liberty.scl_libraries(load="dt")` / `write_scl_liberty(..., load="dt")` write
+`views/alkeep_scl_dt_<corner>_<ISS>.lib` with levels and thresholds from the dt t1 chain
+(replica bias on scl_buf_dt_t1); `SCL_LOADS_WRITTEN` is `("cm",)` until they are generated
+(~11 min of CPU per library on 2 cores; not done in this round). Operating points measured
+(replica, extracted netlists):
+
+| corner | ISS | VBN (V) | hi (V) | lo (V) | VSW (mV) | dt library |
+|---|---|---|---|---|---|---|
+| tt 25 C 1.8 V | 1 nA | 0.3735 | 1.7794 | 1.5822 | 197 | possible |
+| tt | 10 nA | 0.4684 | 1.7878 | 1.4699 | 318 | possible |
+| tt | 100 nA | 0.5730 | 1.7920 | 1.3548 | 437 | possible |
+| ss 100 C 1.6 V | 1 nA | 0.3016 | 1.5765 | 1.4950 | 82 | skipped (`SCL_DT_SKIPPED`): VSW below 4 n UT (~0.17 V), as cm's 84 mV; no common thresholds for t1..t4 |
+| ss | 10 nA | 0.4207 | 1.5802 | 1.3748 | 206 | possible |
+| ss | 100 nA | 0.5485 | 1.5864 | 1.2410 | 345 | possible |
+
+Unlike cm (hi = VDD within 0.1 mV), the dt chain's hi sits 8-23 mV below VDD.
+
 ## Tables: 6 x 6, input transition x output load
 - Input transition (20-80 %): 0.01, 0.03, 0.08, 0.2, 0.5, 1.2 ns. The fastest output edge of
   the library is ~9 ps (inv fall, light load, tt); the slowest ~0.75 ns (inv rise at ss,
