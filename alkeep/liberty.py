@@ -1562,7 +1562,10 @@ def scl_header(c: Corner, op: SclPoint, subjects) -> str:
             f"   t1 cells VDD x ISS, t2/t4 cells as their tails carry it on this VBN).\n"
             f"   Internal energy = VDD x the charge an edge draws beyond the static current; the output\n"
             f"   nets are charged by the tail current, so 1/2 C V^2 per toggle does not apply to them.\n"
-            f"   Latch and flop (t1 only; t2/t4 variants not characterized: CPU time of the setup/hold\n"
+            + (f"   Not in this file: sequential SCL cells (scl_latch, scl_dff: clock-to-Q and setup/hold not\n"
+               f"   characterized yet). Cells: {', '.join(s.name for s in subjects)}.\n"
+               if not any(scl_seq_kind(s.cell) for s in subjects if s.cell is not None) else
+               f"   Latch and flop (t1 only; t2/t4 variants not characterized: CPU time of the setup/hold\n"
             f"   search): latch/ff group on the true pins; clock-to-Q (rising_edge: the flop's capture,\n"
             f"   the latch's opening) over clock transition x load, D at {scl_slews(op)[2]:g} ns; the latch's\n"
             f"   D -> Q (combinational, CLK = 1); setup/hold on D (rising for the flop, falling, the latch's\n"
@@ -1570,8 +1573,8 @@ def scl_header(c: Corner, op: SclPoint, subjects) -> str:
             f"   Pass criterion: Q ends at the captured value; flop and latch setup: the clock-to-Q (latch:\n"
             f"   D-to-Q) delay at most 1.1 x the relaxed one; latch hold: Q moves less than 10 % of VSW.\n"
             f"   Offsets between threshold crossings; search to 1/256 of its bound or 1 % of the limit.\n"
-            f"   Cells: {', '.join(s.name for s in subjects)}.\n"
-            f"   Generated: do not edit; liberty.write_views regenerates it. */\n")
+            f"   Cells: {', '.join(s.name for s in subjects)}.\n")
+            + f"   Generated: do not edit; liberty.write_views regenerates it. */\n")
 
 
 def scl_seq_kind(cell) -> str | None:
@@ -1606,6 +1609,8 @@ def scl_latch_arc(subj: Subject) -> Arc:
     return Arc(subj.name, "D", "Q", "combinational", "positive_unate", [({"CLK": 1}, 1)])
 
 
+SCL_SEQ_LIBS = {("tt", 1e-9), ("ss", 1e-8), ("ss", 1e-7)}   # (corner, ISS) with the latch and flop;
+    # tt 10 nA and tt 100 nA wait (CPU: under this machine's load a library took ~45 min with them)
 SCL_SEQ_TAILS = (1,)   # sequential SCL cells characterized: t1 only. A setup/hold search costs
                        # ~11 transients of ~1.5 s each; the t1 latch and flop take ~10 min of
                        # CPU per library already; t2/t4 latches and flops wait for a faster search.
@@ -1644,6 +1649,10 @@ def scl_characterize(cells, c, iss: float, workdir: Path | None = None, jobs: in
         s = scl_snapshot(scl_subject(cell) if not isinstance(cell, Subject) else cell, workdir)
         try:
             kinds[s.name] = scl_seq_kind(s.cell) if s.cell is not None else None
+            if kinds[s.name] and (c.process, iss) not in SCL_SEQ_LIBS:
+                progress(f"liberty: {s.name} left out of {scl_library(c, iss, load)}: sequential cells are "
+                         f"characterized only in SCL_SEQ_LIBS")
+                continue
             if kinds[s.name] and getattr(s, "tail", 1) not in SCL_SEQ_TAILS:
                 progress(f"liberty: {s.name} left out of {scl_library(c, iss, load)}: sequential tK variants are "
                          f"not characterized (SCL_SEQ_TAILS)")

@@ -1,6 +1,7 @@
 """Level 6: SCL Liberty views, one per load type (cm, dt), corner and unit tail current
 (views/alkeep_scl_*.lib, views/alkeep_scl_dt_*.lib). The t1 latch and flop carry clock-to-Q and
-setup/hold; one value of each is re-simulated (tt 10 nA, ss 100 nA, dt tt 10 nA).
+setup/hold in the libraries of liberty.SCL_SEQ_LIBS; one value of each is re-simulated (tt 1 nA,
+ss 100 nA).
 OpenSTA reads each without a warning; one arc of each, re-simulated by a separate deck (its own
 replica-bias servo, the file's thresholds, an off-grid point), lands within 10 % of the tables;
 a copy with that arc's delay halved fails; the power and bias statements are in the files.
@@ -70,8 +71,8 @@ def test_halved_delay_fails_scl_independent_arc(check_cells, tmp_path):
 
 
 # re-simulated: the sequential check costs ~30 s a library (its cells in parallel)
-SEQ_LIBS = [(load, c, iss) for load, c, iss in (("cm", "tt", 1e-8), ("cm", "ss", 1e-7), ("dt", "tt", 1e-8))
-            if load in liberty.SCL_LOADS_WRITTEN]
+SEQ_LIBS = [(load, c, iss) for load, c, iss in (("cm", "tt", 1e-9), ("cm", "ss", 1e-7), ("dt", "tt", 1e-8))
+            if load in liberty.SCL_LOADS_WRITTEN and (c, iss) in liberty.SCL_SEQ_LIBS]
 
 
 @pytest.mark.parametrize("load,corner,iss", SEQ_LIBS, ids=[f"{l}_{c}_{liberty.scl_name(i)}" for l, c, i in SEQ_LIBS])
@@ -96,7 +97,7 @@ def _scale_cell_table(text, cell, table, factor, after):
     ("scl_latch_cm_t1", "setup", "rise_constraint", "setup_falling"),
     ("scl_dff_cm_t1", "clock-to-Q", "cell_rise", "rising_edge")])
 def test_halved_scl_sequential_table_fails(tmp_path, cell, what, table, after):
-    text = _path("tt", 1e-8).read_text()
+    text = _path("tt", 1e-9).read_text()
     damaged = _scale_cell_table(text, cell, table, 0.5, after)
     assert damaged != text
     path = tmp_path / "halved.lib"
@@ -143,10 +144,12 @@ def test_scl_library_contents(load, corner, iss):
         leak = float(str(cg["cell_leakage_power"]))          # nW
         # t1: the replica's tail current exactly; tK: K units on the same VBN, per unit -23 %
         # (tt 1 nA) to +15 % (ss 100 nA) of t1's (their extracted tails differ): as simulated
+        # a flop is two latches, each with its own tail (cell.yaml: the flop draws 2 x tail x IREF)
+        units = tail * (2 if name.startswith("scl_dff") else 1)
         if tail == 1:
-            assert leak == pytest.approx(c.vdd * iss * 1e9, rel=0.02), name
+            assert leak == pytest.approx(c.vdd * units * iss * 1e9, rel=0.02), name
         else:
-            assert 0.7 <= leak / (c.vdd * tail * iss * 1e9) <= 1.2, name
+            assert 0.7 <= leak / (c.vdd * units * iss * 1e9) <= 1.2, name
         pg = {str(p.args[0]): _q(p["pg_type"]) for p in cg.get_groups("pg_pin")}
         assert pg["VPWR"] == "primary_power" and pg["VGND"] == "primary_ground"
         assert pg["KAPWR"] == "backup_power" and pg["VBN"] == "deeppwell"
@@ -166,8 +169,13 @@ def test_scl_library_contents(load, corner, iss):
         assert y.get_groups("internal_power")
         if out == "Q":
             _check_sequential(name, cg, pins)
-    # the t1 latch and flop are in every library (their t2/t4 variants wait: SCL_SEQ_TAILS)
-    assert set(liberty.SCL_SEQ_CHECK[load]) <= set(cgs)
+    # the t1 latch and flop are in the libraries of SCL_SEQ_LIBS (t2/t4 wait: SCL_SEQ_TAILS), and
+    # no sequential cell is in the others (their header says so)
+    seq = {n for n in cgs if n.startswith(("scl_latch", "scl_dff"))}
+    if (corner, iss) in liberty.SCL_SEQ_LIBS:
+        assert seq == set(liberty.SCL_SEQ_CHECK[load]) and "Latch and flop" in text
+    else:
+        assert seq == set() and "Not in this file: sequential SCL cells" in text
 
 
 def _check_sequential(name, cg, pins):

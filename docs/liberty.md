@@ -45,9 +45,11 @@ corner for the present library on one core.
   `rising_edge` (the opening), D -> Q `combinational` while CLK = 1, `setup_falling` /
   `hold_falling` on D) and scl_dff_cm_t1 (`ff`, `rising_edge`, `setup_rising` / `hold_rising`),
   thresholds at the library's SCL levels, complements (D_N, CLK_N, Q_N) without arcs. Constraint
-  tables 2 x 2 (library slews 2 and 4: 0.8 and 15 x VSW x 1 fF / ISS). Not characterized: the
-  t2/t4 latches and flops (`SCL_SEQ_TAILS`; CPU time: the t1 pair costs ~10 min of CPU per
-  library).
+  tables 2 x 2 (library slews 2 and 4: 0.8 and 15 x VSW x 1 fF / ISS). In the libraries of
+  `SCL_SEQ_LIBS` only: tt 1 nA, ss 10 nA, ss 100 nA; tt 10 nA and tt 100 nA keep their
+  combinational contents and say "Not in this file: sequential SCL cells" (CPU time: with the
+  latch and flop a library took ~45 min on this loaded machine, one core each). Not
+  characterized anywhere: the t2/t4 latches and flops (`SCL_SEQ_TAILS`).
 - Clock-to-Q: one transient per point: CLK pulses with D low (Q low), D rises while CLK is
   low, CLK rises (Q rises), ..., CLK rises (Q falls); delay CLK 50 % -> Q 50 % (SCL: the
   library threshold), energy drawn in the window (SCL: beyond the static current).
@@ -121,7 +123,7 @@ Unlike cm (hi = VDD within 0.1 mV), the dt chain's hi sits 8-23 mV below VDD.
    (D rise, off-grid clock and D transitions) re-simulated by `liberty.seq_independent` (own
    waveforms, one ngspice session per transient, plain bisection of +-2W around the table
    value) within 10 % of the tables, per corner. `tests/test_6_liberty_scl.py` does the same
-   for scl_latch_cm_t1 and scl_dff_cm_t1 in the tt 10 nA and ss 100 nA libraries.
+   for scl_latch_cm_t1 and scl_dff_cm_t1 in the tt 1 nA and ss 100 nA libraries.
 
 Damaged copies that must fail: one `cell_rise` table halved (check 3), a stray `(` and a
 missing `{` (check 2), one table changed by 0.5 % (check 1); rdff's setup_rising
