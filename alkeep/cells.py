@@ -23,7 +23,7 @@ class Cell:
     function: dict = field(default_factory=dict)   # output -> Verilog expression
     description: str = ""
     params: dict = field(default_factory=dict)     # variant parameters (width: sites; others go to schematic())
-    joins: list = field(default_factory=list)      # ports one net ties together (cells without devices)
+    joins: list = field(default_factory=list)      # ports one net ties together (a tap: in cell.yaml, or a variant's `joins`)
     spec: dict = field(default_factory=dict)       # stated limits the cell's DC/transient test enforces
     model: str = ""                                # Verilog statements of a sequential model (else `function`)
 
@@ -111,6 +111,8 @@ def find(name) -> Cell:
         if name in variants:
             cell = _load(path)
             cell.name, cell.params = name, dict(cell.variants[name] or {})
+            if "joins" in cell.params:   # a variant with an in-cell tap
+                cell.joins = [list(j) for j in cell.params.pop("joins")]
             return cell
         if path.parent.name == name:
             if variants:

@@ -251,8 +251,15 @@ def _island(geo, item, r, stick, diffs):
     geo.island_labels = getattr(geo, "island_labels", []) + [Label(item.args["net"], rect)]
 
 
+def _well(geo, item, r, stick, diffs):
+    """A piece of the row n-well (VPB, joined by overlap): room for an in-cell n-tap under a
+    `rowwell top` strip. _check_islands holds it to the strip and nwell.2a from the islands."""
+    c1, c2 = item.span
+    geo.rects.append(Rect("nwell", r.x(c1), r.y(item.tracks[0]), r.x(c2), r.y(item.tracks[1])))
+
+
 _DRAW = {
-    "diff": _diff, "poly": _poly, "pcon": _pcon, "dcon": _dcon, "li": _li,
+    "diff": _diff, "well": _well, "poly": _poly, "pcon": _pcon, "dcon": _dcon, "li": _li,
     "mcon": _mcon, "via1": _via1, "m1": _metal("met1", "ct.1", "met1.4"), "m2": _metal("met2", "via.1a", "met2.4"),
     "rect": _rect, "island": _island,
 }
@@ -285,7 +292,23 @@ def _covers(outer, inner):
 def _check_islands(geo, stick, r):
     """n-well islands (own potential) keep nwell.2a from the neighbours' row wells and each other."""
     t, sep = r.template, r["nwell.2a"]
-    islands = [x for x in geo.rects if x.layer == "nwell" and x.line]
+    island_lines = {i.line for i in stick.of("island")}
+    well_lines = {i.line for i in stick.of("well")}
+    islands = [x for x in geo.rects if x.layer == "nwell" and x.line in island_lines]
+    pieces = [x for x in geo.rects if x.layer == "nwell" and x.line in well_lines]
+    for piece in pieces:   # a piece of the row well: it must meet the row well, and is wide enough
+        row_bottom = {"full": t["nwell_bottom"], "top": geo.height - r["nwell.1"]}.get(stick.rowwell)
+        if row_bottom is None:
+            raise SourceError(stick.path, piece.line, "well needs a row well to join (rowwell none has none)")
+        if piece.y2 < row_bottom - 1e-9:
+            raise SourceError(stick.path, piece.line, f"well top {piece.y2} does not reach the row well at {row_bottom}")
+        if min(piece.x2 - piece.x1, piece.y2 - piece.y1) < r["nwell.1"] - 1e-9:
+            raise SourceError(stick.path, piece.line, f"well narrower than nwell.1 ({r['nwell.1']})")
+        for isl in islands:   # Magic measures the corner gap as max(dx, dy): keep it Manhattan-safe
+            dx = max(isl.x1 - piece.x2, piece.x1 - isl.x2, 0)
+            dy = max(isl.y1 - piece.y2, piece.y1 - isl.y2, 0)
+            if max(dx, dy) < sep - 1e-9:
+                raise SourceError(stick.path, piece.line, f"well closer than {sep} um to the island of line {isl.line} (nwell.2a)")
     for isl in islands:
         if stick.rowwell == "full":
             limit, where = t["nwell_bottom"] - sep, "own row well"

@@ -270,7 +270,29 @@ class Setup:
 
     @property
     def supplies(self):
-        return [s for s in SUPPLIES if not (self.load == "dt" and s in NO_ROW_WELL)]
+        base = [s for s in SUPPLIES if not (self.load == "dt" and s in NO_ROW_WELL)]
+        return [s for s in base if s not in self.joined_away()]
+
+    def joined_away(self) -> set:
+        """Supplies the netlist lacks because its layout joins them to another (a cell with an
+        in-cell tap: cell.yaml `joins`; Magic keeps one port per joined net). The bench holds
+        every member of a group at the same voltage, so the kept port stands for the group.
+        Nothing is dropped from a netlist that lists every port (the schematic)."""
+        joins = getattr(self.cell, "joins", None) or []
+        if not joins or not Path(self.netlist).is_file():
+            return set()
+        from .bench import subckt_ports
+        have = {p.upper() for p in subckt_ports(self.netlist, self.subckt)[0]}
+        away = set()
+        for group in joins:
+            kept = [p for p in group if p.upper() in have]
+            if len(kept) == len(group):
+                continue
+            if len(kept) != 1:
+                raise AlkeepError(f"{self.netlist}: .subckt {self.subckt} keeps {len(kept)} of the joined ports "
+                                  f"{'+'.join(group)} (expected one, or all)")
+            away |= {p for p in group if p != kept[0]}
+        return away
 
 
 def check_netlist(setup: Setup):

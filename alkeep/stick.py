@@ -14,7 +14,7 @@ PIN_LAYERS = ("li", "m1", "m2")
 
 @dataclass
 class Item:
-    kind: str            # keyword: diff, poly, pcon, dcon, li, mcon, m1, via1, m2, rect, pin, island
+    kind: str            # keyword: diff, poly, pcon, dcon, li, mcon, m1, via1, m2, rect, pin, island, well
     line: int
     points: list = field(default_factory=list)   # [(column, track)]
     span: tuple = ()     # (c1, c2) columns for diff/island; (t1, t2) tracks for dcon
@@ -70,7 +70,7 @@ def parse(path, params=None) -> Stick:
             if len(rest) != 1 or rest[0] not in ("none", "top"):
                 raise err("rowwell takes: top or none")
             rowwell = rest[0]
-        elif key in ("diff", "island"):
+        elif key in ("diff", "island", "well"):
             items.append(_region(key, rest, lineno, err))
         elif key in ("poly", "li", "m1", "m2"):
             pts, opts = _path(rest, err, key)
@@ -131,6 +131,10 @@ def _region(key, rest, lineno, err):
             if flag != "hvt" or kind != "p":
                 raise err(f"unexpected '{flag}' (only 'hvt' on a p diff)")
         args = {"type": kind, "hvt": bool(flags)}
+    elif key == "well":
+        if len(rest) != 2:
+            raise err("well takes: C1:C2 T1:T2")
+        args = {}
     else:
         if len(rest) != 3:
             raise err("island takes: C1:C2 T1:T2 NET")

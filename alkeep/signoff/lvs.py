@@ -116,3 +116,33 @@ def joins_verdict(ext_path, ports, joins) -> list[str]:
                f"port {next(iter(g))} should be a net of its own" for g in want - got]
     reasons += [f"layout nets {'+'.join(sorted(g))} differ from the definition" for g in got - want]
     return reasons
+
+
+def joined_reference(sch_spice, cell: str, layout_ports: list, joins, out_path) -> Path:
+    """A copy of the schematic netlist with each group of `joins` made one net, named as the
+    layout names it (Magic keeps one port of ports that share a net and drops the others):
+    the reference for a cell whose layout ties supplies together (an in-cell tap). The joins
+    themselves are checked on the extraction by joins_verdict; this copy lets netgen compare
+    the devices. Every group must keep exactly one of its ports in the layout."""
+    import re
+    rename = {}
+    for group in joins:
+        kept = [p for p in group if p in layout_ports]
+        if len(kept) != 1:
+            raise AlkeepError(f"{cell}: layout ports {' '.join(layout_ports)} keep {len(kept)} of the joined "
+                              f"ports {'+'.join(group)} (expected one)")
+        rename.update({p: kept[0] for p in group if p != kept[0]})
+    text = re.sub(r"\n\+", " ", Path(sch_spice).read_text())
+    out, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+            line = " ".join(words[:2] + [w for w in words[2:] if w not in rename])
+        elif words[:1] and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and not words[0].startswith("*"):
+            line = " ".join(rename.get(w, w) for w in words)
+        out.append(line)
+    Path(out_path).write_text("\n".join(out) + "\n")
+    return Path(out_path)

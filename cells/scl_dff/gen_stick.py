@@ -15,8 +15,58 @@ from pathlib import Path
 
 LATCH = Path("cells/scl_latch/scl_latch.stick")
 OUT = Path("cells/scl_dff/scl_dff.stick")
-FLOORS = {"cm_t1": ("cm", 1), "cm_t2": ("cm", 2), "cm_t4": ("cm", 4)}
-MIRROR = {"cm_t1": 60, "cm_t2": 60, "cm_t4": 76}   # t1/t2: the tails share the VGND column 30
+FLOORS = {"cm_t1": ("cm", 1), "cm_t2": ("cm", 2), "cm_t4": ("cm", 4),
+          "dt_t1": ("dt", 1), "dt_t2": ("dt", 2), "dt_t4": ("dt", 4)}
+# Slave mirror axis (slave column = MIRROR - latch column); the cell is MIRROR columns wide.
+# cm_t1/t2: the tails share the VGND column 30. cm_t4: two columns wider than the two latches
+# (76) for the inner tap on column 39. dt: the inner tap's row-well piece (0.92 wide) keeps
+# nwell.2a (1.27) from the master's and the slave's Q_N islands (a 16-column gap).
+MIRROR = {"cm_t1": 60, "cm_t2": 60, "cm_t4": 78, "dt_t1": 106, "dt_t2": 106, "dt_t4": 118}
+INNER_TAP = ("cm_t4", "dt_t1", "dt_t2", "dt_t4")   # variants with a tap between the latches
+# dt: the latch's right VPWR strap on met1 (column 47, t4 53) would cut every met1 track through
+# the middle; the flop draws it on li at the drain contact's column instead.
+DT_STRAP = {"dt_t1": ("m1 43,4 47,4 47,12", "mcon 43,4", "li 43,4 43,12"),
+            "dt_t2": ("m1 43,4 47,4 47,12", "mcon 43,4", "li 43,4 43,12"),
+            "dt_t4": ("m1 49,4 53,4 53,12", "mcon 49,4", "li 49,4 49,12")}
+
+
+def inner_tap(floor):
+    """The tap cell's ties (cells/tap/tap.stick) in the middle column: an n-tap in the row
+    n-well (VPB) strapped to the KAPWR met2 rail, a p-tap (VNB) on li to the VGND rail.
+    dt: the row well is only a strip under VPWR there, so a piece of it comes down to the
+    n/p split (nwell_bottom) around the n-tap, 1.27 clear of the islands on both sides."""
+    mid = MIRROR[floor] // 2
+    out = [f"well {mid - 2}:{mid + 2} 5.5:12"] if FLOORS[floor][0] == "dt" else []
+    return out + [f"diff ntap {mid}:{mid} 9:11", f"dcon {mid} 10:10", f"li {mid},9 {mid},10",
+                  f"mcon {mid},9", f"via1 {mid},9",
+                  f"diff ptap {mid}:{mid} 1:3", f"dcon {mid} 2:2", f"li {mid},0 {mid},2"]
+
+
+def wires_dt(floor):
+    """dt wiring. Master pins on poly-contact li pads, track 6: D_N 11, Q (M) 14, Q_N (M_N) 18,
+    D 20, CLK gate 23 (the flop's CLK_N), CLK_N gate g (the flop's CLK). Gates 23 and g sit
+    between the latch's met1 tracks 4.5 and 8: they leave on met2 (tracks 4.5 / 6 / 7.5 fit
+    between the VBN and KAPWR rails). M: met1 track 1.5 under everything. M_N: the latch's
+    met1 track 4.5 ends at column qn, then met2 track 4.5. CLK and CLK_N change tracks in the
+    middle (CLK_N hops on met1)."""
+    m = MIRROR[floor]
+    s = lambda c: m - c
+    g, qn = (39, 45) if floor == "dt_t4" else (35, 39)
+    mid = m // 2
+    a, x, b = mid - 6, mid - 3, mid + 4
+    return [
+        "pin D 20,6", "pin D_N 11,6", "pin CLK {0},6".format(g), "pin CLK_N 23,6",
+        # M: master Q li (14) down met1 to track 1.5, across, up at the slave's column 16 to met2, into D gate s(20)
+        "mcon 14,6", f"m1 14,6 14,1.5 {s(16)},1.5 {s(16)},6", f"via1 {s(16)},6",
+        f"m2 {s(16)},6 {s(20)},6", f"via1 {s(20)},6", f"mcon {s(20)},6",
+        # M_N: the latch's Q_N met1 (track 4.5, 18..qn) up at qn to met2 4.5, across to the slave D_N gate s(11)
+        f"via1 {qn},4.5", f"m2 {qn},4.5 {s(11)},4.5", f"via1 {s(11)},4.5", f"m1 {s(11)},4.5 {s(11)},6", f"mcon {s(11)},6",
+        # CLK_N: master gate 23 (met2 7.5) to the slave CLK_N gate s(g) (met2 6), a met1 hop a..b in the middle
+        "mcon 23,6", "via1 23,6", f"m2 23,6 23,7.5 {a},7.5", f"via1 {a},7.5", f"m1 {a},7.5 {a},6 {b},6",
+        f"via1 {b},6", f"m2 {b},6 {s(g)},6", f"via1 {s(g)},6", f"mcon {s(g)},6",
+        # CLK: master gate g (met2 6) to the slave CLK gate s(23) (met2 7.5)
+        f"mcon {g},6", f"via1 {g},6", f"m2 {g},6 {x},6 {x},7.5 {s(23)},7.5 {s(23)},6", f"via1 {s(23)},6", f"mcon {s(23)},6",
+    ]
 
 
 def wires(m):
@@ -89,6 +139,7 @@ def transform(words, f, role):
 def lines_for(floor):
     load, tail = FLOORS[floor]
     out = []
+    strap = DT_STRAP.get(floor, ())
     for raw in LATCH.read_text().splitlines():
         text = raw.split("#")[0].strip()
         if not text:
@@ -99,11 +150,17 @@ def lines_for(floor):
             guard.append(words.pop(0))
         if not active(guard, load, floor, tail):
             continue
+        if strap and " ".join(words) in strap[:2]:
+            words = strap[2].split() if " ".join(words) == strap[0] else None
+            if words is None:
+                continue
         for role, f in (("master", lambda c: c), ("slave", lambda c, m=MIRROR[floor]: m - c)):
             w = transform(words, f, role)
             if w is not None:
                 out.append(" ".join(w))
-    out += wires(MIRROR[floor])
+    out += wires_dt(floor) if load == "dt" else wires(MIRROR[floor])
+    if floor in INNER_TAP:
+        out += inner_tap(floor)
     seen, uniq = set(), []
     for l in out:
         if l not in seen:
@@ -131,7 +188,7 @@ def main():
         "# from a via on column 19 (li from M_N's column 17: a via on 17 leaves D no router access point).",
         "# cm_t4 lines are drawn but the variant is pending (LU.2/LU.3 width, see gen_stick.py).",
         "cell scl_dff",
-        "width 38                     # cell.yaml sets each variant's width",
+        f"width {max(MIRROR.values()) // 2}                     # the widest variant; cell.yaml sets each variant's width",
     ]
     body = []
     for l in order:
