@@ -188,9 +188,10 @@ def _lvs_and_sim(cell, r: CellReport, progress):
         lay = extract.extract_lvs(cell.out(".mag"), cell.name, cell.build, devices=has_devices)
         if has_devices and cell.joins:   # an in-cell tap: the joins exactly, then the devices
             reasons = lvs.joins_verdict(cell.out(".ext"), cell.all_ports, cell.joins)
-            ref = lvs.joined_reference(cell.out(".sch.spice"), cell.name, extract.subckt_ports(lay, cell.name),
-                                       cell.joins, cell.out(".sch_joined.spice"))
-            reasons += lvs.lvs(lay, cell.name, ref, cell.name, cell.build / "lvs.out").reasons
+            if not reasons:
+                ref = lvs.joined_reference(cell.out(".sch.spice"), cell.name, extract.subckt_ports(lay, cell.name),
+                                           cell.joins, cell.out(".sch_joined.spice"))
+                reasons = lvs.lvs(lay, cell.name, ref, cell.name, cell.build / "lvs.out").reasons
         elif has_devices:
             res = lvs.lvs(lay, cell.name, cell.out(".sch.spice"), cell.name, cell.build / "lvs.out")
             reasons = res.reasons

@@ -1,11 +1,14 @@
 """Level 4: per-cell sign-off of scl_dff (the cell between taps: Magic and KLayout DRC, netgen
 LVS, extracted sequence at tt and ss against the Verilog model), and a planted layout fault:
 clock pins swapped (tests/cases/damaged/scl_dff_clock_swapped.stick; the drawn flop samples on
-the falling edge) must be caught by LVS and by the extracted simulation. And cm_t1 and cm_t2, each
-alone in a tiny design (tests/cases/route/scl_dff_<variant>.yaml, every pin on a port), must
-route clean and sign off in a few seconds of OpenROAD. Every sign-off run works on copies under
-tmp_path. cm_t4 and the dt variants have no layout (cell.yaml layout: pending): two copies of the
-new scl_latch are too wide for LU.2/LU.3 between taps (see cells/scl_dff/gen_stick.py)."""
+the falling edge) must be caught by LVS and by the extracted simulation. cm_t4 and the dt variants
+carry a tap between the latches (cells/scl_dff/gen_stick.py); on dt_t1: a slave island's n-tap cut
+from its drain (scl_dff_dt_island_tie_cut.stick) must fail LVS; the inner tap removed
+(scl_dff_dt_no_inner_tap.stick) must give Magic LU.2/LU.3 faults between taps; the inner n-tap's
+via to KAPWR removed (scl_dff_dt_kapwr_tie_cut.stick) must fail the joins check (LVS). And every
+laid-out variant, alone in a tiny design (tests/cases/route/scl_dff_<variant>.yaml, every pin on
+a port), must route clean and sign off in a few seconds of OpenROAD. Every sign-off run works on
+copies under tmp_path."""
 from pathlib import Path
 
 import pytest
@@ -16,7 +19,8 @@ DAMAGED = Path(__file__).parent / "cases" / "damaged"
 ROUTE = Path(__file__).parent / "cases" / "route"
 FOLDER = "scl_dff"
 REPO_CELLS = cells.CELLS_DIR
-LAID_OUT = ["scl_dff_cm_t1", "scl_dff_cm_t2"]
+LAID_OUT = ["scl_dff_cm_t1", "scl_dff_cm_t2", "scl_dff_cm_t4",
+            "scl_dff_dt_t1", "scl_dff_dt_t2", "scl_dff_dt_t4"]
 
 
 @pytest.fixture
@@ -33,7 +37,34 @@ def test_clock_swap_caught_by_lvs_and_simulation(signoff):
     assert not r.passed
 
 
-@pytest.mark.parametrize("variant", ["cm_t1", "cm_t2"])
+def test_dt_island_tie_cut_caught_by_lvs(signoff):
+    r = signoff("scl_dff_dt_t1", "scl_dff_dt_island_tie_cut.stick")
+    assert r.magic_drc == 0 and r.klayout_drc == 0      # the island still has its n-tap: DRC is clean
+    assert r.lvs != "match", r.lvs                       # the load's body is no longer its drain
+    assert not r.passed
+
+
+def test_dt_without_inner_tap_caught_by_magic_lu(signoff):
+    r = signoff("scl_dff_dt_t1", "scl_dff_dt_no_inner_tap.stick")
+    rules = r.figures["magic_drc_rules"]
+    assert r.magic_drc > 0 and any("LU" in k for k in rules), rules   # too far from the row's taps
+    assert r.lvs != "match", r.lvs                       # and the declared joins are not there
+    assert not r.passed
+
+
+def test_dt_inner_tap_kapwr_cut_caught_by_joins(signoff):
+    r = signoff("scl_dff_dt_t1", "scl_dff_dt_kapwr_tie_cut.stick")
+    assert "VPB" in r.lvs and "KAPWR" in r.lvs, r.lvs    # VPB no longer shares KAPWR's net
+    assert not r.passed
+
+
+def test_every_laid_out_variant_has_a_route_case():
+    assert sorted(cells.names_in(REPO_CELLS / FOLDER / "cell.yaml")) == sorted(LAID_OUT)
+    for v in LAID_OUT:
+        assert (ROUTE / f"{v}.yaml").is_file(), v
+
+
+@pytest.mark.parametrize("variant", ["cm_t1", "cm_t2", "cm_t4", "dt_t1", "dt_t2", "dt_t4"])
 def test_routes_in_a_tiny_design(tmp_path, variant):
     # Built into the repository's build/ (as tests/test_8_tile.py does): the tiler reads the views there.
     case = ROUTE / f"scl_dff_{variant}.yaml"
