@@ -126,6 +126,28 @@ def test_rowwell_top_strip(tmp_path):
         layout.geometry(stick.parse(path), [])
 
 
+def test_row_well_piece(tmp_path):
+    """`well`: a piece of the row n-well (room for an in-cell n-tap under a `rowwell top` strip)
+    must reach the row well, be nwell.1 wide and keep nwell.2a (max(dx, dy)) from the islands;
+    it is not an island (no label, no island keep-outs)."""
+    path = tmp_path / "isl.stick"
+    base = ISLANDS.replace("rowwell none", "rowwell top").replace("2:6 Y", "2:5.5 Y")
+    path.write_text(base + "well 16:20 5.5:12\n")                 # 1.38 um from the island: legal
+    geo = layout.geometry(stick.parse(path), [])
+    assert [l.name for l in getattr(geo, "island_labels", [])] == ["Y"]
+    assert any(x.layer == "nwell" and x.line == 5 for x in geo.rects)
+    for extra, message in [("well 14:18 5.5:12", "closer than 1.27"),       # 0.92 um from the island
+                           ("well 16:19 5.5:12", "narrower than nwell.1"),  # 0.69 wide
+                           ("well 16:20 5.5:8", "does not reach")]:         # stops short of the strip
+        path.write_text(base + extra + "\n")
+        with pytest.raises(SourceError, match=message) as exc:
+            layout.geometry(stick.parse(path), [])
+        assert exc.value.line == 5
+    path.write_text(ISLANDS + "well 16:20 5.5:12\n")            # rowwell none: nothing to join
+    with pytest.raises(SourceError, match="needs a row well"):
+        layout.geometry(stick.parse(path), [])
+
+
 def test_guards_select_variant_lines(tmp_path):
     path = tmp_path / "g.stick"
     path.write_text(GOOD + "?load=dt li 5,1 5,2\n?load=cm,xx li 5,3 5,4\n")

@@ -58,8 +58,8 @@ header_2/header_4 (pfet_01v8_hvt), isolo (isolation clamp on KAPWR), rdff (reten
 shadow latch on KAPWR). SCL cells (`cells/scl_*`): scl_buf, scl_nand2, scl_xor2, scl_mux2,
 scl_latch, each over load (dt: DTPMOS loads in n-well islands under a row-well strip,
 `rowwell top`; cm: current mirror) x tail (t1/t2/t4: 1, 2, 4 units of nfet_01v8 0.51/1.0 on VBN),
-30 cells; scl_dff (cm t1/t2; cm t4 and dt pending: as two latches they are wider than LU.2/LU.3
-allow), scl_bias (VBN from IREF), c2s and s2c (CMOS<->SCL). `alkeep cells list` prints the
+30 cells; scl_dff (cm and dt x t1/t2/t4; cm_t4 and dt carry a tap between their latches, as two
+latches they are wider than LU.2/LU.3 allow), scl_bias (VBN from IREF), c2s and s2c (CMOS<->SCL). `alkeep cells list` prints the
 library; a variant marked `layout: pending` in its cell.yaml is a schematic only.
 
 ## Layout of the repository

@@ -88,6 +88,8 @@ nwell.2a asks 1.27 um between n-wells of different potential. Hence:
 The narrowest legal island cell is therefore 2 x 1.27 + nwell.1 (0.84) = 3.38 um, 8 sites.
 
 ## Taps
-Cells carry no taps. The `tap` cell (2 sites) ties VPB to KAPWR (n-tap, li1, mcon, via1 to
+Cells carry no taps, but for the flops too wide to lie within LU.2/LU.3 of the row's taps
+(scl_dff cm_t4 and dt: a tap between their two latches, drawn as the tap cell's; their layout
+ties VPB to KAPWR and VNB to VGND, declared as `joins` of the variant in cell.yaml). The `tap` cell (2 sites) ties VPB to KAPWR (n-tap, li1, mcon, via1 to
 the met2 rail) and VNB to VGND. LU.2/LU.3 ask every diffusion within 15 um of a tap, so
 rows place a tap at least every 30 um (sign-off places each cell between taps).
