@@ -252,10 +252,19 @@ def _island(geo, item, r, stick, diffs):
 
 
 def _well(geo, item, r, stick, diffs):
-    """A piece of the row n-well (VPB, joined by overlap): room for an in-cell n-tap under a
-    `rowwell top` strip. _check_islands holds it to the strip and nwell.2a from the islands."""
+    """A piece of the row n-well (VPB, joined by overlap) over columns C1..C2, from the top edge
+    down to the n-taps under it less their enclosure (difftap.10): room for an in-cell n-tap
+    under a `rowwell top` strip, whose 0.84 leaves no grid position for one. _check_islands
+    holds it to the row well and nwell.2a from the islands."""
     c1, c2 = item.span
-    geo.rects.append(Rect("nwell", r.x(c1), r.y(item.tracks[0]), r.x(c2), r.y(item.tracks[1])))
+    x1, x2 = r.x(c1), r.x(c2)
+    ext = r["licon.1"] / 2 + r["licon.5a"]
+    taps = [d for d in diffs if d.args["type"] == "ntap"
+            and r.x(d.span[0]) - ext < x2 and r.x(d.span[1]) + ext > x1]
+    if not taps:
+        raise SourceError(stick.path, item.line, f"well {c1}:{c2} holds no n-tap")
+    bottom = min(r.y(d.tracks[0]) for d in taps) - r["difftap.10"]
+    geo.rects.append(Rect("nwell", x1, bottom, x2, geo.height + r.template["nwell_top_overhang"]))
 
 
 _DRAW = {
@@ -296,12 +305,9 @@ def _check_islands(geo, stick, r):
     well_lines = {i.line for i in stick.of("well")}
     islands = [x for x in geo.rects if x.layer == "nwell" and x.line in island_lines]
     pieces = [x for x in geo.rects if x.layer == "nwell" and x.line in well_lines]
-    for piece in pieces:   # a piece of the row well: it must meet the row well, and is wide enough
-        row_bottom = {"full": t["nwell_bottom"], "top": geo.height - r["nwell.1"]}.get(stick.rowwell)
-        if row_bottom is None:
+    for piece in pieces:   # a piece of the row well (from the top edge down): a row well to join, nwell.1 wide
+        if stick.rowwell == "none":
             raise SourceError(stick.path, piece.line, "well needs a row well to join (rowwell none has none)")
-        if piece.y2 < row_bottom - 1e-9:
-            raise SourceError(stick.path, piece.line, f"well top {piece.y2} does not reach the row well at {row_bottom}")
         if min(piece.x2 - piece.x1, piece.y2 - piece.y1) < r["nwell.1"] - 1e-9:
             raise SourceError(stick.path, piece.line, f"well narrower than nwell.1 ({r['nwell.1']})")
         for isl in islands:   # Magic measures the corner gap as max(dx, dy): keep it Manhattan-safe

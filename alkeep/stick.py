@@ -132,9 +132,9 @@ def _region(key, rest, lineno, err):
                 raise err(f"unexpected '{flag}' (only 'hvt' on a p diff)")
         args = {"type": kind, "hvt": bool(flags)}
     elif key == "well":
-        if len(rest) != 2:
-            raise err("well takes: C1:C2 T1:T2")
-        args = {}
+        if len(rest) != 1:
+            raise err("well takes: C1:C2")
+        return Item(key, lineno, span=_range(rest[0], _column, err))
     else:
         if len(rest) != 3:
             raise err("island takes: C1:C2 T1:T2 NET")

@@ -127,23 +127,25 @@ def test_rowwell_top_strip(tmp_path):
 
 
 def test_row_well_piece(tmp_path):
-    """`well`: a piece of the row n-well (room for an in-cell n-tap under a `rowwell top` strip)
-    must reach the row well, be nwell.1 wide and keep nwell.2a (max(dx, dy)) from the islands;
-    it is not an island (no label, no island keep-outs)."""
+    """`well C1:C2`: a piece of the row n-well from the top edge down to the n-taps under it less
+    difftap.10 (room for an in-cell n-tap under a `rowwell top` strip); it must hold an n-tap, have
+    a row well to join, be nwell.1 wide and keep nwell.2a (max(dx, dy)) from the islands; it is not
+    an island (no label, no island keep-outs)."""
     path = tmp_path / "isl.stick"
     base = ISLANDS.replace("rowwell none", "rowwell top").replace("2:6 Y", "2:5.5 Y")
-    path.write_text(base + "well 16:20 5.5:12\n")                 # 1.38 um from the island: legal
+    path.write_text(base + "diff ntap 17:19 10:11\nwell 15:21\n")     # 1.35 um above the island: legal
     geo = layout.geometry(stick.parse(path), [])
     assert [l.name for l in getattr(geo, "island_labels", [])] == ["Y"]
-    assert any(x.layer == "nwell" and x.line == 5 for x in geo.rects)
-    for extra, message in [("well 14:18 5.5:12", "closer than 1.27"),       # 0.92 um from the island
-                           ("well 16:19 5.5:12", "narrower than nwell.1"),  # 0.69 wide
-                           ("well 16:20 5.5:8", "does not reach")]:         # stops short of the strip
+    piece = [x for x in geo.rects if x.layer == "nwell" and x.line == 6]
+    assert len(piece) == 1 and round(piece[0].y1, 3) == round(0.34 * 10 - 0.18, 3) and piece[0].y2 == 4.08
+    for extra, message in [("diff ntap 17:19 8:9\nwell 13:19", "closer than 1.27"),   # reaches down beside the island
+                           ("diff ntap 17:19 10:11\nwell 17:19", "narrower than nwell.1"),
+                           ("diff ntap 17:19 10:11\nwell 23:27", "holds no n-tap")]:
         path.write_text(base + extra + "\n")
         with pytest.raises(SourceError, match=message) as exc:
             layout.geometry(stick.parse(path), [])
-        assert exc.value.line == 5
-    path.write_text(ISLANDS + "well 16:20 5.5:12\n")            # rowwell none: nothing to join
+        assert exc.value.line == 6
+    path.write_text(ISLANDS + "diff ntap 17:19 10:11\nwell 15:21\n")   # rowwell none: nothing to join
     with pytest.raises(SourceError, match="needs a row well"):
         layout.geometry(stick.parse(path), [])
 

@@ -13,7 +13,8 @@ from pathlib import Path
 
 import pytest
 
-from alkeep import bench, cells, check, design, tile
+from alkeep import bench, cells, check, design, placement, tile
+from alkeep.signoff import magic_drc
 
 DAMAGED = Path(__file__).parent / "cases" / "damaged"
 ROUTE = Path(__file__).parent / "cases" / "route"
@@ -56,6 +57,29 @@ def test_dt_inner_tap_kapwr_cut_caught_by_joins(signoff):
     r = signoff("scl_dff_dt_t1", "scl_dff_dt_kapwr_tie_cut.stick")
     assert "VPB" in r.lvs and "KAPWR" in r.lvs, r.lvs    # VPB no longer shares KAPWR's net
     assert not r.passed
+
+
+INNER_TAP = ["scl_dff_cm_t4", "scl_dff_dt_t1", "scl_dff_dt_t2", "scl_dff_dt_t4"]
+
+
+def _tapless_row(tmp_path, names, stem):
+    """Magic DRC of `names` abutted in one row, alternately X-mirrored, with no tap cell."""
+    found = {n: cells.find(n) for n in names}
+    for c in found.values():
+        check.build_cell(c)
+    placed = placement.row([(n, check._width(found[n]), k % 2 == 1) for k, n in enumerate(names)])
+    mag = placement.write_mag(stem, placed, {n: c.build for n, c in found.items()}, tmp_path)
+    return magic_drc.magic_drc_many([(mag, stem)], workdir=tmp_path)[stem]
+
+
+def test_inner_tap_flops_need_no_row_taps(tmp_path):
+    """The flops with an inner tap keep every diffusion within LU.2/LU.3 whatever sits beside
+    them: a row of them alone, without a tap cell, is clean in Magic (its LU rules are on: the
+    same row of cm_t1, which has no tap of its own, is not)."""
+    clean = _tapless_row(tmp_path, INNER_TAP + INNER_TAP[::-1], "tapless_inner")
+    assert clean.count == 0, clean.by_rule()
+    bad = _tapless_row(tmp_path, ["scl_dff_cm_t1"] * 3, "tapless_cm_t1")
+    assert any("LU" in k for k in bad.by_rule()), bad.by_rule()
 
 
 def test_every_laid_out_variant_has_a_route_case():

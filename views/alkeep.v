@@ -479,6 +479,118 @@ module scl_dff_cm_t2 (
     assign Q = q;
     assign Q_N = ~q;
 endmodule
+// scl_dff_cm_t4: SCL positive-edge D flip-flop: master (transparent at CLK = 0) and slave (transparent at CLK = 1) latches as in scl_latch, each with its own tail, flat in one cell
+`timescale 1ns/1ps
+module scl_dff_cm_t4 (
+`ifdef USE_POWER_PINS
+    D, D_N, CLK, CLK_N, Q, Q_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    D, D_N, CLK, CLK_N, Q, Q_N
+`endif
+);
+    input D;
+    input D_N;
+    input CLK;
+    input CLK_N;
+    output Q;
+    output Q_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    reg q;
+    always @(posedge CLK) q <= D;
+    assign Q = q;
+    assign Q_N = ~q;
+endmodule
+// scl_dff_dt_t1: SCL positive-edge D flip-flop: master (transparent at CLK = 0) and slave (transparent at CLK = 1) latches as in scl_latch, each with its own tail, flat in one cell
+`timescale 1ns/1ps
+module scl_dff_dt_t1 (
+`ifdef USE_POWER_PINS
+    D, D_N, CLK, CLK_N, Q, Q_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    D, D_N, CLK, CLK_N, Q, Q_N
+`endif
+);
+    input D;
+    input D_N;
+    input CLK;
+    input CLK_N;
+    output Q;
+    output Q_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    reg q;
+    always @(posedge CLK) q <= D;
+    assign Q = q;
+    assign Q_N = ~q;
+endmodule
+// scl_dff_dt_t2: SCL positive-edge D flip-flop: master (transparent at CLK = 0) and slave (transparent at CLK = 1) latches as in scl_latch, each with its own tail, flat in one cell
+`timescale 1ns/1ps
+module scl_dff_dt_t2 (
+`ifdef USE_POWER_PINS
+    D, D_N, CLK, CLK_N, Q, Q_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    D, D_N, CLK, CLK_N, Q, Q_N
+`endif
+);
+    input D;
+    input D_N;
+    input CLK;
+    input CLK_N;
+    output Q;
+    output Q_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    reg q;
+    always @(posedge CLK) q <= D;
+    assign Q = q;
+    assign Q_N = ~q;
+endmodule
+// scl_dff_dt_t4: SCL positive-edge D flip-flop: master (transparent at CLK = 0) and slave (transparent at CLK = 1) latches as in scl_latch, each with its own tail, flat in one cell
+`timescale 1ns/1ps
+module scl_dff_dt_t4 (
+`ifdef USE_POWER_PINS
+    D, D_N, CLK, CLK_N, Q, Q_N, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    D, D_N, CLK, CLK_N, Q, Q_N
+`endif
+);
+    input D;
+    input D_N;
+    input CLK;
+    input CLK_N;
+    output Q;
+    output Q_N;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    reg q;
+    always @(posedge CLK) q <= D;
+    assign Q = q;
+    assign Q_N = ~q;
+endmodule
 // scl_latch_cm_t1: SCL D latch, transparent when CLK = 1; clock pair below a D pair and a cross-coupled hold pair, nfet_01v8 0.51/0.15
 `timescale 1ns/1ps
 module scl_latch_cm_t1 (

@@ -13,14 +13,15 @@ n-tap in the row n-well, li - mcon - via1 to the KAPWR met2 rail; a p-tap on li 
 rail), INNER_TAP / inner_tap(). Their layout then ties VPB to KAPWR and VNB to VGND (cell.yaml
 `joins`). A dt flop's row well is only the `rowwell top` strip; an n-tap cannot sit in that
 strip with nwell enclosure (difftap.10) on the track grid, so a `well` piece of the row well
-comes down to the n/p split around it, nwell.2a (1.27) from the islands on either side.
+comes down 0.02 around it: its bottom stays nwell.2a (1.27) above the islands' tops, and the
+two latches abut with the tap between their Q_N islands.
 
 Measured widths (cell.yaml) and area against sky130_fd_sc_hd__dfxtp_1 (20.02 um2, the kit
 Liberty area that reports/library.md uses), row height 4.08:
   cm_t1, cm_t2: 30 sites, 56.3 um2, 2.8x
   cm_t4:        39 sites, 73.2 um2, 3.7x   (38 for the two latches + 1 for the tap)
-  dt_t1, dt_t2: 53 sites, 99.5 um2, 5.0x   (2 x 26 for the latches + 1 for the tap's well gap)
-  dt_t4:        59 sites, 110.7 um2, 5.5x  (2 x 29 + 1)
+  dt_t1, dt_t2: 52 sites, 97.6 um2, 4.9x   (2 x 26: the two latches abutted, the tap in their margins)
+  dt_t4:        58 sites, 108.9 um2, 5.4x  (2 x 29)
 cm_t4 and dt miss the 3x target: the flop is no wider than its two latches and the tap, and a
 dt latch is 26 sites on its own (its two islands keep 1.27 from each other and the edges)."""
 
@@ -33,9 +34,9 @@ FLOORS = {"cm_t1": ("cm", 1), "cm_t2": ("cm", 2), "cm_t4": ("cm", 4),
           "dt_t1": ("dt", 1), "dt_t2": ("dt", 2), "dt_t4": ("dt", 4)}
 # Slave mirror axis (slave column = MIRROR - latch column); the cell is MIRROR columns wide.
 # cm_t1/t2: the tails share the VGND column 30. cm_t4: two columns wider than the two latches
-# (76) for the inner tap on column 39. dt: the inner tap's row-well piece (0.92 wide) keeps
-# nwell.2a (1.27) from the master's and the slave's Q_N islands (a 16-column gap).
-MIRROR = {"cm_t1": 60, "cm_t2": 60, "cm_t4": 78, "dt_t1": 106, "dt_t2": 106, "dt_t4": 118}
+# (76) for the inner tap on column 39. dt: the two latches abutted (2 x 52, t4 2 x 58); the
+# inner tap sits between the Q_N islands (14 columns apart), its row-well piece above them.
+MIRROR = {"cm_t1": 60, "cm_t2": 60, "cm_t4": 78, "dt_t1": 104, "dt_t2": 104, "dt_t4": 116}
 INNER_TAP = ("cm_t4", "dt_t1", "dt_t2", "dt_t4")   # variants with a tap between the latches
 # dt: the latch's right VPWR strap on met1 (column 47, t4 53) would cut every met1 track through
 # the middle; the flop draws it on li at the drain contact's column instead.
@@ -47,13 +48,18 @@ DT_STRAP = {"dt_t1": ("m1 43,4 47,4 47,12", "mcon 43,4", "li 43,4 43,12"),
 def inner_tap(floor):
     """The tap cell's ties (cells/tap/tap.stick) in the middle column: an n-tap in the row
     n-well (VPB) strapped to the KAPWR met2 rail, a p-tap (VNB) on li to the VGND rail.
-    dt: the row well is only a strip under VPWR there, so a piece of it comes down to the
-    n/p split (nwell_bottom) around the n-tap, 1.27 clear of the islands on both sides."""
+    dt: the row well is only a strip of nwell.1 (0.84) under VPWR there, too low for an n-tap
+    with its enclosure (difftap.10) on the track grid: the n-tap sits on tracks 10..11, three
+    columns wide (licon.7 across), and a `well` piece of the row well reaches down to enclose it
+    (its bottom then stays nwell.2a above the islands' tops, so the gap needs no widening)."""
     mid = MIRROR[floor] // 2
-    out = [f"well {mid - 2}:{mid + 2} 5.5:12"] if FLOORS[floor][0] == "dt" else []
-    return out + [f"diff ntap {mid}:{mid} 9:11", f"dcon {mid} 10:10", f"li {mid},9 {mid},10",
-                  f"mcon {mid},9", f"via1 {mid},9",
-                  f"diff ptap {mid}:{mid} 1:3", f"dcon {mid} 2:2", f"li {mid},0 {mid},2"]
+    if FLOORS[floor][0] == "dt":
+        ntap = [f"well {mid - 3}:{mid + 3}", f"diff ntap {mid - 1}:{mid + 1} 10:11", f"dcon {mid} 10.5:10.5",
+                f"li {mid},9 {mid},10.5"]
+    else:
+        ntap = [f"diff ntap {mid}:{mid} 9:11", f"dcon {mid} 10:10", f"li {mid},9 {mid},10"]
+    return ntap + [f"mcon {mid},9", f"via1 {mid},9",
+                   f"diff ptap {mid}:{mid} 1:3", f"dcon {mid} 2:2", f"li {mid},0 {mid},2"]
 
 
 def wires_dt(floor):
@@ -200,11 +206,11 @@ def main():
         "# the others below). cm wiring: M on met1 track 10.5 (above the loads) down the slave hold",
         "# column into the D gate; CLK_N on met1 track 6.5; CLK on met2 track 4.5; M_N on met2 7.5/6/6.5",
         "# from a via on column 19 (li from M_N's column 17: a via on 17 leaves D no router access point).",
-        "# cm_t4 (slave 78 - c) and dt (106 - c; t4 118 - c) carry a tap in the middle column (39, 53, 59):",
+        "# cm_t4 (slave 78 - c) and dt (104 - c; t4 116 - c) carry a tap in the middle column (39, 52, 58):",
         "# n-tap to KAPWR, p-tap to VGND (dt: a `well` piece of the row well around the n-tap). dt wiring:",
         "# M on met1 track 1.5, M_N on met2 4.5, CLK/CLK_N on met2 6/7.5 (see wires_dt in gen_stick.py).",
         "# Widths (sites) and area vs sky130_fd_sc_hd__dfxtp_1 (20.02 um2): cm_t1/t2 30 (2.8x), cm_t4 39 (3.7x),",
-        "# dt_t1/t2 53 (5.0x), dt_t4 59 (5.5x).",
+        "# dt_t1/t2 52 (4.9x), dt_t4 58 (5.4x).",
         "cell scl_dff",
         f"width {max(MIRROR.values()) // 2}                     # the widest variant; cell.yaml sets each variant's width",
     ]

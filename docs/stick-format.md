@@ -33,7 +33,7 @@ One statement per line; `#` starts a comment.
 | `rowwell top` | the row n-well is only a strip of nwell.1 (0.84) under VPWR, labelled VPB: it keeps the row's n-well whole over a cell whose loads sit in islands below it |
 | `rowwell none` | the cell draws no row n-well; it then has no VPB port (such a cell splits its row's n-well: the pieces beside it need their own taps) |
 | `island C1:C2 T1:T2 NET` | an n-well island (for a DTPMOS load) on its own net, labelled NET (not a port name: a label joins nets by name, so a cut tie would pass LVS); the converter checks nwell.2a against the edges, the neighbours' row wells, the cell's own row well or strip, the mirrored rows' islands (bottom >= 0.635) and other islands (docs/template.md) |
-| `well C1:C2 T1:T2` | a piece of the row n-well (VPB, joined to it by overlap), e.g. room for an in-cell n-tap under a `rowwell top` strip; the converter checks that it reaches the row well, is nwell.1 wide, and keeps nwell.2a from every island (as max(dx, dy), as Magic measures corners) |
+| `well C1:C2` | a piece of the row n-well (VPB, joined to it by overlap) over columns C1..C2, from the top edge down to the n-taps under it less their enclosure (difftap.10): room for an in-cell n-tap under a `rowwell top` strip, which is too low for one on the track grid; the converter checks that it holds an n-tap, that the cell has a row well, that it is nwell.1 wide, and that it keeps nwell.2a from every island (as max(dx, dy), as Magic measures corners) |
 | `pin NAME C,T [li\|m1\|m2]` | the port NAME at that point; the point must lie on paint of that layer (default li) |
 
 The template supplies what every cell has: met1 rails VPWR/VGND with li1 rails and mcons
