@@ -251,8 +251,24 @@ def _island(geo, item, r, stick, diffs):
     geo.island_labels = getattr(geo, "island_labels", []) + [Label(item.args["net"], rect)]
 
 
+def _well(geo, item, r, stick, diffs):
+    """A piece of the row n-well (VPB, joined by overlap) over columns C1..C2, from the top edge
+    down to the n-taps under it less their enclosure (difftap.10): room for an in-cell n-tap
+    under a `rowwell top` strip, whose 0.84 leaves no grid position for one. _check_islands
+    holds it to the row well and nwell.2a from the islands."""
+    c1, c2 = item.span
+    x1, x2 = r.x(c1), r.x(c2)
+    ext = r["licon.1"] / 2 + r["licon.5a"]
+    taps = [d for d in diffs if d.args["type"] == "ntap"
+            and r.x(d.span[0]) - ext < x2 and r.x(d.span[1]) + ext > x1]
+    if not taps:
+        raise SourceError(stick.path, item.line, f"well {c1}:{c2} holds no n-tap")
+    bottom = min(r.y(d.tracks[0]) for d in taps) - r["difftap.10"]
+    geo.rects.append(Rect("nwell", x1, bottom, x2, geo.height + r.template["nwell_top_overhang"]))
+
+
 _DRAW = {
-    "diff": _diff, "poly": _poly, "pcon": _pcon, "dcon": _dcon, "li": _li,
+    "diff": _diff, "well": _well, "poly": _poly, "pcon": _pcon, "dcon": _dcon, "li": _li,
     "mcon": _mcon, "via1": _via1, "m1": _metal("met1", "ct.1", "met1.4"), "m2": _metal("met2", "via.1a", "met2.4"),
     "rect": _rect, "island": _island,
 }
@@ -285,7 +301,20 @@ def _covers(outer, inner):
 def _check_islands(geo, stick, r):
     """n-well islands (own potential) keep nwell.2a from the neighbours' row wells and each other."""
     t, sep = r.template, r["nwell.2a"]
-    islands = [x for x in geo.rects if x.layer == "nwell" and x.line]
+    island_lines = {i.line for i in stick.of("island")}
+    well_lines = {i.line for i in stick.of("well")}
+    islands = [x for x in geo.rects if x.layer == "nwell" and x.line in island_lines]
+    pieces = [x for x in geo.rects if x.layer == "nwell" and x.line in well_lines]
+    for piece in pieces:   # a piece of the row well (from the top edge down): a row well to join, nwell.1 wide
+        if stick.rowwell == "none":
+            raise SourceError(stick.path, piece.line, "well needs a row well to join (rowwell none has none)")
+        if min(piece.x2 - piece.x1, piece.y2 - piece.y1) < r["nwell.1"] - 1e-9:
+            raise SourceError(stick.path, piece.line, f"well narrower than nwell.1 ({r['nwell.1']})")
+        for isl in islands:   # Magic measures the corner gap as max(dx, dy): keep it Manhattan-safe
+            dx = max(isl.x1 - piece.x2, piece.x1 - isl.x2, 0)
+            dy = max(isl.y1 - piece.y2, piece.y1 - isl.y2, 0)
+            if max(dx, dy) < sep - 1e-9:
+                raise SourceError(stick.path, piece.line, f"well closer than {sep} um to the island of line {isl.line} (nwell.2a)")
     for isl in islands:
         if stick.rowwell == "full":
             limit, where = t["nwell_bottom"] - sep, "own row well"
