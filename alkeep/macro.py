@@ -96,6 +96,18 @@ def header_devices(netlist: Path) -> list[str]:
     return found
 
 
+# Time-step control (issue 6). Between events the bench steps up to ~1 us (the SCL's nodes settle
+# with ~1 us time constants). With ngspice's default truncation check (trtol 7, chgtol 1e-14 C) such
+# steps were accepted while a latch in rdff flipped inside them: its nodes hold a few fC, below
+# chgtol, and a step that long is solved practically as a DC problem, in which the latch has two
+# roots. The flips came at quiet and edge times alike (a slave at 327.07 us after one 782 ns step
+# with SAVE high; a master at the sclk fall, in a 6 ns step, with its clock still high) and moved
+# with tmax, so the states read after wake were noise. trtol 1 and chgtol 1e-18 make the check see
+# those charges; the states then no longer depend on tmax (same states at tmax 1 us and 100 ns).
+# reltol stays at its default: 1e-4 made the operating point's gmin and source stepping fail.
+STEP_CONTROL = "trtol=1 chgtol=1e-18"
+
+
 @dataclass
 class Timing:
     period: float = 20e-6       # clock period
@@ -167,7 +179,7 @@ def deck(netlist: Path, corner: str, iss: float, t: Timing, p: Plan, temp: float
          lfsr: Lfsr = LFSR16) -> str:
     heads = header_devices(netlist)
     lines = [f"* lfsr16 macro: sleep/retain/wake, {corner} {temp:g} C, IREF {iss:g}",
-             spice.model_lines(corner).strip(), spice.options_line(temp=temp).strip(), ".option klu method=gear",
+             spice.model_lines(corner).strip(), spice.options_line(temp=temp).strip(), f".option klu method=gear {STEP_CONTROL}",
              f".include {Path(netlist).resolve()}",
              f"VKAPWR n_kapwr 0 {VDD:g}", "VVGND n_vgnd 0 0"]
     for name, pts in p.pwl.items():
