@@ -42,12 +42,6 @@ def test_openroad_placed_macro_signs_off(lfsr4):
     assert rep.passed, rep.summary()
 
 
-RETENTION_OPEN = ("known failure (issue 6 open): in the extracted macro the retention flops come back "
-                  "with the wrong state after sleep (restored 0xe for 0x1 at tt); the flop alone passes "
-                  "its own save/sleep/restore bench. Suspects: its floating RESTORE footer node, routing "
-                  "coupling onto Q and s, VPWR not fully collapsed (0.63 V) through header_2")
-
-
 def test_states_while_running(lfsr4):
     """Reset and clocking on the extracted macro: every state equals the model's."""
     r = macro.run(lfsr4["net"], "tt", 1e-8, 25.0, lfsr=lfsr4["lfsr"], workdir=lfsr4["out"] / "tran_tt")
@@ -58,7 +52,6 @@ def test_states_while_running(lfsr4):
     assert 0 < r["i_kapwr_total"] < 1e-9
 
 
-@pytest.mark.xfail(strict=True, reason=RETENTION_OPEN)
 def test_sleep_retain_wake(lfsr4):
     r = macro.run(lfsr4["net"], "tt", 1e-8, 25.0, lfsr=lfsr4["lfsr"], workdir=lfsr4["out"] / "tran_tt")
     print({k: v for k, v in r.items() if k != "rows"})
@@ -68,7 +61,6 @@ def test_sleep_retain_wake(lfsr4):
     assert 0 < r["i_kapwr_total"] < 1e-9
 
 
-@pytest.mark.xfail(strict=True, reason="judged only once the good macro's retention passes: " + RETENTION_OPEN)
 def test_save_node_cut_fails_the_bench(tmp_path, monkeypatch, lfsr4):
     """The same macro with every retention flop's shadow save node cut: the good macro must pass
     the bench and this one fail it, after wake only."""
