@@ -65,4 +65,4 @@ repeat:
       - {cell: rdff, name: "u_rf${i}", pins: {D: "qc${i}", CLK: "sclk${i // 4}", SAVE: "save_ao${i // 4}", RESTORE: "restore_ao${i // 4}", Q: "rq${i}"}}
       - {cell: c2s, name: "u_c2r${i}", pins: {A: "rq${i}", Y: "rb${i}", Y_N: "rb${i}_n"}}
       - {cell: isolo, name: "u_iso${i}", pins: {A: "qc${i}", SLEEP_B: "sleepb_ao${i // 4}", X: "out${i}"}}
-floorplan: {row_sites: 120, density: 0.6}
+floorplan: {row_sites: 140, density: 0.55}   # at 120 sites and 0.6 the detailed route stalled at ~10 violations; here 0 in 7.5 min
