@@ -148,7 +148,9 @@ class PnrResult:
 
 
 def cell_file(name: str, suffix: str) -> Path:
-    path = BUILD / "cells" / name / f"{name}{suffix}"
+    # where alkeep.cells builds them (cells.BUILD, read at call time: a test that builds cells
+    # elsewhere, e.g. a damaged variant, must place and extract those, not the repository's)
+    path = cells.BUILD / "cells" / name / f"{name}{suffix}"
     if not path.is_file():
         raise AlkeepError(f"{path} is missing: build the cells first (alkeep cells build)")
     return path
