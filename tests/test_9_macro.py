@@ -42,10 +42,17 @@ def test_openroad_placed_macro_signs_off(lfsr4):
     assert rep.passed, rep.summary()
 
 
+def _good_run(lfsr4):
+    """The good macro's transient at tt 25 C, 10 nA (one run shared by the tests below: ~6 min)."""
+    if "tran_tt" not in lfsr4:
+        lfsr4["tran_tt"] = macro.run(lfsr4["net"], "tt", 1e-8, 25.0, lfsr=lfsr4["lfsr"],
+                                     workdir=lfsr4["out"] / "tran_tt")
+    return lfsr4["tran_tt"]
+
+
 def test_states_while_running(lfsr4):
     """Reset and clocking on the extracted macro: every state equals the model's."""
-    r = macro.run(lfsr4["net"], "tt", 1e-8, 25.0, lfsr=lfsr4["lfsr"], workdir=lfsr4["out"] / "tran_tt")
-    lfsr4["tran_tt"] = r
+    r = _good_run(lfsr4)
     running = [x for x in r["rows"] if x["label"] == "reset" or x["label"].startswith("run")]
     assert len(running) >= 13
     assert all(x["got"] == x["want"] and not x["x"] for x in running), running
@@ -53,7 +60,7 @@ def test_states_while_running(lfsr4):
 
 
 def test_sleep_retain_wake(lfsr4):
-    r = macro.run(lfsr4["net"], "tt", 1e-8, 25.0, lfsr=lfsr4["lfsr"], workdir=lfsr4["out"] / "tran_tt")
+    r = _good_run(lfsr4)
     print({k: v for k, v in r.items() if k != "rows"})
     assert r["passed"], r["failures"][:4]
     assert len([x for x in r["rows"] if x["label"].startswith(("run", "after wake"))]) >= 20
@@ -66,7 +73,7 @@ def test_sleep_retain_wake(lfsr4):
 def test_save_node_cut_fails_the_bench(tmp_path, monkeypatch, lfsr4):
     """The same macro with every retention flop's shadow save node cut: the good macro must pass
     the bench and this one fail it, after wake only."""
-    good = macro.run(lfsr4["net"], "tt", 1e-8, 25.0, lfsr=lfsr4["lfsr"], workdir=lfsr4["out"] / "tran_good")
+    good = _good_run(lfsr4)
     assert good["passed"], good["failures"][:3]
     shutil.copytree(cells.CELLS_DIR, tmp_path / "cells")
     monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
