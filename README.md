@@ -97,8 +97,9 @@ converter, `test_4` sign-off tools, per-cell and library sign-off and damaged co
 tiny routed designs per cell), `test_5` simulation benches (SCL pre-layout, kit cells, the
 reference tables), `test_6` Liberty and views, `test_7` the every-cell block, `test_8` the
 tiler and the kit LFSR baseline, `test_9` the macro (lfsr4: tiled and OpenROAD-placed,
-sleep/retain/wake on the extracted macro, planted retention fault). Every check has a damaged
-input that must fail.
+sleep/retain/wake on the extracted macro; the planted retention fault is an open, strict xfail:
+the damaged macro has no DC operating point in ngspice yet). Every check has a damaged input
+that must fail.
 
 ## Choices
 - Simulation uses ngspice on `libs.tech/combined/sky130.lib.spice` (continuous models),
@@ -112,6 +113,11 @@ input that must fail.
   is small and reports file and line.
 - Liberty is written with liberty-parser (reads and writes the kit's Liberty; GPL-3.0) and
   accepted only when OpenSTA's `read_liberty` prints no warning.
+- The macro transient runs with `trtol=1 chgtol=1e-18` (`alkeep/macro.py`, STEP_CONTROL): with
+  ngspice's default charge tolerance (1e-14 C, more than an rdff latch node holds) microsecond
+  steps let the flops' latches flip between time points, and the states after wake were noise.
+- Headers are signed off with a transient too: a 1 pF, 10 uA domain; VPWR back above 90 % within
+  20 ns / fingers of wake, and below 10 % after sleep within 1.2x the domain's own discharge.
 - The Verilog model of every cell is run in Icarus Verilog to get the truth table the
   extracted netlist must reproduce; `buf` is a Verilog keyword, so the CMOS buffer is `cbuf`.
 
