@@ -177,8 +177,10 @@ _VALUE_LINE = re.compile(rf"^\s*@?\s*([A-Za-z_][\w.#\[\]()]*)\s*=\s*({_NUM})?\s*
 _MEAS_FAILED = re.compile(r"^\s*meas\s+\w+\s+(\S+)\s.*failed!?\s*$", re.I)
 # stderr lines that only say a measurement (or its echo) found nothing
 _BENIGN = re.compile(r"Error: (measure|&\w+: no such variable|no such vector)", re.I)
+# gmin stepping failing is not fatal by itself: ngspice then tries source stepping, and only
+# when that fails too ("source stepping failed") is there no operating point.
 _FATAL_OUT = re.compile(r"(timestep too small|singular matrix|simulation interrupted|"
-                        r"no simulations run|gmin stepping failed|source stepping failed|"
+                        r"no simulations run|source stepping failed|"
                         r"analysis .*failed|doAnalyses)", re.I)
 
 
