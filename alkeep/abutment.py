@@ -23,7 +23,7 @@ def reach() -> float:
     return r.template["abutment_reach"] * r["nwell.2a"]
 
 
-def _width(cell) -> float:
+def cell_width(cell) -> float:
     return round(cell.stick_source().width * load_rules().site_width, 4)
 
 
@@ -32,8 +32,7 @@ class Geometry:
 
     def __init__(self, cells_by_name: dict):
         self.cells = cells_by_name
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
+        self.dbu = 0.001
         self._keys = {}
 
     @lru_cache(maxsize=None)
@@ -42,8 +41,8 @@ class Geometry:
         src = db.Layout()
         src.read(str(cell.out(".gds")))
         top = src.cell(name) or src.top_cell()
-        scale = src.dbu / self.layout.dbu
-        width = round(_width(cell) / self.layout.dbu)
+        scale = src.dbu / self.dbu
+        width = round(cell_width(cell) / self.dbu)
         out = {}
         for li in src.layer_indexes():
             info = src.get_info(li)
@@ -56,7 +55,7 @@ class Geometry:
 
     def junction_key(self, placed: list, index: int) -> tuple:
         """The merged geometry within reach of the junction before placed[index], relative to it."""
-        dbu = self.layout.dbu
+        dbu = self.dbu
         xj = round(placed[index].x / dbu)
         r = round(reach() / dbu)
         near = tuple((p.cell, p.orient, round(p.x / dbu) - xj) for p in placed
@@ -80,14 +79,14 @@ class Geometry:
 
 def pair_groups(subjects, tap) -> list:
     """Every ordered pair's group, as [(name, width, mirrored)] from tap to tap."""
-    t = (tap.name, _width(tap), False)
+    t = (tap.name, cell_width(tap), False)
     lu = min(load_rules()["LU.2"], load_rules()["LU.3"])
     groups = []
     for a in subjects:
         for b in subjects:
-            A, B = (a.name, _width(a), False), (b.name, _width(b), False)
-            A_, B_ = (a.name, _width(a), True), (b.name, _width(b), True)
-            if _width(a) + _width(b) <= lu:
+            A, B = (a.name, cell_width(a), False), (b.name, cell_width(b), False)
+            A_, B_ = (a.name, cell_width(a), True), (b.name, cell_width(b), True)
+            if cell_width(a) + cell_width(b) <= lu:
                 groups.append((a.name, b.name, [t, A, B, B_, A_, t]))
             else:      # wide cells: each adjacency between its own taps (LU.2/LU.3)
                 groups.append((a.name, b.name, [t, A, B, t, B, B_, t, B_, A_, t]))

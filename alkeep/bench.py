@@ -394,12 +394,16 @@ def dc_bench_switch(netlist_path, subckt: str, control: str, corner: str, vdd: f
     if ron is None or ioff is None:
         result.failures.append("no R_on / I_off measured")
     else:
-        if max_ron is not None and ron > max_ron:
-            result.failures.append(f"R_on {ron:.4g} ohm > {max_ron:g}")
-        if max_off is not None and ioff > max_off:
-            result.failures.append(f"I_off {ioff:.3g} A > {max_off:.3g}")
+        _over_limits(result, [("R_on", ron, max_ron, "ohm"), ("I_off", ioff, max_off, "A")])
     result.passed = not result.failures
     return result
+
+
+def _over_limits(result, checks) -> None:
+    """Append a failure for each (name, value, limit, unit) whose value exceeds a given limit."""
+    for name, value, limit, unit in checks:
+        if limit is not None and value > limit:
+            result.failures.append(f"{name} {value:.4g} {unit} > {limit:.4g}")
 
 
 def tran_bench_switch(netlist_path, subckt: str, control: str, corner: str, vdd: float = 1.8, *,
@@ -433,10 +437,7 @@ def tran_bench_switch(netlist_path, subckt: str, control: str, corner: str, vdd:
     if collapse is None or recover is None:
         result.failures.append("VPWR did not collapse below 10 % or recover above 90 % of VDD")
     else:
-        if max_collapse is not None and collapse > max_collapse:
-            result.failures.append(f"collapse {collapse:.3g} s > {max_collapse:.3g}")
-        if max_recover is not None and recover > max_recover:
-            result.failures.append(f"recover {recover:.3g} s > {max_recover:.3g}")
+        _over_limits(result, [("collapse", collapse, max_collapse, "s"), ("recover", recover, max_recover, "s")])
     result.passed = not result.failures
     return result
 

@@ -58,8 +58,7 @@ def build_cell(cell) -> dict:
 
 # --- sign-off layouts --------------------------------------------------------------
 
-def _width(cell) -> float:
-    return round(cell.stick_source().width * 0.46, 4)
+_width = abutment.cell_width
 
 
 def between_taps(cell, tap) -> list:

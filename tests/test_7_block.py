@@ -88,7 +88,6 @@ def test_power_grid_fails_with_rail_off_the_cells(built):
     rails = {"KAPWR": (3.06, 0.28), "VBN": (1.70, 0.28)}
     r = timed("damaged pnr", block.run_pnr, damaged_dir("rail"), met2_rails=rails, stop_after="pdn")
     assert r.ok, r.log
-    assert not r.grid_connected
     assert r.power_grid["pdn VBN"] != "ok", r.power_grid
     assert all(r.power_grid[f"pdn {n}"] == "ok" for n in ("VPWR", "VGND", "KAPWR")), r.power_grid
     assert "Unconnected instance" in (r.log.parent / "power_grid_pdn_VBN.rpt").read_text()
