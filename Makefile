@@ -4,6 +4,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 ALKEEP  := $(BIN)/alkeep
 JOBS    ?= $(shell nproc)
+TEST_JOBS ?= 2
 
 .PHONY: build venv cells test corners clean
 
@@ -21,7 +22,7 @@ cells: venv
 	$(ALKEEP) cells build --jobs $(JOBS)
 
 test: venv
-	$(BIN)/python -m pytest -q -x tests
+	$(BIN)/python -m pytest -q -x -n $(TEST_JOBS) --dist loadfile --durations=30 tests
 
 corners: venv
 	$(ALKEEP) corners

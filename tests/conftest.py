@@ -1,7 +1,14 @@
 """Shared fixtures."""
-import pytest
+import os
+from pathlib import Path
 
-from alkeep import cells, check, extract
+# each pytest-xdist worker builds in a folder of its own (set before alkeep is imported)
+if os.environ.get("PYTEST_XDIST_WORKER") and not os.environ.get("ALKEEP_BUILD"):
+    os.environ["ALKEEP_BUILD"] = str(Path(__file__).resolve().parent.parent / "build" / "test" / os.environ["PYTEST_XDIST_WORKER"])
+
+import pytest  # noqa: E402
+
+from alkeep import cells, check, extract  # noqa: E402
 
 
 @pytest.fixture(scope="session")

@@ -68,8 +68,6 @@ def test_sleep_retain_wake(lfsr4):
     assert 0 < r["i_kapwr_total"] < 1e-9
 
 
-@pytest.mark.xfail(strict=True, reason="open: the damaged macro (save node cut; LVS now sees it) has no DC "
-                   "operating point in ngspice (gmin and source stepping fail), so its transient never runs")
 def test_save_node_cut_fails_the_bench(tmp_path, monkeypatch, lfsr4):
     """The same macro with every retention flop's shadow save node cut: the good macro must pass
     the bench and this one fail it, after wake only."""
