@@ -39,6 +39,8 @@ def main(argv=None):
     sl.add_argument("design", help="design name in tests/cases (e.g. lfsr16)")
     sl.add_argument("--corners", default="tt,ss", help="comma-separated corners at 25 C")
     sl.add_argument("--iss", default="10n", help="unit tail current while awake")
+    sl.add_argument("--no-transient", action="store_true",
+                    help="asleep currents only, without the sleep/retain/wake transient (over an hour for lfsr16)")
     sub.add_parser("corners", help="ff, -40 C, 125 C benches and the kit baseline (reports/corners.md)")
     args = parser.parse_args(argv)
     try:
@@ -56,7 +58,7 @@ def main(argv=None):
         if args.command == "sleep-leak":
             from . import scl, sleepleak
             res = sleepleak.run(args.design, [(c, 25.0) for c in _csv(args.corners)],
-                                scl.parse_current(args.iss), progress=_progress)
+                                scl.parse_current(args.iss), progress=_progress, transient=not args.no_transient)
             return 0 if all(r["passed"] for r in res["rows"]) else 1
         if args.command == "corners":
             from . import corners

@@ -63,9 +63,10 @@ def _scl(progress) -> str:
 
 def _macro(progress) -> list:
     from . import sleepleak
-    rows = ["| corner | temp C | function | KAPWR asleep | kit | ratio |", "|---|---|---|---|---|---|"]
+    rows = ["| corner | temp C | latches held | KAPWR asleep | kit | ratio |", "|---|---|---|---|---|---|"]
     try:
-        res = sleepleak.run("lfsr16", MACRO_POINTS, progress=progress, out_md=REPO / "reports" / "sleep-leak-corners.md")
+        res = sleepleak.run("lfsr16", MACRO_POINTS, progress=progress, out_md=REPO / "reports" / "sleep-leak-corners.md",
+                             transient=False)
     except Exception as exc:      # reported, not hidden: the row says why
         return rows + [f"| - | - | not run: {str(exc)[:150]} | | | |"]
     for r in res["rows"]:

@@ -6,7 +6,8 @@ pulse: the retention flops take the state; save pulse: their shadow latches on K
 sleep (clamps on, header off, IREF off: VBN falls, VPWR collapses); stay asleep until VPWR has
 settled; wake (header on, IREF on), restore (rdff slaves from the shadows), one clock with
 rsel high (the SCL flops take the restored state), then RUN2 more states, each compared.
-`sleep_leakage`: the sleep currents by rail, from the end of the sleep phase of the same run.
+The run also reports the sleep currents by rail over the second half of the sleep phase;
+`asleep` (below) measures them on the macro held asleep until settled.
 """
 from __future__ import annotations
 
@@ -212,12 +213,13 @@ def deck(netlist: Path, corner: str, iss: float, t: Timing, p: Plan, temp: float
 
 
 def run(netlist: Path, corner: str = "tt", iss: float = 1e-8, temp: float = 25.0, t: Timing | None = None,
-        workdir: Path | None = None, lfsr: Lfsr = LFSR16) -> dict:
-    """The transient; returns states got/expected per sample, failures, sleep currents."""
+        workdir: Path | None = None, lfsr: Lfsr = LFSR16, timeout: float = 4 * 3600) -> dict:
+    """The transient; returns states got/expected per sample, failures, sleep currents.
+    lfsr16's transient runs for over an hour (the step control below), hence the long timeout."""
     t = t or Timing()
     p = plan(t, lfsr)
     wd = Path(workdir or OUT / f"tran_{corner}_{temp:g}C_{iss:g}")
-    values = spice.run_deck(deck(netlist, corner, iss, t, p, temp, lfsr), wd, "macro")
+    values = spice.run_deck(deck(netlist, corner, iss, t, p, temp, lfsr), wd, "macro", timeout=timeout)
     failures, rows = [], []
     for k, (ts, want, label) in enumerate(p.samples):
         bits = [values.get(f"s{k}_o{i}") for i in range(lfsr.bits)]
@@ -245,4 +247,71 @@ def run(netlist: Path, corner: str = "tt", iss: float = 1e-8, temp: float = 25.0
             "iss": iss, "vpwr_asleep": values.get("vpwr_sleep"), "vbn_asleep": values.get("vbn_sleep"),
             "i_kapwr_total": i_kapwr, "i_vpwr_via_headers": i_vpwr,
             "i_always_on": i_kapwr - i_vpwr, "i_iref": values.get("i_iref"),
+            "runtime": values["_runtime"], "workdir": str(wd)}
+
+
+# ---------------------------------------------------------------- settled asleep currents
+
+def shadow_pairs(netlist: Path) -> list[tuple[str, str]]:
+    """The retention latches' node pairs: cross-coupled pfet_01v8_hvt with their source on KAPWR."""
+    pulls = set()
+    for line in Path(netlist).read_text().splitlines():
+        w = line.split()
+        if w and w[0][0] in "Xx" and "sky130_fd_pr__pfet_01v8_hvt" in w and "KAPWR" in (w[1], w[3]):
+            pulls.add((w[3] if w[1] == "KAPWR" else w[1], w[2]))    # (drain, gate)
+    return sorted({tuple(sorted((d, g))) for d, g in pulls if (g, d) in pulls and d != g})
+
+
+@dataclass
+class AsleepTiming:
+    settle: float = 2e-3        # transient length; currents averaged over its second half
+
+
+def asleep(netlist: Path, corner: str = "tt", temp: float = 25.0, lfsr: Lfsr = LFSR16,
+           t: AsleepTiming | None = None, workdir: Path | None = None, timeout: float = 3600) -> dict:
+    """Sleep currents by rail, the macro held asleep until it has settled.
+
+    Inputs at their asleep levels (sleep high, every other input low, IREF off, so VBN is not
+    driven), one transient from an initial state (uic) with each retention latch's nodes set
+    apart (1.8 V / 0 V); the currents are averaged over the second half. A DC operating point
+    is not used: it lands on the latches' metastable point (both nodes ~0.8 V, uA each).
+    The start from uic (every other node at 0 V) may flip a latch: any full level is a held
+    state; `latches_lost` lists the latches left unresolved (nodes less than 0.9 VDD apart).
+    Returned: KAPWR total, its part through the headers into VPWR, the always-on rest, VPWR
+    and VBN at the two ends of the window (VPWR's drift tells how settled it is)."""
+    t = t or AsleepTiming()
+    heads, pairs = header_devices(netlist), shadow_pairs(netlist)
+    if not pairs:
+        raise AlkeepError(f"{netlist}: no retention latch (cross-coupled pfet_01v8_hvt on KAPWR) found")
+    a, b = t.settle / 2, t.settle
+    lines = [f"* asleep currents, {corner} {temp:g} C", spice.model_lines(corner).strip(),
+             spice.options_line(temp=temp).strip(), f".option klu method=gear",
+             f".include {Path(netlist).resolve()}", f"VKAPWR n_kapwr 0 {VDD:g}", "VVGND n_vgnd 0 0",
+             "RIREF iref 0 1e12"]
+    lines += [f"V{n} {n} 0 {VDD if n == 'sleep' else 0:g}" for n in INPUTS if n != "iref"]
+    lines += [f".ic v(xdut.{p})={VDD:g} v(xdut.{q})=0" for p, q in pairs]
+    lines.append(f"XDUT {' '.join(INPUTS + lfsr.outputs + ['n_vpwr', 'n_vgnd', 'n_kapwr', 'n_vbn'])} {SUBCKT}")
+    ctl = [".control", "save all " + " ".join(f"@m.xdut.{d.lower()}.m{m}[id]" for d, m in heads),
+           f"tran {b / 2000:.4g} {b:.6g} uic",
+           f"meas tran i_kapwr avg i(VKAPWR) from={a:.6g} to={b:.6g}",
+           f"meas tran vpwr_a find v(n_vpwr) at={a:.6g}", f"meas tran vpwr_b find v(n_vpwr) at={b:.6g}",
+           f"meas tran vbn_b find v(n_vbn) at={b:.6g}"]
+    ctl += [f"meas tran i_hdr{k} avg @m.xdut.{d.lower()}.m{m}[id] from={a:.6g} to={b:.6g}"
+            for k, (d, m) in enumerate(heads)]
+    for k, (p, q) in enumerate(pairs):
+        ctl += [f"meas tran sh{k}p find v(xdut.{p}) at={b:.6g}", f"meas tran sh{k}q find v(xdut.{q}) at={b:.6g}"]
+    ctl += [".endc", ".end", ""]
+    wd = Path(workdir or OUT / f"asleep_{corner}_{temp:g}C")
+    values = spice.run_deck("\n".join(lines + ctl), wd, "asleep", timeout=timeout)
+    kapwr = values.get("i_kapwr")
+    if kapwr is None:
+        raise AlkeepError(f"{wd}/asleep.log: no KAPWR current measured")
+    held = [(values.get(f"sh{k}p"), values.get(f"sh{k}q")) for k in range(len(pairs))]
+    lost = [k for k, (p, q) in enumerate(held) if p is None or q is None or abs(p - q) < 0.9 * VDD]
+    i_kapwr = -kapwr
+    i_vpwr = sum(abs(values.get(f"i_hdr{k}") or 0.0) for k in range(len(heads)))
+    return {"corner": corner, "temp": temp, "i_kapwr_total": i_kapwr, "i_vpwr_via_headers": i_vpwr,
+            "i_always_on": i_kapwr - i_vpwr, "vpwr_asleep": values.get("vpwr_b"),
+            "vpwr_drift": (values.get("vpwr_b") or 0.0) - (values.get("vpwr_a") or 0.0),
+            "vbn_asleep": values.get("vbn_b"), "latches": len(pairs), "latches_lost": lost,
             "runtime": values["_runtime"], "workdir": str(wd)}

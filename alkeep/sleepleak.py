@@ -36,20 +36,32 @@ def netlist(name: str, progress=print, out: Path | None = None,
 
 
 def run(name: str = "lfsr16", points=(("tt", 25.0), ("ss", 25.0)), iss: float = 1e-8,
-        progress=print, out_md: Path = REPORT) -> dict:
+        progress=print, out_md: Path = REPORT, transient: bool = True) -> dict:
+    """Per point: the settled asleep currents by rail (macro.asleep) beside the kit LFSR's, and,
+    with `transient`, the sleep/retain/wake transient (function, active current, wake time and
+    energy; over an hour for lfsr16)."""
     t0 = time.monotonic()
     net, rep, lfsr = netlist(name, progress)
     rows = []
     for corner, temp in points:
-        progress(f"{name}: sleep/retain/wake transient, {corner} {temp:g} C, ISS {iss:g} A")
-        r = macro.run(net, corner, iss, temp, lfsr=lfsr, workdir=BUILD / "macro" / name / f"tran_{corner}_{temp:g}C")
+        progress(f"{name}: settled asleep currents, {corner} {temp:g} C")
+        r = macro.asleep(net, corner, temp, lfsr=lfsr, workdir=BUILD / "macro" / name / f"asleep_{corner}_{temp:g}C")
         kit = kitlfsr.kit_lfsr_leakage(corner, temp)
         r["kit_sleep"] = kit["mean_nA"] * 1e-9
         r["ratio"] = r["i_kapwr_total"] / r["kit_sleep"]
+        r["tran"] = None
+        progress(f"  KAPWR {scl.fmt_si(r['i_kapwr_total'], 'A')} (into VPWR via headers "
+                 f"{scl.fmt_si(r['i_vpwr_via_headers'], 'A')}), VPWR {r['vpwr_asleep']:.3f} V, kit "
+                 f"{scl.fmt_si(r['kit_sleep'], 'A')}, ratio {r['ratio']:.3f}"
+                 + (f"; {len(r['latches_lost'])} retention latches unresolved" if r["latches_lost"] else ""))
+        if transient:
+            progress(f"{name}: sleep/retain/wake transient, {corner} {temp:g} C, ISS {iss:g} A (lfsr16: over an hour)")
+            tr = macro.run(net, corner, iss, temp, lfsr=lfsr, workdir=BUILD / "macro" / name / f"tran_{corner}_{temp:g}C")
+            r["tran"] = tr
+            progress(f"  function {'pass' if tr['passed'] else 'FAIL: ' + '; '.join(tr['failures'][:2])}; "
+                     f"active {scl.fmt_si(tr['i_active'], 'A')}, wake {scl.fmt_si(tr['t_wake'], 's')}")
+        r["passed"] = not r["latches_lost"] and (r["tran"] is None or r["tran"]["passed"])
         rows.append(r)
-        progress(f"  function {'pass' if r['passed'] else 'FAIL: ' + '; '.join(r['failures'][:2])}; sleep "
-                 f"KAPWR {scl.fmt_si(r['i_kapwr_total'], 'A')} (VPWR via headers {scl.fmt_si(r['i_vpwr_via_headers'], 'A')}), "
-                 f"kit {scl.fmt_si(r['kit_sleep'], 'A')}, ratio {r['ratio']:.3f}")
     write_report(name, rep, rows, out_md, time.monotonic() - t0)
     return {"tile": rep, "rows": rows}
 
@@ -57,23 +69,33 @@ def run(name: str = "lfsr16", points=(("tt", 25.0), ("ss", 25.0)), iss: float = 
 def write_report(name, rep, rows, out_md, seconds):
     lines = [f"# {name}: sleep leakage beside sky130_fd_sc_hd", "",
              f"Written by `alkeep sleep-leak {name}` in {seconds:.0f} s. Ours: tests/cases/{name}.yaml tiled by "
-             "`alkeep tile` (routed by OpenROAD, signed off), flattened and Magic-extracted with C; one "
-             "ngspice transient per corner (alkeep.macro): reset, clock, save, sleep, wake, restore, clock on, "
-             "every state compared with the reference model. Sleep current: mean over the second half of the "
-             "sleep phase. Kit: the same LFSR from sky130_fd_sc_hd (alkeep.kitlfsr), mean DC leakage of its states.", "",
+             "`alkeep tile` (routed by OpenROAD, signed off), flattened and Magic-extracted with C. Asleep "
+             "currents (alkeep.macro.asleep): the macro held asleep (sleep high, every other input low, IREF "
+             "off) for 2 ms from an initial state with each retention latch set, averaged over the second ms. "
+             "Kit: the same LFSR from sky130_fd_sc_hd (alkeep.kitlfsr), mean DC leakage of its states, same "
+             "models and corner.", "",
              f"Macro: {rep.rows} rows x {rep.row_sites} sites, {rep.area_um2:.0f} um2; sign-off: {rep.summary()}", "",
-             "| corner | T (C) | function | VPWR asleep | KAPWR asleep (total) | of it into VPWR (headers) | always-on | "
-             "IREF asleep | kit LFSR | ratio | target | active (KAPWR) | wake time | wake energy |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| corner | T (C) | KAPWR asleep (total) | into VPWR (headers) | always-on rest | VPWR asleep (drift over 1 ms) | "
+             "kit LFSR | ratio | target |", "|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         target = TARGETS.get(r["temp"]) if r["corner"] == "tt" else None
         lines.append(
-            f"| {r['corner']} | {r['temp']:g} | {'pass' if r['passed'] else 'FAIL'} | {r['vpwr_asleep']:.3f} V | "
-            f"{scl.fmt_si(r['i_kapwr_total'], 'A')} | {scl.fmt_si(r['i_vpwr_via_headers'], 'A')} | "
-            f"{scl.fmt_si(r['i_always_on'], 'A')} | {scl.fmt_si(r['i_iref'], 'A')} | {scl.fmt_si(r['kit_sleep'], 'A')} | "
-            f"{r['ratio']:.3f} | {('<= ' + str(target)) if target else '-'} | {scl.fmt_si(r['i_active'], 'A')} at "
-            f"{1 / r['period'] / 1e3:.0f} kHz | {scl.fmt_si(r['t_wake'], 's')} | {scl.fmt_si(r['e_wake'], 'J')} |")
-    for r in rows:
-        if r["failures"]:
-            lines += ["", f"Failures ({r['corner']} {r['temp']:g} C): " + "; ".join(r["failures"][:5])]
+            f"| {r['corner']} | {r['temp']:g} | {scl.fmt_si(r['i_kapwr_total'], 'A')} | "
+            f"{scl.fmt_si(r['i_vpwr_via_headers'], 'A')} | {scl.fmt_si(r['i_always_on'], 'A')} | "
+            f"{r['vpwr_asleep']:.3f} V ({r['vpwr_drift'] * 1e3:+.0f} mV) | {scl.fmt_si(r['kit_sleep'], 'A')} | "
+            f"{r['ratio']:.3f} | {('<= ' + str(target) + (' met' if r['ratio'] <= target else ' MISSED')) if target else '-'} |")
+    trans = [r for r in rows if r["tran"]]
+    if trans:
+        lines += ["", "Sleep/retain/wake transient (alkeep.macro.run): reset, clock, save, sleep 2 ms, wake, "
+                  "restore, clock on, every state compared with the reference model.", "",
+                  "| corner | T (C) | function | states checked | active (KAPWR) | wake time | wake energy | KAPWR asleep in the transient |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for r in trans:
+            tr = r["tran"]
+            lines.append(f"| {r['corner']} | {r['temp']:g} | {'pass' if tr['passed'] else 'FAIL'} | {len(tr['rows'])} | "
+                         f"{scl.fmt_si(tr['i_active'], 'A')} at {1 / tr['period'] / 1e3:.0f} kHz | "
+                         f"{scl.fmt_si(tr['t_wake'], 's')} | {scl.fmt_si(tr['e_wake'], 'J')} | {scl.fmt_si(tr['i_kapwr_total'], 'A')} |")
+        for r in trans:
+            if r["tran"]["failures"]:
+                lines += ["", f"Failures ({r['corner']} {r['temp']:g} C): " + "; ".join(r["tran"]["failures"][:5])]
     Path(out_md).write_text("\n".join(lines) + "\n")

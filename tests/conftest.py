@@ -11,9 +11,10 @@ import pytest  # noqa: E402
 from alkeep import cells, check, extract  # noqa: E402
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="session", autouse=True)
 def built_cells():
-    """Every cell built and extracted with parasitics (the inputs of Liberty and block tests)."""
+    """Every cell built and extracted with parasitics (the inputs of Liberty and block tests),
+    once per test process, before any test: a worker of pytest-xdist may run any file first."""
     for cell in cells.all_cells():
         if not cell.out(".pex.spice").is_file():
             check.build_cell(cell)

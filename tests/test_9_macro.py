@@ -86,3 +86,34 @@ def test_save_node_cut_fails_the_bench(tmp_path, monkeypatch, lfsr4):
     assert not r["passed"]
     assert any(f.startswith(("restored", "after wake")) for f in r["failures"]), r["failures"][:4]
     assert not any(f.startswith("run") for f in r["failures"]), r["failures"][:4]   # only retention broke
+
+
+def test_asleep_currents_settle(lfsr4):
+    """The macro held asleep (macro.asleep): every retention latch holds a full level, VPWR is
+    down, and KAPWR delivers picoamperes (lfsr4 tt 25 C: 16 pA measured)."""
+    r = macro.asleep(lfsr4["net"], "tt", 25.0, lfsr=lfsr4["lfsr"], workdir=lfsr4["out"] / "asleep_tt")
+    print(r)
+    assert r["latches"] == 4 and not r["latches_lost"], r
+    assert r["vpwr_asleep"] < 0.5 * macro.VDD
+    assert 0 < r["i_kapwr_total"] < 100e-12
+    assert 0 <= r["i_vpwr_via_headers"] <= r["i_kapwr_total"]
+
+
+def test_asleep_bench_sees_a_header_left_on(tmp_path, lfsr4):
+    """Damaged copy: the header's gate tied to VGND, so it never opens. The same bench must see
+    VPWR up and the switched domain's current drawn from KAPWR through the header."""
+    text = Path(lfsr4["net"]).read_text()
+    heads = macro.header_devices(lfsr4["net"])
+    lines = []
+    for line in text.splitlines():
+        w = line.split()
+        if w and (w[0], w[5] if len(w) > 5 else "") in heads:
+            w[2] = "VGND"
+            line = " ".join(w)
+        lines.append(line)
+    damaged = tmp_path / "header_on.spice"
+    damaged.write_text("\n".join(lines) + "\n")
+    r = macro.asleep(damaged, "tt", 25.0, lfsr=lfsr4["lfsr"], workdir=tmp_path / "asleep")
+    print(r)
+    assert r["vpwr_asleep"] > 0.9 * macro.VDD
+    assert r["i_vpwr_via_headers"] > 1e-9 and r["i_kapwr_total"] > 1e-9
