@@ -9,6 +9,11 @@ make build     # creates .venv (Hdl21, sky130-hdl21, ...), builds every cell and
 make test      # the test suite (CI runs exactly this, through .ci/run)
 ```
 
+`make test` runs pytest on two pytest-xdist workers (`--dist loadfile`: a test file stays on one
+worker); each worker builds into a folder of its own (`ALKEEP_BUILD`, set by tests/conftest.py),
+so no two processes write one build file. Most of our tools run one process each, so on the
+2-core CI machine two workers keep both cores busy.
+
 ## Commands
 - `alkeep cells build [CELL...] [--jobs N]`: Hdl21 netlists and our stick files written out as
   Magic `.mag`, GDS, CDL, LEF and Verilog under `build/cells/<name>/`, then sign-off of each
@@ -42,11 +47,15 @@ make test      # the test suite (CI runs exactly this, through .ci/run)
   OpenROAD (`flow/block/pnr.tcl`), merged to GDS and signed off (Magic DRC, kit KLayout deck,
   netgen LVS against the Verilog expanded to our Hdl21 cell netlists); macro LEF from Magic.
   Outputs in `build/tile/<name>/`.
-- `alkeep sleep-leak NAME [--corners tt,ss]`: the tiled macro extracted flat, one ngspice
-  transient per corner (`alkeep/macro.py`: reset, clock, save, sleep with VPWR switched off and
-  IREF off, wake, restore, clock on; every state against the LFSR model from the YAML's
-  polynomial and seed), sleep current by rail, active current, wake time and energy, beside the
-  same LFSR in sky130_fd_sc_hd (`alkeep/kitlfsr.py`). Writes `reports/sleep-leak.md`.
+- `alkeep sleep-leak NAME [--corners tt,ss] [--no-transient]`: the tiled macro extracted flat.
+  Per corner (`alkeep/macro.py`): the settled asleep currents by rail (`asleep`: sleep high, IREF
+  off, every other input low, 2 ms from an initial state with each retention latch set; a DC
+  operating point is not used, it lands on the latches' metastable point), beside the same LFSR
+  in sky130_fd_sc_hd (`alkeep/kitlfsr.py`), with the ratio; then one sleep/retain/wake transient
+  (`run`: reset, clock, save, sleep with VPWR switched off and IREF off, wake, restore, clock on;
+  every state against the LFSR model from the YAML's polynomial and seed; active current, wake
+  time and energy). lfsr16's transient runs for over an hour; `--no-transient` skips it.
+  Writes `reports/sleep-leak.md`.
 - The every-cell block (`alkeep/block.py`, `flow/block/every_cell.v`): OpenROAD place and route
   of every library cell, merged GDS signed off; run by the whole build and by the tests.
 - `make corners` (`alkeep corners`, not in CI): row-cell truth tables at ff 27 C, tt -40/125 C,
