@@ -54,3 +54,15 @@ def copied_signoff(tmp_path, monkeypatch):
             print(r.verdict(), r.figures, r.lvs if r.lvs != "match" else "", r.errors or "")
         return result
     return run
+
+
+# The longest files first, so that with two workers (pytest-xdist --dist loadfile) neither is
+# left with a long file at the end (measured on the 2-core CI machine; order only, names keep
+# their level numbers).
+_LONG_FIRST = ("test_9_macro.py", "test_4_library.py", "test_4_rdff.py", "test_6_liberty.py", "test_5_scl.py",
+               "test_7_block.py")
+
+
+def pytest_collection_modifyitems(config, items):
+    rank = {name: k for k, name in enumerate(_LONG_FIRST)}
+    items.sort(key=lambda item: rank.get(item.path.name, len(rank)))
