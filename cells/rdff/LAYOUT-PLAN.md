@@ -47,3 +47,21 @@ RESTORE. The router's D wire came within 0.125 of clkb's mcon pad. Changes:
   via.2 error in a three-flop chain, so every CLK via1 now sits on an integer track.
 Result: tiny design PASS, route_drc 0, OpenROAD about 4 s. The three-flop chain also passes.
 Asleep KAPWR current is unchanged (1.8 pA tt, 2.07 pA ss).
+
+## Leakage rework (gate-induced drain leakage of the shadow pull-ups)
+Asleep, the off hvt pull-up (gate on the high shadow node, drain on the low one) leaked by GIDL:
+W 0.51 L 0.15 gives 1.68 pA at 25 C, 21 pA at 125 C (tt, no junctions). Re-measured at the
+drawable widths (multiples of 0.17) and L 0.15-0.5: W 1.02 L 0.3 gives 0.065 pA / 0.20 pA.
+- Pull-ups: W 1.02 (p strip tracks 7:10), L 0.3 (`poly ... w=0.3` above track 6); p contacts
+  two columns from each gate: rb S5 | r gate S7 | KAPWR S9 | rb gate S11 | r S13. The r gates
+  share column 9; the rb n gate (column 11) reaches its p gate (column 13) by a jog at track 4,
+  contacted at 11,4 (li west to rb, track 4); the r gate contact moved to 9,5.5 (li east, track 5.5).
+- nfets unchanged (W 0.51 L 0.15): of the single-device bins that fit the 0.51 strip, it leaks
+  least at 125 C (16 pA; L 0.18 16.5, L 0.25 36). Two in series would cut the 125 C figure to
+  ~2 pA per state (the schematic with stacked pull-downs passed the bench at tt and ss), but the
+  stacks need four more columns, two more than the stems' contacts free, and the cell is at its
+  32-site limit (LU.2/LU.3 between taps).
+- Asleep current (extracted, tt): 1.79 -> 0.17 pA at 25 C; 175 -> 157 pA at 125 C. At 125 C
+  ~105 pA is the reverse-biased p-diffusion junctions of the dead domain's pfets (VPWR at 0 V in
+  the KAPWR-tied well), which no shadow sizing touches; the shadow's n drain and p drain
+  junctions add ~25 pA, the off nfets ~37 pA.
