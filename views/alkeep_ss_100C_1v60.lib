@@ -486,7 +486,7 @@ library (alkeep_ss_100C_1v60) {
     area : 7.5072;
     switch_cell_type : coarse_grain;
     dont_touch : true;
-    cell_leakage_power : 0.00171479;
+    cell_leakage_power : 0.000831254;
     pg_pin (VPWR) {
       pg_type : "internal_power";
       voltage_name : "VPWR";
@@ -525,13 +525,13 @@ library (alkeep_ss_100C_1v60) {
     }
     leakage_power () {
       when : "SLEEP";
-      value : 0.00342958;
+      value : 0.00166251;
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.00277254;
-      rise_capacitance : 0.00277253;
-      fall_capacitance : 0.00277254;
+      capacitance : 0.00347736;
+      rise_capacitance : 0.00347736;
+      fall_capacitance : 0.00347737;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -542,7 +542,7 @@ library (alkeep_ss_100C_1v60) {
     area : 11.2608;
     switch_cell_type : coarse_grain;
     dont_touch : true;
-    cell_leakage_power : 0.00342951;
+    cell_leakage_power : 0.00166251;
     pg_pin (VPWR) {
       pg_type : "internal_power";
       voltage_name : "VPWR";
@@ -581,13 +581,13 @@ library (alkeep_ss_100C_1v60) {
     }
     leakage_power () {
       when : "SLEEP";
-      value : 0.00685902;
+      value : 0.00332503;
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.00545203;
-      rise_capacitance : 0.00545202;
-      fall_capacitance : 0.00545204;
+      capacitance : 0.00687125;
+      rise_capacitance : 0.00687125;
+      fall_capacitance : 0.00687125;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -944,7 +944,7 @@ library (alkeep_ss_100C_1v60) {
   cell (rdff) {
     area : 60.0576;
     retention_cell : "rdff";
-    cell_leakage_power : 4.24668;
+    cell_leakage_power : 4.25257;
     pg_pin (VPWR) {
       pg_type : "primary_power";
       voltage_name : "VPWR";
@@ -977,27 +977,27 @@ library (alkeep_ss_100C_1v60) {
     }
     leakage_power () {
       when : "!D&CLK&!SAVE&!RESTORE&!Q";
-      value : 4.84606;
+      value : 4.84565;
     }
     leakage_power () {
       when : "!D&!CLK&!SAVE&!RESTORE&!Q";
-      value : 5.3053;
+      value : 5.34522;
     }
     leakage_power () {
       when : "D&!CLK&!SAVE&!RESTORE&!Q";
-      value : 4.84719;
+      value : 4.84678;
     }
     leakage_power () {
       when : "D&CLK&!SAVE&!RESTORE&Q";
-      value : 3.55292;
+      value : 3.55156;
     }
     leakage_power () {
       when : "D&!CLK&!SAVE&!RESTORE&Q";
-      value : 3.46942;
+      value : 3.46822;
     }
     leakage_power () {
       when : "!D&!CLK&!SAVE&!RESTORE&Q";
-      value : 3.45918;
+      value : 3.458;
     }
     ff ("IQ", "IQN") {
       clocked_on : "CLK";
@@ -1016,16 +1016,16 @@ library (alkeep_ss_100C_1v60) {
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.135599, 0.204368, 0.641532", \
-            "0.181807, 0.251082, 0.689253", \
-            "0.33367, 0.401522, 0.976758" \
+            "0.135562, 0.204335, 0.641401", \
+            "0.1818, 0.251074, 0.689166", \
+            "0.333606, 0.401491, 0.976626" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.0732936, 0.144687, 0.523404", \
-            "0.0157606, 0.0831478, 0.44032", \
-            "-0.0800035, 0, 0.350063" \
+            "0.0734234, 0.14492, 0.523795", \
+            "0.0158986, 0.0831404, 0.440579", \
+            "-0.0798561, 0, 0.350219" \
           );
         }
       }
@@ -1034,25 +1034,25 @@ library (alkeep_ss_100C_1v60) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0, 0.0365861, 0.275805", \
-            "-0.0381179, -0.0399646, 0.0291019", \
-            "-0.163557, -0.21, -0.5025" \
+            "0, 0.0374531, 0.270122", \
+            "-0.0377829, -0.039675, 0.0299471", \
+            "-0.16348, -0.21, -0.5025" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.0103339, 0.00940178, 0.405364", \
-            "0.0534582, -0.0115559, 0.238939", \
-            "0.141562, 0.0453617, -0.1675" \
+            "0.0103233, 0.00932077, 0.405111", \
+            "0.0534646, -0.0115557, 0.238646", \
+            "0.141562, 0.0453633, -0.1675" \
           );
         }
       }
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.010138;
-      rise_capacitance : 0.010341;
-      fall_capacitance : 0.00993495;
+      capacitance : 0.0101382;
+      rise_capacitance : 0.0103412;
+      fall_capacitance : 0.00993523;
       max_transition : 1.2;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -1060,9 +1060,9 @@ library (alkeep_ss_100C_1v60) {
     }
     pin (SAVE) {
       direction : input;
-      capacitance : 0.00223902;
-      rise_capacitance : 0.00226974;
-      fall_capacitance : 0.00220829;
+      capacitance : 0.00244022;
+      rise_capacitance : 0.00249147;
+      fall_capacitance : 0.00238897;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -1070,9 +1070,9 @@ library (alkeep_ss_100C_1v60) {
     }
     pin (RESTORE) {
       direction : input;
-      capacitance : 0.000951028;
-      rise_capacitance : 0.000973794;
-      fall_capacitance : 0.000928262;
+      capacitance : 0.000950959;
+      rise_capacitance : 0.000973725;
+      fall_capacitance : 0.000928194;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -1092,42 +1092,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.231806, 0.245146, 0.276464, 0.345641, 0.507819, 0.877897", \
-            "0.239238, 0.252587, 0.283932, 0.353175, 0.515417, 0.885487", \
-            "0.259325, 0.272644, 0.303937, 0.373179, 0.535581, 0.905802", \
-            "0.307393, 0.320594, 0.35168, 0.420776, 0.583504, 0.954437", \
-            "0.409996, 0.423476, 0.454955, 0.524224, 0.68711, 1.05878", \
-            "0.566156, 0.580793, 0.614121, 0.685412, 0.849449, 1.22201" \
+            "0.232324, 0.245635, 0.276905, 0.346024, 0.508165, 0.878244", \
+            "0.239758, 0.253078, 0.284372, 0.353555, 0.515764, 0.885835", \
+            "0.259845, 0.273135, 0.304378, 0.373561, 0.535933, 0.906148", \
+            "0.307908, 0.321081, 0.352119, 0.421157, 0.583853, 0.954784", \
+            "0.41058, 0.424033, 0.455462, 0.524676, 0.687524, 1.0592", \
+            "0.566864, 0.581466, 0.614737, 0.685966, 0.849961, 1.22251" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.12107, 0.135429, 0.171615, 0.260305, 0.488475, 1.03037", \
-            "0.121134, 0.135499, 0.171693, 0.260337, 0.488481, 1.03044", \
-            "0.121312, 0.135689, 0.171869, 0.260429, 0.488498, 1.03038", \
-            "0.122142, 0.136529, 0.172644, 0.260992, 0.488885, 1.03065", \
-            "0.128479, 0.142248, 0.177181, 0.263787, 0.489613, 1.03087", \
-            "0.148639, 0.160912, 0.192498, 0.274088, 0.495198, 1.033" \
+            "0.121184, 0.13557, 0.171775, 0.260469, 0.488791, 1.03069", \
+            "0.121243, 0.13563, 0.17181, 0.260525, 0.488783, 1.03068", \
+            "0.121425, 0.13581, 0.172007, 0.260671, 0.488841, 1.03074", \
+            "0.122287, 0.136647, 0.172803, 0.261204, 0.489018, 1.03094", \
+            "0.128614, 0.142403, 0.17734, 0.26398, 0.490005, 1.03124", \
+            "0.148763, 0.161014, 0.192626, 0.274251, 0.495492, 1.0333" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.360867, 0.371501, 0.395362, 0.4433, 0.539056, 0.723048", \
-            "0.370857, 0.381516, 0.405436, 0.453492, 0.54944, 0.733664", \
-            "0.39346, 0.40415, 0.428137, 0.476329, 0.57252, 0.757076", \
-            "0.44603, 0.456734, 0.480743, 0.528991, 0.62534, 0.810179", \
-            "0.565437, 0.57612, 0.600094, 0.648306, 0.744709, 0.929759", \
-            "0.728924, 0.739513, 0.763294, 0.811135, 0.906851, 1.09067" \
+            "0.360989, 0.371608, 0.395443, 0.443354, 0.539089, 0.723081", \
+            "0.37098, 0.381625, 0.405521, 0.453547, 0.549476, 0.733699", \
+            "0.393588, 0.404264, 0.428225, 0.476388, 0.572563, 0.757118", \
+            "0.446169, 0.456859, 0.480838, 0.529058, 0.625391, 0.810229", \
+            "0.565592, 0.576265, 0.600224, 0.648399, 0.744785, 0.929834", \
+            "0.729125, 0.7397, 0.763449, 0.811272, 0.906965, 1.09078" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0963302, 0.10397, 0.121836, 0.161131, 0.25122, 0.453969", \
-            "0.0973956, 0.10502, 0.122858, 0.162156, 0.252145, 0.45482", \
-            "0.098525, 0.106104, 0.124024, 0.163355, 0.253496, 0.456252", \
-            "0.0991172, 0.10676, 0.12466, 0.164068, 0.25435, 0.457194", \
-            "0.0989445, 0.106665, 0.124736, 0.164351, 0.254793, 0.457821", \
-            "0.0981187, 0.1058, 0.123857, 0.163284, 0.253034, 0.456024" \
+            "0.0964881, 0.104133, 0.122007, 0.161284, 0.251326, 0.454134", \
+            "0.0975815, 0.105179, 0.123054, 0.162262, 0.252324, 0.455114", \
+            "0.0986824, 0.106284, 0.124228, 0.163504, 0.253602, 0.45641", \
+            "0.0992734, 0.106905, 0.124843, 0.164224, 0.254476, 0.457342", \
+            "0.0991361, 0.106793, 0.124883, 0.164477, 0.254909, 0.457953", \
+            "0.0982973, 0.105995, 0.123968, 0.163433, 0.253178, 0.456173" \
           );
         }
       }
@@ -1136,22 +1136,22 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.0185918, 0.0187005, 0.0187413, 0.0192582, 0.0194358, 0.0198704", \
-            "0.018431, 0.0185397, 0.0187651, 0.0191062, 0.0194712, 0.0197248", \
-            "0.0181678, 0.0182709, 0.0184859, 0.0188218, 0.0192066, 0.0194832", \
-            "0.0177509, 0.0178323, 0.0180082, 0.0183086, 0.0187275, 0.0190944", \
-            "0.0175205, 0.0175778, 0.017707, 0.017952, 0.018364, 0.0188272", \
-            "0.0186562, 0.0186869, 0.018763, 0.0189288, 0.0192542, 0.0197184" \
+            "0.0186469, 0.0187554, 0.0187963, 0.0193133, 0.0194896, 0.0197472", \
+            "0.0184859, 0.0185946, 0.0188197, 0.019161, 0.0195253, 0.0197792", \
+            "0.018223, 0.0183254, 0.0185403, 0.0188766, 0.0192608, 0.0195376", \
+            "0.0178056, 0.0178872, 0.0180629, 0.0183643, 0.0187819, 0.0191472", \
+            "0.0175754, 0.0176323, 0.0177616, 0.0180075, 0.0184182, 0.0188816", \
+            "0.0187106, 0.0187411, 0.0188173, 0.0189834, 0.0193085, 0.0197728" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0327472, 0.0328714, 0.033257, 0.0334149, 0.033861, 0.0344586", \
-            "0.0328565, 0.0329798, 0.0331795, 0.0335131, 0.0339562, 0.0343733", \
-            "0.0328192, 0.0329589, 0.0331629, 0.0334949, 0.033936, 0.0343579", \
-            "0.0331182, 0.0332218, 0.0334141, 0.0337328, 0.0341611, 0.0345835", \
-            "0.0337997, 0.0338805, 0.0340515, 0.0343422, 0.0347422, 0.0351592", \
-            "0.0357786, 0.0358459, 0.0359942, 0.0362578, 0.0366288, 0.0370248" \
+            "0.0327515, 0.0330635, 0.0330816, 0.0335997, 0.0338691, 0.0344645", \
+            "0.0328619, 0.0329858, 0.0331859, 0.0335194, 0.0339624, 0.034379", \
+            "0.0328251, 0.0329651, 0.0331694, 0.0335011, 0.0339424, 0.0343642", \
+            "0.0331254, 0.0332291, 0.033421, 0.03374, 0.0341683, 0.0345906", \
+            "0.0338075, 0.0338885, 0.0340595, 0.0343502, 0.0347499, 0.035167", \
+            "0.0357867, 0.0358544, 0.0360027, 0.0362664, 0.0366368, 0.0370326" \
           );
         }
       }
