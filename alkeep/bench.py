@@ -379,7 +379,7 @@ def dc_bench_switch(netlist_path, subckt: str, control: str, corner: str, vdd: f
     of the n-well (VPB, which the taps tie to KAPWR): channel plus drain-junction leakage.
     Values: {"Ron": ohm, "Ioff": A}."""
     check_ports(netlist_path, subckt, [control])
-    head = _header(f"switch {subckt}", netlist_path, corner, temp)
+    head = _header(f"switch {subckt}", netlist_path, corner, temp) + spice.LEAKAGE_OPTIONS
     src = (f"VKAPWR n_kapwr 0 dc {vdd:g}\nVVPB n_vpb 0 dc {vdd:g}\nVVGND n_vgnd 0 dc 0\n"
            f"VVNB n_vnb 0 dc 0\nVVBN n_vbn 0 dc 0\nVCTL {_node(control)} 0 dc 0\n"
            f"ILOAD n_vpwr 0 dc {load_current:g}\nVOFF n_vpwr_off 0 dc 0\nSOFF n_vpwr n_vpwr_off sw_ctl 0 swoff\n"
@@ -484,7 +484,7 @@ def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[
     Values: {"states": [{inputs, KAPWR, VPB, total, <outputs>}], "max": A}."""
     inputs, outputs = list(inputs), list(outputs)
     check_ports(netlist_path, subckt, inputs + outputs)
-    deck = [_header(f"asleep current of {subckt}", netlist_path, corner, temp),
+    deck = [_header(f"asleep current of {subckt}", netlist_path, corner, temp), spice.LEAKAGE_OPTIONS,
             _supply_sources(vdd, 0.0, vpwr), f"VMID n_mid 0 dc {vdd / 2:g}\n"]
     for pin in inputs:
         deck.append(f"VIN_{pin} n_drv_{pin.lower()} 0 dc 0\nRIN_{pin} n_drv_{pin.lower()} {_node(pin)} 1\n"

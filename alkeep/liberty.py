@@ -528,7 +528,7 @@ def input_states(subj: Subject) -> list[dict]:
 def measure_leakage(subjects: list[Subject], c: Corner, workdir: Path) -> dict:
     """{cell: [(state, watts)]}: one instance per cell and input state, one DC operating point
     (gmin 1e-15); power = sum of V * I delivered by VPWR, KAPWR, VPB and VBN."""
-    deck = [_header("leakage", c, [s.netlist for s in subjects])]
+    deck = [_header("leakage", c, [s.netlist for s in subjects]), spice.LEAKAGE_OPTIONS]
     ctl = [".control", "op"]
     plan = []
     n = 0

@@ -285,7 +285,7 @@ def asleep(netlist: Path, corner: str = "tt", temp: float = 25.0, lfsr: Lfsr = L
         raise AlkeepError(f"{netlist}: no retention latch (cross-coupled pfet_01v8_hvt on KAPWR) found")
     a, b = t.settle / 2, t.settle
     lines = [f"* asleep currents, {corner} {temp:g} C", spice.model_lines(corner).strip(),
-             spice.options_line(temp=temp).strip(), f".option klu method=gear",
+             spice.options_line(temp=temp).strip(), spice.LEAKAGE_OPTIONS.strip(), ".option klu method=gear",
              f".include {Path(netlist).resolve()}", f"VKAPWR n_kapwr 0 {VDD:g}", "VVGND n_vgnd 0 0",
              "RIREF iref 0 1e12"]
     lines += [f"V{n} {n} 0 {VDD if n == 'sleep' else 0:g}" for n in INPUTS if n != "iref"]

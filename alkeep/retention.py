@@ -173,11 +173,11 @@ def bench(netlist_path, subckt: str, corner: str, workdir, temp: float = 27.0) -
         deck += [f"VK{k} n_k{k} 0 dc {VDD:g}\n", f"VB{k} n_b{k} 0 dc {VDD:g}\n",
                  f"XSL{k} 0 0 0 0 n_q{k} 0 0 n_k{k} 0 n_b{k} 0 {subckt}\n",
                  f".nodeset v(xsl{k}.{shadow[k]})={VDD:g} v(xsl{k}.{shadow[1 - k]})=0\n"]
-    ctl = [".control", "op"]
+    ctl = [".control", "option abstol=1e-15", "op"]      # spice.LEAKAGE_OPTIONS, for the op only
     for k in range(2):
         ctl += [f"let dc_i_{k} = -i(VK{k}) - i(VB{k})", f"print dc_i_{k}",
                 f"let dc_hi_{k} = v(xsl{k}.{shadow[k]}) - v(xsl{k}.{shadow[1 - k]})", f"print dc_hi_{k}"]
-    ctl += [f"tran {MAX_STEP:.4g} {t_end:.6g} 0 {MAX_STEP:.4g}"]
+    ctl += ["option abstol=1e-12", f"tran {MAX_STEP:.4g} {t_end:.6g} 0 {MAX_STEP:.4g}"]
     for k, (t, _, _) in enumerate(checks):
         ctl.append(f"meas tran chk_{k} find v(n_q) at={t:.6g}")
     for k, (t, d, q) in enumerate(edges):

@@ -231,6 +231,11 @@ def run_deck(deck_text: str, workdir, name: str = "deck", timeout: float = 3600)
     return values
 
 
+# Leakage operating points: ngspice's default abstol (1 pA) lets a branch current converge only to
+# about a picoampere (a header's off-current read 4 fA at ss with it, 0.70 pA with 1e-15).
+LEAKAGE_OPTIONS = ".option abstol=1e-15\n"
+
+
 def options_line(gmin: float = GMIN, temp: float = 27.0) -> str:
     return f".option gmin={gmin:g} temp={temp:g}\n"
 
