@@ -27,7 +27,8 @@ TOP = "every_cell"
 FLOW = REPO / "flow" / "block"
 OUT = BUILD / "block"
 SUPPLY_PINS = ("VPWR", "VGND", "KAPWR", "VBN")   # block supply pins (on the met4 straps)
-BODY_NETS = {"VPB": "KAPWR", "VNB": "VGND"}       # as the tap cell ties the wells
+BODY_NETS = {"VPB": "KAPWR", "VNB": "VGND"}       # as the tap cell ties the wells (one KAPWR well);
+                                                  # a tiled macro gives each instance its row's (tile.Tiling.body_nets)
 GRID_NETS = SUPPLY_PINS
 OPENROAD_TIMEOUT = 900       # s, the every-cell block and the small designs of the tests
 OPENROAD_SECONDS_PER_INSTANCE = 3.0   # a macro's budget grows with it (lfsr16: 949 instances)
@@ -158,8 +159,10 @@ def cell_file(name: str, suffix: str) -> Path:
 
 
 def library_cells() -> list[str]:
-    """Every row cell of the library (each must appear in the block)."""
-    return cells.names()
+    """Every row cell of the library (each must appear in the block), but a tap of a VPWR well
+    (tap_vpwr): the block is one KAPWR well (tapcell places `tap`), where tap_vpwr would short
+    VPWR to KAPWR; the tiled macros place and sign it off (alkeep tile, wells: split)."""
+    return [n for n in cells.names() if not (cells.find(n).kind == "tap" and cells.find(n).well != "kapwr")]
 
 
 def _tcl_list(items) -> str:
@@ -318,11 +321,12 @@ def magic_layout(gds, outdir, top: str = TOP) -> Path:
 
 # --- LVS reference ------------------------------------------------------------------
 
-def reference_spice(module: Module, out_path) -> Path:
+def reference_spice(module: Module, out_path, body_nets: dict | None = None) -> Path:
     """The block's Verilog as a SPICE subcircuit of our cells, with the cells' Hdl21 netlists.
 
-    Supplies join by name, VPB to KAPWR and VNB to VGND (the tap cells' ties); an open
-    output gets a net of its own."""
+    Supplies join by name, VPB to KAPWR and VNB to VGND (the tap cells' ties), or as
+    `body_nets` {instance: {VPB: net, VNB: net}} gives them per instance (a tiling with two well
+    domains; then every instance must be in it); an open output gets a net of its own."""
     subckts, body = {}, []
     for inst in module.instances:
         sch = cell_file(inst.cell, ".sch.spice")
@@ -338,7 +342,9 @@ def reference_spice(module: Module, out_path) -> Path:
             elif p in SUPPLY_PINS:
                 nets.append(p)
             elif p in BODY_NETS:
-                nets.append(BODY_NETS[p])
+                if body_nets is not None and inst.name not in body_nets:
+                    raise AlkeepError(f"{inst.name}: no body nets given for it")
+                nets.append((body_nets or {}).get(inst.name, BODY_NETS)[p])
             else:
                 nets.append(f"{inst.name}_{p}_open")
         body.append(f"X{inst.name} {' '.join(nets)} {inst.cell}")
@@ -389,8 +395,9 @@ def check_lefs(cell_names) -> list[str]:
     return problems
 
 
-def signoff_gds(gds, module: Module, out: Path) -> dict:
-    """KLayout deck, Magic DRC, extraction and LVS of the merged block GDS."""
+def signoff_gds(gds, module: Module, out: Path, body_nets: dict | None = None) -> dict:
+    """KLayout deck, Magic DRC, extraction and LVS of the merged block GDS (`body_nets`: the
+    instances' well nets, see reference_spice)."""
     out, top = Path(out), module.name
     res, t = {}, time.monotonic()
     kl = klayout_drc.klayout_drc(gds, top, out / f"{top}.lyrdb")
@@ -401,7 +408,7 @@ def signoff_gds(gds, module: Module, out: Path) -> dict:
     res["magic"], res["t_magic_drc"] = md, time.monotonic() - t
     t = time.monotonic()
     lay = extract.extract_lvs(mag, top, out / "lvs")
-    ref = reference_spice(module, out / "lvs" / f"{top}.ref.spice")
+    ref = reference_spice(module, out / "lvs" / f"{top}.ref.spice", body_nets)
     res["lvs"] = lvs.lvs(lay, top, ref, top, out / "lvs" / "lvs.out")
     res["t_lvs"] = time.monotonic() - t
     return res

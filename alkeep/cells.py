@@ -10,6 +10,10 @@ from .devices import SUPPLIES
 from .errors import AlkeepError, SourceError
 
 CELLS_DIR = REPO / "cells"
+WELLS = ("vpwr", "kapwr")   # the row n-well (VPB) a cell needs: the switched VPWR or the always-on KAPWR
+# the well a kind sits in unless cell.yaml says `well`: headers (sources on KAPWR) and retention
+# flops (shadow latch on KAPWR) are always-on by what they are
+KIND_WELL = {"switch": "kapwr", "retention": "kapwr"}
 KINDS = ("logic", "tie", "tap", "fill", "decap", "switch", "isolation", "scl", "bias", "converter", "retention")
 
 
@@ -26,6 +30,10 @@ class Cell:
     joins: list = field(default_factory=list)      # ports one net ties together (a tap: in cell.yaml, or a variant's `joins`)
     spec: dict = field(default_factory=dict)       # stated limits the cell's DC/transient test enforces
     model: str = ""                                # Verilog statements of a sequential model (else `function`)
+    well: str = "vpwr"     # cell.yaml `well` (folder or variant): "kapwr" for a cell whose pfets take
+                           # their source from KAPWR (or whose in-cell tap ties VPB to KAPWR): it sits
+                           # in a KAPWR well; "vpwr" (default): a switched cell, may sit in a VPWR well.
+                           # A tap's `well` is the net its n-tap ties VPB to.
 
     @property
     def pending(self) -> bool:
@@ -83,7 +91,8 @@ class Cell:
         """The parsed stick file, renamed and resized for this variant."""
         from dataclasses import replace
         from . import stick
-        parsed = stick.parse(self.stick, {k: v for k, v in self.params.items() if k not in ("width", "layout")})
+        params = {k: v for k, v in self.params.items() if k not in ("width", "layout")}
+        parsed = stick.parse(self.stick, {**params, "well": self.well})   # `?well=` guards (tap)
         if parsed.name != self.base:
             raise SourceError(self.stick, 1, f"stick file names cell '{parsed.name}', its folder is '{self.base}'")
         return replace(parsed, name=self.name, width=self.params.get("width", parsed.width))
@@ -113,6 +122,8 @@ def find(name) -> Cell:
             cell.name, cell.params = name, dict(cell.variants[name] or {})
             if "joins" in cell.params:   # a variant with an in-cell tap
                 cell.joins = [list(j) for j in cell.params.pop("joins")]
+            if "well" in cell.params:
+                cell.well = _well(cell.params.pop("well"), path, name)
             return cell
         if path.parent.name == name:
             if variants:
@@ -142,7 +153,7 @@ def _read(path: Path) -> dict:
 
 def _load(path: Path) -> Cell:
     data = _read(path)
-    known = {"kind", "inputs", "outputs", "function", "description", "variants", "joins", "layout", "params", "spec", "model"}
+    known = {"kind", "inputs", "outputs", "function", "description", "variants", "joins", "layout", "params", "spec", "model", "well"}
     for key in data:
         if key not in known:
             raise SourceError(path, _line_of(path, key), f"unknown key '{key}' (known: {', '.join(sorted(known))})")
@@ -155,10 +166,58 @@ def _load(path: Path) -> Cell:
     cell.joins = [list(j) for j in data.get("joins") or []]
     cell.spec = dict(data.get("spec") or {})
     cell.model = data.get("model") or ""
+    cell.well = _well(data.get("well", KIND_WELL.get(kind, "vpwr")), path, "well")
     for out in cell.function:
         if out not in cell.outputs:
             raise SourceError(path, _line_of(path, out), f"function given for '{out}', which is not an output")
     return cell
+
+
+def _well(value, path, key):
+    if value not in WELLS:
+        raise SourceError(path, _line_of(path, key), f"well must be one of {', '.join(WELLS)}, not {value!r}")
+    return value
+
+
+def kapwr_pfets(cell) -> list[str]:
+    """The pfets of the cell's schematic netlist (built .sch.spice) with a source or drain on
+    KAPWR: a cell that has any must sit in a KAPWR well (its p+ junction on KAPWR would
+    forward-bias a VPWR well asleep and leak awake)."""
+    from . import extract
+    sch = cell.out(".sch.spice")
+    if not sch.is_file():
+        raise AlkeepError(f"{sch} is missing: build the cells first (alkeep cells build)")
+    ports = extract.subckt_ports(sch, cell.name)
+    import re
+    found, inside = [], False
+    for line in re.sub(r"\n\+", " ", sch.read_text()).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell.name
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx" and len(words) > 5 and "pfet" in words[5]:
+            if "KAPWR" in words[1:4:2]:      # drain, source (d g s b)
+                found.append(words[0])
+    return found if "KAPWR" in ports else []
+
+
+def well_problems(cell) -> list[str]:
+    """Why the cell's declared `well` disagrees with its netlist and in-cell ties: KAPWR-sourced
+    pfets or an in-cell tie of VPB to KAPWR ask for `well: kapwr`; a tie of VPB to VPWR for vpwr."""
+    out = []
+    ties = {n for g in cell.joins if "VPB" in g for n in g if n != "VPB"}
+    if cell.kind != "tap" and cell.well != "kapwr":
+        pf = kapwr_pfets(cell)
+        if pf:
+            out.append(f"{cell.name}: pfets {', '.join(pf[:3])} take KAPWR but cell.yaml gives well {cell.well} (needs well: kapwr)")
+    if "KAPWR" in ties and cell.well != "kapwr":
+        out.append(f"{cell.name}: its layout ties VPB to KAPWR but cell.yaml gives well {cell.well}")
+    if "VPWR" in ties and cell.well != "vpwr":
+        out.append(f"{cell.name}: its layout ties VPB to VPWR but cell.yaml gives well {cell.well}")
+    return out
 
 
 def _line_of(path, key):

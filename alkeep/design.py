@@ -31,6 +31,9 @@ def _construct_mapping(loader, node, deep=False):
 _LineLoader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _construct_mapping)
 
 
+WELL_MODES = ("split", "kapwr")
+
+
 @dataclass
 class Floorplan:
     row_sites: int                 # sites per row (the tiler fills each row to this width)
@@ -40,6 +43,10 @@ class Floorplan:
     fill: tuple = ("fill_4", "fill_2", "fill_1")
     density: float = 1.0           # share of each row the tiler packs with cells and taps; the
                                    # rest is spread between them as fill (routing room)
+    wells: str = "split"           # split: always-on cells (cell.yaml well: kapwr) in KAPWR-well row
+                                   # pairs tapped by `tap`, the others in VPWR-well pairs tapped by
+                                   # `tap_vpwr`; kapwr: every row well on KAPWR (one domain, `tap`)
+    tap_vpwr: str = "tap_vpwr"     # the tap of the VPWR-well rows (wells: split)
 
 
 @dataclass
@@ -127,6 +134,8 @@ def load(path) -> Design:
         fp = Floorplan(**{k: (tuple(v) if isinstance(v, list) else v) for k, v in fp_data.items() if k != "__line__"})
     except TypeError as exc:
         raise SourceError(path, fp_data.get("__line__", 1), f"floorplan: {exc}")
+    if fp.wells not in WELL_MODES:
+        raise SourceError(path, fp_data.get("__line__", 1), f"floorplan: wells must be one of {', '.join(WELL_MODES)}, not {fp.wells!r}")
     module = Module(name, inputs + outputs, inputs, outputs, instances)
     _check(module, path)
     meta = {k: data.get(k) for k in ("name", "description", "polynomial", "seed")}

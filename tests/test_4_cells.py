@@ -100,3 +100,18 @@ def test_tap_without_via1_fails_port_join(pipeline):
     r = result["cells"]["tap"]
     assert "VPB" in r.lvs and "KAPWR" in r.lvs, r.lvs
     assert not r.passed
+
+
+def test_tap_vpwr_without_strap_fails_port_join(pipeline):
+    # the VPWR-well tap (a `?well=vpwr` variant of tap.stick) with its li1 strap to the VPWR rail
+    # removed: its n-tap (VPB) is on no supply, and the join VPB = VPWR fails
+    result, _ = pipeline("tap_vpwr", "tap_vpwr_no_strap.stick", also=("inv",))
+    r = result["cells"]["tap_vpwr"]
+    assert "VPB" in r.lvs and "VPWR" in r.lvs, r.lvs
+    assert not r.passed
+
+
+def test_tap_vpwr_signs_off(pipeline):
+    result, _ = pipeline("tap_vpwr", also=("inv",))
+    r = result["cells"]["tap_vpwr"]
+    assert r.magic_drc == 0 and r.klayout_drc == 0 and r.lvs == "match" and r.passed, r.verdict()

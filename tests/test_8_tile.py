@@ -1,13 +1,15 @@
 """Level 8 (macro): the YAML design reader, the tiler's placement, and a tiled and an
 OpenROAD-placed small design that route and sign off (Magic DRC, KLayout deck, LVS)."""
+import shutil
 from pathlib import Path
 
 import pytest
 
-from alkeep import design, tile
-from alkeep.errors import SourceError
+from alkeep import block, cells, design, tile
+from alkeep.errors import AlkeepError, SourceError
 
 CASES = Path(__file__).parent / "cases" / "tile"
+DAMAGED = Path(__file__).parent / "cases" / "damaged"
 
 
 @pytest.fixture(scope="module")
@@ -15,7 +17,7 @@ def built_cells():
     """The cells chain.yaml uses, built (layout, views)."""
     from alkeep import cells, check
     d = design.load(CASES / "chain.yaml")
-    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, *d.floorplan.fill}:
+    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, d.floorplan.tap_vpwr, *d.floorplan.fill}:
         check.build_cell(cells.find(name))
 
 
@@ -40,14 +42,73 @@ def test_tiler_is_deterministic_and_taps_rows(built_cells):
     assert a.rows >= tile.MIN_ROWS
     for r in range(a.rows):
         row = sorted((p for p in a.placed if p.row == r), key=lambda p: p.x_sites)
-        assert row[0].inst.cell == "tap"
+        assert row[0].inst.cell == {"kapwr": "tap", "vpwr": "tap_vpwr"}[a.row_wells[r]]
         assert sum(p.width_sites for p in row) == a.row_sites          # filled to width
-        taps = [(p.x_sites, p.x_sites + p.width_sites) for p in row if p.inst.cell == "tap"]
-        cells = [p for p in row if p.inst.cell not in ("tap", "fill_1", "fill_2", "fill_4")]
+        taps = [(p.x_sites, p.x_sites + p.width_sites) for p in row if p.inst.cell in ("tap", "tap_vpwr")]
+        cells = [p for p in row if p.inst.cell not in ("tap", "tap_vpwr", "fill_1", "fill_2", "fill_4")]
         for p in cells:  # LU.2/LU.3: every point of a cell within 15 um of a tap
             for x in range(p.x_sites, p.x_sites + p.width_sites + 1):
                 assert min(min(abs(x - a), abs(x - b)) for a, b in taps) * 0.46 <= 15.0, (r, p.inst.name)
     assert {p.orient for p in a.placed if p.row == 1} == {"MX"}
+
+
+def test_tiler_splits_well_domains(built_cells):
+    """wells: split (the default): the always-on cells (cbuf_ao, header, isolo) sit in KAPWR-well
+    rows, the inverters in VPWR-well rows; both rows of a pair (one n-well) are one domain; each
+    row's taps are its domain's; `wells: kapwr` keeps one KAPWR well."""
+    import dataclasses
+    d = design.load(CASES / "chain.yaml")
+    t = tile.tile(d)
+    assert set(t.row_wells) == {"kapwr", "vpwr"}
+    for n in range(0, t.rows - 1, 2):
+        assert t.row_wells[n] == t.row_wells[n + 1]
+    for p in t.placed:
+        assert p.well == t.row_wells[p.row]
+        if p.inst.cell in ("tap", "tap_vpwr"):
+            assert p.inst.cell == ("tap" if p.well == "kapwr" else "tap_vpwr")
+        elif not p.inst.name.startswith("FILL_"):
+            assert p.well == cells.find(p.inst.cell).well, p.inst.name
+    body = t.body_nets()
+    assert body["u_inv0"]["VPB"] == "VPWR" and body["u_iso"]["VPB"] == "KAPWR" and body["u_hdr"]["VPB"] == "KAPWR"
+    d.floorplan = dataclasses.replace(d.floorplan, wells="kapwr")
+    one = tile.tile(d)
+    assert set(one.row_wells) == {"kapwr"} and {p.inst.cell for p in one.placed if p.tap} == {"tap"}
+
+
+def test_tiler_refuses_always_on_cell_declared_for_vpwr_well(built_cells, tmp_path, monkeypatch):
+    """Damaged copy: cbuf_ao's cell.yaml without `well: kapwr` (tests/cases/damaged/
+    cbuf_ao_well_vpwr.cell.yaml). Its netlist's KAPWR pull-ups would sit in a VPWR row: the
+    tiler refuses, naming the design file, the instance's line and the instance."""
+    shutil.copytree(cells.CELLS_DIR, tmp_path / "cells")
+    shutil.copyfile(DAMAGED / "cbuf_ao_well_vpwr.cell.yaml", tmp_path / "cells" / "cbuf" / "cell.yaml")
+    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
+    d = design.load(CASES / "chain.yaml")
+    with pytest.raises(AlkeepError) as err:
+        tile.tile(d)
+    msg = str(err.value)
+    assert "chain.yaml:11:" in msg and "u_in (cbuf_ao)" in msg and "well: kapwr" in msg, msg
+
+
+def test_switched_row_with_kapwr_tap_fails_lvs(built_cells, tmp_path):
+    """The routed chain with the taps of its VPWR-well row swapped for the KAPWR tap (same
+    footprint) while the reference still puts those cells' VPB on VPWR: LVS must fail (the row
+    well now joins VPWR to KAPWR); the good routed layout matches."""
+    out = tmp_path / "good"
+    r = tile.run(CASES / "chain.yaml", out=out, progress=lambda m: None)
+    assert r.passed, r.summary()
+    t = tile.tile(design.load(CASES / "chain.yaml"))
+    text = r.pnr.def_path.read_text()
+    bad = text.replace(" tap_vpwr + FIXED", " tap + FIXED")
+    assert bad != text
+    wd = tmp_path / "bad"
+    wd.mkdir()
+    (wd / "alkeep_site.lef").write_text((out / "alkeep_site.lef").read_text())
+    (wd / "chain8.def").write_text(bad)
+    gds = block.merge_gds(wd / "chain8.def", wd / "chain8.gds", sorted(set(block.def_components(wd / "chain8.def").values())),
+                          top="chain8")
+    res = block.signoff_gds(gds, block.read_verilog(out / "chain8.v"), wd, body_nets=t.body_nets())
+    assert res["magic"].count == 0 and res["klayout"].count == 0      # no DRC fault: LVS must catch it
+    assert res["lvs"].reasons, "LVS should see the switched row's well on KAPWR"
 
 
 @pytest.mark.parametrize("placer", ["tiler", "openroad"])

@@ -35,13 +35,23 @@ if {$placement_tcl eq ""} {
     alkeep_place 1
 }
 
-# Supplies. The row n-well (VPB) sits on KAPWR, the p-well (VNB) on VGND, as the tap ties them.
+# Supplies. The row n-well (VPB) sits on KAPWR, the p-well (VNB) on VGND, as the tap ties them;
+# a tiler's placement with two well domains (alkeep_body_connect in placement_tcl) puts each
+# instance's VPB on its row's well net (KAPWR or VPWR) instead.
+set alkeep_rules_added 0
 proc alkeep_global_connect {} {
+    global alkeep_rules_added
+    if {$alkeep_rules_added} { global_connect; return }   ;# the rules stay in the database
+    set alkeep_rules_added 1
     add_global_connection -net VPWR  -pin_pattern {^VPWR$}  -power
     add_global_connection -net VGND  -pin_pattern {^VGND$}  -ground
     add_global_connection -net KAPWR -pin_pattern {^KAPWR$} -power
     add_global_connection -net VBN   -pin_pattern {^VBN$}   -power
-    add_global_connection -net KAPWR -pin_pattern {^VPB$}   -power
+    if {[info procs alkeep_body_connect] ne ""} {
+        alkeep_body_connect
+    } else {
+        add_global_connection -net KAPWR -pin_pattern {^VPB$}   -power
+    }
     add_global_connection -net VGND  -pin_pattern {^VNB$}   -ground
     global_connect
 }
