@@ -84,7 +84,7 @@ def test_rdff_save_cut_caught(pipeline):
 def _route(case, out):
     # Built into the repository's build/ (as tests/test_8_tile.py does): the tiler reads the views there.
     d = design.load(case)
-    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, *d.floorplan.fill}:
+    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, d.floorplan.tap_vpwr, *d.floorplan.fill}:
         check.build_cell(cells.find(name))
     r = tile.run(case, out=out, progress=lambda m: None)
     print(r.summary())

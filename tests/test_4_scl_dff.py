@@ -93,7 +93,7 @@ def test_routes_in_a_tiny_design(tmp_path, variant):
     # Built into the repository's build/ (as tests/test_8_tile.py does): the tiler reads the views there.
     case = ROUTE / f"scl_dff_{variant}.yaml"
     d = design.load(case)
-    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, *d.floorplan.fill}:
+    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, d.floorplan.tap_vpwr, *d.floorplan.fill}:
         check.build_cell(cells.find(name))
     r = tile.run(case, out=tmp_path / "route", progress=lambda m: None)
     print(r.summary())

@@ -19,7 +19,7 @@ DAMAGED = CASES / "damaged"
 
 def _build_used(design_path):
     d = load(design_path)
-    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, *d.floorplan.fill}:
+    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, d.floorplan.tap_vpwr, *d.floorplan.fill}:
         check.build_cell(cells.find(name))
 
 

@@ -41,7 +41,11 @@ make test      # the test suite (CI runs exactly this, through .ci/run)
   rows, a packing density for routing room) or placed by OpenROAD, then powered and routed by
   OpenROAD (`flow/block/pnr.tcl`), merged to GDS and signed off (Magic DRC, kit KLayout deck,
   netgen LVS against the Verilog expanded to our Hdl21 cell netlists); macro LEF from Magic.
-  Outputs in `build/tile/<name>/`.
+  Two well domains (floorplan `wells: split`, the default; docs/template.md "Well domains"):
+  always-on cells (cell.yaml `well: kapwr`) in row pairs whose n-well `tap` ties to KAPWR, the
+  switched cells in pairs whose n-well `tap_vpwr` ties to VPWR, so asleep no switched p+ junction
+  leaks into KAPWR; each instance's VPB is its row's net in the LVS reference. `wells: kapwr` and
+  the OpenROAD placer keep one KAPWR well. Outputs in `build/tile/<name>/`.
 - `alkeep sleep-leak NAME [--corners tt,ss]`: the tiled macro extracted flat, one ngspice
   transient per corner (`alkeep/macro.py`: reset, clock, save, sleep with VPWR switched off and
   IREF off, wake, restore, clock on; every state against the LFSR model from the YAML's
@@ -59,7 +63,7 @@ make test      # the test suite (CI runs exactly this, through .ci/run)
   `alkeep cells build --keep-scl-liberty` skips the slow SCL sweeps for quick rebuilds.
 
 ## Cells
-Template cells: inv, cbuf (and cbuf_ao on KAPWR), tie, tap, fill_1/2/4, decap; power cells:
+Template cells: inv, cbuf (and cbuf_ao on KAPWR), tie, tap (and tap_vpwr: VPB on VPWR), fill_1/2/4, decap; power cells:
 header_2/header_4 (pfet_01v8_hvt), isolo (isolation clamp on KAPWR), rdff (retention flop,
 shadow latch on KAPWR). SCL cells (`cells/scl_*`): scl_buf, scl_nand2, scl_xor2, scl_mux2,
 scl_latch, each over load (dt: DTPMOS loads in n-well islands under a row-well strip,

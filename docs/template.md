@@ -24,14 +24,35 @@ The picture is rendered from a real layout (`alkeep cells build` then
 | VPWR | met1 0.48 (+ li1 0.17) | centred on the top edge | the switched supply (headers drive it) |
 | VBN  | met2 0.28 | y = 1.02 (track 3) | SCL tail bias, through every cell |
 | KAPWR| met2 0.28 | y = 3.06 (track 9) | always-on supply, through every cell |
-| VPB  | n-well | row well | tied to KAPWR by the tap cell |
+| VPB  | n-well | row well | tied to KAPWR by `tap`, or to VPWR by `tap_vpwr` (switched rows) |
 | VNB  | p-well | row well | tied to VGND by the tap cell |
 
 mcons at every site centre stitch each li1 rail to its met1 rail. The met2 rails are
 0.28 wide so a via2 (via2.1a 0.20 + 2 x via2.4 0.04) lands on them; they never share the met1
-rails. The row n-well sits on the always-on KAPWR, not on the switched VPWR: when VPWR
-collapses in sleep, every pfet's source-to-body junction stays reverse biased, and the
-always-on cells and headers (whose pfets take their source from KAPWR) share the row well.
+rails.
+
+## Well domains
+A cell's pfets sit in the row n-well (VPB), and the row's taps decide its net. A cell whose
+pfets take their source from KAPWR (cbuf_ao, isolo, header_*, rdff, and the scl_dff variants
+whose in-cell tap ties VPB to KAPWR) must sit in a KAPWR well: its p+ sources on KAPWR would
+forward-bias a well on VPWR once VPWR collapses. cell.yaml says so with `well: kapwr` (folder or
+variant; kinds `switch` and `retention` default to it); every other cell defaults to `well: vpwr`
+and may sit in a VPWR well. `alkeep.cells.well_problems` checks the declaration against the
+cell's netlist (KAPWR-sourced pfets) and in-cell ties, and the tiler refuses a cell that fails it.
+A switched cell in a KAPWR well costs leakage asleep: with VPWR at ~0 V each of its p+ junctions
+is reverse biased by 1.8 V against KAPWR, ~9 nA in lfsr16 at 125 C with every row on KAPWR.
+So the tiler (`alkeep tile`, floorplan `wells: split`, the default) gives a macro two domains:
+- rows alternate R0 / MX, so rows 2k and 2k+1, mirrored about their shared VPWR rail, have
+  abutting n-wells (one well): both rows of such a pair hold one domain;
+- pairs meet mirrored about VGND, where the wells end 1.87 um from the edge on each side:
+  2 x 1.87 = 3.74 um > nwell.2a (1.27), so neighbouring pairs may be of different nets;
+- always-on cells fill KAPWR-well pairs tapped by `tap`; the others VPWR-well pairs tapped by
+  `tap_vpwr` (a row of taps and fill evens a domain's rows to whole pairs); the KAPWR pairs sit
+  in the middle of the VPWR pairs. The LVS reference gives each instance's VPB its row's net
+  (`Tiling.body_nets`), and pnr.tcl connects each instance's VPB the same way.
+`wells: kapwr` keeps one KAPWR well (every row tapped by `tap`), as do the OpenROAD-placed
+macro (`--placer openroad`: tapcell places one tap cell and nothing assigns rows to domains)
+and the every-cell block.
 
 ## Wells, implants and the n/p split
 - The split line is the n-well's lower edge, `y = 1.87` (half way between tracks 5 and 6).
@@ -90,6 +111,8 @@ The narrowest legal island cell is therefore 2 x 1.27 + nwell.1 (0.84) = 3.38 um
 ## Taps
 Cells carry no taps, but for the flops too wide to lie within LU.2/LU.3 of the row's taps
 (scl_dff cm_t4 and dt: a tap between their two latches, drawn as the tap cell's; their layout
-ties VPB to KAPWR and VNB to VGND, declared as `joins` of the variant in cell.yaml). The `tap` cell (2 sites) ties VPB to KAPWR (n-tap, li1, mcon, via1 to
-the met2 rail) and VNB to VGND. LU.2/LU.3 ask every diffusion within 15 um of a tap, so
+ties VPB to KAPWR and VNB to VGND, declared as `joins` of the variant in cell.yaml, hence
+`well: kapwr`). The `tap` cell (2 sites) ties VPB to KAPWR (n-tap, li1, mcon, via1 to
+the met2 rail) and VNB to VGND; its variant `tap_vpwr` (the same stick, `?well=vpwr` lines)
+ties VPB by li1 straight up into the VPWR rail instead (switched-domain rows). LU.2/LU.3 ask every diffusion within 15 um of a tap, so
 rows place a tap at least every 30 um (sign-off places each cell between taps).
