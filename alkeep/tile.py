@@ -157,8 +157,9 @@ def tile(design: Design) -> Tiling:
     2 x 1.87 um apart (nwell.2a asks 1.27 between wells of different nets). The always-on cells
     (cell.yaml well: kapwr) are packed into rows of their own tapped by `tap` (VPB on KAPWR), the
     others into rows tapped by `tap_vpwr` (VPB on VPWR); each domain's rows come in whole pairs
-    (a row of taps and fill evens them), the KAPWR pairs in the middle of the VPWR pairs (the
-    always-on cells talk to both halves). `wells: kapwr`: one domain, every row tapped by `tap`."""
+    (a row of taps and fill evens them), and the pairs of both domains are stacked in the order of
+    the mean design position of their instances, so each always-on pair lies beside the switched
+    pairs it talks to. `wells: kapwr`: one domain, every row tapped by `tap`."""
     fp = design.floorplan
     r = load_rules()
     site_w = r.site_width
@@ -172,21 +173,24 @@ def tile(design: Design) -> Tiling:
     packed = {w: _pack(design, g, taps[w], tap_span, capacity) for w, g in groups.items() if g}
     if not packed:
         packed = {"kapwr": []}
-    blocks = []                                        # (well, rows) bottom to top
-    if "vpwr" in packed and "kapwr" in packed:
-        sw = packed["vpwr"]
-        lo = 2 * (len(sw) // 4)                        # whole pairs below the KAPWR rows
-        blocks = [("vpwr", sw[:lo]), ("kapwr", packed["kapwr"]), ("vpwr", sw[lo:])]
-    else:
-        blocks = [(w, rows) for w, rows in packed.items()]
-    blocks = [(w, rows) for w, rows in blocks if rows]
+    # Pairs of rows (one n-well each), per domain in instance order; then all pairs sorted by the
+    # mean design position of the instances they hold, so the always-on cells sit beside the
+    # switched cells they talk to (a tap-only pair keeps its place in its domain's order).
+    order = {i.name: k for k, i in enumerate(design.module.instances)}
+    pairs = []                                         # (key, well, rows)
+    for well, block_rows in packed.items():
+        for k in range(0, len(block_rows), 2):
+            two = block_rows[k:k + 2]
+            idx = [order[i.name] for row in two for i, _ in row if i.name]
+            pairs.append((sum(idx) / len(idx) if idx else len(order), well, two))
+    pairs.sort(key=lambda t: (t[0], t[1]))
+    for _, well, two in pairs[:-1]:                    # a lone row below another pair: its pair
+        if len(two) == 1:                              # mate is a row of taps (and fill)
+            two.append(_tap_row(taps[well]))
     rows, row_wells = [], []
-    for k, (well, block_rows) in enumerate(blocks):
-        if len(rows) % 2:                              # a pair is one domain: even the one below
-            rows.append(_tap_row(taps[row_wells[-1]]))
-            row_wells.append(row_wells[-1])
-        rows += block_rows
-        row_wells += [well] * len(block_rows)
+    for _, well, two in pairs:
+        rows += two
+        row_wells += [well] * len(two)
     while len(rows) < MIN_ROWS:      # rows of tap and fill only
         well = row_wells[-1] if row_wells else "kapwr"
         rows.append(_tap_row(taps[well]))

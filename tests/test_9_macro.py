@@ -35,11 +35,15 @@ def test_tiled_macro_signs_off(lfsr4):
     rep = lfsr4["tile"]
     assert rep.passed, rep.summary()
     assert rep.pnr.route_drc == 0 and rep.klayout_drc == 0 and rep.magic_drc == 0 and not rep.lvs
+    # two well domains: always-on row pairs on KAPWR, switched ones on VPWR (LVS held each
+    # instance's VPB on its row's net)
+    assert set(rep.wells) == {"K", "V"}, rep.wells
 
 
 def test_openroad_placed_macro_signs_off(lfsr4):
     rep = tile.run(CASES / "lfsr4.yaml", out=lfsr4["out"] / "openroad", placer="openroad", progress=print)
     assert rep.passed, rep.summary()
+    assert set(rep.wells) == {"K"}     # tapcell places one tap: the OpenROAD placement keeps one KAPWR well
 
 
 def _good_run(lfsr4):

@@ -1227,9 +1227,27 @@ module scl_xor2_dt_t4 (
     assign Y = A ^ B;
     assign Y_N = !(A ^ B);
 endmodule
-// tap: Well and substrate tap. Ties the row n-well (VPB) to the always-on KAPWR rail and the p-well (VNB) to VGND; place every <= 15 um (LU.2/LU.3).
+// tap: Well and substrate tap. Ties the row n-well (VPB) to the always-on KAPWR rail (tap) or to the switched VPWR rail (tap_vpwr, for rows of switched cells: no p+ junction of theirs reverse-biased against KAPWR asleep), and the p-well (VNB) to VGND; place every <= 15 um (LU.2/LU.3).
 `timescale 1ns/1ps
 module tap (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+endmodule
+// tap_vpwr: Well and substrate tap. Ties the row n-well (VPB) to the always-on KAPWR rail (tap) or to the switched VPWR rail (tap_vpwr, for rows of switched cells: no p+ junction of theirs reverse-biased against KAPWR asleep), and the p-well (VNB) to VGND; place every <= 15 um (LU.2/LU.3).
+`timescale 1ns/1ps
+module tap_vpwr (
 `ifdef USE_POWER_PINS
     VPWR, VGND, KAPWR, VBN, VPB, VNB
 `else
