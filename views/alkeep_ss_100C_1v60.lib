@@ -486,7 +486,7 @@ library (alkeep_ss_100C_1v60) {
     area : 7.5072;
     switch_cell_type : coarse_grain;
     dont_touch : true;
-    cell_leakage_power : 0.000831254;
+    cell_leakage_power : 0.000831276;
     pg_pin (VPWR) {
       pg_type : "internal_power";
       voltage_name : "VPWR";
@@ -525,7 +525,7 @@ library (alkeep_ss_100C_1v60) {
     }
     leakage_power () {
       when : "SLEEP";
-      value : 0.00166251;
+      value : 0.00166255;
     }
     pin (SLEEP) {
       direction : input;
@@ -759,7 +759,7 @@ library (alkeep_ss_100C_1v60) {
     }
     leakage_power () {
       when : "!A&!SLEEP_B";
-      value : 0.00599362;
+      value : 0.00599361;
     }
     leakage_power () {
       when : "!A&SLEEP_B";
@@ -1158,6 +1158,43 @@ library (alkeep_ss_100C_1v60) {
     }
   }
   cell (tap) {
+    area : 3.7536;
+    dont_use : true;
+    dont_touch : true;
+    is_tap_cell : true;
+    cell_leakage_power : 0;
+    pg_pin (VPWR) {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+      related_bias_pin : "VPB";
+    }
+    pg_pin (VGND) {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+      related_bias_pin : "VNB";
+    }
+    pg_pin (KAPWR) {
+      pg_type : "backup_power";
+      voltage_name : "KAPWR";
+      related_bias_pin : "VPB";
+    }
+    pg_pin (VBN) {
+      pg_type : "deeppwell";
+      physical_connection : "routing_pin";
+      voltage_name : "VBN";
+    }
+    pg_pin (VPB) {
+      pg_type : "nwell";
+      physical_connection : "device_layer";
+      voltage_name : "VPB";
+    }
+    pg_pin (VNB) {
+      pg_type : "pwell";
+      physical_connection : "device_layer";
+      voltage_name : "VNB";
+    }
+  }
+  cell (tap_vpwr) {
     area : 3.7536;
     dont_use : true;
     dont_touch : true;
