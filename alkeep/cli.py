@@ -37,7 +37,8 @@ def main(argv=None):
                     help="our deterministic tiler (default) or OpenROAD's placer")
     sl = sub.add_parser("sleep-leak", help="the macro's sleep current by rail beside the kit's LFSR (reports/sleep-leak.md)")
     sl.add_argument("design", help="design name in tests/cases (e.g. lfsr16)")
-    sl.add_argument("--corners", default="tt,ss", help="comma-separated corners at 25 C")
+    sl.add_argument("--corners", default="tt,ss", help="comma-separated corners")
+    sl.add_argument("--temps", default="25", help="comma-separated temperatures in C, each at every corner (e.g. 25,125)")
     sl.add_argument("--iss", default="10n", help="unit tail current while awake")
     sl.add_argument("--no-transient", action="store_true",
                     help="asleep currents only, without the sleep/retain/wake transient (over an hour for lfsr16)")
@@ -57,7 +58,7 @@ def main(argv=None):
             return 0 if tile.run(args.design, progress=_progress, placer=args.placer).passed else 1
         if args.command == "sleep-leak":
             from . import scl, sleepleak
-            res = sleepleak.run(args.design, [(c, 25.0) for c in _csv(args.corners)],
+            res = sleepleak.run(args.design, [(c, t) for c in _csv(args.corners) for t in _numbers(args.temps)],
                                 scl.parse_current(args.iss), progress=_progress, transient=not args.no_transient)
             return 0 if all(r["passed"] for r in res["rows"]) else 1
         if args.command == "corners":
@@ -92,6 +93,13 @@ def _csv(text):
     if not items:
         raise AlkeepError(f"empty list '{text}'")
     return items
+
+
+def _numbers(text):
+    try:
+        return [float(t) for t in _csv(text)]
+    except ValueError:
+        raise AlkeepError(f"not a list of numbers: '{text}'") from None
 
 
 def _progress(msg):

@@ -543,24 +543,26 @@ def active(netlist: Path, corner: str = "tt", temp: float = 25, freq: float = 1e
 
 # ---------------------------------------------------------------- API for the lead
 
-def _bench_net() -> Path:
+def _bench_net(progress=None) -> Path:
+    """The kit LFSR's bench netlist; the whole baseline is built first where it is missing."""
     net = BENCH_DIR / "lfsr16_bench.spice"
     ext = EXT_DIR / f"{TOP}_flat.spice"
     if not ext.is_file():
-        raise AlkeepError(f"{ext} is missing: run build_kit_lfsr() first")
+        (progress or print)(f"kit LFSR16: {ext} missing, building the baseline (ORFS sky130hd, extraction, benches)")
+        build_kit_lfsr(progress or print)
     if not net.is_file() or net.stat().st_mtime < ext.stat().st_mtime:
         bench_netlist(ext, net)
     return net
 
 
-def kit_lfsr_leakage(corner: str, temp: float) -> dict:
+def kit_lfsr_leakage(corner: str, temp: float, progress=None) -> dict:
     """Sleep leakage of the kit LFSR (built by build_kit_lfsr) at one corner and temperature."""
-    return kit_lfsr_leakage_temps(corner, [temp])[0]
+    return kit_lfsr_leakage_temps(corner, [temp], progress)[0]
 
 
-def kit_lfsr_leakage_temps(corner: str, temps) -> list[dict]:
+def kit_lfsr_leakage_temps(corner: str, temps, progress=None) -> list[dict]:
     """As kit_lfsr_leakage for several temperatures in one ngspice session (one model load)."""
-    return leakage(_bench_net(), corner, list(temps), BENCH_DIR)
+    return leakage(_bench_net(progress), corner, list(temps), BENCH_DIR)
 
 
 def lef_sizes(names) -> dict[str, float]:

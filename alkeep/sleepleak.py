@@ -46,7 +46,7 @@ def run(name: str = "lfsr16", points=(("tt", 25.0), ("ss", 25.0)), iss: float = 
     for corner, temp in points:
         progress(f"{name}: settled asleep currents, {corner} {temp:g} C")
         r = macro.asleep(net, corner, temp, lfsr=lfsr, workdir=BUILD / "macro" / name / f"asleep_{corner}_{temp:g}C")
-        kit = kitlfsr.kit_lfsr_leakage(corner, temp)
+        kit = kitlfsr.kit_lfsr_leakage(corner, temp, progress)
         r["kit_sleep"] = kit["mean_nA"] * 1e-9
         r["ratio"] = r["i_kapwr_total"] / r["kit_sleep"]
         r["tran"] = None
