@@ -477,15 +477,21 @@ def dc_bench_clamp(netlist_path, subckt: str, inputs: list[str], outputs: list[s
 
 def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[str], corner: str,
                     states: list[dict], vdd: float = 1.8, *, vpwr: float = 0.0,
-                    max_current: float | None = None, temp: float = 27.0, workdir=None) -> DcResult:
+                    max_current: float | None = None, temp: float = 27.0, workdir=None,
+                    nodeset: Mapping[str, float] | None = None) -> DcResult:
     """Always-on current with the switched domain asleep (VPWR at `vpwr`): for each input state
     (input -> 0, 1, or None: floating, held at mid-rail through 1 Tohm as in dc_bench_clamp), one
     operating point after `reset`; the current delivered by KAPWR plus the KAPWR-tied well (VPB).
-    Values: {"states": [{inputs, KAPWR, VPB, total, <outputs>}], "max": A}."""
+    nodeset: internal nodes of the subckt -> volts, a `.nodeset` on the DUT for every operating
+    point (a latch's stored state: without it a symmetric latch lands on its metastable point);
+    their voltages are reported per state ("nodes"), for the caller to check the state held.
+    Values: {"states": [{inputs, KAPWR, VPB, total, <outputs>, nodes}], "max": A}."""
     inputs, outputs = list(inputs), list(outputs)
+    nodeset = dict(nodeset or {})
     check_ports(netlist_path, subckt, inputs + outputs)
     deck = [_header(f"asleep current of {subckt}", netlist_path, corner, temp), spice.LEAKAGE_OPTIONS,
             _supply_sources(vdd, 0.0, vpwr), f"VMID n_mid 0 dc {vdd / 2:g}\n"]
+    deck += [f".nodeset v(xdut.{node})={volts:g}\n" for node, volts in nodeset.items()]
     for pin in inputs:
         deck.append(f"VIN_{pin} n_drv_{pin.lower()} 0 dc 0\nRIN_{pin} n_drv_{pin.lower()} {_node(pin)} 1\n"
                     f"RFLOAT_{pin} n_mid {_node(pin)} 1e12\n")
@@ -500,6 +506,8 @@ def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[
                 f"print as_kapwr_{k} as_vpb_{k}"]
         ctl += [f"let as_v_{o.lower()}_{k} = v({_node(o)})" for o in outputs]
         ctl += [f"print as_v_{o.lower()}_{k}" for o in outputs]
+        for j, node in enumerate(nodeset):
+            ctl += [f"let as_n{j}_{k} = v(xdut.{node})", f"print as_n{j}_{k}"]
     ctl += [".endc", ".end", ""]
     wd = _workdir(workdir, subckt, corner, "asleep")
     values = spice.run_deck("".join(deck) + "\n".join(ctl), wd, "asleep")
@@ -511,6 +519,7 @@ def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[
         row = {"inputs": state, "KAPWR": kap, "VPB": vpb, "total": kap + vpb}
         for o in outputs:
             row[o] = values.get(f"as_v_{o.lower()}_{k}")
+        row["nodes"] = {node: values.get(f"as_n{j}_{k}") for j, node in enumerate(nodeset)}
         rows.append(row)
     worst = max(r["total"] for r in rows)
     result = DcResult(subckt, corner, "asleep", True, [], {"states": rows, "max": worst},
