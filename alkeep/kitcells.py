@@ -1,4 +1,6 @@
-"""Kit comparison cells: sky130_fd_sc_hd cells measured by our own ngspice runs of the kit SPICE.
+"""Kit comparison cells: sky130_fd_sc_hd cells measured by our own ngspice runs of the kit SPICE,
+and our own CMOS and power cells (inv, cbuf, cbuf_ao, isolo, rdff) measured by the same benches on
+their Magic extractions with parasitic C (build/cells/<name>/<name>.pex.spice).
 
 Not the kit Liberty: every number here comes from a bench on the kit's transistor netlist
 (libs.ref/sky130_fd_sc_hd/spice), models from the full combined library
@@ -20,7 +22,17 @@ Sequential cells: clock (and D) from ideal PWLs through kit buf_2 cells; D chang
   over two clocks with D toggling (Q toggles every clock); static current with the clock low,
   both D levels, both stored states (the storage nodes set by .nodeset, then checked on Q).
 Every bench checks the output's logic levels against the cell's declared function: a wrong
-declaration (a side input that does not sensitize, a wrong truth function) is refused.
+declaration (a side input that does not sensitize, a wrong truth function) is refused; a flop's
+static state must keep the stored levels it was nodeset to (Q and every storage node).
+
+Our cells (`our_spec`): pins and function from cells/<base>/cell.yaml and the Verilog model (the
+function the sign-off holds the cell to; isolo is sensitized with SLEEP_B = 1 because that is the
+side vector under which the model passes A); rdff is benched as a plain flop, SAVE and RESTORE
+held low, its slave node and shadow latch (`retention_storage`, found by device connectivity) set
+by .nodeset. Supplies: KAPWR (the always-on rail) on the DUT's own source with VPWR and VPB, so the
+current of cbuf_ao's and isolo's KAPWR pull-ups and rdff's shadow latch is counted; VBN at 0 V.
+Asleep (`asleep`, always-on cells, VPWR at 0 V, KAPWR and the well at VDD): bench.dc_bench_asleep
+(rdff: each stored shadow state by .nodeset, checked held), header off-current bench.dc_bench_switch.
 """
 from __future__ import annotations
 
@@ -31,13 +43,17 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import BUILD, pdk, spice
+from . import BUILD, bench, model, pdk, retention, spice
+from . import cells as registry
 from .errors import AlkeepError
 
 VDD = 1.8
 PREFIX = "sky130_fd_sc_hd__"
 CLOCK_DRIVER = PREFIX + "buf_2"  # drives clock and D of sequential cells
-SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR", "KAPWR", "VBN")
+# Supply pins of a bench instance: "vdd" is replaced by the instance's own supply node (the DUT's
+# source measures VPWR, VPB and the always-on KAPWR together); VBN (the SCL tail bias) at 0 V.
+RAILS = {"VGND": "0", "VNB": "0", "VBN": "0", "VPB": "vdd", "VPWR": "vdd", "KAPWR": "vdd"}
 OUT = BUILD / "kitcells"
 SLEW = 50e-12        # ideal PWL edge, 0-100 %
 LOAD_2F = 2e-15
@@ -55,13 +71,16 @@ LOGIC_LO, LOGIC_HI = 0.1 * VDD, 0.9 * VDD
 
 @dataclass(frozen=True)
 class Spec:
-    """How to bench one kit cell. func: output level from {pin: 0|1} (combinational)."""
+    """How to bench one cell. func: output level from {pin: 0|1} (combinational)."""
     out: str
     main: str                                   # main data input (combinational) or D
     sensitize: tuple = ({},)                    # side-input vectors tried (combinational)
     func: Callable | None = None
     clock: str | None = None                    # sequential cells: clock pin
-    storage: dict = field(default_factory=dict)  # internal kit node -> level when Q = 1
+    storage: dict = field(default_factory=dict)  # internal node -> level when Q = 1
+    held: dict = field(default_factory=dict)    # pins held at a level in every instance (rdff SAVE, RESTORE)
+    # storage nodes found in the cell's netlist: f(subckt block, netlist path) -> {node: level when Q = 1}
+    storage_from: Callable | None = None
 
     @property
     def sequential(self) -> bool:
@@ -102,14 +121,103 @@ def lef_areas(names, lef: Path | None = None) -> dict[str, float]:
 
 
 def subckt_pins(block: str) -> list[str]:
-    return block.split("\n", 1)[0].split()[2:]
+    return [w for w in re.sub(r"\n\+", " ", block).split("\n", 1)[0].split()[2:] if "=" not in w]
+
+
+# ---------------------------------------------------------------- our cells
+
+# Sequential kinds of ours: (data pin, clock pin); their other inputs are held low.
+OUR_SEQUENTIAL = {"retention": ("D", "CLK")}
+OUR_BENCHED_KINDS = ("logic", "isolation", "retention")     # benched like the kit's cells
+OUR_ASLEEP_KINDS = ("logic", "isolation", "retention", "switch")   # with well kapwr: asleep current
+
+
+def our_cells() -> list[str]:
+    """Our laid-out cells benched beside the kit: CMOS logic, isolation and retention."""
+    return [n for n in registry.names() if registry.find(n).kind in OUR_BENCHED_KINDS]
+
+
+def our_always_on() -> list[str]:
+    """Our cells that stay powered from KAPWR while VPWR sleeps (cell.yaml well kapwr)."""
+    return [n for n in registry.names() if registry.find(n).kind in OUR_ASLEEP_KINDS and registry.find(n).well == "kapwr"]
+
+
+def cells_lef(name: str) -> Path:
+    """Our cell's Magic-written LEF (build/cells/<name>/<name>.lef)."""
+    return registry.find(name).out(".lef")
+
+
+def our_netlist(name: str) -> Path:
+    path = registry.find(name).out(".pex.spice")
+    if not path.is_file():
+        raise AlkeepError(f"{path} is missing: build and extract {name} first (alkeep cells build)")
+    return path
+
+
+def our_spec(name: str) -> Spec:
+    """The bench Spec of one of our cells from its cell.yaml and its Verilog model."""
+    cell = registry.find(name)
+    if cell.kind in OUR_SEQUENTIAL:
+        main, clock = OUR_SEQUENTIAL[cell.kind]
+        if main not in cell.inputs or clock not in cell.inputs or cell.outputs != ["Q"]:
+            raise AlkeepError(f"{name}: a {cell.kind} cell benched with data {main}, clock {clock} and "
+                              f"output Q; cell.yaml gives inputs {cell.inputs}, outputs {cell.outputs}")
+        return Spec("Q", main, clock=clock, held={p: 0 for p in cell.inputs if p not in (main, clock)},
+                    storage_from=retention_storage)
+    if cell.kind not in OUR_BENCHED_KINDS or len(cell.outputs) != 1:
+        raise AlkeepError(f"{name}: no bench for a {cell.kind} cell with outputs {cell.outputs}")
+    out, main = cell.outputs[0], cell.inputs[0]
+    table = model.truth_table(cell)
+    func = lambda p, _t=table, _i=tuple(cell.inputs): _t[tuple(p[i] for i in _i)][out]
+    side = [p for p in cell.inputs if p != main]
+    vectors = [dict(zip(side, v)) for v in itertools.product((0, 1), repeat=len(side))]
+    sensitize = tuple(v for v in vectors if func({**v, main: 0}) != func({**v, main: 1}))
+    if not sensitize:
+        raise AlkeepError(f"{name}: no side-input vector passes {main} to {out} in the Verilog model")
+    return Spec(out, main, sensitize, func)
+
+
+def _cards(block: str) -> list[list[str]]:
+    """Device cards (X/M lines, continuations joined) of a subckt block: [name, d, g, s, b, ...]."""
+    return [l.split() for l in re.sub(r"\n\+", " ", block).splitlines()
+            if l.split() and l.split()[0][0] in "XxMm" and len(l.split()) > 5]
+
+
+def retention_storage(block: str, netlist: Path, q: str = "Q") -> dict:
+    """Storage nodes of a retention flop, by device connectivity (Magic's node names change with
+    every layout edit): the slave node s, the gate of Q's output inverter (the one gate shared by
+    an nfet channel from Q to VGND and a pfet channel from Q to VPWR), and the shadow latch r/rb
+    (retention.shadow_nodes: the drains of the pfet_01v8_hvt on KAPWR); r is the one that gates a
+    device with its channel on Q (the restore pull-down). Levels when Q = 1: s 0, r = s 0, rb 1."""
+    name = block.split()[1]
+    gates = {"n": set(), "p": set()}
+    r_side = []
+    for card in _cards(block):
+        d, g, s = card[1:4]
+        kind = "p" if any("pfet" in w for w in card[5:]) else "n"
+        if {d, s} == {q, "VPWR" if kind == "p" else "VGND"}:
+            gates[kind].add(g)
+        if q in (d, s):
+            r_side.append(g)
+    slave = gates["n"] & gates["p"]
+    if len(slave) != 1:
+        raise AlkeepError(f"{netlist}: {name}: expected one inverter driving {q}, found gates {sorted(slave)}")
+    shadow = retention.shadow_nodes(netlist, name)
+    r = [n for n in shadow if n in r_side]
+    if len(r) != 1:
+        raise AlkeepError(f"{netlist}: {name}: expected one shadow node gating a device on {q}, found {r}")
+    rb = next(n for n in shadow if n != r[0])
+    return {slave.pop(): 0, r[0]: 0, rb: 1}
 
 
 # ---------------------------------------------------------------- deck
 
 class _Deck:
-    def __init__(self, pins: dict[str, list[str]]):
+    def __init__(self, pins: dict[str, list[str]], specs: dict[str, Spec] | None = None,
+                 storage: dict[str, dict] | None = None):
         self.pins = pins
+        self.specs = specs or {}
+        self.storage = storage or {}    # sequential cell -> {node: level when Q = 1}
         self.lines: list[str] = []
         self.meas: list[str] = []       # tran .control lines
         self.static: list[dict] = []    # DC-op instances: {cell, key, inst, out}
@@ -117,7 +225,9 @@ class _Deck:
         self.n = 0
 
     def inst(self, name: str, cell: str, conn: dict, vdd: str) -> str:
-        conn = {**conn, "VGND": "0", "VNB": "0", "VPB": vdd, "VPWR": vdd}
+        held = self.specs[cell].held if cell in self.specs else {}
+        conn = {**{p: ("hi" if v else "lo") for p, v in held.items()}, **conn,
+                **{p: (vdd if n == "vdd" else n) for p, n in RAILS.items()}}
         missing = [p for p in self.pins[cell] if p not in conn]
         if missing:
             raise AlkeepError(f"{cell}: bench leaves pin(s) {', '.join(missing)} open")
@@ -170,9 +280,11 @@ class _Deck:
         self.inst(f"{b}ckb", CLOCK_DRIVER, {"A": f"{b}ck", "X": f"{b}c"}, "vdd")
         self.inst(f"{b}db", CLOCK_DRIVER, {"A": f"{b}din", "X": f"{b}d"}, "vdd")
         self.supply(f"{b}vdd")
-        self.inst(f"{b}dut", cell, {spec.clock: f"{b}c", spec.main: f"{b}d", spec.out: f"{b}o"}, f"{b}vdd")
+        dut = self.inst(f"{b}dut", cell, {spec.clock: f"{b}c", spec.main: f"{b}d", spec.out: f"{b}o"}, f"{b}vdd")
+        self.nodeset(dut, cell, 0)      # a stored 0 to start from (D is low), not a metastable latch
         if load == "fo1":
-            self.inst(f"{b}ld", cell, {spec.clock: "lo", spec.main: f"{b}o", spec.out: f"{b}nc"}, "vdd")
+            self.nodeset(self.inst(f"{b}ld", cell, {spec.clock: "lo", spec.main: f"{b}o", spec.out: f"{b}nc"}, "vdd"),
+                         cell, 0)
         else:
             self.lines.append(f"C{b}ld {b}o 0 {LOAD_2F:g}")
         m = self.meas
@@ -185,8 +297,15 @@ class _Deck:
         self.benches.append({"tag": b, "cell": cell, "load": load})
 
     # -- static: one DUT per state
+    def nodeset(self, inst: str, cell: str, q: int) -> list[str]:
+        """.nodeset the storage nodes of a sequential instance to the state holding Q = q."""
+        nodes = self.storage.get(cell, {})
+        for node, level in nodes.items():
+            self.lines.append(f".nodeset v(x{inst}.{node})={VDD if level == q else 0:g}")
+        return [f"x{inst}.{node}" for node in nodes]
+
     def static_comb(self, cell: str, spec: Spec):
-        inputs = [p for p in self.pins[cell] if p not in SUPPLIES and p != spec.out]
+        inputs = [p for p in self.pins[cell] if p not in SUPPLIES and p != spec.out and p not in spec.held]
         for levels in itertools.product((0, 1), repeat=len(inputs)):
             s = self._tag()
             state = dict(zip(inputs, levels))
@@ -202,24 +321,65 @@ class _Deck:
             self.supply(f"{s}vdd")
             inst = self.inst(f"{s}st", cell, {spec.clock: "lo", spec.main: "hi" if dlev else "lo",
                                               spec.out: f"{s}o"}, f"{s}vdd")
-            for node, level in spec.storage.items():
-                self.lines.append(f".nodeset v(x{inst}.{node})={VDD if level == q else 0:g}")
+            nodes = self.nodeset(inst, cell, q)
             self.lines.append(f".nodeset v({s}o)={VDD if q else 0:g}")
-            self.static.append({"tag": s, "cell": cell, "key": (("Q", q), (spec.main, dlev)), "want": q})
+            levels = [lvl if q else 1 - lvl for lvl in self.storage.get(cell, {}).values()]
+            self.static.append({"tag": s, "cell": cell, "key": (("Q", q), (spec.main, dlev)), "want": q,
+                                "nodes": list(zip(nodes, levels))})
 
 
-def build_deck(cells, corner: str, temp: float, netlist: Path | None = None):
-    netlist = Path(netlist) if netlist else pdk.kit_cell_spice()
-    names = sorted(set(cells) | ({CLOCK_DRIVER} if any(CELLS[c].sequential for c in cells) else set()))
-    blocks = spice.subckt_blocks(netlist, names)
+def spec_of(name: str, specs: dict | None = None) -> Spec:
+    """The bench Spec of a cell: `specs` first, then CELLS (kit), then our_spec (ours)."""
+    if specs and name in specs:
+        return specs[name]
+    if name in CELLS:
+        return CELLS[name]
+    if name.startswith(PREFIX):
+        raise AlkeepError(f"no bench spec for {name} (add it to kitcells.CELLS)")
+    return our_spec(name)
+
+
+def _defined(path: Path) -> set[str]:
+    return {l.split()[1].lower() for l in Path(path).read_text().splitlines()
+            if l[:7].lower() == ".subckt" and len(l.split()) > 1}
+
+
+def read_blocks(names, netlist=None) -> tuple[dict[str, str], dict[str, Path]]:
+    """Subckt text of each named cell (lower-case keys) and the file it came from: each from the
+    first of `netlist` (a file or a list of files) that defines it, else from the kit's SPICE
+    (sky130_fd_sc_hd__*) or our extraction build/cells/<name>/<name>.pex.spice."""
+    given = [] if netlist is None else [netlist] if isinstance(netlist, (str, Path)) else list(netlist)
+    files = {}
+    for name in names:
+        for path in map(Path, given):
+            if name.lower() in _defined(path):
+                files[name] = path
+                break
+        else:
+            files[name] = pdk.kit_cell_spice() if name.startswith(PREFIX) else our_netlist(name)
+    blocks = {}
+    for path in dict.fromkeys(files.values()):
+        blocks.update(spice.subckt_blocks(path, [n for n, f in files.items() if f == path]))
+    return blocks, files
+
+
+def build_deck(cells, corner: str, temp: float, netlist=None, specs: dict | None = None):
+    """The deck measuring `cells` (kit or ours) and the _Deck describing its benches.
+    netlist: a file or files to read subckts from before the defaults (read_blocks)."""
+    specs = {c: spec_of(c, specs) for c in cells}
+    names = sorted(set(cells) | ({CLOCK_DRIVER} if any(s.sequential for s in specs.values()) else set()))
+    blocks, files = read_blocks(names, netlist)
     pins = {n: subckt_pins(blocks[n.lower()]) for n in names}
-    deck = _Deck(pins)
+    for cell, spec in specs.items():
+        for p in [spec.out, spec.main, spec.clock, *(k for v in spec.sensitize for k in v), *spec.held]:
+            if p and p not in pins[cell]:
+                raise AlkeepError(f"{cell}: declared pin {p} is not a pin of the subckt ({' '.join(pins[cell])})")
+    storage = {c: dict(s.storage) or (s.storage_from(blocks[c.lower()], files[c]) if s.storage_from else {})
+               for c, s in specs.items() if s.sequential}
+    deck = _Deck(pins, specs, storage)
     deck.lines += ["Vvdd vdd 0 1.8", "Vhi hi 0 1.8", "Vlo lo 0 0"]
     for cell in cells:
-        spec = CELLS[cell]
-        for p in [spec.out, spec.main, spec.clock, *(k for v in spec.sensitize for k in v)]:
-            if p and p not in pins[cell]:
-                raise AlkeepError(f"{cell}: declared pin {p} is not a pin of the kit subckt ({' '.join(pins[cell])})")
+        spec = specs[cell]
         for load in ("fo1", "2f"):
             if spec.sequential:
                 deck.seq_bench(cell, spec, load)
@@ -231,8 +391,10 @@ def build_deck(cells, corner: str, temp: float, netlist: Path | None = None):
     for st in deck.static:
         s = st["tag"]
         ctl += [f"let {s}_i = -i(v{s}vdd)", f"let {s}_v = v({s}o)", f"print {s}_i {s}_v"]
+        for j, (node, _) in enumerate(st.get("nodes", [])):
+            ctl += [f"let {s}_n{j} = v({node})", f"print {s}_n{j}"]
     ctl += ["option abstol=1e-12", f"tran 1p {T_STOP:g} 0 {MAX_STEP:g}"] + deck.meas + [".endc", ".end", ""]
-    text = "\n".join([f"* kit cells {' '.join(cells)}: corner {corner}, {temp:g} C, {VDD} V",
+    text = "\n".join([f"* cells {' '.join(cells)}: corner {corner}, {temp:g} C, {VDD} V",
                       spice.model_lines(corner, full=True).strip(),
                       spice.options_line(temp=temp).strip(), ".option klu",
                       *(blocks[n.lower()].strip() for n in names), *deck.lines, *ctl])
@@ -251,20 +413,22 @@ def _level(v, where):
     raise AlkeepError(f"{where}: {v:.3f} V is not a logic level")
 
 
-def measure(cells=None, corner: str = "tt", temp: float = 25, netlist: Path | None = None,
-            workdir: Path | None = None) -> dict:
-    """Measure kit cells (default: all of CELLS) in one ngspice session; name -> values (SI units).
-
-    netlist: a kit-format SPICE file to read the cells from (default: the kit's own)."""
+def measure(cells=None, corner: str = "tt", temp: float = 25, netlist=None,
+            workdir: Path | None = None, specs: dict | None = None) -> dict:
+    """Measure cells (default: all of CELLS) in one ngspice session; name -> values (SI units).
+    Kit cells (sky130_fd_sc_hd__*) by CELLS, ours (e.g. "cbuf", "rdff") by our_spec; `specs`
+    overrides either. netlist: a SPICE file or files to read the cells from (default: the kit's
+    own for kit cells, our extraction for ours; read_blocks)."""
     cells = list(cells or CELLS)
-    unknown = [c for c in cells if c not in CELLS]
+    unknown = [c for c in cells if c not in CELLS and c.startswith(PREFIX) and c not in (specs or {})]
     if unknown:
         raise AlkeepError(f"no bench spec for {', '.join(unknown)} (add it to kitcells.CELLS)")
     workdir = Path(workdir or OUT / f"{corner}_{temp:g}C")
     start = time.monotonic()
-    text, deck = build_deck(cells, corner, temp, netlist)
+    text, deck = build_deck(cells, corner, temp, netlist, specs)
     values = spice.run_deck(text, workdir, "kitcells", timeout=600)
-    areas = lef_areas(cells)
+    areas = lef_areas([c for c in cells if c.startswith(PREFIX)])
+    areas.update({c: lef_areas([c], cells_lef(c))[c] for c in cells if not c.startswith(PREFIX)})
 
     static: dict[str, dict] = {c: {} for c in cells}
     for st in deck.static:
@@ -273,6 +437,10 @@ def measure(cells=None, corner: str = "tt", temp: float = 25, netlist: Path | No
         got = _level(values.get(f"{s}_v"), where)
         if got != st["want"]:
             raise AlkeepError(f"{where}: output {got}, declared function gives {st['want']}")
+        for j, (node, level) in enumerate(st.get("nodes", [])):
+            if _level(values.get(f"{s}_n{j}"), f"{where}: storage node {node}") != level:
+                raise AlkeepError(f"{where}: storage node {node} at {values.get(f'{s}_n{j}'):.3f} V, "
+                                  f"not the stored level {level} it was set to")
         i = values.get(f"{s}_i")
         if i is None:
             raise AlkeepError(f"{where}: no supply current")
@@ -280,7 +448,7 @@ def measure(cells=None, corner: str = "tt", temp: float = 25, netlist: Path | No
 
     results = {}
     for cell in cells:
-        spec = CELLS[cell]
+        spec = deck.specs[cell]
         cur = static[cell]
         r = {"area_um2": areas[cell], "corner": corner, "temp_C": temp, "vdd_V": VDD,
              "static_mean_A": sum(cur.values()) / len(cur), "static_max_A": max(cur.values()),
@@ -368,6 +536,89 @@ def _seq_result(cell, b, values, leak, r):
     suffix = "" if key == "fo1" else "_2f"
     r[f"energy{suffix}_with_leak_J"] = with_leak
     r[f"energy{suffix}_J"] = with_leak - leak * VDD * 2e-9
+
+
+# ---------------------------------------------------------------- ours: asleep, and the whole set
+
+def asleep_states(name: str, netlist: Path | None = None) -> list[tuple[dict, dict, dict]]:
+    """Asleep cases of an always-on cell: (input state, .nodeset, expected output levels).
+    logic on KAPWR: every input state, outputs by the Verilog model. isolation: the data input
+    (the first) low, floating (None: mid-rail through 1 Tohm) and high, the others low (asleep),
+    the output at its clamp level (the model's, the same for both data levels). retention: every
+    input low as a dead domain leaves them, each stored shadow state (retention_storage's r/rb)."""
+    cell = registry.find(name)
+    if cell.kind == "retention":
+        path = Path(netlist or our_netlist(name))
+        block = spice.subckt_blocks(path, [name])[name.lower()]
+        shadow = {n: lvl for n, lvl in retention_storage(block, path).items()
+                  if n in retention.shadow_nodes(path, name)}
+        low = {p: 0 for p in cell.inputs}
+        return [(low, {n: VDD * (lvl if q else 1 - lvl) for n, lvl in shadow.items()}, {}) for q in (1, 0)]
+    table = model.truth_table(cell)
+    out = lambda s: table[tuple(s[i] for i in cell.inputs)]
+    if cell.kind == "isolation":
+        data = cell.inputs[0]
+        held = {p: 0 for p in cell.inputs if p != data}
+        clamp = [out({**held, data: v}) for v in (0, 1)]
+        if clamp[0] != clamp[1]:
+            raise AlkeepError(f"{name}: the Verilog model passes {data} with {held}: no clamp state to bench asleep")
+        return [({**held, data: v}, {}, clamp[0]) for v in (0, None, 1)]
+    states = [dict(zip(cell.inputs, v)) for v in itertools.product((0, 1), repeat=len(cell.inputs))]
+    return [(s, {}, out(s)) for s in states]
+
+
+def asleep(names=None, corner: str = "tt", temp: float = 25, workdir: Path | None = None,
+           netlists: dict | None = None) -> dict:
+    """Current out of KAPWR and the KAPWR-tied well (VPB) with VPWR at 0 V, per always-on cell
+    (default our_always_on()): bench.dc_bench_asleep over asleep_states (outputs and stored
+    shadow nodes checked), headers' off-current by bench.dc_bench_switch (SLEEP high, VPWR held
+    at 0 V). name -> {"asleep_mean_A", "asleep_max_A", "asleep_states": [(state, A)]}."""
+    names = list(names or our_always_on())
+    workdir = Path(workdir or OUT / f"ours_asleep_{corner}_{temp:g}C")
+    results = {}
+    for name in names:
+        cell = registry.find(name)
+        pex = Path((netlists or {}).get(name) or our_netlist(name))
+        if cell.kind == "switch":
+            res = bench.dc_bench_switch(pex, name, cell.inputs[0], corner, temp=temp, workdir=workdir / name)
+            ioff = res.values.get("Ioff")
+            if ioff is None:
+                raise AlkeepError(f"{name}: no off-current measured ({res.failures})")
+            rows = [({cell.inputs[0]: 1}, ioff)]
+        else:
+            if cell.well != "kapwr":
+                raise AlkeepError(f"{name}: not an always-on cell (cell.yaml well {cell.well}): nothing to bench asleep")
+            rows = []
+            cases = asleep_states(name, pex)
+            for k, nodeset in enumerate({tuple(ns.items()): ns for _, ns, _ in cases}.values()):
+                mine = [c for c in cases if c[1] == nodeset]
+                res = bench.dc_bench_asleep(pex, name, cell.inputs, cell.outputs, corner, [s for s, _, _ in mine],
+                                            temp=temp, workdir=workdir / f"{name}_{k}", nodeset=nodeset)
+                for (state, ns, want), row in zip(mine, res.values["states"]):
+                    where = f"{name} asleep {state}"
+                    for o, level in want.items():
+                        if _level(row[o], f"{where}: output {o}") != level:
+                            raise AlkeepError(f"{where}: output {o} at {row[o]:.3f} V, expected {level}")
+                    for node, volts in ns.items():
+                        if _level(row["nodes"][node], f"{where}: stored node {node}") != round(volts / VDD):
+                            raise AlkeepError(f"{where}: stored node {node} at {row['nodes'][node]:.3f} V, "
+                                              f"did not hold {volts:g} V")
+                    rows.append(({**state, **({"stored": ns} if ns else {})}, row["total"]))
+        amps = [a for _, a in rows]
+        results[name] = {"asleep_mean_A": sum(amps) / len(amps), "asleep_max_A": max(amps),
+                         "asleep_states": rows, "corner": corner, "temp_C": temp}
+    return results
+
+
+def measure_ours(corner: str = "tt", temp: float = 25, workdir: Path | None = None) -> dict:
+    """Our CMOS and power cells by the kit benches (measure: our_cells(), one ngspice session),
+    and the asleep current of the always-on ones (asleep: our_always_on()), at `corner`, `temp`."""
+    workdir = Path(workdir or OUT / f"ours_{corner}_{temp:g}C")
+    results = measure(our_cells(), corner, temp, workdir=workdir / "bench")
+    for name, r in asleep(our_always_on(), corner, temp, workdir=workdir / "asleep").items():
+        results.setdefault(name, {"area_um2": lef_areas([name], cells_lef(name))[name], "corner": corner,
+                                  "temp_C": temp, "vdd_V": VDD}).update(r)
+    return results
 
 
 # ---------------------------------------------------------------- report

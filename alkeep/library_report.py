@@ -1,11 +1,14 @@
 """reports/library.md: every cell in one table: sign-off status, routed in the every-cell block,
 area, and the closest sky130_fd_sc_hd cell (area, delay, energy, static current) from our own
-ngspice run of the kit SPICE (alkeep.kitcells). Written by `alkeep cells build` (whole library)."""
+ngspice run of the kit SPICE (alkeep.kitcells); our CMOS and power cells measured by the same
+benches on their extractions beside it (kitcells.measure_ours: FO1 delay, energy, static current
+awake, and asleep with VPWR at 0 V for the always-on ones), tt 25 C. Written by `alkeep cells
+build` (whole library)."""
 from __future__ import annotations
 
 import time
 
-from . import REPO, cells, scl
+from . import REPO, cells, kitcells, scl
 from .rules import load as load_rules
 
 REPORT = REPO / "reports" / "library.md"
@@ -27,7 +30,14 @@ def _delay(rep) -> float | None:
     return rep.figures.get("tt_delay_ps") if rep else None
 
 
-def write(result: dict, block_report=None, kit: dict | None = None, out=REPORT) -> str:
+def _si(x, unit) -> str:
+    return "-" if x is None else scl.fmt_si(x, unit)
+
+
+def write(result: dict, block_report=None, kit: dict | None = None, out=REPORT, ours: dict | None = None) -> str:
+    """ours: kitcells.measure_ours() results (measured here, tt 25 C, when not given)."""
+    if ours is None:
+        ours = kitcells.measure_ours(corner="tt", temp=25)
     reps = result["cells"]
     routed = set(block_report.pnr.components.values()) if block_report and block_report.pnr else set()
     block_ok = bool(block_report and block_report.passed)
@@ -40,11 +50,23 @@ def write(result: dict, block_report=None, kit: dict | None = None, out=REPORT) 
              f"({'0/0' if array_ok else 'FAIL'}); 'routed': placed and routed in the every-cell block "
              f"(flow/block/every_cell.v, {'signs off' if block_ok else 'NOT signed off' if block_report else 'not run'}). "
              "Kit: sky130_fd_sc_hd peer measured by alkeep.kitcells (tt 25 C, our ngspice run of the kit "
-             "SPICE): area, FO1 delay, energy per output transition, mean static current. SCL delays and "
-             "energies by ISS: reports/scl.md.", "",
-             "| cell | kind | area um2 | Magic | KLayout | LVS | sim tt/ss | array | routed | our tt delay | "
-             "kit peer | kit area | area x kit | kit delay | kit energy | kit static |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "SPICE): area, FO1 delay, energy per output transition, mean static current. Our CMOS and "
+             "power cells (inv, cbuf, cbuf_ao, isolo, rdff) measured by the same benches on their Magic "
+             "extractions with parasitic C (kitcells.measure_ours, tt 25 C): 'our delay' at FO1 (a copy "
+             "of the cell; rdff: clock-to-Q, SAVE and RESTORE low), 'our energy' per output transition "
+             "(flops: per clock, Q toggling), 'our static' the mean over input states (flops: both "
+             "stored states) of the DUT's VPWR+VPB+KAPWR current, all awake. 'our asleep': VPWR at 0 V, "
+             "KAPWR and the well at 1.8 V, current out of KAPWR+VPB, mean over the asleep states "
+             "(bench.dc_bench_asleep: cbuf_ao every input state; isolo SLEEP_B low, A low/floating/high; "
+             "rdff inputs low, each stored shadow state; headers: the off-current, SLEEP high). "
+             "'kit asleep': the kit peer has no sleep mode, it stays powered to hold its output or state, "
+             "so its figure is its static current. 'sign-off tt delay': worst truth-table delay at 2 fF, "
+             "27 C (reports/signoff.md). SCL cells and converters: delays and energies by ISS in "
+             "reports/scl.md ('-' here).", "",
+             "| cell | kind | area um2 | Magic | KLayout | LVS | sim tt/ss | array | routed | sign-off tt delay | "
+             "kit peer | kit area | area x kit | our delay | kit delay | our energy | kit energy | "
+             "our static | kit static | our asleep | kit asleep |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name in cells.names():
         c = cells.find(name)
         r = reps.get(name)
@@ -55,13 +77,18 @@ def write(result: dict, block_report=None, kit: dict | None = None, out=REPORT) 
         d = _delay(r)
         k_area = f"{k['area_um2']:.2f}" if k else "-"
         k_ratio = f"{a / k['area_um2']:.1f}" if k else "-"
+        o, ko = (ours or {}).get(name) or {}, k or {}
+        # ours beside the kit's; the kit peer has no sleep mode: held powered, its static current
+        figs = [(_si(o.get(key), unit), _si(ko.get(key), unit))
+                for key, unit in (("delay_fo1_s", "s"), ("energy_J", "J"), ("static_mean_A", "A"))]
+        figs.append((_si(o.get("asleep_mean_A"), "A"),
+                     _si(ko.get("static_mean_A") if "asleep_mean_A" in o else None, "A")))
         lines.append(
             f"| {name} | {c.kind} | {a:.1f} | {r.magic_drc if r else '-'} | {r.klayout_drc if r else '-'} | "
             f"{(r.lvs if r and r.lvs == 'match' else 'FAIL') if r else '-'} | {sim[:20]} | "
             f"{'ok' if array_ok else 'FAIL'} | {'yes' if name in routed else 'no'} | "
             f"{f'{d} ps' if d else '-'} | {peer or '-'} | {k_area} | "
-            f"{k_ratio} | {scl.fmt_si(k['delay_fo1_s'], 's') if k else '-'} | "
-            f"{scl.fmt_si(k['energy_J'], 'J') if k else '-'} | {scl.fmt_si(k['static_mean_A'], 'A') if k else '-'} |")
+            f"{k_ratio} | " + " | ".join(f"{x} | {y}" for x, y in figs) + " |")
     text = "\n".join(lines) + "\n"
     out.write_text(text)
     return text

@@ -1,10 +1,13 @@
 """Kit comparison cells measured by our own ngspice runs of the kit SPICE (alkeep.kitcells):
-sane values at tt 25 C, and damaged benches that must fail or move. Three ngspice sessions."""
+sane values at tt 25 C, and damaged benches that must fail or move. Our cbuf and rdff by the same
+benches on their extractions, their asleep currents, and damaged declarations and netlist copies
+of ours that must be refused."""
+import dataclasses
 import re
 
 import pytest
 
-from alkeep import BUILD, REPO, kitcells, pdk
+from alkeep import BUILD, REPO, cells, kitcells, library_report, pdk, retention, scl, spice
 from alkeep.errors import AlkeepError
 
 P = kitcells.PREFIX
@@ -100,3 +103,108 @@ def test_wrong_function_is_refused(monkeypatch):
                                                             lambda p: p["A"] | p["B"]))
     with pytest.raises(AlkeepError, match="declared function gives"):
         kitcells.measure([cell], workdir=BUILD / "kitcells" / "damaged" / "and2_as_or")
+
+
+# ---------------------------------------------------------------- our cells by the same benches
+
+DAMAGED = BUILD / "kitcells" / "damaged"
+
+
+@pytest.fixture(scope="module")
+def ours():
+    return kitcells.measure(["cbuf", "rdff"], workdir=BUILD / "kitcells" / "ours_test")
+
+
+def test_our_cells_by_the_same_bench(ours, tt):
+    cb, rd = ours["cbuf"], ours["rdff"]
+    assert cb["area_um2"] == pytest.approx(2.76 * 4.08) and rd["area_um2"] == pytest.approx(14.72 * 4.08)
+    for name, r in ours.items():
+        for key in ("delay_fo1_s", "delay_2f_s"):
+            assert 5 * PS < r[key] < 1000 * PS, (name, key, r[key])
+            assert r[key.replace("_s", "_rise_s")] > 0 and r[key.replace("_s", "_fall_s")] > 0
+        assert 0 < r["static_min_A"] <= r["static_mean_A"] <= r["static_max_A"] < 100e-9, name
+        assert 0.5 * FJ < r["energy_J"] < r["energy_with_leak_J"] < 500 * FJ, name
+    # rdff: clock-to-Q measured (Q 1, 0, 1 after clocks 1-3), both stored states held by the DC op
+    assert 30 * PS < rd["delay_fo1_rise_s"] < 1000 * PS and 30 * PS < rd["delay_fo1_fall_s"] < 1000 * PS
+    assert rd["static_q0_A"] > 0 and rd["static_q1_A"] > 0
+    assert rd["energy_J"] > 2 * cb["energy_J"]
+    # the same bench keys as the kit peers, so the library report sets them side by side
+    assert set(tt[P + "buf_2"]) - {"per_vector", "worst_vector"} <= set(cb)
+    assert set(tt[P + "dfxtp_1"]) <= set(rd)
+
+
+def test_rdff_storage_nodes_found_by_connectivity():
+    net = kitcells.our_netlist("rdff")
+    block = spice.subckt_blocks(net, ["rdff"])["rdff"]
+    storage = kitcells.retention_storage(block, net)
+    assert sorted(storage.values()) == [0, 0, 1]     # Q = 1: slave node s low, shadow r = s low, rb high
+    shadow = retention.shadow_nodes(net, "rdff")
+    assert set(shadow) < set(storage) and sorted(storage[n] for n in shadow) == [0, 1]
+
+
+def test_our_asleep_currents():
+    res = kitcells.asleep(["rdff", "isolo", "cbuf_ao", "header_2"], workdir=BUILD / "kitcells" / "ours_asleep_test")
+    rd = res["rdff"]
+    assert len(rd["asleep_states"]) == 2           # each stored shadow state, held (checked in asleep)
+    assert 0 < rd["asleep_mean_A"] <= rd["asleep_max_A"] <= cells.find("rdff").spec["ikapwr_sleep_max_amp"]
+    for name in ("isolo", "cbuf_ao"):
+        assert 0 < res[name]["asleep_max_A"] <= cells.find(name).spec["ikapwr_asleep_max_amp"], res[name]
+    assert len(res["isolo"]["asleep_states"]) == 3 and any(s["A"] is None for s, _ in res["isolo"]["asleep_states"])
+    h = cells.find("header_2")
+    assert 0 < res["header_2"]["asleep_mean_A"] <= h.spec["ioff_amp_per_finger"] * h.params["fingers"]
+
+
+def test_our_wrong_function_is_refused():
+    bad = dataclasses.replace(kitcells.our_spec("cbuf"), func=lambda p: 1 - p["A"])
+    with pytest.raises(AlkeepError, match="declared function gives"):
+        kitcells.measure(["cbuf"], specs={"cbuf": bad}, workdir=DAMAGED / "cbuf_as_inv")
+
+
+def test_our_unsensitized_side_input_is_refused():
+    spec = kitcells.our_spec("isolo")
+    assert spec.sensitize == ({"SLEEP_B": 1},)
+    bad = dataclasses.replace(spec, sensitize=({"SLEEP_B": 0},))
+    with pytest.raises(AlkeepError, match="never switches"):
+        kitcells.measure(["isolo"], specs={"isolo": bad}, workdir=DAMAGED / "isolo_sleep_b0")
+
+
+def test_damaged_cbuf_copy_is_refused():
+    """cbuf's output stage gated by A instead of the first stage's node: an inverter, declared a buffer."""
+    text = kitcells.our_netlist("cbuf").read_text()
+    cards = [l for l in text.splitlines() if l.startswith("X") and l.split()[1] == "X"]
+    assert len(cards) == 2
+    for card in cards:
+        w = card.split()
+        text = text.replace(card, " ".join(w[:2] + ["A"] + w[3:]))
+    net = DAMAGED / "cbuf_inverting.pex.spice"
+    net.parent.mkdir(parents=True, exist_ok=True)
+    net.write_text(text)
+    with pytest.raises(AlkeepError, match="declared function gives"):
+        kitcells.measure(["cbuf"], netlist=net, workdir=DAMAGED / "cbuf_inverting")
+
+
+def test_damaged_rdff_copy_without_shadow_latch_is_refused():
+    """rdff with its shadow pull-ups made regular pfets: the shadow latch is not found, refused before ngspice."""
+    net = DAMAGED / "rdff_no_hvt.pex.spice"
+    net.parent.mkdir(parents=True, exist_ok=True)
+    net.write_text(kitcells.our_netlist("rdff").read_text().replace("pfet_01v8_hvt", "pfet_01v8"))
+    with pytest.raises(AlkeepError, match="pfet_01v8_hvt"):
+        kitcells.build_deck(["rdff"], "tt", 25, netlist=net)
+
+
+def test_library_report_sets_ours_beside_the_kit(ours, tt, tmp_path):
+    extra = {"cbuf_ao": {"asleep_mean_A": 1e-13}, "header_2": {"asleep_mean_A": 1e-12}}
+    text = library_report.write({"cells": {}}, None, tt, out=tmp_path / "library.md", ours={**ours, **extra})
+    rows = [[c.strip() for c in l.strip().strip("|").split("|")] for l in text.splitlines() if l.startswith("| ")]
+    rows = {r[0]: r for r in rows}
+    header = rows.pop("cell")
+    assert all(len(r) == len(header) for r in rows.values()) and set(rows) == set(cells.names())
+    col = {h: k for k, h in enumerate(header)}
+    cb, rd = rows["cbuf"], rows["rdff"]
+    assert cb[col["our delay"]] != "-" and cb[col["kit delay"]] == scl.fmt_si(tt[P + "buf_2"]["delay_fo1_s"], "s")
+    assert rd[col["our energy"]] != "-" and rd[col["kit static"]] != "-"
+    assert cb[col["our asleep"]] == "-" and cb[col["kit asleep"]] == "-"
+    assert rows["cbuf_ao"][col["our asleep"]] != "-" and rows["cbuf_ao"][col["kit asleep"]] != "-"
+    assert rows["header_2"][col["our asleep"]] != "-" and rows["header_2"][col["kit asleep"]] == "-"
+    sb = rows["scl_buf_cm_t1"]
+    assert sb[col["our delay"]] == "-" and sb[col["kit delay"]] != "-"

@@ -67,7 +67,9 @@ so no two processes write one build file. Most of our tools run one process each
   (`reports/scl-corners.md`); the macro's sleep leakage at ff, -40 C, 125 C; the kit LFSR16
   baseline at ff/tt/ss x -40/25/125 C. Writes `reports/corners.md`.
 - Reports written by the whole build: `reports/signoff.md` (per cell), `reports/library.md`
-  (every cell: sign-off, array, routed in the block, area, kit peer); committed Liberty views
+  (every cell: sign-off, array, routed in the block, area, kit peer; inv, cbuf, cbuf_ao, isolo and rdff
+  measured by the kit cells' own benches on their extractions beside the peer: FO1 delay, energy, static
+  current awake, and asleep (VPWR 0 V) for the always-on cells and headers, tt 25 C); committed Liberty views
   per corner, and SCL Liberty per corner and ISS (`views/alkeep_scl_*`, `docs/liberty.md`);
   `alkeep cells build --keep-scl-liberty` skips the slow SCL sweeps for quick rebuilds.
 
