@@ -12,6 +12,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -198,6 +199,18 @@ def parse_output(text: str) -> dict[str, float | None]:
     return values
 
 
+def _write_spiceinit(workdir: Path) -> None:
+    """The kit's ngspice settings beside the deck, written atomically: decks run in parallel in one
+    folder, and an ngspice that started while another call truncated and rewrote the file read it
+    empty and ran without ngbehavior=hsa (the CI's ss Liberty moved by up to 1.3 %)."""
+    init = workdir / ".spiceinit"
+    if init.is_file() and init.read_text() == SPICEINIT:
+        return
+    tmp = workdir / f".spiceinit.tmp{os.getpid()}.{threading.get_ident()}"
+    tmp.write_text(SPICEINIT)
+    tmp.replace(init)
+
+
 def run_deck(deck_text: str, workdir, name: str = "deck", timeout: float = 3600) -> dict:
     """Run `ngspice -b` on a deck in workdir; return the values it measured or printed.
 
@@ -206,7 +219,7 @@ def run_deck(deck_text: str, workdir, name: str = "deck", timeout: float = 3600)
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    _write_spiceinit(workdir)
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     start = time.monotonic()

@@ -234,3 +234,27 @@ def test_decap(tmp_path):
     assert 20e-15 < r.values["C"] < 100e-15
     bad = bench.dc_bench_decap(CASES / "decap_cut.spice", "tdecap", "tt", min_cap=20e-15, workdir=tmp_path / "bad")
     assert not bad.passed
+
+
+_BEHAVIOR_DECK = "* behaviour\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho behavior=$ngbehavior\n.endc\n.end\n"
+
+
+def _behaviors(folder, n=24):
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        list(pool.map(lambda k: spice.run_deck(_BEHAVIOR_DECK, folder, f"d{k}"), range(n)))
+    return [("behavior=hsa" in (folder / f"d{k}.log").read_text()) for k in range(n)]
+
+
+def test_parallel_decks_in_one_folder_all_read_the_kit_settings(tmp_path):
+    """Decks run side by side in one folder (the Liberty sweeps do): each ngspice must read
+    .spiceinit whole (ngbehavior=hsa). A non-atomic rewrite let some read it empty."""
+    assert all(_behaviors(tmp_path))
+
+
+def test_deck_with_an_empty_spiceinit_is_seen(tmp_path, monkeypatch):
+    """The check above can fail: a deck that reads an empty .spiceinit (what the race gave) has no
+    ngbehavior."""
+    monkeypatch.setattr(spice, "_write_spiceinit", lambda folder: (folder / ".spiceinit").write_text(""))
+    with pytest.raises(AlkeepError, match="ngbehavior"):
+        _behaviors(tmp_path, 2)
