@@ -197,7 +197,7 @@ def write_config(out: Path, verilog: Path, fp: Floorplan, cell_names, met2_rails
         "row_height": um(h), "met2_rails": "{" + rails + "}",
         "tap_cell": fp.tap, "tap_distance": fp.tap_distance, "fill_cells": _tcl_list(fp.fill),
         "strap_width": fp.strap_width, "strap_pitch": fp.strap_pitch, "strap_offset": fp.strap_offset,
-        "signal_layers": fp.signal_layers, "threads": os.cpu_count() or 1, "stop_after": stop_after,
+        "signal_layers": fp.signal_layers, "threads": len(os.sched_getaffinity(0)), "stop_after": stop_after,
     }
     path = out / "config.tcl"
     path.write_text("".join(f"set {k} {v}\n" for k, v in lines.items())

@@ -11,7 +11,7 @@ def test_every_cell_signs_off():
     with_tap = {c.name: c for c in selected}
     for cell in with_tap.values():
         check.build_cell(cell)
-    result = check.signoff(selected, progress=print, jobs=min(8, os.cpu_count() or 1))
+    result = check.signoff(selected, progress=print, jobs=min(8, len(os.sched_getaffinity(0))))
     failed = {n: r.verdict() + " " + "; ".join(r.errors) + " " + r.lvs
               for n, r in result["cells"].items() if not r.passed}
     assert not failed, failed
