@@ -18,6 +18,7 @@ from . import BUILD, spice
 from .errors import AlkeepError
 
 SUPPLY_PORTS = ("VPWR", "VGND", "KAPWR", "VBN", "VPB", "VNB")
+VDD = 1.8            # the supply every sign-off bench runs at (tt and ss)
 LOW, HIGH = 0.2, 0.8  # logic thresholds as fractions of VDD; between them is X
 
 
@@ -54,10 +55,12 @@ def _node(port: str) -> str:
     return "n_" + re.sub(r"\W", "_", port.lower())
 
 
-def _supply_sources(vdd: float, vbn: float, vpwr: float | None = None) -> str:
-    """vpwr: the switched rail's voltage when it differs from VDD (0: the domain asleep)."""
+def _supply_sources(vdd: float, vbn: float, vpwr: float | None = None, vpb: float | None = None) -> str:
+    """vpwr: the switched rail's voltage when it differs from VDD (0: the domain asleep); vpb: the
+    n-well's (default VDD: a KAPWR well; a VPWR well collapses with VPWR)."""
     vpwr = vdd if vpwr is None else vpwr
-    return (f"VVPWR n_vpwr 0 dc {vpwr:g}\nVKAPWR n_kapwr 0 dc {vdd:g}\nVVPB n_vpb 0 dc {vdd:g}\n"
+    vpb = vdd if vpb is None else vpb
+    return (f"VVPWR n_vpwr 0 dc {vpwr:g}\nVKAPWR n_kapwr 0 dc {vdd:g}\nVVPB n_vpb 0 dc {vpb:g}\n"
             f"VVGND n_vgnd 0 dc 0\nVVNB n_vnb 0 dc 0\nVVBN n_vbn 0 dc {vbn:g}\n")
 
 
@@ -444,31 +447,48 @@ def tran_bench_switch(netlist_path, subckt: str, control: str, corner: str, vdd:
 
 def dc_bench_clamp(netlist_path, subckt: str, inputs: list[str], outputs: list[str], floating: str,
                    held: Mapping[str, int], expect: Mapping[str, int], corner: str, vdd: float = 1.8, *,
-                   vpwr: float = 0.0, max_current: float = 1e-9, temp: float = 27.0, workdir=None) -> DcResult:
+                   vpwr: float = 0.0, vpb: float | None = None, hold_ohm: float | None = None,
+                   max_current: float = 1e-9, temp: float = 27.0, workdir=None, name: str = "clamp") -> DcResult:
     """Isolation clamp: `floating` input left at a stated mid-rail level through 1 Tohm (the
-    worst case of a floating net), the other inputs at `held`, VPWR at `vpwr` (the sleeping
-    domain): each output must sit at its `expect` level and the always-on current stay below
-    max_current. Values: output volts and the KAPWR current."""
+    worst case of a floating net), the other inputs at `held`, VPWR at `vpwr` (0: the sleeping
+    domain) and the n-well VPB at `vpb` (default VDD: a KAPWR well; a VPWR well collapses with
+    VPWR): each output must sit at its `expect` level and the always-on current stay below
+    max_current. hold_ohm: each output also loaded by that resistance to the opposite rail (its
+    own source, not KAPWR), so a clamp that does not drive its output fails. Values: output volts,
+    the KAPWR current, and the rails as simulated ("VPWR", "VPB" volts; "I(VPB)", "I(<held input>)"
+    currents delivered by their sources)."""
     check_ports(netlist_path, subckt, list(inputs) + list(outputs))
-    deck = [_header(f"clamp {subckt}", netlist_path, corner, temp), _supply_sources(vdd, 0.0, vpwr)]
+    deck = [_header(f"clamp {subckt}", netlist_path, corner, temp), _supply_sources(vdd, 0.0, vpwr, vpb)]
     for pin in inputs:
         if pin == floating:
             deck.append(f"RFLOAT {_node(pin)} n_mid 1e12\nVMID n_mid 0 dc {vdd / 2:g}\n")
         else:
             deck.append(f"VIN_{pin} {_node(pin)} 0 dc {vdd * held[pin]:g}\n")
+    if hold_ohm is not None:
+        deck.append(f"VHOLD n_hold_hi 0 dc {vdd:g}\n")
+        for out, lvl in expect.items():
+            deck.append(f"RHOLD_{out} {_node(out)} {'0' if lvl else 'n_hold_hi'} {hold_ohm:g}\n")
     deck.append(_instance(subckt, list(inputs) + list(outputs)))
+    held_pins = [p for p in inputs if p != floating]
     ctl = [".control", "op"] + [f"print v({_node(o)})" for o in outputs] + [
-        "let ikap = -i(VKAPWR)", "print ikap", ".endc", ".end", ""]
+        "let ikap = -i(VKAPWR)", "print ikap", "let ivpb = -i(VVPB)", "print ivpb",
+        "let vrail = v(n_vpwr)", "let vwell = v(n_vpb)", "print vrail vwell"]
+    for k, pin in enumerate(held_pins):
+        ctl += [f"let iheld{k} = -i(VIN_{pin})", f"print iheld{k}"]
+    ctl += [".endc", ".end", ""]
     wd = _workdir(workdir, subckt, corner, "clamp")
-    values = spice.run_deck("".join(deck) + "\n".join(ctl), wd, "clamp")
+    values = spice.run_deck("".join(deck) + "\n".join(ctl), wd, name)
     result = DcResult(subckt, corner, "clamp", True, [], {}, values["_runtime"], wd)
+    against = f" against {hold_ohm:g} ohm" if hold_ohm is not None else ""
     for out, lvl in expect.items():
         v = values.get(f"v({_node(out)})")
         result.values[out] = v
         if v is None or _level(v, vdd) != lvl:
-            result.failures.append(f"{out} = {v} V with {floating} floating; expected {lvl}")
+            result.failures.append(f"{out} = {v} V with {floating} floating, VPWR {vpwr:g} V{against}; expected {lvl}")
     ikap = values.get("ikap")
     result.values["I(KAPWR)"] = ikap
+    result.values.update({"I(VPB)": values.get("ivpb"), "VPWR": values.get("vrail"), "VPB": values.get("vwell")})
+    result.values.update({f"I({pin})": values.get(f"iheld{k}") for k, pin in enumerate(held_pins)})
     if ikap is None or ikap > max_current:
         result.failures.append(f"KAPWR current {ikap} A with {floating} floating > {max_current:g}")
     result.passed = not result.failures
@@ -476,21 +496,26 @@ def dc_bench_clamp(netlist_path, subckt: str, inputs: list[str], outputs: list[s
 
 
 def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[str], corner: str,
-                    states: list[dict], vdd: float = 1.8, *, vpwr: float = 0.0,
+                    states: list[dict], vdd: float = 1.8, *, vpwr: float = 0.0, vpb: float | None = None,
                     max_current: float | None = None, temp: float = 27.0, workdir=None,
                     nodeset: Mapping[str, float] | None = None) -> DcResult:
-    """Always-on current with the switched domain asleep (VPWR at `vpwr`): for each input state
+    """Always-on current with the switched domain asleep (VPWR at `vpwr`, the n-well VPB at `vpb`,
+    default VDD: a KAPWR well; a cell in a VPWR well has its well collapse with VPWR): for each input state
     (input -> 0, 1, or None: floating, held at mid-rail through 1 Tohm as in dc_bench_clamp), one
-    operating point after `reset`; the current delivered by KAPWR plus the KAPWR-tied well (VPB).
+    operating point after `reset`; the current delivered by KAPWR plus the KAPWR-tied well (VPB;
+    a collapsed well's current is reported as "VPB" but not counted in "total"), and what each
+    input draws from its driver ("IN", the 1 Tohm float resistor's share taken off: an always-on
+    domain drives a clamp's enable high asleep).
     nodeset: internal nodes of the subckt -> volts, a `.nodeset` on the DUT for every operating
     point (a latch's stored state: without it a symmetric latch lands on its metastable point);
     their voltages are reported per state ("nodes"), for the caller to check the state held.
-    Values: {"states": [{inputs, KAPWR, VPB, total, <outputs>, nodes}], "max": A}."""
+    Values: {"states": [{inputs, KAPWR, VPB, total, IN, <outputs>, nodes}], "max": A}."""
     inputs, outputs = list(inputs), list(outputs)
     nodeset = dict(nodeset or {})
+    well_on_kapwr = vpb is None or vpb == vdd
     check_ports(netlist_path, subckt, inputs + outputs)
     deck = [_header(f"asleep current of {subckt}", netlist_path, corner, temp), spice.LEAKAGE_OPTIONS,
-            _supply_sources(vdd, 0.0, vpwr), f"VMID n_mid 0 dc {vdd / 2:g}\n"]
+            _supply_sources(vdd, 0.0, vpwr, vpb), f"VMID n_mid 0 dc {vdd / 2:g}\n"]
     deck += [f".nodeset v(xdut.{node})={volts:g}\n" for node, volts in nodeset.items()]
     for pin in inputs:
         deck.append(f"VIN_{pin} n_drv_{pin.lower()} 0 dc 0\nRIN_{pin} n_drv_{pin.lower()} {_node(pin)} 1\n"
@@ -504,6 +529,8 @@ def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[
             ctl.append(f"alter VIN_{p} dc={vdd * (state.get(p) or 0):g}")
         ctl += ["op", f"let as_kapwr_{k} = -i(VKAPWR)", f"let as_vpb_{k} = -i(VVPB)",
                 f"print as_kapwr_{k} as_vpb_{k}"]
+        for j, p in enumerate(inputs):   # into the DUT's input: the driver's current less the 1 Tohm's
+            ctl += [f"let as_in{j}_{k} = -i(VIN_{p}) - (v({_node(p)}) - v(n_mid)) / 1e12", f"print as_in{j}_{k}"]
         ctl += [f"let as_v_{o.lower()}_{k} = v({_node(o)})" for o in outputs]
         ctl += [f"print as_v_{o.lower()}_{k}" for o in outputs]
         for j, node in enumerate(nodeset):
@@ -516,7 +543,9 @@ def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[
         kap, vpb = values.get(f"as_kapwr_{k}"), values.get(f"as_vpb_{k}")
         if kap is None or vpb is None:
             raise AlkeepError(f"{wd}: no asleep current in state {state}")
-        row = {"inputs": state, "KAPWR": kap, "VPB": vpb, "total": kap + vpb}
+        # the well counts as always-on current only when it sits on KAPWR (at VDD)
+        row = {"inputs": state, "KAPWR": kap, "VPB": vpb, "total": kap + (vpb if well_on_kapwr else 0.0),
+               "IN": {p: values.get(f"as_in{j}_{k}") for j, p in enumerate(inputs)}}
         for o in outputs:
             row[o] = values.get(f"as_v_{o.lower()}_{k}")
         row["nodes"] = {node: values.get(f"as_n{j}_{k}") for j, node in enumerate(nodeset)}
@@ -527,7 +556,8 @@ def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[
     if max_current is not None:
         for r in rows:
             if r["total"] > max_current:
-                result.failures.append(f"asleep state {r['inputs']}: {r['total']:.3g} A from KAPWR+VPB "
+                result.failures.append(f"asleep state {r['inputs']}: {r['total']:.3g} A from KAPWR"
+                                       f"{'+VPB' if well_on_kapwr else ''} "
                                        f"> {max_current:.3g} A")
     result.passed = not result.failures
     return result

@@ -30,6 +30,7 @@ class Cell:
     joins: list = field(default_factory=list)      # ports one net ties together (a tap: in cell.yaml, or a variant's `joins`)
     spec: dict = field(default_factory=dict)       # stated limits the cell's DC/transient test enforces
     model: str = ""                                # Verilog statements of a sequential model (else `function`)
+    clamp: dict = field(default_factory=dict)      # isolation: cell.yaml `clamp` (see clamp_state)
     well: str = "vpwr"     # cell.yaml `well` (folder or variant): "kapwr" for a cell whose pfets take
                            # their source from KAPWR (or whose in-cell tap ties VPB to KAPWR): it sits
                            # in a KAPWR well; "vpwr" (default): a switched cell, may sit in a VPWR well.
@@ -153,7 +154,8 @@ def _read(path: Path) -> dict:
 
 def _load(path: Path) -> Cell:
     data = _read(path)
-    known = {"kind", "inputs", "outputs", "function", "description", "variants", "joins", "layout", "params", "spec", "model", "well"}
+    known = {"kind", "inputs", "outputs", "function", "description", "variants", "joins", "layout", "params", "spec", "model",
+             "well", "clamp"}
     for key in data:
         if key not in known:
             raise SourceError(path, _line_of(path, key), f"unknown key '{key}' (known: {', '.join(sorted(known))})")
@@ -166,11 +168,50 @@ def _load(path: Path) -> Cell:
     cell.joins = [list(j) for j in data.get("joins") or []]
     cell.spec = dict(data.get("spec") or {})
     cell.model = data.get("model") or ""
+    cell.clamp = _clamp(data.get("clamp"), cell, path) if kind == "isolation" or "clamp" in data else {}
     cell.well = _well(data.get("well", KIND_WELL.get(kind, "vpwr")), path, "well")
     for out in cell.function:
         if out not in cell.outputs:
             raise SourceError(path, _line_of(path, out), f"function given for '{out}', which is not an output")
     return cell
+
+
+CLAMP_KEYS = ("enable", "active", "vpwr", "hold_ohm")
+
+
+def _clamp(value, cell, path) -> dict:
+    """An isolation cell's clamped state (cell.yaml `clamp`): `enable` the enable input, `active`
+    its level (0/1) that clamps; `vpwr` the VPWR levels (fractions of VDD: 0 collapsed, asleep; 1
+    up) at which the sign-off clamp test must hold the output, the data inputs floating; optional
+    `hold_ohm`: the output must hold against this resistance to the opposite rail."""
+    line = _line_of(path, "clamp")
+    if cell.kind != "isolation":
+        raise SourceError(path, line, f"`clamp` is for isolation cells, not kind {cell.kind}")
+    if not isinstance(value, dict):
+        raise SourceError(path, line, "an isolation cell needs `clamp: {enable: PIN, active: 0|1, vpwr: [levels]}`")
+    unknown = [k for k in value if k not in CLAMP_KEYS]
+    if unknown:
+        raise SourceError(path, line, f"clamp: unknown key(s) {', '.join(unknown)} (known: {', '.join(CLAMP_KEYS)})")
+    if value.get("enable") not in cell.inputs:
+        raise SourceError(path, line, f"clamp: enable {value.get('enable')!r} is not an input ({', '.join(cell.inputs)})")
+    if value.get("active") not in (0, 1):
+        raise SourceError(path, line, f"clamp: active must be 0 or 1, not {value.get('active')!r}")
+    levels = value.get("vpwr")
+    if not isinstance(levels, list) or not levels or any(v not in (0, 1) for v in levels):
+        raise SourceError(path, line, f"clamp: vpwr must be a list of VPWR levels 0 (collapsed) or 1 (up), not {levels!r}")
+    hold = value.get("hold_ohm")
+    if hold is not None and not (isinstance(hold, (int, float)) and hold > 0):
+        raise SourceError(path, line, f"clamp: hold_ohm must be a positive resistance, not {hold!r}")
+    return dict(value)
+
+
+def clamp_state(cell) -> tuple[dict, list]:
+    """The clamped input state of an isolation cell: ({enable: active level}, the data inputs
+    (every other input, left floating by the clamp test))."""
+    if cell.kind != "isolation" or not cell.clamp:
+        raise AlkeepError(f"{cell.name}: not an isolation cell with a `clamp` in cell.yaml")
+    en = cell.clamp["enable"]
+    return {en: cell.clamp["active"]}, [p for p in cell.inputs if p != en]
 
 
 def _well(value, path, key):

@@ -220,14 +220,8 @@ def _simulate(cell, pex: Path, corner: str, figures: dict) -> str:
                                       model.as_function(cell, table), corner, workdir=wd, vpwr=vpwr)
         figures[f"{corner}_delay_ps"] = round((res.worst() or 0) * 1e12, 1)
         failures = list(res.failures)
-        if cell.kind == "isolation":   # asleep: the data input floats, the output must hold
-            data = cell.inputs[0]
-            clamp = bench.dc_bench_clamp(pex, cell.name, cell.inputs, cell.outputs, data,
-                                         {p: 0 for p in cell.inputs}, {o: 0 for o in cell.outputs},
-                                         corner, workdir=wd)
-            figures[f"{corner}_clamp_V"] = round(clamp.values[cell.outputs[0]], 4)
-            figures[f"{corner}_clamp_IKAPWR_pA"] = round(clamp.values["I(KAPWR)"] * 1e12, 2)
-            failures += clamp.failures
+        if cell.kind == "isolation":   # clamped: the data input floats, the output must hold
+            failures += _clamp(cell, pex, corner, figures, table, wd)
         return "pass" if not failures else "; ".join(failures)
     if cell.kind == "retention": from . import retention; return retention.simulate(cell, pex, corner, figures)
     if cell.kind == "scl":
@@ -270,6 +264,44 @@ def _simulate(cell, pex: Path, corner: str, figures: dict) -> str:
     res = bench.dc_bench_leakage(pex, cell.name, [], [], corner, max_leak=1e-12, workdir=wd)
     figures[f"{corner}_leak_pA"] = round(abs(res.values["max"]) * 1e12, 3)
     return "pass" if res.passed else "; ".join(res.failures)
+
+
+def clamp_benches(cell, pex: Path, corner: str, table: dict | None = None, wd=None) -> tuple[dict, list]:
+    """The isolation clamp test of cell.yaml `clamp`: the enable at its active level, the data
+    input floating at mid-rail, at each listed VPWR level (0: collapsed; the n-well collapses with
+    it in a VPWR well, stays at VDD in a KAPWR well), the output held at the level the Verilog
+    model gives (the same for either data level), optionally against `hold_ohm`.
+    Returns ({output: clamp level}, [(VPWR volts, DcResult)])."""
+    held, data = cells.clamp_state(cell)
+    if len(data) != 1:
+        raise AlkeepError(f"{cell.name}: a clamp test floats one data input, cell.yaml gives {data}")
+    table = table or model.truth_table(cell)
+    levels = [table[tuple({**held, data[0]: v}[p] for p in cell.inputs)] for v in (0, 1)]
+    if levels[0] != levels[1]:
+        raise AlkeepError(f"{cell.name}: the Verilog model passes {data[0]} with {held}: {held} does not clamp")
+    out = []
+    for level in cell.clamp["vpwr"]:
+        vpwr = level * bench.VDD
+        vpb = vpwr if cell.well == "vpwr" else bench.VDD
+        res = bench.dc_bench_clamp(pex, cell.name, cell.inputs, cell.outputs, data[0], held, levels[0], corner,
+                                   bench.VDD, vpwr=vpwr, vpb=vpb, hold_ohm=cell.clamp.get("hold_ohm"),
+                                   workdir=wd, name="clamp" if level == 0 else f"clamp_vpwr{level:g}")
+        out.append((vpwr, res))
+    return levels[0], out
+
+
+def _clamp(cell, pex: Path, corner: str, figures: dict, table: dict, wd) -> list:
+    """Figures: the first output's level farthest from its clamp level, the largest KAPWR current."""
+    expect, runs = clamp_benches(cell, pex, corner, table, wd)
+    out = cell.outputs[0]
+    want = expect[out] * bench.VDD
+    volts = [r.values[out] for _, r in runs if r.values[out] is not None]
+    amps = [r.values["I(KAPWR)"] for _, r in runs if r.values["I(KAPWR)"] is not None]
+    if volts:
+        figures[f"{corner}_clamp_V"] = round(max(volts, key=lambda v: abs(v - want)), 4)
+    if amps:
+        figures[f"{corner}_clamp_IKAPWR_pA"] = round(max(amps) * 1e12, 2) + 0.0   # + 0.0: no "-0.0"
+    return [f for _, r in runs for f in r.failures]
 
 
 def switch_transient(cell, pex: Path, corner: str, wd=None):
