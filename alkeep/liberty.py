@@ -144,12 +144,15 @@ def subject(cell) -> Subject:
                    pex, lef_area(lef), cell.description, cell.model, cell, is_always_on(cell))
 
 
-ALWAYS_ON_KINDS = ("isolation", "switch", "retention")
+# Kinds whose cells draw from KAPWR by what they are (a header's sources, a retention flop's shadow
+# latch); any other cell is always-on when cell.yaml gives it `supply: kapwr` (cbuf_ao, isolo):
+# an isolation clamp may be either (isolo on KAPWR; isosrc on the switched VPWR).
+ALWAYS_ON_KINDS = ("switch", "retention")
 
 
 def is_always_on(cell) -> bool:
-    """Cells whose devices sit on the always-on KAPWR rail (isolation clamp, header, retention
-    shadow; a logic variant with `supply: kapwr`)."""
+    """Cells whose devices sit on the always-on KAPWR rail: headers, retention flops, and any
+    cell (logic, isolation) whose cell.yaml `supply` is kapwr; its pins relate to KAPWR."""
     return cell.kind in ALWAYS_ON_KINDS or cell.params.get("supply") == "kapwr"
 
 
@@ -669,13 +672,21 @@ def _input_kind_attributes(subj: Subject, pin: str) -> list[Attribute]:
     if subj.kind == "switch":
         return _attrs(switch_pin="true")
     if subj.kind == "isolation":
-        return _attrs(**{("isolation_cell_enable_pin" if pin == ISOLATION_ENABLE else "isolation_cell_data_pin"): "true"})
+        enable = isolation_enable(subj)
+        return _attrs(**{("isolation_cell_enable_pin" if pin == enable else "isolation_cell_data_pin"): "true"})
     if subj.kind == "retention" and pin in RETENTION_PINS:
         return [Attribute("retention_pin", [RETENTION_PINS[pin], "0"])]
     return []
 
 
-ISOLATION_ENABLE = "SLEEP_B"   # isolo: low clamps X low
+def isolation_enable(subj: Subject) -> str:
+    """An isolation cell's enable pin, from its cell.yaml `clamp` (isolo: SLEEP_B, isosrc: ISO)."""
+    from . import cells
+    if subj.cell is None:
+        raise AlkeepError(f"{subj.name}: an isolation cell needs its registry cell (cell.yaml `clamp`)")
+    return cells.clamp_state(subj.cell)[0].popitem()[0]
+
+
 RETENTION_PINS = {"SAVE": "save", "RESTORE": "restore"}   # rdff: idle (0) while awake
 
 

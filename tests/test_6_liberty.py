@@ -1,6 +1,7 @@
 """Level 6: Liberty views. The committed views/ equal a regeneration (relative 1e-3, absolute
 1e-6 in file units: ns, pF, nW, pJ); OpenSTA reads them without a warning; one arc of each
-logic cell re-simulated by a separate deck lands within 10 % of the tables. Damaged copies of
+logic cell re-simulated by a separate deck lands within 10 % of the tables. The isolation clamps
+(isosrc on VPWR, isolo on KAPWR) characterized afresh carry their cell.yaml enable and supply. Damaged copies of
 each check's input fail it. Needs built cells (`alkeep cells build`; test_4 builds them)."""
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -119,6 +120,71 @@ def test_power_intent_attributes():
             assert float(hd.get_group("pin", "SLEEP")["capacitance"]) > 0.001
             off = [float(l["value"]) for l in hd.get_groups("leakage_power") if _q(l["when"]) == "SLEEP"]
             assert off and 0 < off[0] < 1.0, name   # nW: the off-current from KAPWR, VPWR collapsed
+
+
+def _isolation_problems(cg, enable, data, supply, function):
+    """Why an isolation cell group is not what its cell.yaml says: the enable and data pins,
+    function, and every pin, internal power and power-down function on `supply`."""
+    out = []
+    pins = {str(p.args[0]): p for p in cg.get_groups("pin")}
+    if cg.get("is_isolation_cell") != "true":
+        out.append("not is_isolation_cell")
+    if pins[enable].get("isolation_cell_enable_pin") != "true" or pins[data].get("isolation_cell_data_pin") != "true":
+        out.append(f"enable/data pins not {enable}/{data}")
+    x = pins["X"]
+    if _q(x["function"]) != function:
+        out.append(f"function {_q(x['function'])}")
+    if {_q(p["related_power_pin"]) for p in pins.values()} != {supply}:
+        out.append(f"related_power_pin {[_q(p['related_power_pin']) for p in pins.values()]}")
+    if _q(x["power_down_function"]) != f"!{supply} + VGND":
+        out.append(f"power_down_function {_q(x['power_down_function'])}")
+    if {_q(g["related_pg_pin"]) for g in x.get_groups("internal_power")} != {supply} or len(x.get_groups("timing")) != 2:
+        out.append("internal power or arcs")
+    return out
+
+
+@pytest.fixture(scope="module")
+def clamps_lib(tmp_path_factory):
+    """isosrc and isolo characterized afresh at tt (not the committed views: those are regenerated
+    after a merge), read by OpenSTA."""
+    from alkeep import cells
+    path = tmp_path_factory.mktemp("clamps") / "clamps_tt.lib"
+    liberty.write_liberty([cells.find("isosrc"), cells.find("isolo")], "tt", path, progress=print, jobs=2,
+                          workdir=path.parent / "work")
+    return path
+
+
+def test_isolation_clamps_on_their_own_supply(clamps_lib):
+    """isosrc (switched VPWR) relates to VPWR with ISO as its enable; isolo keeps KAPWR and
+    SLEEP_B; OpenSTA reads both without a warning."""
+    bad, text = liberty.sta_read(clamps_lib)
+    assert bad == [], text
+    cells_ = {str(c.args[0]): c for c in liberty.read(clamps_lib).get_groups("cell")}
+    assert _isolation_problems(cells_["isosrc"], "ISO", "A", "VPWR", "A & !ISO") == []
+    assert _isolation_problems(cells_["isolo"], "SLEEP_B", "A", "KAPWR", "A & SLEEP_B") == []
+    # awake leakage (every rail at VDD): hvt pull-ups, a few pW a state at tt 25 C
+    leaks = [float(l["value"]) for l in cells_["isosrc"].get_groups("leakage_power")]
+    assert len(leaks) == 4 and all(0 < v < 0.05 for v in leaks), leaks      # nW
+
+
+def test_isolation_attributes_follow_cell_yaml(clamps_lib):
+    """Damaged declarations move the attributes: isosrc declared on KAPWR (supply kapwr), or its
+    clamp enable declared as A, and the checks above fail."""
+    from alkeep import cells
+    cg = {str(c.args[0]): c for c in liberty.read(clamps_lib).get_groups("cell")}["isosrc"]
+    moved = _isolation_problems(cg, "A", "ISO", "VPWR", "A & !ISO")     # the checker sees a swap
+    assert moved and "enable/data" in moved[0], moved
+    cell = cells.find("isosrc")
+    subj = liberty.subject(cell)
+    assert not subj.always_on and subj.supply == "VPWR" and liberty.isolation_enable(subj) == "ISO"
+    cell.params = {**cell.params, "supply": "kapwr"}
+    assert liberty.subject(cell).supply == "KAPWR"
+    cell = cells.find("isosrc")
+    cell.clamp = {**cell.clamp, "enable": "A"}
+    subj = liberty.subject(cell)
+    assert liberty.isolation_enable(subj) == "A"
+    assert [a.name for a in liberty._input_kind_attributes(subj, "A")] == ["isolation_cell_enable_pin"]
+    assert [a.name for a in liberty._input_kind_attributes(subj, "ISO")] == ["isolation_cell_data_pin"]
 
 
 def test_rdff_sequential_view():

@@ -216,6 +216,28 @@ module isolo (
 `endif
     assign X = A & SLEEP_B;
 endmodule
+// isosrc: Source-side isolation clamp: X = A & !ISO, an inverter (A -> A_n) into a NOR2(A_n, ISO), all on the switched VPWR in the row n-well (nfets 0.51, pfet_01v8_hvt 1.02 for low awake leakage; NOR pfets in series from VPWR, nfets in parallel to VGND); ISO, driven from the always-on domain, high clamps X low through its nfet whatever VPWR and A do (VPWR collapsed, A floating); nothing in the cell draws from KAPWR
+`timescale 1ns/1ps
+module isosrc (
+`ifdef USE_POWER_PINS
+    A, ISO, X, VPWR, VGND, KAPWR, VBN, VPB, VNB
+`else
+    A, ISO, X
+`endif
+);
+    input A;
+    input ISO;
+    output X;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout KAPWR;
+    inout VBN;
+    inout VPB;
+    inout VNB;
+`endif
+    assign X = A & !ISO;
+endmodule
 // rdff: Retention D flip-flop: positive-edge master-slave on the switched VPWR, shadow latch on the always-on KAPWR (hvt pull-ups); SAVE high copies the slave into the shadow, RESTORE high (CLK low) writes it back after VPWR returns
 `timescale 1ns/1ps
 module rdff (

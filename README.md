@@ -67,15 +67,17 @@ so no two processes write one build file. Most of our tools run one process each
   (`reports/scl-corners.md`); the macro's sleep leakage at ff, -40 C, 125 C; the kit LFSR16
   baseline at ff/tt/ss x -40/25/125 C. Writes `reports/corners.md`.
 - Reports written by the whole build: `reports/signoff.md` (per cell), `reports/library.md`
-  (every cell: sign-off, array, routed in the block, area, kit peer; inv, cbuf, cbuf_ao, isolo and rdff
+  (every cell: sign-off, array, routed in the block, area, kit peer; inv, cbuf, cbuf_ao, isolo, isosrc and rdff
   measured by the kit cells' own benches on their extractions beside the peer: FO1 delay, energy, static
-  current awake, and asleep (VPWR 0 V) for the always-on cells and headers, tt 25 C); committed Liberty views
+  current awake, and asleep (VPWR 0 V) for the always-on cells, the isolation clamps and headers, tt 25 C); committed Liberty views
   per corner, and SCL Liberty per corner and ISS (`views/alkeep_scl_*`, `docs/liberty.md`);
   `alkeep cells build --keep-scl-liberty` skips the slow SCL sweeps for quick rebuilds.
 
 ## Cells
 Template cells: inv, cbuf (and cbuf_ao on KAPWR), tie, tap (and tap_vpwr: VPB on VPWR), fill_1/2/4, decap; power cells:
-header_2/header_4 (pfet_01v8_hvt), isolo (isolation clamp on KAPWR), rdff (retention flop,
+header_2/header_4 (pfet_01v8_hvt), isolo (isolation clamp on KAPWR, X = A & SLEEP_B), isosrc
+(source-side isolation clamp on the switched VPWR in a VPWR well, X = A & !ISO, ISO from the always-on
+domain; draws nothing from KAPWR asleep), rdff (retention flop,
 shadow latch on KAPWR). SCL cells (`cells/scl_*`): scl_buf, scl_nand2, scl_xor2, scl_mux2,
 scl_latch, each over load (dt: DTPMOS loads in n-well islands under a row-well strip,
 `rowwell top`; cm: current mirror) x tail (t1/t2/t4: 1, 2, 4 units of nfet_01v8 0.51/1.0 on VBN),
@@ -102,7 +104,8 @@ The flow is a pipeline, one module a stage:
 | reports | `alkeep/report.py`, `alkeep/library_report.py`, `reports/` |
 
 A cell is one folder: `cells/<name>/cell.yaml` (ports, kind, function as Verilog
-expressions, variants), `cells/<name>/<name>.stick` (layout source, `docs/stick-format.md`)
+expressions, variants; an isolation cell's `clamp`: its enable pin, the level that clamps, the
+VPWR levels its sign-off clamp test holds the output at), `cells/<name>/<name>.stick` (layout source, `docs/stick-format.md`)
 and `cells/<name>/schematic.py` (its Hdl21 schematic, the LVS reference, written from the
 circuit and not from the layout). Variants (e.g. fill widths) are parameters in `cell.yaml`.
 The template is described in `docs/template.md`.

@@ -14,7 +14,7 @@ Regenerate with `write_views()` (or `write_liberty(cells, corner, out_path)`); a
 corner for the present library on one core.
 
 ## Contents
-- Every cell of kind logic, tie, decap, tap, fill. Area from the LEF `SIZE`.
+- Every cell of kind logic, tie, decap, tap, fill, switch, isolation, retention. Area from the LEF `SIZE`.
 - pg_pins on every cell: VPWR `primary_power`, VGND `primary_ground`, KAPWR `backup_power`
   (the always-on met2 rail through every cell; switched-domain cells leave it unused), VBN
   `deeppwell` with `physical_connection : routing_pin`, VPB `nwell`, VNB `pwell`. Liberty has
@@ -28,6 +28,15 @@ corner for the present library on one core.
   `rise_transition`, `fall_transition` (worst side state), `internal_power` rise/fall (mean
   over side states), input `capacitance`/`rise_capacitance`/`fall_capacitance`,
   `leakage_power` per input state and `cell_leakage_power` (their mean).
+- Isolation clamps (kind isolation: isolo, isosrc): `is_isolation_cell : true`; the enable pin
+  named by cell.yaml `clamp: enable` (isolo SLEEP_B, clamping at 0; isosrc ISO, clamping at 1)
+  carries `isolation_cell_enable_pin : true`, the data input `isolation_cell_data_pin : true`;
+  function, arcs and leakage as a logic cell's. Their related power is the cell's supply, not
+  their kind: isolo (`supply: kapwr`) relates its pins, internal power and `power_down_function`
+  (`!KAPWR + VGND`) to KAPWR; isosrc, on the switched supply in a VPWR well (no `supply`: VPWR),
+  relates them to VPWR (`!VPWR + VGND`), as the kit's source-side sky130_fd_sc_hd__lpflow_inputiso0p
+  does. Leakage is the awake figure (every rail at VDD); the asleep current (VPWR collapsed) is in
+  reports/library.md ('our asleep').
 - Tie: `function : "1"` on HI, `"0"` on LO, leakage.
 - Tap, fill, decap: `dont_use`, `dont_touch`, `is_tap_cell`/`is_filler_cell`/`is_decap_cell`,
   pg_pins only, leakage (the kit lists no taps or fills in its Liberty, and decaps with

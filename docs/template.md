@@ -37,7 +37,9 @@ pfets take their source from KAPWR (cbuf_ao, isolo, header_*, rdff, and the scl_
 whose in-cell tap ties VPB to KAPWR) must sit in a KAPWR well: its p+ sources on KAPWR would
 forward-bias a well on VPWR once VPWR collapses. cell.yaml says so with `well: kapwr` (folder or
 variant; kinds `switch` and `retention` default to it); every other cell defaults to `well: vpwr`
-and may sit in a VPWR well. `alkeep.cells.well_problems` checks the declaration against the
+and may sit in a VPWR well; so does the source-side clamp isosrc, whose pull-ups take VPWR and
+whose clamp nfet holds X low through VGND while VPWR and its well are collapsed (its enable ISO comes
+from the always-on domain). `alkeep.cells.well_problems` checks the declaration against the
 cell's netlist (KAPWR-sourced pfets) and in-cell ties, and the tiler refuses a cell that fails it.
 A switched cell in a KAPWR well costs leakage asleep: with VPWR at ~0 V each of its p+ junctions
 is reverse biased by 1.8 V against KAPWR, ~9 nA in lfsr16 at 125 C with every row on KAPWR.
