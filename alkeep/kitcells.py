@@ -1,5 +1,5 @@
 """Kit comparison cells: sky130_fd_sc_hd cells measured by our own ngspice runs of the kit SPICE,
-and our own CMOS and power cells (inv, cbuf, cbuf_ao, isolo, rdff) measured by the same benches on
+and our own CMOS and power cells (inv, cbuf, cbuf_ao, isolo, isosrc, rdff) measured by the same benches on
 their Magic extractions with parasitic C (build/cells/<name>/<name>.pex.spice).
 
 Not the kit Liberty: every number here comes from a bench on the kit's transistor netlist
@@ -26,13 +26,15 @@ declaration (a side input that does not sensitize, a wrong truth function) is re
 static state must keep the stored levels it was nodeset to (Q and every storage node).
 
 Our cells (`our_spec`): pins and function from cells/<base>/cell.yaml and the Verilog model (the
-function the sign-off holds the cell to; isolo is sensitized with SLEEP_B = 1 because that is the
-side vector under which the model passes A); rdff is benched as a plain flop, SAVE and RESTORE
+function the sign-off holds the cell to; isolo is sensitized with SLEEP_B = 1 and isosrc with
+ISO = 0 because those are the side vectors under which the model passes A); rdff is benched as a plain flop, SAVE and RESTORE
 held low, its slave node and shadow latch (`retention_storage`, found by device connectivity) set
 by .nodeset. Supplies: KAPWR (the always-on rail) on the DUT's own source with VPWR and VPB, so the
 current of cbuf_ao's and isolo's KAPWR pull-ups and rdff's shadow latch is counted; VBN at 0 V.
-Asleep (`asleep`, always-on cells, VPWR at 0 V, KAPWR and the well at VDD): bench.dc_bench_asleep
-(rdff: each stored shadow state by .nodeset, checked held), header off-current bench.dc_bench_switch.
+Asleep (`asleep`, always-on cells and isolation clamps, VPWR at 0 V, KAPWR at VDD, the well at VDD
+when it is a KAPWR well and at 0 V with VPWR when it is a VPWR well, isosrc's): bench.dc_bench_asleep
+(isolation: the enable at its clamping level from cell.yaml `clamp`; rdff: each stored shadow state
+by .nodeset, checked held), header off-current bench.dc_bench_switch.
 """
 from __future__ import annotations
 
@@ -92,6 +94,8 @@ CELLS: dict[str, Spec] = {
     PREFIX + "buf_2": Spec("X", "A", func=lambda p: p["A"]),
     PREFIX + "nand2_1": Spec("Y", "A", ({"B": 1},), lambda p: 1 - (p["A"] & p["B"])),
     PREFIX + "and2_1": Spec("X", "A", ({"B": 1},), lambda p: p["A"] & p["B"]),
+    # the kit's source-side isolation AND on VPWR (X = A & !SLEEP): isosrc's peer
+    PREFIX + "lpflow_inputiso0p_1": Spec("X", "A", ({"SLEEP": 0},), lambda p: p["A"] & (1 - p["SLEEP"])),
     PREFIX + "xor2_1": Spec("X", "A", ({"B": 0}, {"B": 1}), lambda p: p["A"] ^ p["B"]),
     PREFIX + "mux2_1": Spec("X", "A0", ({"S": 0, "A1": 0}, {"S": 0, "A1": 1}),
                             lambda p: p["A1"] if p["S"] else p["A0"]),
@@ -140,6 +144,13 @@ def our_cells() -> list[str]:
 def our_always_on() -> list[str]:
     """Our cells that stay powered from KAPWR while VPWR sleeps (cell.yaml well kapwr)."""
     return [n for n in registry.names() if registry.find(n).kind in OUR_ASLEEP_KINDS and registry.find(n).well == "kapwr"]
+
+
+def our_asleep() -> list[str]:
+    """The cells whose asleep current is benched: the always-on ones, and the isolation clamps on
+    the switched supply (isosrc: a VPWR well, clamped by an enable from the always-on domain)."""
+    always_on = set(our_always_on())
+    return [n for n in registry.names() if n in always_on or registry.find(n).kind == "isolation"]
 
 
 def cells_lef(name: str) -> Path:
@@ -542,9 +553,9 @@ def _seq_result(cell, b, values, leak, r):
 
 def asleep_states(name: str, netlist: Path | None = None) -> list[tuple[dict, dict, dict]]:
     """Asleep cases of an always-on cell: (input state, .nodeset, expected output levels).
-    logic on KAPWR: every input state, outputs by the Verilog model. isolation: the data input
-    (the first) low, floating (None: mid-rail through 1 Tohm) and high, the others low (asleep),
-    the output at its clamp level (the model's, the same for both data levels). retention: every
+    logic on KAPWR: every input state, outputs by the Verilog model. isolation: the enable at its
+    clamping level (cell.yaml `clamp`), the data input low, floating (None: mid-rail through
+    1 Tohm) and high, the output at its clamp level (the model's, the same for both data levels). retention: every
     input low as a dead domain leaves them, each stored shadow state (retention_storage's r/rb)."""
     cell = registry.find(name)
     if cell.kind == "retention":
@@ -557,8 +568,10 @@ def asleep_states(name: str, netlist: Path | None = None) -> list[tuple[dict, di
     table = model.truth_table(cell)
     out = lambda s: table[tuple(s[i] for i in cell.inputs)]
     if cell.kind == "isolation":
-        data = cell.inputs[0]
-        held = {p: 0 for p in cell.inputs if p != data}
+        held, data = registry.clamp_state(cell)
+        if len(data) != 1:
+            raise AlkeepError(f"{name}: one data input to float asleep, cell.yaml's clamp leaves {data}")
+        data = data[0]
         clamp = [out({**held, data: v}) for v in (0, 1)]
         if clamp[0] != clamp[1]:
             raise AlkeepError(f"{name}: the Verilog model passes {data} with {held}: no clamp state to bench asleep")
@@ -569,11 +582,13 @@ def asleep_states(name: str, netlist: Path | None = None) -> list[tuple[dict, di
 
 def asleep(names=None, corner: str = "tt", temp: float = 25, workdir: Path | None = None,
            netlists: dict | None = None) -> dict:
-    """Current out of KAPWR and the KAPWR-tied well (VPB) with VPWR at 0 V, per always-on cell
-    (default our_always_on()): bench.dc_bench_asleep over asleep_states (outputs and stored
-    shadow nodes checked), headers' off-current by bench.dc_bench_switch (SLEEP high, VPWR held
-    at 0 V). name -> {"asleep_mean_A", "asleep_max_A", "asleep_states": [(state, A)]}."""
-    names = list(names or our_always_on())
+    """Current out of KAPWR and the KAPWR-tied well (VPB) with VPWR at 0 V, per always-on cell or
+    isolation clamp (default our_asleep()): bench.dc_bench_asleep over asleep_states (outputs and
+    stored shadow nodes checked), headers' off-current by bench.dc_bench_switch (SLEEP high, VPWR
+    held at 0 V). A clamp in a VPWR well (isosrc) has its well collapsed with VPWR: only KAPWR
+    counts; the current its enable draws from the always-on driver is "asleep_enable_max_A".
+    name -> {"asleep_mean_A", "asleep_max_A", "asleep_states": [(state, A)], ...}."""
+    names = list(names or our_asleep())
     workdir = Path(workdir or OUT / f"ours_asleep_{corner}_{temp:g}C")
     results = {}
     for name in names:
@@ -586,14 +601,18 @@ def asleep(names=None, corner: str = "tt", temp: float = 25, workdir: Path | Non
                 raise AlkeepError(f"{name}: no off-current measured ({res.failures})")
             rows = [({cell.inputs[0]: 1}, ioff)]
         else:
-            if cell.well != "kapwr":
+            if cell.well != "kapwr" and cell.kind != "isolation":
                 raise AlkeepError(f"{name}: not an always-on cell (cell.yaml well {cell.well}): nothing to bench asleep")
-            rows = []
+            rows, enable_amps = [], []
+            enable = next(iter(registry.clamp_state(cell)[0])) if cell.kind == "isolation" else None
             cases = asleep_states(name, pex)
             for k, nodeset in enumerate({tuple(ns.items()): ns for _, ns, _ in cases}.values()):
                 mine = [c for c in cases if c[1] == nodeset]
                 res = bench.dc_bench_asleep(pex, name, cell.inputs, cell.outputs, corner, [s for s, _, _ in mine],
+                                            vpb=0.0 if cell.well == "vpwr" else None,
                                             temp=temp, workdir=workdir / f"{name}_{k}", nodeset=nodeset)
+                if enable:
+                    enable_amps += [row["IN"][enable] for row in res.values["states"]]
                 for (state, ns, want), row in zip(mine, res.values["states"]):
                     where = f"{name} asleep {state}"
                     for o, level in want.items():
@@ -607,15 +626,18 @@ def asleep(names=None, corner: str = "tt", temp: float = 25, workdir: Path | Non
         amps = [a for _, a in rows]
         results[name] = {"asleep_mean_A": sum(amps) / len(amps), "asleep_max_A": max(amps),
                          "asleep_states": rows, "corner": corner, "temp_C": temp}
+        if cell.kind == "isolation":
+            results[name]["asleep_enable_max_A"] = max(enable_amps)
     return results
 
 
 def measure_ours(corner: str = "tt", temp: float = 25, workdir: Path | None = None) -> dict:
     """Our CMOS and power cells by the kit benches (measure: our_cells(), one ngspice session),
-    and the asleep current of the always-on ones (asleep: our_always_on()), at `corner`, `temp`."""
+    and the asleep current of the always-on ones and the clamps (asleep: our_asleep()), at
+    `corner`, `temp`."""
     workdir = Path(workdir or OUT / f"ours_{corner}_{temp:g}C")
     results = measure(our_cells(), corner, temp, workdir=workdir / "bench")
-    for name, r in asleep(our_always_on(), corner, temp, workdir=workdir / "asleep").items():
+    for name, r in asleep(our_asleep(), corner, temp, workdir=workdir / "asleep").items():
         results.setdefault(name, {"area_um2": lef_areas([name], cells_lef(name))[name], "corner": corner,
                                   "temp_C": temp, "vdd_V": VDD}).update(r)
     return results

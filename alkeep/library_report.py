@@ -15,7 +15,7 @@ REPORT = REPO / "reports" / "library.md"
 
 # nearest kit cell per base cell (an SCL gate gives both polarities: its AND-type peer)
 KIT_PEER = {"inv": "inv_1", "cbuf": "buf_2", "tie": None, "tap": None, "fill": None, "decap": None,
-            "header": None, "isolo": "and2_1", "scl_buf": "buf_2", "scl_nand2": "and2_1",
+            "header": None, "isolo": "and2_1", "isosrc": "lpflow_inputiso0p_1", "scl_buf": "buf_2", "scl_nand2": "and2_1",
             "scl_xor2": "xor2_1", "scl_mux2": "mux2_1", "scl_latch": "dlxtp_1", "scl_dff": "dfxtp_1",
             "c2s": "buf_2", "s2c": "buf_2", "rdff": "dfxtp_1", "scl_bias": None}
 
@@ -51,13 +51,15 @@ def write(result: dict, block_report=None, kit: dict | None = None, out=REPORT, 
              f"(flow/block/every_cell.v, {'signs off' if block_ok else 'NOT signed off' if block_report else 'not run'}). "
              "Kit: sky130_fd_sc_hd peer measured by alkeep.kitcells (tt 25 C, our ngspice run of the kit "
              "SPICE): area, FO1 delay, energy per output transition, mean static current. Our CMOS and "
-             "power cells (inv, cbuf, cbuf_ao, isolo, rdff) measured by the same benches on their Magic "
+             "power cells (inv, cbuf, cbuf_ao, isolo, isosrc, rdff) measured by the same benches on their Magic "
              "extractions with parasitic C (kitcells.measure_ours, tt 25 C): 'our delay' at FO1 (a copy "
              "of the cell; rdff: clock-to-Q, SAVE and RESTORE low), 'our energy' per output transition "
              "(flops: per clock, Q toggling), 'our static' the mean over input states (flops: both "
              "stored states) of the DUT's VPWR+VPB+KAPWR current, all awake. 'our asleep': VPWR at 0 V, "
              "KAPWR and the well at 1.8 V, current out of KAPWR+VPB, mean over the asleep states "
              "(bench.dc_bench_asleep: cbuf_ao every input state; isolo SLEEP_B low, A low/floating/high; "
+             "isosrc, on the switched VPWR in a VPWR well: ISO high, A low/floating/high, its well at 0 V "
+             "with VPWR, current out of KAPWR only; "
              "rdff inputs low, each stored shadow state; headers: the off-current, SLEEP high). "
              "'kit asleep': the kit peer has no sleep mode, it stays powered to hold its output or state, "
              "so its figure is its static current. 'sign-off tt delay': worst truth-table delay at 2 fF, "

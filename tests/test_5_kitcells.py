@@ -154,6 +154,27 @@ def test_our_asleep_currents():
     assert 0 < res["header_2"]["asleep_mean_A"] <= h.spec["ioff_amp_per_finger"] * h.params["fingers"]
 
 
+def test_isosrc_benched_and_asleep():
+    """isosrc (the clamp on the switched VPWR): benched with ISO = 0 (the vector that passes A),
+    asleep with ISO high and VPWR and its well at 0 V: nothing from KAPWR, X held low."""
+    spec = kitcells.our_spec("isosrc")
+    assert spec.main == "A" and spec.sensitize == ({"ISO": 0},)
+    assert "isosrc" in kitcells.our_asleep() and "isosrc" not in kitcells.our_always_on()
+    assert kitcells.asleep_states("isosrc") == [({"ISO": 1, "A": v}, {}, {"X": 0}) for v in (0, None, 1)]
+    res = kitcells.asleep(["isosrc"], workdir=BUILD / "kitcells" / "ours_asleep_isosrc")["isosrc"]
+    assert len(res["asleep_states"]) == 3
+    assert abs(res["asleep_max_A"]) < cells.find("isosrc").spec["ikapwr_asleep_max_amp"], res
+    assert 0 <= res["asleep_enable_max_A"] < 1e-12, res     # ISO's gate: what the always-on driver feeds
+    r = kitcells.measure(["isosrc"], workdir=BUILD / "kitcells" / "ours_isosrc")["isosrc"]
+    assert 5 * PS < r["delay_fo1_s"] < 1000 * PS and 0.5 * FJ < r["energy_J"] < 500 * FJ, r
+
+
+def test_isosrc_clamping_side_input_is_refused():
+    bad = dataclasses.replace(kitcells.our_spec("isosrc"), sensitize=({"ISO": 1},))
+    with pytest.raises(AlkeepError, match="never switches"):
+        kitcells.measure(["isosrc"], specs={"isosrc": bad}, workdir=DAMAGED / "isosrc_iso1")
+
+
 def test_our_wrong_function_is_refused():
     bad = dataclasses.replace(kitcells.our_spec("cbuf"), func=lambda p: 1 - p["A"])
     with pytest.raises(AlkeepError, match="declared function gives"):
