@@ -54,3 +54,23 @@ def test_console_script_lists_cells():
 def test_commands_name_bad_input(argv, words, capsys):
     assert cli.main(argv) == 2
     assert words in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("clamp,words", [
+    (None, "needs `clamp:"),
+    ("{enable: B, active: 1, vpwr: [0]}", "enable 'B' is not an input"),
+    ("{enable: ISO, active: 2, vpwr: [0]}", "active must be 0 or 1"),
+    ("{enable: ISO, active: 1, vpwr: []}", "vpwr must be a list"),
+    ("{enable: ISO, active: 1, vpwr: [0], hold_ohm: -1}", "hold_ohm must be a positive"),
+    ("{enable: ISO, active: 1, vpwr: [0], bogus: 1}", "unknown key(s) bogus"),
+])
+def test_bad_isolation_clamp_names_file_and_line(tmp_path, monkeypatch, clamp, words):
+    """An isolation cell's cell.yaml `clamp` (its enable, clamping level, VPWR levels) is checked."""
+    folder = tmp_path / "cells" / "clampy"
+    folder.mkdir(parents=True)
+    text = "kind: isolation\ninputs: [A, ISO]\noutputs: [X]\nfunction: {X: \"A & !ISO\"}\n"
+    (folder / "cell.yaml").write_text(text + (f"clamp: {clamp}\n" if clamp else ""))
+    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
+    with pytest.raises(SourceError) as exc:
+        cells.find("clampy")
+    assert words in exc.value.message and exc.value.line == (5 if clamp else 1), exc.value
