@@ -2,7 +2,8 @@
 // tapcell, more fill cells from filler_placement). A new cell is added by listing an
 // instance here; alkeep.block checks that the routed DEF holds every cell of the library.
 // Supplies (VPWR VGND KAPWR VBN; VPB -> KAPWR, VNB -> VGND) are joined by global_connect.
-module every_cell (Y, Z, W, V, U, iref);
+module every_cell (Y, Z, W, V, U, T, iref);
+    output T;
     output U;
     output Y;
     output Z;
@@ -31,6 +32,9 @@ module every_cell (Y, Z, W, V, U, iref);
     header_4 u_hdr4   (.SLEEP(sleep));
     // isolation clamp on an output (SLEEP_B from tie HI: awake)
     isolo    u_iso    (.A(n2), .SLEEP_B(hi), .X(W));
+    // source-side isolation clamp on VPWR (ISO from tie LO: not clamping); A from n3: with A on
+    // n2 the placement left the router one met1 short of f6n across a VPWR rail (2 and 3 threads)
+    isosrc   u_isos   (.A(n3), .ISO(lo), .X(T));
     // SCL: bias; CMOS n1 -> c2s -> muxes (select and data from the chain) -> s2c -> V
     scl_bias u_bias (.IREF(iref));
     c2s      u_c2s  (.A(n1), .Y(s1), .Y_N(s1n));
