@@ -64,7 +64,10 @@ def test_block_signs_off(report):
 
 def test_block_holds_every_cell(report, built):
     placed = set(report.pnr.components.values())
-    assert set(built) <= placed, sorted(set(built) - placed)
+    # every cell but the VPWR-well tap (the block is one KAPWR well; tap_vpwr is placed and
+    # signed off in the tiled macros, test_8_tile and test_9_macro)
+    assert set(built) - set(block.library_cells()) == {"tap_vpwr"}
+    assert set(block.library_cells()) <= placed, sorted(set(block.library_cells()) - placed)
     # instances of the Verilog are all placed, under their own cells
     module = block.read_verilog(block.FLOW / "every_cell.v")
     for inst in module.instances:
@@ -75,8 +78,8 @@ def test_block_holds_every_cell(report, built):
 
 def test_missing_cell_is_reported(report, built):
     without_decap = {k: v for k, v in report.pnr.components.items() if v != "decap"}
-    assert block.missing_cells(without_decap, built) == ["decap"]
-    assert block.missing_cells(report.pnr.components, built) == []
+    assert block.missing_cells(without_decap) == ["decap"]
+    assert block.missing_cells(report.pnr.components) == []
 
 
 # --- damaged copies ----------------------------------------------------------------
