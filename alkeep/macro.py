@@ -20,7 +20,8 @@ from .errors import AlkeepError
 
 VDD = 1.8
 SUBCKT = "lfsr_ext"
-INPUTS = ["clk", "rst", "rsel", "sclk", "save", "restore", "sleep", "sleep_b", "iref"]
+INPUTS = ["clk", "rst", "rsel", "sclk", "save", "restore", "sleep", "iso", "iref"]
+ASLEEP_HIGH = ("sleep", "iso")    # inputs high while asleep (header off, outputs clamped)
 SUPPLIES = ["VPWR", "VGND", "KAPWR", "VBN"]
 OUT = BUILD / "macro"
 
@@ -140,7 +141,7 @@ def plan(t: Timing, lfsr: Lfsr = LFSR16, run1: int = 12, run2: int = 10) -> Plan
             set_("clk", 1); now += t.period / 2
             set_("clk", 0); now += t.period / 2
 
-    set_("sleep_b", 1); set_("rst", 1); now += t.period
+    set_("rst", 1); now += t.period
     clock(2)                                        # seed loaded
     state = lfsr.seed
     p.samples.append((now - t.period / 4, state, "reset"))
@@ -154,7 +155,7 @@ def plan(t: Timing, lfsr: Lfsr = LFSR16, run1: int = 12, run2: int = 10) -> Plan
     p.t_run = (run_start, now)
     set_("sclk", 1); now += t.period / 2; set_("sclk", 0); now += t.period / 2      # capture
     set_("save", 1); now += t.period / 2; set_("save", 0); now += t.period / 2      # shadow
-    set_("sleep_b", 0); now += t.period / 2                                         # clamp
+    set_("iso", 1); now += t.period / 2                                             # clamp
     set_("sleep", 1)
     t0 = now
     now += t.sleep
@@ -165,7 +166,7 @@ def plan(t: Timing, lfsr: Lfsr = LFSR16, run1: int = 12, run2: int = 10) -> Plan
     set_("rsel", 1); now += t.period / 4
     clock()                                                                          # SCL flops load
     set_("rsel", 0); now += t.period / 4
-    set_("sleep_b", 1); now += t.period / 2
+    set_("iso", 0); now += t.period / 2
     p.samples.append((now - t.period / 4, saved, "restored"))
     state = saved
     for k in range(run2):
@@ -271,7 +272,7 @@ def asleep(netlist: Path, corner: str = "tt", temp: float = 25.0, lfsr: Lfsr = L
            t: AsleepTiming | None = None, workdir: Path | None = None, timeout: float = 3600) -> dict:
     """Sleep currents by rail, the macro held asleep until it has settled.
 
-    Inputs at their asleep levels (sleep high, every other input low, IREF off, so VBN is not
+    Inputs at their asleep levels (sleep and iso high, every other input low, IREF off, so VBN is not
     driven), one transient from an initial state (uic) with each retention latch's nodes set
     apart (1.8 V / 0 V); the currents are averaged over the second half. A DC operating point
     is not used: it lands on the latches' metastable point (both nodes ~0.8 V, uA each).
@@ -288,7 +289,7 @@ def asleep(netlist: Path, corner: str = "tt", temp: float = 25.0, lfsr: Lfsr = L
              spice.options_line(temp=temp).strip(), spice.LEAKAGE_OPTIONS.strip(), ".option klu method=gear",
              f".include {Path(netlist).resolve()}", f"VKAPWR n_kapwr 0 {VDD:g}", "VVGND n_vgnd 0 0",
              "RIREF iref 0 1e12"]
-    lines += [f"V{n} {n} 0 {VDD if n == 'sleep' else 0:g}" for n in INPUTS if n != "iref"]
+    lines += [f"V{n} {n} 0 {VDD if n in ASLEEP_HIGH else 0:g}" for n in INPUTS if n != "iref"]
     lines += [f".ic v(xdut.{p})={VDD:g} v(xdut.{q})=0" for p, q in pairs]
     lines.append(f"XDUT {' '.join(INPUTS + lfsr.outputs + ['n_vpwr', 'n_vgnd', 'n_kapwr', 'n_vbn'])} {SUBCKT}")
     ctl = [".control", "save all " + " ".join(f"@m.xdut.{d.lower()}.m{m}[id]" for d, m in heads),

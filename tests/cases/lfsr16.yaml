@@ -8,22 +8,24 @@
 # one tail unit each on VBN; scl_dff is the same circuit as one cell).
 # Its D is picked by two SCL muxes: rst ? seed bit : (rsel ? restored bit : next bit).
 # s2c turns Q into CMOS qc (full rail), which feeds the retention flop rdff (clocked by sclk,
-# shadow latch on KAPWR: save / restore) and the output clamp isolo (out_i = qc_i & sleep_b).
+# shadow latch on KAPWR: save / restore) and the output clamp isosrc (out_i = qc_i & !iso: on
+# the switched VPWR, its ISO nfet holds out_i low asleep, so the clamps draw nothing from KAPWR).
 # c2s turns the retention flop's Q back into SCL for the restore mux.
 # Shared: c2s on clk; three scl_xor2 for the feedback; scl_bias makes VBN from iref; header_2
-# switches VPWR from KAPWR. Per group of four bits (fan-out kept low): an scl_buf t4 clock buffer,
-# c2s on rst and rsel, a tie for the seed levels, cbuf on sclk, and cbuf_ao (on KAPWR) for the
-# controls that must hold while VPWR is off.
+# switches VPWR from KAPWR; one cbuf_ao (on KAPWR) for each control that must hold while VPWR is
+# off (sleep, iso, save, restore: each always-on buffer leaks ~47 pA at 125 C, so one each,
+# fan-out 16 at a clock rate of kHz). Per group of four bits (fan-out kept low): an scl_buf t4
+# clock buffer, c2s on rst and rsel, a tie for the seed levels, cbuf on sclk.
 #
-# Sleep: sclk pulse (rdff captures qc), save, sleep_b low (clamps), sleep high (header off),
+# Sleep: sclk pulse (rdff captures qc), save, iso high (clamps), sleep high (header off),
 # iref off (VBN to 0). Wake: sleep low, iref on, restore (rdff slave from the shadow), rsel high
-# and one clk (SCL flops take the restored state), rsel low, sleep_b high.
+# and one clk (SCL flops take the restored state), rsel low, iso low.
 name: lfsr16
 description: sleepable 16-bit LFSR, SCL state and feedback, CMOS retention shadow on KAPWR
 polynomial: "x^16 + x^15 + x^13 + x^4 + 1"
 seed: 0xACE1
 ports:
-  inputs: [clk, rst, rsel, sclk, save, restore, sleep, sleep_b, iref]
+  inputs: [clk, rst, rsel, sclk, save, restore, sleep, iso, iref]
   outputs: [out0, out1, out2, out3, out4, out5, out6, out7, out8, out9, out10, out11, out12, out13, out14, out15]
 vars:
   # seed 0xACE1, bit i: the mux's B (true) and B_N inputs from the tie cell
@@ -35,20 +37,20 @@ instances:
   - {cell: scl_bias, name: u_bias, pins: {IREF: iref}}
   - {cell: header_2, name: u_hdr, pins: {SLEEP: sleep_ao}}
   - {cell: cbuf_ao, name: u_ao_sleep, pins: {A: sleep, X: sleep_ao}}
+  - {cell: cbuf_ao, name: u_ao_iso, pins: {A: iso, X: iso_ao}}
+  - {cell: cbuf_ao, name: u_ao_save, pins: {A: save, X: save_ao}}
+  - {cell: cbuf_ao, name: u_ao_restore, pins: {A: restore, X: restore_ao}}
   - {cell: c2s, name: u_c2s_clk, pins: {A: clk, Y: ck, Y_N: ck_n}}
   - {cell: scl_xor2_cm_t1, name: u_x1, pins: {A: q15, A_N: q15_n, B: q14, B_N: q14_n, Y: x1, Y_N: x1_n}}
   - {cell: scl_xor2_cm_t1, name: u_x2, pins: {A: q12, A_N: q12_n, B: q3, B_N: q3_n, Y: x2, Y_N: x2_n}}
   - {cell: scl_xor2_cm_t1, name: u_x3, pins: {A: x1, A_N: x1_n, B: x2, B_N: x2_n, Y: fb, Y_N: fb_n}}
 repeat:
-  - range: [0, 3]      # per group of four bits: clock buffer, control converters, tie, always-on buffers
+  - range: [0, 3]      # per group of four bits: clock buffer, control converters, tie, sclk buffer
     instances:
       - {cell: scl_buf_cm_t4, name: "u_ck${i}", pins: {A: ck, A_N: ck_n, Y: "ck${i}", Y_N: "ck${i}_n"}}
       - {cell: c2s, name: "u_c2s_rst${i}", pins: {A: rst, Y: "rs${i}", Y_N: "rs${i}_n"}}
       - {cell: c2s, name: "u_c2s_rsel${i}", pins: {A: rsel, Y: "rl${i}", Y_N: "rl${i}_n"}}
       - {cell: tie, name: "u_tie${i}", pins: {HI: "hi${i}", LO: "lo${i}"}}
-      - {cell: cbuf_ao, name: "u_ao_sleepb${i}", pins: {A: sleep_b, X: "sleepb_ao${i}"}}
-      - {cell: cbuf_ao, name: "u_ao_save${i}", pins: {A: save, X: "save_ao${i}"}}
-      - {cell: cbuf_ao, name: "u_ao_restore${i}", pins: {A: restore, X: "restore_ao${i}"}}
       - {cell: cbuf, name: "u_sclk${i}", pins: {A: sclk, X: "sclk${i}"}}
   - range: [0, 15]
     instances:
@@ -62,7 +64,7 @@ repeat:
       - {cell: scl_latch_cm_t1, name: "u_fs${i}", pins: {D: "mq${i}", D_N: "mq${i}_n", CLK: "ck${i // 4}", CLK_N: "ck${i // 4}_n",
                                                         Q: "q${i}", Q_N: "q${i}_n"}}
       - {cell: s2c, name: "u_s2c${i}", pins: {A: "q${i}", X: "qc${i}"}}
-      - {cell: rdff, name: "u_rf${i}", pins: {D: "qc${i}", CLK: "sclk${i // 4}", SAVE: "save_ao${i // 4}", RESTORE: "restore_ao${i // 4}", Q: "rq${i}"}}
+      - {cell: rdff, name: "u_rf${i}", pins: {D: "qc${i}", CLK: "sclk${i // 4}", SAVE: save_ao, RESTORE: restore_ao, Q: "rq${i}"}}
       - {cell: c2s, name: "u_c2r${i}", pins: {A: "rq${i}", Y: "rb${i}", Y_N: "rb${i}_n"}}
-      - {cell: isolo, name: "u_iso${i}", pins: {A: "qc${i}", SLEEP_B: "sleepb_ao${i // 4}", X: "out${i}"}}
+      - {cell: isosrc, name: "u_iso${i}", pins: {A: "qc${i}", ISO: iso_ao, X: "out${i}"}}
 floorplan: {row_sites: 140, density: 0.55}   # at 120 sites and 0.6 the detailed route stalled at ~10 violations; here 0 in 7.5 min

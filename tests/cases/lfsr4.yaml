@@ -6,7 +6,7 @@ description: 4-bit version of lfsr16 (same cells and power domain) for the CI be
 polynomial: "x^4 + x^3 + 1"
 seed: 0x9
 ports:
-  inputs: [clk, rst, rsel, sclk, save, restore, sleep, sleep_b, iref]
+  inputs: [clk, rst, rsel, sclk, save, restore, sleep, iso, iref]
   outputs: [out0, out1, out2, out3]
 vars:
   # seed 0x9, bit i: the mux's B (true) and B_N inputs from the tie cell
@@ -18,18 +18,18 @@ instances:
   - {cell: scl_bias, name: u_bias, pins: {IREF: iref}}
   - {cell: header_2, name: u_hdr, pins: {SLEEP: sleep_ao}}
   - {cell: cbuf_ao, name: u_ao_sleep, pins: {A: sleep, X: sleep_ao}}
+  - {cell: cbuf_ao, name: u_ao_iso, pins: {A: iso, X: iso_ao}}
+  - {cell: cbuf_ao, name: u_ao_save, pins: {A: save, X: save_ao}}
+  - {cell: cbuf_ao, name: u_ao_restore, pins: {A: restore, X: restore_ao}}
   - {cell: c2s, name: u_c2s_clk, pins: {A: clk, Y: ck, Y_N: ck_n}}
   - {cell: scl_xor2_cm_t1, name: u_x1, pins: {A: q3, A_N: q3_n, B: q2, B_N: q2_n, Y: fb, Y_N: fb_n}}
 repeat:
-  - range: [0, 0]      # per group of four bits: clock buffer, control converters, tie, always-on buffers
+  - range: [0, 0]      # per group of four bits: clock buffer, control converters, tie, sclk buffer
     instances:
       - {cell: scl_buf_cm_t4, name: "u_ck${i}", pins: {A: ck, A_N: ck_n, Y: "ck${i}", Y_N: "ck${i}_n"}}
       - {cell: c2s, name: "u_c2s_rst${i}", pins: {A: rst, Y: "rs${i}", Y_N: "rs${i}_n"}}
       - {cell: c2s, name: "u_c2s_rsel${i}", pins: {A: rsel, Y: "rl${i}", Y_N: "rl${i}_n"}}
       - {cell: tie, name: "u_tie${i}", pins: {HI: "hi${i}", LO: "lo${i}"}}
-      - {cell: cbuf_ao, name: "u_ao_sleepb${i}", pins: {A: sleep_b, X: "sleepb_ao${i}"}}
-      - {cell: cbuf_ao, name: "u_ao_save${i}", pins: {A: save, X: "save_ao${i}"}}
-      - {cell: cbuf_ao, name: "u_ao_restore${i}", pins: {A: restore, X: "restore_ao${i}"}}
       - {cell: cbuf, name: "u_sclk${i}", pins: {A: sclk, X: "sclk${i}"}}
   - range: [0, 3]
     instances:
@@ -43,7 +43,7 @@ repeat:
       - {cell: scl_latch_cm_t1, name: "u_fs${i}", pins: {D: "mq${i}", D_N: "mq${i}_n", CLK: "ck${i // 4}", CLK_N: "ck${i // 4}_n",
                                                         Q: "q${i}", Q_N: "q${i}_n"}}
       - {cell: s2c, name: "u_s2c${i}", pins: {A: "q${i}", X: "qc${i}"}}
-      - {cell: rdff, name: "u_rf${i}", pins: {D: "qc${i}", CLK: "sclk${i // 4}", SAVE: "save_ao${i // 4}", RESTORE: "restore_ao${i // 4}", Q: "rq${i}"}}
+      - {cell: rdff, name: "u_rf${i}", pins: {D: "qc${i}", CLK: "sclk${i // 4}", SAVE: save_ao, RESTORE: restore_ao, Q: "rq${i}"}}
       - {cell: c2s, name: "u_c2r${i}", pins: {A: "rq${i}", Y: "rb${i}", Y_N: "rb${i}_n"}}
-      - {cell: isolo, name: "u_iso${i}", pins: {A: "qc${i}", SLEEP_B: "sleepb_ao${i // 4}", X: "out${i}"}}
+      - {cell: isosrc, name: "u_iso${i}", pins: {A: "qc${i}", ISO: iso_ao, X: "out${i}"}}
 floorplan: {row_sites: 100, density: 0.6}
