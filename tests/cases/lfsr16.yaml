@@ -12,9 +12,10 @@
 # the switched VPWR, its ISO nfet holds out_i low asleep, so the clamps draw nothing from KAPWR).
 # c2s turns the retention flop's Q back into SCL for the restore mux.
 # Shared: c2s on clk; three scl_xor2 for the feedback; scl_bias makes VBN from iref; header_2
-# switches VPWR from KAPWR; one cbuf_ao (on KAPWR) for each control that must hold while VPWR is
-# off (sleep, iso, save, restore: each always-on buffer leaks ~47 pA at 125 C, so one each,
-# fan-out 16 at a clock rate of kHz). Per group of four bits (fan-out kept low): an scl_buf t4
+# switches VPWR from KAPWR; a cbuf_ao (on KAPWR) each for the two sleep controls, sleep (the
+# header's gate) and iso (the clamps'), fan-out 16 at most. Each always-on buffer leaks ~47 pA at
+# tt 125 C, so there are only these two; save and restore, which the always-on controller holds
+# low while asleep, go straight to the 16 retention flops' gates. Per group of four bits (fan-out kept low): an scl_buf t4
 # clock buffer, c2s on rst and rsel, a tie for the seed levels, cbuf on sclk.
 #
 # Sleep: sclk pulse (rdff captures qc), save, iso high (clamps), sleep high (header off),
@@ -38,8 +39,6 @@ instances:
   - {cell: header_2, name: u_hdr, pins: {SLEEP: sleep_ao}}
   - {cell: cbuf_ao, name: u_ao_sleep, pins: {A: sleep, X: sleep_ao}}
   - {cell: cbuf_ao, name: u_ao_iso, pins: {A: iso, X: iso_ao}}
-  - {cell: cbuf_ao, name: u_ao_save, pins: {A: save, X: save_ao}}
-  - {cell: cbuf_ao, name: u_ao_restore, pins: {A: restore, X: restore_ao}}
   - {cell: c2s, name: u_c2s_clk, pins: {A: clk, Y: ck, Y_N: ck_n}}
   - {cell: scl_xor2_cm_t1, name: u_x1, pins: {A: q15, A_N: q15_n, B: q14, B_N: q14_n, Y: x1, Y_N: x1_n}}
   - {cell: scl_xor2_cm_t1, name: u_x2, pins: {A: q12, A_N: q12_n, B: q3, B_N: q3_n, Y: x2, Y_N: x2_n}}
@@ -64,7 +63,7 @@ repeat:
       - {cell: scl_latch_cm_t1, name: "u_fs${i}", pins: {D: "mq${i}", D_N: "mq${i}_n", CLK: "ck${i // 4}", CLK_N: "ck${i // 4}_n",
                                                         Q: "q${i}", Q_N: "q${i}_n"}}
       - {cell: s2c, name: "u_s2c${i}", pins: {A: "q${i}", X: "qc${i}"}}
-      - {cell: rdff, name: "u_rf${i}", pins: {D: "qc${i}", CLK: "sclk${i // 4}", SAVE: save_ao, RESTORE: restore_ao, Q: "rq${i}"}}
+      - {cell: rdff, name: "u_rf${i}", pins: {D: "qc${i}", CLK: "sclk${i // 4}", SAVE: save, RESTORE: restore, Q: "rq${i}"}}
       - {cell: c2s, name: "u_c2r${i}", pins: {A: "rq${i}", Y: "rb${i}", Y_N: "rb${i}_n"}}
       - {cell: isosrc, name: "u_iso${i}", pins: {A: "qc${i}", ISO: iso_ao, X: "out${i}"}}
 floorplan: {row_sites: 140, density: 0.55}   # at 120 sites and 0.6 the detailed route stalled at ~10 violations; here 0 in 7.5 min

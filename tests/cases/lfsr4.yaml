@@ -19,8 +19,6 @@ instances:
   - {cell: header_2, name: u_hdr, pins: {SLEEP: sleep_ao}}
   - {cell: cbuf_ao, name: u_ao_sleep, pins: {A: sleep, X: sleep_ao}}
   - {cell: cbuf_ao, name: u_ao_iso, pins: {A: iso, X: iso_ao}}
-  - {cell: cbuf_ao, name: u_ao_save, pins: {A: save, X: save_ao}}
-  - {cell: cbuf_ao, name: u_ao_restore, pins: {A: restore, X: restore_ao}}
   - {cell: c2s, name: u_c2s_clk, pins: {A: clk, Y: ck, Y_N: ck_n}}
   - {cell: scl_xor2_cm_t1, name: u_x1, pins: {A: q3, A_N: q3_n, B: q2, B_N: q2_n, Y: fb, Y_N: fb_n}}
 repeat:
@@ -43,7 +41,7 @@ repeat:
       - {cell: scl_latch_cm_t1, name: "u_fs${i}", pins: {D: "mq${i}", D_N: "mq${i}_n", CLK: "ck${i // 4}", CLK_N: "ck${i // 4}_n",
                                                         Q: "q${i}", Q_N: "q${i}_n"}}
       - {cell: s2c, name: "u_s2c${i}", pins: {A: "q${i}", X: "qc${i}"}}
-      - {cell: rdff, name: "u_rf${i}", pins: {D: "qc${i}", CLK: "sclk${i // 4}", SAVE: save_ao, RESTORE: restore_ao, Q: "rq${i}"}}
+      - {cell: rdff, name: "u_rf${i}", pins: {D: "qc${i}", CLK: "sclk${i // 4}", SAVE: save, RESTORE: restore, Q: "rq${i}"}}
       - {cell: c2s, name: "u_c2r${i}", pins: {A: "rq${i}", Y: "rb${i}", Y_N: "rb${i}_n"}}
       - {cell: isosrc, name: "u_iso${i}", pins: {A: "qc${i}", ISO: iso_ao, X: "out${i}"}}
 floorplan: {row_sites: 100, density: 0.6}
