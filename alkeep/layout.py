@@ -245,8 +245,23 @@ def _rect(geo, item, r, stick, diffs):
 
 
 def _island(geo, item, r, stick, diffs):
+    """An n-well island from column C1 to C2; `fit`: from its lowest to its highest diffusion
+    (those within the columns) grown by the nwell enclosure of each (difftap.8 pdiff,
+    difftap.10 n-tap), the tallest island a `rowwell top` cell can hold on the grid."""
     c1, c2 = item.span
-    rect = Rect("nwell", r.x(c1), r.y(item.tracks[0]), r.x(c2), r.y(item.tracks[1]))
+    if item.args.get("fit"):
+        ext = r["licon.1"] / 2 + r["licon.5a"]
+        enclosure = {"p": r["difftap.8"], "ntap": r["difftap.10"]}
+        inside = [d for d in diffs if r.x(c1) <= r.x(d.span[0]) - ext and r.x(d.span[1]) + ext <= r.x(c2)]
+        wrong = [d for d in inside if d.args["type"] not in enclosure]
+        if not inside or wrong:
+            raise SourceError(stick.path, item.line, "island fit: needs pdiff or n-tap inside, and nothing else"
+                              + (f" (line {wrong[0].line} is {wrong[0].args['type']})" if wrong else ""))
+        y1 = min(r.y(d.tracks[0]) - enclosure[d.args["type"]] for d in inside)
+        y2 = max(r.y(d.tracks[1]) + enclosure[d.args["type"]] for d in inside)
+        rect = Rect("nwell", r.x(c1), y1, r.x(c2), y2)
+    else:
+        rect = Rect("nwell", r.x(c1), r.y(item.tracks[0]), r.x(c2), r.y(item.tracks[1]))
     geo.rects.append(rect)
     geo.island_labels = getattr(geo, "island_labels", []) + [Label(item.args["net"], rect)]
 
@@ -254,10 +269,16 @@ def _island(geo, item, r, stick, diffs):
 def _well(geo, item, r, stick, diffs):
     """A piece of the row n-well (VPB, joined by overlap) over columns C1..C2, from the top edge
     down to the n-taps under it less their enclosure (difftap.10): room for an in-cell n-tap
-    under a `rowwell top` strip, whose 0.84 leaves no grid position for one. _check_islands
+    under a `rowwell top` strip, whose 0.84 leaves no grid position for one. `full`: down to
+    the template's nwell_bottom, the row well as `rowwell full` draws it, over the columns of a
+    cell's VPB pfets beside its islands (it holds no tap: the row's taps tie it). _check_islands
     holds it to the row well and nwell.2a from the islands."""
     c1, c2 = item.span
     x1, x2 = r.x(c1), r.x(c2)
+    if item.args.get("full"):
+        geo.rects.append(Rect("nwell", x1, r.template["nwell_bottom"], x2,
+                              geo.height + r.template["nwell_top_overhang"]))
+        return
     ext = r["licon.1"] / 2 + r["licon.5a"]
     taps = [d for d in diffs if d.args["type"] == "ntap"
             and r.x(d.span[0]) - ext < x2 and r.x(d.span[1]) + ext > x1]

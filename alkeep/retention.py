@@ -4,15 +4,16 @@ netlist. Ports: D CLK SAVE RESTORE Q, then the supplies.
 The sequence clocks in D values (Q checked against the model after each rising edge), then for
 each saved value v in (1, 0): clock in !v, SAVE, clock in v, SAVE (the shadow held !v, so this
 save must flip it), clock in !v (the slave holds the wrong value, whatever survives), collapse
-VPWR to 0 V through a resistor (KAPWR and the well stay at VDD, D/CLK at 0 as a dead domain
-leaves them), sleep, raise VPWR, RESTORE with CLK low: Q must be v.
-Then clock on. Figures: worst clock-to-Q (rise, fall) and the KAPWR + VPB current while asleep
-for each saved value.
+VPWR to 0 V through a resistor (KAPWR stays at VDD, D/CLK at 0 as a dead domain leaves them;
+the row n-well VPB stays at VDD in a KAPWR well, or collapses with VPWR in a switched row: the
+cell's cell.yaml `well`), sleep, raise VPWR, RESTORE with CLK low: Q must be v.
+Then clock on. Figures: worst clock-to-Q (rise, fall) and the current from KAPWR (plus VPB when
+the cell sits in a KAPWR well) while asleep for each saved value.
 
 The asleep current is a DC operating point, not a transient average: after the collapse the dead
 domain's floating nodes drift for milliseconds and a transient window reads their charging
 current (hundreds of pA), not the steady leakage. Two more instances sit at VPWR = 0 V with all
-inputs low, each with its own KAPWR/VPB sources, their shadow nodes (the drains of the two
+inputs low, each with its own KAPWR (and VPB) sources, their shadow nodes (the drains of the two
 pfet_01v8_hvt, found in the netlist) nodeset one way and the other; the transient tells which
 shadow node is high for a saved 1.
 """
@@ -42,7 +43,7 @@ class RetentionResult:
     passed: bool
     failures: list = field(default_factory=list)
     clk_to_q: dict = field(default_factory=dict)       # "rise"/"fall" -> worst seconds
-    sleep_ikapwr: dict = field(default_factory=dict)   # saved value -> amperes (KAPWR + VPB)
+    sleep_ikapwr: dict = field(default_factory=dict)   # saved value -> amperes (KAPWR, + VPB in a KAPWR well)
     checks: list = field(default_factory=list)         # (time, what, expected, volts)
     workdir: Path | None = None
 
@@ -154,14 +155,33 @@ def shadow_nodes(netlist_path, subckt: str) -> list:
     return nodes
 
 
-def bench(netlist_path, subckt: str, corner: str, workdir, temp: float = 27.0) -> RetentionResult:
+def cell_well(subckt: str) -> str:
+    """The row n-well (VPB) a cell named `subckt` sits in (cell.yaml `well`); kapwr if unknown."""
+    from . import cells
+    from .errors import AlkeepError as _E
+    try:
+        return cells.find(subckt).well
+    except _E:
+        return "kapwr"
+
+
+def bench(netlist_path, subckt: str, corner: str, workdir, temp: float = 27.0,
+          well: str | None = None) -> RetentionResult:
+    """well: the net of the row n-well (VPB) the cell sits in (default: its cell.yaml `well`).
+    kapwr: VPB held at VDD throughout and counted with KAPWR asleep; vpwr (a switched row, the
+    shadow's pfets in a KAPWR island of their own): VPB follows the cell's VPWR, collapses with it,
+    and the asleep figure is KAPWR's current alone."""
     check_ports(netlist_path, subckt, list(SIGNALS))
+    well = well or cell_well(subckt)
+    if well not in ("kapwr", "vpwr"):
+        raise AlkeepError(f"well must be kapwr or vpwr, not {well!r}")
     waves, vpwr, checks, edges, sleeps, t_end = sequence()
     deck = [f"* alkeep retention bench: {subckt} ({corner}, {temp:g} C)\n", spice.model_lines(corner),
             spice.options_line(temp=temp), f".include {Path(netlist_path).resolve()}\n"]
     src = " ".join(f"{t:.6g} {v:g}" for t, v in vpwr)
     deck += [f"VSRC n_src 0 PWL({src})\n", f"RVPWR n_src n_vpwr {R_VPWR:g}\n",
-             f"VKAPWR n_kapwr 0 dc {VDD:g}\n", f"VVPB n_vpb 0 dc {VDD:g}\n",
+             f"VKAPWR n_kapwr 0 dc {VDD:g}\n",
+             f"VVPB n_vpb 0 dc {VDD:g}\n" if well == "kapwr" else "RVPB n_vpwr n_vpb 1e-3\n",
              "VVGND n_vgnd 0 dc 0\n", "VVNB n_vnb 0 dc 0\n", "VVBN n_vbn 0 dc 0\n"]
     for pin, wave in waves.items():
         deck.append(f"VIN_{pin} {_node(pin)} 0 PWL({wave.pwl()})\n")
@@ -170,12 +190,12 @@ def bench(netlist_path, subckt: str, corner: str, workdir, temp: float = 27.0) -
     deck.append(f"XDUT {' '.join(nodes)} {subckt}\n")
     shadow = shadow_nodes(netlist_path, subckt)
     for k in range(2):       # asleep instances: shadow node k high
-        deck += [f"VK{k} n_k{k} 0 dc {VDD:g}\n", f"VB{k} n_b{k} 0 dc {VDD:g}\n",
+        deck += [f"VK{k} n_k{k} 0 dc {VDD:g}\n", f"VB{k} n_b{k} 0 dc {VDD if well == 'kapwr' else 0:g}\n",
                  f"XSL{k} 0 0 0 0 n_q{k} 0 0 n_k{k} 0 n_b{k} 0 {subckt}\n",
                  f".nodeset v(xsl{k}.{shadow[k]})={VDD:g} v(xsl{k}.{shadow[1 - k]})=0\n"]
     ctl = [".control", "option abstol=1e-15", "op"]      # spice.LEAKAGE_OPTIONS, for the op only
     for k in range(2):
-        ctl += [f"let dc_i_{k} = -i(VK{k}) - i(VB{k})", f"print dc_i_{k}",
+        ctl += [f"let dc_i_{k} = -i(VK{k})" + (f" - i(VB{k})" if well == "kapwr" else ""), f"print dc_i_{k}",
                 f"let dc_hi_{k} = v(xsl{k}.{shadow[k]}) - v(xsl{k}.{shadow[1 - k]})", f"print dc_hi_{k}"]
     ctl += ["option abstol=1e-12", f"tran {MAX_STEP:.4g} {t_end:.6g} 0 {MAX_STEP:.4g}"]
     for k, (t, _, _) in enumerate(checks):

@@ -132,15 +132,19 @@ def _region(key, rest, lineno, err):
                 raise err(f"unexpected '{flag}' (only 'hvt' on a p diff)")
         args = {"type": kind, "hvt": bool(flags)}
     elif key == "well":
-        if len(rest) != 1:
-            raise err("well takes: C1:C2")
-        return Item(key, lineno, span=_range(rest[0], _column, err))
+        if len(rest) not in (1, 2) or rest[1:] not in ([], ["full"]):
+            raise err("well takes: C1:C2 [full]")
+        return Item(key, lineno, span=_range(rest[0], _column, err), args={"full": rest[1:] == ["full"]})
     else:
         if len(rest) != 3:
-            raise err("island takes: C1:C2 T1:T2 NET")
+            raise err("island takes: C1:C2 T1:T2|fit NET")
         args = {"net": rest[2]}
+        if rest[1] == "fit":   # lower and upper edge: its diffusions grown by their nwell enclosure
+            return Item(key, lineno, span=_range(rest[0], _column, err), tracks=(), args={**args, "fit": True})
     span = _range(rest[0], _column, err)
-    tracks = _range(rest[1], _track, err)
+    # an island's edges may lie on quarter tracks: its top limit under a `rowwell top` strip
+    # (1.97 um) falls between half tracks, and a quarter track more holds an n-tap two tracks tall
+    tracks = _range(rest[1], _quarter_track if key == "island" else _track, err)
     return Item(key, lineno, span=span, tracks=tracks, args=args)
 
 
@@ -187,6 +191,13 @@ def _track(word, err):
     value = _float(word, "track", err)
     if abs(value * 2 - round(value * 2)) > 1e-9:
         raise err(f"track '{word}' is off the half-track grid")
+    return value
+
+
+def _quarter_track(word, err):
+    value = _float(word, "track", err)
+    if abs(value * 4 - round(value * 4)) > 1e-9:
+        raise err(f"island track '{word}' is off the quarter-track grid")
     return value
 
 
