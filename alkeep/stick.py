@@ -142,9 +142,9 @@ def _region(key, rest, lineno, err):
         if rest[1] == "fit":   # lower and upper edge: its diffusions grown by their nwell enclosure
             return Item(key, lineno, span=_range(rest[0], _column, err), tracks=(), args={**args, "fit": True})
     span = _range(rest[0], _column, err)
-    # an island's edges may lie on quarter tracks: its top limit under a `rowwell top` strip
-    # (1.97 um) falls between half tracks, and a quarter track more holds an n-tap two tracks tall
-    tracks = _range(rest[1], _quarter_track if key == "island" else _track, err)
+    # diffusion edges may lie on quarter tracks (0.085 um): a W of 1.25 tracks is 0.425, the
+    # narrowest transistor above difftap.2 (0.42), where a half-track W jumps from 0.34 to 0.51
+    tracks = _range(rest[1], _quarter_track, err)
     return Item(key, lineno, span=span, tracks=tracks, args=args)
 
 
@@ -197,7 +197,7 @@ def _track(word, err):
 def _quarter_track(word, err):
     value = _float(word, "track", err)
     if abs(value * 4 - round(value * 4)) > 1e-9:
-        raise err(f"island track '{word}' is off the quarter-track grid")
+        raise err(f"track '{word}' is off the quarter-track grid")
     return value
 
 

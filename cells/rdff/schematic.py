@@ -19,7 +19,7 @@ import hdl21 as h
 from alkeep.devices import add_supplies, nfet, pfet, pfet_hvt
 
 
-def schematic(wn=0.68, wp=0.68, w_restore=0.51, w_save=0.51, wn_shadow=0.51, wp_shadow=0.51, lp_shadow=0.5):
+def schematic(wn=0.68, wp=0.68, w_restore=0.51, w_save=0.425, wn_shadow=0.425, wp_shadow=0.425, lp_shadow=0.64):
     m = h.Module(name="rdff")
     m.D, m.CLK, m.SAVE, m.RESTORE = h.Input(), h.Input(), h.Input(), h.Input()
     m.Q = h.Output()
@@ -55,6 +55,6 @@ def schematic(wn=0.68, wp=0.68, w_restore=0.51, w_save=0.51, wn_shadow=0.51, wp_
     m.nsq, m.nsv1 = n(w_save, m.r, m.Q, m.y1), n(w_save, m.y1, m.SAVE, G)
     m.nsv2, m.nss = n(w_save, m.rb, m.SAVE, m.y2), n(w_save, m.y2, m.s, G)
     # restore: s low when r low (rb high), Q low when rb low (r high)
-    m.nrs, m.nrq = n(w_restore, m.s, m.rb, m.x), n(w_restore, m.Q, m.r, m.x)
-    m.nre = n(w_restore, m.x, m.RESTORE, G)
+    m.nrs, m.nrq = n(w_save, m.s, m.rb, m.x), n(w_restore, m.Q, m.r, m.x)
+    m.nre = n(w_save, m.x, m.RESTORE, G)
     return m
