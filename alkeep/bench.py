@@ -54,10 +54,12 @@ def _node(port: str) -> str:
     return "n_" + re.sub(r"\W", "_", port.lower())
 
 
-def _supply_sources(vdd: float, vbn: float, vpwr: float | None = None) -> str:
-    """vpwr: the switched rail's voltage when it differs from VDD (0: the domain asleep)."""
+def _supply_sources(vdd: float, vbn: float, vpwr: float | None = None, vpb: float | None = None) -> str:
+    """vpwr: the switched rail's voltage when it differs from VDD (0: the domain asleep); vpb:
+    the row n-well's, when it differs from VDD (a switched row's well is asleep with VPWR)."""
     vpwr = vdd if vpwr is None else vpwr
-    return (f"VVPWR n_vpwr 0 dc {vpwr:g}\nVKAPWR n_kapwr 0 dc {vdd:g}\nVVPB n_vpb 0 dc {vdd:g}\n"
+    vpb = vdd if vpb is None else vpb
+    return (f"VVPWR n_vpwr 0 dc {vpwr:g}\nVKAPWR n_kapwr 0 dc {vdd:g}\nVVPB n_vpb 0 dc {vpb:g}\n"
             f"VVGND n_vgnd 0 dc 0\nVVNB n_vnb 0 dc 0\nVVBN n_vbn 0 dc {vbn:g}\n")
 
 
@@ -478,10 +480,12 @@ def dc_bench_clamp(netlist_path, subckt: str, inputs: list[str], outputs: list[s
 def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[str], corner: str,
                     states: list[dict], vdd: float = 1.8, *, vpwr: float = 0.0,
                     max_current: float | None = None, temp: float = 27.0, workdir=None,
-                    nodeset: Mapping[str, float] | None = None) -> DcResult:
+                    nodeset: Mapping[str, float] | None = None, well: str = "kapwr") -> DcResult:
     """Always-on current with the switched domain asleep (VPWR at `vpwr`): for each input state
     (input -> 0, 1, or None: floating, held at mid-rail through 1 Tohm as in dc_bench_clamp), one
     operating point after `reset`; the current delivered by KAPWR plus the KAPWR-tied well (VPB).
+    well: the row n-well's net (cell.yaml `well`): vpwr, a switched row's, sits at `vpwr` with the
+    domain and its current is not the always-on supply's (reported as VPB, left out of the total).
     nodeset: internal nodes of the subckt -> volts, a `.nodeset` on the DUT for every operating
     point (a latch's stored state: without it a symmetric latch lands on its metastable point);
     their voltages are reported per state ("nodes"), for the caller to check the state held.
@@ -489,8 +493,10 @@ def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[
     inputs, outputs = list(inputs), list(outputs)
     nodeset = dict(nodeset or {})
     check_ports(netlist_path, subckt, inputs + outputs)
+    if well not in ("kapwr", "vpwr"):
+        raise AlkeepError(f"well must be kapwr or vpwr, not {well!r}")
     deck = [_header(f"asleep current of {subckt}", netlist_path, corner, temp), spice.LEAKAGE_OPTIONS,
-            _supply_sources(vdd, 0.0, vpwr), f"VMID n_mid 0 dc {vdd / 2:g}\n"]
+            _supply_sources(vdd, 0.0, vpwr, vpb=vpwr if well == "vpwr" else None), f"VMID n_mid 0 dc {vdd / 2:g}\n"]
     deck += [f".nodeset v(xdut.{node})={volts:g}\n" for node, volts in nodeset.items()]
     for pin in inputs:
         deck.append(f"VIN_{pin} n_drv_{pin.lower()} 0 dc 0\nRIN_{pin} n_drv_{pin.lower()} {_node(pin)} 1\n"
@@ -516,7 +522,7 @@ def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[
         kap, vpb = values.get(f"as_kapwr_{k}"), values.get(f"as_vpb_{k}")
         if kap is None or vpb is None:
             raise AlkeepError(f"{wd}: no asleep current in state {state}")
-        row = {"inputs": state, "KAPWR": kap, "VPB": vpb, "total": kap + vpb}
+        row = {"inputs": state, "KAPWR": kap, "VPB": vpb, "total": kap + (vpb if well == "kapwr" else 0.0)}
         for o in outputs:
             row[o] = values.get(f"as_v_{o.lower()}_{k}")
         row["nodes"] = {node: values.get(f"as_n{j}_{k}") for j, node in enumerate(nodeset)}

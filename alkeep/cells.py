@@ -179,10 +179,12 @@ def _well(value, path, key):
     return value
 
 
-def kapwr_pfets(cell) -> list[str]:
+def kapwr_pfets(cell, in_row_well_only: bool = False) -> list[str]:
     """The pfets of the cell's schematic netlist (built .sch.spice) with a source or drain on
-    KAPWR: a cell that has any must sit in a KAPWR well (its p+ junction on KAPWR would
-    forward-bias a VPWR well asleep and leak awake)."""
+    KAPWR: in the row n-well (body VPB) they ask for a KAPWR well (a p+ junction on KAPWR would
+    forward-bias a VPWR well asleep and leak awake). in_row_well_only: leave out those whose body
+    is KAPWR itself, an n-well island of the cell's own tied to KAPWR (rdff's shadow pull-ups),
+    which sits in any row; LVS holds the layout's island to that body net."""
     from . import extract
     sch = cell.out(".sch.spice")
     if not sch.is_file():
@@ -199,20 +201,23 @@ def kapwr_pfets(cell) -> list[str]:
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and words[0][0] in "Xx" and len(words) > 5 and "pfet" in words[5]:
-            if "KAPWR" in words[1:4:2]:      # drain, source (d g s b)
+            if "KAPWR" in words[1:4:2] and not (in_row_well_only and words[4] == "KAPWR"):   # d g s b
                 found.append(words[0])
     return found if "KAPWR" in ports else []
 
 
 def well_problems(cell) -> list[str]:
     """Why the cell's declared `well` disagrees with its netlist and in-cell ties: KAPWR-sourced
-    pfets or an in-cell tie of VPB to KAPWR ask for `well: kapwr`; a tie of VPB to VPWR for vpwr."""
+    pfets in the row well (body VPB) or an in-cell tie of VPB to KAPWR ask for `well: kapwr`; a
+    tie of VPB to VPWR for vpwr. KAPWR-sourced pfets whose body is KAPWR (an n-well island tied to
+    KAPWR inside the cell, docs/template.md) may sit in a VPWR well."""
     out = []
     ties = {n for g in cell.joins if "VPB" in g for n in g if n != "VPB"}
     if cell.kind != "tap" and cell.well != "kapwr":
-        pf = kapwr_pfets(cell)
+        pf = kapwr_pfets(cell, in_row_well_only=True)
         if pf:
-            out.append(f"{cell.name}: pfets {', '.join(pf[:3])} take KAPWR but cell.yaml gives well {cell.well} (needs well: kapwr)")
+            out.append(f"{cell.name}: pfets {', '.join(pf[:3])} take KAPWR in the row well (VPB) but cell.yaml "
+                       f"gives well {cell.well} (needs well: kapwr, or their body on a KAPWR island)")
     if "KAPWR" in ties and cell.well != "kapwr":
         out.append(f"{cell.name}: its layout ties VPB to KAPWR but cell.yaml gives well {cell.well}")
     if "VPWR" in ties and cell.well != "vpwr":

@@ -129,7 +129,7 @@ def subckt_pins(block: str) -> list[str]:
 # Sequential kinds of ours: (data pin, clock pin); their other inputs are held low.
 OUR_SEQUENTIAL = {"retention": ("D", "CLK")}
 OUR_BENCHED_KINDS = ("logic", "isolation", "retention")     # benched like the kit's cells
-OUR_ASLEEP_KINDS = ("logic", "isolation", "retention", "switch")   # with well kapwr: asleep current
+OUR_ASLEEP_KINDS = ("logic", "isolation", "retention", "switch")   # with well kapwr (retention: any well): asleep current
 
 
 def our_cells() -> list[str]:
@@ -138,8 +138,10 @@ def our_cells() -> list[str]:
 
 
 def our_always_on() -> list[str]:
-    """Our cells that stay powered from KAPWR while VPWR sleeps (cell.yaml well kapwr)."""
-    return [n for n in registry.names() if registry.find(n).kind in OUR_ASLEEP_KINDS and registry.find(n).well == "kapwr"]
+    """Our cells that stay powered from KAPWR while VPWR sleeps: cell.yaml well kapwr, and the
+    retention flops (their shadow latch on KAPWR, in a KAPWR island when the cell sits in a VPWR well)."""
+    return [n for n in registry.names() if registry.find(n).kind in OUR_ASLEEP_KINDS
+            and (registry.find(n).well == "kapwr" or registry.find(n).kind == "retention")]
 
 
 def cells_lef(name: str) -> Path:
@@ -570,7 +572,8 @@ def asleep_states(name: str, netlist: Path | None = None) -> list[tuple[dict, di
 def asleep(names=None, corner: str = "tt", temp: float = 25, workdir: Path | None = None,
            netlists: dict | None = None) -> dict:
     """Current out of KAPWR and the KAPWR-tied well (VPB) with VPWR at 0 V, per always-on cell
-    (default our_always_on()): bench.dc_bench_asleep over asleep_states (outputs and stored
+    (default our_always_on(); a retention flop in a VPWR well: KAPWR alone, its VPB at 0 V with
+    VPWR): bench.dc_bench_asleep over asleep_states (outputs and stored
     shadow nodes checked), headers' off-current by bench.dc_bench_switch (SLEEP high, VPWR held
     at 0 V). name -> {"asleep_mean_A", "asleep_max_A", "asleep_states": [(state, A)]}."""
     names = list(names or our_always_on())
@@ -586,14 +589,15 @@ def asleep(names=None, corner: str = "tt", temp: float = 25, workdir: Path | Non
                 raise AlkeepError(f"{name}: no off-current measured ({res.failures})")
             rows = [({cell.inputs[0]: 1}, ioff)]
         else:
-            if cell.well != "kapwr":
+            if cell.well != "kapwr" and cell.kind != "retention":
                 raise AlkeepError(f"{name}: not an always-on cell (cell.yaml well {cell.well}): nothing to bench asleep")
             rows = []
             cases = asleep_states(name, pex)
             for k, nodeset in enumerate({tuple(ns.items()): ns for _, ns, _ in cases}.values()):
                 mine = [c for c in cases if c[1] == nodeset]
                 res = bench.dc_bench_asleep(pex, name, cell.inputs, cell.outputs, corner, [s for s, _, _ in mine],
-                                            temp=temp, workdir=workdir / f"{name}_{k}", nodeset=nodeset)
+                                            temp=temp, workdir=workdir / f"{name}_{k}", nodeset=nodeset,
+                                            well=cell.well)
                 for (state, ns, want), row in zip(mine, res.values["states"]):
                     where = f"{name} asleep {state}"
                     for o, level in want.items():

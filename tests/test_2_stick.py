@@ -163,3 +163,33 @@ def test_guards_select_variant_lines(tmp_path):
     path.write_text(GOOD + "?load li 5,1 5,2\n")
     with pytest.raises(SourceError, match="is not \\?KEY=VALUE"):
         stick.parse(path, {"load": "dt"})
+
+
+def test_island_fit_and_full_piece(tmp_path):
+    """`island C1:C2 fit NET`: the island spans its diffusions (pdiff, n-tap) grown by their nwell
+    enclosure (difftap.8, difftap.10), and is held to the same limits (too tall under a `rowwell
+    top` strip is refused); other diffusion inside is an error. `well C1:C2 full`: a piece of the
+    row well down to the n/p split (1.87) without an n-tap, still kept nwell.2a from islands.
+    Quarter-track diffusion edges give W 0.425; an edge off that grid is named."""
+    path = tmp_path / "fit.stick"
+    base = "cell fit\nwidth 14\nrowwell top\n"
+    path.write_text(base + "island 6:16 fit kw\ndiff p 8:10 3:4.25\ndiff ntap 13:13 2.5:4.5\nwell 22:28 full\n")
+    geo = layout.geometry(stick.parse(path), [])
+    isl = [x for x in geo.rects if x.layer == "nwell" and x.line == 4]
+    assert len(isl) == 1 and (round(isl[0].y1, 3), round(isl[0].y2, 3)) == (round(0.85 - 0.18, 3), round(1.53 + 0.18, 3))   # the n-tap sets both
+    pdiff = [x for x in geo.rects if x.layer == "pdiff"]
+    assert round(pdiff[0].y2 - pdiff[0].y1, 3) == 0.425
+    piece = [x for x in geo.rects if x.layer == "nwell" and x.line == 7]
+    assert len(piece) == 1 and round(piece[0].y1, 3) == 1.87 and piece[0].y2 == 4.08
+    for body, message, line in [
+            ("island 6:16 fit kw\ndiff p 8:10 3:6\n", "row-well strip", 4),            # pdiff too tall
+            ("island 6:16 fit kw\ndiff n 8:10 3:4.5\n", "needs pdiff or n-tap inside", 4),
+            ("island 6:16 fit kw\ndiff p 8:10 3:4.5\nwell 19:25 full\n", "closer than 1.27", 6),
+            ("island 6:16 fit kw\ndiff p 8:10 3:4.5\nwell 20:28 maybe\n", "well takes", 6)]:
+        path.write_text(base + body)
+        with pytest.raises(SourceError, match=message) as exc:
+            layout.geometry(stick.parse(path), [])
+        assert exc.value.line == line
+    path.write_text(base + "diff n 2:4 1:2.1\n")
+    with pytest.raises(SourceError, match="off the quarter-track grid"):
+        stick.parse(path)

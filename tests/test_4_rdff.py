@@ -3,7 +3,10 @@
 The bench runs on the schematic netlist; a copy of that netlist with the shadow latch's save
 node cut must fail it (Q wrong after wake). The layout cells/rdff/rdff.stick runs the whole
 sign-off (DRC between taps, LVS, extracted simulation at tt and ss), and the damaged stick
-tests/cases/damaged/rdff_save_cut.stick (the same cut, drawn) must fail LVS and the bench. Routed:
+tests/cases/damaged/rdff_save_cut.stick (the r-side save stack cut, drawn) must fail LVS and the
+bench; tests/cases/damaged/rdff_island_tie_cut.stick (the KAPWR island's n-tap off KAPWR, DRC clean)
+must fail LVS. rdff sits in a VPWR row well: its only KAPWR-sourced pfets have their body on the
+KAPWR island (cells.well_problems accepts it; the same pfets in VPB are refused). Routed:
 the cell alone in a tiny design (tests/cases/route/rdff.yaml, every pin on a port) and three of
 them in a chain (sharing CLK/SAVE/RESTORE, Q to D, abutting in a row and flipped in the next) route
 with 0 violations and sign off (Magic/KLayout DRC 0, LVS match)."""
@@ -47,6 +50,32 @@ def test_schematic_passes_retention_bench(sch, corner, tmp_path):
     assert sum("RESTORE" in label for _, label, _, _ in res.checks) == 2
 
 
+def test_rdff_sits_in_a_vpwr_well(sch, monkeypatch):
+    """rdff is declared for a switched (VPWR) row well: its KAPWR-sourced pfets are the shadow's
+    hvt pull-ups, whose body is KAPWR (their n-well island), so well_problems accepts it."""
+    cell, path = sch
+    monkeypatch.setattr(cells, "BUILD", path.parent.parent.parent)
+    assert cell.well == "vpwr" and cell.out(".sch.spice") == path
+    assert sorted(cells.kapwr_pfets(cell)) == ["xpsh1", "xpsh2"]
+    assert cells.kapwr_pfets(cell, in_row_well_only=True) == []
+    assert cells.well_problems(cell) == []
+
+
+def test_kapwr_pfet_in_row_well_refused_in_vpwr_cell(sch, tmp_path, monkeypatch):
+    """Damaged copy of rdff's netlist: the shadow pull-ups' body moved from their KAPWR island to
+    the row well (VPB). A KAPWR-sourced pfet in VPB must not sit in a VPWR well: refused."""
+    cell, path = sch
+    text = path.read_text()
+    bad, n = re.subn(r"(xpsh\d\n\+ \S+ \S+ KAPWR) KAPWR", r"\1 VPB", text)
+    assert n == 2, "shadow pull-ups not found"
+    build = tmp_path / "build"
+    (build / "cells" / "rdff").mkdir(parents=True)
+    (build / "cells" / "rdff" / "rdff.sch.spice").write_text(bad)
+    monkeypatch.setattr(cells, "BUILD", build)
+    problems = cells.well_problems(cell)
+    assert len(problems) == 1 and "xpsh1" in problems[0] and "row well (VPB)" in problems[0], problems
+
+
 def test_shadow_nodes_found(sch):
     _, path = sch
     assert sorted(retention.shadow_nodes(path, "rdff")) == ["r", "rb"]
@@ -57,7 +86,7 @@ def test_save_node_cut_fails_bench(sch, tmp_path):
     wrong after wake."""
     _, path = sch
     text = path.read_text()
-    cut, n = re.subn(r"(xnsv1\n\+ )r ", r"\1r_cut ", text)
+    cut, n = re.subn(r"(xnsq\n\+ )r ", r"\1r_cut ", text)
     assert n == 1, "save device of node r not found"
     damaged = tmp_path / "rdff_save_cut.sch.spice"
     damaged.write_text(cut)
@@ -67,9 +96,10 @@ def test_save_node_cut_fails_bench(sch, tmp_path):
 
 
 def test_rdff_stick_and_damaged_exist():
-    """A laid-out cell is tested: neither the stick nor the planted fault may go missing."""
+    """A laid-out cell is tested: neither the stick nor the planted faults may go missing."""
     assert (cells.CELLS_DIR / "rdff" / "rdff.stick").is_file()
     assert (DAMAGED / "rdff_save_cut.stick").is_file()
+    assert (DAMAGED / "rdff_island_tie_cut.stick").is_file()
     assert not cells.find("rdff").pending and "rdff" in cells.names()
 
 
@@ -78,6 +108,17 @@ def test_rdff_save_cut_caught(pipeline):
     r = result["cells"]["rdff"]
     assert r.lvs != "match"
     assert r.sim.get("tt") != "pass" and "after wake" in r.sim.get("tt", ""), r.sim
+    assert not r.passed
+
+
+def test_rdff_island_tie_cut_caught(pipeline):
+    """The KAPWR island's n-tap cut off KAPWR (tests/cases/damaged/rdff_island_tie_cut.stick): the
+    island floats under its own label, the pull-ups' body is no longer KAPWR. DRC is clean, so LVS
+    must catch it."""
+    result, _ = pipeline("rdff", "rdff_island_tie_cut.stick")
+    r = result["cells"]["rdff"]
+    assert r.magic_drc == 0 and r.klayout_drc == 0, r.figures
+    assert r.lvs != "match"
     assert not r.passed
 
 

@@ -2,18 +2,23 @@
 on the always-on KAPWR. Q is the slave's forward inverter (Q = !s).
 
 Wells (cell.yaml `well: vpwr`): the switched pfets sit in the row n-well (VPB), which switched
-rows tie to VPWR, so asleep none of their p+ junctions is reverse biased against KAPWR. Only the
-shadow's two hvt pull-ups sit in an n-well island of their own, tied to KAPWR by an n-tap in the
-island: their body is KAPWR, not VPB.
+rows tie to VPWR, so asleep none of their p+ junctions is reverse biased against KAPWR (they drew
+120 of the 157 pA of the old KAPWR-well layout at tt 125 C). Only the shadow's two hvt pull-ups
+sit in an n-well island of their own, tied to KAPWR by an n-tap in the island: their body is
+KAPWR, not VPB (cells.well_problems accepts that in a VPWR well; LVS holds the layout to it).
 
-Shadow r/rb (r = s): hvt pull-ups from KAPWR, W 0.51 L 0.5 (the island, 0.68 .. 1.955 um, holds no
-wider pfet with its enclosure); of the drawable bins W 0.51 L 0.5 leaks least by gate-induced drain
-leakage that the island can hold with the shortest drain (0.71 pA at 25 C, 0.76 pA at 125 C, tt).
-Pull-downs: two nfets W 0.51 L 0.15 in series per node (an off pair leaks 5.3 pA at 125 C with
-its middle node's junction, one device 16 pA). SAVE writes by pull-down stacks whose SAVE device
-sits next to the shadow node, so slave nodes only ever reach gates; each shadow node is one
-diffusion shared by its hold and save stacks. RESTORE (CLK low) pulls s or Q low through stacks
-gated by the shadow, sharing one RESTORE footer."""
+Shadow r/rb (r = s), tt, device alone (no junctions but the gate edge):
+- pull-ups pfet_01v8_hvt W 0.425 L 0.64: the island (0.67 .. 1.71 um under the row-well strip)
+  holds no wider pfet on the grid; off, 0.66 pA at 25 C, 0.69 pA at 125 C (gate-induced drain
+  leakage; L 0.5 0.63 / 0.71), and L 0.64 is the longest gate two columns from a contact, which
+  keeps the drain 0.265 long (its sidewall is the largest single leak asleep, ~8 pA/um at 125 C).
+- pull-downs: two nfets W 0.425 L 0.15 in series per node: off, 3.9 pA at 125 C with their middle
+  node's junction (one device 10.1 pA); 0.015 pA at 25 C.
+SAVE writes by a stack per node (rb: SAVE next to rb, then s; r: Q next to r, then SAVE), so
+slave nodes only ever reach gates; each shadow node is one diffusion shared by its hold and save
+stacks. RESTORE (CLK low) pulls s or Q low through stacks gated by the shadow, sharing one RESTORE
+footer. Asleep, KAPWR feeds (extracted, tt 125 C, 21.7 pA): the low node's p+ drain in the island,
+the high node's n+ diffusion, and its hold and save stacks (cells/rdff/LAYOUT-PLAN.md)."""
 import hdl21 as h
 
 from alkeep.devices import add_supplies, nfet, pfet, pfet_hvt

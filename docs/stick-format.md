@@ -20,7 +20,7 @@ One statement per line; `#` starts a comment.
 |---|---|
 | `cell NAME` | the cell (must equal its folder name) |
 | `width N` | width in sites (variants may override it) |
-| `diff n\|p\|ntap\|ptap C1:C2 T1:T2 [hvt]` | diffusion from column C1 to C2 (grown by a contact's diff enclosure, licon.1/2 + licon.5a, left and right), its lower and upper edges on tracks T1, T2. The edges are the device width: `T2 - T1` tracks. `hvt` makes the p gates on it pfet_01v8_hvt. |
+| `diff n\|p\|ntap\|ptap C1:C2 T1:T2 [hvt]` | diffusion from column C1 to C2 (grown by a contact's diff enclosure, licon.1/2 + licon.5a, left and right), its lower and upper edges on tracks T1, T2 (quarter tracks allowed: 1.25 tracks is W 0.425, the narrowest width above difftap.2, where half tracks jump from 0.34 to 0.51). The edges are the device width: `T2 - T1` tracks. `hvt` makes the p gates on it pfet_01v8_hvt. |
 | `poly C,T C,T ... [w=L]` | a poly path; ends flush at its first and last point; `w` is the gate length (default poly.1a) |
 | `pcon C,T` | poly contact: licon, its poly pad (licon.8, licon.8a) and li1 pad (li.5) |
 | `dcon C T1:T2` | one diffusion/tap contact per track from T1 to T2 (a whole number of tracks) in column C, with an li1 strip over them; the contact type follows the diff strip underneath |
@@ -32,7 +32,7 @@ One statement per line; `#` starts a comment.
 | `rect li\|m1\|m2 C1:C2 T1:T2` | a filled block from grid point to grid point, grown by half the layer's minimum width |
 | `rowwell top` | the row n-well is only a strip of nwell.1 (0.84) under VPWR, labelled VPB: it keeps the row's n-well whole over a cell whose loads sit in islands below it |
 | `rowwell none` | the cell draws no row n-well; it then has no VPB port (such a cell splits its row's n-well: the pieces beside it need their own taps) |
-| `island C1:C2 T1:T2 NET` | an n-well island (for a DTPMOS load, or rdff's KAPWR-sourced pull-ups) on its own net, labelled NET (not a port name: a label joins nets by name, so a cut tie would pass LVS); its tracks may be quarter tracks (the top limit under a `rowwell top` strip, 1.97, lies between half tracks: 5.75 = 1.955 encloses an n-tap or pdiff up to track 5); the converter checks nwell.2a against the edges, the neighbours' row wells, the cell's own row well or strip, the mirrored rows' islands (bottom >= 0.635) and other islands (docs/template.md) |
+| `island C1:C2 T1:T2\|fit NET` | an n-well island (for a DTPMOS load, or rdff's KAPWR-sourced pull-ups) on its own net, labelled NET (not a port name: a label joins nets by name, so a cut tie would pass LVS); its tracks may be quarter tracks; `fit` instead of tracks: from its lowest to its highest diffusion (pdiff or n-tap within C1..C2) grown by their nwell enclosure (difftap.8, difftap.10), the tallest island a `rowwell top` cell can hold (rdff: 0.67..1.71 um); the converter checks nwell.2a against the edges, the neighbours' row wells, the cell's own row well or strip, the mirrored rows' islands (bottom >= 0.635) and other islands (docs/template.md) |
 | `well C1:C2` | a piece of the row n-well (VPB, joined to it by overlap) over columns C1..C2, from the top edge down to the n-taps under it less their enclosure (difftap.10): room for an in-cell n-tap under a `rowwell top` strip, which is too low for one on the track grid; the converter checks that it holds an n-tap, that the cell has a row well, that it is nwell.1 wide, and that it keeps nwell.2a from every island (as max(dx, dy), as Magic measures corners) |
 | `well C1:C2 full` | a piece of the row n-well at full depth (from the top edge down to the template's n/p split, 1.87, as `rowwell full` draws it) over columns C1..C2: the row well over a cell's VPB pfets beside its islands under a `rowwell top` strip (rdff); it needs no n-tap (the row's taps tie it, as they tie the row well); the same checks of row well, nwell.1 and nwell.2a from every island |
 | `pin NAME C,T [li\|m1\|m2]` | the port NAME at that point; the point must lie on paint of that layer (default li) |

@@ -33,12 +33,18 @@ rails.
 
 ## Well domains
 A cell's pfets sit in the row n-well (VPB), and the row's taps decide its net. A cell whose
-pfets take their source from KAPWR (cbuf_ao, isolo, header_*, rdff, and the scl_dff variants
-whose in-cell tap ties VPB to KAPWR) must sit in a KAPWR well: its p+ sources on KAPWR would
-forward-bias a well on VPWR once VPWR collapses. cell.yaml says so with `well: kapwr` (folder or
-variant; kinds `switch` and `retention` default to it); every other cell defaults to `well: vpwr`
-and may sit in a VPWR well. `alkeep.cells.well_problems` checks the declaration against the
-cell's netlist (KAPWR-sourced pfets) and in-cell ties, and the tiler refuses a cell that fails it.
+pfets in the row well take their source from KAPWR (cbuf_ao, isolo, header_*, and the scl_dff
+variants whose in-cell tap ties VPB to KAPWR) must sit in a KAPWR well: its p+ sources on KAPWR
+would forward-bias a well on VPWR once VPWR collapses. cell.yaml says so with `well: kapwr`
+(folder or variant; kinds `switch` and `retention` default to it); every other cell defaults to
+`well: vpwr` and may sit in a VPWR well. rdff declares `well: vpwr`: its switched pfets sit in a
+full-depth piece of the row well (a switched row's, so asleep none of their p+ junctions faces
+KAPWR), and only the shadow latch's two hvt pull-ups sit in an n-well island of the cell's own
+(`island ... fit` under a `rowwell top` strip, nwell.2a from the edges and the piece), tied to
+KAPWR by an n-tap inside it; the island's label is a name of its own, so a cut tie fails LVS.
+`alkeep.cells.well_problems` checks the declaration against the cell's netlist (KAPWR-sourced
+pfets whose body is VPB; those whose body is KAPWR sit in such an island) and in-cell ties, and
+the tiler refuses a cell that fails it.
 A switched cell in a KAPWR well costs leakage asleep: with VPWR at ~0 V each of its p+ junctions
 is reverse biased by 1.8 V against KAPWR, ~9 nA in lfsr16 at 125 C with every row on KAPWR.
 So the tiler (`alkeep tile`, floorplan `wells: split`, the default) gives a macro two domains:

@@ -65,3 +65,34 @@ drawable widths (multiples of 0.17) and L 0.15-0.5: W 1.02 L 0.3 gives 0.065 pA 
   ~105 pA is the reverse-biased p-diffusion junctions of the dead domain's pfets (VPWR at 0 V in
   the KAPWR-tied well), which no shadow sizing touches; the shadow's n drain and p drain
   junctions add ~25 pA, the off nfets ~37 pA.
+
+## Well split rework (switched pfets in the row well, shadow pull-ups in a KAPWR island)
+Asleep at tt 125 C the KAPWR-well layout drew 157 pA, 120 of them from the well into the p+
+junctions of the switched pfets (their diffusions at ~0 V once VPWR collapses). Now cell.yaml says
+`well: vpwr`: the tiler puts rdff in switched rows, whose well (VPB) collapses with VPWR.
+- Floorplan (32 sites kept: 33 breaks LU.2 in `t A rdff t`, the switched section's left ndiff then
+  lies more than 15 um from the right tap; no in-cell p-tap, which would join VNB to VGND): the
+  switched section (columns 26-61) is the old one, untouched, in a full-depth piece of the row
+  well (`well 27:64 full`, enclosing the Q pdiff at 29 by 0.335); left of it only the `rowwell
+  top` strip. The island (columns 6-21, `fit`: 0.67-1.71 um) keeps 1.38 from the left edge and
+  from the piece (nwell.2a 1.27), and 1.53 below the strip: rb(8) | r gate 10 | KAPWR 12 | rb
+  gate 14 | r(16), 1-column n-tap at 19 (tracks 2.5-4.5, contact centred both ways).
+- The shadow nfets sit in one strip above the island (tracks 6.5-7.75, 0.5 um above it), the
+  drains of r and rb over the island's: G [s] y2 [SAVE] rb [r r] G [rb rb] r [Q] y1 [SAVE] G
+  [RESTORE] x [rb] s. Between island and strip one contact row (track 5.5); above the strip two
+  (9, 10.5), which is what the `fit` island buys over a half-track one.
+- The cross-coupling must cross itself: r runs on li track 5.5 to the r gates (a poly U round
+  the pfet gate 10), rb on li track 9 above the strip to the rb gates (a poly loop round gate 14,
+  joined at 5 to the nrs gate 23). KAPWR: n-tap and source on li track 2 under the island, up on
+  met1 at 14. G: li down at 4, met1 at 12 and 20 (20 sits beside the n-tap's li). SAVE gates 7
+  and 19 share a poly bridge at track 11 and reach the pin (1,6) by li at the left edge, where no
+  met2 lane passes (a router via1 fits). RESTORE's pin is its contact (21,9); nothing in met1
+  above it. r reaches the nrq gate (27) on met2 track 6, Q its save gate (17) on met2 track 4.5, s
+  its gate (5) and contact (24) on track 7.5, x its twin x' (26) on li track 5.5.
+- Leakage choices (tt, extracted, asleep, KAPWR): W 0.51 shadow, hvt L 0.5: 0.71 pA at 25 C,
+  26.9 pA at 125 C; W 0.425 (quarter-track diffusion edges) and hvt L 0.64: 0.66 / 21.7 pA (ss:
+  0.65 / 14.9 pA). At 125 C the 21.7 pA are: the low node's p+ drain in the island 7.7 (its
+  sidewall, ~8 pA/um), the high node's n+ diffusion 5.5, its hold stack 3.9 and its save stack
+  3.9 (each mostly its middle node's junction: without it a stack leaks 2.0, with it 5.3 at W 0.51;
+  a third device in series only 5.05). Not reached: 15 pA. That would need one of these gone, and
+  each is one per state in a CMOS latch with a stacked pull-down and a write stack on each node.
