@@ -85,10 +85,15 @@ junctions of the switched pfets (their diffusions at ~0 V once VPWR collapses). 
   the pfet gate 10), rb on li track 9 above the strip to the rb gates (a poly loop round gate 14,
   joined at 5 to the nrs gate 23). KAPWR: n-tap and source on li track 2 under the island, up on
   met1 at 14. G: li down at 4, met1 at 12 and 20 (20 sits beside the n-tap's li). SAVE gates 7
-  and 19 share a poly bridge at track 11 and reach the pin (1,6) by li at the left edge, where no
-  met2 lane passes (a router via1 fits). RESTORE's pin is its contact (21,9); nothing in met1
-  above it. r reaches the nrq gate (27) on met2 track 6, Q its save gate (17) on met2 track 4.5, s
-  its gate (5) and contact (24) on track 7.5, x its twin x' (26) on li track 5.5.
+  and 19 share a poly bridge at track 11 and reach the pin (1,6) by li at the left edge. r reaches
+  the nrq gate (27, contacted low at 27,4) on met2 track 4.5, Q its save gate (17) on li track 10.5
+  from the slave's Q (29), s its gate (5) and contact (24) on track 7.5, x its twin x' (26) on li.
+- Pin access (routed tiny design and 3-flop chain): a router via1 sits on an integer track, and in
+  the band between the met2 rails only track 6 clears the lanes (4.5, 7.5) and rails; so met2
+  track 6 is left free everywhere left of the switched section, and SAVE (1,6), RESTORE (21,9) and
+  Q carry met1 handles ending on track 6 (at 1, down column 22, down column 29). Without them the
+  router reached RESTORE and Q from li near the rails and shorted them to VPWR/VGND (route_drc 1),
+  and the chain took 80 s of OpenROAD; with them 0 violations, 28 s.
 - Leakage choices (tt, extracted, asleep, KAPWR): W 0.51 shadow, hvt L 0.5: 0.71 pA at 25 C,
   26.9 pA at 125 C; W 0.425 (quarter-track diffusion edges) and hvt L 0.64: 0.66 / 21.7 pA (ss:
   0.65 / 14.9 pA). At 125 C the 21.7 pA are: the low node's p+ drain in the island 7.7 (its
