@@ -216,7 +216,7 @@ module isolo (
 `endif
     assign X = A & SLEEP_B;
 endmodule
-// rdff: Retention D flip-flop: positive-edge master-slave on the switched VPWR, shadow latch on the always-on KAPWR (hvt pull-ups); SAVE high copies the slave into the shadow, RESTORE high (CLK low) writes it back after VPWR returns
+// rdff: Retention D flip-flop: positive-edge master-slave on the switched VPWR, shadow latch on the always-on KAPWR (hvt pull-ups in an n-well island tied to KAPWR, stacked pull-downs); SAVE high copies the slave into the shadow, RESTORE high (CLK low) writes it back after VPWR returns
 `timescale 1ns/1ps
 module rdff (
 `ifdef USE_POWER_PINS

@@ -529,7 +529,7 @@ library (alkeep_ss_100C_1v60) {
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.00347736;
+      capacitance : 0.00347737;
       rise_capacitance : 0.00347736;
       fall_capacitance : 0.00347737;
       max_transition : 1.2;
@@ -944,7 +944,7 @@ library (alkeep_ss_100C_1v60) {
   cell (rdff) {
     area : 60.0576;
     retention_cell : "rdff";
-    cell_leakage_power : 4.25257;
+    cell_leakage_power : 4.16444;
     pg_pin (VPWR) {
       pg_type : "primary_power";
       voltage_name : "VPWR";
@@ -977,27 +977,27 @@ library (alkeep_ss_100C_1v60) {
     }
     leakage_power () {
       when : "!D&CLK&!SAVE&!RESTORE&!Q";
-      value : 4.84565;
+      value : 4.83739;
     }
     leakage_power () {
       when : "!D&!CLK&!SAVE&!RESTORE&!Q";
-      value : 5.34522;
+      value : 5.30263;
     }
     leakage_power () {
       when : "D&!CLK&!SAVE&!RESTORE&!Q";
-      value : 4.84678;
+      value : 4.83801;
     }
     leakage_power () {
       when : "D&CLK&!SAVE&!RESTORE&Q";
-      value : 3.55156;
+      value : 3.36832;
     }
     leakage_power () {
       when : "D&!CLK&!SAVE&!RESTORE&Q";
-      value : 3.46822;
+      value : 3.31507;
     }
     leakage_power () {
       when : "!D&!CLK&!SAVE&!RESTORE&Q";
-      value : 3.458;
+      value : 3.32524;
     }
     ff ("IQ", "IQN") {
       clocked_on : "CLK";
@@ -1005,9 +1005,9 @@ library (alkeep_ss_100C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00966814;
-      rise_capacitance : 0.00974089;
-      fall_capacitance : 0.0095954;
+      capacitance : 0.00966839;
+      rise_capacitance : 0.00974115;
+      fall_capacitance : 0.00959562;
       max_transition : 1.2;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -1016,16 +1016,16 @@ library (alkeep_ss_100C_1v60) {
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.135562, 0.204335, 0.641401", \
-            "0.1818, 0.251074, 0.689166", \
-            "0.333606, 0.401491, 0.976626" \
+            "0.136555, 0.205073, 0.64389", \
+            "0.182034, 0.251213, 0.690201", \
+            "0.338364, 0.405359, 0.982927" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.0734234, 0.14492, 0.523795", \
-            "0.0158986, 0.0831404, 0.440579", \
-            "-0.0798561, 0, 0.350219" \
+            "0.0739553, 0.145818, 0.522294", \
+            "0.0152947, 0.0830524, 0.438651", \
+            "-0.0820888, 0, 0.348662" \
           );
         }
       }
@@ -1034,25 +1034,25 @@ library (alkeep_ss_100C_1v60) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0, 0.0374531, 0.270122", \
-            "-0.0377829, -0.039675, 0.0299471", \
-            "-0.16348, -0.21, -0.5025" \
+            "0, 0.03111, 0.265628", \
+            "-0.0406369, -0.0410124, 0.0252817", \
+            "-0.163977, -0.21, -0.5025" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.0103233, 0.00932077, 0.405111", \
-            "0.0534646, -0.0115557, 0.238646", \
-            "0.141562, 0.0453633, -0.1675" \
+            "0.0104304, 0.010738, 0.40951", \
+            "0.0527802, -0.0112799, 0.243127", \
+            "0.141562, 0.0474317, -0.1675" \
           );
         }
       }
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.0101382;
-      rise_capacitance : 0.0103412;
-      fall_capacitance : 0.00993523;
+      capacitance : 0.0101291;
+      rise_capacitance : 0.0103257;
+      fall_capacitance : 0.00993251;
       max_transition : 1.2;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -1060,9 +1060,9 @@ library (alkeep_ss_100C_1v60) {
     }
     pin (SAVE) {
       direction : input;
-      capacitance : 0.00244022;
-      rise_capacitance : 0.00249147;
-      fall_capacitance : 0.00238897;
+      capacitance : 0.00241841;
+      rise_capacitance : 0.00243262;
+      fall_capacitance : 0.00240419;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -1070,9 +1070,9 @@ library (alkeep_ss_100C_1v60) {
     }
     pin (RESTORE) {
       direction : input;
-      capacitance : 0.000950959;
-      rise_capacitance : 0.000973725;
-      fall_capacitance : 0.000928194;
+      capacitance : 0.00114602;
+      rise_capacitance : 0.00118392;
+      fall_capacitance : 0.00110812;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -1092,42 +1092,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.232324, 0.245635, 0.276905, 0.346024, 0.508165, 0.878244", \
-            "0.239758, 0.253078, 0.284372, 0.353555, 0.515764, 0.885835", \
-            "0.259845, 0.273135, 0.304378, 0.373561, 0.535933, 0.906148", \
-            "0.307908, 0.321081, 0.352119, 0.421157, 0.583853, 0.954784", \
-            "0.41058, 0.424033, 0.455462, 0.524676, 0.687524, 1.0592", \
-            "0.566864, 0.581466, 0.614737, 0.685966, 0.849961, 1.22251" \
+            "0.215913, 0.229283, 0.260604, 0.329686, 0.491771, 0.861934", \
+            "0.22331, 0.236689, 0.268037, 0.337191, 0.499353, 0.869509", \
+            "0.24333, 0.256674, 0.287962, 0.357114, 0.51946, 0.889782", \
+            "0.291305, 0.304506, 0.335554, 0.404547, 0.56726, 0.938325", \
+            "0.3911, 0.404559, 0.436125, 0.505441, 0.668338, 1.04018", \
+            "0.540182, 0.554855, 0.588174, 0.659346, 0.823358, 1.19628" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.121184, 0.13557, 0.171775, 0.260469, 0.488791, 1.03069", \
-            "0.121243, 0.13563, 0.17181, 0.260525, 0.488783, 1.03068", \
-            "0.121425, 0.13581, 0.172007, 0.260671, 0.488841, 1.03074", \
-            "0.122287, 0.136647, 0.172803, 0.261204, 0.489018, 1.03094", \
-            "0.128614, 0.142403, 0.17734, 0.26398, 0.490005, 1.03124", \
-            "0.148763, 0.161014, 0.192626, 0.274251, 0.495492, 1.0333" \
+            "0.110003, 0.124814, 0.161663, 0.251156, 0.480319, 1.02281", \
+            "0.110082, 0.124885, 0.161744, 0.251237, 0.480384, 1.02282", \
+            "0.110265, 0.125047, 0.161923, 0.251336, 0.480316, 1.02286", \
+            "0.111157, 0.125919, 0.162613, 0.251896, 0.4807, 1.02306", \
+            "0.11752, 0.131788, 0.167461, 0.254885, 0.481529, 1.02334", \
+            "0.135906, 0.148901, 0.181672, 0.264382, 0.486791, 1.02545" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.360989, 0.371608, 0.395443, 0.443354, 0.539089, 0.723081", \
-            "0.37098, 0.381625, 0.405521, 0.453547, 0.549476, 0.733699", \
-            "0.393588, 0.404264, 0.428225, 0.476388, 0.572563, 0.757118", \
-            "0.446169, 0.456859, 0.480838, 0.529058, 0.625391, 0.810229", \
-            "0.565592, 0.576265, 0.600224, 0.648399, 0.744785, 0.929834", \
-            "0.729125, 0.7397, 0.763449, 0.811272, 0.906965, 1.09078" \
+            "0.344037, 0.354839, 0.37888, 0.426727, 0.521739, 0.704457", \
+            "0.35394, 0.364774, 0.388881, 0.436854, 0.532078, 0.715043", \
+            "0.376406, 0.387272, 0.411452, 0.459573, 0.555062, 0.73838", \
+            "0.428775, 0.439656, 0.46386, 0.512031, 0.607693, 0.791319", \
+            "0.547134, 0.557992, 0.582155, 0.630289, 0.726014, 0.909885", \
+            "0.70828, 0.719039, 0.742994, 0.790781, 0.885839, 1.06842" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0964881, 0.104133, 0.122007, 0.161284, 0.251326, 0.454134", \
-            "0.0975815, 0.105179, 0.123054, 0.162262, 0.252324, 0.455114", \
-            "0.0986824, 0.106284, 0.124228, 0.163504, 0.253602, 0.45641", \
-            "0.0992734, 0.106905, 0.124843, 0.164224, 0.254476, 0.457342", \
-            "0.0991361, 0.106793, 0.124883, 0.164477, 0.254909, 0.457953", \
-            "0.0982973, 0.105995, 0.123968, 0.163433, 0.253178, 0.456173" \
+            "0.0907779, 0.0984475, 0.116294, 0.155511, 0.24535, 0.448436", \
+            "0.0918263, 0.0995149, 0.11737, 0.156529, 0.246428, 0.449309", \
+            "0.0929918, 0.100631, 0.118541, 0.157694, 0.24775, 0.450601", \
+            "0.093562, 0.101186, 0.119129, 0.158487, 0.248482, 0.451701", \
+            "0.0932763, 0.10102, 0.119143, 0.158679, 0.249085, 0.452284", \
+            "0.0925238, 0.100246, 0.118319, 0.157712, 0.247413, 0.450538" \
           );
         }
       }
@@ -1136,22 +1136,22 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.0186469, 0.0187554, 0.0187963, 0.0193133, 0.0194896, 0.0197472", \
-            "0.0184859, 0.0185946, 0.0188197, 0.019161, 0.0195253, 0.0197792", \
-            "0.018223, 0.0183254, 0.0185403, 0.0188766, 0.0192608, 0.0195376", \
-            "0.0178056, 0.0178872, 0.0180629, 0.0183643, 0.0187819, 0.0191472", \
-            "0.0175754, 0.0176323, 0.0177616, 0.0180075, 0.0184182, 0.0188816", \
-            "0.0187106, 0.0187411, 0.0188173, 0.0189834, 0.0193085, 0.0197728" \
+            "0.0174112, 0.0173416, 0.0175794, 0.0179203, 0.0182686, 0.0185088", \
+            "0.0172493, 0.0173638, 0.0175989, 0.0179456, 0.0183, 0.0185392", \
+            "0.0169842, 0.0170917, 0.0173138, 0.0176558, 0.0180314, 0.0182944", \
+            "0.0165597, 0.0166432, 0.0168229, 0.0171288, 0.0175438, 0.0179024", \
+            "0.0163438, 0.0164016, 0.0165326, 0.0167818, 0.0171902, 0.0176464", \
+            "0.0175043, 0.017535, 0.0176114, 0.0177794, 0.0181042, 0.0185632" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0327515, 0.0330635, 0.0330816, 0.0335997, 0.0338691, 0.0344645", \
-            "0.0328619, 0.0329858, 0.0331859, 0.0335194, 0.0339624, 0.034379", \
-            "0.0328251, 0.0329651, 0.0331694, 0.0335011, 0.0339424, 0.0343642", \
-            "0.0331254, 0.0332291, 0.033421, 0.03374, 0.0341683, 0.0345906", \
-            "0.0338075, 0.0338885, 0.0340595, 0.0343502, 0.0347499, 0.035167", \
-            "0.0357867, 0.0358544, 0.0360027, 0.0362664, 0.0366368, 0.0370326" \
+            "0.0312005, 0.0314984, 0.0315176, 0.031867, 0.0323238, 0.0329186", \
+            "0.0313066, 0.0314208, 0.0316206, 0.0319642, 0.0324174, 0.0328347", \
+            "0.0312686, 0.0313963, 0.0316005, 0.0319426, 0.0323946, 0.0328176", \
+            "0.0315466, 0.031647, 0.031843, 0.0321725, 0.0326115, 0.0330363", \
+            "0.0322112, 0.0322941, 0.0324702, 0.0327709, 0.0331803, 0.0336016", \
+            "0.0341784, 0.034249, 0.0344042, 0.0346776, 0.0350565, 0.0354565" \
           );
         }
       }

@@ -944,7 +944,7 @@ library (alkeep_tt_025C_1v80) {
   cell (rdff) {
     area : 60.0576;
     retention_cell : "rdff";
-    cell_leakage_power : 1.22223;
+    cell_leakage_power : 1.19436;
     pg_pin (VPWR) {
       pg_type : "primary_power";
       voltage_name : "VPWR";
@@ -977,27 +977,27 @@ library (alkeep_tt_025C_1v80) {
     }
     leakage_power () {
       when : "!D&CLK&!SAVE&!RESTORE&!Q";
-      value : 0.707402;
+      value : 0.708266;
     }
     leakage_power () {
       when : "!D&!CLK&!SAVE&!RESTORE&!Q";
-      value : 3.96894;
+      value : 3.91451;
     }
     leakage_power () {
       when : "D&!CLK&!SAVE&!RESTORE&!Q";
-      value : 0.703339;
+      value : 0.704176;
     }
     leakage_power () {
       when : "D&CLK&!SAVE&!RESTORE&Q";
-      value : 0.668489;
+      value : 0.626331;
     }
     leakage_power () {
       when : "D&!CLK&!SAVE&!RESTORE&Q";
-      value : 0.651117;
+      value : 0.61283;
     }
     leakage_power () {
       when : "!D&!CLK&!SAVE&!RESTORE&Q";
-      value : 0.634088;
+      value : 0.600042;
     }
     ff ("IQ", "IQN") {
       clocked_on : "CLK";
@@ -1005,9 +1005,9 @@ library (alkeep_tt_025C_1v80) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00935991;
-      rise_capacitance : 0.00940631;
-      fall_capacitance : 0.00931351;
+      capacitance : 0.00936014;
+      rise_capacitance : 0.00940656;
+      fall_capacitance : 0.00931373;
       max_transition : 1.2;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -1016,15 +1016,15 @@ library (alkeep_tt_025C_1v80) {
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.0862532, 0.162002, 0.530044", \
-            "0.134156, 0.211243, 0.543117", \
-            "0.256804, 0.332516, 0.932846" \
+            "0.086608, 0.162138, 0.532123", \
+            "0.135083, 0.211748, 0.546808", \
+            "0.261741, 0.338737, 0.9431" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.0580381, 0.1275, 0.44631", \
-            "0.00856158, 0.0779519, 0.35212", \
+            "0.0585064, 0.1275, 0.434387", \
+            "0.00797405, 0.0788167, 0.345142", \
             "0, 0.07875, 0.335" \
           );
         }
@@ -1034,25 +1034,25 @@ library (alkeep_tt_025C_1v80) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.0136983, 0.0564084, 0.332364", \
-            "-0.0255054, -0.0295487, 0.048446", \
-            "-0.117969, -0.18375, -0.209375" \
+            "0.00940859, 0.0438308, 0.269603", \
+            "-0.0288482, -0.0347906, 0.0387383", \
+            "-0.117969, -0.18375, -0.230312" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.006598, 0.0083211, 0.36316", \
-            "0.0280958, -0.0222891, 0.111191", \
-            "0.0447178, -0.0496829, -0.185199" \
+            "0.0065578, 0.00867231, 0.368864", \
+            "0.0281129, -0.0221641, 0.115436", \
+            "0.0448516, -0.0477373, -0.178857" \
           );
         }
       }
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.0102527;
-      rise_capacitance : 0.0104573;
-      fall_capacitance : 0.0100481;
+      capacitance : 0.0102436;
+      rise_capacitance : 0.0104418;
+      fall_capacitance : 0.0100454;
       max_transition : 1.2;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -1060,9 +1060,9 @@ library (alkeep_tt_025C_1v80) {
     }
     pin (SAVE) {
       direction : input;
-      capacitance : 0.00224594;
-      rise_capacitance : 0.00227991;
-      fall_capacitance : 0.00221197;
+      capacitance : 0.00254518;
+      rise_capacitance : 0.00261959;
+      fall_capacitance : 0.00247078;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -1070,9 +1070,9 @@ library (alkeep_tt_025C_1v80) {
     }
     pin (RESTORE) {
       direction : input;
-      capacitance : 0.000978758;
-      rise_capacitance : 0.00100566;
-      fall_capacitance : 0.000951856;
+      capacitance : 0.00119889;
+      rise_capacitance : 0.00126617;
+      fall_capacitance : 0.00113161;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -1092,42 +1092,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.150036, 0.159491, 0.182004, 0.232756, 0.35379, 0.63103", \
-            "0.156984, 0.166433, 0.188938, 0.239713, 0.360819, 0.638094", \
-            "0.175034, 0.184414, 0.206779, 0.257423, 0.378667, 0.65625", \
-            "0.215042, 0.224346, 0.24656, 0.297024, 0.418408, 0.696644", \
-            "0.279671, 0.289268, 0.31191, 0.362699, 0.484352, 0.762733", \
-            "0.356332, 0.36711, 0.391496, 0.44362, 0.564916, 0.843323" \
+            "0.141433, 0.150938, 0.173482, 0.224169, 0.345097, 0.622343", \
+            "0.14836, 0.157859, 0.180393, 0.231103, 0.352112, 0.629395", \
+            "0.166371, 0.175788, 0.198163, 0.248734, 0.369908, 0.647527", \
+            "0.205721, 0.215074, 0.237311, 0.287706, 0.409037, 0.687329", \
+            "0.267664, 0.27734, 0.30003, 0.350742, 0.472363, 0.750813", \
+            "0.340061, 0.351071, 0.375659, 0.427728, 0.54887, 0.827326" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0851626, 0.0961855, 0.124037, 0.192268, 0.366922, 0.778485", \
-            "0.0852044, 0.0962243, 0.124085, 0.192278, 0.366955, 0.778487", \
-            "0.0854415, 0.0964296, 0.124277, 0.192445, 0.366891, 0.778528", \
-            "0.0869914, 0.097813, 0.125329, 0.19304, 0.367288, 0.778631", \
-            "0.0942203, 0.104393, 0.130545, 0.196655, 0.368882, 0.778986", \
-            "0.113268, 0.122032, 0.144937, 0.205063, 0.372013, 0.780739" \
+            "0.0783979, 0.0894938, 0.117481, 0.186032, 0.360953, 0.772623", \
+            "0.0784484, 0.0895378, 0.117519, 0.186064, 0.360979, 0.77259", \
+            "0.0786919, 0.0897837, 0.117756, 0.186147, 0.361068, 0.772695", \
+            "0.0804899, 0.0913271, 0.118883, 0.186825, 0.361313, 0.772828", \
+            "0.0878025, 0.0978951, 0.124048, 0.190291, 0.362906, 0.773235", \
+            "0.107006, 0.115802, 0.138509, 0.198626, 0.365774, 0.774937" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.231238, 0.238681, 0.255296, 0.288407, 0.353809, 0.477613", \
-            "0.23997, 0.247434, 0.264095, 0.297303, 0.362867, 0.486874", \
-            "0.259687, 0.267171, 0.283873, 0.317164, 0.382889, 0.507114", \
-            "0.303777, 0.311239, 0.327902, 0.361156, 0.426912, 0.551267", \
-            "0.389472, 0.396716, 0.41297, 0.445636, 0.510966, 0.6352", \
-            "0.465126, 0.472431, 0.488827, 0.521755, 0.58714, 0.71098" \
+            "0.221075, 0.228676, 0.245475, 0.278579, 0.34349, 0.466374", \
+            "0.229733, 0.237356, 0.254209, 0.287417, 0.352504, 0.475602", \
+            "0.249341, 0.256982, 0.273877, 0.307176, 0.372437, 0.495773", \
+            "0.293336, 0.30095, 0.317798, 0.351052, 0.41635, 0.539832", \
+            "0.377213, 0.384588, 0.401004, 0.433616, 0.498412, 0.621752", \
+            "0.451688, 0.45913, 0.475687, 0.508603, 0.573547, 0.696546" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0676119, 0.0726938, 0.0844763, 0.110321, 0.169107, 0.300302", \
-            "0.0687942, 0.0738467, 0.0856203, 0.111445, 0.170195, 0.301359", \
-            "0.0695749, 0.0746044, 0.0864663, 0.112268, 0.171059, 0.302269", \
-            "0.0695365, 0.0746195, 0.0865072, 0.112492, 0.171395, 0.302764", \
-            "0.0672918, 0.0723957, 0.0844533, 0.110763, 0.170349, 0.302376", \
-            "0.0680871, 0.073237, 0.085324, 0.111503, 0.170581, 0.301435" \
+            "0.0638724, 0.0689268, 0.080718, 0.106409, 0.165034, 0.296273", \
+            "0.0650312, 0.0700947, 0.0818717, 0.107545, 0.166123, 0.297324", \
+            "0.0657973, 0.070886, 0.0826509, 0.108348, 0.167021, 0.298264", \
+            "0.0657032, 0.0708247, 0.0826796, 0.108556, 0.167325, 0.298779", \
+            "0.063454, 0.0686022, 0.0805726, 0.106715, 0.166191, 0.2984", \
+            "0.0642024, 0.0693758, 0.081457, 0.107604, 0.166539, 0.297602" \
           );
         }
       }
@@ -1136,22 +1136,22 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.0230686, 0.0229694, 0.0234995, 0.0239557, 0.0241947, 0.0245034", \
-            "0.0228359, 0.0229723, 0.02326, 0.0237188, 0.0241981, 0.0245142", \
-            "0.0224451, 0.0225619, 0.022811, 0.0232326, 0.0237416, 0.0241326", \
-            "0.0218911, 0.0219749, 0.0221632, 0.0225205, 0.0230558, 0.0235962", \
-            "0.0222557, 0.0223027, 0.022417, 0.0226658, 0.0231161, 0.0237114", \
-            "0.0259286, 0.0259389, 0.0259763, 0.0260939, 0.0263822, 0.0268848" \
+            "0.0213277, 0.021478, 0.0217849, 0.0224775, 0.0226991, 0.0232092", \
+            "0.0213298, 0.0214727, 0.0217712, 0.0222365, 0.0227025, 0.022995", \
+            "0.0209299, 0.0210505, 0.0213057, 0.0217314, 0.022234, 0.0226062", \
+            "0.0203753, 0.0204608, 0.0206532, 0.0210143, 0.0215473, 0.0220752", \
+            "0.0207607, 0.0208084, 0.0209243, 0.0211757, 0.0216257, 0.022212", \
+            "0.0244616, 0.0244724, 0.0245115, 0.0246328, 0.0249253, 0.0254286" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0416187, 0.0417146, 0.0419292, 0.0422926, 0.0427613, 0.043151", \
-            "0.0417883, 0.0418847, 0.0420899, 0.0424498, 0.0429122, 0.0433049", \
-            "0.0419569, 0.042059, 0.0422676, 0.0426265, 0.0430897, 0.0434921", \
-            "0.0423356, 0.0424291, 0.0426254, 0.0429629, 0.0434075, 0.0438136", \
-            "0.0436406, 0.0437207, 0.0439002, 0.0442183, 0.0446504, 0.0450673", \
-            "0.0479236, 0.0479918, 0.0481502, 0.0484409, 0.0488452, 0.0492368" \
+            "0.0397924, 0.0401287, 0.0401098, 0.0404975, 0.041209, 0.0413788", \
+            "0.0399609, 0.0400565, 0.0402689, 0.0406471, 0.0411291, 0.0415291", \
+            "0.0401188, 0.0402196, 0.0404366, 0.040815, 0.0412987, 0.0417103", \
+            "0.0404869, 0.0405819, 0.0407891, 0.0411449, 0.0416097, 0.0420278", \
+            "0.0417818, 0.0418657, 0.0420545, 0.0423882, 0.0428384, 0.0432666", \
+            "0.0460501, 0.0461214, 0.0462897, 0.046597, 0.0470176, 0.0474201" \
           );
         }
       }

@@ -76,7 +76,8 @@ so no two processes write one build file. Most of our tools run one process each
 ## Cells
 Template cells: inv, cbuf (and cbuf_ao on KAPWR), tie, tap (and tap_vpwr: VPB on VPWR), fill_1/2/4, decap; power cells:
 header_2/header_4 (pfet_01v8_hvt), isolo (isolation clamp on KAPWR), rdff (retention flop,
-shadow latch on KAPWR). SCL cells (`cells/scl_*`): scl_buf, scl_nand2, scl_xor2, scl_mux2,
+shadow latch on KAPWR: its hvt pull-ups in an n-well island of the cell's own tied to KAPWR, the
+switched pfets in the row well, so it sits in switched rows). SCL cells (`cells/scl_*`): scl_buf, scl_nand2, scl_xor2, scl_mux2,
 scl_latch, each over load (dt: DTPMOS loads in n-well islands under a row-well strip,
 `rowwell top`; cm: current mirror) x tail (t1/t2/t4: 1, 2, 4 units of nfet_01v8 0.51/1.0 on VBN),
 30 cells; scl_dff (cm and dt x t1/t2/t4; cm_t4 and dt carry a tap between their latches, as two
