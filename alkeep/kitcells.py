@@ -133,7 +133,7 @@ def subckt_pins(block: str) -> list[str]:
 # Sequential kinds of ours: (data pin, clock pin); their other inputs are held low.
 OUR_SEQUENTIAL = {"retention": ("D", "CLK")}
 OUR_BENCHED_KINDS = ("logic", "isolation", "retention")     # benched like the kit's cells
-OUR_ASLEEP_KINDS = ("logic", "isolation", "retention", "switch")   # with well kapwr: asleep current
+OUR_ASLEEP_KINDS = ("logic", "isolation", "retention", "switch")   # with well kapwr (retention: any well): asleep current
 
 
 def our_cells() -> list[str]:
@@ -142,8 +142,10 @@ def our_cells() -> list[str]:
 
 
 def our_always_on() -> list[str]:
-    """Our cells that stay powered from KAPWR while VPWR sleeps (cell.yaml well kapwr)."""
-    return [n for n in registry.names() if registry.find(n).kind in OUR_ASLEEP_KINDS and registry.find(n).well == "kapwr"]
+    """Our cells that stay powered from KAPWR while VPWR sleeps: cell.yaml well kapwr, and the
+    retention flops (their shadow latch on KAPWR, in a KAPWR island when the cell sits in a VPWR well)."""
+    return [n for n in registry.names() if registry.find(n).kind in OUR_ASLEEP_KINDS
+            and (registry.find(n).well == "kapwr" or registry.find(n).kind == "retention")]
 
 
 def our_asleep() -> list[str]:
@@ -582,11 +584,12 @@ def asleep_states(name: str, netlist: Path | None = None) -> list[tuple[dict, di
 
 def asleep(names=None, corner: str = "tt", temp: float = 25, workdir: Path | None = None,
            netlists: dict | None = None) -> dict:
-    """Current out of KAPWR and the KAPWR-tied well (VPB) with VPWR at 0 V, per always-on cell or
-    isolation clamp (default our_asleep()): bench.dc_bench_asleep over asleep_states (outputs and
-    stored shadow nodes checked), headers' off-current by bench.dc_bench_switch (SLEEP high, VPWR
-    held at 0 V). A clamp in a VPWR well (isosrc) has its well collapsed with VPWR: only KAPWR
-    counts; the current its enable draws from the always-on driver is "asleep_enable_max_A".
+    """Current out of KAPWR and the KAPWR-tied well (VPB) with VPWR at 0 V, per always-on cell,
+    retention flop or isolation clamp (default our_asleep()): bench.dc_bench_asleep over
+    asleep_states (outputs and stored shadow nodes checked), headers' off-current by
+    bench.dc_bench_switch (SLEEP high, VPWR held at 0 V). A cell in a VPWR well (isosrc; rdff,
+    whose shadow latch sits in a KAPWR island) has its well collapsed with VPWR: only KAPWR counts;
+    the current a clamp's enable draws from the always-on driver is "asleep_enable_max_A".
     name -> {"asleep_mean_A", "asleep_max_A", "asleep_states": [(state, A)], ...}."""
     names = list(names or our_asleep())
     workdir = Path(workdir or OUT / f"ours_asleep_{corner}_{temp:g}C")
@@ -601,7 +604,7 @@ def asleep(names=None, corner: str = "tt", temp: float = 25, workdir: Path | Non
                 raise AlkeepError(f"{name}: no off-current measured ({res.failures})")
             rows = [({cell.inputs[0]: 1}, ioff)]
         else:
-            if cell.well != "kapwr" and cell.kind != "isolation":
+            if cell.well != "kapwr" and cell.kind not in ("isolation", "retention"):
                 raise AlkeepError(f"{name}: not an always-on cell (cell.yaml well {cell.well}): nothing to bench asleep")
             rows, enable_amps = [], []
             enable = next(iter(registry.clamp_state(cell)[0])) if cell.kind == "isolation" else None
