@@ -142,6 +142,7 @@ class PnrResult:
     def_path: Path | None = None
     log: Path | None = None
     seconds: float = 0.0
+    cached: bool = False             # the placement and route of an earlier run of the same inputs
 
     @property
     def grid_connected(self) -> bool:
@@ -219,6 +220,9 @@ def run_pnr(out: Path = OUT, verilog: Path = FLOW / f"{TOP}.v", fp: Floorplan | 
     config = write_config(out, Path(verilog).resolve(), fp, used, met2_rails, top, placement_tcl, stop_after)
     for stale in [out / f"{top}.def", *out.glob("power_grid_*.rpt"), out / "route_drc.rpt"]:
         stale.unlink(missing_ok=True)
+    key = route_key(config)
+    if (ROUTE_CACHE / key / "pnr.log").is_file():
+        return _pnr_result(out, top, ROUTE_CACHE / key, 0.0, 0, cached=True)
     start = time.monotonic()
     log = out / "pnr.log"
     with open(log, "w") as f:       # streamed, so a slow run can be watched
@@ -228,13 +232,56 @@ def run_pnr(out: Path = OUT, verilog: Path = FLOW / f"{TOP}.v", fp: Floorplan | 
                                   timeout=timeout or OPENROAD_TIMEOUT)
         except subprocess.TimeoutExpired:
             raise AlkeepError(f"openroad timed out after {timeout or OPENROAD_TIMEOUT:.0f} s on {config} (log {log})")
-    seconds = time.monotonic() - start
+    result = _pnr_result(out, top, out, time.monotonic() - start, proc.returncode)
+    if stop_after == "route" and result.route_drc == 0:
+        keep = ROUTE_CACHE / key
+        keep.mkdir(parents=True, exist_ok=True)
+        for f in _ROUTE_OUTPUTS(top):
+            if (out / f).is_file():
+                (keep / f).write_bytes((out / f).read_bytes())
+    return result
+
+
+ROUTE_CACHE = BUILD / "route_cache"
+_ROUTE_OUTPUTS = lambda top: (f"{top}.def", "route_drc.rpt", f"{top}.pnr.v", "pnr.log")
+
+
+def route_key(config: Path) -> str:
+    """What an OpenROAD run depends on: pnr.tcl, and each setting of config.tcl with the files it
+    names read for their contents (the cell LEFs by name and content, the Verilog, the placement),
+    not their paths; the output folder left out. Equal keys: the same placement and route."""
+    import hashlib
+    digest = hashlib.sha256((FLOW / "pnr.tcl").read_bytes())
+    for line in config.read_text().splitlines():
+        if not line.startswith("set "):
+            continue
+        _, name, value = line.split(" ", 2)
+        if name == "out_dir":
+            continue
+        digest.update(name.encode())
+        if name in ("site_lef", "verilog", "placement_tcl", "cell_lefs"):
+            for path in re.findall(r"\{([^{}]*)\}", value) or [value]:
+                if path and Path(path).is_file():
+                    digest.update(Path(path).name.encode() + Path(path).read_bytes())
+        else:
+            digest.update(value.encode())
+    return digest.hexdigest()[:20]
+
+
+def _pnr_result(out: Path, top: str, source: Path, seconds: float, code: int, cached: bool = False) -> PnrResult:
+    """The PnrResult of a run whose pnr.log, DEF and DRC report are in `source` (a cached route is
+    copied into `out` first: an earlier run of the same inputs, see route_key)."""
+    if cached:
+        for f in _ROUTE_OUTPUTS(top):
+            if (source / f).is_file():
+                (out / f).write_bytes((source / f).read_bytes())
+    log = out / "pnr.log"
     text = log.read_text()
-    result = PnrResult(ok="ALKEEP_DONE" in text and proc.returncode == 0, log=log, seconds=seconds)
+    result = PnrResult(ok="ALKEEP_DONE" in text and code == 0, log=log, seconds=seconds, cached=cached)
     result.power_grid, result.route_drc = parse_pnr_log(text, out / "route_drc.rpt")
     if not result.ok:
         errors = [l for l in text.splitlines() if "ERROR" in l or l.startswith("Error")]
-        raise AlkeepError(f"openroad failed (exit {proc.returncode}, log {log}): "
+        raise AlkeepError(f"openroad failed (exit {code}, log {log}): "
                           + ("; ".join(errors[-3:]) or "did not reach the end of pnr.tcl"))
     result.def_path = out / f"{top}.def"
     result.components = def_components(result.def_path)

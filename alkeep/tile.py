@@ -347,7 +347,9 @@ def run(path, out: Path | None = None, progress=print, placer: str = "tiler") ->
     budget = max(block.OPENROAD_TIMEOUT, block.OPENROAD_SECONDS_PER_INSTANCE * len(module.instances))
     report.pnr = block.run_pnr(out, vpath, fp, placement_tcl=ptcl, timeout=budget)
     report.seconds["openroad"] = report.pnr.seconds
-    progress(f"route: {report.pnr.route_drc} violations; merging GDS")
+    progress(f"route: {report.pnr.route_drc} violations"
+             + (" (the route of an earlier run of the same inputs, block.route_key)" if report.pnr.cached else "")
+             + "; merging GDS")
     placed_cells = sorted(set(report.pnr.components.values()))
     report.gds = block.merge_gds(report.pnr.def_path, out / f"{name}.gds", placed_cells, top=name)
     progress("sign-off: KLayout deck, Magic DRC, LVS")

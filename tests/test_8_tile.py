@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from alkeep import block, cells, design, tile
+from alkeep import block, cells, check, design, tile
+from alkeep.design import load
 from alkeep.errors import AlkeepError, SourceError
 
 CASES = Path(__file__).parent / "cases" / "tile"
@@ -116,3 +117,25 @@ def test_small_design_routes_and_signs_off(built_cells, tmp_path, placer):
     r = tile.run(CASES / "chain.yaml", out=tmp_path / placer, placer=placer, progress=lambda m: None)
     assert r.passed, r.summary()
     assert r.lef.is_file()
+
+
+def test_identical_inputs_reuse_the_route_and_a_changed_lef_does_not(built_cells, tmp_path, monkeypatch):
+    """block.run_pnr keeps a route (0 violations) under the key of its inputs (pnr.tcl, settings,
+    the contents of the LEFs, Verilog and placement): the same tiled design in another folder takes
+    it; a cell LEF with one byte changed runs OpenROAD again."""
+    from alkeep import block
+    monkeypatch.setattr(block, "ROUTE_CACHE", tmp_path / "cache")
+    first = tile.run(CASES / "chain.yaml", out=tmp_path / "a", progress=lambda m: None)
+    again = tile.run(CASES / "chain.yaml", out=tmp_path / "b", progress=lambda m: None)
+    assert first.passed and again.passed
+    assert not first.pnr.cached and again.pnr.cached
+    assert again.pnr.def_path.read_text() == first.pnr.def_path.read_text()
+    shutil.copytree(cells.CELLS_DIR, tmp_path / "cells")
+    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
+    monkeypatch.setattr(cells, "BUILD", tmp_path / "build")
+    for name in {i.cell for i in load(CASES / "chain.yaml").module.instances} | {"tap", "tap_vpwr", "fill_1", "fill_2", "fill_4"}:
+        check.build_cell(cells.find(name))
+    lef = cells.find("inv").out(".lef")
+    lef.write_text(lef.read_text().replace("END LIBRARY", "# changed\nEND LIBRARY"))
+    changed = tile.run(CASES / "chain.yaml", out=tmp_path / "c", progress=lambda m: None)
+    assert not changed.pnr.cached
