@@ -50,10 +50,14 @@ so no two processes write one build file. Most of our tools run one process each
   always-on cells (cell.yaml `well: kapwr`) in row pairs whose n-well `tap` ties to KAPWR, the
   switched cells in pairs whose n-well `tap_vpwr` ties to VPWR, so asleep no switched p+ junction
   leaks into KAPWR; each instance's VPB is its row's net in the LVS reference. `wells: kapwr` and
-  the OpenROAD placer keep one KAPWR well. Outputs in `build/tile/<name>/`.
-- `alkeep sleep-leak NAME [--corners tt,ss] [--no-transient]`: the tiled macro extracted flat.
-  Per corner (`alkeep/macro.py`): the settled asleep currents by rail (`asleep`: sleep high, IREF
-  off, every other input low, 2 ms from an initial state with each retention latch set; a DC
+  the OpenROAD placer keep one KAPWR well. A clean route is kept under the key of its inputs
+  (`block.route_key`: pnr.tcl, the settings, the contents of the LEFs, Verilog and placement), so
+  a run whose abstracts are unchanged (a cell damaged inside, say) is not routed again.
+  Outputs in `build/tile/<name>/`.
+- `alkeep sleep-leak NAME [--corners tt,ss] [--temps 25,125] [--no-transient]`: the tiled macro
+  extracted flat (the kit baseline is built first where it is missing). Per corner and
+  temperature (`alkeep/macro.py`): the settled asleep currents by rail (`asleep`: sleep and iso
+  high, IREF off, every other input low, 2 ms from an initial state with each retention latch set; a DC
   operating point is not used, it lands on the latches' metastable point), beside the same LFSR
   in sky130_fd_sc_hd (`alkeep/kitlfsr.py`), with the ratio; then one sleep/retain/wake transient
   (`run`: reset, clock, save, sleep with VPWR switched off and IREF off, wake, restore, clock on;
