@@ -374,13 +374,17 @@ def dc_bench_decap(netlist_path, subckt: str, corner: str, vdd: float = 1.8, *,
 
 def dc_bench_switch(netlist_path, subckt: str, control: str, corner: str, vdd: float = 1.8, *,
                     load_current: float = 100e-6, max_ron: float | None = None,
-                    max_off: float | None = None, temp: float = 27.0, workdir=None) -> DcResult:
+                    max_off: float | None = None, max_awake: float | None = None,
+                    temp: float = 27.0, workdir=None) -> DcResult:
     """Power header from KAPWR to VPWR under `control` (high = off, asleep).
 
     On: control at 0, `load_current` drawn from VPWR; R_on = (KAPWR - VPWR) / I.
     Off: control at VDD, VPWR held at 0 V; the off-leakage is the current out of KAPWR and
     of the n-well (VPB, which the taps tie to KAPWR): channel plus drain-junction leakage.
-    Values: {"Ron": ohm, "Ioff": A}."""
+    Awake: control at 0, no load, VPWR left to the header (at KAPWR): the current into VGND and
+    the p-well (VNB), what the header's active discharge (an nfet from VPWR to VGND on the same
+    control) leaks while the domain runs (channel plus drain junction).
+    Values: {"Ron": ohm, "Ioff": A, "Iawake": A}."""
     check_ports(netlist_path, subckt, [control])
     head = _header(f"switch {subckt}", netlist_path, corner, temp) + spice.LEAKAGE_OPTIONS
     src = (f"VKAPWR n_kapwr 0 dc {vdd:g}\nVVPB n_vpb 0 dc {vdd:g}\nVVGND n_vgnd 0 dc 0\n"
@@ -389,15 +393,19 @@ def dc_bench_switch(netlist_path, subckt: str, control: str, corner: str, vdd: f
            f"VSWC sw_ctl 0 dc 0\n.model swoff sw vt=0.5 ron=1e-3 roff=1e15\n")
     ctl = [".control", "op", "let ron = (v(n_kapwr) - v(n_vpwr)) / " + f"{load_current:g}", "print ron",
            "reset", f"alter VCTL dc={vdd:g}", "alter ILOAD dc=0", "alter VSWC dc=1", "op",
-           "let ioff = -i(VKAPWR) - i(VVPB)", "print ioff", ".endc", ".end", ""]
+           "let ioff = -i(VKAPWR) - i(VVPB)", "print ioff",
+           "reset", "alter VCTL dc=0", "alter ILOAD dc=0", "alter VSWC dc=0", "op",
+           "let iawake = i(VVGND) + i(VVNB)", "print iawake", ".endc", ".end", ""]
     wd = _workdir(workdir, subckt, corner, "switch")
     values = spice.run_deck(head + src + _instance(subckt, [control]) + "\n".join(ctl), wd, "switch")
-    ron, ioff = values.get("ron"), values.get("ioff")
-    result = DcResult(subckt, corner, "switch", True, [], {"Ron": ron, "Ioff": ioff}, values["_runtime"], wd)
-    if ron is None or ioff is None:
-        result.failures.append("no R_on / I_off measured")
+    ron, ioff, iawake = values.get("ron"), values.get("ioff"), values.get("iawake")
+    result = DcResult(subckt, corner, "switch", True, [], {"Ron": ron, "Ioff": ioff, "Iawake": iawake},
+                      values["_runtime"], wd)
+    if ron is None or ioff is None or iawake is None:
+        result.failures.append("no R_on / I_off / awake current measured")
     else:
-        _over_limits(result, [("R_on", ron, max_ron, "ohm"), ("I_off", ioff, max_off, "A")])
+        _over_limits(result, [("R_on", ron, max_ron, "ohm"), ("I_off", ioff, max_off, "A"),
+                              ("awake VPWR-VGND leakage", iawake, max_awake, "A")])
     result.passed = not result.failures
     return result
 

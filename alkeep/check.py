@@ -240,9 +240,11 @@ def _simulate(cell, pex: Path, corner: str, figures: dict) -> str:
         fingers = cell.params["fingers"]
         res = bench.dc_bench_switch(pex, cell.name, cell.inputs[0], corner,
                                     max_ron=cell.spec["ron_ohm_per_finger"] / fingers,
-                                    max_off=cell.spec["ioff_amp_per_finger"] * fingers, workdir=wd)
+                                    max_off=cell.spec["ioff_amp_per_finger"] * fingers,
+                                    max_awake=cell.spec["iawake_amp"], workdir=wd)
         figures[f"{corner}_Ron_ohm"] = round(res.values["Ron"] or -1, 1)
         figures[f"{corner}_Ioff_pA"] = round((res.values["Ioff"] or 0) * 1e12, 2)
+        figures[f"{corner}_Iawake_pA"] = round((res.values["Iawake"] or 0) * 1e12, 3)
         tran = switch_transient(cell, pex, corner, wd)
         figures[f"{corner}_collapse_ns"] = round((tran.values["collapse"] or -1) * 1e9, 1)
         figures[f"{corner}_recover_ns"] = round((tran.values["recover"] or -1) * 1e9, 2)
@@ -305,13 +307,16 @@ def _clamp(cell, pex: Path, corner: str, figures: dict, table: dict, wd) -> list
 
 
 def switch_transient(cell, pex: Path, corner: str, wd=None):
-    """The header collapses VPWR (1 pF, 10 uA domain) within 1.2x the domain's own discharge
-    (it lets nothing through once off) and restores it within its spec per finger."""
+    """The header collapses VPWR (1 pF, 10 uA domain) below 10 % of VDD within cell.yaml's
+    collapse_s_per_farad times the domain capacitance (its active discharge pulls the rail to
+    VGND; a header that only cut KAPWR off would leave the domain to its own RC discharge, 2.3 RC)
+    and restores it within its spec per finger. The collapse bound is never looser than 1.2x the
+    domain's own discharge, the bound of a header without a discharge."""
     spec, fingers = cell.spec, cell.params["fingers"]
     c, i = spec["domain_cap_f"], spec["domain_current_a"]
-    discharge = 2.302585 * (1.8 / i) * c          # the domain's RC from VDD to 10 %
+    discharge = 2.302585 * (bench.VDD / i) * c         # the domain's RC from VDD to 10 %
     return bench.tran_bench_switch(pex, cell.name, cell.inputs[0], corner, load_cap=c, load_current=i,
-                                   max_collapse=1.2 * discharge,
+                                   max_collapse=min(spec["collapse_s_per_farad"] * c, 1.2 * discharge),
                                    max_recover=spec["recover_s_per_finger"] / fingers, workdir=wd)
 
 

@@ -135,7 +135,7 @@ module fill_4 (
     inout VNB;
 `endif
 endmodule
-// header_2: Power header: pfet_01v8_hvt fingers (W 1.36, L 0.18 each) from the always-on KAPWR rail to the switched VPWR rail; SLEEP high turns it off
+// header_2: Power header: pfet_01v8_hvt fingers (W 1.36, L 0.18 each) from the always-on KAPWR rail to the switched VPWR rail, and an active discharge nfet_01v8 (W 0.51, L 0.5) from VPWR to VGND; SLEEP high turns the fingers off and pulls VPWR to 0 V
 `timescale 1ns/1ps
 module header_2 (
 `ifdef USE_POWER_PINS
@@ -154,7 +154,7 @@ module header_2 (
     inout VNB;
 `endif
 endmodule
-// header_4: Power header: pfet_01v8_hvt fingers (W 1.36, L 0.18 each) from the always-on KAPWR rail to the switched VPWR rail; SLEEP high turns it off
+// header_4: Power header: pfet_01v8_hvt fingers (W 1.36, L 0.18 each) from the always-on KAPWR rail to the switched VPWR rail, and an active discharge nfet_01v8 (W 0.51, L 0.5) from VPWR to VGND; SLEEP high turns the fingers off and pulls VPWR to 0 V
 `timescale 1ns/1ps
 module header_4 (
 `ifdef USE_POWER_PINS
