@@ -34,7 +34,8 @@ current of cbuf_ao's and isolo's KAPWR pull-ups and rdff's shadow latch is count
 Asleep (`asleep`, always-on cells and isolation clamps, VPWR at 0 V, KAPWR at VDD, the well at VDD
 when it is a KAPWR well and at 0 V with VPWR when it is a VPWR well, isosrc's): bench.dc_bench_asleep
 (isolation: the enable at its clamping level from cell.yaml `clamp`; rdff: each stored shadow state
-by .nodeset, checked held), header off-current bench.dc_bench_switch.
+by .nodeset, checked held), header off-current bench.dc_bench_switch (and its awake current: the
+active discharge nfet off across VPWR).
 """
 from __future__ import annotations
 
@@ -585,8 +586,11 @@ def asleep(names=None, corner: str = "tt", temp: float = 25, workdir: Path | Non
     """Current out of KAPWR and the KAPWR-tied well (VPB) with VPWR at 0 V, per always-on cell or
     isolation clamp (default our_asleep()): bench.dc_bench_asleep over asleep_states (outputs and
     stored shadow nodes checked), headers' off-current by bench.dc_bench_switch (SLEEP high, VPWR
-    held at 0 V). A clamp in a VPWR well (isosrc) has its well collapsed with VPWR: only KAPWR
-    counts; the current its enable draws from the always-on driver is "asleep_enable_max_A".
+    held at 0 V: the fingers' off-current; the discharge nfet, on, has no voltage across it). A
+    header's awake current, its discharge nfet off across VPWR (SLEEP low, into VGND and VNB), is
+    its "static_mean_A" (the library report's 'our static'). A clamp in a VPWR well (isosrc) has its
+    well collapsed with VPWR: only KAPWR counts; the current its enable draws from the always-on
+    driver is "asleep_enable_max_A".
     name -> {"asleep_mean_A", "asleep_max_A", "asleep_states": [(state, A)], ...}."""
     names = list(names or our_asleep())
     workdir = Path(workdir or OUT / f"ours_asleep_{corner}_{temp:g}C")
@@ -596,9 +600,9 @@ def asleep(names=None, corner: str = "tt", temp: float = 25, workdir: Path | Non
         pex = Path((netlists or {}).get(name) or our_netlist(name))
         if cell.kind == "switch":
             res = bench.dc_bench_switch(pex, name, cell.inputs[0], corner, temp=temp, workdir=workdir / name)
-            ioff = res.values.get("Ioff")
-            if ioff is None:
-                raise AlkeepError(f"{name}: no off-current measured ({res.failures})")
+            ioff, awake = res.values.get("Ioff"), res.values.get("Iawake")
+            if ioff is None or awake is None:
+                raise AlkeepError(f"{name}: no off-current / awake current measured ({res.failures})")
             rows = [({cell.inputs[0]: 1}, ioff)]
         else:
             if cell.well != "kapwr" and cell.kind != "isolation":
@@ -626,6 +630,8 @@ def asleep(names=None, corner: str = "tt", temp: float = 25, workdir: Path | Non
         amps = [a for _, a in rows]
         results[name] = {"asleep_mean_A": sum(amps) / len(amps), "asleep_max_A": max(amps),
                          "asleep_states": rows, "corner": corner, "temp_C": temp}
+        if cell.kind == "switch":
+            results[name]["static_mean_A"] = awake
         if cell.kind == "isolation":
             results[name]["asleep_enable_max_A"] = max(enable_amps)
     return results

@@ -31,7 +31,9 @@ def render(result):
            "and its X mirror placed between tap cells. Simulation: the Magic-extracted netlist with C "
            "against the Verilog model (logic cells, full truth table; always-on cells with VPWR at 0 V) or "
            "a stated test: tie levels under load, decap capacitance and leakage, header R_on, "
-           "off-current and VPWR collapse/recovery (1 pF, 10 uA domain), isolation clamp holding its output with its data input floating (cell.yaml `clamp`: the enable at its "
+           "off-current (asleep, VPWR at 0 V), the awake leakage of its active discharge nfet (Iawake, VPWR "
+           "to VGND) and VPWR collapse/recovery (1 pF, 10 uA domain; collapse below 10 % within cell.yaml's "
+           "collapse_s_per_farad x 1 pF, recovery above 90 % within recover_s_per_finger / fingers), isolation clamp holding its output with its data input floating (cell.yaml `clamp`: the enable at its "
            "clamping level, at each listed VPWR level, the well of a VPWR-well clamp collapsed with VPWR, "
            "optionally against a resistive load), no device "
            "and no supply path in tap and fill. Combined (continuous) models, tt and ss at 27 C.", ""]

@@ -152,6 +152,7 @@ def test_our_asleep_currents():
     assert len(res["isolo"]["asleep_states"]) == 3 and any(s["A"] is None for s, _ in res["isolo"]["asleep_states"])
     h = cells.find("header_2")
     assert 0 < res["header_2"]["asleep_mean_A"] <= h.spec["ioff_amp_per_finger"] * h.params["fingers"]
+    assert 0 < res["header_2"]["static_mean_A"] <= h.spec["iawake_amp"]   # the discharge nfet, off, awake
 
 
 def test_isosrc_benched_and_asleep():

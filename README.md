@@ -75,7 +75,7 @@ so no two processes write one build file. Most of our tools run one process each
 
 ## Cells
 Template cells: inv, cbuf (and cbuf_ao on KAPWR), tie, tap (and tap_vpwr: VPB on VPWR), fill_1/2/4, decap; power cells:
-header_2/header_4 (pfet_01v8_hvt), isolo (isolation clamp on KAPWR, X = A & SLEEP_B), isosrc
+header_2/header_4 (pfet_01v8_hvt from KAPWR to VPWR, and an nfet_01v8 that discharges VPWR to VGND asleep), isolo (isolation clamp on KAPWR, X = A & SLEEP_B), isosrc
 (source-side isolation clamp on the switched VPWR in a VPWR well, X = A & !ISO, ISO from the always-on
 domain; draws nothing from KAPWR asleep), rdff (retention flop,
 shadow latch on KAPWR). SCL cells (`cells/scl_*`): scl_buf, scl_nand2, scl_xor2, scl_mux2,
@@ -134,8 +134,13 @@ that must fail.
 - The macro transient runs with `trtol=1 chgtol=1e-18` (`alkeep/macro.py`, STEP_CONTROL): with
   ngspice's default charge tolerance (1e-14 C, more than an rdff latch node holds) microsecond
   steps let the flops' latches flip between time points, and the states after wake were noise.
-- Headers are signed off with a transient too: a 1 pF, 10 uA domain; VPWR back above 90 % within
-  20 ns / fingers of wake, and below 10 % after sleep within 1.2x the domain's own discharge.
+- Headers collapse VPWR actively: an nfet_01v8 (W 0.51, L 0.5) from VPWR to VGND on SLEEP, so
+  header and discharge form an inverter from SLEEP to VPWR. Without it VPWR fell only through the
+  switched domain's own leakage (0.59 V after 2 ms asleep in the sleepable LFSR at tt 25 C, enough
+  for retention-flop latches to hold through "sleep"). Sign-off transient: a 1 pF, 10 uA domain;
+  VPWR below 10 % within cell.yaml's `collapse_s_per_farad` x 1 pF (100 ns; measured 20 ns at ss,
+  the domain's own discharge takes 414 ns), back above 90 % within 20 ns / fingers of wake; the
+  discharge's awake leakage (VPWR to VGND, SLEEP low) within `iawake_amp`.
 - The Verilog model of every cell is run in Icarus Verilog to get the truth table the
   extracted netlist must reproduce; `buf` is a Verilog keyword, so the CMOS buffer is `cbuf`.
 

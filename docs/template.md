@@ -21,7 +21,7 @@ The picture is rendered from a real layout (`alkeep cells build` then
 | net | layer | where | why |
 |---|---|---|---|
 | VGND | met1 0.48 (+ li1 0.17) | centred on the bottom edge | shared with the row below |
-| VPWR | met1 0.48 (+ li1 0.17) | centred on the top edge | the switched supply (headers drive it) |
+| VPWR | met1 0.48 (+ li1 0.17) | centred on the top edge | the switched supply (headers drive it, and pull it to VGND asleep) |
 | VBN  | met2 0.28 | y = 1.02 (track 3) | SCL tail bias, through every cell |
 | KAPWR| met2 0.28 | y = 3.06 (track 9) | always-on supply, through every cell |
 | VPB  | n-well | row well | tied to KAPWR by `tap`, or to VPWR by `tap_vpwr` (switched rows) |
