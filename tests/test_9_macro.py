@@ -104,17 +104,25 @@ def test_asleep_currents_settle(lfsr4):
 
 
 def test_asleep_bench_sees_a_header_left_on(tmp_path, lfsr4):
-    """Damaged copy: the header's gate tied to VGND, so it never opens. The same bench must see
-    VPWR up and the switched domain's current drawn from KAPWR through the header."""
+    """Damaged copy: the header's gate tied to VGND, so it never opens: its fingers' gates and
+    its active discharge nfet's (VPWR to VGND on the same gate net; left on SLEEP it would fight
+    the open fingers, VPWR 1.60 V). The same bench must see VPWR up and the switched domain's
+    current drawn from KAPWR through the header."""
     text = Path(lfsr4["net"]).read_text()
     heads = macro.header_devices(lfsr4["net"])
-    lines = []
+    gates = {w[2] for w in (line.split() for line in text.splitlines())
+             if w and (w[0], w[5] if len(w) > 5 else "") in heads}
+    lines, discharges = [], 0
     for line in text.splitlines():
         w = line.split()
-        if w and (w[0], w[5] if len(w) > 5 else "") in heads:
+        finger = w and (w[0], w[5] if len(w) > 5 else "") in heads
+        discharge = w and w[0][0] in "Xx" and len(w) > 5 and {w[1], w[3]} == {"VPWR", "VGND"} and w[2] in gates
+        if finger or discharge:
+            discharges += bool(discharge)
             w[2] = "VGND"
             line = " ".join(w)
         lines.append(line)
+    assert discharges == 1, discharges     # lfsr4: one header_2, one discharge nfet
     damaged = tmp_path / "header_on.spice"
     damaged.write_text("\n".join(lines) + "\n")
     r = macro.asleep(damaged, "tt", 25.0, lfsr=lfsr4["lfsr"], workdir=tmp_path / "asleep")
