@@ -1,8 +1,9 @@
 """The LFSR16 macro in ngspice, on the Magic-extracted tiled layout (alkeep tile lfsr16.yaml).
 
 One transient, models loaded once: reset (seed), clock RUN1 states and compare each with the
-reference model (alkeep.kitlfsr.lfsr_next: the kit baseline's polynomial and seed); save (sclk
-pulse: the retention flops take the state; save pulse: their shadow latches on KAPWR);
+reference model (alkeep.kitlfsr.lfsr_next: the kit baseline's polynomial and seed), with one early
+save on the way (first_save: a state that differs from the saved one in both directions); save
+(sclk pulse: the retention flops take the state; save pulse: their shadow latches on KAPWR);
 sleep (clamps on, header off, IREF off: VBN falls, VPWR collapses); stay asleep until VPWR has
 settled; wake (header on, IREF on), restore (rdff slaves from the shadows), one clock with
 rsel high (the SCL flops take the restored state), then RUN2 more states, each compared.
@@ -128,6 +129,25 @@ class Plan:
     t_run: tuple = (0.0, 0.0)                     # clocking window: active current
 
 
+def first_save(lfsr: Lfsr, run1: int, min_window: int = 6) -> int:
+    """The clock count after reset at which the bench saves once before the real save: the
+    earliest whose state A differs from the saved state B in both directions (a bit 0 in A and 1
+    in B, and one 1 in A and 0 in B). The last save then writes both levels over shadows that
+    hold the other one, so a broken save path of either level is seen after wake (a save whose
+    shadows already held the right values tested nothing). At least `min_window` clocks follow it
+    (the active current is measured over them)."""
+    states = [lfsr.seed]
+    for _ in range(run1):
+        states.append(lfsr.next(states[-1]))
+    b, mask = states[-1], (1 << lfsr.bits) - 1
+    for k in range(run1 - min_window + 1):
+        a = states[k]
+        if (~a & b & mask) and (a & ~b & mask):
+            return k
+    raise AlkeepError(f"no state within {run1 - min_window} clocks of the seed {lfsr.seed:#x} differs from "
+                      f"the saved {b:#x} in both directions: the bench could not exercise both save levels")
+
+
 def plan(t: Timing, lfsr: Lfsr = LFSR16, run1: int = 12, run2: int = 10) -> Plan:
     p = Plan({k: [(0.0, 0.0)] for k in INPUTS if k != "iref"})
     now = 0.0
@@ -141,6 +161,12 @@ def plan(t: Timing, lfsr: Lfsr = LFSR16, run1: int = 12, run2: int = 10) -> Plan
             set_("clk", 1); now += t.period / 2
             set_("clk", 0); now += t.period / 2
 
+    def save():
+        nonlocal now
+        set_("sclk", 1); now += t.period / 2; set_("sclk", 0); now += t.period / 2      # capture
+        set_("save", 1); now += t.period / 2; set_("save", 0); now += t.period / 2      # shadow
+
+    early = first_save(lfsr, run1)
     set_("rst", 1); now += t.period
     clock(2)                                        # seed loaded
     state = lfsr.seed
@@ -148,13 +174,15 @@ def plan(t: Timing, lfsr: Lfsr = LFSR16, run1: int = 12, run2: int = 10) -> Plan
     set_("rst", 0); now += t.period / 4
     run_start = now
     for k in range(run1):
+        if k == early:          # an earlier save, so that the last one writes both levels over it
+            save()
+            run_start = now
         clock()
         state = lfsr.next(state)
         p.samples.append((now - t.period / 4, state, f"run {k + 1}"))
     saved = state
     p.t_run = (run_start, now)
-    set_("sclk", 1); now += t.period / 2; set_("sclk", 0); now += t.period / 2      # capture
-    set_("save", 1); now += t.period / 2; set_("save", 0); now += t.period / 2      # shadow
+    save()
     set_("iso", 1); now += t.period / 2                                             # clamp
     set_("sleep", 1)
     t0 = now

@@ -129,3 +129,20 @@ def test_asleep_bench_sees_a_header_left_on(tmp_path, lfsr4):
     print(r)
     assert r["vpwr_asleep"] > 0.9 * macro.VDD
     assert r["i_vpwr_via_headers"] > 1e-9 and r["i_kapwr_total"] > 1e-9
+
+
+def test_bench_saves_both_levels_over_the_other():
+    """The plan saves once early, at a state that differs from the finally saved one in both
+    directions, so each save level is written over a shadow holding the other (lfsr4: after 2
+    clocks) ; a run too short for such a state is refused."""
+    lf = macro.Lfsr(bits=4, taps=(3, 2), seed=9)
+    k = macro.first_save(lf, 12)
+    states = [lf.seed]
+    for _ in range(12):
+        states.append(lf.next(states[-1]))
+    a, b = states[k], states[-1]
+    assert (~a & b & 0xF) and (a & ~b & 0xF)
+    p = macro.plan(macro.Timing(), lf)
+    assert sum(1 for (_, v0), (_, v1) in zip(p.pwl["save"], p.pwl["save"][1:]) if v1 > v0) == 2
+    with pytest.raises(macro.AlkeepError, match="both save levels"):   # x^2 + x + 1 from 0b01: 01 -> 11
+        macro.first_save(macro.Lfsr(bits=2, taps=(1, 0), seed=1), 1, min_window=1)
