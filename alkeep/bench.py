@@ -522,8 +522,6 @@ def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[
     nodeset = dict(nodeset or {})
     well_on_kapwr = vpb is None or vpb == vdd
     check_ports(netlist_path, subckt, inputs + outputs)
-    if well not in ("kapwr", "vpwr"):
-        raise AlkeepError(f"well must be kapwr or vpwr, not {well!r}")
     deck = [_header(f"asleep current of {subckt}", netlist_path, corner, temp), spice.LEAKAGE_OPTIONS,
             _supply_sources(vdd, 0.0, vpwr, vpb), f"VMID n_mid 0 dc {vdd / 2:g}\n"]
     deck += [f".nodeset v(xdut.{node})={volts:g}\n" for node, volts in nodeset.items()]
