@@ -206,10 +206,10 @@ def plan(t: Timing, lfsr: Lfsr = LFSR16, run1: int = 12, run2: int = 10) -> Plan
 
 
 def deck(netlist: Path, corner: str, iss: float, t: Timing, p: Plan, temp: float = 25.0,
-         lfsr: Lfsr = LFSR16) -> str:
+         lfsr: Lfsr = LFSR16, extra_options: str = "") -> str:
     heads = header_devices(netlist)
     lines = [f"* lfsr16 macro: sleep/retain/wake, {corner} {temp:g} C, IREF {iss:g}",
-             spice.model_lines(corner).strip(), spice.options_line(temp=temp).strip(), f".option klu method=gear {STEP_CONTROL}",
+             spice.model_lines(corner).strip(), spice.options_line(temp=temp).strip(), f".option klu method=gear {STEP_CONTROL} {extra_options}".strip(),
              f".include {Path(netlist).resolve()}",
              f"VKAPWR n_kapwr 0 {VDD:g}", "VVGND n_vgnd 0 0"]
     for name, pts in p.pwl.items():
@@ -248,7 +248,18 @@ def run(netlist: Path, corner: str = "tt", iss: float = 1e-8, temp: float = 25.0
     t = t or Timing()
     p = plan(t, lfsr)
     wd = Path(workdir or OUT / f"tran_{corner}_{temp:g}C_{iss:g}")
-    values = spice.run_deck(deck(netlist, corner, iss, t, p, temp, lfsr), wd, "macro", timeout=timeout)
+    try:
+        values = spice.run_deck(deck(netlist, corner, iss, t, p, temp, lfsr), wd, "macro", timeout=timeout)
+        shunt = None
+    except AlkeepError as exc:
+        if "source stepping failed" not in str(exc):
+            raise
+        # No operating point: a node with no DC path (a planted cut leaves a diffusion island
+        # floating). Every node gets RSHUNT to ground (1.8 fA at most per node) and the run is
+        # repeated; the result says so.
+        values = spice.run_deck(deck(netlist, corner, iss, t, p, temp, lfsr, f"rshunt={RSHUNT:g}"), wd,
+                                "macro_rshunt", timeout=timeout)
+        shunt = RSHUNT
     failures, rows = [], []
     for k, (ts, want, label) in enumerate(p.samples):
         bits = [values.get(f"s{k}_o{i}") for i in range(lfsr.bits)]
@@ -276,8 +287,10 @@ def run(netlist: Path, corner: str = "tt", iss: float = 1e-8, temp: float = 25.0
             "iss": iss, "vpwr_asleep": values.get("vpwr_sleep"), "vbn_asleep": values.get("vbn_sleep"),
             "i_kapwr_total": i_kapwr, "i_vpwr_via_headers": i_vpwr,
             "i_always_on": i_kapwr - i_vpwr, "i_iref": values.get("i_iref"),
-            "runtime": values["_runtime"], "workdir": str(wd)}
+            "runtime": values["_runtime"], "workdir": str(wd), "rshunt": shunt}
 
+
+RSHUNT = 1e15    # ohm, only where the operating point fails (run)
 
 # ---------------------------------------------------------------- settled asleep currents
 

@@ -67,6 +67,7 @@ def test_sleep_retain_wake(lfsr4):
     r = _good_run(lfsr4)
     print({k: v for k, v in r.items() if k != "rows"})
     assert r["passed"], r["failures"][:4]
+    assert r["rshunt"] is None          # the good macro has an operating point without help
     assert len([x for x in r["rows"] if x["label"].startswith(("run", "after wake"))]) >= 20
     assert r["vpwr_asleep"] < 0.5 * macro.VDD          # the switched rail is down while asleep
     assert 0 < r["i_kapwr_total"] < 1e-9
