@@ -10,3 +10,9 @@ Macro: 38 rows x 140 sites, 9985 um2; sign-off: PASS lfsr16: 38 rows x 140 sites
 | tt | 125 | 451 pA | 8.51 pA | 443 pA | 0.000 V (+0 mV) | 4.94 nA | 0.091 | <= 0.1 met |
 | ss | 25 | 18.1 pA | 0.171 fA | 18.1 pA | 0.000 V (-0 mV) | 190 pA | 0.095 | - |
 | ss | 125 | 326 pA | 1.73 pA | 324 pA | 0.000 V (+0 mV) | 1.93 nA | 0.169 | - |
+
+Sleep/retain/wake transient (alkeep.macro.run) on the same extracted lfsr16: reset, 12 clocks with an early save, save, iso, sleep 2 ms, wake, restore, clock on; every state compared with the reference model. Run by a script calling `macro.run` on build/macro/lfsr16/extract/lfsr16_bench.spice (the report above was written with --no-transient), 2209 s of ngspice.
+
+| corner | T (C) | function | states checked | active (KAPWR) | wake time | wake energy | KAPWR asleep in the transient | VPWR at the end of sleep |
+|---|---|---|---|---|---|---|---|---|
+| tt | 25 | pass | 25 (0 wrong) | 1.70 uA at 50 kHz | 25.6 ns | 243 pJ | 11.0 pA | 0.96 nV |
