@@ -944,7 +944,7 @@ library (alkeep_ss_100C_1v60) {
   cell (rdff) {
     area : 60.0576;
     retention_cell : "rdff";
-    cell_leakage_power : 4.14326;
+    cell_leakage_power : 4.16444;
     pg_pin (VPWR) {
       pg_type : "primary_power";
       voltage_name : "VPWR";
@@ -981,7 +981,7 @@ library (alkeep_ss_100C_1v60) {
     }
     leakage_power () {
       when : "!D&!CLK&!SAVE&!RESTORE&!Q";
-      value : 5.17934;
+      value : 5.30263;
     }
     leakage_power () {
       when : "D&!CLK&!SAVE&!RESTORE&!Q";
@@ -989,15 +989,15 @@ library (alkeep_ss_100C_1v60) {
     }
     leakage_power () {
       when : "D&CLK&!SAVE&!RESTORE&Q";
-      value : 3.36689;
+      value : 3.36832;
     }
     leakage_power () {
       when : "D&!CLK&!SAVE&!RESTORE&Q";
-      value : 3.31374;
+      value : 3.31507;
     }
     leakage_power () {
       when : "!D&!CLK&!SAVE&!RESTORE&Q";
-      value : 3.32418;
+      value : 3.32524;
     }
     ff ("IQ", "IQN") {
       clocked_on : "CLK";
@@ -1005,7 +1005,7 @@ library (alkeep_ss_100C_1v60) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00966838;
+      capacitance : 0.00966839;
       rise_capacitance : 0.00974115;
       fall_capacitance : 0.00959562;
       max_transition : 1.2;
@@ -1016,16 +1016,16 @@ library (alkeep_ss_100C_1v60) {
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.136494, 0.205026, 0.643749", \
-            "0.18202, 0.251207, 0.690197", \
-            "0.337955, 0.404988, 0.982471" \
+            "0.136555, 0.205073, 0.64389", \
+            "0.182034, 0.251213, 0.690201", \
+            "0.338364, 0.405359, 0.982927" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.0738828, 0.145705, 0.522396", \
-            "0.0153272, 0.0830608, 0.438803", \
-            "-0.0819689, 0, 0.34875" \
+            "0.0739553, 0.145818, 0.522294", \
+            "0.0152947, 0.0830524, 0.438651", \
+            "-0.0820888, 0, 0.348662" \
           );
         }
       }
@@ -1034,25 +1034,25 @@ library (alkeep_ss_100C_1v60) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0, 0.0315927, 0.262913", \
-            "-0.0404086, -0.0408634, 0.0265294", \
+            "0, 0.03111, 0.265628", \
+            "-0.0406369, -0.0410124, 0.0252817", \
             "-0.163977, -0.21, -0.5025" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.0104373, 0.0106671, 0.409288", \
-            "0.0528731, -0.0113036, 0.242985", \
-            "0.141562, 0.0474095, -0.1675" \
+            "0.0104304, 0.010738, 0.40951", \
+            "0.0527802, -0.0112799, 0.243127", \
+            "0.141562, 0.0474317, -0.1675" \
           );
         }
       }
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.0101286;
-      rise_capacitance : 0.0103252;
-      fall_capacitance : 0.00993199;
+      capacitance : 0.0101291;
+      rise_capacitance : 0.0103257;
+      fall_capacitance : 0.00993251;
       max_transition : 1.2;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -1060,9 +1060,9 @@ library (alkeep_ss_100C_1v60) {
     }
     pin (SAVE) {
       direction : input;
-      capacitance : 0.00272955;
-      rise_capacitance : 0.00274491;
-      fall_capacitance : 0.0027142;
+      capacitance : 0.00241841;
+      rise_capacitance : 0.00243262;
+      fall_capacitance : 0.00240419;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -1070,9 +1070,9 @@ library (alkeep_ss_100C_1v60) {
     }
     pin (RESTORE) {
       direction : input;
-      capacitance : 0.00159818;
-      rise_capacitance : 0.00163215;
-      fall_capacitance : 0.00156421;
+      capacitance : 0.00114602;
+      rise_capacitance : 0.00118392;
+      fall_capacitance : 0.00110812;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -1092,42 +1092,42 @@ library (alkeep_ss_100C_1v60) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.217291, 0.230647, 0.261952, 0.331032, 0.49313, 0.863305", \
-            "0.224691, 0.238056, 0.269389, 0.338539, 0.500709, 0.870884", \
-            "0.244718, 0.258049, 0.289323, 0.358474, 0.520829, 0.891158", \
-            "0.292718, 0.305908, 0.336943, 0.405934, 0.568647, 0.939723", \
-            "0.392803, 0.406247, 0.437795, 0.507092, 0.66999, 1.04183", \
-            "0.542469, 0.557116, 0.590408, 0.661573, 0.825592, 1.1985" \
+            "0.215913, 0.229283, 0.260604, 0.329686, 0.491771, 0.861934", \
+            "0.22331, 0.236689, 0.268037, 0.337191, 0.499353, 0.869509", \
+            "0.24333, 0.256674, 0.287962, 0.357114, 0.51946, 0.889782", \
+            "0.291305, 0.304506, 0.335554, 0.404547, 0.56726, 0.938325", \
+            "0.3911, 0.404559, 0.436125, 0.505441, 0.668338, 1.04018", \
+            "0.540182, 0.554855, 0.588174, 0.659346, 0.823358, 1.19628" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.110867, 0.125638, 0.162412, 0.252009, 0.481124, 1.02357", \
-            "0.110936, 0.125726, 0.162535, 0.251939, 0.48114, 1.02358", \
-            "0.111131, 0.125868, 0.162751, 0.252168, 0.481195, 1.02354", \
-            "0.111985, 0.126756, 0.163471, 0.252748, 0.48149, 1.02378", \
-            "0.118322, 0.13259, 0.168187, 0.25559, 0.482382, 1.02405", \
-            "0.136708, 0.149686, 0.182524, 0.265295, 0.487565, 1.02618" \
+            "0.110003, 0.124814, 0.161663, 0.251156, 0.480319, 1.02281", \
+            "0.110082, 0.124885, 0.161744, 0.251237, 0.480384, 1.02282", \
+            "0.110265, 0.125047, 0.161923, 0.251336, 0.480316, 1.02286", \
+            "0.111157, 0.125919, 0.162613, 0.251896, 0.4807, 1.02306", \
+            "0.11752, 0.131788, 0.167461, 0.254885, 0.481529, 1.02334", \
+            "0.135906, 0.148901, 0.181672, 0.264382, 0.486791, 1.02545" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.345694, 0.356489, 0.380537, 0.428432, 0.523575, 0.706476", \
-            "0.355604, 0.36643, 0.390542, 0.438566, 0.533919, 0.717065", \
-            "0.378083, 0.388941, 0.413125, 0.461296, 0.556911, 0.740408", \
-            "0.430473, 0.441347, 0.465551, 0.513773, 0.609563, 0.793368", \
-            "0.548933, 0.559789, 0.583954, 0.632138, 0.727989, 0.912038", \
-            "0.710293, 0.721051, 0.745007, 0.792844, 0.888024, 1.07079" \
+            "0.344037, 0.354839, 0.37888, 0.426727, 0.521739, 0.704457", \
+            "0.35394, 0.364774, 0.388881, 0.436854, 0.532078, 0.715043", \
+            "0.376406, 0.387272, 0.411452, 0.459573, 0.555062, 0.73838", \
+            "0.428775, 0.439656, 0.46386, 0.512031, 0.607693, 0.791319", \
+            "0.547134, 0.557992, 0.582155, 0.630289, 0.726014, 0.909885", \
+            "0.70828, 0.719039, 0.742994, 0.790781, 0.885839, 1.06842" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0914321, 0.0989995, 0.116968, 0.156161, 0.245947, 0.449051", \
-            "0.0925037, 0.100112, 0.118026, 0.157184, 0.24707, 0.450013", \
-            "0.0936247, 0.101235, 0.11915, 0.158334, 0.248379, 0.451269", \
-            "0.094163, 0.101846, 0.119816, 0.159086, 0.249332, 0.452361", \
-            "0.0939219, 0.101685, 0.119757, 0.159356, 0.249753, 0.452831", \
-            "0.0931574, 0.100898, 0.118948, 0.158373, 0.248001, 0.451151" \
+            "0.0907779, 0.0984475, 0.116294, 0.155511, 0.24535, 0.448436", \
+            "0.0918263, 0.0995149, 0.11737, 0.156529, 0.246428, 0.449309", \
+            "0.0929918, 0.100631, 0.118541, 0.157694, 0.24775, 0.450601", \
+            "0.093562, 0.101186, 0.119129, 0.158487, 0.248482, 0.451701", \
+            "0.0932763, 0.10102, 0.119143, 0.158679, 0.249085, 0.452284", \
+            "0.0925238, 0.100246, 0.118319, 0.157712, 0.247413, 0.450538" \
           );
         }
       }
@@ -1136,22 +1136,22 @@ library (alkeep_ss_100C_1v60) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.0173462, 0.0176475, 0.0176981, 0.0180386, 0.018563, 0.0186272", \
-            "0.0173717, 0.0174853, 0.0177187, 0.0180643, 0.018419, 0.0186592", \
-            "0.0171074, 0.0172141, 0.0174347, 0.0177752, 0.018151, 0.018416", \
-            "0.0166845, 0.0167677, 0.0169464, 0.0172506, 0.0176654, 0.018024", \
-            "0.0164677, 0.0165253, 0.0166557, 0.0169027, 0.0173115, 0.017768", \
-            "0.0176251, 0.0176557, 0.0177317, 0.0178982, 0.0182232, 0.0186816" \
+            "0.0174112, 0.0173416, 0.0175794, 0.0179203, 0.0182686, 0.0185088", \
+            "0.0172493, 0.0173638, 0.0175989, 0.0179456, 0.0183, 0.0185392", \
+            "0.0169842, 0.0170917, 0.0173138, 0.0176558, 0.0180314, 0.0182944", \
+            "0.0165597, 0.0166432, 0.0168229, 0.0171288, 0.0175438, 0.0179024", \
+            "0.0163438, 0.0164016, 0.0165326, 0.0167818, 0.0171902, 0.0176464", \
+            "0.0175043, 0.017535, 0.0176114, 0.0177794, 0.0181042, 0.0185632" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0313462, 0.0316477, 0.031847, 0.032013, 0.0324726, 0.0328854", \
-            "0.0314549, 0.0315701, 0.0317694, 0.0321118, 0.0325646, 0.0329819", \
-            "0.0314171, 0.0315456, 0.0317496, 0.0320907, 0.0325418, 0.032965", \
-            "0.0316973, 0.0317978, 0.0319926, 0.0323213, 0.0327597, 0.0331842", \
-            "0.0323624, 0.0324448, 0.0326205, 0.0329202, 0.0333293, 0.0337504", \
-            "0.0343301, 0.0344005, 0.0345549, 0.0348274, 0.0352059, 0.0356058" \
+            "0.0312005, 0.0314984, 0.0315176, 0.031867, 0.0323238, 0.0329186", \
+            "0.0313066, 0.0314208, 0.0316206, 0.0319642, 0.0324174, 0.0328347", \
+            "0.0312686, 0.0313963, 0.0316005, 0.0319426, 0.0323946, 0.0328176", \
+            "0.0315466, 0.031647, 0.031843, 0.0321725, 0.0326115, 0.0330363", \
+            "0.0322112, 0.0322941, 0.0324702, 0.0327709, 0.0331803, 0.0336016", \
+            "0.0341784, 0.034249, 0.0344042, 0.0346776, 0.0350565, 0.0354565" \
           );
         }
       }

@@ -944,7 +944,7 @@ library (alkeep_tt_025C_1v80) {
   cell (rdff) {
     area : 60.0576;
     retention_cell : "rdff";
-    cell_leakage_power : 1.19161;
+    cell_leakage_power : 1.19436;
     pg_pin (VPWR) {
       pg_type : "primary_power";
       voltage_name : "VPWR";
@@ -981,7 +981,7 @@ library (alkeep_tt_025C_1v80) {
     }
     leakage_power () {
       when : "!D&!CLK&!SAVE&!RESTORE&!Q";
-      value : 3.90625;
+      value : 3.91451;
     }
     leakage_power () {
       when : "D&!CLK&!SAVE&!RESTORE&!Q";
@@ -989,15 +989,15 @@ library (alkeep_tt_025C_1v80) {
     }
     leakage_power () {
       when : "D&CLK&!SAVE&!RESTORE&Q";
-      value : 0.622812;
+      value : 0.626331;
     }
     leakage_power () {
       when : "D&!CLK&!SAVE&!RESTORE&Q";
-      value : 0.610367;
+      value : 0.61283;
     }
     leakage_power () {
       when : "!D&!CLK&!SAVE&!RESTORE&Q";
-      value : 0.597764;
+      value : 0.600042;
     }
     ff ("IQ", "IQN") {
       clocked_on : "CLK";
@@ -1005,7 +1005,7 @@ library (alkeep_tt_025C_1v80) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00936015;
+      capacitance : 0.00936014;
       rise_capacitance : 0.00940656;
       fall_capacitance : 0.00931373;
       max_transition : 1.2;
@@ -1016,15 +1016,15 @@ library (alkeep_tt_025C_1v80) {
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.0865903, 0.162144, 0.532064", \
-            "0.135005, 0.211707, 0.546504", \
-            "0.261163, 0.33811, 0.941125" \
+            "0.086608, 0.162138, 0.532123", \
+            "0.135083, 0.211748, 0.546808", \
+            "0.261741, 0.338737, 0.9431" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.0584427, 0.1275, 0.434544", \
-            "0.00794862, 0.078862, 0.345638", \
+            "0.0585064, 0.1275, 0.434387", \
+            "0.00797405, 0.0788167, 0.345142", \
             "0, 0.07875, 0.335" \
           );
         }
@@ -1034,25 +1034,25 @@ library (alkeep_tt_025C_1v80) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-            "0.0095075, 0.044387, 0.295711", \
-            "-0.0286004, -0.0345743, 0.0356368", \
+            "0.00940859, 0.0438308, 0.269603", \
+            "-0.0288482, -0.0347906, 0.0387383", \
             "-0.117969, -0.18375, -0.230312" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.00657435, 0.00868141, 0.368569", \
-            "0.028114, -0.0221555, 0.11511", \
-            "0.0448399, -0.0478823, -0.178915" \
+            "0.0065578, 0.00867231, 0.368864", \
+            "0.0281129, -0.0221641, 0.115436", \
+            "0.0448516, -0.0477373, -0.178857" \
           );
         }
       }
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.0102431;
-      rise_capacitance : 0.0104414;
-      fall_capacitance : 0.0100449;
+      capacitance : 0.0102436;
+      rise_capacitance : 0.0104418;
+      fall_capacitance : 0.0100454;
       max_transition : 1.2;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -1060,9 +1060,9 @@ library (alkeep_tt_025C_1v80) {
     }
     pin (SAVE) {
       direction : input;
-      capacitance : 0.00280428;
-      rise_capacitance : 0.00288642;
-      fall_capacitance : 0.00272214;
+      capacitance : 0.00254518;
+      rise_capacitance : 0.00261959;
+      fall_capacitance : 0.00247078;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -1070,9 +1070,9 @@ library (alkeep_tt_025C_1v80) {
     }
     pin (RESTORE) {
       direction : input;
-      capacitance : 0.00164811;
-      rise_capacitance : 0.00170849;
-      fall_capacitance : 0.00158772;
+      capacitance : 0.00119889;
+      rise_capacitance : 0.00126617;
+      fall_capacitance : 0.00113161;
       max_transition : 1.2;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -1092,42 +1092,42 @@ library (alkeep_tt_025C_1v80) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.142337, 0.151833, 0.174365, 0.225045, 0.345979, 0.623237", \
-            "0.149269, 0.158757, 0.18128, 0.231983, 0.352996, 0.630291", \
-            "0.167285, 0.176695, 0.199062, 0.249627, 0.3708, 0.648426", \
-            "0.206721, 0.216066, 0.238293, 0.288684, 0.410012, 0.68831", \
-            "0.268961, 0.278626, 0.301305, 0.352013, 0.47363, 0.752082", \
-            "0.341814, 0.352799, 0.377363, 0.429428, 0.55058, 0.829039" \
+            "0.141433, 0.150938, 0.173482, 0.224169, 0.345097, 0.622343", \
+            "0.14836, 0.157859, 0.180393, 0.231103, 0.352112, 0.629395", \
+            "0.166371, 0.175788, 0.198163, 0.248734, 0.369908, 0.647527", \
+            "0.205721, 0.215074, 0.237311, 0.287706, 0.409037, 0.687329", \
+            "0.267664, 0.27734, 0.30003, 0.350742, 0.472363, 0.750813", \
+            "0.340061, 0.351071, 0.375659, 0.427728, 0.54887, 0.827326" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0789946, 0.0900972, 0.118039, 0.186624, 0.361561, 0.77324", \
-            "0.0791052, 0.09011, 0.118089, 0.186564, 0.361439, 0.773245", \
-            "0.0793312, 0.0903918, 0.118303, 0.186762, 0.361587, 0.773209", \
-            "0.0810637, 0.0919593, 0.119489, 0.187352, 0.361844, 0.77343", \
-            "0.0883294, 0.0985278, 0.124635, 0.190886, 0.363334, 0.773808", \
-            "0.10758, 0.116383, 0.139129, 0.19918, 0.366366, 0.77547" \
+            "0.0783979, 0.0894938, 0.117481, 0.186032, 0.360953, 0.772623", \
+            "0.0784484, 0.0895378, 0.117519, 0.186064, 0.360979, 0.77259", \
+            "0.0786919, 0.0897837, 0.117756, 0.186147, 0.361068, 0.772695", \
+            "0.0804899, 0.0913271, 0.118883, 0.186825, 0.361313, 0.772828", \
+            "0.0878025, 0.0978951, 0.124048, 0.190291, 0.362906, 0.773235", \
+            "0.107006, 0.115802, 0.138509, 0.198626, 0.365774, 0.774937" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.222121, 0.229715, 0.246514, 0.279659, 0.344669, 0.467694", \
-            "0.230787, 0.238402, 0.255257, 0.288501, 0.353688, 0.476927", \
-            "0.250403, 0.25804, 0.274936, 0.308272, 0.373632, 0.497105", \
-            "0.294407, 0.302019, 0.318869, 0.352158, 0.417557, 0.541173", \
-            "0.378478, 0.385851, 0.40227, 0.434924, 0.499823, 0.623307", \
-            "0.453068, 0.460506, 0.477067, 0.510021, 0.575057, 0.698194" \
+            "0.221075, 0.228676, 0.245475, 0.278579, 0.34349, 0.466374", \
+            "0.229733, 0.237356, 0.254209, 0.287417, 0.352504, 0.475602", \
+            "0.249341, 0.256982, 0.273877, 0.307176, 0.372437, 0.495773", \
+            "0.293336, 0.30095, 0.317798, 0.351052, 0.41635, 0.539832", \
+            "0.377213, 0.384588, 0.401004, 0.433616, 0.498412, 0.621752", \
+            "0.451688, 0.45913, 0.475687, 0.508603, 0.573547, 0.696546" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0643089, 0.0693709, 0.0811356, 0.106888, 0.165527, 0.296739", \
-            "0.0655042, 0.0705213, 0.0822543, 0.107987, 0.166613, 0.297779", \
-            "0.0662507, 0.0713487, 0.0830831, 0.108842, 0.167449, 0.298744", \
-            "0.0661574, 0.0712503, 0.0830848, 0.109051, 0.167843, 0.299224", \
-            "0.0639075, 0.0690564, 0.081001, 0.10721, 0.166678, 0.29887", \
-            "0.0646399, 0.0698236, 0.0819084, 0.108068, 0.167036, 0.297999" \
+            "0.0638724, 0.0689268, 0.080718, 0.106409, 0.165034, 0.296273", \
+            "0.0650312, 0.0700947, 0.0818717, 0.107545, 0.166123, 0.297324", \
+            "0.0657973, 0.070886, 0.0826509, 0.108348, 0.167021, 0.298264", \
+            "0.0657032, 0.0708247, 0.0826796, 0.108556, 0.167325, 0.298779", \
+            "0.063454, 0.0686022, 0.0805726, 0.106715, 0.166191, 0.2984", \
+            "0.0642024, 0.0693758, 0.081457, 0.107604, 0.166539, 0.297602" \
           );
         }
       }
@@ -1136,22 +1136,22 @@ library (alkeep_tt_025C_1v80) {
         related_pg_pin : "VPWR";
         rise_power (power_template) {
           values ( \
-            "0.0214799, 0.0216286, 0.0219377, 0.0226271, 0.0230753, 0.0233604", \
-            "0.021485, 0.021627, 0.0219233, 0.0223868, 0.0228528, 0.0231462", \
-            "0.0210868, 0.0212069, 0.0214609, 0.0218846, 0.0223866, 0.022761", \
-            "0.020533, 0.0206183, 0.0208093, 0.0211693, 0.0217012, 0.0222282", \
-            "0.0209156, 0.0209628, 0.0210785, 0.0213291, 0.0217778, 0.0223632", \
-            "0.024611, 0.0246218, 0.0246605, 0.0247811, 0.0250724, 0.0255744" \
+            "0.0213277, 0.021478, 0.0217849, 0.0224775, 0.0226991, 0.0232092", \
+            "0.0213298, 0.0214727, 0.0217712, 0.0222365, 0.0227025, 0.022995", \
+            "0.0209299, 0.0210505, 0.0213057, 0.0217314, 0.022234, 0.0226062", \
+            "0.0203753, 0.0204608, 0.0206532, 0.0210143, 0.0215473, 0.0220752", \
+            "0.0207607, 0.0208084, 0.0209243, 0.0211757, 0.0216257, 0.022212", \
+            "0.0244616, 0.0244724, 0.0245115, 0.0246328, 0.0249253, 0.0254286" \
           );
         }
         fall_power (power_template) {
           values ( \
-            "0.0402233, 0.0400806, 0.0403018, 0.0406825, 0.041395, 0.041794", \
-            "0.0401497, 0.0402446, 0.0404564, 0.0408337, 0.0413152, 0.0417152", \
-            "0.0403087, 0.0404095, 0.0406264, 0.0410031, 0.0414857, 0.0418972", \
-            "0.0406777, 0.0407725, 0.0409783, 0.041333, 0.0417974, 0.0422149", \
-            "0.0419744, 0.0420568, 0.0422438, 0.0425761, 0.0430258, 0.0434549", \
-            "0.0462427, 0.046314, 0.0464807, 0.0467869, 0.047207, 0.0476095" \
+            "0.0397924, 0.0401287, 0.0401098, 0.0404975, 0.041209, 0.0413788", \
+            "0.0399609, 0.0400565, 0.0402689, 0.0406471, 0.0411291, 0.0415291", \
+            "0.0401188, 0.0402196, 0.0404366, 0.040815, 0.0412987, 0.0417103", \
+            "0.0404869, 0.0405819, 0.0407891, 0.0411449, 0.0416097, 0.0420278", \
+            "0.0417818, 0.0418657, 0.0420545, 0.0423882, 0.0428384, 0.0432666", \
+            "0.0460501, 0.0461214, 0.0462897, 0.046597, 0.0470176, 0.0474201" \
           );
         }
       }

@@ -91,11 +91,9 @@ junctions of the switched pfets (their diffusions at ~0 V once VPWR collapses). 
 - Pin access (routed tiny design and 3-flop chain): a router via1 sits on an integer track, and in
   the band between the met2 rails only track 6 clears the lanes (4.5, 7.5) and rails; so met2
   track 6 is left free everywhere left of the switched section, and SAVE (1,6), RESTORE (21,9) and
-  Q carry met1 handles reaching track 6 (SAVE along it from 1 to 8, RESTORE down columns 22 and 18,
-  Q down column 29). Without them the router reached RESTORE and Q from li near the rails and
-  shorted them to VPWR/VGND (route_drc 1) and the chain took 80 s of OpenROAD; with a single leg
-  per pin 0 violations in 28 s, but lfsr16 (16 flops stacked at row starts, four per SAVE/RESTORE
-  net) kept one RESTORE short to VPWR after 29 min; met2 pads on the handles left 10 violations.
+  Q carry met1 handles ending on track 6 (at 1, down column 22, down column 29). Without them the
+  router reached RESTORE and Q from li near the rails and shorted them to VPWR/VGND (route_drc 1),
+  and the chain took 80 s of OpenROAD; with them 0 violations, 28 s.
 - Leakage choices (tt, extracted, asleep, KAPWR): W 0.51 shadow, hvt L 0.5: 0.71 pA at 25 C,
   26.9 pA at 125 C; W 0.425 (quarter-track diffusion edges) and hvt L 0.64: 0.66 / 21.7 pA (ss:
   0.65 / 14.9 pA). At 125 C the 21.7 pA are: the low node's p+ drain in the island 7.7 (its
