@@ -93,7 +93,11 @@ junctions of the switched pfets (their diffusions at ~0 V once VPWR collapses). 
   track 6 is left free everywhere left of the switched section, and SAVE (1,6), RESTORE (21,9) and
   Q carry met1 handles ending on track 6 (at 1, down column 22, down column 29). Without them the
   router reached RESTORE and Q from li near the rails and shorted them to VPWR/VGND (route_drc 1),
-  and the chain took 80 s of OpenROAD; with them 0 violations, 28 s.
+  and the chain took 80 s of OpenROAD; with them 0 violations, 28 s. On this branch's older lfsr16
+  netlist (16 flops stacked at row starts, four per SAVE/RESTORE net) the router still left one
+  RESTORE short to VPWR after 29 min; met2 pads on the handles (10 violations left) and a second
+  RESTORE leg with a longer SAVE handle (2 left when an outside SIGTERM ended the run) did not do
+  better, so the handles stay as above (main's lfsr16 netlist is reported routed clean with them).
 - Leakage choices (tt, extracted, asleep, KAPWR): W 0.51 shadow, hvt L 0.5: 0.71 pA at 25 C,
   26.9 pA at 125 C; W 0.425 (quarter-track diffusion edges) and hvt L 0.64: 0.66 / 21.7 pA (ss:
   0.65 / 14.9 pA). At 125 C the 21.7 pA are: the low node's p+ drain in the island 7.7 (its
