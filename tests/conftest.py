@@ -66,3 +66,16 @@ _LONG_FIRST = ("test_9_macro.py", "test_4_library.py", "test_4_rdff.py", "test_6
 def pytest_collection_modifyitems(config, items):
     rank = {name: k for k, name in enumerate(_LONG_FIRST)}
     items.sort(key=lambda item: rank.get(item.path.name, len(rank)))
+
+
+def route_tiny(case, out):
+    """A tiny design (tests/cases/route/*.yaml) built, tiled, routed and signed off; the used cells
+    are built into the repository's build/ first (the tiler reads the views there)."""
+    from alkeep import design, tile
+    d = design.load(case)
+    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, d.floorplan.tap_vpwr, *d.floorplan.fill}:
+        check.build_cell(cells.find(name))
+    r = tile.run(case, out=out, progress=lambda m: None)
+    print(r.summary())
+    assert r.pnr.route_drc == 0 and r.magic_drc == 0 and r.klayout_drc == 0, r.summary()
+    return r

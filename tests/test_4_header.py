@@ -13,6 +13,7 @@ from pathlib import Path
 import pytest
 
 from alkeep import bench, cells, check, design, tile
+from conftest import route_tiny
 from test_4_cells import pipeline  # noqa: F401  (the level-4 sign-off fixture)
 
 ROUTE = Path(__file__).parent / "cases" / "route"
@@ -93,12 +94,6 @@ def test_discharge_drain_cut_fails_lvs_and_collapse(pipeline):
 
 @pytest.mark.parametrize("name", ["header_2", "header_4"])
 def test_routes_in_a_tiny_design(tmp_path, name):
-    # Built into the repository's build/ (as tests/test_8_tile.py does): the tiler reads the views there.
     case = ROUTE / f"{name}.yaml"
-    d = design.load(case)
-    for cell in {i.cell for i in d.module.instances} | {d.floorplan.tap, d.floorplan.tap_vpwr, *d.floorplan.fill}:
-        check.build_cell(cells.find(cell))
-    r = tile.run(case, out=tmp_path / "route", progress=lambda m: None)
-    print(r.summary())
-    assert r.pnr.route_drc == 0 and r.magic_drc == 0 and r.klayout_drc == 0, r.summary()
+    r = route_tiny(case, tmp_path / "route")
     assert r.passed, r.summary()

@@ -18,6 +18,7 @@ import pytest
 import yaml
 
 from alkeep import cells, check, design, netlist, retention, tile
+from conftest import route_tiny
 from test_4_cells import pipeline  # noqa: F401  (the level-4 sign-off fixture)
 
 DAMAGED = Path(__file__).parent / "cases" / "damaged"
@@ -123,13 +124,7 @@ def test_rdff_island_tie_cut_caught(pipeline):
 
 
 def _route(case, out):
-    # Built into the repository's build/ (as tests/test_8_tile.py does): the tiler reads the views there.
-    d = design.load(case)
-    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, d.floorplan.tap_vpwr, *d.floorplan.fill}:
-        check.build_cell(cells.find(name))
-    r = tile.run(case, out=out, progress=lambda m: None)
-    print(r.summary())
-    assert r.pnr.route_drc == 0 and r.magic_drc == 0 and r.klayout_drc == 0, r.summary()
+    r = route_tiny(case, out)
     assert r.passed, r.summary()
     return r
 

@@ -14,6 +14,7 @@ from pathlib import Path
 import pytest
 
 from alkeep import bench, cells, check, design, placement, tile
+from conftest import route_tiny
 from alkeep.signoff import magic_drc
 
 DAMAGED = Path(__file__).parent / "cases" / "damaged"
@@ -90,14 +91,8 @@ def test_every_laid_out_variant_has_a_route_case():
 
 @pytest.mark.parametrize("variant", ["cm_t1", "cm_t2", "cm_t4", "dt_t1", "dt_t2", "dt_t4"])
 def test_routes_in_a_tiny_design(tmp_path, variant):
-    # Built into the repository's build/ (as tests/test_8_tile.py does): the tiler reads the views there.
     case = ROUTE / f"scl_dff_{variant}.yaml"
-    d = design.load(case)
-    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, d.floorplan.tap_vpwr, *d.floorplan.fill}:
-        check.build_cell(cells.find(name))
-    r = tile.run(case, out=tmp_path / "route", progress=lambda m: None)
-    print(r.summary())
-    assert r.pnr.route_drc == 0 and r.magic_drc == 0 and r.klayout_drc == 0, r.summary()
+    r = route_tiny(case, tmp_path / "route")
     assert r.passed, r.summary()
     assert r.seconds["openroad"] < 30, r.summary()   # a cell with hard-to-reach pins takes 40-150 s
 

@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from alkeep import bench, cells, check, design, tile
+from conftest import route_tiny
 
 DAMAGED = Path(__file__).parent / "cases" / "damaged"
 ROUTE = Path(__file__).parent / "cases" / "route"
@@ -42,14 +43,8 @@ def test_dt_island_tie_cut_caught_by_lvs(signoff):
 
 
 def test_dt_t1_routes_in_a_tiny_design(tmp_path):
-    # Built into the repository's build/ (as tests/test_8_tile.py does): the tiler reads the views there.
     case = ROUTE / "scl_mux2_dt_t1.yaml"
-    d = design.load(case)
-    for name in {i.cell for i in d.module.instances} | {d.floorplan.tap, d.floorplan.tap_vpwr, *d.floorplan.fill}:
-        check.build_cell(cells.find(name))
-    r = tile.run(case, out=tmp_path / "route", progress=lambda m: None)
-    print(r.summary())
-    assert r.pnr.route_drc == 0 and r.magic_drc == 0 and r.klayout_drc == 0, r.summary()
+    r = route_tiny(case, tmp_path / "route")
     assert r.passed, r.summary()
     assert r.seconds["openroad"] < 30, r.summary()   # a cell with hard-to-reach pins takes 40-150 s
 
