@@ -141,8 +141,9 @@ class PnrResult:
     components: dict = field(default_factory=dict)   # instance -> cell, from the DEF
     def_path: Path | None = None
     log: Path | None = None
-    seconds: float = 0.0
+    seconds: float = 0.0             # wall clock: reported, never a pass mark (it follows the machine's load)
     cached: bool = False             # the placement and route of an earlier run of the same inputs
+    drt_violations: list = field(default_factory=list)   # violations after each detailed-route iteration
 
     @property
     def grid_connected(self) -> bool:
@@ -279,6 +280,7 @@ def _pnr_result(out: Path, top: str, source: Path, seconds: float, code: int, ca
     text = log.read_text()
     result = PnrResult(ok="ALKEEP_DONE" in text and code == 0, log=log, seconds=seconds, cached=cached)
     result.power_grid, result.route_drc = parse_pnr_log(text, out / "route_drc.rpt")
+    result.drt_violations = [int(v) for v in re.findall(r"DRT-0199\]\s+Number of violations = (\d+)", text)]
     if not result.ok:
         errors = [l for l in text.splitlines() if "ERROR" in l or l.startswith("Error")]
         raise AlkeepError(f"openroad failed (exit {code}, log {log}): "
@@ -431,7 +433,8 @@ class BlockReport:
                 f"power_grid={grid} missing_cells={self.missing_cells} "
                 f"klayout_drc={self.klayout_drc} magic_drc={self.magic_drc} "
                 f"lvs={'match' if not self.lvs else '; '.join(self.lvs)} "
-                f"lef_pins={'ok' if not self.lef_problems else len(self.lef_problems)} [{t}]")
+                f"lef_pins={'ok' if not self.lef_problems else len(self.lef_problems)} "
+                f"drt_iterations={len(self.pnr.drt_violations)} [{t}]")
 
 
 def check_lefs(cell_names) -> list[str]:

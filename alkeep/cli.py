@@ -50,9 +50,15 @@ def main(argv=None):
         if args.command == "sim":
             from . import sim
             kw = {"out_md": args.out} if args.out else {}
-            sim.run([c for c in args.cells.split(",") if c] or None, corners=_csv(args.corners),
-                    iss=_csv(args.iss), jobs=args.jobs, progress=_progress, **kw)
-            return 0
+            summary = sim.run([c for c in args.cells.split(",") if c] or None, corners=_csv(args.corners),
+                              iss=_csv(args.iss), jobs=args.jobs, progress=_progress, **kw)
+            from .scl import pass_mark_misses
+            misses = pass_mark_misses(summary["results"])
+            for m in misses:
+                _progress(f"MISS {m}")
+            _progress(f"{'FAIL' if misses else 'PASS'}: {len(summary['results']) - len(misses)} of "
+                      f"{len(summary['results'])} points meet every pass mark")
+            return 1 if misses else 0
         if args.command == "tile":
             from . import tile
             return 0 if tile.run(args.design, progress=_progress, placer=args.placer).passed else 1

@@ -834,6 +834,52 @@ def _child_cpu() -> float:
 PAIR_FIT = (1.0, 0.15)  # the slope-factor device standing for the pairs (L as the pairs')
 
 
+# The points of the stated sweep (27 C, unit tail current 1/10/100 nA, tt and ss) where a laid-out
+# cell misses a pass mark, as the README states them ("What the SCL cells meet"): DTPMOS-load
+# cells at 1 nA. test_5_scl measures the extracted dt cells at 1 nA and requires exactly these.
+STATED_MISSES = {
+    ("scl_nand2_dt_t1", "tt", 1e-9): "swing", ("scl_nand2_dt_t1", "ss", 1e-9): "swing",
+    ("scl_nand2_dt_t2", "tt", 1e-9): "swing", ("scl_xor2_dt_t1", "tt", 1e-9): "swing",
+    ("scl_mux2_dt_t1", "tt", 1e-9): "swing",
+    ("scl_latch_dt_t1", "tt", 1e-9): "function", ("scl_latch_dt_t1", "ss", 1e-9): "function",
+}
+
+
+def missed_marks(r) -> set[str]:
+    """The pass marks one sim_report point misses: 'error', 'swing', 'band', 'function'."""
+    if "error" in r:
+        return {"error"}
+    out = set()
+    if not r["vsw_ok"]:
+        out.add("swing")
+    if not r["band_ok"]:
+        out.add("band")
+    if r.get("truth", "pass") != "pass":
+        out.add("function")
+    return out
+
+
+def pass_mark_misses(results) -> list[str]:
+    """Every point of a sim_report that misses a pass mark: a bench error, VSW not above 4 n UT,
+    tp ISS/(VSW C) outside DELAY_BAND, or a truth table that fails (one line per point)."""
+    out = []
+    for r in results:
+        where = f"{r['cell']} {r['corner']} {r['temp']:g} C ISS {fmt_si(r['iss_unit'], 'A')}"
+        if "error" in r:
+            out.append(f"{where}: bench error: {r['error'][:120]}")
+            continue
+        why = []
+        if not r["vsw_ok"]:
+            why.append(f"VSW {r['vsw'] * 1e3:.0f} mV not above 4 n UT {r['vsw_min'] * 1e3:.0f} mV")
+        if not r["band_ok"]:
+            why.append(f"tp ISS/(VSW C) {r['delay_ratio']:.2f} outside {DELAY_BAND[0]:.2f} .. {DELAY_BAND[1]:.2f}")
+        if r.get("truth", "pass") != "pass":
+            why.append(f"function {r['truth'][:80]}")
+        if why:
+            out.append(f"{where}: " + "; ".join(why))
+    return out
+
+
 def write_report(summary: dict, out_md: Path):
     out_md = Path(out_md)
     pics = out_md.parent / out_md.stem
@@ -870,6 +916,11 @@ def write_report(summary: dict, out_md: Path):
             f"{'yes' if r['vsw_ok'] else '**no**'} | {r['gain']:.2f} ({r['gain0']:.2f}) | {r['c'] * 1e15:.2f} | {fmt_si(r['tp'], 's')} | "
             f"{fmt_si(r['power'], 'W')} | {fmt_si(r['pdp'], 'J')} | {r['delay_ratio']:.2f}{'' if r['band_ok'] else ' **out**'} | "
             f"{r['pdp_ratio']:.2f} | {r.get('truth', '-')[:40]} |")
+    misses = pass_mark_misses(results)
+    lines += ["", "## Pass marks", "",
+              f"{len(results) - len(misses)} of {len(results)} points meet every pass mark (VSW > 4 n UT, the delay "
+              "band, the function); `alkeep sim` exits 1 when any point misses one." + (" Misses:" if misses else ""), ""]
+    lines += [f"- {m}" for m in misses]
     if summary["bias"]:
         lines += ["", "## Tail bias", "",
                   "Tail current of the measured stage against ISS, with VBN from the scl_bias cell fed ISS, "

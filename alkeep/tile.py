@@ -305,6 +305,7 @@ class TileReport:
                 f"{self.area_um2:.1f} um2, utilization {self.utilization:.2f}, wells {self.wells or '-'}; route_drc="
                 f"{self.pnr.route_drc if self.pnr else '-'} power_grid={grid} klayout_drc={self.klayout_drc} "
                 f"magic_drc={self.magic_drc} lvs={'match' if not self.lvs else '; '.join(self.lvs)} "
+                f"drt_iterations={len(self.pnr.drt_violations) if self.pnr else '-'} "
                 f"[{' '.join(f'{k}={v:.1f}s' for k, v in self.seconds.items())}]")
 
 

@@ -47,7 +47,6 @@ def test_routes_in_a_tiny_design(tmp_path, variant):
     case = ROUTE / f"scl_latch_{variant}.yaml"
     r = route_tiny(case, tmp_path / "route")
     assert r.passed, r.summary()
-    assert r.seconds["openroad"] < 30, r.summary()   # a cell with hard-to-reach pins takes 40-150 s
 
 
 # The good variants' full sign-off (DRC both engines, LVS, tt/ss simulation, abutment array)

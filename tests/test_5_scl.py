@@ -299,3 +299,35 @@ def test_sim_report(tmp_path):
     assert any(line.startswith("wrote") for line in lines)
     with pytest.raises(AlkeepError, match="cannot read current"):
         scl.sim_report(["scl_buf_cm_t1"], ("tt",), ("ten nA",), out, lines.append)
+
+
+# ---------------------------------------------------------------- the extracted dt cells at 1 nA
+
+def test_extracted_dt_cells_at_1nA_miss_exactly_the_stated_points(tmp_path):
+    """README "What the SCL cells meet": on the Magic-extracted dt cells at 1 nA per tail unit
+    (tt and ss, 27 C) the points that miss a pass mark are exactly scl.STATED_MISSES, each for
+    its stated mark; a mended cell or a new miss fails this until the README and the list say so."""
+    from alkeep import sim
+    names = [n for n in cells.names() if cells.find(n).kind == "scl" and "_dt_" in n
+             and scl.chainable(cells.find(n))]
+    summary = sim.run(names, corners=CORNERS, iss=("1n",), out_md=tmp_path / "scl.md", jobs=2,
+                      kit_compare=False)
+    missed = {(r["cell"], r["corner"], r["iss_unit"]): scl.missed_marks(r) for r in summary["results"]
+              if scl.missed_marks(r)}
+    for r in summary["results"]:
+        print(r["cell"], r["corner"], f"VSW {r.get('vsw', 0) * 1e3:.0f} mV", r.get("truth"))
+    assert missed == {p: {mark} for p, mark in scl.STATED_MISSES.items()}
+    text = (tmp_path / "scl.md").read_text()
+    assert f"{len(summary['results']) - len(missed)} of {len(summary['results'])} points meet" in text
+
+
+def test_sim_exits_1_on_a_missed_pass_mark(monkeypatch, tmp_path):
+    """`alkeep sim` exits 1 when any point misses a pass mark, 0 when none does."""
+    from alkeep import cli, sim
+    good = {"cell": "x", "corner": "tt", "temp": 27.0, "iss_unit": 1e-9, "vsw_ok": True, "band_ok": True,
+            "truth": "pass"}
+    for results, code in (([good], 0), ([good, {**good, "vsw_ok": False, "vsw": 0.1, "vsw_min": 0.154}], 1),
+                          ([{**good, "band_ok": False, "delay_ratio": 1.6}], 1),
+                          ([{**good, "truth": "FAIL: step 9"}], 1), ([{**good, "error": "no edge"}], 1)):
+        monkeypatch.setattr(sim, "run", lambda *a, **k: {"results": results})
+        assert cli.main(["sim", "--out", str(tmp_path / "scl.md")]) == code, results

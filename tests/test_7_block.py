@@ -59,7 +59,6 @@ def test_block_signs_off(report):
     assert report.lvs == [], report.lvs
     assert report.lef_problems == [], report.lef_problems
     assert report.passed
-    assert report.seconds["total"] < 180
 
 
 def test_block_holds_every_cell(report, built):

@@ -12,7 +12,10 @@ make test      # the test suite (CI runs exactly this, through .ci/run)
 `make test` runs pytest on two pytest-xdist workers (`--dist loadfile`: a test file stays on one
 worker); each worker builds into a folder of its own (`ALKEEP_BUILD`, set by tests/conftest.py),
 so no two processes write one build file. Most of our tools run one process each, so on the
-2-core CI machine two workers keep both cores busy.
+2-core CI machine two workers keep both cores busy. No test bounds wall-clock time (it follows the
+machine's cores and load): the routed designs must reach 0 detailed-route violations and sign off,
+and their summaries report OpenROAD's seconds and detailed-route iterations (`drt_iterations`) for
+the record. CI's own budget (60 minutes on 2 cores) is the time `.ci/run` prints at its end.
 
 ## Commands
 - `alkeep cells build [CELL...] [--jobs N]`: Hdl21 netlists and our stick files written out as
@@ -65,7 +68,14 @@ so no two processes write one build file. Most of our tools run one process each
   time and energy). lfsr16's transient runs for over an hour; `--no-transient` skips it.
   Writes `reports/sleep-leak.md`.
 - The every-cell block (`alkeep/block.py`, `flow/block/every_cell.v`): OpenROAD place and route
-  of every library cell, merged GDS signed off; run by the whole build and by the tests.
+  of every library cell but one, merged GDS signed off; run by the whole build and by the tests.
+  The exception is `tap_vpwr`, the tap of a switched (VPWR) n-well: the block is one KAPWR well
+  (its taps tie the n-well to KAPWR), and a tap_vpwr there would short VPWR to KAPWR through the
+  well. tap_vpwr is placed, routed and signed off in the tiled macros instead (two well domains:
+  `tests/cases/lfsr4.yaml` in test_9, the tiler's designs in test_8); `block.library_cells()` is
+  the one list of what the block holds, and test_7 requires the routed block to hold every
+  library cell but tap_vpwr. reports/library.md's 'routed' column is the every-cell block's, so it
+  says "no" for tap_vpwr.
 - `make corners` (`alkeep corners`, not in CI): row-cell truth tables at ff 27 C, tt -40/125 C,
   ss 125 C; the SCL t1 cells over 100p..1u per decade at ff/tt/ss x -40/27/125 C
   (`reports/scl-corners.md`); the macro's sleep leakage at ff, -40 C, 125 C; the kit LFSR16
@@ -89,6 +99,28 @@ scl_latch, each over load (dt: DTPMOS loads in n-well islands under a row-well s
 30 cells; scl_dff (cm and dt x t1/t2/t4; cm_t4 and dt carry a tap between their latches, as two
 latches they are wider than LU.2/LU.3 allow), scl_bias (VBN from IREF), c2s and s2c (CMOS<->SCL). `alkeep cells list` prints the
 library; a variant marked `layout: pending` in its cell.yaml is a schematic only.
+
+## What the SCL cells meet, and where they do not
+Pass marks of `alkeep sim` (document 1): VSW above 4 n UT (n of nfet_01v8 L 0.15 fitted per corner:
+154 mV at tt, 142 mV at ss, 27 C), tp ISS/(VSW C) inside `scl.DELAY_BAND`, and the truth table of
+the cell's Verilog model. Measured on the Magic-extracted cells (reports/scl.md), 27 C:
+- current-mirror (cm) cells: every pass mark at tt and ss, unit tail current 1, 10 and 100 nA.
+  Not at the ss Liberty corner (100 C, 1.6 V) at 1 nA: the t1 chain swings 84 mV there, below
+  4 n UT, so that library is not written (docs/liberty.md).
+- DTPMOS-load (dt) cells, document 1's reading (a) (gate = body = drain; stage gain 1.1-1.3):
+  every pass mark at 10 and 100 nA at tt and ss. At the low end of the sweep they do NOT meet
+  the bound: at 1 nA per tail unit scl_nand2_dt_t1 (tt 78 mV, ss 137 mV), scl_xor2_dt_t1 (tt
+  110 mV) and scl_mux2_dt_t1 (tt 105 mV) swing below 4 n UT, scl_nand2_dt_t2 does too (tt,
+  134 mV), and scl_latch_dt_t1 does not hold its state at tt or ss. The buffers, the t4 variants
+  and the other t2 variants meet every mark at 1 nA. So the claim "every SCL cell reaches the
+  swing bound at tt and ss" holds for the cm cells and for the dt cells from 10 nA only; a dt
+  design at 1 nA needs the cm load or t4 tails. The stacked dt gates lose swing because their
+  low stage gain cannot restore a level along a chain; the cure (document 1's replica-biased
+  load, reading (b), `scl.vp_setup`) is an experiment here, not a cell.
+- `alkeep sim` exits 1 and names every point that misses a pass mark (also listed under "Pass
+  marks" in its report), so the full sweep `alkeep sim --corners tt,ss --iss 1n,10n,100n`
+  exits 1 today, on the points above. `scl.STATED_MISSES` holds these points; test_5_scl checks
+  on the extracted dt cells at 1 nA that exactly they miss, so this paragraph cannot go stale.
 
 ## Layout of the repository
 The flow is a pipeline, one module a stage:
@@ -119,10 +151,13 @@ Tests are numbered by level: `test_0` CLI, `test_1` rules, `test_2` stick parser
 converter, `test_4` sign-off tools, per-cell and library sign-off and damaged copies (and
 tiny routed designs per cell), `test_5` simulation benches (SCL pre-layout, kit cells, the
 reference tables), `test_6` Liberty and views, `test_7` the every-cell block, `test_8` the
-tiler and the kit LFSR baseline, `test_9` the macro (lfsr4: tiled and OpenROAD-placed,
-sleep/retain/wake on the extracted macro; the planted retention fault is an open, strict xfail:
-the damaged macro has no DC operating point in ngspice yet). Every check has a damaged input
-that must fail.
+tiler and the kit LFSR baseline, `test_9` the macro (lfsr4: tiled and OpenROAD-placed, both
+signed off; sleep/retain/wake on the extracted tiled macro, every state against the LFSR model;
+the planted retention fault, every rdff with its shadow save node cut, must fail the bench after
+wake while the good macro passes: `test_save_node_cut_fails_the_bench`, an ordinary test, no
+xfail; where ngspice finds no DC operating point for the damaged macro the run is repeated with a
+1e15 ohm shunt on every node and says so, and the good macro must need none). Every check has a
+damaged input that must fail.
 
 ## Choices
 - Simulation uses ngspice on `libs.tech/combined/sky130.lib.spice` (continuous models),
