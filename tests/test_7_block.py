@@ -61,6 +61,24 @@ def test_block_signs_off(report):
     assert report.passed
 
 
+def readme_block_exceptions(readme: str) -> set[str]:
+    """The cells the README's every-cell block paragraph names as left out of the block."""
+    para = readme[readme.index("- The every-cell block"):]
+    para = para[:para.index("\n- ", 3)]
+    return set(re.findall(r"The exception is `(\w+)`", para)) | set(re.findall(r"exceptions? (?:are|is) `(\w+)`", para))
+
+
+def test_readme_names_what_the_block_leaves_out():
+    """README: the every-cell block holds every library cell but the ones it names; those are
+    exactly the cells block.library_cells() leaves out."""
+    readme = (block.REPO / "README.md").read_text()
+    left_out = set(cells.names()) - set(block.library_cells())
+    assert readme_block_exceptions(readme) == left_out
+    # damaged: a README that names no exception, or the wrong one
+    assert readme_block_exceptions(readme.replace("The exception is `tap_vpwr`", "It holds them all")) != left_out
+    assert readme_block_exceptions(readme.replace("The exception is `tap_vpwr`", "The exception is `tap`")) != left_out
+
+
 def test_block_holds_every_cell(report, built):
     placed = set(report.pnr.components.values())
     # every cell but the VPWR-well tap (the block is one KAPWR well; tap_vpwr is placed and
