@@ -32,7 +32,7 @@ def laid_out_scl(names=None) -> list:
 
 
 def run(names=None, corners=("tt", "ss"), iss=("1n", "10n", "100n"), out_md=REPORT, jobs=2,
-        progress=print, truth=True, kit_compare=True, temps=(27.0,)) -> dict:
+        progress=print, truth=True, kit_compare=True, temps=(27.0,), bias_check=True) -> dict:
     selected = laid_out_scl(names)
     if not selected:
         raise AlkeepError("no SCL cell has a layout yet (every cells/scl_*/cell.yaml says layout: pending)")
@@ -49,7 +49,8 @@ def run(names=None, corners=("tt", "ss"), iss=("1n", "10n", "100n"), out_md=REPO
             s.bias_netlist = bias_net
         setups[c.name] = s
     summary = scl.sim_report(corners=corners, iss_list=iss, out_md=out_md, progress=progress, jobs=jobs,
-                             truth=truth, setups=setups, source="Magic-extracted (C)", temps=temps)
+                             truth=truth, setups=setups, source="Magic-extracted (C)", temps=temps,
+                             bias_check=bias_check)
     kit = {}
     if kit_compare:
         from . import kitcells

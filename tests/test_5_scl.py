@@ -311,7 +311,7 @@ def test_extracted_dt_cells_at_1nA_miss_exactly_the_stated_points(tmp_path):
     names = [n for n in cells.names() if cells.find(n).kind == "scl" and "_dt_" in n
              and scl.chainable(cells.find(n))]
     summary = sim.run(names, corners=CORNERS, iss=("1n",), out_md=tmp_path / "scl.md", jobs=2,
-                      kit_compare=False)
+                      kit_compare=False, bias_check=False)
     missed = {(r["cell"], r["corner"], r["iss_unit"]): scl.missed_marks(r) for r in summary["results"]
               if scl.missed_marks(r)}
     for r in summary["results"]:
