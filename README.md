@@ -169,6 +169,11 @@ damaged input that must fail.
   assembly, KLayout's Python module for the kit-cell XOR and pictures, PyYAML for data,
   Magic's own `lef write` for LEF. The stick format is ours (no library fits it); its parser
   is small and reports file and line.
+- The kit-copy check (`alkeep/kitcompare.py`, `docs/kit-compare.md`) XORs diff, poly, li1 and met1
+  against every sky130_fd_sc_hd cell with our cell turned (R0/MY/MX/R180) and aligned on the devices
+  themselves, not on the boundary: a kit cell copied anywhere into our row, mirrored, or with
+  unrelated shapes beside it shows diff+poly XOR 0; a copy one grid step off does not. Not caught: a
+  copy whose kit polygons are cut up or merged with touching added shapes, or turned by 90 degrees.
 - Liberty is written with liberty-parser (reads and writes the kit's Liberty; GPL-3.0) and
   accepted only when OpenSTA's `read_liberty` prints no warning.
 - The macro transient runs with `trtol=1 chgtol=1e-18` (`alkeep/macro.py`, STEP_CONTROL): with
