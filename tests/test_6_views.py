@@ -60,3 +60,13 @@ def test_lef_without_cut_obs_is_caught(built_cells):
     damaged = text[:start] + stripped + text[end:]
     problems = lefcheck.missing_cut_obs(damaged, cell.out(".gds"), "rdff")
     assert len(problems) == 2 and "mcon" in problems[0] and "via" in problems[1], problems
+
+
+def test_client_case_c2_rdff_verilog():
+    """The client's case shared/cases/c-2-rdff-verilog (beside the repository, as CI lays it): its
+    own testbench and script against the committed views/alkeep.v must print "c-2 pass"."""
+    import subprocess
+    case = REPO.parent / "shared" / "cases" / "c-2-rdff-verilog"
+    assert (case / "run.sh").is_file(), f"{case}: the client's case is missing"
+    r = subprocess.run(["sh", str(case / "run.sh")], cwd=REPO, capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0 and "c-2 pass" in r.stdout, r.stdout + r.stderr
