@@ -30,8 +30,11 @@ SUPPLY_PINS = ("VPWR", "VGND", "KAPWR", "VBN")   # block supply pins (on the met
 BODY_NETS = {"VPB": "KAPWR", "VNB": "VGND"}       # as the tap cell ties the wells (one KAPWR well);
                                                   # a tiled macro gives each instance its row's (tile.Tiling.body_nets)
 GRID_NETS = SUPPLY_PINS
-OPENROAD_TIMEOUT = 900       # s, the every-cell block and the small designs of the tests
-OPENROAD_SECONDS_PER_INSTANCE = 3.0   # a macro's budget grows with it (lfsr16: 949 instances)
+# A guard against a hung OpenROAD, not a pass mark: the every-cell block routes in ~500 s on an
+# idle 2-core machine and took over 900 s on a loaded one (the detailed router's stubborn-tile
+# iterations); CI's own limit is the 60 minutes of .ci/run.
+OPENROAD_TIMEOUT = 3600      # s, the every-cell block and the small designs of the tests
+OPENROAD_SECONDS_PER_INSTANCE = 6.0   # a macro's guard grows with it (lfsr16: 949 instances)
 
 
 @dataclass
