@@ -20,7 +20,8 @@ charge drawn from VPWR over each half period (internal energy = VDD * Q - C_load
 output rise, VDD * Q for a fall, so that internal + 1/2 C V^2 per toggle adds up to the energy
 drawn per cycle) and the charge into the input (pin capacitance = mean |Q_in| / VDD over the
 sweep, Miller charge included). Leakage: one DC operating point (gmin 1e-15) per input state,
-power = sum over supplies of V * I delivered; cell_leakage_power = mean over the states.
+power = sum over supplies of V * I delivered, settled (a flop's operating points start from the
+node voltages of a clocked transient: seq_leakage); cell_leakage_power = mean over the states.
 
 Speed: all arcs of all cells are instantiated in one netlist and all sweep points run in one
 .control block (alter the ramps and loads, tran, meas, destroy all): one model load per ngspice
@@ -457,24 +458,68 @@ class SeqTables:
 
 
 SEQ_LEAK_STATES = [(0, 1, 0), (0, 0, 0), (1, 0, 0), (1, 1, 1), (1, 0, 1), (0, 0, 1)]   # (D, CLK, Q) in order
-SEQ_LEAK_HOLD_NS = 20.0
+SEQ_LEAK_HOLD_NS = 20.0   # each state's hold in the transient that reaches them (not where leakage is read)
+# A node that the transient leaves within SEQ_LEAK_RAIL x VDD of a rail and the operating point
+# moves by more than SEQ_LEAK_FLIP x VDD: a latch flipped (~VDD), or a landing on its metastable
+# point (~VDD / 2). rdff's largest such move is 0.13 VDD (tt): a floating pull-up stack node
+# that the falling clock lifted to 1.91 V settles at 1.68 V.
+SEQ_LEAK_RAIL, SEQ_LEAK_FLIP = 0.1, 0.25
+
+
+def internal_nodes(netlist, subckt: str) -> list[str]:
+    """Nodes of a flat .subckt (device and capacitor terminals) that are not its ports, in order."""
+    ports = {p.lower() for p in bench.subckt_ports(netlist, subckt)[0]}
+    text = spice.subckt_blocks(netlist, [subckt])[subckt.lower()]
+    lines: list[str] = []
+    for raw in text.splitlines()[1:-1]:
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw.split("$")[0])
+    nodes: dict[str, None] = {}
+    count = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "q": 3, "m": 4}
+    for line in lines:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "x":
+            terms = [w for w in words[1:] if "=" not in w][:-1]
+        elif kind in count:
+            terms = words[1:1 + count[kind]]
+        else:
+            raise AlkeepError(f"{netlist}: .subckt {subckt}: element '{words[0]}' of an unknown kind")
+        nodes.update((t, None) for t in terms if t.lower() not in ports and t != "0")
+    return list(nodes)
 
 
 def seq_leakage(subjects: list[Subject], c: Corner, workdir: Path) -> dict:
-    """{cell: [(state, watts)]} of flops: a DC operating point of a bistable cell can land on
-    its metastable point (contention: tens of uW), so a transient walks D and CLK through the
-    six (D, CLK, Q) states that clocking reaches (SAVE, RESTORE idle at 0), 20 ns each, and
-    takes the mean power delivered by VPWR, KAPWR and VPB over the last quarter of each
-    (gear integration; the DC operating point of the combinational cells gives the same
-    values for them)."""
+    """{cell: [(state, watts)]} of flops: the settled static power of each clocked state.
+
+    A DC operating point of a bistable cell alone can land on its metastable point (contention:
+    tens of uW), and a transient read soon after an edge is not static: the floating nodes of
+    off stacks and the well settle through leakage for tens of microseconds (rdff, D=CLK=Q=0, tt:
+    3.9 nW 15-20 ns after CLK falls, 0.25 nW after 10 us). So seq_states reaches the states by
+    clocking and seq_operating_points settles each from there (a DC operating point: the limit of
+    an infinite hold; a 200 us hold, seq_state_leakage, agrees within 0.03 %)."""
     if not subjects:
         return {}
+    points = seq_states(subjects, c, workdir)
+    out: dict = {s.name: [] for s in subjects}
+    for (s, state, _), w in zip(points, seq_operating_points(points, c, workdir)):
+        out[s.name].append((state, 0.0 if abs(w) < LEAK_FLOOR_W else w))
+    return out
+
+
+def seq_states(subjects: list[Subject], c: Corner, workdir: Path) -> list:
+    """[(subject, state, volts)]: one transient walks D and CLK of each flop through the six
+    (D, CLK, Q) states of SEQ_LEAK_STATES that clocking reaches (other inputs, SAVE and RESTORE,
+    idle at 0), SEQ_LEAK_HOLD_NS each, and takes Q's and every internal node's voltage at the end
+    of each hold; an AlkeepError when Q is not at the state."""
+    srcs = {"VPWR": c.vdd, "VGND": 0.0, "KAPWR": c.vdd, "VBN": c.vbn, "VPB": c.vdd, "VNB": 0.0}
+    nodes = {s.name: internal_nodes(s.netlist, s.name) for s in subjects}
     # gear integration: trapezoidal rings in the capacitor currents after an edge at long steps
-    deck = [_header("sequential leakage", c, [s.netlist for s in subjects]), ACCURACY, ".option method=gear\n"]
+    deck = [_header("sequential states", c, [s.netlist for s in subjects]), ACCURACY, ".option method=gear\n"]
     ctl = [".control", f"tran 0.01n {len(SEQ_LEAK_STATES) * SEQ_LEAK_HOLD_NS:g}n 0 1n"]
-    plan = []
     for n, s in enumerate(subjects):
-        srcs = {"VPWR": c.vdd, "VGND": 0.0, "KAPWR": c.vdd, "VBN": c.vbn, "VPB": c.vdd, "VNB": 0.0}
         for port, v in srcs.items():
             deck.append(f"VQ{n}_{port} q{n}_{port.lower()} 0 dc {v:g}\n")
         for pin in s.inputs:
@@ -489,24 +534,176 @@ def seq_leakage(subjects: list[Subject], c: Corner, workdir: Path) -> dict:
             else:
                 deck.append(f"VQ{n}_IN_{pin} q{n}_{pin.lower()} 0 dc 0\n")
         deck.append(f"XQ{n} {' '.join(f'q{n}_{q.lower()}' for q in netlist_ports(s))} {s.name}\n")
-        for m, st in enumerate(SEQ_LEAK_STATES):
+        for m in range(len(SEQ_LEAK_STATES)):
             t = (m + 1) * SEQ_LEAK_HOLD_NS - 0.01
-            terms = " + ".join(f"{v:g} * (-i(VQ{n}_{port}))" for port, v in srcs.items() if v != 0)
-            ctl += [f"let sl{n}_{m} = {terms}", f"meas tran sq{n}_{m} find v(q{n}_q) at={t:g}n"]
-            ctl += [f"meas tran sp{n}_{m} avg sl{n}_{m} from={t - SEQ_LEAK_HOLD_NS / 4:g}n to={t:g}n"]
-        plan.append(s)
+            ctl += [f"meas tran sq{n}_{m} find v(q{n}_q) at={t:g}n"]
+            ctl += [f"meas tran sv{n}_{m}_{i} find v(xq{n}.{x}) at={t:g}n" for i, x in enumerate(nodes[s.name])]
+    ctl += [".endc", ".end", ""]
+    walk = spice.run_deck("".join(deck) + "\n".join(ctl), workdir, "seq_states")
+    points = []
+    for n, s in enumerate(subjects):
+        for m, (d, clk, q) in enumerate(SEQ_LEAK_STATES):
+            qv = walk.get(f"sq{n}_{m}")
+            if qv is None or abs(qv - q * c.vdd) > SETTLED * c.vdd:
+                raise AlkeepError(f"{workdir}/seq_states.log: {s.name} not in state D={d} CLK={clk} Q={q} (Q at {qv})")
+            volts = {"Q": qv}
+            for i, x in enumerate(nodes[s.name]):
+                volts[x] = walk.get(f"sv{n}_{m}_{i}")
+                if volts[x] is None:
+                    raise AlkeepError(f"{workdir}/seq_states.log: no voltage of node {x} of {s.name}")
+            state = {"D": d, "CLK": clk, **{p: 0 for p in s.inputs if p not in ("D", "CLK")}, "Q": q}
+            points.append((s, state, volts))
+    return points
+
+
+def seq_operating_points(points: list, c: Corner, workdir: Path) -> list[float]:
+    """Static power (W) of sequential cells in given states, each from given node voltages:
+    points = [(subject, state {pin: 0|1, "Q": 0|1}, volts {"Q" or internal node: V})]. One DC
+    operating point for all (gmin 1e-15, abstol 1e-15): an instance per point, inputs at the
+    state, every node in volts given as a .nodeset, so that it settles in that stable state;
+    power = sum of V * I delivered by VPWR, KAPWR, VPB and VBN. Refused (AlkeepError) when a
+    node (Q included) given within SEQ_LEAK_RAIL x VDD of a rail moves by more than
+    SEQ_LEAK_FLIP x VDD (a latch flipped, or a landing on its metastable point), or when Q is
+    not at the state."""
+    srcs = {"VPWR": c.vdd, "VGND": 0.0, "KAPWR": c.vdd, "VBN": c.vbn, "VPB": c.vdd, "VNB": 0.0}
+    deck = [_header("sequential leakage", c, list(dict.fromkeys(str(s.netlist) for s, _, _ in points))),
+            spice.LEAKAGE_OPTIONS]
+    ctl = [".control", "op"]
+    for k, (s, state, volts) in enumerate(points):
+        for port, v in srcs.items():
+            deck.append(f"VS{k}_{port} s{k}_{port.lower()} 0 dc {v:g}\n")
+        for pin in s.inputs:
+            deck.append(f"VS{k}_IN_{pin} s{k}_{pin.lower()} 0 dc {state.get(pin, 0) * c.vdd:g}\n")
+        deck.append(f"XS{k} {' '.join(f's{k}_{p.lower()}' for p in netlist_ports(s))} {s.name}\n")
+        for i, (x, v) in enumerate(volts.items()):
+            node = f"s{k}_q" if x == "Q" else f"xs{k}.{x}"
+            deck.append(f".nodeset v({node})={v:.6g}\n")
+            ctl += [f"let sv{k}_{i} = v({node})", f"print sv{k}_{i}"]
+        terms = " + ".join(f"{v:g} * (-i(VS{k}_{port}))" for port, v in srcs.items() if v != 0)
+        ctl += [f"let sp{k} = {terms}", f"print sp{k}"]
     ctl += [".endc", ".end", ""]
     values = spice.run_deck("".join(deck) + "\n".join(ctl), workdir, "seq_leakage")
-    out = {}
-    for n, s in enumerate(plan):
-        out[s.name] = []
-        for m, (d, clk, q) in enumerate(SEQ_LEAK_STATES):
-            v, qv = values.get(f"sp{n}_{m}"), values.get(f"sq{n}_{m}")
-            if v is None or qv is None or abs(qv - q * c.vdd) > SETTLED * c.vdd:
-                raise AlkeepError(f"{workdir}/seq_leakage.log: {s.name} not in state D={d} CLK={clk} Q={q} (Q at {qv})")
-            state = {"D": d, "CLK": clk, **{p: 0 for p in s.inputs if p not in ("D", "CLK")}, "Q": q}
-            out[s.name].append((state, 0.0 if abs(v) < LEAK_FLOOR_W else v))
+    out = []
+    for k, (s, state, volts) in enumerate(points):
+        where = f"{workdir}/seq_leakage.log: {s.name} in state {_when(state)}"
+        for i, (x, before) in enumerate(volts.items()):
+            after = values.get(f"sv{k}_{i}")
+            at_rail = min(abs(before), abs(before - c.vdd)) <= SEQ_LEAK_RAIL * c.vdd
+            if after is None or (at_rail and abs(after - before) > SEQ_LEAK_FLIP * c.vdd):
+                raise AlkeepError(f"{where}: node {x} set to {before:.3f} V, {after} V at the operating point "
+                                  f"(a latch flipped or metastable)")
+        qv = values[f"sv{k}_{list(volts).index('Q')}"]
+        if abs(qv - state["Q"] * c.vdd) > SETTLED * c.vdd:
+            raise AlkeepError(f"{where}: Q at {qv:.3f} V at the operating point")
+        if values.get(f"sp{k}") is None:
+            raise AlkeepError(f"{where}: no power")
+        out.append(values[f"sp{k}"])
     return out
+
+
+# Settled-leakage check (seq_state_leakage). rdff: the two windows of a 200 us hold agree within
+# 0.05 % (tt, ss; of a 100 us hold: 0.7 %), and the last is within 0.03 % of seq_leakage's
+# operating point (10 us: 1.1 %, 100 us: 0.07 %).
+SEQ_HOLD_US = 200.0         # each state held this long after its last edge
+SEQ_HOLD_WINDOWS = ((0.4, 0.5), (0.9, 1.0))   # fractions of the hold: an earlier and the last window
+SEQ_HOLD_SETTLED = 0.005    # settled: the two windows' mean powers agree within 0.5 % of the last
+
+
+def seq_state_leakage(subj: Subject, state: dict, c, workdir: Path, hold_us: float = SEQ_HOLD_US,
+                      settled: float = SEQ_HOLD_SETTLED) -> float:
+    """Settled static power (W) of a flop in one (D, CLK, Q) state, independent of seq_leakage (no
+    operating point, no nodesets, waveforms of its own): from CLK low with D at Q's value, CLK rises
+    (Q captured), D moves to the state's value, CLK moves to the state's, other inputs held at the
+    state's (0 if absent); then the state is held hold_us (gear; steps grow to hold / 200) and
+    the power delivered by VPWR, KAPWR, VPB and VBN is averaged over SEQ_HOLD_WINDOWS. Returns the
+    last window's mean; an AlkeepError when Q is not at the state at the end or the two windows
+    differ by more than `settled` of the last (not settled). One ngspice session (~1-3 s for rdff):
+    states in one session share its time steps and took 3 x the time of separate sessions."""
+    c = corner(c)
+    srcs = {"VPWR": c.vdd, "VGND": 0.0, "KAPWR": c.vdd, "VBN": c.vbn, "VPB": c.vdd, "VNB": 0.0}
+    edges, ramp = (1.0, 3.0, 5.0), 0.05          # ns: CLK rises, D moves, CLK moves
+    start = edges[-1] + ramp
+    hold = hold_us * 1e3
+    stop, step = start + hold, hold / 200
+    q, d, clk = state["Q"], state["D"], state["CLK"]
+    deck = [_header(f"settled leakage of {subj.name}", c, [subj.netlist]), ACCURACY, ".option method=gear\n"]
+    for port, v in srcs.items():
+        deck.append(f"VH_{port} h_{port.lower()} 0 dc {v:g}\n")
+    waves = {"CLK": [(0, 0), (edges[0], 0), (edges[0] + ramp, 1), (edges[2], 1), (edges[2] + ramp, clk)],
+             "D": [(0, q), (edges[1], q), (edges[1] + ramp, d)]}
+    for pin in subj.inputs:
+        if pin in waves:
+            pts = " ".join(f"{t:g}n {v * c.vdd:g}" for t, v in waves[pin])
+            deck.append(f"VH_IN_{pin} h_{pin.lower()} 0 PWL({pts})\n")
+        else:
+            deck.append(f"VH_IN_{pin} h_{pin.lower()} 0 dc {state.get(pin, 0) * c.vdd:g}\n")
+    deck.append(f"XH {' '.join(f'h_{p.lower()}' for p in netlist_ports(subj))} {subj.name}\n")
+    terms = " + ".join(f"{v:g} * (-i(VH_{port}))" for port, v in srcs.items() if v != 0)
+    ctl = [".control", f"tran {step:g}n {stop:g}n 0 {step:g}n", f"let hp = {terms}",
+           f"meas tran hq find v(h_q) at={stop:g}n"]
+    for w, (a, b) in enumerate(SEQ_HOLD_WINDOWS):
+        ctl.append(f"meas tran hw{w} avg hp from={start + a * hold:g}n to={start + b * hold:g}n")
+    ctl += [".endc", ".end", ""]
+    name = "hold_" + "_".join(f"{k}{v}" for k, v in state.items())
+    values = spice.run_deck("".join(deck) + "\n".join(ctl), workdir, name)
+    qv = values.get("hq")
+    if qv is None or abs(qv - q * c.vdd) > SETTLED * c.vdd:
+        raise AlkeepError(f"{workdir}/{name}.log: {subj.name} not in state {state} (Q at {qv})")
+    early, last = values.get("hw0"), values.get("hw1")
+    if early is None or last is None:
+        raise AlkeepError(f"{workdir}/{name}.log: no power of {subj.name} in state {state}")
+    if abs(early - last) > settled * abs(last):
+        raise AlkeepError(f"{subj.name} in state {state} not settled after {hold_us:g} us: {early:.5g} W, then "
+                          f"{last:.5g} W (more than {settled:.1%} apart)")
+    return last
+
+
+SEQ_LEAK_TOLERANCE = 0.01   # a file's leakage_power within 1 % of the settled power of a long hold
+
+
+def seq_settled_leakage(subj: Subject, c, workdir: Path, jobs: int = 1, states=None, progress=None) -> dict:
+    """{when: W}: seq_state_leakage of each state of a flop (default: the six of SEQ_LEAK_STATES,
+    other inputs at 0), one ngspice session a state, `jobs` at a time; `when` as the writer spells it."""
+    if states is None:
+        states = [{"D": d, "CLK": clk, **{p: 0 for p in subj.inputs if p not in ("D", "CLK")}, "Q": q}
+                  for d, clk, q in SEQ_LEAK_STATES]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        watts = list(pool.map(lambda st: seq_state_leakage(subj, st, c, Path(workdir)), states))
+    return {str(_when(st)).strip('"'): w for st, w in zip(states, watts)}
+
+
+def leakage_problems(lib, cell_name: str, settled: dict, tolerance: float = SEQ_LEAK_TOLERANCE) -> list[str]:
+    """Where a cell's leakage_power groups (per `when`) and cell_leakage_power in a Liberty file
+    (lib: path or Group, leakage_power_unit 1nW) differ from settled {when: W} by more than
+    `tolerance` of the settled value; a `when` missing from either side is a problem too."""
+    g = lib if isinstance(lib, Group) else read(lib)
+    unit = str(g["leakage_power_unit"]).strip('"')
+    if unit != "1nW":
+        return [f"leakage_power_unit {unit}, not 1nW"]
+    cg = g.get_group("cell", cell_name)
+    if cg is None:
+        return [f"no cell {cell_name}"]
+    listed = {str(l["when"]).strip('"'): float(l["value"]) * 1e-9 for l in cg.get_groups("leakage_power")}
+    problems = [f"{cell_name} when {w}: in the file, not measured" for w in listed if w not in settled]
+    for when, want in settled.items():
+        have = listed.get(when)
+        if have is None:
+            problems.append(f"{cell_name} when {when}: no leakage_power")
+        elif abs(have - want) > tolerance * abs(want):
+            problems.append(f"{cell_name} when {when}: {have * 1e9:.6g} nW in the file, settled "
+                            f"{want * 1e9:.6g} nW (beyond {tolerance:.0%})")
+    mean = sum(settled.values()) / len(settled)
+    have = float(cg["cell_leakage_power"]) * 1e-9
+    if abs(have - mean) > tolerance * abs(mean):
+        problems.append(f"{cell_name} cell_leakage_power: {have * 1e9:.6g} nW in the file, mean settled "
+                        f"{mean * 1e9:.6g} nW (beyond {tolerance:.0%})")
+    return problems
+
+
+def rdff_settled_leakage(c, workdir: Path, jobs: int = 1) -> dict:
+    """seq_settled_leakage of the retention flop (its extracted netlist) at a corner."""
+    from . import cells as registry
+    return seq_settled_leakage(subject(registry.find("rdff")), c, workdir, jobs)
 
 
 def characterize_sequential(subjects: list[Subject], c: Corner, workdir: Path, jobs: int = 1, progress=print) -> dict:
@@ -844,6 +1041,9 @@ def header(c: Corner) -> str:
             f"   between 50 % crossings; pass: Q ends at the captured value and its clock-to-Q delay is at\n"
             f"   most 1.1 x the relaxed one (alkeep.seqchar: bracketing search to 1/256 of its bound or\n"
             f"   within 1 % of the limit; the passing end is written). SAVE and RESTORE idle at 0.\n"
+            f"   Leakage: settled static power, a DC operating point per state (gmin 1e-15); a flop's\n"
+            f"   states are reached by a clocked transient whose node voltages start the operating\n"
+            f"   point (nodesets), so it settles in that state.\n"
             f"   Generated: do not edit; `alkeep liberty` regenerates it "
             f"(equal within relative {RTOL:g}). */\n")
 
