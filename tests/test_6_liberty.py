@@ -317,3 +317,89 @@ def test_unreadable_liberty_is_an_error(tmp_path):
     path.write_text("library (x) { cell (a) { area : 1; }\n")
     with pytest.raises(AlkeepError, match="not readable as Liberty"):
         liberty.read(path)
+
+
+# ---------------------------------------------------------------- rdff's leakage: settled
+
+
+@pytest.fixture(scope="module")
+def rdff_settled():
+    """rdff's settled static power per clocked state, tt and ss, from a deck independent of the
+    writer's operating points (liberty.seq_state_leakage: the state reached by clocking of its own,
+    then held 200 us, refused unless two windows agree within 0.5 %); one session a state."""
+    import tempfile
+    from pathlib import Path
+    with tempfile.TemporaryDirectory() as tmp:
+        yield {c: liberty.rdff_settled_leakage(c, Path(tmp) / c, jobs=2) for c in CORNERS}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_rdff_leakage_is_settled(rdff_settled, corner):
+    """Each state's leakage_power (and cell_leakage_power, their mean) within 1 % of the settled
+    power (the writer's operating points agree within 0.03 %)."""
+    assert liberty.leakage_problems(liberty.view_path(corner), "rdff", rdff_settled[corner]) == []
+
+
+EARLY_WHEN = "!D&!CLK&!SAVE&!RESTORE&!Q"
+EARLY_NW = 3.91451   # what the 20 ns transient read for that state (tt) before issue 15: 16 x settled
+
+
+def _rdff_leak_edit(text, edit):
+    """Apply edit(block) to the text of the rdff cell group."""
+    start = text.index("cell (rdff)")
+    end = text.index("\n  cell (", start) if "\n  cell (" in text[start:] else len(text)
+    return text[:start] + edit(text[start:end]) + text[end:]
+
+
+def _early_value(block):
+    at = block.index(f'when : "{EARLY_WHEN}";')
+    return block[:at] + re.sub(r"value : [^;]+;", f"value : {EARLY_NW};", block[at:], count=1)
+
+
+def _swapped_when(block):
+    other = "!D&CLK&!SAVE&!RESTORE&!Q"
+    assert f'"{EARLY_WHEN}"' in block and f'"{other}"' in block
+    return block.replace(f'"{EARLY_WHEN}"', '"@"').replace(f'"{other}"', f'"{EARLY_WHEN}"').replace('"@"', f'"{other}"')
+
+
+@pytest.mark.parametrize("damage", ["read_early", "when_swapped"])
+def test_damaged_rdff_leakage_fails(tmp_path, rdff_settled, damage):
+    """The value read 20 ns after the edge, or two states' values under each other's `when`."""
+    edit = {"read_early": _early_value, "when_swapped": _swapped_when}[damage]
+    path = _damaged(tmp_path, "tt", lambda t: _rdff_leak_edit(t, edit), f"{damage}.lib")
+    problems = liberty.leakage_problems(path, "rdff", rdff_settled["tt"])
+    named = {p.split(":")[0] for p in problems}
+    if damage == "read_early":
+        assert named == {f"rdff when {EARLY_WHEN}", "rdff cell_leakage_power"}, problems
+    else:
+        assert named == {f"rdff when {EARLY_WHEN}", "rdff when !D&CLK&!SAVE&!RESTORE&!Q"}, problems
+
+
+def test_operating_points_refuse_another_state(tmp_path):
+    """The writer's operating points start from the clocked transient's node voltages. Started
+    from another state's (D = CLK = 0 on the voltages of Q = 1) the solution settles there and Q
+    is not at the state; with only Q's start at 0 on those voltages it lands near the metastable
+    point (Q 0.82 V at tt) and the moved-node check refuses it."""
+    from alkeep import cells
+    subj = liberty.subject(cells.find("rdff"))
+    c = liberty.corner("tt")
+    points = {(st["D"], st["CLK"], st["Q"]): (st, v) for _, st, v in liberty.seq_states([subj], c, tmp_path)}
+    (st0, v0), (_, v1) = points[0, 0, 0], points[0, 0, 1]
+    (w,) = liberty.seq_operating_points([(subj, st0, v0)], c, tmp_path)
+    assert 0.2e-9 < w < 0.3e-9      # settled: 0.243 nW
+    with pytest.raises(AlkeepError, match="Q at 1.800 V"):
+        liberty.seq_operating_points([(subj, st0, v1)], c, tmp_path)
+    with pytest.raises(AlkeepError, match="node Q set to 0.000 V"):
+        liberty.seq_operating_points([(subj, st0, {**v1, "Q": v0["Q"]})], c, tmp_path)
+
+
+def test_hold_refuses_unsettled_or_other_state(tmp_path):
+    """The independent hold: a 1 us hold of D = CLK = Q = 0 is not settled (its windows differ by
+    17 % at tt), and RESTORE held high writes the shadow's 1 back, so Q = 0 is not held."""
+    from alkeep import cells
+    subj = liberty.subject(cells.find("rdff"))
+    idle = {"D": 0, "CLK": 0, "SAVE": 0, "RESTORE": 0, "Q": 0}
+    with pytest.raises(AlkeepError, match="not settled after 1 us"):
+        liberty.seq_state_leakage(subj, idle, "tt", tmp_path, hold_us=1)
+    with pytest.raises(AlkeepError, match="not in state"):
+        liberty.seq_state_leakage(subj, {**idle, "RESTORE": 1}, "tt", tmp_path, hold_us=1)

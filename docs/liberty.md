@@ -48,8 +48,35 @@ corner for the present library on one core.
   arc from CLK (6 x 6, clock transition x load, D at 80 ps); D carries `setup_rising` and
   `hold_rising` (`constraint_template`: clock transition x D transition, 3 x 3 at 30 ps,
   200 ps, 1.2 ns; Q loaded by 4 fF). D, CLK and Q relate to VPWR, SAVE/RESTORE to KAPWR.
-  Leakage: six clocked (D, CLK, Q) states reached by a transient (a DC operating point of a
-  bistable cell can land on its metastable point: tens of uW of contention), SAVE/RESTORE idle.
+  Leakage (`liberty.seq_leakage`): the settled static power of six clocked (D, CLK, Q) states,
+  SAVE/RESTORE idle. A DC operating point of the cell alone can land on a latch's metastable point
+  (tens of uW of contention), and a transient read soon after an edge is not static: floating
+  nodes of off stacks settle through leakage for tens of us (D = CLK = Q = 0 at tt: 3.9 nW 15-20 ns
+  after CLK falls, 0.55 nW at 150-200 ns, 0.245 nW at 9-10 us, 0.2435 nW settled). So one
+  transient walks D and CLK through the states (`seq_states`, 20 ns each) and takes Q's and every
+  internal node's voltage at the end of each; then one DC operating point per state
+  (`seq_operating_points`, gmin 1e-15, abstol 1e-15) with those voltages as `.nodeset`s settles
+  in that state: the limit of an infinite hold. Refused (error, nothing written) when Q is not at
+  the state in the transient or the operating point, or when a node the transient left within
+  10 % of VDD of a rail moves by more than 25 % of VDD (a latch flipped, ~VDD, or a landing on the
+  metastable point, ~VDD/2; rdff's largest move is 13 %: a floating stack node the falling clock
+  lifted to 1.91 V settles at 1.68 V). The shadow latch keeps the state the first operating point
+  gives it (its state moves a state's power by 0.05 % at tt).
+  Measured, rdff (nW; the "old" column is the earlier 20 ns transient's last 5 ns):
+
+  | state D CLK Q | tt old | tt settled | ss old | ss settled |
+  |---|---|---|---|---|
+  | 0 1 0 | 0.708 | 0.708 | 4.837 | 4.837 |
+  | 0 0 0 | 3.915 | 0.243 | 5.303 | 1.835 |
+  | 1 0 0 | 0.704 | 0.704 | 4.838 | 4.838 |
+  | 1 1 1 | 0.626 | 0.477 | 3.368 | 3.423 |
+  | 1 0 1 | 0.613 | 0.474 | 3.315 | 3.229 |
+  | 0 0 1 | 0.600 | 0.478 | 3.325 | 3.435 |
+  | cell_leakage_power | 1.194 | 0.514 | 4.164 | 3.599 |
+
+  A long hold of each state (`liberty.seq_state_leakage`: gear, steps growing to 1/200 of the
+  hold) gives the same within 1.1 % after 10 us, 0.07 % after 100 us and 0.03 % after 200 us;
+  its cost (1-3 s a state) is why the writer takes the operating point (~0.3 s for all states).
 - SCL libraries: scl_latch_cm_t1 (`latch (IQ, IQN) { enable : CLK; data_in : D; }`, CLK -> Q
   `rising_edge` (the opening), D -> Q `combinational` while CLK = 1, `setup_falling` /
   `hold_falling` on D) and scl_dff_cm_t1 (`ff`, `rising_edge`, `setup_rising` / `hold_rising`),
@@ -110,8 +137,9 @@ Unlike cm (hi = VDD within 0.1 mV), the dt chain's hi sits 8-23 mV below VDD.
 - Pin capacitance: mean over the sweep of |charge into the input| / VDD per edge (Miller
   charge included).
 - Leakage: one DC operating point of one instance per cell and input state (gmin 1e-15),
-  power = sum of V x I delivered by VPWR, KAPWR, VPB, VBN. Values under 1 fW are solver noise
-  and are written as 0.
+  power = sum of V x I delivered by VPWR, KAPWR, VPB, VBN: the settled static power (flops: from
+  the states a clocked transient reaches, above). Values under 1 fW are solver noise and are
+  written as 0.
 - Speed: every arc of every cell is one instance of one netlist; all points run in one
   `.control` block (alter ramps and loads, tran, meas, destroy all), so one model load per
   ngspice session. `chgtol=1e-20 reltol=1e-5` and 20 ps largest step: within 0.3 % (timing)
@@ -134,7 +162,19 @@ Unlike cm (hi = VDD within 0.1 mV), the dt chain's hi sits 8-23 mV below VDD.
    value) within 10 % of the tables, per corner. `tests/test_6_liberty_scl.py` does the same
    for scl_latch_cm_t1 and scl_dff_cm_t1 in the tt 1 nA and ss 100 nA libraries.
 
+5. rdff's leakage: each state's `leakage_power` and `cell_leakage_power` within 1 %
+   (`liberty.SEQ_LEAK_TOLERANCE`) of an independent settled measurement per corner
+   (`liberty.rdff_settled_leakage`, `leakage_problems`): a deck of its own per state
+   (`seq_state_leakage`: from CLK low with D at Q's value, CLK rises, D and CLK move to the state,
+   then a 200 us hold, gear, steps growing to 1 us), the mean power over 180-200 us after the last
+   edge, refused unless it is within 0.5 % of the 80-100 us mean and Q is at the state. ~5 s of
+   CPU a corner (one session a state; six states in one session took 3 x longer).
+
 Damaged copies that must fail: one `cell_rise` table halved (check 3), a stray `(` and a
 missing `{` (check 2), one table changed by 0.5 % (check 1); rdff's setup_rising
 rise_constraint halved and its rising_edge cell_rise halved (check 4); the SCL latch's setup
-and the SCL flop's clock-to-Q halved (SCL check).
+and the SCL flop's clock-to-Q halved (SCL check); rdff's D = CLK = Q = 0 leakage at its old 20 ns
+value (3.91 nW), and two of its states' values under each other's `when` (check 5); the writer's
+operating point started from another state's voltages (Q check) or with Q's start alone moved
+(lands near the metastable point: moved-node check); a 1 us hold (not settled) and a state that
+RESTORE held high does not hold (the hold's checks).
