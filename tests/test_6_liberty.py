@@ -362,17 +362,31 @@ def _swapped_when(block):
     return block.replace(f'"{EARLY_WHEN}"', '"@"').replace(f'"{other}"', f'"{EARLY_WHEN}"').replace('"@"', f'"{other}"')
 
 
-@pytest.mark.parametrize("damage", ["read_early", "when_swapped"])
+def _old_mean(block):
+    return re.sub(r"cell_leakage_power : [^;]+;", "cell_leakage_power : 1.19436;", block, count=1)
+
+
+def _renamed_when(block):
+    return block.replace(f'"{EARLY_WHEN}"', '"!D&!CLK&SAVE&!RESTORE&!Q"')
+
+
+# damage -> (edit of rdff's group in the tt view, what the problems must name)
+LEAK_DAMAGE = {
+    "read_early": (_early_value, {f"rdff when {EARLY_WHEN}"}),   # cell_leakage_power left at the settled mean
+    "when_swapped": (_swapped_when, {f"rdff when {EARLY_WHEN}", "rdff when !D&CLK&!SAVE&!RESTORE&!Q"}),
+    "old_mean": (_old_mean, {"rdff cell_leakage_power"}),       # the 20 ns reads' mean (1.19 nW)
+    "when_renamed": (_renamed_when, {f"rdff when {EARLY_WHEN}", "rdff when !D&!CLK&SAVE&!RESTORE&!Q"}),
+}
+
+
+@pytest.mark.parametrize("damage", list(LEAK_DAMAGE))
 def test_damaged_rdff_leakage_fails(tmp_path, rdff_settled, damage):
-    """The value read 20 ns after the edge, or two states' values under each other's `when`."""
-    edit = {"read_early": _early_value, "when_swapped": _swapped_when}[damage]
+    """The value read 20 ns after the edge, two states' values under each other's `when`, the
+    old mean, a state written under a `when` that was not measured."""
+    edit, named = LEAK_DAMAGE[damage]
     path = _damaged(tmp_path, "tt", lambda t: _rdff_leak_edit(t, edit), f"{damage}.lib")
     problems = liberty.leakage_problems(path, "rdff", rdff_settled["tt"])
-    named = {p.split(":")[0] for p in problems}
-    if damage == "read_early":
-        assert named == {f"rdff when {EARLY_WHEN}", "rdff cell_leakage_power"}, problems
-    else:
-        assert named == {f"rdff when {EARLY_WHEN}", "rdff when !D&CLK&!SAVE&!RESTORE&!Q"}, problems
+    assert {p.split(":")[0] for p in problems} == named, problems
 
 
 def test_operating_points_refuse_another_state(tmp_path):
