@@ -61,7 +61,7 @@ corner for the present library on one core.
   10 % of VDD of a rail moves by more than 25 % of VDD (a latch flipped, ~VDD, or a landing on the
   metastable point, ~VDD/2; rdff's largest move is 13 %: a floating stack node the falling clock
   lifted to 1.91 V settles at 1.68 V). The shadow latch keeps the state the first operating point
-  gives it (its state moves a state's power by 0.05 % at tt).
+  gives it (the other shadow state moves a state's power by at most 0.05 % at tt, 0.22 % at ss).
   Measured, rdff (nW; the "old" column is the earlier 20 ns transient's last 5 ns):
 
   | state D CLK Q | tt old | tt settled | ss old | ss settled |
