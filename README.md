@@ -36,7 +36,9 @@ the record. CI's own budget (60 minutes on 2 cores) is the time `.ci/run` prints
 - The whole-library build also writes the committed views: `views/alkeep.lef` (every cell's
   Magic-written LEF), `views/alkeep_site.lef` (our SITE), `views/alkeep.v` (Verilog models) and
   the Liberty files `views/alkeep_tt_025C_1v80.lib`, `views/alkeep_ss_100C_1v60.lib`
-  (`docs/liberty.md`). Tests regenerate them and compare.
+  (`docs/liberty.md`). Tests regenerate them and compare. rdff's `leakage_power` per state is its
+  settled static power (a DC operating point per state, started from a clocked transient's node
+  voltages, `liberty.seq_leakage`), checked against a 200 us hold per state within 1 %.
 - `alkeep sim [--corners tt,ss] [--iss 1n,10n,100n] [--cells ...]`: the SCL benches (chain: swing,
   DC gain, node C, delay, power, PDP against eq. (1)/(6); truth table against the Verilog model;
   tail-bias accuracy) on the Magic-extracted netlists of every laid-out SCL variant, models
