@@ -1,5 +1,6 @@
 """The cell registry: one folder per cell under cells/, each with cell.yaml, <name>.stick, schematic.py."""
 import importlib.util
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -173,7 +174,29 @@ def _load(path: Path) -> Cell:
     for out in cell.function:
         if out not in cell.outputs:
             raise SourceError(path, _line_of(path, out), f"function given for '{out}', which is not an output")
+    _check_behaviour(cell, path)
     return cell
+
+
+def model_drives(model: str, out: str) -> bool:
+    """Whether Verilog statements `model` assign `out` (`assign OUT =`, `OUT =`, `OUT <=`)."""
+    return re.search(rf"(?<![\w$.]){re.escape(out)}\s*(?:<=|=(?!=))", model) is not None
+
+
+def _check_behaviour(cell, path):
+    """Every output is defined, by `function` or by a `model` that drives it: the Verilog view
+    (views/alkeep.v) is the reference the sign-off compares the extracted cell with, and a module
+    that only declares an output leaves it z (rdff did, and nothing compared it). Cells without
+    outputs (headers, scl_bias, tap, fill, decap) are port-only modules."""
+    if cell.function and cell.model:
+        raise SourceError(path, _line_of(path, "model"), "give `function` or `model`, not both "
+                          "(the Verilog view uses the model and would ignore the function)")
+    missing = [o for o in cell.outputs
+               if not (model_drives(cell.model, o) if cell.model else o in cell.function)]
+    if missing:
+        where = "the `model` does not drive" if cell.model else "no `function` entry or `model` for"
+        raise SourceError(path, _line_of(path, "model" if cell.model else "outputs"),
+                          f"{where} output(s) {', '.join(missing)}: its Verilog view would leave them undriven")
 
 
 CLAMP_KEYS = ("enable", "active", "vpwr", "hold_ohm")

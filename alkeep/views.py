@@ -123,11 +123,16 @@ def library_lef(cells) -> str:
     return head + "".join(macros) + "END LIBRARY\n"
 
 
+def library_verilog(cells) -> str:
+    """views/alkeep.v: every cell's Verilog model, in name order (needs no build)."""
+    return "".join(verilog(c) for c in sorted(cells, key=lambda c: c.name))
+
+
 def write_library_views(cells, folder: Path = VIEWS) -> list:
     """views/alkeep.lef, views/alkeep_site.lef and views/alkeep.v (the committed small views)."""
     folder.mkdir(exist_ok=True)
     out = {folder / "alkeep.lef": library_lef(cells), folder / "alkeep_site.lef": site_lef(),
-           folder / "alkeep.v": "".join(verilog(c) for c in sorted(cells, key=lambda c: c.name))}
+           folder / "alkeep.v": library_verilog(cells)}
     for path, text in out.items():
         path.write_text(text)
     return list(out)

@@ -260,6 +260,27 @@ module rdff (
     inout VPB;
     inout VNB;
 `endif
+    reg q, shadow;            // q: the master-slave flop on VPWR; shadow: the latch on KAPWR
+    `ifdef USE_POWER_PINS
+    wire awake = VPWR !== 1'b0, kept = KAPWR !== 1'b0;
+    `else
+    wire awake = 1'b1, kept = 1'b1;
+    `endif
+    // D is taken on the rising CLK edge (with RESTORE high the restore stacks fight the slave)
+    always @(posedge CLK) q <= (!awake || RESTORE === 1'b1) ? 1'bx : D;
+    // VPWR off loses the flop; SAVE high copies the slave into the shadow; RESTORE high with
+    // CLK low writes the shadow back (CLK high: the slave follows the master, a fight); SAVE
+    // and RESTORE both high tie slave and shadow together (x where they differ)
+    always @* begin
+      if (!awake) q <= 1'bx;
+      else if (SAVE === 1'b1 && RESTORE === 1'b1) begin
+        if (q !== shadow) begin q <= 1'bx; shadow <= 1'bx; end
+      end
+      else if (RESTORE === 1'b1) q <= (CLK === 1'b0) ? shadow : 1'bx;
+      else if (SAVE === 1'b1) shadow <= q;
+      if (!kept) shadow <= 1'bx;
+    end
+    assign Q = q;
 endmodule
 // s2c: SCL-to-CMOS converter: a wide pfet_01v8 (4 x 1.02/0.15) with its gate on one side A of an SCL pair pulls node xb up against one tail unit (nfet_01v8 0.51/1.0 on VBN); A high (VDD) turns it off and the tail pulls xb to 0 V; an inverter restores full rail, X = A. Reads one side of a current-mirror-loaded SCL output (a DT load's low level leaves the pfet too weak: xb reached only 0.3-1.4 V pre-layout)
 `timescale 1ns/1ps
