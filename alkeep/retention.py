@@ -7,8 +7,15 @@ save must flip it), clock in !v (the slave holds the wrong value, whatever survi
 VPWR to 0 V through a resistor (KAPWR stays at VDD, D/CLK at 0 as a dead domain leaves them;
 the row n-well VPB stays at VDD in a KAPWR well, or collapses with VPWR in a switched row: the
 cell's cell.yaml `well`), sleep, raise VPWR, RESTORE with CLK low: Q must be v.
-Then clock on. Figures: worst clock-to-Q (rise, fall) and the current from KAPWR (plus VPB when
-the cell sits in a KAPWR well) while asleep for each saved value.
+Then clock on. Q is checked after every clock, after every SAVE (unchanged) and after every RESTORE.
+The expected Q at each check is the cell's Verilog model (cell.yaml `model`, as views/alkeep.v
+has it) run in Icarus with USE_POWER_PINS on the same stimulus (the inputs' and VPWR's 50 %
+points as events): the extracted netlist must match the model at every check, and the model must
+give the value the cell's definition states there (the sequence's own expectation; an x counts
+as wrong). Each run writes checks.json in its workdir (time, label, stated, model, volts), so a
+model can be compared again with the same extracted run (compare_saved).
+Figures: worst clock-to-Q (rise, fall), the checks matched, and the current from KAPWR (plus VPB
+when the cell sits in a KAPWR well) while asleep for each saved value.
 
 The asleep current is a DC operating point, not a transient average: after the collapse the dead
 domain's floating nodes drift for milliseconds and a transient window reads their charging
@@ -19,10 +26,11 @@ shadow node is high for a saved 1.
 """
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import spice
+from . import model, spice
 from .bench import _level, _node, check_ports
 from .errors import AlkeepError
 
@@ -45,6 +53,7 @@ class RetentionResult:
     clk_to_q: dict = field(default_factory=dict)       # "rise"/"fall" -> worst seconds
     sleep_ikapwr: dict = field(default_factory=dict)   # saved value -> amperes (KAPWR, + VPB in a KAPWR well)
     checks: list = field(default_factory=list)         # (time, what, expected, volts)
+    model_q: list = field(default_factory=list)        # the Verilog model's Q at each check (None: x/z)
     workdir: Path | None = None
 
 
@@ -52,11 +61,12 @@ class _Wave:
     """Piecewise-linear input levels (0/1) built event by event."""
 
     def __init__(self, value=0):
-        self.pts, self.value = [(0.0, value * VDD)], value
+        self.pts, self.value, self.events = [(0.0, value * VDD)], value, []
 
     def set(self, t, value, slew=SLEW):
         if value != self.value:
             self.pts += [(t, self.value * VDD), (t + slew, value * VDD)]
+            self.events.append((t + slew / 2, value))     # the 50 % point: the model's event
             self.value = value
 
     def pwl(self):
@@ -90,6 +100,7 @@ def sequence():
         w["SAVE"].set(t, 1)
         w["SAVE"].set(t + PULSE, 0)
         t += PULSE + 2e-9
+        checks.append((t - 0.2e-9, f"Q unchanged by SAVE (holding {q})", q))
 
     for v in (1, 0):
         clock(1 - v)                      # the shadow first holds !v, so saving v must flip it
@@ -114,11 +125,59 @@ def sequence():
     return w, vpwr, checks, edges, sleeps, t + 1e-9
 
 
+def model_events(waves, vpwr, well: str) -> list:
+    """The stimulus as the model's events [(seconds, port, 0/1)]: each input's 50 % points, and
+    VPWR's (the source's PWL; VPB with it in a VPWR well, KAPWR and the other supplies steady)."""
+    events = [(t, pin, v) for pin, wave in waves.items() for t, v in wave.events]
+    for (t0, v0), (t1, v1) in zip(vpwr, vpwr[1:]):
+        if (v0 > VDD / 2) != (v1 > VDD / 2):
+            level = int(v1 > VDD / 2)
+            events += [((t0 + t1) / 2, p, level) for p in (("VPWR", "VPB") if well == "vpwr" else ("VPWR",))]
+    return sorted(events)
+
+
+def model_q(cell, stimulus: tuple, well: str, verilog: str | None = None) -> list:
+    """Q of the cell's Verilog model (or `verilog`, a model text under test) at each check of
+    `stimulus` (sequence()'s result), in Icarus with USE_POWER_PINS; None where x or z."""
+    waves, vpwr, checks = stimulus[0], stimulus[1], stimulus[2]
+    rows = model.run_timed(cell, model_events(waves, vpwr, well), [t for t, _, _ in checks],
+                           power=True, verilog=verilog)
+    return [row["Q"] for row in rows]
+
+
+def compare_model(checks: list, model_values: list) -> list:
+    """Failures where the extracted Q (checks: [(t, label, stated, volts)]) differs from the
+    model's Q, or the model gives x or another value than the cell's definition states."""
+    failures = []
+    for (t, label, stated, volts), m in zip(checks, model_values, strict=True):
+        got = _level(volts, VDD)
+        shown = "x" if m is None else m
+        if m != stated:
+            failures.append(f"{label} at {t * 1e9:.1f} ns: the Verilog model gives Q = {shown}, "
+                            f"the cell's definition {stated}")
+        if m is None or got != m:
+            failures.append(f"{label} at {t * 1e9:.1f} ns: Q = {volts:.3f} V, the Verilog model gives {shown}")
+    return failures
+
+
+def compare_saved(workdir, cell, verilog: str | None = None) -> list:
+    """compare_model again on a run's checks.json (the extracted Q at each check), with the
+    cell's model or `verilog`: the stimulus is the same, so ngspice need not run again."""
+    saved = json.loads((Path(workdir) / "checks.json").read_text())
+    stimulus = sequence()
+    if [round(t, 15) for t, _, _ in stimulus[2]] != [round(c["t"], 15) for c in saved["checks"]]:
+        raise AlkeepError(f"{workdir}/checks.json: written for another stimulus")
+    values = model_q(cell, stimulus, saved["well"], verilog)
+    return compare_model([(c["t"], c["label"], c["stated"], c["volts"]) for c in saved["checks"]], values)
+
+
 def simulate(cell, pex: Path, corner: str, figures: dict) -> str:
     """check.py's entry: run the bench at `corner`, put the figures in, return "pass" or why not."""
-    res = bench(pex, cell.name, corner, workdir=cell.build / f"bench_{corner}")
+    res = bench(pex, cell.name, corner, workdir=cell.build / f"bench_{corner}", cell=cell)
     for edge, sec in res.clk_to_q.items():
         figures[f"{corner}_clk_to_q_{edge}_ps"] = round(sec * 1e12, 1) if sec else None
+    matched = sum(m is not None and _level(v, VDD) == m for (_, _, _, v), m in zip(res.checks, res.model_q))
+    figures[f"{corner}_Q_checks_matching_model"] = f"{matched}/{len(res.checks)}"
     for v, amps in res.sleep_ikapwr.items():
         figures[f"{corner}_sleep_IKAPWR_saved{v}_pA"] = round(amps * 1e12, 2)
     failures = list(res.failures)
@@ -166,16 +225,21 @@ def cell_well(subckt: str) -> str:
 
 
 def bench(netlist_path, subckt: str, corner: str, workdir, temp: float = 27.0,
-          well: str | None = None) -> RetentionResult:
+          well: str | None = None, cell=None) -> RetentionResult:
     """well: the net of the row n-well (VPB) the cell sits in (default: its cell.yaml `well`).
     kapwr: VPB held at VDD throughout and counted with KAPWR asleep; vpwr (a switched row, the
     shadow's pfets in a KAPWR island of their own): VPB follows the cell's VPWR, collapses with it,
-    and the asleep figure is KAPWR's current alone."""
+    and the asleep figure is KAPWR's current alone. cell: the registry cell whose Verilog model
+    gives the expected Q (default: the cell named `subckt`)."""
+    from . import cells
     check_ports(netlist_path, subckt, list(SIGNALS))
     well = well or cell_well(subckt)
     if well not in ("kapwr", "vpwr"):
         raise AlkeepError(f"well must be kapwr or vpwr, not {well!r}")
-    waves, vpwr, checks, edges, sleeps, t_end = sequence()
+    cell = cell or cells.find(subckt)
+    stimulus = sequence()
+    waves, vpwr, checks, edges, sleeps, t_end = stimulus
+    expected_q = model_q(cell, stimulus, well)      # before ngspice: a model that does not compile stops here
     deck = [f"* alkeep retention bench: {subckt} ({corner}, {temp:g} C)\n", spice.model_lines(corner),
             spice.options_line(temp=temp), f".include {Path(netlist_path).resolve()}\n"]
     src = " ".join(f"{t:.6g} {v:g}" for t, v in vpwr)
@@ -211,15 +275,17 @@ def bench(netlist_path, subckt: str, corner: str, workdir, temp: float = 27.0,
     ctl += [".endc", ".end", ""]
     values = spice.run_deck("".join(deck) + "\n".join(ctl), workdir, "retention")
 
-    res = RetentionResult(True, workdir=Path(workdir))
+    res = RetentionResult(True, workdir=Path(workdir), model_q=expected_q)
     for k, (t, label, want) in enumerate(checks):
         v = values.get(f"chk_{k}")
         if v is None:
             raise AlkeepError(f"{workdir}: no sample of Q at {t:.4g} s")
-        got = _level(v, VDD)
         res.checks.append((t, label, want, v))
-        if got != want:
-            res.failures.append(f"{label} at {t * 1e9:.1f} ns: Q = {v:.3f} V, expected {want}")
+    res.failures += compare_model(res.checks, expected_q)
+    (Path(workdir) / "checks.json").write_text(json.dumps({
+        "subckt": subckt, "corner": corner, "temp": temp, "well": well,
+        "checks": [{"t": t, "label": label, "stated": want, "model": m, "volts": v}
+                   for (t, label, want, v), m in zip(res.checks, expected_q)]}, indent=1) + "\n")
     worst = {"rise": None, "fall": None}
     for k, (t, d, q) in enumerate(edges):
         if q is None or d == q:

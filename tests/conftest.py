@@ -79,3 +79,17 @@ def route_tiny(case, out):
     print(r.summary())
     assert r.pnr.route_drc == 0 and r.magic_drc == 0 and r.klayout_drc == 0, r.summary()
     return r
+
+
+# Damaged copies of rdff's Verilog model (cells/rdff/cell.yaml `model`): (statement, replacement).
+RDFF_MODEL_DAMAGE = {
+    "restore_ignored": ("else if (RESTORE === 1'b1) q <= (CLK === 1'b0) ? shadow : 1'bx;", ""),
+    "save_not_copying": ("else if (SAVE === 1'b1) shadow <= q;", ""),
+}
+
+
+def damaged_rdff(text: str, damage: str) -> str:
+    """`text` (rdff's model, or a Verilog file holding module rdff) with one RDFF_MODEL_DAMAGE."""
+    old, new = RDFF_MODEL_DAMAGE[damage]
+    assert text.count(old) == 1, f"rdff model statement not found: {old}"
+    return text.replace(old, new)

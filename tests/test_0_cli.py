@@ -74,3 +74,30 @@ def test_bad_isolation_clamp_names_file_and_line(tmp_path, monkeypatch, clamp, w
     with pytest.raises(SourceError) as exc:
         cells.find("clampy")
     assert words in exc.value.message and exc.value.line == (5 if clamp else 1), exc.value
+
+
+@pytest.mark.parametrize("body,line,words", [
+    ("outputs: [Q]\n", 3, "no `function` entry or `model` for output(s) Q"),
+    ("outputs: [Q, QN]\nfunction: {Q: \"A\"}\n", 3, "output(s) QN"),
+    ("outputs: [Q]\nmodel: |\n  reg q;\n  always @(posedge A) q <= A;\n", 4, "the `model` does not drive output(s) Q"),
+    ("outputs: [Q]\nfunction: {Q: \"A\"}\nmodel: |\n  assign Q = A;\n", 5, "not both"),
+])
+def test_undefined_output_refused(tmp_path, monkeypatch, body, line, words):
+    """A cell whose Verilog view would leave an output undriven (rdff's Q was z: its cell.yaml
+    had neither `function` nor `model`) is refused, with file and line."""
+    folder = tmp_path / "cells" / "noout"
+    folder.mkdir(parents=True)
+    (folder / "cell.yaml").write_text("kind: logic\ninputs: [A]\n" + body)
+    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
+    with pytest.raises(SourceError) as exc:
+        cells.find("noout")
+    assert words in exc.value.message and exc.value.line == line, exc.value
+
+
+def test_every_output_of_the_library_is_driven():
+    """Each cell's outputs come from its `function` or are driven by its `model`; the cells with
+    no output (headers, scl_bias, tap, fill, decap) are the port-only modules of views/alkeep.v."""
+    for cell in cells.all_cells():
+        for out in cell.outputs:
+            assert out in cell.function or cells.model_drives(cell.model, out), (cell.name, out)
+    assert sorted({c.base for c in cells.all_cells() if not c.outputs}) == ["decap", "fill", "header", "scl_bias", "tap"]

@@ -5,7 +5,10 @@ node cut must fail it (Q wrong after wake). The layout cells/rdff/rdff.stick run
 sign-off (DRC between taps, LVS, extracted simulation at tt and ss), and the damaged stick
 tests/cases/damaged/rdff_save_cut.stick (the r-side save stack cut, drawn) must fail LVS and the
 bench; tests/cases/damaged/rdff_island_tie_cut.stick (the KAPWR island's n-tap off KAPWR, DRC clean)
-must fail LVS. rdff sits in a VPWR row well: its only KAPWR-sourced pfets have their body on the
+must fail LVS. The bench's expected Q at every check is rdff's Verilog model run in Icarus on the
+same stimulus: the model must give the cell's stated values there, and damaged models (RESTORE
+ignored, SAVE not copying) must not (against the extracted netlist: tests/test_4_library.py).
+rdff sits in a VPWR row well: its only KAPWR-sourced pfets have their body on the
 KAPWR island (cells.well_problems accepts it; the same pfets in VPB are refused). Routed:
 the cell alone in a tiny design (tests/cases/route/rdff.yaml, every pin on a port) and three of
 them in a chain (sharing CLK/SAVE/RESTORE, Q to D, abutting in a row and flipped in the next) route
@@ -17,8 +20,8 @@ import pytest
 
 import yaml
 
-from alkeep import cells, check, design, netlist, retention, tile
-from conftest import route_tiny
+from alkeep import cells, check, design, netlist, retention, tile, views
+from conftest import RDFF_MODEL_DAMAGE, damaged_rdff, route_tiny
 from test_4_cells import pipeline  # noqa: F401  (the level-4 sign-off fixture)
 
 DAMAGED = Path(__file__).parent / "cases" / "damaged"
@@ -49,6 +52,31 @@ def test_schematic_passes_retention_bench(sch, corner, tmp_path):
         assert 0 < amps < cell.spec["ikapwr_sleep_max_amp"], res.sleep_ikapwr
     # every check of Q (clocked values, both wakes) was made
     assert sum("RESTORE" in label for _, label, _, _ in res.checks) == 2
+
+
+def test_model_gives_the_stated_q_on_the_bench_stimulus():
+    """The Verilog model (Icarus, USE_POWER_PINS, VPWR off and on as in the bench) gives the
+    value the cell's definition states at every check of the retention bench."""
+    cell = cells.find("rdff")
+    stimulus = retention.sequence()
+    checks = stimulus[2]
+    assert retention.model_q(cell, stimulus, cell.well) == [want for _, _, want in checks]
+    labels = [label for _, label, _ in checks]
+    assert sum("RESTORE" in l for l in labels) == 2 and sum("SAVE" in l for l in labels) == 4, labels
+    assert retention.compare_model([(t, l, w, w * retention.VDD) for t, l, w in checks],
+                                   [w for _, _, w in checks]) == []
+
+
+@pytest.mark.parametrize("damage", sorted(RDFF_MODEL_DAMAGE))
+def test_damaged_model_disagrees_with_the_definition(damage):
+    """A model that ignores RESTORE, or whose SAVE does not copy, gives Q = x after wake and
+    RESTORE (VPWR off lost the flop; nothing or nothing saved is written back)."""
+    cell = cells.find("rdff")
+    stimulus = retention.sequence()
+    text = damaged_rdff(views.verilog(cell), damage)
+    got = retention.model_q(cell, stimulus, cell.well, verilog=text)
+    wrong = [label for (_, label, want), q in zip(stimulus[2], got) if q != want]
+    assert len(wrong) == 2 and all("after wake and RESTORE" in l for l in wrong), wrong
 
 
 def test_rdff_sits_in_a_vpwr_well(sch, monkeypatch):
