@@ -94,10 +94,10 @@ def test_undefined_output_refused(tmp_path, monkeypatch, body, line, words):
     assert words in exc.value.message and exc.value.line == line, exc.value
 
 
-def test_every_output_of_the_library_is_driven():
+def test_every_output_of_the_library_is_driven(built_cells):
     """Each cell's outputs come from its `function` or are driven by its `model`; the cells with
     no output (headers, scl_bias, tap, fill, decap) are the port-only modules of views/alkeep.v."""
-    for cell in cells.all_cells():
+    for cell in built_cells:
         for out in cell.outputs:
             assert out in cell.function or cells.model_drives(cell.model, out), (cell.name, out)
-    assert sorted({c.base for c in cells.all_cells() if not c.outputs}) == ["decap", "fill", "header", "scl_bias", "tap"]
+    assert sorted({c.base for c in built_cells if not c.outputs}) == ["decap", "fill", "header", "scl_bias", "tap"]

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from alkeep import REPO, cells, pdk, views
+from alkeep import REPO, pdk
 from conftest import RDFF_MODEL_DAMAGE, damaged_rdff
 
 TB = Path(__file__).parent / "cases" / "verilog" / "tb_rdff.v"
@@ -37,9 +37,3 @@ def test_damaged_rdff_model_fails_our_testbench(tmp_path, damage, power):
     bad.write_text(damaged_rdff(VIEW.read_text(), damage))
     out = run_tb(bad, tmp_path, power)
     assert "tb_rdff: FAIL" in out and "RESTORE" in out, out
-
-
-def test_committed_verilog_is_the_models_of_cell_yaml():
-    """views/alkeep.v is what the view writer gives for cell.yaml (no build needed; the whole
-    set of committed views is compared in test_6_views.py)."""
-    assert VIEW.read_text() == views.library_verilog(cells.all_cells())
