@@ -24,7 +24,10 @@ the record. CI's own budget (60 minutes on 2 cores) is the time `.ci/run` prints
 - `alkeep cells check CELL...`: Magic DRC (`drc(full)`) and the kit's KLayout deck
   (`sky130A_mr.drc`, feol/beol/offgrid on) on the cell and its X mirror between tap cells,
   netgen LVS of the Magic extraction against the Hdl21 netlist, and a tt/ss ngspice run of
-  the extraction with parasitic C against the cell's Verilog model. One verdict line per cell;
+  the extraction with parasitic C against the cell's Verilog model. For rdff the retention bench's
+  stimulus (clocks, saves, VPWR off and on, RESTORE with CLK low, clocks after) also runs on its
+  Verilog model in Icarus (USE_POWER_PINS): the extracted Q must match the model, and the model the
+  cell's definition, at every check (`{corner}_Q_checks_matching_model`). One verdict line per cell;
   exit status 1 if any fails.
 - The abutment array (`alkeep/abutment.py`): every ordered pair of cells `t a b b' a' t` between
   taps, with mirrored rows above and below; a pair is left out only when the merged geometry
@@ -34,7 +37,13 @@ the record. CI's own budget (60 minutes on 2 cores) is the time `.ci/run` prints
   row the kit deck's li.3 space check took 22 minutes (one huge merged li1 rail polygon).
 - `alkeep cells list`; `alkeep cells picture` renders `docs/template.png` from built cells.
 - The whole-library build also writes the committed views: `views/alkeep.lef` (every cell's
-  Magic-written LEF), `views/alkeep_site.lef` (our SITE), `views/alkeep.v` (Verilog models) and
+  Magic-written LEF), `views/alkeep_site.lef` (our SITE), `views/alkeep.v` (Verilog models: every
+  module drives each of its outputs from cell.yaml's `function` or `model`, and the cell registry
+  refuses a cell that leaves one undriven; header_2, header_4, scl_bias, tap, tap_vpwr, fill_1/2/4
+  and decap have no logic output and are port-only modules, as the kit's power and tap cells are:
+  a header's only output is the switched VPWR rail and scl_bias's the analog bias VBN, so they are
+  checked in ngspice instead: header R_on, off-current, collapse and recovery; scl_bias tail current
+  against IREF) and
   the Liberty files `views/alkeep_tt_025C_1v80.lib`, `views/alkeep_ss_100C_1v60.lib`
   (`docs/liberty.md`). Tests regenerate them and compare. rdff's `leakage_power` per state is its
   settled static power (a DC operating point per state, started from a clocked transient's node
@@ -152,7 +161,7 @@ The template is described in `docs/template.md`.
 Tests are numbered by level: `test_0` CLI, `test_1` rules, `test_2` stick parser and
 converter, `test_4` sign-off tools, per-cell and library sign-off and damaged copies (and
 tiny routed designs per cell), `test_5` simulation benches (SCL pre-layout, kit cells, the
-reference tables), `test_6` Liberty and views, `test_7` the every-cell block, `test_8` the
+reference tables), `test_6` Liberty and views (and the rdff model in Icarus against tests/cases/verilog/tb_rdff.v and the client's case c-2), `test_7` the every-cell block, `test_8` the
 tiler and the kit LFSR baseline, `test_9` the macro (lfsr4: tiled and OpenROAD-placed, both
 signed off; sleep/retain/wake on the extracted tiled macro, every state against the LFSR model;
 the planted retention fault, every rdff with its shadow save node cut, must fail the bench after
