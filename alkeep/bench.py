@@ -339,13 +339,19 @@ def dc_bench_leakage(netlist_path, subckt: str, inputs: list[str], outputs: list
     worst = max(r["VPWR"] + r["KAPWR"] + r["VPB"] for r in rows)
     result = DcResult(subckt, corner, "leakage", True, [], {"states": rows, "max": worst},
                       values["_runtime"], wd)
-    if max_leak is not None:
-        for r in rows:
-            total = r["VPWR"] + r["KAPWR"] + r["VPB"]
-            if total > max_leak:
-                result.failures.append(f"state {r['inputs']}: {total:.3g} A from VDD > {max_leak:.3g} A")
+    result.failures += leakage_failures(rows, max_leak)
     result.passed = not result.failures
     return result
+
+
+def leakage_failures(rows, max_leak: float | None) -> list[str]:
+    """dc_bench_leakage's gate: each state's current from VDD (VPWR + KAPWR + VPB) at most max_leak."""
+    out = []
+    for r in rows:
+        total = r["VPWR"] + r["KAPWR"] + r["VPB"]
+        if exceeds(total, max_leak):
+            out.append(f"state {r['inputs']}: {total:.3g} A from VDD > {max_leak:.3g} A")
+    return out
 
 
 def dc_bench_decap(netlist_path, subckt: str, corner: str, vdd: float = 1.8, *,
@@ -366,7 +372,7 @@ def dc_bench_decap(netlist_path, subckt: str, corner: str, vdd: float = 1.8, *,
     if c is None:
         raise AlkeepError(f"{wd}: no capacitance measured")
     result = DcResult(subckt, corner, "decap", True, [], {"C": c, "G": values.get("gdec")}, values["_runtime"], wd)
-    if min_cap is not None and c < min_cap:
+    if falls_short(c, min_cap):
         result.failures.append(f"decap {c * 1e15:.3g} fF < {min_cap * 1e15:.3g} fF")
     result.passed = not result.failures
     return result
@@ -404,17 +410,28 @@ def dc_bench_switch(netlist_path, subckt: str, control: str, corner: str, vdd: f
     if ron is None or ioff is None or iawake is None:
         result.failures.append("no R_on / I_off / awake current measured")
     else:
-        _over_limits(result, [("R_on", ron, max_ron, "ohm"), ("I_off", ioff, max_off, "A"),
-                              ("awake VPWR-VGND leakage", iawake, max_awake, "A")])
+        result.failures += limit_failures([("R_on", ron, max_ron, "ohm"), ("I_off", ioff, max_off, "A"),
+                                           ("awake VPWR-VGND leakage", iawake, max_awake, "A")])
     result.passed = not result.failures
     return result
 
 
-def _over_limits(result, checks) -> None:
-    """Append a failure for each (name, value, limit, unit) whose value exceeds a given limit."""
-    for name, value, limit, unit in checks:
-        if limit is not None and value > limit:
-            result.failures.append(f"{name} {value:.4g} {unit} > {limit:.4g}")
+def exceeds(value, limit) -> bool:
+    """The comparison of every upper bound of the benches: a value above its limit fails (equal
+    passes), a missing value (None or NaN) fails, no limit (None) never fails."""
+    return limit is not None and (value is None or not value <= limit)
+
+
+def falls_short(value, limit) -> bool:
+    """The comparison of every lower bound of the benches: a value below its limit fails (equal
+    passes), a missing value (None or NaN) fails, no limit (None) never fails."""
+    return limit is not None and (value is None or not value >= limit)
+
+
+def limit_failures(checks) -> list[str]:
+    """A failure for each (name, value, limit, unit) whose value exceeds its (upper) limit."""
+    return [f"{name} {value:.4g} {unit} > {limit:.4g}" if value is not None else f"no {name} measured"
+            for name, value, limit, unit in checks if exceeds(value, limit)]
 
 
 def tran_bench_switch(netlist_path, subckt: str, control: str, corner: str, vdd: float = 1.8, *,
@@ -448,15 +465,20 @@ def tran_bench_switch(netlist_path, subckt: str, control: str, corner: str, vdd:
     if collapse is None or recover is None:
         result.failures.append("VPWR did not collapse below 10 % or recover above 90 % of VDD")
     else:
-        _over_limits(result, [("collapse", collapse, max_collapse, "s"), ("recover", recover, max_recover, "s")])
+        result.failures += limit_failures([("collapse", collapse, max_collapse, "s"),
+                                           ("recover", recover, max_recover, "s")])
     result.passed = not result.failures
     return result
+
+
+CLAMP_MAX_KAPWR = 1e-9   # A: what a clamp held with its data input floating may draw from KAPWR
 
 
 def dc_bench_clamp(netlist_path, subckt: str, inputs: list[str], outputs: list[str], floating: str,
                    held: Mapping[str, int], expect: Mapping[str, int], corner: str, vdd: float = 1.8, *,
                    vpwr: float = 0.0, vpb: float | None = None, hold_ohm: float | None = None,
-                   max_current: float = 1e-9, temp: float = 27.0, workdir=None, name: str = "clamp") -> DcResult:
+                   max_current: float = CLAMP_MAX_KAPWR, temp: float = 27.0, workdir=None,
+                   name: str = "clamp") -> DcResult:
     """Isolation clamp: `floating` input left at a stated mid-rail level through 1 Tohm (the
     worst case of a floating net), the other inputs at `held`, VPWR at `vpwr` (0: the sleeping
     domain) and the n-well VPB at `vpb` (default VDD: a KAPWR well; a VPWR well collapses with
@@ -497,7 +519,7 @@ def dc_bench_clamp(netlist_path, subckt: str, inputs: list[str], outputs: list[s
     result.values["I(KAPWR)"] = ikap
     result.values.update({"I(VPB)": values.get("ivpb"), "VPWR": values.get("vrail"), "VPB": values.get("vwell")})
     result.values.update({f"I({pin})": values.get(f"iheld{k}") for k, pin in enumerate(held_pins)})
-    if ikap is None or ikap > max_current:
+    if exceeds(ikap, max_current):
         result.failures.append(f"KAPWR current {ikap} A with {floating} floating > {max_current:g}")
     result.passed = not result.failures
     return result
@@ -552,7 +574,7 @@ def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[
         if kap is None or vpb is None:
             raise AlkeepError(f"{wd}: no asleep current in state {state}")
         # the well counts as always-on current only when it sits on KAPWR (at VDD)
-        row = {"inputs": state, "KAPWR": kap, "VPB": vpb, "total": kap + (vpb if well_on_kapwr else 0.0),
+        row = {"inputs": state, "KAPWR": kap, "VPB": vpb, "total": asleep_total(kap, vpb, well_on_kapwr),
                "IN": {p: values.get(f"as_in{j}_{k}") for j, p in enumerate(inputs)}}
         for o in outputs:
             row[o] = values.get(f"as_v_{o.lower()}_{k}")
@@ -561,11 +583,17 @@ def dc_bench_asleep(netlist_path, subckt: str, inputs: list[str], outputs: list[
     worst = max(r["total"] for r in rows)
     result = DcResult(subckt, corner, "asleep", True, [], {"states": rows, "max": worst},
                       values["_runtime"], wd)
-    if max_current is not None:
-        for r in rows:
-            if r["total"] > max_current:
-                result.failures.append(f"asleep state {r['inputs']}: {r['total']:.3g} A from KAPWR"
-                                       f"{'+VPB' if well_on_kapwr else ''} "
-                                       f"> {max_current:.3g} A")
+    result.failures += asleep_failures(rows, max_current, well_on_kapwr)
     result.passed = not result.failures
     return result
+
+
+def asleep_total(kapwr: float, vpb: float, well_on_kapwr: bool) -> float:
+    """The always-on current asleep: KAPWR's, plus the well's when the well sits on KAPWR."""
+    return kapwr + (vpb if well_on_kapwr else 0.0)
+
+
+def asleep_failures(rows, max_current: float | None, well_on_kapwr: bool = True) -> list[str]:
+    """dc_bench_asleep's gate: each state's always-on current ("total") at most max_current."""
+    return [f"asleep state {r['inputs']}: {r['total']:.3g} A from KAPWR{'+VPB' if well_on_kapwr else ''} "
+            f"> {max_current:.3g} A" for r in rows if exceeds(r["total"], max_current)]

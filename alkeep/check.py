@@ -18,6 +18,9 @@ CORNERS = ("tt", "ss")
 NO_DEVICES = ("tap", "fill")
 DRC_GAP = 5.0        # um between separately checked layouts (> nwell.2a)
 ARRAY_BLOCK_WIDTH = 150.0   # um: longest row of the abutment array (see abutment.array_blocks)
+DECAP_MIN_CAP = 2e-15       # F: a decap's small-signal capacitance from VPWR, at least
+DECAP_MAX_LEAK = 1e-9       # A: a decap's static current from VDD, at most
+NO_DEVICE_MAX_LEAK = 1e-12  # A: tap/fill (no device): current between the supplies that stay apart
 
 
 @dataclass
@@ -237,11 +240,9 @@ def _simulate(cell, pex: Path, corner: str, figures: dict) -> str:
         figures[f"{corner}_tie_volts"] = {k: round(v, 3) for k, v in res.values.items() if k in table}
         return "pass" if res.passed else "; ".join(res.failures)
     if cell.kind == "switch":
-        fingers = cell.params["fingers"]
-        res = bench.dc_bench_switch(pex, cell.name, cell.inputs[0], corner,
-                                    max_ron=cell.spec["ron_ohm_per_finger"] / fingers,
-                                    max_off=cell.spec["ioff_amp_per_finger"] * fingers,
-                                    max_awake=cell.spec["iawake_amp"], workdir=wd)
+        lim = switch_limits(cell)
+        res = bench.dc_bench_switch(pex, cell.name, cell.inputs[0], corner, max_ron=lim["R_on"],
+                                    max_off=lim["I_off"], max_awake=lim["awake"], workdir=wd)
         figures[f"{corner}_Ron_ohm"] = round(res.values["Ron"] or -1, 1)
         figures[f"{corner}_Ioff_pA"] = round((res.values["Ioff"] or 0) * 1e12, 2)
         figures[f"{corner}_Iawake_pA"] = round((res.values["Iawake"] or 0) * 1e12, 3)
@@ -251,9 +252,9 @@ def _simulate(cell, pex: Path, corner: str, figures: dict) -> str:
         ok = res.passed and tran.passed
         return "pass" if ok else "; ".join(res.failures + tran.failures)
     if cell.kind == "decap":
-        res = bench.dc_bench_decap(pex, cell.name, corner, min_cap=2e-15, workdir=wd)
+        res = bench.dc_bench_decap(pex, cell.name, corner, min_cap=DECAP_MIN_CAP, workdir=wd)
         figures[f"{corner}_decap_fF"] = round(res.values["C"] * 1e15, 2)
-        leak = bench.dc_bench_leakage(pex, cell.name, [], [], corner, max_leak=1e-9, workdir=wd)
+        leak = bench.dc_bench_leakage(pex, cell.name, [], [], corner, max_leak=DECAP_MAX_LEAK, workdir=wd)
         figures[f"{corner}_leak_pA"] = round(abs(leak.values["max"]) * 1e12, 3)
         ok = res.passed and leak.passed
         return "pass" if ok else "; ".join(res.failures + leak.failures)
@@ -263,7 +264,7 @@ def _simulate(cell, pex: Path, corner: str, figures: dict) -> str:
         return f"{len(devices)} devices in a cell that should have none"
     if cell.joins:   # merged ports leave the contract's port list: the joins were checked by LVS
         return "pass"
-    res = bench.dc_bench_leakage(pex, cell.name, [], [], corner, max_leak=1e-12, workdir=wd)
+    res = bench.dc_bench_leakage(pex, cell.name, [], [], corner, max_leak=NO_DEVICE_MAX_LEAK, workdir=wd)
     figures[f"{corner}_leak_pA"] = round(abs(res.values["max"]) * 1e12, 3)
     return "pass" if res.passed else "; ".join(res.failures)
 
@@ -306,18 +307,28 @@ def _clamp(cell, pex: Path, corner: str, figures: dict, table: dict, wd) -> list
     return [f for _, r in runs for f in r.failures]
 
 
-def switch_transient(cell, pex: Path, corner: str, wd=None):
-    """The header collapses VPWR (1 pF, 10 uA domain) below 10 % of VDD within cell.yaml's
-    collapse_s_per_farad times the domain capacitance (its active discharge pulls the rail to
-    VGND; a header that only cut KAPWR off would leave the domain to its own RC discharge, 2.3 RC)
-    and restores it within its spec per finger. The collapse bound is never looser than 1.2x the
-    domain's own discharge, the bound of a header without a discharge."""
+def switch_limits(cell) -> dict:
+    """A header's sign-off bounds from cell.yaml `spec` and its fingers: R_on (ohm), I_off (A,
+    asleep from KAPWR and its well), awake (A, the discharge's VPWR-VGND leakage), collapse (s,
+    VPWR below 10 % of VDD after SLEEP rises) and recover (s, back above 90 % after it falls).
+    The collapse bound is collapse_s_per_farad times the domain capacitance (the active discharge
+    pulls the rail to VGND; a header that only cut KAPWR off would leave the domain to its own RC
+    discharge, 2.3 RC), never looser than 1.2x that own discharge, a header without a discharge."""
     spec, fingers = cell.spec, cell.params["fingers"]
     c, i = spec["domain_cap_f"], spec["domain_current_a"]
     discharge = 2.302585 * (bench.VDD / i) * c         # the domain's RC from VDD to 10 %
-    return bench.tran_bench_switch(pex, cell.name, cell.inputs[0], corner, load_cap=c, load_current=i,
-                                   max_collapse=min(spec["collapse_s_per_farad"] * c, 1.2 * discharge),
-                                   max_recover=spec["recover_s_per_finger"] / fingers, workdir=wd)
+    return {"R_on": spec["ron_ohm_per_finger"] / fingers, "I_off": spec["ioff_amp_per_finger"] * fingers,
+            "awake": spec["iawake_amp"], "collapse": min(spec["collapse_s_per_farad"] * c, 1.2 * discharge),
+            "recover": spec["recover_s_per_finger"] / fingers}
+
+
+def switch_transient(cell, pex: Path, corner: str, wd=None):
+    """The header collapses VPWR (a domain of cell.yaml's domain_cap_f and domain_current_a: 1 pF,
+    10 uA) and restores it within switch_limits."""
+    spec, lim = cell.spec, switch_limits(cell)
+    return bench.tran_bench_switch(pex, cell.name, cell.inputs[0], corner, load_cap=spec["domain_cap_f"],
+                                   load_current=spec["domain_current_a"], max_collapse=lim["collapse"],
+                                   max_recover=lim["recover"], workdir=wd)
 
 
 SCL_SIGNOFF_ISS = 10e-9   # unit tail current of the sign-off truth table (the sweep is `alkeep sim`)
@@ -342,7 +353,7 @@ def _simulate_bias(cell, pex: Path, corner: str, figures: dict) -> str:
     for iss in (1e-9, 1e-8, 1e-7):
         err = scl.bias_error(pex, corner, iss, workdir=cell.build / f"bench_{corner}_{iss:g}")
         figures[f"{corner}_tail_error_{iss * 1e9:g}nA_pct"] = round(err * 100, 1)
-        if abs(err) > scl.BIAS_ACCURACY:
+        if not scl.bias_ok(err):
             failures.append(f"tail current {err * 100:+.1f}% off IREF at {iss * 1e9:g} nA "
                             f"(limit {scl.BIAS_ACCURACY * 100:g}%)")
     return "pass" if not failures else "; ".join(failures)

@@ -21,6 +21,11 @@ STEP_TAUS = 400           # step length in tau = 0.8 V x 8 fF / ISS
 DRIVER = "scl_buf_cm_t1"  # SCL cell around the converters in the benches
 
 
+def full_rail(volts: float, want: int) -> bool:
+    """s2c's output level: at least HIGH x VDD for a 1, at most LOW x VDD for a 0."""
+    return volts >= HIGH * VDD if want else volts <= LOW * VDD
+
+
 def _driver_netlist() -> Path:
     d = cells.find(DRIVER)
     netlist.write_schematic(d)
@@ -82,10 +87,10 @@ def bench(cell, pex: Path, corner: str, iss: float, temp: float = 27.0, workdir=
             raise AlkeepError(f"{wd}/conv.log: no output sample at step {k}")
         levels.append(v)
         if cell.name == "c2s":
-            if (v > 0) != bool(want) or abs(v) < scl.vsw_min(n, temp):
+            if (v > 0) != bool(want) or not scl.swing_ok(abs(v), n, temp):
                 failures.append(f"step {k} (A={want}): Y-Y_N = {v * 1e3:.0f} mV (need sign {'+' if want else '-'}, "
                                 f"|.| > 4nUT = {scl.vsw_min(n, temp) * 1e3:.0f} mV)")
-        elif (want and v < HIGH * VDD) or (not want and v > LOW * VDD):
+        elif not full_rail(v, want):
             failures.append(f"step {k} (A={want}): X = {v:.3f} V, not full rail")
     delays = [values.get("tr"), values.get("tf")]
     return {"passed": not failures, "failures": failures, "levels": levels,

@@ -939,6 +939,11 @@ def _numbers(value) -> list[float] | None:
     return out
 
 
+def numbers_agree(u: float, v: float, rtol: float = RTOL, atol: float = ATOL) -> bool:
+    """The regeneration gate on one number (compare): |u - v| <= rtol * max(|u|, |v|) + atol."""
+    return abs(u - v) <= rtol * max(abs(u), abs(v)) + atol
+
+
 def compare(a, b, rtol: float = RTOL, atol: float = ATOL) -> list[str]:
     """Differences between two Liberty files (paths or Groups): structure exactly, numbers within
     |x - y| <= rtol * max(|x|, |y|) + atol (file units)."""
@@ -962,7 +967,7 @@ def compare(a, b, rtol: float = RTOL, atol: float = ATOL) -> list[str]:
                     diffs.append(f"{here}.{ax.name}: {ax.value} vs {ay.value}")
                 continue
             for n, (u, v) in enumerate(zip(nx, ny)):
-                if abs(u - v) > rtol * max(abs(u), abs(v)) + atol:
+                if not numbers_agree(u, v, rtol, atol):
                     diffs.append(f"{here}.{ax.name}[{n}]: {u:g} vs {v:g}")
         if len(x.groups) != len(y.groups):
             diffs.append(f"{here}: {len(x.groups)} vs {len(y.groups)} groups")

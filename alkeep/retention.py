@@ -23,7 +23,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spice
-from .bench import _level, _node, check_ports
+from .bench import _level, _node, check_ports, exceeds
 from .errors import AlkeepError
 
 SIGNALS = ("D", "CLK", "SAVE", "RESTORE", "Q")
@@ -121,12 +121,15 @@ def simulate(cell, pex: Path, corner: str, figures: dict) -> str:
         figures[f"{corner}_clk_to_q_{edge}_ps"] = round(sec * 1e12, 1) if sec else None
     for v, amps in res.sleep_ikapwr.items():
         figures[f"{corner}_sleep_IKAPWR_saved{v}_pA"] = round(amps * 1e12, 2)
-    failures = list(res.failures)
-    limit = cell.spec.get("ikapwr_sleep_max_amp")
-    for v, amps in res.sleep_ikapwr.items():
-        if limit is not None and not abs(amps) <= limit:
-            failures.append(f"asleep KAPWR current {amps * 1e12:.1f} pA (saved {v}) above {limit * 1e12:g} pA")
+    failures = list(res.failures) + sleep_current_failures(res.sleep_ikapwr, cell.spec.get("ikapwr_sleep_max_amp"))
     return "pass" if not failures else "; ".join(failures[:6])
+
+
+def sleep_current_failures(sleep_ikapwr: dict, limit: float | None) -> list[str]:
+    """The asleep gate: KAPWR's current (either sign), per saved value, at most cell.yaml's
+    ikapwr_sleep_max_amp."""
+    return [f"asleep KAPWR current {amps * 1e12:.1f} pA (saved {v}) above {limit * 1e12:g} pA"
+            for v, amps in sleep_ikapwr.items() if exceeds(abs(amps), limit)]
 
 
 def shadow_nodes(netlist_path, subckt: str) -> list:

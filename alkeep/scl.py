@@ -670,7 +670,7 @@ def truth_bench(setup: Setup, corner: str, iss: float, temp: float = 27.0, bias:
             od = values.get(f"s_{t.lower()}_{k}")
             if od is None:
                 raise AlkeepError(f"{wd}/truth.log: no sample of {t} at step {k}")
-            got[t] = 1 if od > 0.5 * swing else 0 if od < -0.5 * swing else None
+            got[t] = diff_logic(od, swing)
             want = expected[k][t]
             if want is None:
                 continue
@@ -702,6 +702,44 @@ DELAY_BAND = (0.5 * 0.9, 2 * math.log(2) * 1.1)
 
 def in_delay_band(ratio: float) -> bool:
     return DELAY_BAND[0] <= ratio <= DELAY_BAND[1]
+
+
+def swing_ok(vsw: float, n: float, temp: float = 27.0) -> bool:
+    """The swing pass mark (document 1 line 56): VSW > 4 n UT."""
+    return vsw > vsw_min(n, temp)
+
+
+# PDP / (ln2 VDD VSW C) (eq. 6): of the order of 1, strictly inside PDP_RATIO.
+PDP_RATIO = (0.6, 2.5)
+
+
+def pdp_ok(ratio: float) -> bool:
+    return PDP_RATIO[0] < ratio < PDP_RATIO[1]
+
+
+POWER_RTOL = 0.01   # eq. (4): a stage's supply current is its tail current, no other path
+TAIL_RTOL = 0.05    # the chain's mean tail current against the ISS its bias sets (the replica copies
+                    # the DC levels; DT chains draw up to 3 % less while switching)
+
+
+def power_is_tail_current(r: dict) -> bool:
+    """A chain_bench result's power is VDD x its mean tail current within POWER_RTOL."""
+    want = VDD * r["i_tail_avg"]
+    return abs(r["power"] - want) <= POWER_RTOL * abs(want)
+
+
+def tail_current_ok(r: dict) -> bool:
+    """A chain_bench result's mean tail current is its ISS within TAIL_RTOL."""
+    return abs(r["i_tail_avg"] - r["iss"]) <= TAIL_RTOL * abs(r["iss"])
+
+
+TRUTH_THRESHOLD = 0.5   # truth_bench: an output pair is 1 above +0.5 (hi - lo), 0 below -0.5, else X
+
+
+def diff_logic(od: float, swing: float):
+    """Logic value of a differential output od = V(Y) - V(Y_N) against the reference swing:
+    1, 0, or None (X)."""
+    return 1 if od > TRUTH_THRESHOLD * swing else 0 if od < -TRUTH_THRESHOLD * swing else None
 
 
 # ================================================================ the report
@@ -787,7 +825,7 @@ def sim_report(cells=None, corners=("tt", "ss"), iss_list=(1e-9, 1e-8, 1e-7), ou
         n = n_fit[corner, temp][PAIR_FIT]
         r["n"], r["vsw_min"] = n, vsw_min(n, temp)
         if "error" not in r:
-            r["vsw_ok"] = r["vsw"] > r["vsw_min"]
+            r["vsw_ok"] = swing_ok(r["vsw"], n, temp)
             r["band_ok"] = in_delay_band(r["delay_ratio"])
         r["seconds"] = time.monotonic() - t
         progress(f"{name} {corner} {temp:g} C ISS {fmt_si(iss, 'A')}: " + (
@@ -972,6 +1010,11 @@ def vp_study(corners=("tt", "ss"), iss_list=(1e-9, 1e-8, 1e-7), targets=(0.3, 0.
 # ================================================================ bias cell check
 
 BIAS_ACCURACY = 0.10   # scl_bias: a tail unit carries IREF within 10% at 1-100 nA (pre-layout: +7.9% worst)
+
+
+def bias_ok(err: float) -> bool:
+    """A tail unit's current error against IREF (fraction, either sign) within BIAS_ACCURACY."""
+    return abs(err) <= BIAS_ACCURACY
 TAIL_NODE_V = 1.0      # a gate's tail node sits at 0.9-1.15 V: the probe tail unit's drain
 
 

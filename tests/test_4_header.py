@@ -58,9 +58,9 @@ def test_header_static(name):
     cell = cells.find(name)
     pex = _extracted(cell)
     for corner in ("tt", "ss"):
-        r = bench.dc_bench_switch(pex, name, "SLEEP", corner, max_ron=cell.spec["ron_ohm_per_finger"] / cell.params["fingers"],
-                                  max_off=cell.spec["ioff_amp_per_finger"] * cell.params["fingers"],
-                                  max_awake=cell.spec["iawake_amp"], workdir=cell.build / f"static_{corner}")
+        lim = check.switch_limits(cell)      # the bounds sign-off gives (test_4_limits pins them)
+        r = bench.dc_bench_switch(pex, name, "SLEEP", corner, max_ron=lim["R_on"], max_off=lim["I_off"],
+                                  max_awake=lim["awake"], workdir=cell.build / f"static_{corner}")
         print(name, corner, r.values)
         assert r.passed, r.failures
         assert 0 < r.values["Iawake"] < cell.spec["iawake_amp"]

@@ -129,7 +129,7 @@ def test_slope_factor(n_fit, tmp_path):
 # ---------------------------------------------------------------- pass marks
 
 def test_swing_above_4nUT(measured, n_fit):
-    low = {p for p, r in measured.items() if not r["vsw"] > scl.vsw_min(n_fit[p[1]][scl.PAIR_FIT])}
+    low = {p for p, r in measured.items() if not scl.swing_ok(r["vsw"], n_fit[p[1]][scl.PAIR_FIT])}
     for p, r in sorted(measured.items()):
         print(p, f"VSW {r['vsw'] * 1e3:.0f} mV (DC {r['vsw_dc'] * 1e3:.0f} mV)")
     assert low == KNOWN_LOW_SWING
@@ -139,20 +139,54 @@ def test_delay_within_band(measured):
     out = {p: round(r["delay_ratio"], 2) for p, r in measured.items() if not scl.in_delay_band(r["delay_ratio"])}
     assert not out, out
     for p, r in measured.items():
-        assert power_is_tail_current(r), p
+        assert scl.power_is_tail_current(r), p
         # the replica copies the DC levels; DT chains draw up to 3% less while switching (their
         # levels 300 tau after an edge are not the DC ones)
-        assert r["i_tail_avg"] == pytest.approx(r["iss"], rel=0.05), p
+        assert scl.tail_current_ok(r), p
         # PDP of the order of ln2 VDD VSW C (eq. 6)
-        assert PDP_RATIO[0] < r["pdp_ratio"] < PDP_RATIO[1], p
+        assert scl.pdp_ok(r["pdp_ratio"]), p
 
 
-PDP_RATIO = (0.6, 2.5)
+# The pass marks as document 1 and this file's docstring state them: VSW > 4 n UT (UT = kT/q),
+# tp ISS / (VSW C) within 0.5 x 0.9 .. 2 ln2 x 1.1, PDP / (ln2 VDD VSW C) within 0.6 .. 2.5, power
+# = VDD x tail current within 1 %, mean tail current = ISS within 5 %. Each side of each limit:
+# just past must fail, just inside must pass, through the functions the benches and the report use.
+STATED_VSW_MIN = 4 * 1.5 * 1.380649e-23 * (27 + 273.15) / 1.602176634e-19     # n = 1.5, 27 C: 155.2 mV
 
 
-def power_is_tail_current(r) -> bool:
-    """Eq. (4): the stage's supply current is its tail current, no other path (1%)."""
-    return r["power"] == pytest.approx(scl.VDD * r["i_tail_avg"], rel=0.01)
+def test_swing_mark_each_side():
+    assert scl.vsw_min(1.5, 27.0) == pytest.approx(STATED_VSW_MIN, rel=1e-6)
+    assert not scl.swing_ok(0.98 * STATED_VSW_MIN, 1.5, 27.0)
+    assert scl.swing_ok(1.02 * STATED_VSW_MIN, 1.5, 27.0)
+    hot = 4 * 1.4 * 1.380649e-23 * (100 + 273.15) / 1.602176634e-19              # UT follows T
+    assert not scl.swing_ok(0.98 * hot, 1.4, 100.0) and scl.swing_ok(1.02 * hot, 1.4, 100.0)
+
+
+@pytest.mark.parametrize("ratio, inside", [(0.44, False), (0.46, True), (1.51, True), (1.53, False)])
+def test_delay_band_each_side(ratio, inside):
+    assert scl.in_delay_band(ratio) is inside
+
+
+@pytest.mark.parametrize("ratio, inside", [(0.58, False), (0.62, True), (2.45, True), (2.55, False)])
+def test_pdp_ratio_each_side(ratio, inside):
+    assert scl.pdp_ok(ratio) is inside
+
+
+@pytest.mark.parametrize("factor, ok", [(1.012, False), (0.988, False), (1.008, True), (0.992, True)])
+def test_power_is_tail_current_each_side(factor, ok):
+    i = 10e-9
+    assert scl.power_is_tail_current({"power": factor * scl.VDD * i, "i_tail_avg": i}) is ok
+
+
+@pytest.mark.parametrize("factor, ok", [(1.055, False), (0.945, False), (1.045, True), (0.955, True)])
+def test_tail_current_each_side(factor, ok):
+    assert scl.tail_current_ok({"i_tail_avg": factor * 10e-9, "iss": 10e-9}) is ok
+
+
+@pytest.mark.parametrize("fraction, level", [(0.51, 1), (0.49, None), (-0.49, None), (-0.51, 0)])
+def test_truth_threshold_each_side(fraction, level):
+    """truth_bench: an output pair is 1 above +0.5 swing, 0 below -0.5 swing, X between."""
+    assert scl.diff_logic(fraction * 0.3, 0.3) == level
 
 
 def test_logic_against_verilog(measured):
@@ -173,7 +207,7 @@ def test_chain_plans():
 def test_cut_dtpmos_tie_collapses_swing(tmp_path, n_fit):
     bad = _damaged(tmp_path, "scl_buf_dt_t1", cut_dt_tie)
     r = scl.chain_bench(bad, "tt", 1e-8, gain=False, workdir=tmp_path / "chain")
-    assert r["vsw"] < scl.vsw_min(n_fit["tt"][scl.PAIR_FIT]), r["vsw"]
+    assert not scl.swing_ok(r["vsw"], n_fit["tt"][scl.PAIR_FIT]), r["vsw"]
     t = scl.truth_bench(bad, "tt", 1e-8, workdir=tmp_path / "truth")
     assert not t["passed"]
 
@@ -191,14 +225,14 @@ def test_delay_band_catches_unexplained_delay(tmp_path):
     bad = _damaged(tmp_path, "scl_buf_cm_t1", lambda t: input_rc(input_rc(t, "A"), "A_N"))
     r = scl.chain_bench(bad, "tt", 1e-8, gain=False, workdir=tmp_path / "chain")
     assert not scl.in_delay_band(r["delay_ratio"]), r["delay_ratio"]
-    assert not PDP_RATIO[0] < r["pdp_ratio"] < PDP_RATIO[1], r["pdp_ratio"]
+    assert not scl.pdp_ok(r["pdp_ratio"]), r["pdp_ratio"]
 
 
 def test_power_check_catches_a_leak(tmp_path):
     # 1 Gohm from VPWR to the p-well: supply current that is not tail current
     bad = _damaged(tmp_path, "scl_buf_cm_t1", lambda t: t.replace(".ENDS", "Rleak VPWR VNB 1e9\n.ENDS", 1))
     r = scl.chain_bench(bad, "tt", 1e-8, gain=False, workdir=tmp_path / "chain")
-    assert not power_is_tail_current(r)
+    assert not scl.power_is_tail_current(r)
 
 
 def test_net_named_like_a_port_is_caught():
@@ -247,7 +281,7 @@ def test_bias_cell_sets_the_tail_current(tmp_path):
     for corner in CORNERS:
         for iss in ISS:
             err = _bias_error(s, corner, iss, "cell", tmp_path / f"{corner}{iss:g}")
-            assert abs(err) < 0.10, (corner, iss, err)
+            assert scl.bias_ok(err), (corner, iss, err)
     # the simple mirror of SCL-NOTES is worse at low current
     assert _bias_error(s, "tt", 1e-9, "mirror", tmp_path / "mirror") > 0.12
     # damaged: the reference tail unit drawn twice as wide
@@ -258,7 +292,7 @@ def test_bias_cell_sets_the_tail_current(tmp_path):
                                 "xmref\n+ nref VBN VGND VNB \n+ sky130_fd_pr__nfet_01v8\n+ w='1.02'"))
     assert bad.read_text() != text
     s.bias_netlist = bad
-    assert abs(_bias_error(s, "tt", 1e-8, "cell", tmp_path / "bad")) > 0.10
+    assert not scl.bias_ok(_bias_error(s, "tt", 1e-8, "cell", tmp_path / "bad"))
 
 
 # ---------------------------------------------------------------- DTPMOS reading (b)

@@ -284,6 +284,52 @@ def test_changed_value_fails_regeneration_compare(tmp_path, regenerated):
     assert diffs and all("fall_transition" in d for d in diffs), diffs
 
 
+# The regeneration gate's stated limits (docstring above, docs/liberty.md): relative 1e-3 and
+# absolute 1e-6 in file units. A number changed just past either limit, on either side, must
+# fail; one changed just inside must pass (liberty.compare -> liberty.numbers_agree).
+STATED_RTOL, STATED_ATOL = 1e-3, 1e-6
+TINY_LIB = """library (gate) {
+  cell (a) {
+    area : 1.5;
+    cell_leakage_power : %s;
+    pin (A) { direction : input; capacitance : %s; }
+    pin (Y) { direction : output; internal_power () { fall_power (scalar) { values ( "%s" ); } } }
+  }
+}
+"""
+TINY = {"leak": 0.5, "cap": 0.0027, "energy": -0.0019}   # one value of each sign; nW, pF, pJ
+
+
+def _tiny(tmp_path, name, **values):
+    path = tmp_path / f"{name}.lib"
+    v = {**TINY, **values}
+    path.write_text(TINY_LIB % (repr(v["leak"]), repr(v["cap"]), repr(v["energy"])))
+    return path
+
+
+@pytest.mark.parametrize("what", sorted(TINY))
+@pytest.mark.parametrize("factor, agrees", [(1 + 2 * STATED_RTOL, False), (1 - 2 * STATED_RTOL, False),
+                                            (1 + 0.5 * STATED_RTOL, True), (1 - 0.5 * STATED_RTOL, True)])
+def test_regeneration_compare_relative_limit(tmp_path, what, factor, agrees):
+    base = _tiny(tmp_path, "base")
+    changed = _tiny(tmp_path, "changed", **{what: TINY[what] * factor})
+    assert liberty.numbers_agree(TINY[what], TINY[what] * factor) is agrees
+    for a, b in ((base, changed), (changed, base)):
+        diffs = liberty.compare(a, b)
+        assert (diffs == []) is agrees, (what, factor, diffs)
+
+
+@pytest.mark.parametrize("delta, agrees", [(1.2 * STATED_ATOL, False), (-1.2 * STATED_ATOL, False),
+                                           (0.8 * STATED_ATOL, True), (-0.8 * STATED_ATOL, True)])
+def test_regeneration_compare_absolute_limit(tmp_path, delta, agrees):
+    # a zero (a tap's leakage) against a small number: only the absolute term can pass it
+    base = _tiny(tmp_path, "base", leak=0.0)
+    changed = _tiny(tmp_path, "changed", leak=delta)
+    assert liberty.numbers_agree(0.0, delta) is agrees
+    assert (liberty.compare(base, changed) == []) is agrees
+    assert liberty.RTOL == STATED_RTOL and liberty.ATOL == STATED_ATOL   # the defaults compare uses
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_rdff_resimulated_within_10_percent(tmp_path, corner):
     """One clock-to-Q value and one setup value of rdff, re-simulated by a separate deck and
