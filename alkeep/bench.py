@@ -237,7 +237,7 @@ def truth_table_bench(netlist_path, subckt: str, inputs: list[str], outputs: lis
         rows.append({"inputs": state, "expected": expected[k], "volts": volts, "logic": logic})
     for d in delays:
         t = values.get(f"d_{d.output}_{d.step}".lower())
-        if t is None or t <= 0 or t > step - slew / 2:
+        if not delay_in_step(t, step, slew):
             failures.append(f"step {d.step} ({d.cause}): no {d.output} {d.edge} within the step")
         else:
             d.seconds = t
@@ -248,6 +248,12 @@ def truth_table_bench(netlist_path, subckt: str, inputs: list[str], outputs: lis
         supply["avg"][port] = sign * q / t_end if q is not None else math.nan
     return BenchResult(subckt, corner, vdd, load, not failures, failures, rows, delays, supply,
                        values["_runtime"], wd)
+
+
+def delay_in_step(seconds, step: float, slew: float) -> bool:
+    """truth_table_bench's timing gate: an output edge completes (50 %) within its step, counted
+    from the input's 50 % point (step - slew / 2 at most), and after it (more than 0)."""
+    return seconds is not None and 0 < seconds <= step - slew / 2
 
 
 def run_corners(netlist_path, subckt: str, inputs, outputs, function, corners=("tt", "ss"),

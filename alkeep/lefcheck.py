@@ -174,6 +174,14 @@ def _on_edge(poly, point) -> bool:
     return any(e.contains(point) for e in poly.each_edge())
 
 
+SIZE_TOL = 1e-6   # um: a LEF SIZE equals the layout boundary to within rounding
+
+
+def size_matches(size, boundary) -> bool:
+    """A LEF SIZE (w, h) against the layout boundary (w, h), each within SIZE_TOL."""
+    return len(size) == len(boundary) and all(abs(a - b) <= SIZE_TOL for a, b in zip(size, boundary))
+
+
 def check_lef_pins(lef_path, gds_path, cell: str | None = None, mag_path=None) -> list[str]:
     """Problems with a cell's LEF against its GDS (and .mag, for the p-well); empty means every
     pin rect lies on its net's paint and SIZE equals the layout boundary."""
@@ -188,7 +196,7 @@ def check_lef_pins(lef_path, gds_path, cell: str | None = None, mag_path=None) -
     macro = macros[cell]
     nets = _Nets(gds_path, cell, mag_path)
     problems = []
-    if nets.boundary and any(abs(a - b) > 1e-6 for a, b in zip(macro.size, nets.boundary)):
+    if nets.boundary and not size_matches(macro.size, nets.boundary):
         problems.append(f"{lef_path}: SIZE {macro.size} differs from the layout boundary {nets.boundary}")
     if not macro.pins:
         problems.append(f"{lef_path}: MACRO {cell} has no pins")

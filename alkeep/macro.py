@@ -25,6 +25,37 @@ INPUTS = ["clk", "rst", "rsel", "sclk", "save", "restore", "sleep", "iso", "iref
 ASLEEP_HIGH = ("sleep", "iso")    # inputs high while asleep (header off, outputs clamped)
 SUPPLIES = ["VPWR", "VGND", "KAPWR", "VBN"]
 OUT = BUILD / "macro"
+SAMPLE_HI, SAMPLE_LO = 0.8, 0.2   # an output bit is 1 above 0.8 VDD, 0 below 0.2 VDD, else X
+LATCH_HELD = 0.9                  # asleep: a retention latch's two nodes at least 0.9 VDD apart
+VPWR_DOWN = 0.5                   # asleep: the switched rail below 0.5 VDD
+
+
+def sample_bit(volts: float):
+    """An output sample's logic value: 1, 0, or None (X)."""
+    return 1 if volts > SAMPLE_HI * VDD else None if volts >= SAMPLE_LO * VDD else 0
+
+
+def latch_held(p, q) -> bool:
+    """A retention latch (its two nodes' volts) holds a full level."""
+    return p is not None and q is not None and abs(p - q) >= LATCH_HELD * VDD
+
+
+def asleep_failures(r: dict, max_kapwr: float | None = None) -> list[str]:
+    """The gate on `asleep`'s result: every latch held, VPWR down (below VPWR_DOWN x VDD), KAPWR
+    delivering current (0 < I, and at most max_kapwr if given), no more into VPWR through the
+    headers than KAPWR delivers in all."""
+    out = []
+    if r["latches_lost"]:
+        out.append(f"{len(r['latches_lost'])} of {r['latches']} retention latches not holding a level")
+    vpwr = r["vpwr_asleep"]
+    if vpwr is None or not vpwr < VPWR_DOWN * VDD:
+        out.append(f"VPWR {vpwr} V asleep, not below {VPWR_DOWN * VDD:g} V")
+    i = r["i_kapwr_total"]
+    if not i > 0 or (max_kapwr is not None and not i <= max_kapwr):
+        out.append(f"KAPWR delivers {i:.4g} A asleep, not within (0, {max_kapwr if max_kapwr else 'inf'}] A")
+    if not 0 <= r["i_vpwr_via_headers"] <= i:
+        out.append(f"{r['i_vpwr_via_headers']:.4g} A into VPWR through the headers, KAPWR delivers {i:.4g} A")
+    return out
 
 
 @dataclass
@@ -267,10 +298,11 @@ def run(netlist: Path, corner: str = "tt", iss: float = 1e-8, temp: float = 25.0
             raise AlkeepError(f"{wd}/macro.log: no output sample at {label}")
         got, undefined = 0, []
         for i, v in enumerate(bits):
-            if v > 0.8 * VDD:
-                got |= 1 << i
-            elif v >= 0.2 * VDD:
+            bit = sample_bit(v)
+            if bit is None:
                 undefined.append(i)
+            else:
+                got |= bit << i
         rows.append({"t": ts, "label": label, "want": want, "got": got, "x": undefined})
         if undefined or got != want:
             failures.append(f"{label} (t {ts * 1e6:.1f} us): out = {got:04x}"
@@ -349,7 +381,7 @@ def asleep(netlist: Path, corner: str = "tt", temp: float = 25.0, lfsr: Lfsr = L
     if kapwr is None:
         raise AlkeepError(f"{wd}/asleep.log: no KAPWR current measured")
     held = [(values.get(f"sh{k}p"), values.get(f"sh{k}q")) for k in range(len(pairs))]
-    lost = [k for k, (p, q) in enumerate(held) if p is None or q is None or abs(p - q) < 0.9 * VDD]
+    lost = [k for k, (p, q) in enumerate(held) if not latch_held(p, q)]
     i_kapwr = -kapwr
     i_vpwr = sum(abs(values.get(f"i_hdr{k}") or 0.0) for k in range(len(heads)))
     return {"corner": corner, "temp": temp, "i_kapwr_total": i_kapwr, "i_vpwr_via_headers": i_vpwr,

@@ -36,6 +36,17 @@ RAMP = 20e-9            # VPWR source fall and rise
 SLEEP = 600e-9          # time at 0 V; the KAPWR current is averaged over its second half
 PULSE = 4e-9            # SAVE / RESTORE pulse width
 MAX_STEP = 10e-12
+VPWR_ASLEEP_MAX = 0.01  # V: VPWR's mean over the second half of a sleep must be within this of 0 V
+
+
+def vpwr_collapsed(volts) -> bool:
+    """The bench's asleep gate on the switched rail: |VPWR| at most VPWR_ASLEEP_MAX."""
+    return volts is not None and abs(volts) <= VPWR_ASLEEP_MAX
+
+
+def clk_to_q_ok(seconds) -> bool:
+    """Q's edge must follow the clock edge within half a period (positive, under PERIOD / 2)."""
+    return seconds is not None and 0 < seconds < PERIOD / 2
 
 
 @dataclass
@@ -229,14 +240,14 @@ def bench(netlist_path, subckt: str, corner: str, workdir, temp: float = 27.0,
             continue
         edge = "rise" if d else "fall"
         sec = values.get(f"cq_{k}")
-        if sec is None or not 0 < sec < PERIOD / 2:
+        if not clk_to_q_ok(sec):
             res.failures.append(f"no Q {edge} within half a period of the clock edge at {t * 1e9:.1f} ns")
             continue
         worst[edge] = max(worst[edge] or 0.0, sec)
     res.clk_to_q = worst
     for k, (_, _, saved) in enumerate(sleeps):
         vp = values.get(f"sl_vpwr_{k}")
-        if vp is None or abs(vp) > 0.01:
+        if not vpwr_collapsed(vp):
             res.failures.append(f"VPWR did not collapse while asleep (saved {saved}): {vp} V")
         sh = values.get(f"sl_sh_{k}")
         if sh is None or _level(sh, VDD) is None:

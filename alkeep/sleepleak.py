@@ -60,7 +60,7 @@ def run(name: str = "lfsr16", points=(("tt", 25.0), ("ss", 25.0)), iss: float = 
             r["tran"] = tr
             progress(f"  function {'pass' if tr['passed'] else 'FAIL: ' + '; '.join(tr['failures'][:2])}; "
                      f"active {scl.fmt_si(tr['i_active'], 'A')}, wake {scl.fmt_si(tr['t_wake'], 's')}")
-        r["passed"] = not r["latches_lost"] and (r["tran"] is None or r["tran"]["passed"])
+        r["passed"] = not macro.asleep_failures(r) and (r["tran"] is None or r["tran"]["passed"])
         rows.append(r)
     write_report(name, rep, rows, out_md, time.monotonic() - t0)
     return {"tile": rep, "rows": rows}

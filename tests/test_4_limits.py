@@ -138,3 +138,38 @@ def test_s2c_full_rail_each_side(want, volts, ok):
 def test_bias_accuracy_each_side(err, ok):
     """scl_bias: a tail unit carries IREF within 10 % at 1-100 nA (check._simulate_bias)."""
     assert scl.bias_ok(err) is ok
+
+
+# ---------------------------------------------------------------- retention bench
+
+@pytest.mark.parametrize("volts, ok", [(0.0105, False), (-0.0105, False), (0.0095, True), (-0.0095, True)])
+def test_retention_vpwr_collapsed_each_side(volts, ok):
+    """The retention bench's sleep counts only with VPWR within 10 mV of 0 V."""
+    assert retention.vpwr_collapsed(volts) is ok
+
+
+@pytest.mark.parametrize("seconds, ok", [(5.25e-9, False), (4.75e-9, True), (0.0, False), (-1e-12, False),
+                                         (None, False)])
+def test_retention_clock_to_q_window_each_side(seconds, ok):
+    """Q must follow a clock edge within half the 10 ns period."""
+    assert retention.clk_to_q_ok(seconds) is ok
+
+
+# ---------------------------------------------------------------- sign-off counts
+
+@pytest.mark.parametrize("field, value", [("magic_drc", 1), ("magic_drc", -1), ("klayout_drc", 1),
+                                          ("klayout_drc", -1), ("lvs", "not run"), ("sim", {"tt": "pass"})])
+def test_cell_verdict_counts_each_side(field, value):
+    """A cell passes with no DRC marker of either engine (-1: not run), LVS matched and both
+    corners simulated and passing; one marker or a missing check fails it."""
+    good = dict(magic_drc=0, klayout_drc=0, lvs="match", sim={"tt": "pass", "ss": "pass"})
+    assert check.CellReport("x", **good).passed
+    assert not check.CellReport("x", **{**good, field: value}).passed
+
+
+@pytest.mark.parametrize("seconds, ok", [(1.98e-9, False), (1.97e-9, True), (0.0, False), (-1e-12, False),
+                                         (None, False)])
+def test_truth_table_delay_within_its_step_each_side(seconds, ok):
+    """truth_table_bench (2 ns steps, 50 ps ramps): an output edge within 1.975 ns of the input's
+    50 % point, and after it."""
+    assert bench.delay_in_step(seconds, 2e-9, 50e-12) is ok

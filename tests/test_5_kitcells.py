@@ -19,6 +19,17 @@ def tt():
     return kitcells.measure()
 
 
+@pytest.mark.parametrize("fraction, level", [(0.09, 0), (0.11, None), (0.89, None), (0.91, 1)])
+def test_bench_logic_levels_each_side(fraction, level):
+    """The kit-cell benches read a level only below 0.1 VDD or above 0.9 VDD; between is an error."""
+    v = fraction * kitcells.VDD
+    if level is None:
+        with pytest.raises(AlkeepError, match="not a logic level"):
+            kitcells._level(v, "here")
+    else:
+        assert kitcells._level(v, "here") == level
+
+
 def test_every_cell_measured_with_lef_area(tt):
     assert set(tt) == set(kitcells.CELLS)
     assert tt[P + "buf_2"]["area_um2"] == pytest.approx(1.84 * 2.72)

@@ -28,6 +28,17 @@ def test_library_lef_has_every_cell_with_our_site(built_cells):
     assert "SITE alkeep_site" in (REPO / "views" / "alkeep_site.lef").read_text()
 
 
+@pytest.mark.parametrize("off, ok", [(2e-6, False), (-2e-6, False), (0.5e-6, True), (-0.5e-6, True),
+                                     (0.005, False)])
+def test_lef_size_against_boundary_each_side(off, ok):
+    """lefcheck: a LEF SIZE equals the layout boundary within 1e-6 um (rounding), in x and in y;
+    one 5 nm grid step off fails."""
+    from alkeep import lefcheck
+    assert lefcheck.size_matches((1.38 + off, 4.08), (1.38, 4.08)) is ok
+    assert lefcheck.size_matches((1.38, 4.08 + off), (1.38, 4.08)) is ok
+    assert not lefcheck.size_matches((1.38,), (1.38, 4.08))
+
+
 def test_damaged_lef_differs(built_cells, tmp_path):
     text = (REPO / "views" / "alkeep.lef").read_text()
     damaged = text.replace("SIZE 1.380 BY 4.080", "SIZE 1.380 BY 2.720", 1)

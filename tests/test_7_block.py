@@ -107,6 +107,21 @@ def test_route_violations_are_counted():
     assert not r.passed
 
 
+
+GRID_OK = {f"{s} {n}": "ok" for s in ("pdn", "final") for n in block.GRID_NETS}
+
+
+@pytest.mark.parametrize("field, value", [("route_drc", 1), ("route_drc", -1), ("klayout_drc", 1),
+                                          ("klayout_drc", -1), ("magic_drc", 1), ("magic_drc", -1)])
+def test_block_verdict_counts_each_side(field, value):
+    """Every count's limit is 0: one violation (or -1, not counted) fails the block, none passes."""
+    def report(**over):
+        pnr = block.PnrResult(ok=True, route_drc=over.pop("route_drc", 0), power_grid=dict(GRID_OK))
+        return block.BlockReport(pnr, **{"klayout_drc": 0, "magic_drc": 0, "lvs": [], **over})
+    assert report().passed
+    assert not report(**{field: value}).passed
+
+
 def _damaged_gds(report, name, edit) -> Path:
     out = damaged_dir(name)
     ly = db.Layout()

@@ -26,6 +26,17 @@ def test_rtl_check_fails_on_a_wrong_tap(tmp_path):
         kitlfsr.check_rtl(bad, tmp_path / "run")
 
 
+@pytest.mark.parametrize("fraction, ok", [(0.09, True), (0.11, False), (0.89, False), (0.91, True)])
+def test_state_read_levels_each_side(fraction, ok):
+    """A flop output is read as a bit only below 0.1 VDD or above 0.9 VDD (kitlfsr._read_q)."""
+    volts = lambda i: fraction * kitlfsr.VDD if i == 5 else 0.0
+    if ok:
+        assert kitlfsr._read_q(volts, "here") == (1 << 5 if fraction > 0.5 else 0)
+    else:
+        with pytest.raises(AlkeepError, match="not a logic level"):
+            kitlfsr._read_q(volts, "here")
+
+
 def test_reference_model_is_maximal():
     q, seen = kitlfsr.SEED, set()
     while q not in seen:

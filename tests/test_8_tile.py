@@ -36,6 +36,19 @@ def test_bad_designs_name_file_and_line(case, line, words):
     assert f"{case}:{line}:" in str(err.value) and words in str(err.value), str(err.value)
 
 
+@pytest.mark.parametrize("field, value", [("route_drc", 1), ("route_drc", -1), ("klayout_drc", 1),
+                                          ("klayout_drc", -1), ("magic_drc", 1), ("magic_drc", -1)])
+def test_tile_verdict_counts_each_side(field, value):
+    """A tiled design passes with no route violation and no DRC marker (-1: not counted fails)."""
+    grid = {f"{s} {n}": "ok" for s in ("pdn", "final") for n in block.GRID_NETS}
+
+    def report(**over):
+        pnr = block.PnrResult(ok=True, route_drc=over.pop("route_drc", 0), power_grid=grid)
+        return tile.TileReport("t", 1, 10, 10.0, 0.5, pnr=pnr, **{"klayout_drc": 0, "magic_drc": 0, "lvs": [], **over})
+    assert report().passed
+    assert not report(**{field: value}).passed
+
+
 def test_tiler_is_deterministic_and_taps_rows(built_cells):
     d = design.load(CASES / "chain.yaml")
     a, b = tile.tile(d), tile.tile(d)

@@ -98,10 +98,11 @@ def test_asleep_currents_settle(lfsr4):
     down, and KAPWR delivers picoamperes (lfsr4 tt 25 C: 16 pA measured)."""
     r = macro.asleep(lfsr4["net"], "tt", 25.0, lfsr=lfsr4["lfsr"], workdir=lfsr4["out"] / "asleep_tt")
     print(r)
-    assert r["latches"] == 4 and not r["latches_lost"], r
-    assert r["vpwr_asleep"] < 0.5 * macro.VDD
-    assert 0 < r["i_kapwr_total"] < 100e-12
-    assert 0 <= r["i_vpwr_via_headers"] <= r["i_kapwr_total"]
+    assert r["latches"] == 4
+    assert macro.asleep_failures(r, LFSR4_KAPWR_ASLEEP_MAX) == [], r
+
+
+LFSR4_KAPWR_ASLEEP_MAX = 100e-12    # lfsr4 held asleep, tt 25 C (16 pA measured)
 
 
 def test_asleep_bench_sees_a_header_left_on(tmp_path, lfsr4):
@@ -130,6 +131,37 @@ def test_asleep_bench_sees_a_header_left_on(tmp_path, lfsr4):
     print(r)
     assert r["vpwr_asleep"] > 0.9 * macro.VDD
     assert r["i_vpwr_via_headers"] > 1e-9 and r["i_kapwr_total"] > 1e-9
+    failures = macro.asleep_failures(r, LFSR4_KAPWR_ASLEEP_MAX)
+    assert any("VPWR" in f for f in failures) and any("KAPWR delivers" in f for f in failures), failures
+
+
+ASLEEP_OK = {"latches": 4, "latches_lost": [], "vpwr_asleep": 1e-6, "i_kapwr_total": 16e-12,
+             "i_vpwr_via_headers": 1e-15}
+
+
+@pytest.mark.parametrize("key, value, ok", [
+    ("vpwr_asleep", 0.525 * macro.VDD, False), ("vpwr_asleep", 0.475 * macro.VDD, True),  # below 0.5 VDD
+    ("i_kapwr_total", 105e-12, False), ("i_kapwr_total", 95e-12, True),                  # lfsr4: 100 pA
+    ("i_kapwr_total", 0.0, False), ("i_kapwr_total", -1e-12, False),                      # KAPWR delivers
+    ("i_vpwr_via_headers", 17e-12, False), ("i_vpwr_via_headers", 15e-12, True),          # <= KAPWR's
+    ("i_vpwr_via_headers", -1e-15, False), ("latches_lost", [2], False)])
+def test_asleep_gate_each_side(key, value, ok):
+    """macro.asleep_failures, the gate of `alkeep sleep-leak` and of the tests above, on synthetic
+    results just past and just inside each of its limits."""
+    assert (macro.asleep_failures({**ASLEEP_OK, key: value}, LFSR4_KAPWR_ASLEEP_MAX) == []) is ok
+
+
+@pytest.mark.parametrize("fraction, bit", [(0.19, 0), (0.21, None), (0.79, None), (0.81, 1)])
+def test_output_sample_thresholds_each_side(fraction, bit):
+    assert macro.sample_bit(fraction * macro.VDD) == bit
+
+
+@pytest.mark.parametrize("p, q, held", [(0.89, 0.0, False), (0.91, 0.0, True), (0.0, 0.91, True),
+                                         (0.0, 0.89, False), (None, 0.0, False)])
+def test_latch_held_threshold_each_side(p, q, held):
+    """A retention latch asleep holds a level when its two nodes are 0.9 VDD apart, either way."""
+    volts = lambda f: None if f is None else f * macro.VDD
+    assert macro.latch_held(volts(p), volts(q)) is held
 
 
 def test_bench_saves_both_levels_over_the_other():
