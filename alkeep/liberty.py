@@ -79,6 +79,11 @@ ACCURACY = ".option reltol=1e-5 chgtol=1e-20\n"
 MAX_STEP_NS = 0.02
 SETTLED = 0.01  # an output is settled within 1 % of VDD from its rail at the end of a half period
 LEAK_FLOOR_W = 1e-15  # |leakage| below 1 fW is solver noise (gmin 1e-15 S): written as 0
+
+
+def settled(value, target, scale: float, fraction: float = SETTLED) -> bool:
+    """The characterizer's settling guard: value within fraction x scale of target (either side)."""
+    return value is not None and target is not None and abs(value - target) <= fraction * scale
 RTOL, ATOL = 1e-3, 1e-6  # regeneration tolerance: relative, and absolute in file units (ns, pF, nW, pJ)
 SUPPLY_PORTS = bench.SUPPLY_PORTS
 PHYSICAL = {"tap": "is_tap_cell", "fill": "is_filler_cell", "decap": "is_decap_cell"}
@@ -400,7 +405,7 @@ def characterize_arcs(subjects: dict, arcs: list[Arc], c: Corner, workdir: Path,
                 for oedge, iedge, w in p.edges:
                     rail = c.vdd if oedge == "rise" else 0.0
                     final = get(f"v{w}_{tag}")
-                    if abs(final - rail) > SETTLED * c.vdd:
+                    if not settled(final, rail, c.vdd):
                         raise AlkeepError(f"{p.arc.cell} {p.arc.pin}->{p.arc.output}: output at {final:.3f} V, not "
                                           f"settled at the end of the half period after the input {iedge} (slew {SLEWS_NS[j]} ns, "
                                           f"load {LOADS_PF[k]} pF)")
@@ -1390,7 +1395,7 @@ def scl_characterize_arcs(subjects: dict, arcs: list[Arc], c: Corner, op: SclPoi
                 tag = f"{j}_{k}_{p.index}"
                 for oedge, iedge, w in p.edges:
                     dur = (t2 - t1 if w == 1 else t_end - t2) * 1e-9
-                    if abs(get(f"v{w}_{tag}") - get(f"u{w}_{tag}")) > SCL_SETTLED * op.vsw:
+                    if not settled(get(f"v{w}_{tag}"), get(f"u{w}_{tag}"), op.vsw, SCL_SETTLED):
                         raise AlkeepError(f"{arc.cell} {arc.pin}->{arc.output}: output not settled at the end of "
                                           f"the half period after the input {iedge} (slew {slews[j]:g} ns, load {loads[k]:g} pF)")
                     acc[f"cell_{oedge}"].append(get(f"d{w}_{tag}") * 1e9)

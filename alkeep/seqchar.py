@@ -50,6 +50,23 @@ RESOLUTION = 256     # the bracket is narrowed to 2B / RESOLUTION
 NEAR = 0.01         # or until the passing end is within 1 % of the limit
 
 
+def pass_limit(latch_hold: bool, ref: float | None, swing: float) -> float:
+    """The setup/hold pass limit: a latch's hold excursion at most HOLD_GLITCH x the swing; any
+    other search's delay at most (1 + SLOWDOWN) x the relaxed one (ref)."""
+    return HOLD_GLITCH * swing if latch_hold else (1 + SLOWDOWN) * ref
+
+
+def margin(end_ok: bool, measure: float | None, limit: float) -> float | None:
+    """A setup/hold trial's measure against its limit: <= 0 passes; None fails (Q ended on the
+    wrong side, or nothing measured)."""
+    return (measure - limit) if (end_ok and measure is not None) else None
+
+
+def trial_passes(end_ok: bool, measure: float | None, limit: float) -> bool:
+    g = margin(end_ok, measure, limit)
+    return g is not None and g <= 0
+
+
 @dataclass
 class Seq:
     """A sequential subject: name, kind (flop|latch), netlist, its pins."""
@@ -375,7 +392,7 @@ def constraints(seqs: list[Seq], env: Env, clk_slews, d_slews, load, workdir: Pa
 
     def limit(sr):
         s = seqs[sr.cell]
-        return HOLD_GLITCH * env.swing if (s.kind == "latch" and sr.kind == "hold") else (1 + SLOWDOWN) * sr.ref
+        return pass_limit(s.kind == "latch" and sr.kind == "hold", sr.ref, env.swing)
 
     for rnd in range(MAX_ROUNDS):
         todo = [sr for sr in searches if not sr.done]
@@ -413,8 +430,8 @@ def constraints(seqs: list[Seq], env: Env, clk_slews, d_slews, load, workdir: Pa
                 if s.kind == "flop" or sr.kind == "setup":
                     sr.ref = mb
                 lim = limit(sr)
-                ga = (ma - lim) if (ok_a and ma is not None) else None
-                if ga is not None and ga <= 0:
+                ga = margin(ok_a, ma, lim)
+                if trial_passes(ok_a, ma, lim):
                     raise AlkeepError(f"{s.name} {sr.kind} D {sr.edge}, clock {clk_slews[j]:g} ns, data {d_slews[m]:g} ns: "
                                       f"passes at offset {a:.4g} ns already: the bound is too small (see {workdir})")
                 sr.lo, sr.hi = (a, ga), (b, mb - lim)
@@ -422,8 +439,8 @@ def constraints(seqs: list[Seq], env: Env, clk_slews, d_slews, load, workdir: Pa
                 sr.g_pass = mb - lim
             else:
                 (x, ok, meas) = res[0]
-                g = (meas - limit(sr)) if (ok and meas is not None) else None
-                if g is not None and g <= 0:
+                g = margin(ok, meas, limit(sr))
+                if trial_passes(ok, meas, limit(sr)):
                     if sr.side == +1 and sr.lo[1] is not None:   # Illinois: the other end kept twice
                         sr.lo = (sr.lo[0], sr.lo[1] / 2)
                     sr.hi, sr.side, sr.g_pass = (x, g), +1, g

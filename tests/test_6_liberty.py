@@ -330,6 +330,30 @@ def test_regeneration_compare_absolute_limit(tmp_path, delta, agrees):
     assert liberty.RTOL == STATED_RTOL and liberty.ATOL == STATED_ATOL   # the defaults compare uses
 
 
+@pytest.mark.parametrize("latch_hold, measure, ok", [
+    (False, 1.11, False), (False, 1.09, True),      # delay against 1.1 x the relaxed one (1.0)
+    (True, 0.11, False), (True, 0.09, True)])       # latch hold: excursion against 10 % of the swing (1.0)
+def test_setup_hold_criterion_each_side(latch_hold, measure, ok):
+    """docs/liberty.md: a setup/hold trial passes when Q ends at the captured value and its delay is
+    at most 1.1 x the relaxed one (a latch's hold: Q moves less than 10 % of the swing)."""
+    from alkeep import seqchar
+    limit = seqchar.pass_limit(latch_hold, 1.0, 1.0)
+    assert seqchar.trial_passes(True, measure, limit) is ok
+    assert (seqchar.margin(True, measure, limit) <= 0) is ok
+    assert not seqchar.trial_passes(False, 0.5, limit)      # Q ended on the wrong side
+    assert not seqchar.trial_passes(True, None, limit)      # nothing measured
+
+
+@pytest.mark.parametrize("off, ok", [(0.0105, False), (-0.0105, False), (0.0095, True), (-0.0095, True)])
+def test_settling_guard_each_side(off, ok):
+    """docs/liberty.md: an output must end within 1 % of VDD of its rail (CMOS sweep), and move
+    less than 1 % of VSW over the last 2 tau (SCL sweep), or characterization stops."""
+    assert liberty.settled(1.8 + off * 1.8, 1.8, 1.8) is ok
+    assert liberty.settled(off * 1.8, 0.0, 1.8) is ok
+    assert liberty.settled(1.5 + off * 0.3, 1.5, 0.3, liberty.SCL_SETTLED) is ok
+    assert not liberty.settled(None, 0.0, 1.8)
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_rdff_resimulated_within_10_percent(tmp_path, corner):
     """One clock-to-Q value and one setup value of rdff, re-simulated by a separate deck and
