@@ -293,10 +293,14 @@ meas tran tchain trig v(a) val=0.9 rise=1 targ v(z) val=0.9 rise=1
     return out
 
 
-def same_models(a: dict, b: dict, rtol: float = 1e-3) -> list[str]:
+MODEL_RTOL = 1e-3   # the trimmed model copy against the kit's full library: relative, each probe value
+MODEL_PROBES = ("tphl", "tplh", "tchain", "ioff_hvt")
+
+
+def same_models(a: dict, b: dict, rtol: float = MODEL_RTOL) -> list[str]:
     """Differences between two probe results beyond rtol (empty list: the models agree)."""
     diffs = []
-    for key in ("tphl", "tplh", "tchain", "ioff_hvt"):
+    for key in MODEL_PROBES:
         x, y = a[key], b[key]
         if not math.isclose(x, y, rel_tol=rtol, abs_tol=0.0):
             diffs.append(f"{key}: {x:.6g} vs {y:.6g}")

@@ -28,7 +28,7 @@ def probes(tmp_path_factory):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_trimmed_models_equal_full_library(probes, corner):
     trimmed, full = probes[corner, False], probes[corner, True]
-    assert spice.same_models(trimmed, full, rtol=1e-3) == []
+    assert spice.same_models(trimmed, full) == []
     assert trimmed["ioff_hvt"] > 0 and trimmed["tphl"] > 0
     assert trimmed["_runtime"] < full["_runtime"]
 
@@ -36,6 +36,18 @@ def test_trimmed_models_equal_full_library(probes, corner):
 def test_model_comparison_fails_on_wrong_models(probes):
     # damaged: the ss copy offered as the tt library
     assert spice.same_models(probes["ss", False], probes["tt", True]) != []
+
+
+PROBE = {"tphl": 20e-12, "tplh": 30e-12, "tchain": 400e-12, "ioff_hvt": 2e-12}
+
+
+@pytest.mark.parametrize("key", spice.MODEL_PROBES)
+@pytest.mark.parametrize("factor, agree", [(1.002, False), (0.998, False), (1.0005, True), (0.9995, True)])
+def test_model_comparison_limit_each_side(key, factor, agree):
+    """README: the trimmed copy equals the full library; relative 1e-3 on each probe value."""
+    changed = {**PROBE, key: PROBE[key] * factor}
+    assert (spice.same_models(PROBE, changed) == []) is agree
+    assert (spice.same_models(changed, PROBE) == []) is agree
 
 
 def test_trimmed_copy_holds_only_the_cell_devices():
