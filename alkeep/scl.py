@@ -733,6 +733,14 @@ def tail_current_ok(r: dict) -> bool:
     return abs(r["i_tail_avg"] - r["iss"]) <= TAIL_RTOL * abs(r["iss"])
 
 
+LEVEL_SYMMETRY = 1.05   # a dt cell's |Y - Y_N| with Y low against with Y high: within 5 % either way
+
+
+def levels_symmetric(ratio: float) -> bool:
+    """The differential output's two levels (|Y-Y_N| low over high) agree within LEVEL_SYMMETRY."""
+    return 1 / LEVEL_SYMMETRY < ratio < LEVEL_SYMMETRY
+
+
 TRUTH_THRESHOLD = 0.5   # truth_bench: an output pair is 1 above +0.5 (hi - lo), 0 below -0.5, else X
 
 

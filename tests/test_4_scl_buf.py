@@ -46,7 +46,7 @@ def test_dt_island_tie_cut_fails_lvs_and_simulation(pipeline):
     # one differs by 37 % (tt) and 49 % (ss).
     for corner, s in truth(cells.find(name)).items():
         print(f"[asymmetry] tie cut {corner}: {asymmetry(s):.3f}")
-        assert asymmetry(s) > 1.2, (corner, asymmetry(s), s["failures"][:3])
+        assert asymmetry(s) > 1.2 and not scl.levels_symmetric(asymmetry(s)), (corner, asymmetry(s), s["failures"][:3])
 
 
 def asymmetry(sim) -> float:
@@ -65,7 +65,13 @@ def test_dt_levels_symmetric(pipeline):
     pipeline([name])
     for corner, s in truth(cells.find(name)).items():
         print(f"[asymmetry] good {corner}: {asymmetry(s):.3f}")
-        assert 1 / 1.05 < asymmetry(s) < 1.05, (corner, asymmetry(s))
+        assert scl.levels_symmetric(asymmetry(s)), (corner, asymmetry(s))
+
+
+@pytest.mark.parametrize("ratio, ok", [(1.06, False), (1.04, True), (1 / 1.06, False), (1 / 1.04, True)])
+def test_level_symmetry_limit_each_side(ratio, ok):
+    """The good dt cell's levels agree within 5 % either way (the tie cut: 37-49 % apart)."""
+    assert scl.levels_symmetric(ratio) is ok
 
 
 # The good variants' full sign-off (DRC both engines, LVS, tt/ss simulation, abutment array)
