@@ -217,6 +217,23 @@ def test_shifted_lef_pin_fails(built):
     print(f"{count} shifted pin rects rejected")
 
 
+@pytest.mark.parametrize("grow, ok", [(0.005, False), (-0.005, True)])
+def test_lef_pin_one_grid_step_off_its_paint(grow, ok):
+    """Every pin of inv, its first RECT grown by one 5 nm grid step to the right (one sliver off
+    the paint: must fail), or shrunk by one step on every side (still on it: must pass)."""
+    lef, gds, mag = _cell_paths("inv")
+    text = lef.read_text()
+    for pin in lefcheck.parse_lef(lef)["inv"].pins.values():
+        _, x1, y1, x2, y2, _ = pin.rects[0]
+        old = f"RECT {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} ;"
+        assert old in text, old
+        new = (x1, y1, x2 + grow, y2) if grow > 0 else (x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+        bad = damaged_dir("lef") / f"inv_{pin.name}_grid_{grow:g}.lef"
+        bad.write_text(text.replace(old, "RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(*new), 1))
+        problems = lefcheck.check_lef_pins(bad, gds, "inv", mag)
+        assert (problems == []) is ok, (pin.name, problems)
+
+
 def test_lef_pin_on_another_net_fails(built):
     """inv's pin A RECT replaced by a rect on Y's li1: paint is there, but of the wrong net."""
     lef, gds, mag = _cell_paths("inv")
