@@ -6,6 +6,8 @@ RC the node capacitance does not explain, a net named like a port, a mis-sized b
 The pass marks (document 1, shared/reference/000_1ce6c720a1e21ce6.txt): VSW > 4 n UT (line 56),
 tp ISS / (VSW C) within scl.DELAY_BAND (eq. 1, line 63). Points the schematic cells are measured
 to miss are listed in KNOWN_*: the test requires exactly those to fail (reports/scl-prelayout.md).
+Each pass mark (scl.swing_ok, in_delay_band, pdp_ok, power_is_tail_current, tail_current_ok,
+diff_logic) is also fed values just past and just inside each side of its limit (docs/gates.md).
 """
 import re
 from concurrent.futures import ThreadPoolExecutor

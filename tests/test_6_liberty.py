@@ -2,7 +2,9 @@
 1e-6 in file units: ns, pF, nW, pJ); OpenSTA reads them without a warning; one arc of each
 logic cell re-simulated by a separate deck lands within 10 % of the tables. The isolation clamps
 (isosrc on VPWR, isolo on KAPWR) characterized afresh carry their cell.yaml enable and supply. Damaged copies of
-each check's input fail it. Needs built cells (`alkeep cells build`; test_4 builds them)."""
+each check's input fail it; the regeneration compare, the setup/hold criterion and the settling
+guard also on numbers just past and just inside each limit (docs/gates.md). Needs built cells
+(`alkeep cells build`; test_4 builds them)."""
 import re
 from concurrent.futures import ThreadPoolExecutor
 
