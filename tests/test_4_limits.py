@@ -78,13 +78,13 @@ def test_leakage_limit_each_side(limit, stated, split):
         assert (failures == []) is passes, (limit, split, value, failures)
 
 
-def test_decap_capacitance_lower_bound():
+def test_decap_capacitance_limit_each_side():
     """A decap holds at least 2 fF (check.py)."""
     assert bench.falls_short(0.95 * 2e-15, check.DECAP_MIN_CAP)
     assert not bench.falls_short(1.05 * 2e-15, check.DECAP_MIN_CAP)
 
 
-def test_clamp_kapwr_current_limit():
+def test_clamp_kapwr_current_limit_each_side():
     """An isolation clamp with its data input floating draws at most 1 nA from KAPWR."""
     assert bench.exceeds(PAST * 1e-9, bench.CLAMP_MAX_KAPWR)
     assert not bench.exceeds(INSIDE * 1e-9, bench.CLAMP_MAX_KAPWR)

@@ -28,9 +28,9 @@ lower bounds `bench.falls_short`.
 | scl_bias accuracy | tail unit = IREF within 10 %, either sign | `scl.bias_ok` (BIAS_ACCURACY) | test_4_limits: `test_bias_accuracy_each_side` |
 | dt output-level symmetry | 5 % either way | `scl.levels_symmetric` (LEVEL_SYMMETRY) | test_4_scl_buf: `test_level_symmetry_limit_each_side` |
 | header R_on, I_off, awake leakage, collapse, recover | 6 kohm / finger, 100 pA x fingers, 10 pA, 100 ns (1 pF; never looser than 1.2 x the domain's own discharge), 20 ns / fingers | `check.switch_limits` (cell.yaml `spec`), `bench.limit_failures` | test_4_limits: `test_header_bounds_each_side` (header_2, header_4; 1.05 / 0.95 x), `test_header_collapse_bound_is_the_active_discharge` |
-| decap capacitance | >= 2 fF | `check.DECAP_MIN_CAP`, `bench.falls_short` | test_4_limits: `test_decap_capacitance_lower_bound` |
+| decap capacitance | >= 2 fF | `check.DECAP_MIN_CAP`, `bench.falls_short` | test_4_limits: `test_decap_capacitance_limit_each_side` |
 | static current from VDD (VPWR + KAPWR + VPB) | decap 1 nA, tap/fill 1 pA | `check.DECAP_MAX_LEAK`, `NO_DEVICE_MAX_LEAK`, `bench.leakage_failures` | test_4_limits: `test_leakage_limit_each_side` (on each rail alone and spread) |
-| clamp's KAPWR current, data input floating | 1 nA | `bench.CLAMP_MAX_KAPWR` | test_4_limits: `test_clamp_kapwr_current_limit` |
+| clamp's KAPWR current, data input floating | 1 nA | `bench.CLAMP_MAX_KAPWR` | test_4_limits: `test_clamp_kapwr_current_limit_each_side` |
 | always-on current asleep | 1 pA (isolo, cbuf_ao, isosrc; cell.yaml) | `bench.asleep_failures`, `asleep_total` | test_4_limits: `test_always_on_asleep_limit_each_side`, `test_asleep_total_counts_the_well_only_on_kapwr` |
 | rdff KAPWR current asleep | 100 pA, either sign (cell.yaml) | `retention.sleep_current_failures` | test_4_limits: `test_rdff_asleep_kapwr_limit_each_side` |
 | retention bench: VPWR asleep, clock-to-Q | \|VPWR\| <= 10 mV; 0 < t < 5 ns | `retention.vpwr_collapsed`, `clk_to_q_ok` | test_4_limits: `test_retention_*_each_side` |
