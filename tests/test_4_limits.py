@@ -103,8 +103,8 @@ def test_always_on_asleep_limit_each_side(name):
 
 
 def test_asleep_total_counts_the_well_only_on_kapwr():
-    assert bench.asleep_total(0.6e-12, 0.5e-12, True) == pytest.approx(1.1e-12)
-    assert bench.asleep_total(0.6e-12, 0.5e-12, False) == pytest.approx(0.6e-12)
+    assert bench.asleep_total(0.6, 0.5, True) == pytest.approx(1.1)
+    assert bench.asleep_total(0.6, 0.5, False) == pytest.approx(0.6)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

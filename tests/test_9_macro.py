@@ -136,7 +136,7 @@ def test_asleep_bench_sees_a_header_left_on(tmp_path, lfsr4):
 
 
 ASLEEP_OK = {"latches": 4, "latches_lost": [], "vpwr_asleep": 1e-6, "i_kapwr_total": 16e-12,
-             "i_vpwr_via_headers": 1e-15}
+             "i_vpwr_via_headers": 0.0}
 
 
 @pytest.mark.parametrize("key, value, ok", [
