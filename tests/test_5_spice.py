@@ -41,7 +41,7 @@ def test_model_comparison_fails_on_wrong_models(probes):
 PROBE = {"tphl": 20e-12, "tplh": 30e-12, "tchain": 400e-12, "ioff_hvt": 2e-12}
 
 
-@pytest.mark.parametrize("key", spice.MODEL_PROBES)
+@pytest.mark.parametrize("key", ["tphl", "tplh", "tchain", "ioff_hvt"])   # every probe counts
 @pytest.mark.parametrize("factor, agree", [(1.002, False), (0.998, False), (1.0005, True), (0.9995, True)])
 def test_model_comparison_limit_each_side(key, factor, agree):
     """README: the trimmed copy equals the full library; relative 1e-3 on each probe value."""
