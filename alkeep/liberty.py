@@ -79,14 +79,14 @@ ACCURACY = ".option reltol=1e-5 chgtol=1e-20\n"
 MAX_STEP_NS = 0.02
 SETTLED = 0.01  # an output is settled within 1 % of VDD from its rail at the end of a half period
 LEAK_FLOOR_W = 1e-15  # |leakage| below 1 fW is solver noise (gmin 1e-15 S): written as 0
+RTOL, ATOL = 1e-3, 1e-6  # regeneration tolerance: relative, and absolute in file units (ns, pF, nW, pJ)
+SUPPLY_PORTS = bench.SUPPLY_PORTS
+PHYSICAL = {"tap": "is_tap_cell", "fill": "is_filler_cell", "decap": "is_decap_cell"}
 
 
 def settled(value, target, scale: float, fraction: float = SETTLED) -> bool:
     """The characterizer's settling guard: value within fraction x scale of target (either side)."""
     return value is not None and target is not None and abs(value - target) <= fraction * scale
-RTOL, ATOL = 1e-3, 1e-6  # regeneration tolerance: relative, and absolute in file units (ns, pF, nW, pJ)
-SUPPLY_PORTS = bench.SUPPLY_PORTS
-PHYSICAL = {"tap": "is_tap_cell", "fill": "is_filler_cell", "decap": "is_decap_cell"}
 
 
 def corner(c) -> Corner:
