@@ -1018,12 +1018,12 @@ def vp_study(corners=("tt", "ss"), iss_list=(1e-9, 1e-8, 1e-7), targets=(0.3, 0.
 # ================================================================ bias cell check
 
 BIAS_ACCURACY = 0.10   # scl_bias: a tail unit carries IREF within 10% at 1-100 nA (pre-layout: +7.9% worst)
+TAIL_NODE_V = 1.0      # a gate's tail node sits at 0.9-1.15 V: the probe tail unit's drain
 
 
 def bias_ok(err: float) -> bool:
     """A tail unit's current error against IREF (fraction, either sign) within BIAS_ACCURACY."""
     return abs(err) <= BIAS_ACCURACY
-TAIL_NODE_V = 1.0      # a gate's tail node sits at 0.9-1.15 V: the probe tail unit's drain
 
 
 def bias_error(bias_netlist: Path, corner: str, iref: float, temp: float = 27.0, workdir=None,
