@@ -332,6 +332,17 @@ def test_regeneration_compare_absolute_limit(tmp_path, delta, agrees):
     assert liberty.RTOL == STATED_RTOL and liberty.ATOL == STATED_ATOL   # the defaults compare uses
 
 
+@pytest.mark.parametrize("factor, agrees", [(1 + 2 * STATED_RTOL, False), (1 - 2 * STATED_RTOL, False),
+                                            (1 + 0.5 * STATED_RTOL, True), (1 - 0.5 * STATED_RTOL, True)])
+def test_committed_view_compare_each_side(tmp_path, factor, agrees):
+    """The committed tt view against a copy with one table (the first fall_transition) scaled just
+    past and just inside the relative limit, either way."""
+    path = _damaged(tmp_path, "tt", lambda t: _scale_first_table(t, "fall_transition", factor), "scaled.lib")
+    diffs = liberty.compare(liberty.view_path("tt"), path)
+    assert (diffs == []) is agrees, diffs
+    assert all("fall_transition" in d for d in diffs), diffs
+
+
 @pytest.mark.parametrize("latch_hold, measure, ok", [
     (False, 1.11, False), (False, 1.09, True),      # delay against 1.1 x the relaxed one (1.0)
     (True, 0.11, False), (True, 0.09, True)])       # latch hold: excursion against 10 % of the swing (1.0)

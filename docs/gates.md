@@ -13,7 +13,7 @@ lower bounds `bench.falls_short`.
 
 | gate | limit | where | each side pinned by |
 |---|---|---|---|
-| committed Liberty = regeneration | \|x - y\| <= 1e-3 max(\|x\|, \|y\|) + 1e-6 (file units) | `liberty.numbers_agree` (RTOL, ATOL), `liberty.compare` | test_6_liberty: `test_regeneration_compare_relative_limit` (+-0.2 % fail, +-0.05 % pass, positive and negative values, both orders), `test_regeneration_compare_absolute_limit` (0 against +-1.2e-6 fail, +-0.8e-6 pass) |
+| committed Liberty = regeneration | \|x - y\| <= 1e-3 max(\|x\|, \|y\|) + 1e-6 (file units) | `liberty.numbers_agree` (RTOL, ATOL), `liberty.compare` | test_6_liberty: `test_regeneration_compare_relative_limit` (+-0.2 % fail, +-0.05 % pass, positive and negative values, both orders), `test_committed_view_compare_each_side` (the committed tt view with one table scaled the same), `test_regeneration_compare_absolute_limit` (0 against +-1.2e-6 fail, +-0.8e-6 pass) |
 | setup/hold trial | delay <= 1.1 x relaxed; latch hold: excursion < 10 % of the swing; Q on the captured side | `seqchar.pass_limit`, `margin`, `trial_passes` (SLOWDOWN, HOLD_GLITCH) | test_6_liberty: `test_setup_hold_criterion_each_side` (1.11 / 1.09; 0.11 / 0.09) |
 | characterization settled | CMOS: within 1 % of VDD of the rail; SCL: < 1 % of VSW over the last 2 tau | `liberty.settled` (SETTLED, SCL_SETTLED) | test_6_liberty: `test_settling_guard_each_side` (+-1.05 % / +-0.95 %) |
 | trimmed models = kit library | relative 1e-3 per probe value | `spice.same_models` (MODEL_RTOL) | test_5_spice: `test_model_comparison_limit_each_side` (+-0.2 % / +-0.05 %, each probe) |
