@@ -85,6 +85,11 @@ SUPPLY_PORTS = bench.SUPPLY_PORTS
 PHYSICAL = {"tap": "is_tap_cell", "fill": "is_filler_cell", "decap": "is_decap_cell"}
 
 
+def settled(value, target, scale: float, fraction: float = SETTLED) -> bool:
+    """The characterizer's settling guard: value within fraction x scale of target (either side)."""
+    return value is not None and target is not None and abs(value - target) <= fraction * scale
+
+
 def corner(c) -> Corner:
     if isinstance(c, Corner):
         return c
@@ -401,7 +406,7 @@ def characterize_arcs(subjects: dict, arcs: list[Arc], c: Corner, workdir: Path,
                 for oedge, iedge, w in p.edges:
                     rail = c.vdd if oedge == "rise" else 0.0
                     final = get(f"v{w}_{tag}")
-                    if abs(final - rail) > SETTLED * c.vdd:
+                    if not settled(final, rail, c.vdd):
                         raise AlkeepError(f"{p.arc.cell} {p.arc.pin}->{p.arc.output}: output at {final:.3f} V, not "
                                           f"settled at the end of the half period after the input {iedge} (slew {SLEWS_NS[j]} ns, "
                                           f"load {LOADS_PF[k]} pF)")
@@ -1139,6 +1144,11 @@ def _numbers(value) -> list[float] | None:
     return out
 
 
+def numbers_agree(u: float, v: float, rtol: float = RTOL, atol: float = ATOL) -> bool:
+    """The regeneration gate on one number (compare): |u - v| <= rtol * max(|u|, |v|) + atol."""
+    return abs(u - v) <= rtol * max(abs(u), abs(v)) + atol
+
+
 def compare(a, b, rtol: float = RTOL, atol: float = ATOL) -> list[str]:
     """Differences between two Liberty files (paths or Groups): structure exactly, numbers within
     |x - y| <= rtol * max(|x|, |y|) + atol (file units)."""
@@ -1162,7 +1172,7 @@ def compare(a, b, rtol: float = RTOL, atol: float = ATOL) -> list[str]:
                     diffs.append(f"{here}.{ax.name}: {ax.value} vs {ay.value}")
                 continue
             for n, (u, v) in enumerate(zip(nx, ny)):
-                if abs(u - v) > rtol * max(abs(u), abs(v)) + atol:
+                if not numbers_agree(u, v, rtol, atol):
                     diffs.append(f"{here}.{ax.name}[{n}]: {u:g} vs {v:g}")
         if len(x.groups) != len(y.groups):
             diffs.append(f"{here}: {len(x.groups)} vs {len(y.groups)} groups")
@@ -1585,7 +1595,7 @@ def scl_characterize_arcs(subjects: dict, arcs: list[Arc], c: Corner, op: SclPoi
                 tag = f"{j}_{k}_{p.index}"
                 for oedge, iedge, w in p.edges:
                     dur = (t2 - t1 if w == 1 else t_end - t2) * 1e-9
-                    if abs(get(f"v{w}_{tag}") - get(f"u{w}_{tag}")) > SCL_SETTLED * op.vsw:
+                    if not settled(get(f"v{w}_{tag}"), get(f"u{w}_{tag}"), op.vsw, SCL_SETTLED):
                         raise AlkeepError(f"{arc.cell} {arc.pin}->{arc.output}: output not settled at the end of "
                                           f"the half period after the input {iedge} (slew {slews[j]:g} ns, load {loads[k]:g} pF)")
                     acc[f"cell_{oedge}"].append(get(f"d{w}_{tag}") * 1e9)

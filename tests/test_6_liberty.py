@@ -2,7 +2,9 @@
 1e-6 in file units: ns, pF, nW, pJ); OpenSTA reads them without a warning; one arc of each
 logic cell re-simulated by a separate deck lands within 10 % of the tables. The isolation clamps
 (isosrc on VPWR, isolo on KAPWR) characterized afresh carry their cell.yaml enable and supply. Damaged copies of
-each check's input fail it. Needs built cells (`alkeep cells build`; test_4 builds them)."""
+each check's input fail it; the regeneration compare, the setup/hold criterion and the settling
+guard also on numbers just past and just inside each limit (docs/gates.md). Needs built cells
+(`alkeep cells build`; test_4 builds them)."""
 import re
 from concurrent.futures import ThreadPoolExecutor
 
@@ -282,6 +284,87 @@ def test_changed_value_fails_regeneration_compare(tmp_path, regenerated):
     path = _damaged(tmp_path, "tt", lambda t: _scale_first_table(t, "fall_transition", 1.005), "changed.lib")
     diffs = liberty.compare(regenerated["tt"], path)
     assert diffs and all("fall_transition" in d for d in diffs), diffs
+
+
+# The regeneration gate's stated limits (docstring above, docs/liberty.md): relative 1e-3 and
+# absolute 1e-6 in file units. A number changed just past either limit, on either side, must
+# fail; one changed just inside must pass (liberty.compare -> liberty.numbers_agree).
+STATED_RTOL, STATED_ATOL = 1e-3, 1e-6
+TINY_LIB = """library (gate) {
+  cell (a) {
+    area : 1.5;
+    cell_leakage_power : %s;
+    pin (A) { direction : input; capacitance : %s; }
+    pin (Y) { direction : output; internal_power () { fall_power (scalar) { values ( "%s" ); } } }
+  }
+}
+"""
+TINY = {"leak": 0.5, "cap": 0.0027, "energy": -0.0019}   # one value of each sign; nW, pF, pJ
+
+
+def _tiny(tmp_path, name, **values):
+    path = tmp_path / f"{name}.lib"
+    v = {**TINY, **values}
+    path.write_text(TINY_LIB % (repr(v["leak"]), repr(v["cap"]), repr(v["energy"])))
+    return path
+
+
+@pytest.mark.parametrize("what", sorted(TINY))
+@pytest.mark.parametrize("factor, agrees", [(1 + 2 * STATED_RTOL, False), (1 - 2 * STATED_RTOL, False),
+                                            (1 + 0.5 * STATED_RTOL, True), (1 - 0.5 * STATED_RTOL, True)])
+def test_regeneration_compare_relative_limit(tmp_path, what, factor, agrees):
+    base = _tiny(tmp_path, "base")
+    changed = _tiny(tmp_path, "changed", **{what: TINY[what] * factor})
+    assert liberty.numbers_agree(TINY[what], TINY[what] * factor) is agrees
+    for a, b in ((base, changed), (changed, base)):
+        diffs = liberty.compare(a, b)
+        assert (diffs == []) is agrees, (what, factor, diffs)
+
+
+@pytest.mark.parametrize("delta, agrees", [(1.2 * STATED_ATOL, False), (-1.2 * STATED_ATOL, False),
+                                           (0.8 * STATED_ATOL, True), (-0.8 * STATED_ATOL, True)])
+def test_regeneration_compare_absolute_limit(tmp_path, delta, agrees):
+    # a zero (a tap's leakage) against a small number: only the absolute term can pass it
+    base = _tiny(tmp_path, "base", leak=0.0)
+    changed = _tiny(tmp_path, "changed", leak=delta)
+    assert liberty.numbers_agree(0.0, delta) is agrees
+    assert (liberty.compare(base, changed) == []) is agrees
+    assert liberty.RTOL == STATED_RTOL and liberty.ATOL == STATED_ATOL   # the defaults compare uses
+
+
+@pytest.mark.parametrize("factor, agrees", [(1 + 2 * STATED_RTOL, False), (1 - 2 * STATED_RTOL, False),
+                                            (1 + 0.5 * STATED_RTOL, True), (1 - 0.5 * STATED_RTOL, True)])
+def test_committed_view_compare_each_side(tmp_path, factor, agrees):
+    """The committed tt view against a copy with one table (the first fall_transition) scaled just
+    past and just inside the relative limit, either way."""
+    path = _damaged(tmp_path, "tt", lambda t: _scale_first_table(t, "fall_transition", factor), "scaled.lib")
+    diffs = liberty.compare(liberty.view_path("tt"), path)
+    assert (diffs == []) is agrees, diffs
+    assert all("fall_transition" in d for d in diffs), diffs
+
+
+@pytest.mark.parametrize("latch_hold, measure, ok", [
+    (False, 1.11, False), (False, 1.09, True),      # delay against 1.1 x the relaxed one (1.0)
+    (True, 0.11, False), (True, 0.09, True)])       # latch hold: excursion against 10 % of the swing (1.0)
+def test_setup_hold_criterion_each_side(latch_hold, measure, ok):
+    """docs/liberty.md: a setup/hold trial passes when Q ends at the captured value and its delay is
+    at most 1.1 x the relaxed one (a latch's hold: Q moves less than 10 % of the swing)."""
+    from alkeep import seqchar
+    limit = seqchar.pass_limit(latch_hold, 1.0, 1.0)
+    assert seqchar.trial_passes(True, measure, limit) is ok
+    assert (seqchar.margin(True, measure, limit) <= 0) is ok
+    assert not seqchar.trial_passes(False, 0.5, limit)      # Q ended on the wrong side
+    assert not seqchar.trial_passes(True, None, limit)      # nothing measured
+
+
+@pytest.mark.parametrize("off, ok", [(0.0105, False), (-0.0105, False), (0.0095, True), (-0.0095, True)])
+def test_settling_guard_each_side(off, ok):
+    """docs/liberty.md: an output must end within 1 % of VDD of its rail (CMOS sweep), and move
+    less than 1 % of VSW over the last 2 tau (SCL sweep), or characterization stops."""
+    assert liberty.settled(1.8 + off * 1.8, 1.8, 1.8) is ok
+    assert liberty.settled(off * 1.8, 0.0, 1.8) is ok
+    assert liberty.settled(1.5 + off * 0.3, 1.5, 0.3, liberty.SCL_SETTLED) is ok
+    assert not liberty.settled(None, 0.0, 1.8)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -124,6 +124,21 @@ def test_route_violations_are_counted():
     assert not r.passed
 
 
+
+GRID_OK = {f"{s} {n}": "ok" for s in ("pdn", "final") for n in block.GRID_NETS}
+
+
+@pytest.mark.parametrize("field, value", [("route_drc", 1), ("route_drc", -1), ("klayout_drc", 1),
+                                          ("klayout_drc", -1), ("magic_drc", 1), ("magic_drc", -1)])
+def test_block_verdict_counts_each_side(field, value):
+    """Every count's limit is 0: one violation (or -1, not counted) fails the block, none passes."""
+    def report(**over):
+        pnr = block.PnrResult(ok=True, route_drc=over.pop("route_drc", 0), power_grid=dict(GRID_OK))
+        return block.BlockReport(pnr, **{"klayout_drc": 0, "magic_drc": 0, "lvs": [], **over})
+    assert report().passed
+    assert not report(**{field: value}).passed
+
+
 def _damaged_gds(report, name, edit) -> Path:
     out = damaged_dir(name)
     ly = db.Layout()
@@ -217,6 +232,23 @@ def test_shifted_lef_pin_fails(built):
                 assert any(f"pin {pin} " in p for p in problems), (name, pin, dx, dy)
                 count += 1
     print(f"{count} shifted pin rects rejected")
+
+
+@pytest.mark.parametrize("grow, ok", [(0.005, False), (-0.005, True)])
+def test_lef_pin_one_grid_step_off_its_paint(grow, ok):
+    """Every pin of inv, its first RECT grown by one 5 nm grid step to the right (one sliver off
+    the paint: must fail), or shrunk by one step on every side (still on it: must pass)."""
+    lef, gds, mag = _cell_paths("inv")
+    text = lef.read_text()
+    for pin in lefcheck.parse_lef(lef)["inv"].pins.values():
+        _, x1, y1, x2, y2, _ = pin.rects[0]
+        old = f"RECT {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} ;"
+        assert old in text, old
+        new = (x1, y1, x2 + grow, y2) if grow > 0 else (x1 - grow, y1 - grow, x2 + grow, y2 + grow)
+        bad = damaged_dir("lef") / f"inv_{pin.name}_grid_{grow:g}.lef"
+        bad.write_text(text.replace(old, "RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(*new), 1))
+        problems = lefcheck.check_lef_pins(bad, gds, "inv", mag)
+        assert (problems == []) is ok, (pin.name, problems)
 
 
 def test_lef_pin_on_another_net_fails(built):
