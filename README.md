@@ -168,7 +168,10 @@ the planted retention fault, every rdff with its shadow save node cut, must fail
 wake while the good macro passes: `test_save_node_cut_fails_the_bench`, an ordinary test, no
 xfail; where ngspice finds no DC operating point for the damaged macro the run is repeated with a
 1e15 ohm shunt on every node and says so, and the good macro must need none). Every check has a
-damaged input that must fail.
+damaged input that must fail. Every numeric gate is one named function or constant in `alkeep/`
+that the flow and the tests both call (`docs/gates.md` lists each with its limit); for each side
+of each limit a test feeds it a value just past the limit, which must fail, and one just inside,
+which must pass (`test_4_limits` holds the sign-off benches' gates).
 
 ## Choices
 - Simulation uses ngspice on `libs.tech/combined/sky130.lib.spice` (continuous models),
