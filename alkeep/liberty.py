@@ -1902,14 +1902,30 @@ def seq_independent(lib, cell_name: str, seq, env, load_c2q: float, load_cons: f
                     lo = m
             got_setup = hi
     nums = {"c2q_table": want_c2q, "c2q_sim": got_c2q, "setup_table": want_setup, "setup_sim": got_setup,
-            "clk_slew": s_c, "load": load, "cons_clk_slew": s_cc, "cons_d_slew": s_dd}
+            "clk_slew": s_c, "load": load, "cons_clk_slew": s_cc, "cons_d_slew": s_dd, "edge": edge}
     progress(f"{g.args[0]} {cell_name}: clock-to-Q rise at {s_c:.4g} ns, {load * 1e3:.2f} fF: table {want_c2q:.4g}, "
              f"re-simulated {got_c2q:.4g} ns; setup (D rise) at {s_cc:.4g}/{s_dd:.4g} ns: table {want_setup:.4g}, "
              f"re-simulated {got_setup:.4g} ns")
-    for what, want, got in (("clock-to-Q", want_c2q, got_c2q), ("setup", want_setup, got_setup)):
+    return problems + seq_compare(g, cell_name, nums, tolerance), nums
+
+
+def seq_compare(lib, cell_name: str, nums: dict, tolerance: float = 0.10) -> list[str]:
+    """The file's clock-to-Q (rise) and setup (D rise) of a cell, interpolated at the points of
+    `nums` (what seq_independent simulated), against the simulated values: simulate once,
+    compare a file and its damaged copies. A search that found no value (nan) is a problem."""
+    g = lib if isinstance(lib, Group) else read(lib)
+    cg = g.get_group("cell", cell_name)
+    dt = g.get_group("lu_table_template", "delay_template")
+    ct = g.get_group("lu_table_template", "constraint_template")
+    c2q_t = next(t for t in cg.get_group("pin", "Q").get_groups("timing") if str(t["timing_type"]) == "rising_edge")
+    st = next(t for t in cg.get_group("pin", "D").get_groups("timing") if str(t["timing_type"]) == f"setup_{nums['edge']}")
+    want_c2q = interpolate(c2q_t.get_group("cell_rise"), nums["clk_slew"], nums["load"], dt)
+    want_setup = interpolate(st.get_group("rise_constraint"), nums["cons_clk_slew"], nums["cons_d_slew"], ct)
+    problems = []
+    for what, want, got in (("clock-to-Q", want_c2q, nums["c2q_sim"]), ("setup", want_setup, nums["setup_sim"])):
         if not abs(want - got) <= tolerance * abs(got):
             problems.append(f"{cell_name} {what}: table {want:.4g} ns vs re-simulated {got:.4g} ns (> {tolerance:.0%})")
-    return problems, nums
+    return problems
 
 
 def seqchar_slowdown() -> float:

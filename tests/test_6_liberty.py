@@ -1,19 +1,26 @@
 """Level 6: Liberty views. The committed views/ equal a regeneration (relative 1e-3, absolute
-1e-6 in file units: ns, pF, nW, pJ); OpenSTA reads them without a warning; one arc of each
-logic cell re-simulated by a separate deck lands within 10 % of the tables. The isolation clamps
-(isosrc on VPWR, isolo on KAPWR) characterized afresh carry their cell.yaml enable and supply. Damaged copies of
-each check's input fail it. Needs built cells (`alkeep cells build`; test_4 builds them)."""
+1e-6 in file units: ns, pF, nW, pJ); OpenSTA reads them without a warning; every entry kind of
+every cell (every arc of inv, cbuf, cbuf_ao, isolo, isosrc; pin capacitances; leakage per `when`
+of every cell, rdff's by its own clocked bench) re-simulated by the separate benches of
+alkeep.libcheck lands within libcheck.TOLERANCES of the file; rdff's clock-to-Q and setup within
+10 %. The isolation clamps (isosrc on VPWR, isolo on KAPWR) characterized afresh carry their
+cell.yaml enable and supply. Damaged copies of each check's input fail it: for every numeric gate
+an entry scaled 1.12 and 0.88 fails and 1.08 and 0.92 passes; swapped edges and a leakage under
+another `when` fail; tests/fixtures/c-4-transitions-swapped (a writer that swapped the transition
+tables) fails. Needs built cells (`alkeep cells build`; test_4 builds them)."""
 import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
-from alkeep import REPO, liberty
+from alkeep import REPO, libcheck, liberty
 from alkeep.errors import AlkeepError
 
 CORNERS = ("tt", "ss")
 pytestmark = pytest.mark.usefixtures("built_cells")
-TOLERANCE = 0.10  # independent re-simulation vs interpolated table
+TOLERANCE = 0.10  # rdff clock-to-Q and setup: independent re-simulation vs interpolated table
+FIXTURES = Path(__file__).parent / "fixtures"
 
 
 @pytest.fixture(scope="module")
@@ -52,11 +59,88 @@ def test_opensta_reads_view_without_warning(corner):
     assert bad == [], text
 
 
+@pytest.fixture(scope="module")
+def sims(tmp_path_factory):
+    """{corner: [libcheck.Sim]}: the independent bench of every non-sequential cell, one ngspice
+    session per corner, both corners at once; every comparison below reuses them."""
+    out = tmp_path_factory.mktemp("independent")
+    cells = liberty.library_cells()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(CORNERS, pool.map(lambda c: libcheck.cmos_sims(cells, c, out / c), CORNERS)))
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-def test_independent_arc_within_10_percent(tmp_path, corner):
-    logic = [c for c in liberty.library_cells() if c.kind == "logic"]
-    assert logic
-    assert liberty.independent_arcs(liberty.view_path(corner), logic, corner, tmp_path, TOLERANCE) == []
+def test_independent_entries_within_tolerance(sims, corner):
+    """Every arc's cell_rise/fall, rise/fall_transition and rise/fall_power, every input pin's
+    capacitances, every leakage_power `when` and cell_leakage_power of every cell but rdff."""
+    got = {s.cell: s for s in sims[corner]}
+    with_arcs = {c.name for c in liberty.library_cells() if c.kind in ("logic", "isolation")}
+    assert with_arcs == {n for n, s in got.items() if s.arcs} and {"inv", "isolo", "isosrc"} <= with_arcs
+    assert got["header_2"].pins and len(got["isolo"].leakage) == 4 and got["tie"].leakage
+    problems, seen = libcheck.comparisons(liberty.view_path(corner), sims[corner])
+    kinds = {libcheck.ENTRY_KIND[e] for _, _, e, _, _ in seen}
+    assert kinds == {"delay", "transition", "power", "capacitance", "leakage"}
+    assert problems == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_rdff_leakage_resimulated(tmp_path, corner):
+    """rdff's six leakage_power states (and their mean), each state reached by clocking an
+    instance of its own (libcheck.rdff_leakage_sim), within libcheck.TOLERANCES."""
+    sim = libcheck.rdff_leakage_sim(corner, tmp_path)
+    assert len(sim.leakage) == 6
+    assert libcheck.problems(liberty.view_path(corner), [sim]) == []
+
+
+def test_swapped_transition_writer_fails_independent_check(sims):
+    """tests/fixtures/c-4-transitions-swapped: a writer that swapped each combinational arc's
+    rise and fall transition tables (the file equals its own regeneration)."""
+    problems = libcheck.problems(FIXTURES / "c-4-transitions-swapped" / "alkeep_tt_025C_1v80.lib", sims["tt"])
+    assert any(p.startswith("inv A->Y rise_transition: table") for p in problems), problems
+    assert any(p.startswith("inv A->Y fall_transition: table") for p in problems), problems
+    assert all(re.match(r"\w+ \w+->\w+ (rise|fall)_transition: table", p) for p in problems), problems
+    assert {p.split()[0] for p in problems} == {"inv", "cbuf", "cbuf_ao", "isolo", "isosrc"}
+
+
+# One entry of each numeric kind whose agreement today is within 2 % (asserted): (cell, entry,
+# related pin, when). Scaled by 1.12 or 0.88 it must fail the 10 % gate, by 1.08 or 0.92 pass.
+GATE_ENTRIES = [("cbuf_ao", "cell_fall", "A", None), ("isolo", "rise_transition", "A", None),
+                ("isolo", "fall_power", "A", None), ("inv", "capacitance", "A", None),
+                ("inv", "leakage_power", None, "A"), ("cbuf", "cell_leakage_power", None, None)]
+
+
+def _agreement(lib, sims, cell, entry, related, when):
+    _, seen = libcheck.comparisons(lib, sims)
+    where = f"{related}->" if related and not entry.endswith("capacitance") else (f"pin {related}" if related else "")
+    if when:
+        where = f'when "{when}"'
+    (row,) = [r for r in seen if r[0] == cell and r[2] == entry and r[1].startswith(where)]
+    return (row[3] - row[4]) / abs(row[4])
+
+
+@pytest.mark.parametrize("cell,entry,related,when", GATE_ENTRIES, ids=[e[1] for e in GATE_ENTRIES])
+def test_gate_fails_just_outside_passes_just_inside(sims, cell, entry, related, when):
+    lib = liberty.read(liberty.view_path("tt"))
+    assert abs(_agreement(lib, sims["tt"], cell, entry, related, when)) < 0.02
+    for factor, fails in ((1.12, True), (0.88, True), (1.08, False), (0.92, False)):
+        problems = libcheck.problems(libcheck.scaled(lib, cell, entry, factor, related, when), sims["tt"])
+        if fails:
+            assert len(problems) == 1 and problems[0].startswith(cell) and f" {entry}: table" in problems[0], (factor, problems)
+        else:
+            assert problems == [], (factor, problems)
+
+
+@pytest.mark.parametrize("a,b", [("rise_transition", "fall_transition"), ("rise_power", "fall_power"),
+                                 ("cell_rise", "cell_fall"), ("A", "!A")])
+def test_swapped_entries_fail_independent_check(sims, a, b):
+    """inv's rise and fall tables written under each other's names (transition, internal power
+    edge, delay), and its two leakage values under each other's `when`."""
+    problems = libcheck.problems(libcheck.swapped(liberty.view_path("tt"), "inv", a, b), sims["tt"])
+    assert len(problems) == 2 and all(p.startswith("inv ") for p in problems), problems
+    if a == "A":
+        assert all("leakage_power: table" in p for p in problems), problems
+    else:
+        assert {p.split()[2].rstrip(":") for p in problems} == {a, b}, problems
 
 
 def test_view_contents():
@@ -256,11 +340,17 @@ def _scale_first_table(text, table, factor):
     return text[:start + len(table)] + block + text[end:]
 
 
-def test_halved_cell_rise_fails_independent_arc(tmp_path):
-    logic = [c for c in liberty.library_cells() if c.kind == "logic"]
+def test_halved_cell_rise_fails_independent_check(tmp_path, sims):
     path = _damaged(tmp_path, "tt", lambda t: _scale_first_table(t, "cell_rise", 0.5), "halved.lib")
-    problems = liberty.independent_arcs(path, logic, "tt", tmp_path / "sim", TOLERANCE)
+    problems = libcheck.problems(path, sims["tt"])
     assert len(problems) == 1 and "cell_rise" in problems[0], problems
+
+
+def test_leakage_under_an_unknown_when_fails(tmp_path, sims):
+    path = _damaged(tmp_path, "tt", lambda t: t.replace('when : "A";', 'when : "B";', 1), "when.lib")
+    problems = libcheck.problems(path, sims["tt"])
+    assert any('when "A" leakage_power: not in the file' in p for p in problems), problems
+    assert any('when "B" leakage_power' in p and "state the bench does not have" in p for p in problems), problems
 
 
 def test_syntax_error_fails_opensta_read(tmp_path):
@@ -284,11 +374,18 @@ def test_changed_value_fails_regeneration_compare(tmp_path, regenerated):
     assert diffs and all("fall_transition" in d for d in diffs), diffs
 
 
+@pytest.fixture(scope="module")
+def rdff_runs(tmp_path_factory):
+    """{corner: (problems, numbers)} of liberty.rdff_independent on the committed views, once."""
+    out = tmp_path_factory.mktemp("rdff")
+    return {c: liberty.rdff_independent(liberty.view_path(c), c, out / c, TOLERANCE) for c in CORNERS}
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-def test_rdff_resimulated_within_10_percent(tmp_path, corner):
+def test_rdff_resimulated_within_10_percent(rdff_runs, corner):
     """One clock-to-Q value and one setup value of rdff, re-simulated by a separate deck and
     search (liberty.seq_independent, off-grid points), within 10 % of the tables."""
-    problems, nums = liberty.rdff_independent(liberty.view_path(corner), corner, tmp_path, TOLERANCE)
+    problems, nums = rdff_runs[corner]
     assert problems == [], nums
 
 
@@ -310,6 +407,20 @@ def test_halved_rdff_table_fails_resimulation(tmp_path, what, table, after):
     path = _damaged(tmp_path, "tt", lambda t: _scale_cell_table(t, "rdff", table, 0.5, after), "halved_rdff.lib")
     problems, _ = liberty.rdff_independent(path, "tt", tmp_path / "sim", TOLERANCE)
     assert len(problems) >= 1 and all(what in p for p in problems), problems
+
+
+@pytest.mark.parametrize("what,table,after", [("setup", "rise_constraint", "setup_rising"),
+                                              ("clock-to-Q", "cell_rise", "rising_edge")])
+def test_rdff_gate_fails_just_outside_passes_just_inside(tmp_path, rdff_runs, what, table, after):
+    """The simulated values of rdff_runs against copies with the table scaled: 1.12 and 0.88
+    fail the 10 % gate, 1.08 and 0.92 pass (today's agreement within 2 %, asserted)."""
+    _, nums = rdff_runs["tt"]
+    key = "setup" if what == "setup" else "c2q"
+    assert abs(nums[f"{key}_table"] - nums[f"{key}_sim"]) < 0.02 * abs(nums[f"{key}_sim"]), nums
+    for factor, fails in ((1.12, True), (0.88, True), (1.08, False), (0.92, False)):
+        path = _damaged(tmp_path, "tt", lambda t: _scale_cell_table(t, "rdff", table, factor, after), f"rdff_{factor}.lib")
+        problems = liberty.seq_compare(path, "rdff", nums, TOLERANCE)
+        assert (problems != [] and all(p.startswith(f"rdff {what}:") for p in problems)) if fails else problems == [], (factor, problems)
 
 
 def test_unreadable_liberty_is_an_error(tmp_path):

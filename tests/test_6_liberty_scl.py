@@ -1,35 +1,29 @@
 """Level 6: SCL Liberty views, one per load type (cm, dt), corner and unit tail current
 (views/alkeep_scl_*.lib, views/alkeep_scl_dt_*.lib). The t1 latch and flop carry clock-to-Q and
-setup/hold in the libraries of liberty.SCL_SEQ_LIBS; one value of each is re-simulated (tt 1 nA,
-ss 100 nA).
-OpenSTA reads each without a warning; one arc of each, re-simulated by a separate deck (its own
-replica-bias servo, the file's thresholds, an off-grid point), lands within 10 % of the tables;
-a copy with that arc's delay halved fails; the power and bias statements are in the files.
-Regenerating the six libraries takes ~15 min on 2 cores: `liberty.write_views` (the Liberty
-stage of `alkeep cells build`) does it, not CI."""
+setup/hold in the libraries of liberty.SCL_SEQ_LIBS; one value of each is re-simulated in every
+library that has them.
+OpenSTA reads each without a warning. Every cell of every library is re-simulated by the separate
+bench of alkeep.libcheck (one deck per library: its own replica-bias servo, the file's
+thresholds, a point off the grid in load): the first arc of each combinational cell (every side
+state: cell_rise/fall, rise/fall_transition, rise/fall_power), its input pin capacitances, and
+cell_leakage_power of every cell, within libcheck.SCL_TOLERANCES; tests/fixtures/c-3-scl-lib-halved
+(scl_mux2_cm_t1's first cell_rise halved) fails, as do copies scaled 1.12 / 0.88 (1.08 / 0.92 pass).
+The power and bias statements are in the files.
+Not in CI: a regeneration of the SCL libraries (liberty.write_views(..., scl=True), the Liberty
+stage of `alkeep cells build`): its CPU time is far beyond CI's budget (docs/liberty.md, "Checks");
+a library that drifts from what its cells give is caught by the independent check instead."""
 import re
 
 import pytest
 
-from alkeep import cells, check, extract, liberty
+from pathlib import Path
+
+from alkeep import cells, libcheck, liberty
 
 TOLERANCE = 0.10
 # every load type x corner x ISS but liberty.SCL_SKIPPED / SCL_DT_SKIPPED (ss 1 nA)
 LIBS = [(load, c, iss) for load in liberty.SCL_LOADS_WRITTEN for c, iss in liberty.scl_libraries(load=load)]
 IDS = [f"{load}_{c}_{liberty.scl_name(iss)}" for load, c, iss in LIBS]
-
-
-@pytest.fixture(scope="module")
-def check_cells():
-    """The re-simulated cell and the replica's reference cell, built and extracted."""
-    out = []
-    for name in (*liberty.SCL_CHECK_CELLS.values(), *liberty.SCL_REFERENCES.values()):
-        cell = cells.find(name)
-        if not cell.out(".pex.spice").is_file() or not cell.out(".lef").is_file():
-            check.build_cell(cell)
-            extract.extract_pex(cell.out(".mag"), cell.name, cell.build, devices=True)
-        out.append(cell)
-    return out
 
 
 def _path(corner, iss, load="cm"):
@@ -44,34 +38,74 @@ def test_opensta_reads_scl_library_without_warning(load, corner, iss):
     assert bad == [], text
 
 
+FIXTURES = Path(__file__).parent / "fixtures"
+
+
+@pytest.fixture(scope="module")
+def scl_sims(tmp_path_factory):
+    """{library path: [libcheck.Sim]} of every committed SCL library, two ngspice sessions at a
+    time; every comparison below reuses them."""
+    return libcheck.scl_all_sims([(_path(c, iss, load), c) for load, c, iss in LIBS],
+                                 tmp_path_factory.mktemp("scl_independent"), jobs=2)
+
+
 @pytest.mark.parametrize("load,corner,iss", LIBS, ids=IDS)
-def test_scl_independent_arc_within_10_percent(check_cells, tmp_path, load, corner, iss):
-    assert liberty.scl_independent_arc(_path(corner, iss, load), corner, tmp_path, TOLERANCE,
-                                       cell_name=liberty.SCL_CHECK_CELLS[load]) == []
+def test_scl_independent_entries_within_tolerance(scl_sims, load, corner, iss):
+    """Every cell of the library: the first arc's delays, transitions and internal powers, its
+    pin capacitances, cell_leakage_power."""
+    path = _path(corner, iss, load)
+    sims = scl_sims[path]
+    names = {str(c.args[0]) for c in liberty.read(path).get_groups("cell")}
+    assert {s.cell for s in sims} == names and all(s.static is not None for s in sims)
+    combinational = {n for n in names if not n.startswith(("scl_latch", "scl_dff"))}
+    assert {s.cell for s in sims if s.arcs and s.pins} == combinational
+    assert libcheck.problems(path, sims) == []
 
 
-def _halve_cell_rise(text, cell):
-    """Halve every value of the first cell_rise table of `cell`."""
-    start = text.index(f"cell ({cell})")
-    at = text.index("cell_rise (", start)
-    end = text.index(");", at)
-    block = re.sub(r"-?\d+(\.\d+)?(e-?\d+)?", lambda m: f"{float(m.group(0)) * 0.5:.6g}",
-                   text[at + len("cell_rise (delay_template)"):end])
-    return text[:at + len("cell_rise (delay_template)")] + block + text[end:]
+def test_halved_mux2_library_fails_independent_check(scl_sims):
+    """tests/fixtures/c-3-scl-lib-halved: the tt 10 nA library with scl_mux2_cm_t1's first
+    cell_rise table halved. The bench takes only the thresholds, axes and cells from a file,
+    the same in both: the committed library's simulation applies."""
+    damaged = FIXTURES / "c-3-scl-lib-halved" / "alkeep_scl_tt_025C_1v80_10n.lib"
+    committed = _path("tt", 1e-8)
+    assert libcheck.scl_bench(damaged) == libcheck.scl_bench(committed)
+    problems = libcheck.problems(damaged, scl_sims[committed])
+    assert len(problems) == 1 and problems[0].startswith("scl_mux2_cm_t1 A->Y cell_rise: table"), problems
 
 
-def test_halved_delay_fails_scl_independent_arc(check_cells, tmp_path):
-    text = _path("tt", 1e-8).read_text()
-    damaged = _halve_cell_rise(text, liberty.SCL_CHECK_CELL)
-    assert damaged != text
-    path = tmp_path / "halved.lib"
-    path.write_text(damaged)
-    problems = liberty.scl_independent_arc(path, "tt", tmp_path / "sim", TOLERANCE)
-    assert len(problems) == 1 and "cell_rise" in problems[0], problems
+# one entry of each kind (SCL internal power: its floor, see libcheck.SCL_TOLERANCES, is above
+# 12 % of every entry: the CMOS test carries the power gate) whose agreement today is within 2 %
+SCL_GATE = [("scl_nand2_cm_t2", "cell_rise", "A"), ("scl_mux2_cm_t1", "rise_transition", "A"),
+            ("scl_xor2_cm_t4", "capacitance", "A"), ("scl_buf_cm_t2", "cell_leakage_power", None)]
+
+
+@pytest.mark.parametrize("cell,entry,related", SCL_GATE, ids=[e[1] for e in SCL_GATE])
+def test_scl_gate_fails_just_outside_passes_just_inside(scl_sims, cell, entry, related):
+    path = _path("tt", 1e-8)
+    lib = liberty.read(path)
+    _, seen = libcheck.comparisons(lib, scl_sims[path])
+    where = "" if related is None else (f"pin {related}" if entry.endswith("capacitance") else f"{related}->")
+    (row,) = [r for r in seen if r[0] == cell and r[2] == entry and r[1].startswith(where)]
+    assert abs(row[3] - row[4]) < 0.02 * abs(row[4]), row
+    for factor, fails in ((1.12, True), (0.88, True), (1.08, False), (0.92, False)):
+        problems = libcheck.problems(libcheck.scaled(lib, cell, entry, factor, related), scl_sims[path])
+        if fails:
+            assert len(problems) == 1 and problems[0].startswith(cell) and f" {entry}: table" in problems[0], (factor, problems)
+        else:
+            assert problems == [], (factor, problems)
+
+
+def test_scl_swapped_edges_fail(scl_sims):
+    """scl_buf_cm_t1's rise and fall transition tables, and its internal power edges, written
+    under each other's names."""
+    path = _path("tt", 1e-8)
+    for a, b in (("rise_transition", "fall_transition"), ("rise_power", "fall_power")):
+        problems = libcheck.problems(libcheck.swapped(path, "scl_buf_cm_t1", a, b), scl_sims[path])
+        assert {p.split()[2].rstrip(":") for p in problems} == {a, b}, problems
 
 
 # re-simulated: the sequential check costs ~30 s a library (its cells in parallel)
-SEQ_LIBS = [(load, c, iss) for load, c, iss in (("cm", "tt", 1e-9), ("cm", "ss", 1e-7), ("dt", "tt", 1e-8))
+SEQ_LIBS = [(load, c, iss) for load, c, iss in (("cm", "tt", 1e-9), ("cm", "ss", 1e-8), ("cm", "ss", 1e-7), ("dt", "tt", 1e-8))
             if load in liberty.SCL_LOADS_WRITTEN and (c, iss) in liberty.SCL_SEQ_LIBS]
 
 
