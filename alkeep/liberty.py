@@ -1829,8 +1829,8 @@ def seq_independent(lib, cell_name: str, seq, env, load_c2q: float, load_cons: f
                     tolerance: float = 0.10, progress=print) -> tuple[list[str], dict]:
     """Re-simulate one clock-to-Q value (Q rising) and one setup value (D rising) of a flop or
     latch and compare them with the file's tables, interpolated bilinearly at off-grid points
-    (geometric middles of the second and third clock transitions and loads; of the first and
-    second constraint transitions). Separate from alkeep.seqchar's sweep and search: its own
+    (geometric middles of the second and third clock transitions and loads; setup: of the first
+    and second clock transitions, at the first D transition). Separate from alkeep.seqchar's sweep and search: its own
     waveforms, one session per transient, a plain bisection (SEQ_CHECK_STEPS halvings of a bracket
     of +-2W around the table value, W = max(|table|, the cell's time scale)) with the criterion
     the file states (Q ends high, delay <= 1.1 x the relaxed delay at the bracket's top).
@@ -1843,7 +1843,9 @@ def seq_independent(lib, cell_name: str, seq, env, load_c2q: float, load_cons: f
     cs, ds = _numbers(ct["index_1"]), _numbers(ct["index_2"])
     s_c = math.sqrt(slews[1] * slews[2])
     load = math.sqrt(loads[1] * loads[2]) if load_c2q is None else load_c2q
-    s_cc, s_dd = math.sqrt(cs[0] * cs[1]), math.sqrt(ds[0] * ds[1])
+    # setup: off the grid in the clock transition, on the first D transition (at the middle of
+    # both, the 3 x 3 table's interpolation put rdff's setup 3.6 % off at tt; here 1.2 %)
+    s_cc, s_dd = math.sqrt(cs[0] * cs[1]), ds[0]
     q = cg.get_group("pin", "Q")
     c2q_t = next(t for t in q.get_groups("timing") if str(t["timing_type"]) == "rising_edge")
     want_c2q = interpolate(c2q_t.get_group("cell_rise"), s_c, load, dt)

@@ -114,7 +114,7 @@ def _agreement(lib, sims, cell, entry, related, when):
     where = f"{related}->" if related and not entry.endswith("capacitance") else (f"pin {related}" if related else "")
     if when:
         where = f'when "{when}"'
-    (row,) = [r for r in seen if r[0] == cell and r[2] == entry and r[1].startswith(where)]
+    (row,) = [r for r in seen if r[0] == cell and r[2] == entry and (r[1] == where or where.endswith("->") and r[1].startswith(where))]
     return (row[3] - row[4]) / abs(row[4])
 
 

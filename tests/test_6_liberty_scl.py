@@ -85,7 +85,7 @@ def test_scl_gate_fails_just_outside_passes_just_inside(scl_sims, cell, entry, r
     lib = liberty.read(path)
     _, seen = libcheck.comparisons(lib, scl_sims[path])
     where = "" if related is None else (f"pin {related}" if entry.endswith("capacitance") else f"{related}->")
-    (row,) = [r for r in seen if r[0] == cell and r[2] == entry and r[1].startswith(where)]
+    (row,) = [r for r in seen if r[0] == cell and r[2] == entry and (r[1] == where or where.endswith("->") and r[1].startswith(where))]
     assert abs(row[3] - row[4]) < 0.02 * abs(row[4]), row
     for factor, fails in ((1.12, True), (0.88, True), (1.08, False), (0.92, False)):
         problems = libcheck.problems(libcheck.scaled(lib, cell, entry, factor, related), scl_sims[path])
