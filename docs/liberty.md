@@ -118,23 +118,67 @@ Unlike cm (hi = VDD within 0.1 mV), the dt chain's hi sits 8-23 mV below VDD.
   and 0.7 % (energy) of a 0.1 ps fixed-step run in 1/20 of its time (the default chgtol,
   1e-14 C, is above any charge in a cell and lets 20 ps steps cut transitions by 25 %).
 
-## Checks (`tests/test_6_liberty.py`)
-1. Regeneration equals the committed views: same structure, numbers within
+## Checks (`tests/test_6_liberty.py`, `tests/test_6_liberty_scl.py`)
+1. Regeneration equals the committed CMOS views: same structure, numbers within
    |x - y| <= 1e-3 max(|x|, |y|) + 1e-6 (file units ns, pF, nW, pJ). ngspice is
    deterministic on one machine; the tolerance only absorbs floating-point noise.
-2. OpenSTA `read_liberty` of each view prints no line with "Warning" or "Error" and exits
-   normally.
-3. The first arc of each logic cell, re-simulated by `bench.truth_table_bench` (a separate
-   deck: one slew, 126 ps, one load, 6.3 fF, off the grid), is within 10 % of the table
-   interpolated bilinearly (measured: 1-5 %).
-
+   The SCL libraries are not regenerated in CI (see "SCL regeneration" below).
+2. OpenSTA `read_liberty` of each view (CMOS and SCL) prints no line with "Warning" or "Error"
+   and exits normally.
+3. Independent re-simulation of every entry kind (`alkeep/libcheck.py`): decks of their own,
+   separate from the characterizer's sweep, at one point off the grid (load: the geometric
+   middle of the third and fourth, 6.3 fF CMOS; input transition: the third, 80 ps CMOS; at
+   the middle of both transitions the bilinear interpolation alone was off by up to 5 % (inv)
+   and 9 % (SCL t4 cell_fall), most of a 10 % gate; a delay is close to linear in the load).
+   - CMOS (tt, ss): every arc of every combinational cell (inv, cbuf, cbuf_ao, isolo, isosrc),
+     every side state, in one transient: `cell_rise`, `cell_fall`, `rise_transition`,
+     `fall_transition` (worst side state, as written), `rise_power` / `fall_power` (the edge of
+     the output, mean over side states); every input pin's `rise_capacitance`,
+     `fall_capacitance`, `capacitance` (a header's SLEEP ramped alone); every `leakage_power`
+     matched by its `when` (a value under another `when`, a `when` the cell does not have, and a
+     missing one fail) and `cell_leakage_power` of every cell (tie, tap, fill, decap, headers
+     asleep with VPWR collapsed): one DC operating point per state in a second session. rdff:
+     each of the six (D, CLK, Q) states reached by clocking an instance of its own and held
+     20 us (some internal nodes settle over microseconds: tt !D&!CLK&!Q reads 1.88 nW after
+     40 ns, 0.245 nW after 10 us, 0.2435 nW after 50 us); clock-to-Q and setup as in 4.
+   - SCL (every committed library): one deck per library with its own replica-bias servo (VBN
+     and the levels, not the file's voltage_map) and the file's thresholds; the first arc of
+     every combinational cell (every side state) with the same entries and its pins'
+     capacitances (the complement pin carries the same values), and `cell_leakage_power` of
+     every cell (latch and flop included; true inputs low) in a second session.
+   Tolerances, one place (`libcheck.TOLERANCES`, `SCL_TOLERANCES`): 10 % on every kind (the
+   client's gate on delays) plus an absolute floor: internal power 2e-5 pJ (CMOS) and 1e-4 pJ
+   (SCL: internal energy is the charge beyond the static current, under 2 % of what the window
+   draws, and the tables carry its noise: neighbouring entries along the load axis jump by up
+   to 7e-5 pJ), leakage 1e-6 nW (the writer's 1 fW floor). Agreement today (tt and ss, all
+   five SCL libraries): delays within 1.7 % (CMOS) and 3.2 % (SCL), transitions 1.4 % and
+   3.8 %, capacitances 0.18 % and 0.41 %, leakage 0.13 % and 0.91 %, CMOS internal power
+   3.1 %; SCL internal power within the floor (relative deviations up to 90 % on entries of
+   5e-5 pJ). So a factor of 2, a swapped rise/fall, a leakage under the wrong `when` and min
+   for max over side states (where they differ by more than 10 %) fail; SCL internal power
+   entries under ~1.1e-4 pJ (all of them at 1 nA) are checked only to the floor.
+   Simulate once, compare many: `cmos_sims` / `scl_sims` / `rdff_leakage_sim` return what the
+   benches measured and `libcheck.problems(file, sims)` compares any file with them.
 4. rdff: one clock-to-Q value (Q rise, off-grid clock transition and load) and one setup value
-   (D rise, off-grid clock and D transitions) re-simulated by `liberty.seq_independent` (own
-   waveforms, one ngspice session per transient, plain bisection of +-2W around the table
-   value) within 10 % of the tables, per corner. `tests/test_6_liberty_scl.py` does the same
-   for scl_latch_cm_t1 and scl_dff_cm_t1 in the tt 1 nA and ss 100 nA libraries.
+   (D rise, off-grid clock transition, the first D transition) re-simulated by
+   `liberty.seq_independent` (own waveforms, one ngspice session per transient, plain bisection
+   of +-2W around the table value) within 10 % of the tables, per corner (today: clock-to-Q
+   0.1 %, setup 1.2 % tt, 4.5 % ss); `liberty.seq_compare` compares a file with one run's
+   values. `tests/test_6_liberty_scl.py` does the same for scl_latch_cm_t1 and scl_dff_cm_t1
+   in every library that has them (tt 1 nA, ss 10 nA, ss 100 nA).
 
-Damaged copies that must fail: one `cell_rise` table halved (check 3), a stray `(` and a
-missing `{` (check 2), one table changed by 0.5 % (check 1); rdff's setup_rising
-rise_constraint halved and its rising_edge cell_rise halved (check 4); the SCL latch's setup
-and the SCL flop's clock-to-Q halved (SCL check).
+Damaged inputs that must fail: one table changed by 0.5 % (check 1); a stray `(` and a missing
+`{` (check 2); for check 3: `tests/fixtures/c-4-transitions-swapped` (a writer that swapped every
+arc's rise and fall transition tables; fails on every combinational cell's transitions) and
+`tests/fixtures/c-3-scl-lib-halved` (scl_mux2_cm_t1's first cell_rise halved; fails naming it),
+a `cell_rise` halved, inv's rise/fall transitions, internal power edges and delays swapped, its
+two leakage values swapped between their `when`s, a `when` renamed; for every gate (a delay, a
+transition, a CMOS internal power, a capacitance, a leakage, cell_leakage_power, SCL delay,
+transition, capacitance and leakage; rdff's clock-to-Q and setup) a copy scaled 1.12 and 0.88
+fails and 1.08 and 0.92 passes (each test first asserts today's agreement within 2 %); rdff's
+setup and clock-to-Q halved, the SCL latch's setup and flop's clock-to-Q halved (check 4).
+
+Known failure: rdff's committed leakage (check 3) is not what its netlist gives (the writer's
+`seq_leakage` holds each state 20 ns; tt !D&!CLK&!Q: 3.91 nW written, 0.244 nW held 20 us;
+cell_leakage_power 1.19 vs 0.514 nW at tt, 4.16 vs 3.60 nW at ss):
+`test_rdff_leakage_resimulated` fails until the views are regenerated by a mended writer.
