@@ -1351,12 +1351,14 @@ def _scl_pwl(slew_ns, times, op: SclPoint, unit="n") -> str:
 
 
 def scl_characterize_arcs(subjects: dict, arcs: list[Arc], c: Corner, op: SclPoint, workdir: Path,
-                          jobs: int = 2) -> dict:
-    """{(cell, pin, output): ArcTables} at one library's operating point (ns, pF, pJ)."""
+                          jobs: int = 2, rows=None) -> dict:
+    """{(cell, pin, output): ArcTables} at one library's operating point (ns, pF, pJ). `rows`:
+    only those input transitions (indices; the other rows stay None, pin_cap is their mean):
+    each row is a session of its own, so a row's numbers equal a full run's."""
     probes = _probes(arcs)
     slews, loads = scl_slews(op), SCL_LOADS_PF
-    points = [(j, k) for j in range(len(slews)) for k in range(len(loads))]
-    chunks = [[p for p in points if p[0] == j] for j in range(len(slews))]
+    points = [(j, k) for j in range(len(slews)) for k in range(len(loads)) if rows is None or j in rows]
+    chunks = [c_ for c_ in ([p for p in points if p[0] == j] for j in range(len(slews))) if c_]
 
     def run(n):
         return spice.run_deck(scl_sweep_deck(subjects, probes, c, op, slews, loads, chunks[n]), workdir, f"sweep_{n}")
