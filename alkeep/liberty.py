@@ -1008,53 +1008,6 @@ def interpolate(table: Group, slew_ns: float, load_pf: float, template: Group) -
     return (v00 * (1 - fx) * (1 - fy) + v01 * (1 - fx) * fy + v10 * fx * (1 - fy) + v11 * fx * fy)
 
 
-def check_slew_load():
-    """A sweep point off the grid, in the middle of the tables (geometric midpoints)."""
-    return math.sqrt(SLEWS_NS[2] * SLEWS_NS[3]), math.sqrt(LOADS_PF[2] * LOADS_PF[3])
-
-
-def independent_arcs(lib, cells, c, workdir: Path, tolerance: float = 0.10, progress=print) -> list[str]:
-    """Re-simulate the first arc of each logic cell with bench.truth_table_bench (a separate deck,
-    one slew, one load) and compare its delays with the tables' interpolated values.
-    Returns the mismatches beyond `tolerance` (relative)."""
-    c = corner(c)
-    g = lib if isinstance(lib, Group) else read(lib)
-    template = next(t for t in g.groups if t.group_name == "lu_table_template")
-    slew, load = check_slew_load()
-    problems = []
-    for s in (subject(x) for x in cells):
-        if s.kind != "logic":
-            continue
-        cg = next((x for x in g.groups if x.group_name == "cell" and str(x.args[0]) == s.name), None)
-        if cg is None:
-            problems.append(f"{s.name}: not in the Liberty file")
-            continue
-        table = truth_table(s)
-        arc = arcs_of(s)[0]
-        pin_group = next(p for p in cg.groups if p.group_name == "pin" and str(p.args[0]) == arc.output)
-        timing = next(t for t in pin_group.groups if t.group_name == "timing"
-                      and str(t["related_pin"]).strip('"') == arc.pin)
-        # every input state in turn (bench.arc_sequence); the table holds the worst side state
-        function = lambda **env: table[tuple(int(env[i]) for i in s.inputs)]
-        r = bench.truth_table_bench(s.netlist, s.name, s.inputs, s.outputs, function, c.process, c.vdd,
-                                    load=load * 1e-12, slew=_ramp_ns(slew) * 1e-9, step=4e-9,
-                                    temp=c.temp, workdir=workdir / s.name)
-        if not r.passed:
-            problems.append(f"{s.name}: independent bench failed: {r.failures[0]}")
-            continue
-        for edge in ("rise", "fall"):
-            sim = [d.seconds for d in r.delays if d.output == arc.output and d.edge == edge
-                   and d.cause in (f"{arc.pin}+", f"{arc.pin}-") and d.seconds]
-            want = interpolate(timing.get_group(f"cell_{edge}"), slew, load, template)
-            got = max(sim) * 1e9
-            progress(f"{s.name} {arc.pin}->{arc.output} cell_{edge} at {slew * 1e3:.0f} ps, {load * 1e3:.1f} fF: "
-                     f"table {want * 1e3:.2f} ps, re-simulated {got * 1e3:.2f} ps")
-            if abs(want - got) > tolerance * abs(got):
-                problems.append(f"{s.name} {arc.pin}->{arc.output} cell_{edge}: table {want:.4g} ns vs "
-                                f"re-simulated {got:.4g} ns (> {tolerance:.0%})")
-    return problems
-
-
 # ================================================================ SCL libraries
 #
 # One library per corner and unit tail current ISS (1, 10, 100 nA): alkeep_scl_<corner>_<ISS>,
@@ -1725,7 +1678,8 @@ def scl_independent_arc(lib, c, workdir: Path, tolerance: float = 0.10, progress
     linear ramp, as in the sweep and in the CMOS check; with `driver` it is instead a real SCL
     edge (a scl_buf_cm_t1 stage loaded by the cell and SCL_CHECK_DRIVER_PF): NLDM's one-number
     slew then misses the edge's shape (an RC edge crosses the middle at 34 % of its 20-80 %
-    time, a ramp at 50 %), which `driver` shows. Returns the mismatches beyond `tolerance`."""
+    time, a ramp at 50 %), which `driver` shows. Returns the mismatches beyond `tolerance`.
+    The tests use alkeep.libcheck instead (every cell, every entry kind); this stays for `driver`."""
     from . import cells as registry
     c = corner(c)
     g = lib if isinstance(lib, Group) else read(lib)
