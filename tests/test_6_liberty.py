@@ -102,7 +102,8 @@ def test_swapped_transition_writer_fails_independent_check(sims):
     assert {p.split()[0] for p in problems} == {"inv", "cbuf", "cbuf_ao", "isolo", "isosrc"}
 
 
-# One entry of each numeric kind whose agreement today is within 2 % (asserted): (cell, entry,
+# One entry of each numeric kind whose agreement today is within 1.5 % (asserted: the four
+# scalings test the gate alone only while |agreement| < 1.79 %): (cell, entry,
 # related pin, when). Scaled by 1.12 or 0.88 it must fail the 10 % gate, by 1.08 or 0.92 pass.
 GATE_ENTRIES = [("cbuf_ao", "cell_fall", "A", None), ("isolo", "rise_transition", "A", None),
                 ("isolo", "fall_power", "A", None), ("inv", "capacitance", "A", None),
@@ -121,7 +122,7 @@ def _agreement(lib, sims, cell, entry, related, when):
 @pytest.mark.parametrize("cell,entry,related,when", GATE_ENTRIES, ids=[e[1] for e in GATE_ENTRIES])
 def test_gate_fails_just_outside_passes_just_inside(sims, cell, entry, related, when):
     lib = liberty.read(liberty.view_path("tt"))
-    assert abs(_agreement(lib, sims["tt"], cell, entry, related, when)) < 0.02
+    assert abs(_agreement(lib, sims["tt"], cell, entry, related, when)) < 0.015
     for factor, fails in ((1.12, True), (0.88, True), (1.08, False), (0.92, False)):
         problems = libcheck.problems(libcheck.scaled(lib, cell, entry, factor, related, when), sims["tt"])
         if fails:
@@ -413,10 +414,10 @@ def test_halved_rdff_table_fails_resimulation(tmp_path, what, table, after):
                                               ("clock-to-Q", "cell_rise", "rising_edge")])
 def test_rdff_gate_fails_just_outside_passes_just_inside(tmp_path, rdff_runs, what, table, after):
     """The simulated values of rdff_runs against copies with the table scaled: 1.12 and 0.88
-    fail the 10 % gate, 1.08 and 0.92 pass (today's agreement within 2 %, asserted)."""
+    fail the 10 % gate, 1.08 and 0.92 pass (today's agreement within 1.5 %, asserted)."""
     _, nums = rdff_runs["tt"]
     key = "setup" if what == "setup" else "c2q"
-    assert abs(nums[f"{key}_table"] - nums[f"{key}_sim"]) < 0.02 * abs(nums[f"{key}_sim"]), nums
+    assert abs(nums[f"{key}_table"] - nums[f"{key}_sim"]) < 0.015 * abs(nums[f"{key}_sim"]), nums
     for factor, fails in ((1.12, True), (0.88, True), (1.08, False), (0.92, False)):
         path = _damaged(tmp_path, "tt", lambda t: _scale_cell_table(t, "rdff", table, factor, after), f"rdff_{factor}.lib")
         problems = liberty.seq_compare(path, "rdff", nums, TOLERANCE)

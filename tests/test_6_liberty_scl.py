@@ -106,7 +106,7 @@ def test_halved_mux2_library_differs_from_row_regeneration(scl_rows):
 
 
 # one entry of each kind (SCL internal power: its floor, see libcheck.SCL_TOLERANCES, is above
-# 12 % of every entry: the CMOS test carries the power gate) whose agreement today is within 2 %
+# 12 % of every entry: the CMOS test carries the power gate) whose agreement today is within 1.5 %
 SCL_GATE = [("scl_nand2_cm_t2", "cell_rise", "A"), ("scl_mux2_cm_t1", "rise_transition", "A"),
             ("scl_xor2_cm_t4", "capacitance", "A"), ("scl_buf_cm_t2", "cell_leakage_power", None)]
 
@@ -118,7 +118,7 @@ def test_scl_gate_fails_just_outside_passes_just_inside(scl_sims, cell, entry, r
     _, seen = libcheck.comparisons(lib, scl_sims[path])
     where = "" if related is None else (f"pin {related}" if entry.endswith("capacitance") else f"{related}->")
     (row,) = [r for r in seen if r[0] == cell and r[2] == entry and (r[1] == where or where.endswith("->") and r[1].startswith(where))]
-    assert abs(row[3] - row[4]) < 0.02 * abs(row[4]), row
+    assert abs(row[3] - row[4]) < 0.015 * abs(row[4]), row
     for factor, fails in ((1.12, True), (0.88, True), (1.08, False), (0.92, False)):
         problems = libcheck.problems(libcheck.scaled(lib, cell, entry, factor, related), scl_sims[path])
         if fails:

@@ -183,7 +183,7 @@ a `cell_rise` halved, inv's rise/fall transitions, internal power edges and dela
 two leakage values swapped between their `when`s, a `when` renamed; for every gate (a delay, a
 transition, a CMOS internal power, a capacitance, a leakage, cell_leakage_power, SCL delay,
 transition, capacitance and leakage; rdff's clock-to-Q and setup) a copy scaled 1.12 and 0.88
-fails and 1.08 and 0.92 passes (each test first asserts today's agreement within 2 %); rdff's
+fails and 1.08 and 0.92 passes (each test first asserts today's agreement within 1.5 %: the four scalings test the gate alone only while the agreement is within 1.79 %); rdff's
 setup and clock-to-Q halved, the SCL latch's setup and flop's clock-to-Q halved (check 4).
 
 ## SCL regeneration: cost, and why CI regenerates one row
