@@ -190,9 +190,10 @@ setup and clock-to-Q halved, the SCL latch's setup and flop's clock-to-Q halved 
 Measured on this machine shared with other builds (load 25-35 on 8 cores; an idle machine is
 faster by perhaps 2x), `write_scl_liberty` with one job: tt 1 nA (12 combinational cells, latch,
 flop) 1663 s of CPU: combinational sweep 1273 s, latch and flop 388 s, bias and leakage 1 s; the
-result equals the committed library (0 differences). Of the sweep, row 0 (the fastest input
+result equals the committed library (0 differences); tt 10 nA (12 combinational cells) 1146 s,
+all of it the sweep, equal too. Of the sweep, row 0 (the fastest input
 transition, 0.2 units) took about 800 s and rows 1-4 ~60-115 s each (tt 10 nA: rows 2, 3, 4 alone
-75, 61, 88 s). The five libraries in all (ss 1 nA is not written): ~5 x 1270 + 3 x 390 s, about 2 CPU-hours, an
+75, 61, 88 s). The five libraries in all (ss 1 nA is not written): ~5 x 1150-1270 + 3 x 390 s, about 2 CPU-hours, an
 hour on 2 cores: CI (~45 min on 2 cores, limit 60) cannot regenerate them. One row of each, in CI:
 ~440 s of CPU (255 s on 2 cores).
 
