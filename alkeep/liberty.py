@@ -1218,53 +1218,6 @@ def interpolate(table: Group, slew_ns: float, load_pf: float, template: Group) -
     return (v00 * (1 - fx) * (1 - fy) + v01 * (1 - fx) * fy + v10 * fx * (1 - fy) + v11 * fx * fy)
 
 
-def check_slew_load():
-    """A sweep point off the grid, in the middle of the tables (geometric midpoints)."""
-    return math.sqrt(SLEWS_NS[2] * SLEWS_NS[3]), math.sqrt(LOADS_PF[2] * LOADS_PF[3])
-
-
-def independent_arcs(lib, cells, c, workdir: Path, tolerance: float = 0.10, progress=print) -> list[str]:
-    """Re-simulate the first arc of each logic cell with bench.truth_table_bench (a separate deck,
-    one slew, one load) and compare its delays with the tables' interpolated values.
-    Returns the mismatches beyond `tolerance` (relative)."""
-    c = corner(c)
-    g = lib if isinstance(lib, Group) else read(lib)
-    template = next(t for t in g.groups if t.group_name == "lu_table_template")
-    slew, load = check_slew_load()
-    problems = []
-    for s in (subject(x) for x in cells):
-        if s.kind != "logic":
-            continue
-        cg = next((x for x in g.groups if x.group_name == "cell" and str(x.args[0]) == s.name), None)
-        if cg is None:
-            problems.append(f"{s.name}: not in the Liberty file")
-            continue
-        table = truth_table(s)
-        arc = arcs_of(s)[0]
-        pin_group = next(p for p in cg.groups if p.group_name == "pin" and str(p.args[0]) == arc.output)
-        timing = next(t for t in pin_group.groups if t.group_name == "timing"
-                      and str(t["related_pin"]).strip('"') == arc.pin)
-        # every input state in turn (bench.arc_sequence); the table holds the worst side state
-        function = lambda **env: table[tuple(int(env[i]) for i in s.inputs)]
-        r = bench.truth_table_bench(s.netlist, s.name, s.inputs, s.outputs, function, c.process, c.vdd,
-                                    load=load * 1e-12, slew=_ramp_ns(slew) * 1e-9, step=4e-9,
-                                    temp=c.temp, workdir=workdir / s.name)
-        if not r.passed:
-            problems.append(f"{s.name}: independent bench failed: {r.failures[0]}")
-            continue
-        for edge in ("rise", "fall"):
-            sim = [d.seconds for d in r.delays if d.output == arc.output and d.edge == edge
-                   and d.cause in (f"{arc.pin}+", f"{arc.pin}-") and d.seconds]
-            want = interpolate(timing.get_group(f"cell_{edge}"), slew, load, template)
-            got = max(sim) * 1e9
-            progress(f"{s.name} {arc.pin}->{arc.output} cell_{edge} at {slew * 1e3:.0f} ps, {load * 1e3:.1f} fF: "
-                     f"table {want * 1e3:.2f} ps, re-simulated {got * 1e3:.2f} ps")
-            if abs(want - got) > tolerance * abs(got):
-                problems.append(f"{s.name} {arc.pin}->{arc.output} cell_{edge}: table {want:.4g} ns vs "
-                                f"re-simulated {got:.4g} ns (> {tolerance:.0%})")
-    return problems
-
-
 # ================================================================ SCL libraries
 #
 # One library per corner and unit tail current ISS (1, 10, 100 nA): alkeep_scl_<corner>_<ISS>,
@@ -1561,12 +1514,14 @@ def _scl_pwl(slew_ns, times, op: SclPoint, unit="n") -> str:
 
 
 def scl_characterize_arcs(subjects: dict, arcs: list[Arc], c: Corner, op: SclPoint, workdir: Path,
-                          jobs: int = 2) -> dict:
-    """{(cell, pin, output): ArcTables} at one library's operating point (ns, pF, pJ)."""
+                          jobs: int = 2, rows=None) -> dict:
+    """{(cell, pin, output): ArcTables} at one library's operating point (ns, pF, pJ). `rows`:
+    only those input transitions (indices; the other rows stay None, pin_cap is their mean):
+    each row is a session of its own, so a row's numbers equal a full run's."""
     probes = _probes(arcs)
     slews, loads = scl_slews(op), SCL_LOADS_PF
-    points = [(j, k) for j in range(len(slews)) for k in range(len(loads))]
-    chunks = [[p for p in points if p[0] == j] for j in range(len(slews))]
+    points = [(j, k) for j in range(len(slews)) for k in range(len(loads)) if rows is None or j in rows]
+    chunks = [c_ for c_ in ([p for p in points if p[0] == j] for j in range(len(slews))) if c_]
 
     def run(n):
         return spice.run_deck(scl_sweep_deck(subjects, probes, c, op, slews, loads, chunks[n]), workdir, f"sweep_{n}")
@@ -1933,7 +1888,8 @@ def scl_independent_arc(lib, c, workdir: Path, tolerance: float = 0.10, progress
     linear ramp, as in the sweep and in the CMOS check; with `driver` it is instead a real SCL
     edge (a scl_buf_cm_t1 stage loaded by the cell and SCL_CHECK_DRIVER_PF): NLDM's one-number
     slew then misses the edge's shape (an RC edge crosses the middle at 34 % of its 20-80 %
-    time, a ramp at 50 %), which `driver` shows. Returns the mismatches beyond `tolerance`."""
+    time, a ramp at 50 %), which `driver` shows. Returns the mismatches beyond `tolerance`.
+    The tests use alkeep.libcheck instead (every cell, every entry kind); this stays for `driver`."""
     from . import cells as registry
     c = corner(c)
     g = lib if isinstance(lib, Group) else read(lib)
@@ -2039,8 +1995,8 @@ def seq_independent(lib, cell_name: str, seq, env, load_c2q: float, load_cons: f
                     tolerance: float = 0.10, progress=print) -> tuple[list[str], dict]:
     """Re-simulate one clock-to-Q value (Q rising) and one setup value (D rising) of a flop or
     latch and compare them with the file's tables, interpolated bilinearly at off-grid points
-    (geometric middles of the second and third clock transitions and loads; of the first and
-    second constraint transitions). Separate from alkeep.seqchar's sweep and search: its own
+    (geometric middles of the second and third clock transitions and loads; setup: of the first
+    and second clock transitions, at the first D transition). Separate from alkeep.seqchar's sweep and search: its own
     waveforms, one session per transient, a plain bisection (SEQ_CHECK_STEPS halvings of a bracket
     of +-2W around the table value, W = max(|table|, the cell's time scale)) with the criterion
     the file states (Q ends high, delay <= 1.1 x the relaxed delay at the bracket's top).
@@ -2053,7 +2009,9 @@ def seq_independent(lib, cell_name: str, seq, env, load_c2q: float, load_cons: f
     cs, ds = _numbers(ct["index_1"]), _numbers(ct["index_2"])
     s_c = math.sqrt(slews[1] * slews[2])
     load = math.sqrt(loads[1] * loads[2]) if load_c2q is None else load_c2q
-    s_cc, s_dd = math.sqrt(cs[0] * cs[1]), math.sqrt(ds[0] * ds[1])
+    # setup: off the grid in the clock transition, on the first D transition (at the middle of
+    # both, the 3 x 3 table's interpolation put rdff's setup 3.6 % off at tt; here 1.2 %)
+    s_cc, s_dd = math.sqrt(cs[0] * cs[1]), ds[0]
     q = cg.get_group("pin", "Q")
     c2q_t = next(t for t in q.get_groups("timing") if str(t["timing_type"]) == "rising_edge")
     want_c2q = interpolate(c2q_t.get_group("cell_rise"), s_c, load, dt)
@@ -2112,14 +2070,30 @@ def seq_independent(lib, cell_name: str, seq, env, load_c2q: float, load_cons: f
                     lo = m
             got_setup = hi
     nums = {"c2q_table": want_c2q, "c2q_sim": got_c2q, "setup_table": want_setup, "setup_sim": got_setup,
-            "clk_slew": s_c, "load": load, "cons_clk_slew": s_cc, "cons_d_slew": s_dd}
+            "clk_slew": s_c, "load": load, "cons_clk_slew": s_cc, "cons_d_slew": s_dd, "edge": edge}
     progress(f"{g.args[0]} {cell_name}: clock-to-Q rise at {s_c:.4g} ns, {load * 1e3:.2f} fF: table {want_c2q:.4g}, "
              f"re-simulated {got_c2q:.4g} ns; setup (D rise) at {s_cc:.4g}/{s_dd:.4g} ns: table {want_setup:.4g}, "
              f"re-simulated {got_setup:.4g} ns")
-    for what, want, got in (("clock-to-Q", want_c2q, got_c2q), ("setup", want_setup, got_setup)):
+    return problems + seq_compare(g, cell_name, nums, tolerance), nums
+
+
+def seq_compare(lib, cell_name: str, nums: dict, tolerance: float = 0.10) -> list[str]:
+    """The file's clock-to-Q (rise) and setup (D rise) of a cell, interpolated at the points of
+    `nums` (what seq_independent simulated), against the simulated values: simulate once,
+    compare a file and its damaged copies. A search that found no value (nan) is a problem."""
+    g = lib if isinstance(lib, Group) else read(lib)
+    cg = g.get_group("cell", cell_name)
+    dt = g.get_group("lu_table_template", "delay_template")
+    ct = g.get_group("lu_table_template", "constraint_template")
+    c2q_t = next(t for t in cg.get_group("pin", "Q").get_groups("timing") if str(t["timing_type"]) == "rising_edge")
+    st = next(t for t in cg.get_group("pin", "D").get_groups("timing") if str(t["timing_type"]) == f"setup_{nums['edge']}")
+    want_c2q = interpolate(c2q_t.get_group("cell_rise"), nums["clk_slew"], nums["load"], dt)
+    want_setup = interpolate(st.get_group("rise_constraint"), nums["cons_clk_slew"], nums["cons_d_slew"], ct)
+    problems = []
+    for what, want, got in (("clock-to-Q", want_c2q, nums["c2q_sim"]), ("setup", want_setup, nums["setup_sim"])):
         if not abs(want - got) <= tolerance * abs(got):
             problems.append(f"{cell_name} {what}: table {want:.4g} ns vs re-simulated {got:.4g} ns (> {tolerance:.0%})")
-    return problems, nums
+    return problems
 
 
 def seqchar_slowdown() -> float:
