@@ -45,7 +45,12 @@ the record. CI's own budget (60 minutes on 2 cores) is the time `.ci/run` prints
   checked in ngspice instead: header R_on, off-current, collapse and recovery; scl_bias tail current
   against IREF) and
   the Liberty files `views/alkeep_tt_025C_1v80.lib`, `views/alkeep_ss_100C_1v60.lib`
-  (`docs/liberty.md`). Tests regenerate them and compare. rdff's `leakage_power` per state is its
+  (`docs/liberty.md`). Tests regenerate the CMOS Liberty views and compare; the SCL libraries
+  are regenerated in CI one row each (`libcheck.scl_row_regeneration`; a whole regeneration is
+  ~2 CPU-hours, so the build does it, not CI). Every entry kind of every cell of every Liberty
+  file (delays, transitions, internal power, pin capacitance, leakage per `when`) is
+  re-simulated by an independent bench (`alkeep/libcheck.py`) and compared within 10 %
+  (docs/liberty.md, Checks); rdff's clock-to-Q and setup by `liberty.seq_independent`. rdff's `leakage_power` per state is its
   settled static power (a DC operating point per state, started from a clocked transient's node
   voltages, `liberty.seq_leakage`), checked against a 200 us hold per state within 1 %.
 - `alkeep sim [--corners tt,ss] [--iss 1n,10n,100n] [--cells ...]`: the SCL benches (chain: swing,
@@ -145,7 +150,7 @@ The flow is a pipeline, one module a stage:
 | sign-off | `alkeep/signoff/` (Magic DRC, KLayout DRC, netgen LVS), `alkeep/abutment.py` (the array), `alkeep/check.py` (the per-cell and library run) |
 | extraction | `alkeep/extract.py` |
 | characterization / simulation | `alkeep/spice.py` (trimmed model copy, ngspice runs), `alkeep/bench.py`, `alkeep/model.py` (Verilog model in Icarus) |
-| views | `alkeep/views.py` (Verilog, CDL, LEF via Magic), `alkeep/liberty.py` |
+| views | `alkeep/views.py` (Verilog, CDL, LEF via Magic), `alkeep/liberty.py`, `alkeep/libcheck.py` (independent Liberty check) |
 | SCL benches | `alkeep/scl.py`, `alkeep/sim.py` (`alkeep sim`), `alkeep/converter.py`, `alkeep/retention.py`, `alkeep/paper.py` |
 | macro | `alkeep/design.py` (YAML), `alkeep/tile.py` (tiler), `alkeep/block.py` (OpenROAD, merge, sign-off), `alkeep/macro.py` (transient), `alkeep/sleepleak.py` |
 | baselines | `alkeep/kitcells.py`, `alkeep/kitlfsr.py` |
