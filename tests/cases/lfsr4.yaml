@@ -44,4 +44,6 @@ repeat:
       - {cell: rdff, name: "u_rf${i}", pins: {D: "qc${i}", CLK: "sclk${i // 4}", SAVE: save, RESTORE: restore, Q: "rq${i}"}}
       - {cell: c2s, name: "u_c2r${i}", pins: {A: "rq${i}", Y: "rb${i}", Y_N: "rb${i}_n"}}
       - {cell: isosrc, name: "u_iso${i}", pins: {A: "qc${i}", ISO: iso_ao, X: "out${i}"}}
-floorplan: {row_sites: 100, density: 0.6}
+floorplan: {row_sites: 100, density: 0.7}   # at 0.6 the detailed route took 48 iterations (35 min on 2 cores,
+                                             # stubborn met1 shorts); at 0.7 it reaches 0 in 14 (66 s); 120/0.6: stalled at 2-6
+
