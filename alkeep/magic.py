@@ -10,7 +10,12 @@ from .errors import AlkeepError
 ERROR_MARK = "ALKEEP_ERROR:"
 
 
-def run_magic(script: str, cwd: Path, name: str, timeout: float = 600) -> tuple[str, float]:
+# A guard against a hung Magic, not a speed check (as block.OPENROAD_TIMEOUT and run_deck's): the
+# longest run in CI, the library's DRC, took 165 s on 2 cores; 600 s left a loaded machine 3.6 x.
+MAGIC_TIMEOUT = 3600    # s
+
+
+def run_magic(script: str, cwd: Path, name: str, timeout: float = MAGIC_TIMEOUT) -> tuple[str, float]:
     """Run a Magic Tcl script in batch (cwd = cwd); return (stdout+stderr, seconds).
 
     The script runs inside `catch`: a Tcl error, "couldn't be read" or an

@@ -28,7 +28,12 @@ DEVICE_FILE = "models_fet.spice"
 FORMAT = "alkeep-trim-1"  # bump when the trimmed file's layout changes
 
 # ngspice settings the kit asks for (libs.tech/combined/spinit): BSIM nf/W handling, fast load.
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# `optran 1 1 1 0 10u 0` keeps ngspice's own operating-point ladder (Newton, gmin stepping, source
+# stepping: its start-up default `1 1 1`) and switches off its last rung, the transient operating
+# point (step 0). With it on, a deck without an operating point ran its whole analysis from a
+# 10 us transient's end state, which run_deck then refused ("source stepping failed"): the damaged
+# lfsr4 macro spent 141 s of CI on a transient thrown away. Now ngspice stops at the failure.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\noptran 1 1 1 0 10u 0\n"
 GMIN = 1e-15  # default 1e-12 puts ~1 pA on every junction (SCL-NOTES)
 
 

@@ -57,10 +57,18 @@ def copied_signoff(tmp_path, monkeypatch):
 
 
 # The longest files first, so that with two workers (pytest-xdist --dist loadfile) neither is
-# left with a long file at the end (measured on the 2-core CI machine; order only, names keep
-# their level numbers).
-_LONG_FIRST = ("test_9_macro.py", "test_4_library.py", "test_4_rdff.py", "test_6_liberty.py", "test_5_scl.py",
-               "test_7_block.py")
+# left with a long file at the end: their seconds on a clean 2-core run (2026-12-17, before the
+# mend of issue 13) were 807, 582, 568, 545, 432, 418 and 172; every other file took under 110 s.
+# Order only, names keep their level numbers.
+_LONG_FIRST = ("test_9_macro.py", "test_6_liberty.py", "test_4_rdff.py", "test_5_scl.py",
+               "test_4_library.py", "test_7_block.py", "test_6_liberty_scl.py")
+
+
+def pytest_configure(config):
+    # pytest-xdist (3.6+) reorders --dist loadfile's files by their number of tests unless told
+    # not to, which put test_9 fourth and test_4_library near the end: keep the order below.
+    if hasattr(config.option, "loadscopereorder"):
+        config.option.loadscopereorder = False
 
 
 def pytest_collection_modifyitems(config, items):

@@ -1,4 +1,5 @@
 """Simulation stage: trimmed models equal the kit library; benches pass good cells and fail damaged ones."""
+import re
 import shutil
 from pathlib import Path
 
@@ -270,3 +271,40 @@ def test_deck_with_an_empty_spiceinit_is_seen(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "_write_spiceinit", lambda folder: (folder / ".spiceinit").write_text(""))
     with pytest.raises(AlkeepError, match="ngbehavior"):
         _behaviors(tmp_path, 2)
+
+
+# A deck without an operating point: node `island` has no DC path (a cut diffusion in the damaged
+# macro of test_9 is one). The transient would take a while if it were run.
+_NO_OP_DECK = """* no operating point
+I1 0 island 1
+C1 island 0 1n
+V2 a 0 PWL(0 0 1u 1)
+R2 a b 1k
+C2 b 0 1p
+.control
+tran 1n 200u
+meas tran vb find v(b) at=100u
+.endc
+.end
+"""
+
+
+def _no_op_run(folder):
+    with pytest.raises(AlkeepError, match="source stepping failed") as failure:
+        spice.run_deck(_NO_OP_DECK, folder, "no_op")
+    return failure.value, (folder / "no_op.log").read_text()
+
+
+def test_missing_operating_point_stops_ngspice(tmp_path):
+    """ngspice stops where its operating-point ladder fails (SPICEINIT's optran line): no
+    transient operating point, no analysis run from it; run_deck raises naming the failure."""
+    _, log = _no_op_run(tmp_path)
+    assert "Transient op started" not in log and not re.search(r"^vb\s+=", log, re.M), log[-800:]
+
+
+def test_missing_operating_point_check_can_fail(tmp_path, monkeypatch):
+    """Damaged copy: ngspice's own settings alone (transient operating point on) run the analysis
+    from the transient's end state; the check above sees it."""
+    monkeypatch.setattr(spice, "SPICEINIT", "set ngbehavior=hsa\nset ng_nomodcheck\n")
+    _, log = _no_op_run(tmp_path)
+    assert "Transient op started" in log and re.search(r"^vb\s+=", log, re.M)

@@ -88,6 +88,10 @@ def test_save_node_cut_fails_the_bench(tmp_path, monkeypatch, lfsr4):
     net, rep, lfsr = sleepleak.netlist("lfsr4", progress=print, out=tmp_path / "tiled", require_signoff=False)
     assert rep.lvs, "LVS of the macro should also see the cut"
     r = macro.run(net, "tt", 1e-8, 25.0, lfsr=lfsr, workdir=tmp_path / "tran")
+    # the cut's floating island leaves no operating point: ngspice stops there (no transient
+    # operating point, spice.SPICEINIT) and the bench reruns with RSHUNT
+    log = (tmp_path / "tran" / "macro.log").read_text()
+    assert r["rshunt"] == macro.RSHUNT and "source stepping failed" in log and "Transient op started" not in log
     assert not r["passed"]
     assert any(f.startswith(("restored", "after wake")) for f in r["failures"]), r["failures"][:4]
     assert not any(f.startswith("run") for f in r["failures"]), r["failures"][:4]   # only retention broke
