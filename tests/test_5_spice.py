@@ -31,7 +31,14 @@ def test_trimmed_models_equal_full_library(probes, corner):
     trimmed, full = probes[corner, False], probes[corner, True]
     assert spice.same_models(trimmed, full) == []
     assert trimmed["ioff_hvt"] > 0 and trimmed["tphl"] > 0
-    assert trimmed["_runtime"] < full["_runtime"]
+    # what makes the copy load faster, counted rather than timed (a run's seconds follow the
+    # machine's load): it holds fewer model cards than the full library's section reads
+    assert _model_cards(spice.models(corner).read_text()) < sum(
+        _model_cards(p.read_text(errors="replace")) for p in spice.parse_lib(pdk.combined_models())[corner].includes)
+
+
+def _model_cards(text: str) -> int:
+    return len(re.findall(r"^\s*\.model\s", text, re.M | re.I))
 
 
 def test_model_comparison_fails_on_wrong_models(probes):
