@@ -10,27 +10,35 @@ make test      # the test suite (CI runs exactly this, through .ci/run)
 ```
 
 `make test` runs pytest on two pytest-xdist workers (`--dist loadfile`: a test file stays on one
-worker); each worker builds into a folder of its own (`ALKEEP_BUILD`, set by tests/conftest.py),
-so no two processes write one build file. Most of our tools run one process each, so on the
-2-core CI machine two workers keep both cores busy. tests/conftest.py hands the longest files out
-first (`_LONG_FIRST`, seconds measured on 2 cores) and switches off pytest-xdist's own reordering
-(by number of tests), which had put the longest file fourth; tests/test_0_schedule.py runs xdist's
+worker); each worker builds into a folder of its own (`ALKEEP_BUILD`, set by tests/conftest.py), so
+no two processes write one build file. Most of our tools run one process each, so on the 2-core CI
+machine two workers keep both cores busy. tests/conftest.py hands the longest files out first
+(`_LONG_FIRST`, seconds measured on 2 cores) and switches off pytest-xdist's own reordering (by
+number of tests), which had put the longest file fourth; tests/test_0_schedule.py runs xdist's
 scheduler on the suite's real collection to check the order. No test bounds wall-clock time (it
-follows the machine's cores and load): the routed designs must reach 0 detailed-route violations
-and sign off, and their summaries report OpenROAD's seconds and detailed-route iterations
-(`drt_iterations`) for the record; OpenROAD's route is the same at any thread count (the
-every-cell block's DEF at 2 and 4 threads: identical, 48 iterations). Each tool call has a guard
-against a hang only (Magic, OpenROAD, ngspice: one hour or more), never a speed check. ngspice stops
-where it finds no operating point (its transient operating point, a last rung that ran the whole
-analysis only for us to refuse it, is off in `spice.SPICEINIT`).
+follows the machine's cores and load): the routed designs must reach 0 detailed-route violations and
+sign off, and their summaries report OpenROAD's seconds and detailed-route iterations
+(`drt_iterations`) for the record; OpenROAD's route is the same at any thread count (the every-cell
+block's DEF at 2 and 4 threads: identical, 48 iterations). Each tool call's timeout is a guard
+against a hang, never a speed check: at least ten times what the call takes here on 2 cores (Magic,
+OpenROAD and ngspice one hour or more; their longest calls in CI take 165, 204 and 157 s). ngspice
+stops where it finds no operating point (its transient operating point, a last rung that ran the
+whole analysis only for us to refuse it, is off in `spice.SPICEINIT`).
 
-CI's own budget (60 minutes on 2 cores) is the time `.ci/run` prints at its end. Measured on this
-kind of machine, a clean clone pinned to 2 of its cores (`CI=true taskset -c 6,7 bash .ci/run`)
-with the other cores idle: CI_MINUTES_AFTER minutes (40.3 before this round's mend). The suite is CPU-bound
-(both cores busy throughout), so its time follows the cores' speed and whatever else shares them:
-the same command took 61.3 minutes in an earlier session while other heavy jobs ran on the
-machine. What holds: under 60 minutes on two cores of this kind that the run has to itself; what
-does not: a 2-core machine also running other heavy work, or cores much slower than these.
+CI's own budget (60 minutes on 2 cores) is the time `.ci/run` prints at its end. The suite is
+CPU-bound (both cores busy throughout, 196 % CPU; ngspice, Magic, KLayout, netgen and OpenROAD
+work), so its time follows the cores' speed, and this machine's host does not keep one speed: the
+same single-core job (building and extracting the 54 cells) took 55 s at 05:40 UTC and 85-89 s from
+07:50 on (2026-12-17). Measured on 2 of its cores, a clean clone (`CI=true taskset -c 6,7 bash
+.ci/run`, nothing else on those cores), 556 tests passing: 41.1 minutes with the host at its faster
+speed (40.3 before this round's mend), 55.2 minutes (6,503 CPU-seconds) at its slower one, and 59.2
+minutes at the slower one while another full run and router experiments shared the host. What holds:
+under 60 minutes on two cores of this kind that the run has to itself, at either speed seen here.
+What does not: cores slower than that slower speed, or a 2-core machine that also runs other heavy
+work, can take `.ci/run` past 60 minutes. Where the CPU goes (per file, CPU-seconds of the
+59.2-minute run): test_9 macro 1,274 s, test_6 Liberty 1,257 s (the CMOS regeneration, rdff's
+setup/hold searches most of it), test_4 library sign-off 948 s, test_4 rdff 757 s, test_7 block 584
+s, test_5 SCL 577 s, test_6 SCL Liberty 311 s, the other 28 files 1,200 s (6,907 in all).
 
 ## Commands
 - `alkeep cells build [CELL...] [--jobs N]`: Hdl21 netlists and our stick files written out as
