@@ -32,13 +32,24 @@ def test_trimmed_models_equal_full_library(probes, corner):
     assert spice.same_models(trimmed, full) == []
     assert trimmed["ioff_hvt"] > 0 and trimmed["tphl"] > 0
     # what makes the copy load faster, counted rather than timed (a run's seconds follow the
-    # machine's load): it holds fewer model cards than the full library's section reads
-    assert _model_cards(spice.models(corner).read_text()) < sum(
-        _model_cards(p.read_text(errors="replace")) for p in spice.parse_lib(pdk.combined_models())[corner].includes)
+    # machine's load): it holds fewer model cards than the kit's device file (tt: 144 of 373)
+    assert _fewer_model_cards(corner)
 
 
-def _model_cards(text: str) -> int:
-    return len(re.findall(r"^\s*\.model\s", text, re.M | re.I))
+def _fewer_model_cards(corner: str) -> bool:
+    cards = lambda text: len(re.findall(r"^\s*\.model\s", text, re.M | re.I))
+    kit = next(p for p in spice.parse_lib(pdk.combined_models())[corner].includes if p.name == spice.DEVICE_FILE)
+    return cards(spice.models(corner).read_text()) < cards(kit.read_text(errors="replace"))
+
+
+def test_copy_of_every_device_has_no_fewer_model_cards(tmp_path, monkeypatch):
+    """Damaged copy: a trimming that keeps every device subcircuit of the kit's file."""
+    kit = next(p for p in spice.parse_lib(pdk.combined_models())["tt"].includes if p.name == spice.DEVICE_FILE)
+    every = tuple(re.findall(r"^\s*\.subckt\s+(\S+)", kit.read_text(errors="replace"), re.M | re.I))
+    assert len(every) > len(spice.DEVICES)
+    monkeypatch.setattr(spice, "DEVICES", every)
+    monkeypatch.setattr(pdk, "cache_dir", lambda: tmp_path)
+    assert not _fewer_model_cards("tt")
 
 
 def test_model_comparison_fails_on_wrong_models(probes):
