@@ -65,7 +65,7 @@ _LONG_FIRST = ("test_9_macro.py", "test_6_liberty.py", "test_4_rdff.py", "test_5
 
 
 def pytest_configure(config):
-    # pytest-xdist (3.6+) reorders --dist loadfile's files by their number of tests unless told
+    # pytest-xdist (3.9 here) reorders --dist loadfile's files by their number of tests unless told
     # not to, which put test_9 fourth and test_4_library near the end: keep the order below.
     if hasattr(config.option, "loadscopereorder"):
         config.option.loadscopereorder = False
