@@ -25,20 +25,24 @@ OpenROAD and ngspice one hour or more; their longest calls in CI take 165, 204 a
 stops where it finds no operating point (its transient operating point, a last rung that ran the
 whole analysis only for us to refuse it, is off in `spice.SPICEINIT`).
 
-CI's own budget (60 minutes on 2 cores) is the time `.ci/run` prints at its end. The suite is
-CPU-bound (both cores busy throughout, 196 % CPU; ngspice, Magic, KLayout, netgen and OpenROAD
-work), so its time follows the cores' speed, and this machine's host does not keep one speed: the
-same single-core job (building and extracting the 54 cells) took 55 s at 05:40 UTC and 85-89 s from
-07:50 on (2026-12-17). Measured on 2 of its cores, a clean clone (`CI=true taskset -c 6,7 bash
-.ci/run`, nothing else on those cores), 556 tests passing: 41.1 minutes with the host at its faster
-speed (40.3 before this round's mend), 55.2 minutes (6,503 CPU-seconds) at its slower one, and 59.2
-minutes at the slower one while another full run and router experiments shared the host. What holds:
-under 60 minutes on two cores of this kind that the run has to itself, at either speed seen here.
-What does not: cores slower than that slower speed, or a 2-core machine that also runs other heavy
-work, can take `.ci/run` past 60 minutes. Where the CPU goes (per file, CPU-seconds of the
-59.2-minute run): test_9 macro 1,274 s, test_6 Liberty 1,257 s (the CMOS regeneration, rdff's
-setup/hold searches most of it), test_4 library sign-off 948 s, test_4 rdff 757 s, test_7 block 584
-s, test_5 SCL 577 s, test_6 SCL Liberty 311 s, the other 28 files 1,200 s (6,907 in all).
+CI's own budget (60 minutes on 2 cores) is the time `.ci/run` prints at its end, and on this kind of
+machine it is met only while the host runs fast enough. The suite is CPU-bound (both cores busy
+throughout, 196 % CPU; ngspice, Magic, KLayout, netgen and OpenROAD work), so its time follows the
+cores' speed, and this machine's host does not keep one speed: the same single-core job (building
+and extracting the 54 cells) took 55 s at 05:40 UTC, 85-89 s from 07:50 and 100 s at 09:40
+(2026-12-17). Measured on 2 of its cores, a clean clone (`CI=true taskset -c 6,7 bash .ci/run`,
+nothing else on those cores), 556 tests passing: 41.1 minutes with the host at its 55 s speed (40.3
+before this round's mend), 55.2 minutes (6,503 CPU-seconds) at its 85-89 s speed, 59.2 minutes at
+that speed while another full run and router experiments shared the host; at the 100 s speed it had
+run under a third of its tests after 53 minutes. What holds: `.ci/run` passes, with every check in
+force and no verdict that depends on the machine's speed, and ends within 60 minutes on two cores it
+has to itself while the host is no more than about 1.6 times slower than its fastest seen. What does
+not: on a slower host, or a 2-core machine that also runs other heavy work, it takes longer than 60
+minutes; cutting the suite's CPU (below) is the open part of issue 13. Where the CPU goes (per file,
+CPU-seconds of the 59.2-minute run): test_9 macro 1,274 s, test_6 Liberty 1,257 s (the CMOS
+regeneration, rdff's setup/hold searches most of it), test_4 library sign-off 948 s, test_4 rdff 757
+s, test_7 block 584 s, test_5 SCL 577 s, test_6 SCL Liberty 311 s, the other 28 files 1,200 s (6,907
+in all).
 
 ## Commands
 - `alkeep cells build [CELL...] [--jobs N]`: Hdl21 netlists and our stick files written out as
