@@ -33,16 +33,16 @@ and extracting the 54 cells) took 55 s at 05:40 UTC, 85-89 s from 07:50 and 100 
 (2026-12-17). Measured on 2 of its cores, a clean clone (`CI=true taskset -c 6,7 bash .ci/run`,
 nothing else on those cores), 556 tests passing: 41.1 minutes with the host at its 55 s speed (40.3
 before this round's mend), 55.2 minutes (6,503 CPU-seconds) at its 85-89 s speed, 59.2 minutes at
-that speed while another full run and router experiments shared the host; at the 100 s speed it had
-run under a third of its tests after 53 minutes. What holds: `.ci/run` passes, with every check in
-force and no verdict that depends on the machine's speed, and ends within 60 minutes on two cores it
-has to itself while the host is no more than about 1.6 times slower than its fastest seen. What does
-not: on a slower host, or a 2-core machine that also runs other heavy work, it takes longer than 60
-minutes; cutting the suite's CPU (below) is the open part of issue 13. Where the CPU goes (per file,
-CPU-seconds of the 59.2-minute run): test_9 macro 1,274 s, test_6 Liberty 1,257 s (the CMOS
-regeneration, rdff's setup/hold searches most of it), test_4 library sign-off 948 s, test_4 rdff 757
-s, test_7 block 584 s, test_5 SCL 577 s, test_6 SCL Liberty 311 s, the other 28 files 1,200 s (6,907
-in all).
+that speed while another full run and router experiments shared the host; at the 100 s speed it took
+66.8 minutes (7,860 CPU-seconds), all tests passing. What holds: `.ci/run` passes, with every check
+in force and no verdict that depends on the machine's speed, and ends within 60 minutes on two cores
+it has to itself while the host is no more than about 1.6 times slower than its fastest seen. What
+does not: on a slower host, or a 2-core machine that also runs other heavy work, it takes longer
+than 60 minutes; cutting the suite's CPU (below) is the open part of issue 13. Where the CPU goes
+(per file, CPU-seconds of the 59.2-minute run): test_9 macro 1,274 s, test_6 Liberty 1,257 s (the
+CMOS regeneration, rdff's setup/hold searches most of it), test_4 library sign-off 948 s, test_4
+rdff 757 s, test_7 block 584 s, test_5 SCL 577 s, test_6 SCL Liberty 311 s, the other 28 files 1,200
+s (6,907 in all).
 
 ## Commands
 - `alkeep cells build [CELL...] [--jobs N]`: Hdl21 netlists and our stick files written out as
