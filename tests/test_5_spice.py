@@ -36,16 +36,20 @@ def test_trimmed_models_equal_full_library(probes, corner):
     assert _fewer_model_cards(corner)
 
 
+def _kit_device_text(corner: str) -> str:
+    """The kit's device file (spice.DEVICE_FILE) as the corner's section includes it."""
+    path = next(p for p in spice.parse_lib(pdk.combined_models())[corner].includes if p.name == spice.DEVICE_FILE)
+    return path.read_text(errors="replace")
+
+
 def _fewer_model_cards(corner: str) -> bool:
     cards = lambda text: len(re.findall(r"^\s*\.model\s", text, re.M | re.I))
-    kit = next(p for p in spice.parse_lib(pdk.combined_models())[corner].includes if p.name == spice.DEVICE_FILE)
-    return cards(spice.models(corner).read_text()) < cards(kit.read_text(errors="replace"))
+    return cards(spice.models(corner).read_text()) < cards(_kit_device_text(corner))
 
 
 def test_copy_of_every_device_has_no_fewer_model_cards(tmp_path, monkeypatch):
     """Damaged copy: a trimming that keeps every device subcircuit of the kit's file."""
-    kit = next(p for p in spice.parse_lib(pdk.combined_models())["tt"].includes if p.name == spice.DEVICE_FILE)
-    every = tuple(re.findall(r"^\s*\.subckt\s+(\S+)", kit.read_text(errors="replace"), re.M | re.I))
+    every = tuple(re.findall(r"^\s*\.subckt\s+(\S+)", _kit_device_text("tt"), re.M | re.I))
     assert len(every) > len(spice.DEVICES)
     monkeypatch.setattr(spice, "DEVICES", every)
     monkeypatch.setattr(pdk, "cache_dir", lambda: tmp_path)
@@ -307,22 +311,27 @@ meas tran vb find v(b) at=100u
 """
 
 
-def _no_op_run(folder):
-    with pytest.raises(AlkeepError, match="source stepping failed") as failure:
+NO_TRANSIENT_OP = "optran 1 1 1 0 10u 0\n"
+
+
+def _no_op_run(folder) -> tuple[bool, bool]:
+    """(ngspice tried a transient operating point, the analysis ran) for _NO_OP_DECK; run_deck
+    must raise naming the failure either way."""
+    with pytest.raises(AlkeepError, match="source stepping failed"):
         spice.run_deck(_NO_OP_DECK, folder, "no_op")
-    return failure.value, (folder / "no_op.log").read_text()
+    log = (folder / "no_op.log").read_text()
+    return "Transient op started" in log, re.search(r"^vb\s+=", log, re.M) is not None
 
 
 def test_missing_operating_point_stops_ngspice(tmp_path):
     """ngspice stops where its operating-point ladder fails (SPICEINIT's optran line): no
     transient operating point, no analysis run from it; run_deck raises naming the failure."""
-    _, log = _no_op_run(tmp_path)
-    assert "Transient op started" not in log and not re.search(r"^vb\s+=", log, re.M), log[-800:]
+    assert NO_TRANSIENT_OP in spice.SPICEINIT
+    assert _no_op_run(tmp_path) == (False, False)
 
 
 def test_missing_operating_point_check_can_fail(tmp_path, monkeypatch):
-    """Damaged copy: ngspice's own settings alone (transient operating point on) run the analysis
-    from the transient's end state; the check above sees it."""
-    monkeypatch.setattr(spice, "SPICEINIT", "set ngbehavior=hsa\nset ng_nomodcheck\n")
-    _, log = _no_op_run(tmp_path)
-    assert "Transient op started" in log and re.search(r"^vb\s+=", log, re.M)
+    """Damaged copy: the project's settings less the optran line (ngspice's default, transient
+    operating point on) run the analysis from the transient's end state; the check above sees it."""
+    monkeypatch.setattr(spice, "SPICEINIT", spice.SPICEINIT.replace(NO_TRANSIENT_OP, ""))
+    assert _no_op_run(tmp_path) == (True, True)

@@ -19,7 +19,7 @@ scheduler on the suite's real collection to check the order. No test bounds wall
 follows the machine's cores and load): the routed designs must reach 0 detailed-route violations and
 sign off, and their summaries report OpenROAD's seconds and detailed-route iterations
 (`drt_iterations`) for the record; OpenROAD's route is the same at any thread count (the every-cell
-block's DEF at 2 and 4 threads: identical, 48 iterations). Each tool call's timeout is a guard
+block's DEF at 2 and 4 threads, measured once: identical, 48 iterations; no test holds it). Each tool call's timeout is a guard
 against a hang, never a speed check: at least ten times what the call takes here on 2 cores (Magic,
 OpenROAD and ngspice one hour or more; their longest calls in CI take 165, 204 and 157 s). ngspice
 stops where it finds no operating point (its transient operating point, a last rung that ran the
